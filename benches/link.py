@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# link.py                  Lane bench on transistors
+# ===========================================================================
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from homshift import measure, netlist, spice  # noqa: E402
+from homshift.spice import BenchError  # noqa: E402
+from model import transmitter  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Run settings
+# ---------------------------------------------------------------------------
+
+UNIT        = 100e-12        # 10 Gb/s
+STEP        = 1e-12          # output interval of the transient
+MAX_STEP    = 2e-12          # largest internal time step
+LANES       = 8
+BITS        = 200            # bits sent in the lane run
+PRE_BITS    = 40             # bits sent in the clock-phase run
+FIRST_BIT   = 16             # bits whose intersymbol interference reaches back before the start
+MAX_LATENCY = 120            # bits from a bit's arrival at the pads to the converter outputs
+RESET_END   = 2.0e-9
+STEP_MV     = 1.32           # design step of the threshold DAC at the pads
+CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
+CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
+TX_START    = 0.2e-9
+FIRST_ARRIVAL = 3e-9         # bit 0 at the pads, after the lane's power-up
+WAVE_STEP   = 2e-12          # resampling step of the channel's output
+SUPPLY_RAMP = 0.5e-9
+IREF        = 50e-6
+CODE_SOURCE = 1e3            # ohms behind each static code level
+
+LEVELS = ["lane/cml_flipflop.sp", "lane/cml_demux.sp", "lane/lane.sp"]
+CHANNEL = ROOT / "channel" / "channel.sp"
+BEHAVIOURAL = ROOT / "lane" / "behavioural.sp"
+
+
+# ---------------------------------------------------------------------------
+# Codes and sources
+# ---------------------------------------------------------------------------
+
+def code_of(threshold_mv, step_mv=STEP_MV):
+    """Threshold code nearest a pad-referred threshold, within the DAC's range."""
+    if step_mv <= 0:
+        raise BenchError("the DAC step must be positive")
+    return int(np.clip(round(threshold_mv / step_mv), -127, 127))
+
+
+def code_levels(code, vdd):
+    """Static levels of sign and b6..b0 for a code."""
+    magnitude = abs(code)
+    bits = [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+    return [vdd if code < 0 else 0.0] + [vdd * bit for bit in bits]
+
+
+def pwl(name, plus, minus, points):
+    pairs = " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+    return f"{name} {plus} {minus} pwl({pairs})\n"
+
+
+def clock_points(delay, stop, sign, common_mode):
+    """Clock with linear edges that starts at its common mode.
+
+    The positive side crosses upward at delay plus whole periods.
+    """
+    high = common_mode + sign * CLOCK_SWING / 2
+    low = common_mode - sign * CLOCK_SWING / 2
+    crossing = delay % (2 * UNIT) + UNIT
+    points = [(0.0, common_mode), (crossing, common_mode), (crossing + CLOCK_EDGE / 2, low)]
+    level = low
+    while crossing < stop:
+        crossing += UNIT
+        other = high if level == low else low
+        points += [(crossing - CLOCK_EDGE / 2, level), (crossing + CLOCK_EDGE / 2, other)]
+        level = other
+    return points
+
+
+def bench_sources(env, wave, clock_delay, codes, start, nodes):
+    vcc, vdd = env["vcc"], env["vdd"]
+    text = [
+        "* supplies, ramped from zero",
+        f"vvcc vccs 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vcc})", "rvcc vccs vcc 0.05",
+        f"vvdd vdds 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})", "rvdd vdds vdd 0.05",
+        "",
+        "* reference current, from vcc through a high source impedance",
+        f"iref vcc iref {IREF}", "rref vcc iref 1g",
+        "",
+        "* divider reset",
+        f"vrst rsts 0 pwl(0 {vdd} {RESET_END:.3e} {vdd} {RESET_END + 20e-12:.3e} 0)",
+        "rrst rsts rst 1k",
+        "",
+        "* threshold codes",
+    ]
+    for prefix, code in (("u", codes["upper"]), ("l", codes["lower"])):
+        names = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
+        for name, level in zip(names, code_levels(code, vdd)):
+            text += [f"v{name} {name}s 0 {level}", f"r{name} {name}s {name} {CODE_SOURCE:g}"]
+    out = "\n".join(text) + "\n\n* 5 GHz clock through 50 ohm at the buffer's common mode\n"
+    out += pwl("vckp", "ckps", "0", clock_points(clock_delay, start["stop"], +1, start["clock_cm"]))
+    out += pwl("vckn", "ckns", "0", clock_points(clock_delay, start["stop"], -1, start["clock_cm"]))
+    out += "rckp ckps clkp 50\nrckn ckns clkn 50\n"
+    out += "\n* channel output behind its 50 ohm port impedance, at the pads' common mode\n"
+    for side in ("p", "n"):
+        points = [(0.0, start["vcm"])] + [(time, start["vcm"] + value)
+                                          for time, value in wave[f"pad_{side}"]]
+        out += pwl(f"vpad{side}", f"pads{side}", "0", points)
+        out += f"rpad{side} pads{side} pad{side} 50\n"
+    out += "\n* the bias line's capacitance would take microseconds to charge\n"
+    out += f".ic v({nodes['ib']})={start['ib']:.5f}\n"
+    return out
+
+
+CODE_PORTS = " ".join(["usign", "ub6", "ub5", "ub4", "ub3", "ub2", "ub1", "ub0",
+                       "lsign", "lb6", "lb5", "lb4", "lb3", "lb2", "lb1", "lb0"])
+TOPS = {
+    "lane":  {"line": f"xrx padp padn clkp clkn iref rst {CODE_PORTS} "
+                      "q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd 0 lane",
+              "front": "xrx.xfe", "clock": "xrx", "ib": "xrx.ib",
+              "ports": ["padp", "padn", "clkp", "clkn", "iref", "rst"] + CODE_PORTS.split()
+              + [f"q{lane}" for lane in range(LANES)] + ["ckout", "vcc", "vdd", "0"]},
+    "lane_front": {"line": f"xrx padp padn clkp clkn iref {CODE_PORTS} "
+                           "evp evn odp odn c5p c5n ib vcc vdd 0 lane_front",
+                   "front": "xrx", "clock": None, "ib": "ib",
+                   "ports": ["padp", "padn", "clkp", "clkn", "iref"] + CODE_PORTS.split()
+                   + ["evp", "evn", "odp", "odn", "c5p", "c5n", "ib", "vcc", "vdd", "0"]},
+}
+
+
+def node_names(top):
+    front = TOPS[top]["front"]
+    clock = TOPS[top]["clock"]
+    names = {"ib": TOPS[top]["ib"], "vcm": f"{front}.vcm", "clock_cm": f"{front}.xclk.cm",
+             "c5p": f"{clock}.c5p" if clock else "c5p", "c5n": f"{clock}.c5n" if clock else "c5n"}
+    for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln"):
+        names[net] = f"{front}.{net}"
+    return names
+
+
+def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
+    nodes = node_names(top)
+    head = ["* homshift lane", f".include {env['header']}", f".include {cells}"] + \
+        [f".include {ROOT / level}" for level in LEVELS]
+    probes = {nodes[net] for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln",
+                                     "c5p", "c5n")} | {"padp", "padn"}
+    if top == "lane":
+        probes |= {"ckout"} | {f"q{lane}" for lane in range(LANES)}
+    probes |= {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
+    saves = " ".join(f"v({node})" for node in sorted(probes))
+    body = bench_sources(env, wave, clock_delay, codes, start, nodes)
+    body += TOPS[top]["line"] + "\n"
+
+    # The lane powers up from zero. Its operating point with every latch
+    # held did not converge, and the channel's delay leaves the time to settle.
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {saves} i(vvcc) i(vvdd)",
+        f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e} uic",
+        "write lane.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+    return "\n".join(head) + "\n\n" + body + "\n" + control + "\n"
+
+
+def start_values(env, cells, folder):
+    """Bias line, pad common mode and clock input common mode from a small operating point."""
+    deck = "\n".join([
+        "* homshift lane start values",
+        f".include {env['header']}", f".include {cells}",
+        f"vvcc vcc 0 {env['vcc']}", f"vvdd vdd 0 {env['vdd']}",
+        f"iref vcc iref {IREF}", "rref vcc iref 1g",
+        "xbias iref ib vcm vcc 0 bias",
+        "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
+        ".control", "set num_threads=1", "op",
+        "print v(ib) v(vcm) v(clkp)", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, folder, "start")
+    found = spice.measures(log, ["v(ib)", "v(vcm)", "v(clkp)"])
+    return {"ib": found["v(ib)"], "vcm": found["v(vcm)"], "clock_cm": found["v(clkp)"]}
+
+
+# ---------------------------------------------------------------------------
+# Transmitted data
+# ---------------------------------------------------------------------------
+
+def transmission(seed, bits, folder):
+    """Channel output, decoded bits, duobinary symbols and pad sampling times of a run.
+
+    Both transmitters and the channel run first, into an open far end, with
+    no common mode. The lane deck then drives each pad from that open-circuit
+    voltage behind the channel's 50 ohm port impedance, moved earlier so bit 0
+    arrives at FIRST_ARRIVAL. The receiver's reflection that this leaves out
+    returns only through the channel's far-end reflection, below -30 dB.
+    """
+    fit = transmitter.fit_taps()
+    sent, times = transmitter.sent_bits(seed, bits, TX_START, fit.cursor_time)
+    shift = times[0] - FIRST_ARRIVAL
+    stop = times[-1] + 4e-9
+    deck = "\n".join([
+        "* homshift lane channel",
+        f".include {CHANNEL}",
+        transmitter.lane_sources(seed, bits, fit.taps, TX_START, ("txp", "txn"),
+                                 ("agp", "agn"), common_mode=0.0),
+        "xchp txp farp agp aop 0 channel", "xchn txn farn agn aon 0 channel",
+        "rfarp farp 0 1g", "rfarn farn 0 1g", "raop aop 0 50", "raon aon 0 50",
+        ".options klu",
+        ".control", "set num_threads=1", "set filetype=binary",
+        "save v(farp) v(farn)",
+        f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+        "write channel.raw", "quit", ".endc", ".end", ""])
+    spice.run(deck, folder, "channel")
+    vectors = spice.read_raw(Path(folder) / "channel.raw")
+    grid = np.arange(shift, stop, WAVE_STEP)
+    wave = {f"pad_{side}": list(zip(grid - shift + WAVE_STEP,
+                                    np.interp(grid, vectors["time"], vectors[f"v(far{side})"])))
+            for side in ("p", "n")}
+
+    victim, _ = transmitter.lane_bits(seed, bits)
+    coded = transmitter.precode(victim)
+    wave.update(sent=np.asarray(sent, dtype=np.uint8), times=np.asarray(times) - shift,
+                symbols=coded + np.concatenate([[0], coded[:-1]]), fit=fit)
+    return wave
+
+
+def threshold_codes(fit):
+    """Codes at the centres of the sub-eyes with the aggressor, at the design step."""
+    levels = transmitter.pad_levels(fit)
+    return {"upper": code_of(levels["upper_centre_aggressor"] * 1e3),
+            "lower": code_of(levels["lower_centre_aggressor"] * 1e3), "levels": levels}
+
+
+# ---------------------------------------------------------------------------
+# Figures of one run
+# ---------------------------------------------------------------------------
+
+def hbt_terminals(cells, top):
+    library = netlist.read([cells] + [ROOT / level for level in LEVELS])
+    found = netlist.devices(library, top, "xrx", TOPS[top]["ports"], "npn13g2")
+    if not found:
+        raise BenchError(f"the {top} holds no npn13G2")
+    return found
+
+
+def differential(vectors, first, second):
+    return vectors[f"v({first})"] - vectors[f"v({second})"]
+
+
+def crossing_times(time, signal, start):
+    late = time > start
+    return np.concatenate([measure.crossings(time[late], signal[late], 0.0, edge)
+                           for edge in (1, -1)])
+
+
+def clock_offsets(vectors, nodes, start):
+    """Offset of the latch clock from the eye centre at each comparator's latch input."""
+    time = vectors["time"]
+    clock = crossing_times(time, differential(vectors, nodes["c5p"], nodes["c5n"]), start)
+    return [measure.clock_offset(crossing_times(time, differential(vectors, nodes[a], nodes[b]),
+                                                start), clock, UNIT)
+            for a, b in (("lup", "lun"), ("llp", "lln"))]
+
+
+def sub_eyes(vectors, nodes, wave, start):
+    """Upper and lower sub-eye heights at the limiting-amplifier inputs, in volts."""
+    time = vectors["time"]
+    symbols = wave["symbols"][FIRST_BIT:]
+    first_guess = wave["times"][FIRST_BIT]
+    eyes = []
+    for (a, b), level, upper in ((("tup", "tun"), 2, True), (("tlp", "tln"), 1, False)):
+        signal = differential(vectors, nodes[a], nodes[b])
+        keep = wave["times"][FIRST_BIT:] + 2e-9 < time[-1]
+        first, _ = measure.symbol_alignment(time, signal, symbols[keep], first_guess, UNIT,
+                                            level, 80)
+        eyes.append(measure.sub_eye(time, signal, symbols[keep], first, UNIT, upper))
+    return eyes
+
+
+def figures(vectors, wave, env, hbts, nodes, start_time):
+    time = vectors["time"]
+
+    # bits at the converter outputs
+    outputs = [vectors[f"v(q{lane})"] for lane in range(LANES)]
+    received = measure.words(time, outputs, vectors["v(ckout)"], env["vdd"], start_time)
+    usable = (wave["sent"].size - MAX_LATENCY) // LANES
+    if received.shape[1] < usable:
+        raise BenchError(f"only {received.shape[1]} words reached the outputs, not {usable}")
+    comparison = measure.compare(received[:, :usable], wave["sent"], MAX_LATENCY, FIRST_BIT)
+
+    eyes = sub_eyes(vectors, nodes, wave, start_time)
+    offsets = clock_offsets(vectors, nodes, start_time)
+
+    # collector-emitter voltages and supply power
+    pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
+             for name, pins in hbts.items()}
+    vce, device = measure.largest_difference(vectors, pairs, 0.0)
+    power = (measure.average_power(time, vectors["i(vvcc)"], env["vcc"], start_time, time[-1])
+             + measure.average_power(time, vectors["i(vvdd)"], env["vdd"], start_time, time[-1]))
+    return {
+        "errors": comparison["errors"], "bits": comparison["bits"],
+        "lane_order": comparison["offsets"], "consistent": comparison["consistent"],
+        "subeye_upper_mv": eyes[0] * 1e3, "subeye_lower_mv": eyes[1] * 1e3,
+        "clock_offsets_ui": offsets, "vce_max_v": vce, "vce_device": device,
+        "power_w": power,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, top):
+    deck = lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    raw = Path(folder) / f"{name}.raw"
+    (Path(folder) / "lane.raw").rename(raw)
+    return spice.read_raw(raw), cpu
+
+
+def lane(env, cells, folder):
+    seed = int(env["seed"])
+    start = start_values(env, cells, folder)
+    wave = transmission(seed, BITS, folder)
+    codes = threshold_codes(wave["fit"])
+    arrival = wave["times"][FIRST_BIT]
+
+    # clock phase from a short front-end run: eye centre at the latch inputs
+    # less the clock path, both measured on the transistors
+    trial = arrival % (2 * UNIT)
+    short = dict(start, stop=arrival + PRE_BITS * UNIT)
+    vectors, _ = simulate(env, cells, wave, trial, codes, short,
+                          hbt_terminals(cells, "lane_front"), folder, "phase", "lane_front")
+    measured = np.mean(clock_offsets(vectors, node_names("lane_front"), arrival))
+    clock_delay = (trial - measured * UNIT) % (2 * UNIT)
+
+    hbts = hbt_terminals(cells, "lane")
+    words = (BITS - MAX_LATENCY) // LANES
+    full = dict(start, stop=arrival + (words + 3) * LANES * UNIT)
+    vectors, cpu = simulate(env, cells, wave, clock_delay, codes, full, hbts, folder,
+                            "lane", "lane")
+    result = figures(vectors, wave, env, hbts, node_names("lane"), arrival)
+    simulated_bits = full["stop"] / UNIT
+
+    print(f"code_upper = {codes['upper']}")
+    print(f"code_lower = {codes['lower']}")
+    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"lane_order_consistent = {int(result['consistent'])}")
+    print(f"errors = {result['errors']}")
+    print(f"bits = {result['bits']}")
+    print(f"subeye_mv = {min(result['subeye_upper_mv'], result['subeye_lower_mv']):.2f}")
+    print(f"subeye_upper_mv = {result['subeye_upper_mv']:.2f}")
+    print(f"subeye_lower_mv = {result['subeye_lower_mv']:.2f}")
+    print(f"clock_offset_ui = {measure.worst(result['clock_offsets_ui']):.4f}")
+    print(f"vce_max_v = {result['vce_max_v']:.4f}")
+    print(f"lane_power_mw = {result['power_w'] * 1e3:.2f}")
+    print(f"cpu_s_per_bit = {cpu / simulated_bits:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="homshift lane bench")
+    parser.add_argument("bench", choices=["lane"])
+    options = parser.parse_args()
+    env = spice.corner()
+    lane(env, env["netlist"], env["dir"])
+
+
+if __name__ == "__main__":
+    spice.main(main)

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# tstage.py                Threshold-stage bandwidth over the codes
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from homshift import spice, threshold  # noqa: E402
+
+# Every eighth code and both ends: a code costs two operating points of about
+# 1.5 s each, so all 255 would take over 12 minutes a corner.
+CODES       = [-127] + list(range(-120, 121, 8)) + [127]
+FLOOR       = 8e-3           # half window at code 0, buffer-input volts
+POINTS      = 41
+# The step follows rsil until the DAC has its own reference, so each window
+# spans 0.5 to 1.7 times the design threshold.
+LOW, HIGH   = 0.5, 1.7
+
+# limiting_amp input estimate: Nx=4 pair at 1.5 mA a side, undegenerated,
+# Cbe 20 fF plus Cbc 4 fF times a first-stage gain of 3, plus 4 fF of wire
+LOAD        = "40f"
+
+DECK = """\
+{head}
+Vcc    vcc  0 {{vcc}}
+Vdd    vdd  0 {{vdd}}
+Vref   vref 0 {{vcc}}
+Iref   vref iref {iref}
+Xbias  iref ib vcm vcc 0 bias
+
+* differential drive about vcm
+Vd     vd 0 dc 0 ac 1
+Ep     inp vcm vd 0 0.5
+En     inn vcm vd 0 -0.5
+Xbuf   inp inn bufp bufn vcc 0 ib input_buffer
+
+* stage under test and its load
+{stage}
+{sources}
+Clp    outp 0 {load}
+Cln    outn 0 {load}
+
+.control
+set num_threads=1
+set filetype=binary
+{runs}
+.endc
+.end
+"""
+
+
+def deck(env, runs):
+    return DECK.format(head=spice.deck_head("threshold stage AC over the codes", env),
+                       iref=threshold.IREF,
+                       stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
+                       sources=threshold.code_sources(), load=LOAD, runs=runs)
+
+
+def window(code):
+    """Sweep (start, stop, step) of the buffer input around a code's expected threshold."""
+    ends = [factor * code * threshold.STEP_MV * 1e-3 for factor in (LOW, HIGH)]
+    start, stop = min(ends) - FLOOR, max(ends) + FLOOR
+    return start, stop, (stop - start) / (POINTS - 1)
+
+
+def main():
+    env = spice.corner()
+    folder = spice.prepare(env["dir"] / "tstage")
+
+    # thresholds at the buffer input
+    lines = []
+    for code in CODES:
+        start, stop, step = window(code)
+        lines += threshold.code_alters(code, env["vdd"])
+        lines.append(f"dc vd {start:.5f} {stop:.5f} {step:.6f}")
+        lines.append(f"write {folder / f'dc_{code + 127:03d}.raw'} v(outp) v(outn)")
+        lines.append("destroy all")
+    spice.run(deck(env, "\n".join(lines)), folder, name="tstage_dc")
+    balance = {}
+    for code in CODES:
+        sweep, vectors = threshold.sweep_vectors(folder / f"dc_{code + 127:03d}.raw",
+                                                 ["v(outp)", "v(outn)"])
+        balance[code] = threshold.zero_crossing(sweep, vectors["v(outp)"] - vectors["v(outn)"])
+
+    # AC at each code's threshold, stage output over stage input
+    lines = []
+    for code in CODES:
+        lines += threshold.code_alters(code, env["vdd"])
+        lines.append(f"alter vd dc={balance[code]:.7f}")
+        lines.append("ac dec 40 100meg 200g")
+        lines.append(f"write {folder / f'ac_{code + 127:03d}.raw'} v(outp) v(outn) v(bufp) v(bufn)")
+        lines.append("destroy all")
+    spice.run(deck(env, "\n".join(lines)), folder, name="tstage_ac")
+    corners = []
+    for code in CODES:
+        frequency, vectors = threshold.ac_vectors(folder / f"ac_{code + 127:03d}.raw",
+                                                  ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)"])
+        response = (vectors["v(outp)"] - vectors["v(outn)"]) / (vectors["v(bufp)"] - vectors["v(bufn)"])
+        corners.append(threshold.bandwidth(frequency, response))
+        if code == 0:
+            threshold.emit("gain_code0", float(np.abs(response[0])))
+
+    threshold.emit("bw_min_ghz", min(corners) / 1e9)
+    threshold.emit("bw_max_ghz", max(corners) / 1e9)
+    threshold.emit("bw_spread_pct", threshold.spread_of(corners))
+    threshold.emit("codes_simulated", len(CODES))
+
+
+if __name__ == "__main__":
+    spice.main(main)

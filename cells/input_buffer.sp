@@ -1,0 +1,64 @@
+* ===========================================================================
+* input_buffer.sp          Cascoded degenerated HBT input buffer
+* ===========================================================================
+*
+* The kit's model computes every MOS junction area and perimeter from w and
+* ng, so no as, ad, ps or pd is given.
+*
+* Inputs sit at vcm (vcc - 1.3 V) from the termination. Each side carries
+* 3 mA into a 100 ohm load, which puts the output common mode at vcc - 0.3 V
+* and the full differential swing at 0.6 V. Load and emitter resistors are
+* both rsil, so the gain tracks the sheet and the temperature coefficient.
+* The emitter resistors carry a small cap_cmim bypass that lifts the
+* response near the output pole.
+
+.subckt input_buffer inp inn outp outn vcc vss ib
+
+* input pair
+* Nx=4: 0.75 mA per unit at 270 GHz fT, HBT emitter resistance 7 ohm
+Xq1   ncn  inp  nep  vss  npn13G2 Nx=4
+Xq2   ncp  inn  nen  vss  npn13G2 Nx=4
+
+* emitter degeneration
+* 31.5 ohm: gain 100 / (31.5 + 8.6 + 10) is 2 at 1 GHz, 10 ohm being the
+* HBT's emitter resistance and base resistance over beta as simulated
+Xrep  nep  ntail vss  rsil w=2u l=7.8u
+Xren  nen  ntail vss  rsil w=2u l=7.8u
+* 157 fF: zero at 32 GHz against 31.5 ohm. The threshold-stage followers
+* bootstrap their own input capacitance, so the output pole sits near
+* 30 GHz at slow and a larger bypass only peaks the response (300 fF gave
+* 4 dB at 30 GHz). The bypass still holds 14 GHz at slow on 2 x 40 fF a
+* side. Both ends scale with rsil over the corners.
+Xcep  nep  ntail      cap_cmim w=10.2u l=10.2u
+Xcen  nen  ntail      cap_cmim w=10.2u l=10.2u
+
+* tail
+* 6 mA from ib: 10u x 6 mA / 50 uA, l=1u as the mirror
+Xmt   ntail ib vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=120
+
+* cascode
+* Nx=2: 1.5 mA per unit at peak fT, least collector capacitance on the output
+Xq3   outn ncas ncn vss  npn13G2 Nx=2
+Xq4   outp ncas ncp vss  npn13G2 Nx=2
+
+* loads
+* 100 ohm: 0.3 V common-mode drop at 3 mA, w=2u for 1.5 mA/um
+Xrlp  vcc  outp vss  rsil w=2u l=27.5u
+Xrln  vcc  outn vss  rsil w=2u l=27.5u
+
+* cascode base bias
+* 250 uA and the base currents through 1.14 kohm rsil put the bases
+* 0.32 V below vcc, and the drop tracks the load drop over the corners.
+* It is set below 0.4 V because it grows by half at the slow corner, and
+* the cascode of a side that is off sees all of it as VCB.
+Xmcb  ncas ib vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=5
+Xrcb  vcc  ncas vss    rsil w=0.5u l=81.5u
+* 1 pF to vcc, bottom plate on vcc: 140 MHz corner with 1.14 kohm
+Xccb  ncas vcc         cap_cmim w=26u l=26u
+
+* wires to the two threshold stages
+* about 100 um of Metal3 each side at 0.1 fF/um
+Cwoutp  outp vss  10f
+Cwoutn  outn vss  10f
+
+.ends input_buffer

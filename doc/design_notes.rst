@@ -1,0 +1,153 @@
+.. ===========================================================================
+.. design_notes.rst        Design failures met and how each was fixed
+.. ===========================================================================
+
+Design notes
+============
+
+Each note gives what failed, the cause and the fix. Figures are from
+schematic runs of the named bench at the typical corner unless the note says
+otherwise.
+
+1. Device tables
+----------------
+
+**HBT sweep failed at the slow corner.** With a fixed VBE window up to 1.10 V
+at 125 C, the self-heating network received a NaN and gmin stepping hit a
+singular matrix. The thermal nodes started from a poor guess. The sweep now
+sets ``.nodeset`` on every thermal node and moves the VBE window with
+temperature, so the hot table ends at 5 mA per Nx less one row.
+
+**No 1 GHz point in the AC sweep.** A stop frequency of 3 THz spread the
+points so that none fell on 1 GHz, where gm is read. The sweep stops at 1 THz.
+
+**Model gate capacitance is not trusted.** The PSP model's own ``cgg`` output
+reads 3.9 fF for a 10u/0.13u lv NMOS where an AC run gives 16 fF. The tables
+take fT from the AC run only.
+
+2. Channel and transmitter
+--------------------------
+
+**Sub-eyes with the aggressor are smaller than planned.** The locked rows put
+the crosstalk only 10.5 dB below the through path at 5 GHz, and the FFE lifts
+the aggressor's high frequencies. With the aggressor's PRBS7 at its worst
+shift and phase the pad sub-eyes are 17.8 mV (upper) and 24.5 mV (lower),
+against the plan's 36 to 61 mV. No change to the channel is allowed, so the
+sub-eye row at the limiting-amplifier input is at risk at the slow corner.
+
+**First vector fit failed.** The delay taken from the phase slope at 20 to 30
+GHz was longer than the true signal front and left a non-causal residual.
+The delay is now the impulse response's front less 30 ps.
+
+**Port reflections could not be fitted.** With the delay removed, far-end
+reflections become non-causal and near-end responses carry cable echoes every
+55 MHz. Reflections are time-gated at each port to about 2.5 ns. The dropped
+echoes are below -34 dB.
+
+**Fit missed the skin-effect bend below 1 GHz.** Points are log-spaced below
+1 GHz, with 8 real and 45 complex poles and passivity enforced to 100 GHz.
+
+**The channel is slow in ngspice's default solver.** It took about 57 s per
+simulated nanosecond, against 5 s for 14 ns with KLU. The channel decks use
+KLU. The lane runs its channel in a separate KLU run (see section 5).
+
+**ngspice reads a garbled number such as ``1.0e+x`` as 1.0.** The channel
+file check validates every value.
+
+3. Front end and bias
+---------------------
+
+**Buffer cascode near the VCE limit at slow.** With its base 0.4 V below vcc
+at typical, the drop grew to 0.70 V at slow and the off-side cascode reached
+1.398 V at +-500 mV. The bias resistor now drops 0.32 V at typical, 0.50 V at
+slow, giving 1.19 V at worst.
+
+**Buffer gain too low.** R_E = 34 ohm gave 1.87, because the HBT's own
+emitter resistance and base resistance over beta add about 10 ohm. R_E is
+31.5 ohm, for a gain of 2.00 at 1 GHz.
+
+**Emitter bypass over-peaked.** A 300 fF bypass sized for a 2 x 40 fF load
+peaked 4 dB at 30 GHz on the real threshold stage, whose follower inputs
+bootstrap their own capacitance. It is 157 fF.
+
+**vcm off at slow.** The first resistor drop left vcm 115 mV low at slow. The
+sink's drain-voltage error and VBE were refitted from the simulated corners.
+
+**Singular-matrix warnings.** Two kit resistors in series under a bypassed
+node, an rppd feeding the capped ib line, and an ideal current into the diode
+reference through an rppd each left a node that ngspice had to recover. The
+resistors are in parallel, the diode sits directly on ib, and benches put
+1 Gohm across the reference source.
+
+**DC sweep failed at slow.** A sweep from -0.6 V failed in the vcm follower.
+Sweeps start from zero in two halves.
+
+4. Threshold stage
+------------------
+
+**Narrow-width effect in the DAC.** A 3.31u unit sink gave 5.5 % more current
+per micron than the 10u reference, so the followers ran at 4.43 mA. The unit
+is 3.14u.
+
+**Input device over the VCE limit at cold.** The pair device that a full
+input and code turn off reached 1.43 V, because its collector floated up with
+no current in its cascode. The cascode base moved from vcc - 0.4 V to
+vcc - 0.5 V, giving 1.335 V.
+
+**Threshold bench slow.** Every code change makes ngspice fall back to gmin
+stepping, about 700 Newton iterations. One nested sweep and level shifters
+without state cut it by a third. The bench takes about 7 minutes a corner.
+
+**Level shifters.** Cross-coupled level shifters were replaced by hv pull-downs
+on 5 uA hv PMOS sources, which hold no state.
+
+**Sweep window at slow.** The step at the stage input grows 1.49 times with
+rsil, so no crossing was found. Both benches sweep 0.5 to 1.7 times the
+design threshold.
+
+5. CMOS deserialiser
+--------------------
+
+**Converter delay followed the data pattern by +-70 ps.** The hv PMOS mirror
+recovered slowly after turning off. A 25 uA bleed on each side keeps the
+mirrors on, leaving +-3 ps.
+
+**Converter pair near saturation at 125 C.** The hv PMOS diodes drop 1.2 to
+1.35 V and forward-biased the base-collector junction by up to 0.5 V. A
+0.23 V rppd shift after the followers gives a least pair VCE of 0.32 V.
+
+**One clock converter could not serve both edges.** The flip-flops and the
+dividers both clock on rising edges, so the tree bench has a second clock
+converter with swapped inputs for the dividers.
+
+**Retiming and first-stage samples late.** A 1u clock converter output stage
+into the 50 fF clock spine put the retiming sample 0.10 UI late, and the
+dividers' clock-to-Q put the first 1:2 stage 0.145 UI late (0.20 at cold).
+The output stage is 3u/6u, the flip-flop's q driver has two more stages and
+the divider's one fewer, and the second divider takes qb in one stage.
+
+**Bench too slow.** Seeded jitter on the source edges tripled the time
+steps. All sources share edge times and the seed sets the PRBS phase. The
+bench compares 288 bits.
+
+6. Lane bench
+-------------
+
+**Bring-up on behavioural blocks.** The lane bench was first closed on
+behavioural stand-ins of every leaf. It gave 1 error in 200 bits, in the first
+word, whose bits were sent while the channel still carried the start-up. Words
+holding the first 16 bits are left out of the count.
+
+**Clock offset at start.** A clock source that starts at a rail charges its
+coupling capacitor to that rail, and the offset lasts for the capacitor's
+time constant of a microsecond. Every clock and data source starts at its
+common mode.
+
+**ngspice output interpolation.** ``.options interp`` with a maximum step
+above the output step wrote values of tens of volts past 3.8 ns. The lane
+writes the solver's own time points.
+
+**Channel in the lane deck.** The channel in the default solver costs about a
+minute per nanosecond, and KLU stopped the lane with a time step too small.
+The channel and both transmitters run first, into an open far end, and the
+pads are driven from that voltage behind the channel's 50 ohm port impedance.

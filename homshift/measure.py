@@ -1,0 +1,238 @@
+# ===========================================================================
+# measure.py               Lane measurements from simulated waveforms
+# ===========================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from homshift.spice import BenchError
+
+
+# ---------------------------------------------------------------------------
+# Decisions at the converter outputs
+# ---------------------------------------------------------------------------
+
+def crossings(time, signal, threshold, direction):
+    """Interpolated times where signal crosses threshold, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - threshold
+    if time.size < 2 or time.size != signal.size:
+        raise BenchError("crossings need matching time and signal vectors of two points or more")
+    if direction not in (1, -1):
+        raise BenchError(f"direction must be +1 or -1, not {direction}")
+    before, after = signal[:-1], signal[1:]
+    if direction > 0:
+        hits = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        hits = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[hits] / (before[hits] - after[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def sample(time, signal, instants):
+    """Signal values at given instants, by linear interpolation inside the run."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise BenchError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, signal)
+
+
+def words(time, outputs, clock, vdd, start):
+    """Bits of each output at the falling edges of the converted clock after start."""
+    edges = crossings(time, clock, vdd / 2, -1)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise BenchError("the converted clock has no falling edge after the start time")
+    return np.array([sample(time, output, edges) > vdd / 2 for output in outputs],
+                    dtype=np.uint8)
+
+
+# ---------------------------------------------------------------------------
+# Lane order and bit comparison
+# ---------------------------------------------------------------------------
+
+def lane_order(received, sent, max_latency):
+    """Bit offset of each lane that best matches the sent stream.
+
+    received holds one row of bits per lane, one column per word. Lane k of word j
+    is taken as sent bit lanes * j + offset[k]. Returns the offsets and the
+    mismatches of each lane at its offset.
+    """
+    received = np.asarray(received, dtype=np.uint8)
+    sent = np.asarray(sent, dtype=np.uint8)
+    if received.ndim != 2 or received.shape[1] == 0:
+        raise BenchError("received bits must be a non-empty lanes x words array")
+    lanes, count = received.shape
+    offsets, misses = [], []
+    for row in received:
+        scores = []
+        for offset in range(max_latency):
+            picks = lanes * np.arange(count) + offset
+            if picks[-1] >= sent.size:
+                break
+            scores.append(int(np.count_nonzero(sent[picks] != row)))
+        if not scores:
+            raise BenchError("the sent stream is too short for the received words")
+        best = int(np.argmin(scores))
+        offsets.append(best)
+        misses.append(scores[best])
+    return np.array(offsets), np.array(misses)
+
+
+def compare(received, sent, max_latency, first_bit=0):
+    """Errors and bits of the lane after one search for its order.
+
+    The offsets of the lanes must be a run of consecutive bits, as the divider
+    reset fixes them; any other set is a wrong lane order, and the bits of every
+    lane that falls outside the run count as errors. Words that carry a bit sent
+    before first_bit (the transmitter's start-up) are left out of the count.
+    """
+    received = np.asarray(received, dtype=np.uint8)
+    offsets, _ = lane_order(received, sent, max_latency)
+    lanes, count = received.shape
+    base = int(offsets.min())
+    first_word = max(0, -(-(first_bit - base) // lanes))
+    if first_word >= count:
+        raise BenchError("no word is left after the transmitter's start-up")
+    words_kept = np.arange(first_word, count)
+    expected = set(range(base, base + lanes))
+    consistent = set(offsets.tolist()) == expected
+    errors, seen = 0, set()
+    for lane, offset in enumerate(offsets):
+        picks = lanes * words_kept + offset
+        wrong = int(np.count_nonzero(sent[picks] != received[lane, words_kept]))
+        if not consistent and (offset in seen or offset not in expected):
+            wrong = words_kept.size
+        seen.add(int(offset))
+        errors += wrong
+    return {"errors": errors, "bits": lanes * words_kept.size, "offsets": offsets.tolist(),
+            "consistent": consistent}
+
+
+# ---------------------------------------------------------------------------
+# Eyes and clock phase
+# ---------------------------------------------------------------------------
+
+def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
+    """Vertical opening of one sub-eye of a shifted duobinary signal.
+
+    symbols are the duobinary levels 0, 1, 2 in order; symbol n is centred near
+    first + n * unit. For the upper sub-eye the opening lies between the samples of
+    level 2 and level 1, for the lower one between level 1 and level 0. The best
+    phase over one unit is taken, and the opening may be negative.
+    """
+    symbols = np.asarray(symbols)
+    if symbols.size < 8:
+        raise BenchError("a sub-eye needs eight symbols or more")
+    if not set(np.unique(symbols)) <= {0, 1, 2}:
+        raise BenchError("duobinary symbols must be 0, 1 or 2")
+    high, low = (2, 1) if upper else (1, 0)
+    if not (np.any(symbols == high) and np.any(symbols == low)):
+        raise BenchError("the symbols hold no pair of levels for this sub-eye")
+    best = -np.inf
+    for shift in (np.arange(phases) / phases - 0.5) * unit:
+        instants = first + shift + unit * np.arange(symbols.size)
+        inside = (instants >= time[0]) & (instants <= time[-1])
+        values = np.interp(instants[inside], time, signal)
+        picked = symbols[inside]
+        if not (np.any(picked == high) and np.any(picked == low)):
+            continue
+        best = max(best, values[picked == high].min() - values[picked == low].max())
+    if not np.isfinite(best):
+        raise BenchError("no sampling phase saw both levels of the sub-eye")
+    return best
+
+
+def symbol_alignment(time, signal, symbols, start, unit, threshold_level, search):
+    """Time of symbol 0 at a comparator's input, from the sign of the waveform.
+
+    The comparator decides symbol >= threshold_level (2 for the upper one, 1 for
+    the lower). Candidate times are start + k * unit / 8 for k below search; the
+    one whose decisions match the symbols best is returned.
+    """
+    symbols = np.asarray(symbols)
+    wanted = symbols >= threshold_level
+    scores = []
+    for step in range(search):
+        instants = start + step * unit / 8 + unit * np.arange(symbols.size)
+        if instants[-1] > time[-1]:
+            break
+        decided = np.interp(instants, time, signal) > 0
+        scores.append(int(np.count_nonzero(decided == wanted)))
+    if not scores:
+        raise BenchError("the waveform is too short to align the symbols")
+
+    # middle of the longest run of best steps, so the time sits mid-eye
+    scores = np.array(scores)
+    best = np.flatnonzero(scores == scores.max())
+    runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
+    longest = max(runs, key=len)
+    middle = (longest[0] + longest[-1]) / 2
+    return start + middle * unit / 8, int(scores.max())
+
+
+def phase(times, unit):
+    """Circular mean of event times modulo one unit, in [0, unit)."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise BenchError("no event to take a phase from")
+    angle = 2 * np.pi * times / unit
+    mean = np.angle(np.mean(np.exp(1j * angle)))
+    return (mean % (2 * np.pi)) * unit / (2 * np.pi)
+
+
+def wrap(value, unit):
+    """Value folded into [-unit/2, unit/2)."""
+    return (value + unit / 2) % unit - unit / 2
+
+
+def clock_offset(data_crossings, clock_crossings, unit):
+    """Offset of the clock crossings from the eye centre, in units (signed)."""
+    centre = phase(data_crossings, unit) + unit / 2
+    return wrap(phase(clock_crossings, unit) - centre, unit) / unit
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise BenchError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
+# ---------------------------------------------------------------------------
+# Devices and supplies
+# ---------------------------------------------------------------------------
+
+def average_power(time, current, voltage, start, stop):
+    """Average power delivered by a supply whose source current is given (ngspice sign)."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise BenchError("the power window holds fewer than two points")
+    # ngspice gives a source's current flowing into its positive node
+    return -voltage * np.trapezoid(np.asarray(current)[inside], time[inside]) / (
+        time[inside][-1] - time[inside][0])
+
+
+def largest_difference(vectors, pairs, start):
+    """Largest v(first) - v(second) over all pairs and all times after start."""
+    if not pairs:
+        raise BenchError("no device to scan")
+    time = vectors.get("time")
+    if time is None:
+        raise BenchError("the raw file has no time vector")
+    inside = time >= start
+    peak, where = -np.inf, None
+    for name, (first, second) in pairs.items():
+        for node in (first, second):
+            if node != "0" and node not in vectors:
+                raise BenchError(f"node {node} of {name} was not saved")
+        a = vectors[first][inside] if first != "0" else 0.0
+        b = vectors[second][inside] if second != "0" else 0.0
+        value = float(np.max(a - b))
+        if value > peak:
+            peak, where = value, name
+    return peak, where

@@ -1,0 +1,221 @@
+# ===========================================================================
+# threshold.py             Threshold-stage decks and measurements
+# ===========================================================================
+
+import numpy as np
+
+from homshift import spice
+from homshift.spice import BenchError
+
+CODES       = range(-127, 128)
+STEP_MV     = 1.32           # design step at the pads
+IREF        = "50u"
+STAGE       = "xstage"
+BITS        = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+
+# Inner nets of threshold_stage read by the benches
+COLLECTORS  = {"p": "cfp", "n": "cfn"}
+TAILS       = ["dp", "dn"]
+SINKS       = [f"s{bit}{side}" for side in "pn" for bit in range(7)] + ["sfp", "sfn"]
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def code_levels(code, vdd):
+    """Static levels of sign and b6..b0 for a code, by source name."""
+    if not -127 <= code <= 127 or int(code) != code:
+        raise BenchError(f"code {code} is outside -127 to 127")
+    magnitude = abs(int(code))
+    levels = {"sign": vdd if code < 0 else 0.0}
+    for bit in range(7):
+        levels[f"b{bit}"] = vdd if (magnitude >> bit) & 1 else 0.0
+    return levels
+
+
+def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib"):
+    """Instance line of the stage with its code nets named after the bits."""
+    return (f"X{STAGE[1:]} {inp} {inn} {outp} {outn} " + " ".join(BITS)
+            + f" {vcc} {vdd} {vss} {ib} threshold_stage")
+
+
+def code_sources():
+    return "\n".join(f"V{name:<6} {name:<5} 0 dc 0" for name in BITS)
+
+
+def code_alters(code, vdd):
+    return [f"alter v{name} dc={level}" for name, level in code_levels(code, vdd).items()]
+
+
+def inner(net):
+    return f"v({STAGE}.{net})"
+
+
+def window(code, step_mv=STEP_MV):
+    """Pad-referred sweep (start, stop) in volts around a code's expected threshold."""
+    centre = code * step_mv * 1e-3
+    half = 12e-3 + 0.3 * abs(centre)
+    return centre - half, centre + half
+
+
+# ---------------------------------------------------------------------------
+# Sweeps
+# ---------------------------------------------------------------------------
+
+def sweep_vectors(path, names):
+    """Sweep input and the named vectors of one DC raw file."""
+    try:
+        vectors = spice.read_raw(path)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    if "v(v-sweep)" in vectors:
+        sweep = vectors["v(v-sweep)"]
+    elif "v-sweep" in vectors:
+        sweep = vectors["v-sweep"]
+    else:
+        raise BenchError(f"{path} holds no sweep vector")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return np.real(sweep), {name: np.real(vectors[name]) for name in names}
+
+
+def ac_vectors(path, names):
+    """Frequency and the named complex vectors of one AC raw file."""
+    try:
+        vectors = spice.read_raw(path)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    missing = [name for name in ["frequency"] + names if name not in vectors]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return np.real(vectors["frequency"]), {name: vectors[name] for name in names}
+
+
+def zero_crossing(x, y):
+    """Input at which y crosses zero, by linear interpolation; exactly one crossing."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size:
+        raise BenchError("a zero crossing needs matching sweeps of two points or more")
+    if not np.all(np.isfinite(y)):
+        raise BenchError("the swept output holds a value that is not finite")
+    sign = np.sign(y)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    zeros = np.nonzero(sign == 0)[0]
+    if changes.size + zeros.size == 0:
+        raise BenchError(f"the output does not cross zero between {x[0]:.4g} and {x[-1]:.4g}")
+    if changes.size > 1 or zeros.size > 1 or (changes.size and zeros.size):
+        raise BenchError("the output crosses zero more than once in the sweep")
+    if zeros.size:
+        return float(x[zeros[0]])
+    at = changes[0]
+    return float(x[at] - y[at] * (x[at + 1] - x[at]) / (y[at + 1] - y[at]))
+
+
+def value_at(x, y, point):
+    """Linear interpolation of a sweep at a point inside it."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    order = np.argsort(x)
+    if not x[order][0] <= point <= x[order][-1]:
+        raise BenchError(f"{point:.4g} lies outside the sweep {x.min():.4g} to {x.max():.4g}")
+    return float(np.interp(point, x[order], y[order]))
+
+
+# ---------------------------------------------------------------------------
+# Figures over the codes
+# ---------------------------------------------------------------------------
+
+def step_fit(codes, thresholds):
+    """Least-squares slope of threshold against code."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size < 2 or codes.size != thresholds.size:
+        raise BenchError("the step fit needs matching codes and thresholds, two or more")
+    if np.ptp(codes) == 0:
+        raise BenchError("the step fit needs more than one distinct code")
+    return float(np.polyfit(codes, thresholds, 1)[0])
+
+
+def nonmonotonic_steps(codes, thresholds):
+    """Steps between neighbouring codes, in code order, whose threshold does not rise."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size < 2 or codes.size != thresholds.size:
+        raise BenchError("the monotonic count needs matching codes and thresholds, two or more")
+    order = np.argsort(codes, kind="stable")
+    if np.any(np.diff(codes[order]) == 0):
+        raise BenchError("a code appears twice")
+    return int(np.sum(np.diff(thresholds[order]) <= 0))
+
+
+def spread_pct(currents):
+    """(largest - least) / mean of one follower's current over the codes, in percent."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2:
+        raise BenchError("a spread needs two values or more")
+    mean = currents.mean()
+    if not np.isfinite(mean) or mean <= 0:
+        raise BenchError("a follower's current is not positive")
+    return float(100.0 * np.ptp(currents) / mean)
+
+
+def worst_spread_pct(followers):
+    """Worse spread of several followers, with the follower that sets it."""
+    if not followers:
+        raise BenchError("no follower current to judge")
+    spreads = {name: spread_pct(values) for name, values in followers.items()}
+    name = max(spreads, key=spreads.get)
+    return name, spreads[name]
+
+
+def bandwidth(frequency, response):
+    """-3 dB frequency against the first point; the response must fall through it."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 3 or frequency.size != magnitude.size:
+        raise BenchError("a bandwidth needs matching frequency and response vectors")
+    if not magnitude[0] > 0:
+        raise BenchError("a bandwidth needs a nonzero low-frequency gain")
+    limit = magnitude[0] / np.sqrt(2.0)
+    above = np.nonzero(magnitude >= limit)[0]
+    last = above[-1]
+    if last == magnitude.size - 1:
+        raise BenchError(f"the response stays within 3 dB up to {frequency[-1]:.3g} Hz")
+    fraction = (magnitude[last] - limit) / (magnitude[last] - magnitude[last + 1])
+    logs = np.log10(frequency[last:last + 2])
+    return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+
+
+def spread_of(values):
+    """(largest - least) / least, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not values.min() > 0:
+        raise BenchError("a spread needs two positive values or more")
+    return float(100.0 * np.ptp(values) / values.min())
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def by_code(vectors, codes, points):
+    """Split the vectors of a nested sweep (inner window, outer code) into one table per code."""
+    if "v(code)" not in vectors:
+        raise BenchError("the nested sweep lacks v(code)")
+    size = len(codes) * points
+    for name, values in vectors.items():
+        if len(values) != size:
+            raise BenchError(f"{name} holds {len(values)} points, not {len(codes)} x {points}")
+    table = {}
+    for index, code in enumerate(codes):
+        rows = slice(index * points, (index + 1) * points)
+        held = np.asarray(vectors["v(code)"][rows], dtype=float)
+        if np.any(np.abs(held - code) > 1e-6):
+            raise BenchError(f"points {rows.start} to {rows.stop - 1} do not all hold code {code}")
+        table[code] = {name: np.asarray(values[rows], dtype=float) for name, values in vectors.items()}
+    return table

@@ -1,0 +1,249 @@
+# ===========================================================================
+# test_measure.py          Tests of the lane measurements
+# ===========================================================================
+
+import numpy as np
+import pytest
+
+from homshift import measure, netlist
+from homshift.spice import BenchError, read_raw
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=np.uint8)
+
+
+# ---------------------------------------------------------------------------
+# Crossings and sampling
+# ---------------------------------------------------------------------------
+
+def test_crossings_known_times_and_edges():
+    time = np.linspace(0, 1e-9, 997)
+    signal = np.cos(2 * np.pi * 2e9 * time)
+    rising = measure.crossings(time, signal, 0.0, +1)
+    falling = measure.crossings(time, signal, 0.0, -1)
+    assert np.allclose(rising, [375e-12, 875e-12], atol=1e-13)
+    assert np.allclose(falling, [125e-12, 625e-12], atol=1e-13)
+
+
+def test_crossings_reject_bad_direction_and_length():
+    with pytest.raises(BenchError):
+        measure.crossings([0, 1], [0, 1], 0.5, 0)
+    with pytest.raises(BenchError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5, 1)
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(BenchError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+# ---------------------------------------------------------------------------
+# Lane order and comparison
+# ---------------------------------------------------------------------------
+
+def lanes_from(sent, latency, count, order=range(8)):
+    return np.array([[sent[8 * j + latency + lane] for j in range(count)] for lane in order])
+
+
+def test_compare_finds_latency_and_counts_no_error():
+    sent = prbs7(400)
+    result = measure.compare(lanes_from(sent, 13, 20), sent, 64)
+    assert result["errors"] == 0 and result["bits"] == 160 and result["consistent"]
+    assert result["offsets"] == list(range(13, 21))
+
+
+def test_compare_counts_flipped_bits():
+    sent = prbs7(400)
+    received = lanes_from(sent, 5, 20)
+    received[3, 7] ^= 1
+    received[6, 2] ^= 1
+    assert measure.compare(received, sent, 64)["errors"] == 2
+
+
+def test_compare_swapped_lanes_are_found_as_another_order():
+    sent = prbs7(400)
+    order = [0, 1, 3, 2, 4, 5, 6, 7]
+    result = measure.compare(lanes_from(sent, 5, 20, order), sent, 64)
+    assert result["errors"] == 0 and result["offsets"][2] == 8 and result["offsets"][3] == 7
+
+
+def test_compare_duplicate_lane_counts_as_errors():
+    sent = prbs7(400)
+    received = lanes_from(sent, 5, 20)
+    received[4] = received[3]
+    result = measure.compare(received, sent, 64)
+    assert not result["consistent"] and result["errors"] >= 20
+
+
+def test_compare_stuck_lane_fails():
+    sent = prbs7(400)
+    received = lanes_from(sent, 5, 20)
+    received[0] = 0
+    assert measure.compare(received, sent, 64)["errors"] > 0
+
+
+def test_compare_leaves_out_start_up_words():
+    sent = prbs7(400)
+    received = lanes_from(sent, 5, 20)
+    received[2, 0] ^= 1
+    assert measure.compare(received, sent, 64)["errors"] == 1
+    result = measure.compare(received, sent, 64, first_bit=16)
+    assert result["errors"] == 0 and result["bits"] == 8 * 18
+
+
+def test_compare_start_up_longer_than_run_fails():
+    sent = prbs7(400)
+    with pytest.raises(BenchError):
+        measure.compare(lanes_from(sent, 5, 4), sent, 64, first_bit=100)
+
+
+def test_compare_empty_input_fails():
+    with pytest.raises(BenchError):
+        measure.compare(np.zeros((8, 0)), prbs7(100), 10)
+
+
+# ---------------------------------------------------------------------------
+# Sub-eye and clock offset
+# ---------------------------------------------------------------------------
+
+def duobinary_wave(levels, unit, first, points=20):
+    symbols = np.array(levels)
+    time = first + unit * (np.arange(symbols.size * points) / points - 0.5)
+    index = np.clip(np.round((time - first) / unit).astype(int), 0, symbols.size - 1)
+    return time, symbols[index]
+
+
+def test_sub_eye_known_opening_both_orders():
+    unit = 100e-12
+    bits = prbs7(200)
+    symbols = bits[1:] + bits[:-1]
+    values = {0: -0.30, 1: -0.04, 2: 0.06}
+    time, symbol_wave = duobinary_wave(symbols, unit, 1e-9)
+    wave = np.vectorize(values.get)(symbol_wave).astype(float)
+    upper = measure.sub_eye(time, wave, symbols, 1e-9, unit, upper=True)
+    lower = measure.sub_eye(time, wave, symbols, 1e-9, unit, upper=False)
+    assert upper == pytest.approx(0.10, abs=1e-6)
+    assert lower == pytest.approx(0.26, abs=1e-6)
+    assert measure.worst([upper, lower]) == lower
+    assert min(upper, lower) == upper and min(lower, upper) == upper
+
+
+def test_sub_eye_rejects_bad_symbols():
+    with pytest.raises(BenchError):
+        measure.sub_eye(np.arange(10.0), np.zeros(10), [0, 3] * 5, 0, 1, True)
+
+
+def test_symbol_alignment_finds_delay():
+    unit = 100e-12
+    bits = prbs7(150)
+    symbols = bits[1:] + bits[:-1]
+    delay = 1.3e-9
+    time, symbol_wave = duobinary_wave(symbols, unit, delay)
+    wave = np.where(symbol_wave >= 2, 0.1, -0.1)
+    first, score = measure.symbol_alignment(time, wave, symbols, 1.0e-9, unit, 2, 40)
+    assert first == pytest.approx(delay, abs=unit / 4)
+    assert score == symbols.size - 1 or score == symbols.size
+
+
+def test_clock_offset_sign_and_size():
+    unit = 100e-12
+    data = np.arange(20) * unit + 10e-12
+    clock = np.arange(20) * unit + 10e-12 + 50e-12 + 20e-12
+    assert measure.clock_offset(data, clock, unit) == pytest.approx(0.2, abs=1e-6)
+    clock = np.arange(20) * unit + 10e-12 + 50e-12 - 20e-12
+    assert measure.clock_offset(data, clock, unit) == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_worst_keeps_sign_both_orders():
+    assert measure.worst([0.1, -0.3]) == -0.3
+    assert measure.worst([-0.3, 0.1]) == -0.3
+    with pytest.raises(BenchError):
+        measure.worst([])
+
+
+def test_average_power_known_answer():
+    time = np.linspace(0, 1e-9, 101)
+    current = -np.full_like(time, 0.1)
+    assert measure.average_power(time, current, 3.3, 0, 1e-9) == pytest.approx(0.33)
+
+
+# ---------------------------------------------------------------------------
+# VCE scan
+# ---------------------------------------------------------------------------
+
+CELLS = """
+.subckt pair a b out vcc vss
+xq1 c1 a e vss npn13g2 nx=1
+xq2 out b e vss npn13g2 nx=1
+xr c1 vcc vss rsil w=1u l=1u
+.ends
+.subckt top in1 in2 out vcc vss
+xp in1 in2 out vcc vss pair
+xq3 vcc out mid vss npn13G2 Nx=2
+.ends
+"""
+
+
+def test_devices_resolve_hierarchy():
+    library = netlist.subcircuits(CELLS)
+    found = netlist.devices(library, "top", "xrx", ["a", "b", "y", "vcc", "0"], "npn13g2")
+    assert found["xrx.xp.xq1"] == ["xrx.xp.c1", "a", "xrx.xp.e", "0"]
+    assert found["xrx.xp.xq2"] == ["y", "b", "xrx.xp.e", "0"]
+    assert found["xrx.xq3"] == ["vcc", "y", "xrx.mid", "0"]
+
+
+def test_devices_port_count_mismatch_fails():
+    library = netlist.subcircuits(CELLS)
+    with pytest.raises(BenchError):
+        netlist.devices(library, "top", "xrx", ["a", "b"], "npn13g2")
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(BenchError):
+        netlist.subcircuits(".subckt a x y\nxq x y z 0 npn13g2\n")
+
+
+def test_largest_difference_picks_worst_both_orders():
+    time = np.linspace(0, 1, 11)
+    vectors = {"time": time, "c1": np.full(11, 2.0), "e1": np.full(11, 1.0),
+               "c2": np.full(11, 2.5), "e2": np.full(11, 1.2)}
+    pairs = {"q1": ("c1", "e1"), "q2": ("c2", "e2")}
+    assert measure.largest_difference(vectors, pairs, 0) == (pytest.approx(1.3), "q2")
+    pairs = {"q2": ("c2", "e2"), "q1": ("c1", "e1")}
+    assert measure.largest_difference(vectors, pairs, 0) == (pytest.approx(1.3), "q2")
+
+
+def test_largest_difference_missing_node_fails():
+    vectors = {"time": np.zeros(3), "c1": np.zeros(3)}
+    with pytest.raises(BenchError):
+        measure.largest_difference(vectors, {"q1": ("c1", "e1")}, 0)
+
+
+# ---------------------------------------------------------------------------
+# Raw files
+# ---------------------------------------------------------------------------
+
+def test_raw_missing_and_garbled_fail(tmp_path):
+    with pytest.raises(BenchError):
+        read_raw(tmp_path / "none.raw")
+    garbled = tmp_path / "bad.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(BenchError):
+        read_raw(garbled)
+
+
+def test_raw_round_trip(tmp_path):
+    header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+              "Binary:\n")
+    body = np.array([[0, 1], [1, 2], [2, 4]], dtype="<f8").tobytes()
+    path = tmp_path / "ok.raw"
+    path.write_bytes(header.encode() + body)
+    vectors = read_raw(path)
+    assert np.allclose(vectors["v(a)"], [1, 2, 4])
