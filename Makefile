@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel lane cmos_tree threshold tstage lane-behavioural clean
+.PHONY: setup check test signoff tables channel lane channel-bench cmos_tree threshold tstage latch_cold clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -41,11 +41,14 @@ channel:
 # Single benches at the typical corner
 # ---------------------------------------------------------------------------
 
-lane channel-bench cmos_tree threshold tstage:
+lane cmos_tree threshold tstage:
 	signoff sim signoff/homshift.toml $@ --corner typical
 
-lane-behavioural:
-	$(PYTHON) benches/link.py lane --behavioural build/lane-behavioural
+channel-bench:
+	signoff sim signoff/homshift.toml channel
+
+latch_cold:
+	signoff sim signoff/homshift.toml latch_cold --corner cold
 
 clean:
 	rm -rf build

@@ -29,6 +29,9 @@ Vcc    vcc   0 {vcc}
 Vref   vref  0 {vcc}
 Iref   vref  iref 50u
 Xbias  iref ib vcm vref 0 bias
+* The bias cell's common-mode follower leaves the operating point unsolved
+* without a start near its working point.
+.nodeset v(vcm)={vcm} v(ib)=0.95
 
 * C-level clock from a follower like the clock buffer's, 2.5 mA at Nx=1
 Vckp   sckp  0 {clock_plus}
@@ -88,7 +91,7 @@ def build(env):
     mirror = [(t, 2 * vcc - SWING - v) for t, v in data]
     clock_minus = [(t, 2 * vcc - SWING - v) for t, v in clock]
     return DECK.format(head=spice.deck_head("cml_latch headroom at the corner", env),
-                       temp=env["temp"], vcc=vcc, stop=stop,
+                       temp=env["temp"], vcc=vcc, vcm=vcc - 1.3, stop=stop,
                        clock_plus=pwl(clock), clock_minus=pwl(clock_minus),
                        data_plus=pwl(data), data_minus=pwl(mirror),
                        open_high=vcc - 0.9, open_low=vcc - 1.2)

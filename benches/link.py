@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import measure, netlist, spice  # noqa: E402
+from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 from model import transmitter  # noqa: E402
 
@@ -23,26 +23,26 @@ from model import transmitter  # noqa: E402
 
 UNIT        = 100e-12        # 10 Gb/s
 STEP        = 1e-12          # output interval of the transient
-MAX_STEP    = 2e-12          # largest internal time step
+MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
-PRE_BITS    = 40             # bits sent in the clock-phase run
-FIRST_BIT   = 16             # bits whose intersymbol interference reaches back before the start
-MAX_LATENCY = 120            # bits from a bit's arrival at the pads to the converter outputs
-RESET_END   = 2.0e-9
+WORDS       = 17             # 8-bit words compared at the converter outputs
+FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
+PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
+MAX_LATENCY = 64             # bits searched for each lane's offset
+RESET_START = 20e-12         # reset rises after the operating point, which it would saturate
+RESET_END   = 0.8e-9
 STEP_MV     = 1.32           # design step of the threshold DAC at the pads
 CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
-FIRST_ARRIVAL = 3e-9         # bit 0 at the pads, after the lane's power-up
+FIRST_ARRIVAL = 1e-9         # bit 0 at the pads
 WAVE_STEP   = 2e-12          # resampling step of the channel's output
-SUPPLY_RAMP = 0.5e-9
 IREF        = 50e-6
 CODE_SOURCE = 1e3            # ohms behind each static code level
 
 LEVELS = ["lane/cml_flipflop.sp", "lane/cml_demux.sp", "lane/lane.sp"]
 CHANNEL = ROOT / "channel" / "channel.sp"
-BEHAVIOURAL = ROOT / "lane" / "behavioural.sp"
 
 
 # ---------------------------------------------------------------------------
@@ -89,15 +89,16 @@ def clock_points(delay, stop, sign, common_mode):
 def bench_sources(env, wave, clock_delay, codes, start, nodes):
     vcc, vdd = env["vcc"], env["vdd"]
     text = [
-        "* supplies, ramped from zero",
-        f"vvcc vccs 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vcc})", "rvcc vccs vcc 0.05",
-        f"vvdd vdds 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})", "rvdd vdds vdd 0.05",
+        "* supplies",
+        f"vvcc vccs 0 {vcc}", "rvcc vccs vcc 0.05",
+        f"vvdd vdds 0 {vdd}", "rvdd vdds vdd 0.05",
         "",
         "* reference current, from vcc through a high source impedance",
         f"iref vcc iref {IREF}", "rref vcc iref 1g",
         "",
         "* divider reset",
-        f"vrst rsts 0 pwl(0 {vdd} {RESET_END:.3e} {vdd} {RESET_END + 20e-12:.3e} 0)",
+        f"vrst rsts 0 pwl(0 0 {RESET_START:.3e} {vdd} {RESET_END:.3e} {vdd} "
+        f"{RESET_END + 20e-12:.3e} 0)",
         "rrst rsts rst 1k",
         "",
         "* threshold codes",
@@ -116,8 +117,9 @@ def bench_sources(env, wave, clock_delay, codes, start, nodes):
                                           for time, value in wave[f"pad_{side}"]]
         out += pwl(f"vpad{side}", f"pads{side}", "0", points)
         out += f"rpad{side} pads{side} pad{side} 50\n"
-    out += "\n* the bias line's capacitance would take microseconds to charge\n"
-    out += f".ic v({nodes['ib']})={start['ib']:.5f}\n"
+    out += "\n* operating-point guesses from the blocks alone\n"
+    out += "".join(f".nodeset v({node})={value:.5f}\n"
+                   for node, value in sorted(start["nodesets"].items()))
     return out
 
 
@@ -160,15 +162,14 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
     body = bench_sources(env, wave, clock_delay, codes, start, nodes)
     body += TOPS[top]["line"] + "\n"
 
-    # The lane powers up from zero. Its operating point with every latch
-    # held did not converge, and the channel's delay leaves the time to settle.
     control = "\n".join([
         ".control",
         "set num_threads=1",
         "set filetype=binary",
         f"save {saves} i(vvcc) i(vvdd)",
-        f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e} uic",
+        f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
         "write lane.raw",
+        "rusage totiter traniter tranpoints trantime",
         "quit",
         ".endc",
         ".end",
@@ -176,20 +177,54 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
     return "\n".join(head) + "\n\n" + body + "\n" + control + "\n"
 
 
-def start_values(env, cells, folder):
-    """Bias line, pad common mode and clock input common mode from a small operating point."""
-    deck = "\n".join([
-        "* homshift lane start values",
-        f".include {env['header']}", f".include {cells}",
-        f"vvcc vcc 0 {env['vcc']}", f"vvdd vdd 0 {env['vdd']}",
-        f"iref vcc iref {IREF}", "rref vcc iref 1g",
-        "xbias iref ib vcm vcc 0 bias",
-        "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
-        ".control", "set num_threads=1", "op",
-        "print v(ib) v(vcm) v(clkp)", "quit", ".endc", ".end", ""])
-    log = spice.run(deck, folder, "start")
-    found = spice.measures(log, ["v(ib)", "v(vcm)", "v(clkp)"])
-    return {"ib": found["v(ib)"], "vcm": found["v(vcm)"], "clock_cm": found["v(clkp)"]}
+def start_values(env, cells, folder, codes, top):
+    """Operating-point guesses for the lane from its analog blocks alone.
+
+    The bias cell's follower, the threshold stages and the converters each
+    start their operating point with a NaN in the HBT temperature at the first
+    iteration, which stops the whole lane's operating point. Their node
+    voltages, solved alone, guide it.
+    """
+    vcc, vdd = env["vcc"], env["vdd"]
+    lines = ["* homshift lane start values",
+             f".include {env['header']}", f".include {cells}",
+             f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}",
+             f"iref vcc iref {IREF}", "rref vcc iref 1g",
+             "xbias iref ib vcm vcc 0 bias",
+             "xbuf vcm vcm bufp bufn vcc 0 ib input_buffer",
+             "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
+             f"vsp sp 0 {vcc}", f"vsn sn 0 {vcc - 0.3}",
+             "xcon sp sn 0 q out vcc vdd 0 ib cml_to_cmos"]
+    for prefix, code in (("u", codes["upper"]), ("l", codes["lower"])):
+        names = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
+        lines += [f"v{name} {name} 0 {level}" for name, level in zip(names, code_levels(code, vdd))]
+        lines.append(f"xts{prefix} bufp bufn t{prefix}p t{prefix}n {' '.join(names)} "
+                     f"vcc vdd 0 ib threshold_stage")
+    lines += [".control", "set num_threads=1", "op", "set filetype=binary", "write start.raw all",
+              "quit", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, "start")
+    values = {name[2:-1]: float(vector[0]) for name, vector in
+              spice.read_raw(Path(folder) / "start.raw").items() if name.startswith("v(")}
+    for name in ("ib", "vcm", "clkp"):
+        if name not in values:
+            raise BenchError(f"the start run gave no value for {name}")
+
+    # map each block's nodes onto its instances in the lane
+    nodes = node_names(top)
+    front = nodes["vcm"].rsplit(".", 1)[0]
+    converters = [f"{TOPS[top]['clock']}.xcon{lane}" for lane in range(LANES)] + \
+        [f"{TOPS[top]['clock']}.xconck"] if TOPS[top]["clock"] else []
+    targets = {"xbias": [f"{front}.xbias"], "xbuf": [f"{front}.xbuf"],
+               "xclk": [f"{front}.xclk"], "xtsu": [f"{front}.xtsu"],
+               "xtsl": [f"{front}.xtsl"], "xcon": converters}
+    nodesets = {nodes["ib"]: values["ib"], nodes["vcm"]: values["vcm"], "iref": values["iref"],
+                f"{front}.bufp": values["bufp"], f"{front}.bufn": values["bufn"]}
+    for name, value in values.items():
+        block, _, inner = name.partition(".")
+        for path in targets.get(block, []) if inner else []:
+            nodesets[f"{path}.{inner}"] = value
+    return {"ib": values["ib"], "vcm": values["vcm"], "clock_cm": values["clkp"],
+            "nodesets": nodesets}
 
 
 # ---------------------------------------------------------------------------
@@ -293,11 +328,11 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
 
     # bits at the converter outputs
     outputs = [vectors[f"v(q{lane})"] for lane in range(LANES)]
-    received = measure.words(time, outputs, vectors["v(ckout)"], env["vdd"], start_time)
-    usable = (wave["sent"].size - MAX_LATENCY) // LANES
-    if received.shape[1] < usable:
-        raise BenchError(f"only {received.shape[1]} words reached the outputs, not {usable}")
-    comparison = measure.compare(received[:, :usable], wave["sent"], MAX_LATENCY, FIRST_BIT)
+    received = measure.words(time, outputs, vectors["v(ckout)"], env["vdd"],
+                             start_time + PIPELINE)
+    if received.shape[1] < WORDS:
+        raise BenchError(f"only {received.shape[1]} words reached the outputs, not {WORDS}")
+    comparison = measure.compare(received[:, :WORDS], wave["sent"], MAX_LATENCY, FIRST_BIT)
 
     eyes = sub_eyes(vectors, nodes, wave, start_time)
     offsets = clock_offsets(vectors, nodes, start_time)
@@ -332,33 +367,99 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
+DELAY_LEVEL = 0.11           # pad level of the delay run's square wave, volts differential
+DELAY_HALF  = 400e-12        # its half period
+
+
+def block_delays(env, cells, folder, codes, start):
+    """Data delay from the pads to the latch inputs, and clock delay to the latch clock.
+
+    The front end runs alone, loaded as in the lane, with a square wave of
+    +-DELAY_LEVEL at the pads and the 5 GHz clock from its source. The data
+    delay is taken from each pad crossing of a comparator's threshold to its
+    limiting amplifier's output crossing, the clock delay from the source's
+    crossings to the latch clock's.
+    """
+    thresholds = {"upper": codes["upper"] * STEP_MV * 1e-3, "lower": codes["lower"] * STEP_MV * 1e-3}
+    stop = 6 * DELAY_HALF
+    edges = [DELAY_HALF * (index + 1) for index in range(5)]
+    points = [(0.0, -DELAY_LEVEL)]
+    for index, edge in enumerate(edges):
+        old, new = (-DELAY_LEVEL, DELAY_LEVEL) if index % 2 == 0 else (DELAY_LEVEL, -DELAY_LEVEL)
+        points += [(edge - CLOCK_EDGE / 2, old), (edge + CLOCK_EDGE / 2, new)]
+    # open-circuit volts, halved by the source and the termination
+    wave = {"pad_p": [(time, value) for time, value in points[1:]],
+            "pad_n": [(time, -value) for time, value in points[1:]]}
+    clock_source = 50e-12
+    deck = lane_deck(env, cells, {"pad_p": wave["pad_p"], "pad_n": wave["pad_n"]}, clock_source,
+                     codes, dict(start, stop=stop), {}, "lane_front")
+    deck = deck.replace("xrx padp", "xload c5p c5n dlp dln dlbp dlbn 0 vcc 0 ib cml_divider\nxrx padp")
+    deck = deck.replace("save ", "save v(ckps) v(ckns) ")
+    spice.run(deck, folder, "delays")
+    raw = Path(folder) / "delays.raw"
+    (Path(folder) / "lane.raw").rename(raw)
+    vectors = spice.read_raw(raw)
+    time = vectors["time"]
+    nodes = node_names("lane_front")
+    pad = vectors["v(padp)"] - vectors["v(padn)"]
+
+    data = []
+    for name, (a, b) in (("upper", ("lup", "lun")), ("lower", ("llp", "lln"))):
+        crossings = measure.crossings(time, pad, thresholds[name], +1), \
+            measure.crossings(time, pad, thresholds[name], -1)
+        output = differential(vectors, nodes[a], nodes[b])
+        for direction, at_pads in zip((+1, -1), crossings):
+            at_latch = measure.crossings(time, output, 0.0, direction)
+            for instant in at_pads[at_pads > DELAY_HALF / 2]:
+                later = at_latch[at_latch > instant]
+                if later.size == 0 or later[0] - instant > DELAY_HALF:
+                    raise BenchError(f"the {name} comparator did not follow a pad edge at "
+                                     f"{instant * 1e12:.0f} ps")
+                data.append(later[0] - instant)
+    source = vectors["v(ckps)"] - vectors["v(ckns)"]
+    latch = differential(vectors, nodes["c5p"], nodes["c5n"])
+    clock = []
+    for direction in (+1, -1):
+        at_source = measure.crossings(time, source, 0.0, direction)
+        at_latch = measure.crossings(time, latch, 0.0, direction)
+        for instant in at_source[at_source > DELAY_HALF]:
+            later = at_latch[at_latch > instant]
+            if later.size == 0 or later[0] - instant > UNIT:
+                raise BenchError("the latch clock did not follow the source clock")
+            clock.append(later[0] - instant)
+    if len(data) < 8 or len(clock) < 8:
+        raise BenchError("the delay run gave too few edges")
+    return float(np.mean(data)), float(np.mean(clock))
+
+
 def lane(env, cells, folder):
     seed = int(env["seed"])
-    start = start_values(env, cells, folder)
     wave = transmission(seed, BITS, folder)
     codes = threshold_codes(wave["fit"])
     arrival = wave["times"][FIRST_BIT]
 
-    # clock phase from a short front-end run: eye centre at the latch inputs
-    # less the clock path, both measured on the transistors
-    trial = arrival % (2 * UNIT)
-    short = dict(start, stop=arrival + PRE_BITS * UNIT)
-    vectors, _ = simulate(env, cells, wave, trial, codes, short,
-                          hbt_terminals(cells, "lane_front"), folder, "phase", "lane_front")
-    measured = np.mean(clock_offsets(vectors, node_names("lane_front"), arrival))
-    clock_delay = (trial - measured * UNIT) % (2 * UNIT)
+    # the latch clock crosses where the pads' best sample arrives at the latches
+    front = start_values(env, cells, folder, codes, "lane_front")
+    data_delay, clock_path = block_delays(env, cells, folder, codes, front)
+    clock_delay = (arrival + data_delay - clock_path) % (2 * UNIT)
 
     hbts = hbt_terminals(cells, "lane")
-    words = (BITS - MAX_LATENCY) // LANES
-    full = dict(start, stop=arrival + (words + 3) * LANES * UNIT)
-    vectors, cpu = simulate(env, cells, wave, clock_delay, codes, full, hbts, folder,
-                            "lane", "lane")
+    start = start_values(env, cells, folder, codes, "lane")
+    stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
+    vectors, cpu = simulate(env, cells, wave, clock_delay, codes, dict(start, stop=stop), hbts,
+                            folder, "lane", "lane")
     result = figures(vectors, wave, env, hbts, node_names("lane"), arrival)
-    simulated_bits = full["stop"] / UNIT
+
+    # The tree's own run holds the ten converters again, so their 1.2 V share
+    # is counted twice and the energy errs high.
+    tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
+    energy = (result["power_w"] + tree_vdd_mw * 1e-3) * UNIT * 1e12
 
     print(f"code_upper = {codes['upper']}")
     print(f"code_lower = {codes['lower']}")
-    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"data_delay_ps = {data_delay * 1e12:.2f}")
+    print(f"clock_delay_ps = {clock_path * 1e12:.2f}")
+    print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
@@ -368,7 +469,9 @@ def lane(env, cells, folder):
     print(f"clock_offset_ui = {measure.worst(result['clock_offsets_ui']):.4f}")
     print(f"vce_max_v = {result['vce_max_v']:.4f}")
     print(f"lane_power_mw = {result['power_w'] * 1e3:.2f}")
-    print(f"cpu_s_per_bit = {cpu / simulated_bits:.3f}")
+    print(f"tree_vdd_power_mw = {tree_vdd_mw:.2f}")
+    print(f"energy_pj_per_bit = {energy:.2f}")
+    print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return result
 

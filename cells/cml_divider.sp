@@ -2,8 +2,8 @@
 * cml_divider.sp          HBT CML divide-by-two with reset
 * ===========================================================================
 *
-* The master latch is transparent while cp > cn and drives qp/qn through
-* emitter followers. The slave latch drives qbp/qbn half an input period later.
+* The master latch is transparent while cp > cn. Its load nodes are qbp/qbn
+* and drive qp/qn through emitter followers.
 * MOS junction areas are left to the kit's model, which computes as/ad/ps/pd
 * from w and ng.
 
@@ -15,18 +15,18 @@
 
 * loads
 * rsil w=1u l=86.1u: 600 ohm, 300 mV at 0.5 mA (7 ohm/sq)
-Xrmp vcc mp vss rsil w=1u l=86.1u
-Xrmn vcc mn vss rsil w=1u l=86.1u
+Xrmp vcc qbp vss rsil w=1u l=86.1u
+Xrmn vcc qbn vss rsil w=1u l=86.1u
 
 * sampling pair, fed back inverted from the slave
 * Nx=1 at 0.5 mA: fT 245 GHz at typical, ample for a 5 GHz clock
-Xqmd1 mn qbn med vss npn13G2 Nx=1
-Xqmd2 mp qbp med vss npn13G2 Nx=1
+Xqmd1 qbn sn med vss npn13G2 Nx=1
+Xqmd2 qbp sp med vss npn13G2 Nx=1
 
 * regenerative pair
 * Nx=1: same current and density as the sampling pair
-Xqml1 mn mp mel vss npn13G2 Nx=1
-Xqml2 mp mn mel vss npn13G2 Nx=1
+Xqml1 qbn qbp mel vss npn13G2 Nx=1
+Xqml2 qbp qbn mel vss npn13G2 Nx=1
 
 * clock pair
 * Nx=1: carries the whole 0.5 mA tail
@@ -48,18 +48,18 @@ Xmmbl mel ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 
 * loads
 * rsil w=1u l=86.1u: 600 ohm, 300 mV at 0.5 mA (7 ohm/sq)
-Xrsp vcc qbp vss rsil w=1u l=86.1u
-Xrsn vcc qbn vss rsil w=1u l=86.1u
+Xrsp vcc sp vss rsil w=1u l=86.1u
+Xrsn vcc sn vss rsil w=1u l=86.1u
 
 * sampling pair
 * Nx=1 at 0.5 mA: fT 245 GHz at typical
-Xqsd1 qbn mp sed vss npn13G2 Nx=1
-Xqsd2 qbp mn sed vss npn13G2 Nx=1
+Xqsd1 sn qbp sed vss npn13G2 Nx=1
+Xqsd2 sp qbn sed vss npn13G2 Nx=1
 
 * regenerative pair
 * Nx=1: same current and density as the sampling pair
-Xqsl1 qbn qbp sel vss npn13G2 Nx=1
-Xqsl2 qbp qbn sel vss npn13G2 Nx=1
+Xqsl1 sn sp sel vss npn13G2 Nx=1
+Xqsl2 sp sn sel vss npn13G2 Nx=1
 
 * clock pair, driven in antiphase
 * Nx=1: carries the whole 0.5 mA tail
@@ -79,13 +79,13 @@ Xmsbl sel ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 * Reset
 * ---------------------------------------------------------------------------
 
-* While rst is high a sink on qbn outweighs the slave's own tail and holds
-* qbp high, so the master reads a low at every rising clock edge and qp stays
-* low. The clock must run during reset. qbn then falls about 0.8 V below vcc
-* (1.2 V at the slow corner), far below the D-level low, so qbp/qbn must not
+* While rst is high a sink on sn outweighs the slave's own tail and holds
+* sp high, so the master reads a low at every rising clock edge and qp stays
+* low. The clock must run during reset. sn then falls about 0.8 V below vcc
+* (1.2 V at the slow corner), far below the D-level low, so sp/sn must not
 * feed a follower.
 * w=10u l=1u m=16: 0.8 mA on ib, 1.6 times the slave tail
-Xmrs qbn ib rsrc vss sg13_hv_nmos w=10u l=1u ng=1 m=16
+Xmrs sn ib rsrc vss sg13_hv_nmos w=10u l=1u ng=1 m=16
 * lv switch at the foot: gate on the 1.2 V rst and drain below 0.5 V
 * w=40u l=0.13u ng=8: about 20 mV across it at 0.8 mA (cold, vdd 1.14 V)
 Xmrsw rsrc rst vss vss sg13_lv_nmos w=40u l=0.13u ng=8
@@ -102,8 +102,8 @@ Xrfc vcc fc vss rsil w=4u l=39u
 * cap_cmim 26u x 26u: 1 pF, 53 ohm at 3 GHz against the 70 ohm drop
 Xcfc fc vss cap_cmim w=26u l=26u
 * Nx=1 at 1.5 mA: fT 330 GHz
-Xqfp fc mp qp vss npn13G2 Nx=1
-Xqfn fc mn qn vss npn13G2 Nx=1
+Xqfp fc qbp qp vss npn13G2 Nx=1
+Xqfn fc qbn qn vss npn13G2 Nx=1
 * w=10u l=1u m=30: 1.5 mA each, slews 21 clock inputs and the spine by
 * 300 mV in 80 ps
 Xmfp qp ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=30
@@ -112,7 +112,7 @@ Xmfn qn ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=30
 * clock spine to up to 21 latch clock inputs, about 500 um of metal
 Cwqp qp vss 50f
 Cwqn qn vss 50f
-* slave output to its light load, about 50 um of metal
+* master output to the clock converter, about 50 um of metal
 Cwqbp qbp vss 5f
 Cwqbn qbn vss 5f
 

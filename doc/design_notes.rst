@@ -147,6 +147,33 @@ common mode.
 above the output step wrote values of tens of volts past 3.8 ns. The lane
 writes the solver's own time points.
 
+**The lane had no operating point.** ngspice's gmin and source stepping both
+failed on the whole lane, after about 8 minutes, though the front end alone
+converged. At the first iteration the 50 uA reference current drives the
+bias line, which has no DC path until its diode device conducts, to an
+absurd voltage, and every HBT on it reports a NaN temperature that no
+stepping clears. The threshold stages' level shifters and the converters'
+CMOS nets do the same. A power-up transient was no way out, because the bias
+line carries tens of picofarads fed by 50 uA and settles in microseconds. The
+lane bench now solves the bias cell, the input buffer, the clock buffer, both
+threshold stages and one converter alone at the same corner and codes, and
+sets their node voltages as nodesets on every instance in the lane. The
+lane's operating point then converges by dynamic gmin stepping.
+
+**Divider reset drove the clock converter's followers over 1.4 V.** The
+reset sink pulls the slave latch's low side about 0.8 V below vcc (1.2 V at
+slow), and the clock converter took its input from those slave outputs. Its
+input follower reached 1.59 V collector-emitter just after reset at typical.
+The divider's qbp/qbn outputs are now the master latch's load nodes, which the
+reset does not reach, and the converted clock then also rises mid-bit of the
+converter outputs instead of a quarter bit off.
+
+**Clock phase from a short lane run was 0.25 UI off.** The first lane bench
+set the phase from the clock offset measured in a short run of the front end.
+The full run then showed -0.25 UI. The phase now comes from the channel's
+cursor time and two delays measured on the transistors, as stated in the
+README.
+
 **Channel in the lane deck.** The channel in the default solver costs about a
 minute per nanosecond, and KLU stopped the lane with a time step too small.
 The channel and both transmitters run first, into an open far end, and the

@@ -30,16 +30,18 @@ the bench and row that will cover it once its part is built.
      - blocks hbt_vce
      - The follower's collector is fed through an rsil resistor bypassed by
        cap_cmim that drops 0.3 V at its constant current.
-     - Lane `vce_max_v` (row hbt_vce) at every corner, and the bench
-       `tstage_stress` at the cold corner, codes 0 and +-127, +-500 mV input.
+     - Lane ``vce_max_v`` (row hbt_vce) at every corner, and the block bench
+       ``benches/blocks/tstage_stress.py`` at the cold corner with codes 0
+       and +-127 and +-500 mV at the input, which prints every HBT's VCE and
+       VBC.
    * - 2
      - A range of +-140 mV over 127 codes needs a 1.10 mV step, below the
        1.15 mV bound, and the rail then sits inside the upper sub-eye.
      - blocks threshold_step
      - One set of numbers: 1.32 mV step, +-168 mV range, R I0 = 168 mV,
        0 to 336 mV drop per side.
-     - Bench `threshold`, all 255 codes at every corner, with the tail and
-       DAC sink VDS at +-127 at the cold corner.
+     - Bench ``threshold``, all 255 codes at every corner, with the tail and
+       DAC sink VDS at +-127 (printed at every corner).
    * - 3
      - At the cold corner the buffer gain falls to 1.70 because r_e and the
        HBT's own emitter resistance do not track rsil, so the pad step rises
@@ -47,22 +49,23 @@ the bench and row that will cover it once its part is built.
      - blocks threshold_step at cold
      - The DAC reference follows the buffer's emitter branch (changed again
        by case B below).
-     - Bench `threshold` at every corner, step with 5 % margin to each bound.
+     - Bench ``threshold`` at every corner, step with 5 % margin to each bound.
    * - 4
      - Pad levels were overestimated. Taps summing to 1 leave a DC gain of
        0.3 to 0.4, so the sub-eye with the aggressor is 36 to 61 mV.
      - degrades subeye_height
      - Levels rebuilt from the taps, the crosstalk and the termination
        spread. 800 mVppd is into a matched 100 ohm load.
-     - Bench `channel` prints the pad sub-eyes with the aggressor. The lane
-       prints `subeye_mv` at the limiting-amplifier input.
+     - Bench ``channel`` prints the pad levels and sub-eyes alone and with the
+       aggressor's PRBS7 at its worst shift and phase. The lane prints
+       ``subeye_mv`` at the limiting-amplifier input.
    * - 5
      - The first CMOS 1:2 stage samples 150 to 430 ps from mid-bit at slow,
        because its clock passes a CMOS divider and the data do not.
      - blocks cmos_tree_errors at slow
      - Each converter output is retimed by a CMOS flip-flop on the converted
        clock, and the dividers run from the opposite edge.
-     - Bench `cmos_tree` from the converters, printing each stage's sampling
+     - Bench ``cmos_tree`` from the converters, printing each stage's sampling
        offset and the bits compared.
    * - 6
      - A scan settle of 2 words is shorter than the 3.5-word path from a code
@@ -73,7 +76,7 @@ the bench and row that will cover it once its part is built.
        yet, listed as pending).
    * - 7
      - An early-stopping search stops in a density tail, and a missing signal
-       ends near the offset with `done` raised.
+       ends near the offset with ``done`` raised.
      - blocks logic_bench, residual_threshold, prbs_errors at slow
      - Two searches per comparator find both plateau edges. Centring starts
        at their mean and a start code with errors is no edge. A run of more
@@ -85,15 +88,16 @@ the bench and row that will cover it once its part is built.
      - cosmetic
      - Row rewritten with the 0.15 V output common mode, leaving 0.98 V for
        the tail.
-     - Bench `latch_cold` prints the tail VDS and the clock-pair VBC at the
-       cold corner.
+     - Bench ``latch_cold`` prints the tail VDS, the clock-pair VBC and every
+       HBT's VCE at the cold corner, held by the project's own rows
+       latch_tail_headroom and latch_hbt_vce.
    * - 9
      - The clock phase handed to the lane ignored the clock path, so every
        sample landed 0.15 to 0.22 UI late.
      - degrades margin
      - The clock path's and the data path's delays are measured at each
        corner and the source phase is the eye centre less the clock delay.
-     - Lane prints `clock_offset_ui` at every corner.
+     - Lane prints ``clock_offset_ui`` at every corner.
 
 2. Second reading
 -----------------
@@ -126,14 +130,14 @@ against the design as built.
        twofold from cold to hot.
      - blocks threshold_step
      - V_ref is forced across an rsil replica of the emitter resistor alone.
-     - Bench `threshold` at every corner (reference loop not built yet,
+     - Bench ``threshold`` at every corner (reference loop not built yet,
        listed as pending).
    * - C
      - No block drives the termination's centre tap, and a DC-coupled
        driver at 0.6 V common mode would pull the pads to where the buffer
        loses its bias.
      - blocks every row
-     - `bias` drives `vcm` from transistors. The link is AC-coupled on the
+     - ``bias`` drives ``vcm`` from transistors. The link is AC-coupled on the
        board, and every bench drives the pads from a 0.6 V common mode
        through coupling capacitors.
-     - Lane and `threshold` benches.
+     - Lane and ``threshold`` benches.
