@@ -27,6 +27,7 @@ MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
 WORDS       = 17             # 8-bit words compared at the converter outputs
+PRE_BITS    = 36             # bits after FIRST_BIT in the clock-phase run
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
@@ -37,7 +38,7 @@ CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
 FIRST_ARRIVAL = 1e-9         # bit 0 at the pads
-WAVE_STEP   = 2e-12          # resampling step of the channel's output
+WAVE_STEP   = 10e-12         # resampling step of the channel's output; each point is a breakpoint
 IREF        = 50e-6
 CODE_SOURCE = 1e3            # ohms behind each static code level
 
@@ -299,13 +300,31 @@ def crossing_times(time, signal, start):
                            for edge in (1, -1)])
 
 
-def clock_offsets(vectors, nodes, start):
-    """Offset of the latch clock from the eye centre at each comparator's latch input."""
+def eye_centres(vectors, nodes, wave):
+    """Best decision time of symbol FIRST_BIT at each comparator's latch input.
+
+    It is the middle of the longest run of sampling times, 2 ps apart, whose
+    decisions match the symbols sent. Crossings give no centre here, because
+    each shifted sub-eye crosses zero away from the symbol boundary.
+    """
+    time = vectors["time"]
+    symbols = wave["symbols"][FIRST_BIT:]
+    keep = wave["times"][FIRST_BIT:] + 1e-9 < time[-1]
+    centres = []
+    for (a, b), level in ((("lup", "lun"), 2), (("llp", "lln"), 1)):
+        signal = differential(vectors, nodes[a], nodes[b])
+        first, _ = measure.symbol_alignment(time, signal, symbols[keep], wave["times"][FIRST_BIT],
+                                            UNIT, level, 250, steps=50)
+        centres.append(first)
+    return centres
+
+
+def clock_offsets(vectors, nodes, wave, start):
+    """Offset of the latch clock from the eye centre at each comparator's latch input, in UI."""
     time = vectors["time"]
     clock = crossing_times(time, differential(vectors, nodes["c5p"], nodes["c5n"]), start)
-    return [measure.clock_offset(crossing_times(time, differential(vectors, nodes[a], nodes[b]),
-                                                start), clock, UNIT)
-            for a, b in (("lup", "lun"), ("llp", "lln"))]
+    phase = measure.phase(clock, UNIT)
+    return [measure.wrap(phase - centre, UNIT) / UNIT for centre in eye_centres(vectors, nodes, wave)]
 
 
 def sub_eyes(vectors, nodes, wave, start):
@@ -335,7 +354,7 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
     comparison = measure.compare(received[:, :WORDS], wave["sent"], MAX_LATENCY, FIRST_BIT)
 
     eyes = sub_eyes(vectors, nodes, wave, start_time)
-    offsets = clock_offsets(vectors, nodes, start_time)
+    offsets = clock_offsets(vectors, nodes, wave, start_time)
 
     # collector-emitter voltages and supply power
     pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
@@ -367,81 +386,21 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
-DELAY_LEVEL = 0.11           # pad level of the delay run's square wave, volts differential
-DELAY_HALF  = 400e-12        # its half period
-
-
-def block_delays(env, cells, folder, codes, start):
-    """Data delay from the pads to the latch inputs, and clock delay to the latch clock.
-
-    The front end runs alone, loaded as in the lane, with a square wave of
-    +-DELAY_LEVEL at the pads and the 5 GHz clock from its source. The data
-    delay is taken from each pad crossing of a comparator's threshold to its
-    limiting amplifier's output crossing, the clock delay from the source's
-    crossings to the latch clock's.
-    """
-    thresholds = {"upper": codes["upper"] * STEP_MV * 1e-3, "lower": codes["lower"] * STEP_MV * 1e-3}
-    stop = 6 * DELAY_HALF
-    edges = [DELAY_HALF * (index + 1) for index in range(5)]
-    points = [(0.0, -DELAY_LEVEL)]
-    for index, edge in enumerate(edges):
-        old, new = (-DELAY_LEVEL, DELAY_LEVEL) if index % 2 == 0 else (DELAY_LEVEL, -DELAY_LEVEL)
-        points += [(edge - CLOCK_EDGE / 2, old), (edge + CLOCK_EDGE / 2, new)]
-    # open-circuit volts, halved by the source and the termination
-    wave = {"pad_p": [(time, value) for time, value in points[1:]],
-            "pad_n": [(time, -value) for time, value in points[1:]]}
-    clock_source = 50e-12
-    deck = lane_deck(env, cells, {"pad_p": wave["pad_p"], "pad_n": wave["pad_n"]}, clock_source,
-                     codes, dict(start, stop=stop), {}, "lane_front")
-    deck = deck.replace("xrx padp", "xload c5p c5n dlp dln dlbp dlbn 0 vcc 0 ib cml_divider\nxrx padp")
-    deck = deck.replace("save ", "save v(ckps) v(ckns) ")
-    spice.run(deck, folder, "delays")
-    raw = Path(folder) / "delays.raw"
-    (Path(folder) / "lane.raw").rename(raw)
-    vectors = spice.read_raw(raw)
-    time = vectors["time"]
-    nodes = node_names("lane_front")
-    pad = vectors["v(padp)"] - vectors["v(padn)"]
-
-    data = []
-    for name, (a, b) in (("upper", ("lup", "lun")), ("lower", ("llp", "lln"))):
-        crossings = measure.crossings(time, pad, thresholds[name], +1), \
-            measure.crossings(time, pad, thresholds[name], -1)
-        output = differential(vectors, nodes[a], nodes[b])
-        for direction, at_pads in zip((+1, -1), crossings):
-            at_latch = measure.crossings(time, output, 0.0, direction)
-            for instant in at_pads[at_pads > DELAY_HALF / 2]:
-                later = at_latch[at_latch > instant]
-                if later.size == 0 or later[0] - instant > DELAY_HALF:
-                    raise BenchError(f"the {name} comparator did not follow a pad edge at "
-                                     f"{instant * 1e12:.0f} ps")
-                data.append(later[0] - instant)
-    source = vectors["v(ckps)"] - vectors["v(ckns)"]
-    latch = differential(vectors, nodes["c5p"], nodes["c5n"])
-    clock = []
-    for direction in (+1, -1):
-        at_source = measure.crossings(time, source, 0.0, direction)
-        at_latch = measure.crossings(time, latch, 0.0, direction)
-        for instant in at_source[at_source > DELAY_HALF]:
-            later = at_latch[at_latch > instant]
-            if later.size == 0 or later[0] - instant > UNIT:
-                raise BenchError("the latch clock did not follow the source clock")
-            clock.append(later[0] - instant)
-    if len(data) < 8 or len(clock) < 8:
-        raise BenchError("the delay run gave too few edges")
-    return float(np.mean(data)), float(np.mean(clock))
-
-
 def lane(env, cells, folder):
     seed = int(env["seed"])
     wave = transmission(seed, BITS, folder)
     codes = threshold_codes(wave["fit"])
     arrival = wave["times"][FIRST_BIT]
 
-    # the latch clock crosses where the pads' best sample arrives at the latches
+    # The latch clock is moved onto the middle of the two eye centres, both
+    # measured at the latch inputs in a short run of the front end.
     front = start_values(env, cells, folder, codes, "lane_front")
-    data_delay, clock_path = block_delays(env, cells, folder, codes, front)
-    clock_delay = (arrival + data_delay - clock_path) % (2 * UNIT)
+    trial = arrival % (2 * UNIT)
+    vectors, _ = simulate(env, cells, wave, trial, codes, dict(front, stop=arrival + PRE_BITS * UNIT),
+                          {}, folder, "phase", "lane_front")
+    offsets = clock_offsets(vectors, node_names("lane_front"), wave, arrival)
+    middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
+    clock_delay = (trial - middle * UNIT) % (2 * UNIT)
 
     hbts = hbt_terminals(cells, "lane")
     start = start_values(env, cells, folder, codes, "lane")
@@ -457,8 +416,8 @@ def lane(env, cells, folder):
 
     print(f"code_upper = {codes['upper']}")
     print(f"code_lower = {codes['lower']}")
-    print(f"data_delay_ps = {data_delay * 1e12:.2f}")
-    print(f"clock_delay_ps = {clock_path * 1e12:.2f}")
+    print(f"phase_run_offset_upper_ui = {offsets[0]:.4f}")
+    print(f"phase_run_offset_lower_ui = {offsets[1]:.4f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
     print(f"errors = {result['errors']}")

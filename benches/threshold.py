@@ -92,6 +92,7 @@ def main():
     table = threshold.by_code(vectors, codes, points)
 
     thresholds = []
+    common_mode = None
     followers = {side: [] for side in threshold.COLLECTORS}
     tail_vds, sink_vds = [], []
     for code in codes:
@@ -99,6 +100,9 @@ def main():
         pad = rows["v(padp)"] - rows["v(padn)"]
         crossing = threshold.zero_crossing(pad, rows["v(outp)"] - rows["v(outn)"])
         thresholds.append(1e3 * crossing)
+        if code == 0:
+            middle = (rows["v(padp)"] + rows["v(padn)"]) / 2
+            common_mode = threshold.value_at(pad, middle, crossing)
 
         # follower current as the drop over its own collector rsil, at the crossing
         for side, net in threshold.COLLECTORS.items():
@@ -115,6 +119,7 @@ def main():
     threshold.emit("step_mv", threshold.step_fit(codes, thresholds))
     threshold.emit("nonmonotonic_steps", threshold.nonmonotonic_steps(codes, thresholds))
     threshold.emit("offset_code0_mv", float(thresholds[codes.index(0)]))
+    threshold.emit("pad_cm_below_vcc_v", env["vcc"] - common_mode)
     _, spread = threshold.worst_spread_pct(followers)
     threshold.emit("ef_current_spread_pct", spread)
     threshold.emit("tail_vds_min_v", min(tail_vds))

@@ -141,7 +141,8 @@ holding the first 16 bits are left out of the count.
 **Clock offset at start.** A clock source that starts at a rail charges its
 coupling capacitor to that rail, and the offset lasts for the capacitor's
 time constant of a microsecond. Every clock and data source starts at its
-common mode.
+common mode, and the lane bench now drives the clock and the pads at their
+inputs' common modes without coupling capacitors.
 
 **ngspice output interpolation.** ``.options interp`` with a maximum step
 above the output step wrote values of tens of volts past 3.8 ns. The lane
@@ -168,13 +169,41 @@ The divider's qbp/qbn outputs are now the master latch's load nodes, which the
 reset does not reach, and the converted clock then also rises mid-bit of the
 converter outputs instead of a quarter bit off.
 
-**Clock phase from a short lane run was 0.25 UI off.** The first lane bench
-set the phase from the clock offset measured in a short run of the front end.
-The full run then showed -0.25 UI. The phase now comes from the channel's
-cursor time and two delays measured on the transistors, as stated in the
-README.
+**Clock phase from zero crossings was far off.** The first lane bench took
+the eye centre at each latch input as half a UI from the mean phase of its
+zero crossings, and the full run then sampled 0.25 UI from it. A second
+version took the pads' best sample from the FFE fit's cursor time and added
+the delays from the pads to the latch inputs and from the clock source to the
+latch clock, both measured on the transistors. At typical that sampled 15 ps
+before the best decision time, and 59 of 136 bits were wrong, because the
+upper sub-eye at the limiting amplifier's input is only about 16 ps wide with
+the aggressor on. Each shifted sub-eye crosses zero away from the symbol
+boundary, so crossings give no centre. The eye centre at each latch input is
+now the middle of the longest run of sampling times, 2 ps apart, whose
+decisions all match the symbols sent, measured in a short run of the front
+end with the channel's data, and the clock is set on the middle of the two
+comparators' centres.
+
+**Lane run time.** The channel's output, resampled every 2 ps, made every
+point a PWL breakpoint, and the lane took 0.43 ps steps on average, about
+150 s of CPU per simulated ns. Resampled every 10 ps, which keeps the
+interpolation error near 1 % at 5 GHz, the steps average 1.6 ps and the lane
+runs at about 55 s per ns. KLU instead of the default solver saved about
+30 % on the lane but needed true gmin stepping for the operating point, and
+is not used.
 
 **Channel in the lane deck.** The channel in the default solver costs about a
 minute per nanosecond, and KLU stopped the lane with a time step too small.
 The channel and both transmitters run first, into an open far end, and the
 pads are driven from that voltage behind the channel's 50 ohm port impedance.
+
+**Bits in error at typical.** Three lane runs at typical, each on the
+transistors with 136 bits compared where they got that far, differed only in
+the clock phase: 43 errors in 64 bits with the phase from zero crossings, 59
+in 136 with the phase from the cursor time and the block delays, and 3 in 136
+with the phase from the measured eye centres. With the aggressor on, the
+upper sub-eye at the limiting-amplifier input is open over about 6 ps in the
+short front-end run, and the lower comparator misses about 2 bits in 36 at
+every sampling phase. The cause is the pad sub-eyes of 18 and 25 mV with the
+aggressor at its worst, which the first-cut receiver, having no
+equalisation, does not widen. The row stays open with its best figure.

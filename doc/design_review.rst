@@ -137,7 +137,9 @@ against the design as built.
        driver at 0.6 V common mode would pull the pads to where the buffer
        loses its bias.
      - blocks every row
-     - ``bias`` drives ``vcm`` from transistors. The link is AC-coupled on the
-       board, and every bench drives the pads from a 0.6 V common mode
-       through coupling capacitors.
-     - Lane and ``threshold`` benches.
+     - ``bias`` drives ``vcm`` from an HBT follower about 1.3 V below vcc.
+       The link is AC coupled on the board, or DC coupled only from a
+       transmitter whose common mode is within 0.1 V of ``vcm``. The benches
+       let the termination set the pads at ``vcm``.
+     - The project's own row pad_common_mode on the ``threshold`` bench at
+       every corner, and the lane, whose pads sit at ``vcm``.

@@ -10,6 +10,7 @@ from scipy.optimize import linear_sum_assignment
 from homshift import spice
 from homshift.measure import crossings, worst
 from homshift.spice import BenchError
+from model.transmitter import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 TREE = ROOT / "lane" / "cmos_tree.sp"
@@ -32,19 +33,6 @@ STEP = 50e-12                # largest time step; edges set the real ones
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
-
-def prbs7(count, state=0x7F):
-    """PRBS7 bits (x^7 + x^6 + 1) from a non-zero seven-bit state."""
-    state &= 0x7F
-    if state == 0:
-        raise BenchError("a PRBS7 state must not be zero")
-    bits = np.empty(count, dtype=np.uint8)
-    for index in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits[index] = bit
-    return bits
-
 
 def split(serial, lanes=LANES):
     """Serial bit n goes to lane n % lanes as that lane's bit n // lanes."""

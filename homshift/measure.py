@@ -145,18 +145,19 @@ def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
     return best
 
 
-def symbol_alignment(time, signal, symbols, start, unit, threshold_level, search):
+def symbol_alignment(time, signal, symbols, start, unit, threshold_level, search, steps=8):
     """Time of symbol 0 at a comparator's input, from the sign of the waveform.
 
     The comparator decides symbol >= threshold_level (2 for the upper one, 1 for
-    the lower). Candidate times are start + k * unit / 8 for k below search; the
-    one whose decisions match the symbols best is returned.
+    the lower). Candidate times are start + k * unit / steps for k below search;
+    the middle of the longest run of candidates whose decisions match the
+    symbols best is returned.
     """
     symbols = np.asarray(symbols)
     wanted = symbols >= threshold_level
     scores = []
     for step in range(search):
-        instants = start + step * unit / 8 + unit * np.arange(symbols.size)
+        instants = start + step * unit / steps + unit * np.arange(symbols.size)
         if instants[-1] > time[-1]:
             break
         decided = np.interp(instants, time, signal) > 0
@@ -170,7 +171,7 @@ def symbol_alignment(time, signal, symbols, start, unit, threshold_level, search
     runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
     longest = max(runs, key=len)
     middle = (longest[0] + longest[-1]) / 2
-    return start + middle * unit / 8, int(scores.max())
+    return start + middle * unit / steps, int(scores.max())
 
 
 def phase(times, unit):

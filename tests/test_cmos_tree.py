@@ -15,18 +15,6 @@ UNIT = 800e-12
 # Stimulus
 # ---------------------------------------------------------------------------
 
-def test_prbs7_period_and_balance():
-    bits = cmos_tree.prbs7(254, state=0x7F)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert int(bits[:127].sum()) == 64
-    assert not np.array_equal(bits[:127], np.roll(bits[:127], 1))
-
-
-def test_prbs7_rejects_zero_state():
-    with pytest.raises(BenchError):
-        cmos_tree.prbs7(10, state=0)
-
-
 def test_split_deals_serial_bits_to_lanes():
     serial = np.zeros(27, dtype=np.uint8)
     serial[13] = 1

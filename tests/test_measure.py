@@ -7,15 +7,7 @@ import pytest
 
 from homshift import measure, netlist
 from homshift.spice import BenchError, read_raw
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=np.uint8)
+from model.transmitter import prbs7
 
 
 # ---------------------------------------------------------------------------

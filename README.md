@@ -35,7 +35,38 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from a `signoff sim` run of the named bench at the
+named corner, on the first-cut transistor blocks with estimated wire loads
+(the schematic), except the channel's figures, which come from the channel
+model and its SPICE view. Nothing is drawn or extracted yet. The lane's bit
+counts are bits compared in one transient run, which proves no error rate.
+
+| Figure | Limit | Typical | Slow | Fast | Cold | Bench |
+|---|---|---|---|---|---|---|
+| Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB | | | | `channel` (model) |
+| Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB | | | | `channel` (model) |
+| Pad sub-eyes, aggressor at its worst shift and phase (upper, lower) | | 17.8, 24.5 mV | | | | `channel` (model) |
+| Lane bits in error / bits compared | 0 / 127 or more | 3 / 136 | 122 / 136 | 2 / 136 | 4 / 136 | `lane` |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 29.8 mV | -14.0 mV | 30.5 mV | 26.4 mV | `lane` |
+| Latch clock from the eye centre at the latch input | within 0.05 UI | 0.048 UI | -0.232 UI | -0.113 UI | -0.024 UI | `lane` |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.341 V | 1.530 V | 1.231 V | 1.353 V | `lane` |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 37.2 pJ/bit | 34.7 pJ/bit | 39.8 pJ/bit | 34.9 pJ/bit | `lane` |
+| Threshold step at the pads | 1.15 to 1.5 mV | 1.321 mV | 1.815 mV | 0.978 mV | 1.293 mV | `threshold` |
+| Threshold range at the pads | +-140 mV or more | +-169.7 mV | +-232.8 mV | +-125.7 mV | +-166.1 mV | `threshold` |
+| Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` |
+| Follower current spread over all codes | 1 % or less | 0.013 % | 0.110 % | 0.005 % | 0.016 % | `threshold` |
+| Pads below vcc (own row) | 1.2 to 1.4 V | 1.276 V | 1.272 V | 1.261 V | 1.352 V | `threshold` |
+| Threshold-stage bandwidth, least over codes / spread | 10 GHz or more / 8 % or less at slow | | 31.8 GHz / 2.4 % | | | `tstage` |
+| CMOS tree bits in error / bits compared | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` |
+| CMOS tree worst sampling offset, retiming / first / second 1:2 stage | within 0.15 UI | 0.042 / 0.083 / 0.067 | 0.082 / 0.126 / 0.092 | 0.023 / 0.066 / 0.044 | 0.093 / 0.125 / 0.083 | `cmos_tree` |
+| CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.055 V / 1.226 V | `latch_cold` |
+
+The `tstage` bench simulates every eighth code and both ends (33 codes), not
+all 255. The lane run at typical took 1002 CPU seconds of ngspice for the 201 bit times that it simulates, 5.0 CPU seconds a bit, with about four more minutes for its phase, start and tree runs. Rows not met, and
+rows and parts not built yet, stand in `signoff/pending` with their reasons.
+`doc/channel_loss.png` shows the channel's loss and crosstalk and
+`doc/lane_eye.png` the eye at the limiting-amplifier inputs of the lane run
+at typical.
 
 ## 3. Operation
 
@@ -82,13 +113,13 @@ Until the training logic exists, the lane bench sets both codes and the clock
 phase by a calculation stated in `benches/link.py`. Each code is the centre of
 its sub-eye at the pads, taken from the channel model's pulse response with
 the aggressor's PRBS7 at its worst shift and phase, divided by the design
-step of 1.32 mV and rounded. The clock source's phase is set so that the
-latch clock crosses where the pads' best sample, from the fitted FFE's cursor
-time, reaches the latch inputs. The two delays in that sum are measured on
-the transistors at the same corner: from the pads to the limiting
-amplifiers' outputs for a square wave across each threshold, and from the
-clock source to the latch clock with the lane's twelve clock loads. Nothing
-in either calculation is tuned to the lane's result.
+step of 1.32 mV and rounded (38 and -38). For the clock phase, a short run of
+the front end on the transistors, at the same corner and with the same
+channel data, finds each comparator's best decision time at its latch input:
+the middle of the longest run of sampling times, 2 ps apart, whose decisions
+all match the symbols sent. The clock source is then moved so that the latch
+clock crosses at the middle of the two comparators' times. Nothing in either
+calculation is tuned to the lane's result.
 
 ## 4. Running it
 
