@@ -136,7 +136,8 @@ bench compares 288 bits.
 **Bring-up on behavioural blocks.** The lane bench was first closed on
 behavioural stand-ins of every leaf. It gave 1 error in 200 bits, in the first
 word, whose bits were sent while the channel still carried the start-up. Words
-holding the first 16 bits are left out of the count.
+holding any of the first bits sent (8 in the transistor lane) are left out of
+the count.
 
 **Clock offset at start.** A clock source that starts at a rail charges its
 coupling capacitor to that rail, and the offset lasts for the capacitor's
@@ -176,8 +177,8 @@ version took the pads' best sample from the FFE fit's cursor time and added
 the delays from the pads to the latch inputs and from the clock source to the
 latch clock, both measured on the transistors. At typical that sampled 15 ps
 before the best decision time, and 59 of 136 bits were wrong, because the
-upper sub-eye at the limiting amplifier's input is only about 16 ps wide with
-the aggressor on. Each shifted sub-eye crosses zero away from the symbol
+upper sub-eye at the limiting amplifier's input was open over only 8 to 16 ps
+with the aggressor on. Each shifted sub-eye crosses zero away from the symbol
 boundary, so crossings give no centre. The eye centre at each latch input is
 now the middle of the longest run of sampling times, 2 ps apart, whose
 decisions all match the symbols sent, measured in a short run of the front

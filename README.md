@@ -61,9 +61,12 @@ counts are bits compared in one transient run, which proves no error rate.
 | CMOS tree worst sampling offset, retiming / first / second 1:2 stage | within 0.15 UI | 0.042 / 0.083 / 0.067 | 0.082 / 0.126 / 0.092 | 0.023 / 0.066 / 0.044 | 0.093 / 0.125 / 0.083 | `cmos_tree` |
 | CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.055 V / 1.226 V | `latch_cold` |
 
-The `tstage` bench simulates every eighth code and both ends (33 codes), not
-all 255. The lane run at typical took 1002 CPU seconds of ngspice for the 201 bit times that it simulates, 5.0 CPU seconds a bit, with about four more minutes for its phase, start and tree runs. Rows not met, and
-rows and parts not built yet, stand in `signoff/pending` with their reasons.
+All runs use seed 1. The `tstage` bench simulates every eighth code and both
+ends (33 codes), not all 255. The lane run at typical took 1002 CPU seconds of
+ngspice for the 201 bit times that it simulates, 5.0 CPU seconds a bit, and
+its phase, start and tree runs take about five minutes more. Rows not met,
+and rows and parts not built yet, stand in `signoff/pending` with their
+reasons.
 `doc/channel_loss.png` shows the channel's loss and crosstalk and
 `doc/lane_eye.png` the eye at the limiting-amplifier inputs of the lane run
 at typical.
