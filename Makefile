@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel eye lane channel-bench cmos_tree threshold tstage latch_cold clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -37,10 +37,14 @@ tables:
 channel:
 	$(PYTHON) tools/make_channel.py
 
+# the transmitter's taps, fitted behind the transistor front end at the fast corner
+taps:
+	$(PYTHON) tools/fit_taps.py
+
 # after `make lane`
 eye:
 	$(PYTHON) tools/plot_lane_eye.py build/signoff/homshift.sim.lane/spec/lane/typical \
-		--title "lane bench, typical corner, schematic (signoff sim lane --corner typical)"
+		--title "lane bench, typical, schematic, with the low-pass (seed 1, 136 bits)"
 
 # ---------------------------------------------------------------------------
 # Single benches at the typical corner

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from homshift import spice
-from model import channel, transmitter
+from model import channel, taps, transmitter
 
 SPICE_FILE = ROOT / "channel" / "channel.sp"
 AGREEMENT_DB = 0.2
@@ -48,7 +48,7 @@ def main():
             raise spice.BenchError(f"SPICE view {name} {spice_value:.3f} dB is more than "
                                    f"{AGREEMENT_DB} dB from the model's {model_value:.3f} dB")
 
-    fit = transmitter.fit_taps()
+    fit = transmitter.fixed_fit(taps.TAPS)
     levels = transmitter.pad_levels(fit)
     print(f"tap_pre = {fit.taps[0]:.4f}")
     print(f"tap_main = {fit.taps[1]:.4f}")

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
-from model import transmitter  # noqa: E402
+from model import taps, transmitter  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -27,7 +27,8 @@ MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
 WORDS       = 17             # 8-bit words compared at the converter outputs
-PRE_BITS    = 36             # bits after FIRST_BIT in the clock-phase run
+PRE_BITS    = 48             # bits after FIRST_BIT in the clock-phase run
+CENTRE_BITS = 180            # bits after FIRST_BIT in the centring run, past the last one compared
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
@@ -41,6 +42,12 @@ FIRST_ARRIVAL = 1e-9         # bit 0 at the pads
 WAVE_STEP   = 10e-12         # resampling step of the channel's output; each point is a breakpoint
 IREF        = 50e-6
 CODE_SOURCE = 1e3            # ohms behind each static code level
+
+# Output q carries bit LANE_POSITION[q] of each group of eight, earliest first,
+# as the logic's last 1:2 stage takes them. The CML 1:2 stages split even and
+# odd bits first, so each position is its output's number with the three bits
+# reversed.
+LANE_POSITION = (0, 4, 2, 6, 1, 5, 3, 7)
 
 LEVELS = ["lane/cml_flipflop.sp", "lane/cml_demux.sp", "lane/lane.sp"]
 CHANNEL = ROOT / "channel" / "channel.sp"
@@ -87,7 +94,7 @@ def clock_points(delay, stop, sign, common_mode):
     return points
 
 
-def bench_sources(env, wave, clock_delay, codes, start, nodes):
+def bench_sources(env, wave, clock_delay, codes, start):
     vcc, vdd = env["vcc"], env["vdd"]
     text = [
         "* supplies",
@@ -145,7 +152,8 @@ def node_names(top):
     clock = TOPS[top]["clock"]
     names = {"ib": TOPS[top]["ib"], "vcm": f"{front}.vcm", "clock_cm": f"{front}.xclk.cm",
              "c5p": f"{clock}.c5p" if clock else "c5p", "c5n": f"{clock}.c5n" if clock else "c5n"}
-    for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln"):
+    for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln",
+                "uep", "uen", "uop", "uon", "lep", "len", "lop", "lon"):
         names[net] = f"{front}.{net}"
     return names
 
@@ -155,12 +163,13 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
     head = ["* homshift lane", f".include {env['header']}", f".include {cells}"] + \
         [f".include {ROOT / level}" for level in LEVELS]
     probes = {nodes[net] for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln",
+                                     "uep", "uen", "uop", "uon", "lep", "len", "lop", "lon",
                                      "c5p", "c5n")} | {"padp", "padn"}
     if top == "lane":
         probes |= {"ckout"} | {f"q{lane}" for lane in range(LANES)}
     probes |= {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
     saves = " ".join(f"v({node})" for node in sorted(probes))
-    body = bench_sources(env, wave, clock_delay, codes, start, nodes)
+    body = bench_sources(env, wave, clock_delay, codes, start)
     body += TOPS[top]["line"] + "\n"
 
     control = "\n".join([
@@ -241,7 +250,7 @@ def transmission(seed, bits, folder):
     arrives at FIRST_ARRIVAL. The receiver's reflection that this leaves out
     returns only through the channel's far-end reflection, below -30 dB.
     """
-    fit = transmitter.fit_taps()
+    fit = transmitter.fixed_fit(taps.TAPS)
     sent, times = transmitter.sent_bits(seed, bits, TX_START, fit.cursor_time)
     shift = times[0] - FIRST_ARRIVAL
     stop = times[-1] + 4e-9
@@ -271,11 +280,48 @@ def transmission(seed, bits, folder):
     return wave
 
 
-def threshold_codes(fit):
-    """Codes at the centres of the sub-eyes with the aggressor, at the design step."""
+def initial_codes(fit):
+    """Codes at the pads' sub-eye centres with the aggressor, at the design step.
+
+    They only start the front-end run that centres the codes, because the
+    front end's offset and step are not in the channel model.
+    """
     levels = transmitter.pad_levels(fit)
     return {"upper": code_of(levels["upper_centre_aggressor"] * 1e3),
-            "lower": code_of(levels["lower_centre_aggressor"] * 1e3), "levels": levels}
+            "lower": code_of(levels["lower_centre_aggressor"] * 1e3)}
+
+
+def measured_step(vectors, nodes, codes, start):
+    """Threshold step at the limiting-amplifier inputs, volts a code.
+
+    Both threshold stages see the same input, so their outputs differ by the
+    distance between their thresholds, which is the code difference times the
+    step at the stage gain.
+    """
+    spread = codes["upper"] - codes["lower"]
+    if spread == 0:
+        raise BenchError("the two codes are equal, so the step cannot be measured")
+    late = vectors["time"] > start
+    if late.sum() < 2:
+        raise BenchError("the run ends before the step can be measured")
+    difference = (differential(vectors, nodes["tlp"], nodes["tln"])
+                  - differential(vectors, nodes["tup"], nodes["tun"]))[late]
+    step = float(np.mean(difference)) / spread
+    if not step > 0:
+        raise BenchError(f"the measured step {step:.3g} V is not positive")
+    return step
+
+
+def centred_codes(codes, centres, step):
+    """Codes that move each threshold onto its sub-eye centre.
+
+    A centre above the threshold (positive) needs a higher threshold, and a
+    positive code raises it by one step.
+    """
+    if not step > 0:
+        raise BenchError("the DAC step must be positive")
+    return {name: int(np.clip(codes[name] + round(centres[name] / step), -127, 127))
+            for name in ("upper", "lower")}
 
 
 # ---------------------------------------------------------------------------
@@ -327,19 +373,72 @@ def clock_offsets(vectors, nodes, wave, start):
     return [measure.wrap(phase - centre, UNIT) / UNIT for centre in eye_centres(vectors, nodes, wave)]
 
 
-def sub_eyes(vectors, nodes, wave, start):
-    """Upper and lower sub-eye heights at the limiting-amplifier inputs, in volts."""
+def sub_eyes(vectors, nodes, wave):
+    """Upper and lower sub-eyes at the limiting-amplifier inputs.
+
+    Each is aligned on its waveform's correlation with the symbols, because its
+    threshold may lie outside the sub-eye, and gives its height, centre, best
+    phase and the time of symbol FIRST_BIT.
+    """
     time = vectors["time"]
     symbols = wave["symbols"][FIRST_BIT:]
     first_guess = wave["times"][FIRST_BIT]
-    eyes = []
-    for (a, b), level, upper in ((("tup", "tun"), 2, True), (("tlp", "tln"), 1, False)):
+    keep = wave["times"][FIRST_BIT:] + 2e-9 < time[-1]
+    eyes = {}
+    for name, (a, b), upper in (("upper", ("tup", "tun"), True), ("lower", ("tlp", "tln"), False)):
         signal = differential(vectors, nodes[a], nodes[b])
-        keep = wave["times"][FIRST_BIT:] + 2e-9 < time[-1]
-        first, _ = measure.symbol_alignment(time, signal, symbols[keep], first_guess, UNIT,
-                                            level, 80)
-        eyes.append(measure.sub_eye(time, signal, symbols[keep], first, UNIT, upper))
+        first, _ = measure.level_alignment(time, signal, symbols[keep], first_guess, UNIT, 80)
+        eyes[name] = dict(measure.sub_eye_levels(time, signal, symbols[keep], first, UNIT, upper),
+                          first=first)
     return eyes
+
+
+def decisions(vectors, nodes, wave, start):
+    """Where each comparator's wrong decisions arise, from its flip-flops back.
+
+    Every latch-clock edge after start is matched to the symbol whose eye centre
+    at the latch input lies nearest. A flip-flop output read one UI after its edge
+    that differs from the symbol is a wrong decision. It is put down to the
+    threshold where the limiting-amplifier input is on the wrong side even at
+    its own eye centre, to the sampling phase where only the latch input at the
+    clock edge is, and to the latch where the latch input was right.
+    Returns counts per comparator and the indices of the wrong symbols.
+    """
+    time = vectors["time"]
+    clock = differential(vectors, nodes["c5p"], nodes["c5n"])
+    symbols = wave["symbols"]
+    latch_centres = eye_centres(vectors, nodes, wave)
+    input_eyes = sub_eyes(vectors, nodes, wave)
+    result = {}
+    for index, (name, latch_in, amp_in, level, outputs) in enumerate((
+            ("upper", ("lup", "lun"), ("tup", "tun"), 2, {1: ("uep", "uen"), -1: ("uop", "uon")}),
+            ("lower", ("llp", "lln"), ("tlp", "tln"), 1, {1: ("lep", "len"), -1: ("lop", "lon")}))):
+        at_latch = differential(vectors, *[nodes[net] for net in latch_in])
+        at_amp = differential(vectors, *[nodes[net] for net in amp_in])
+        centre = latch_centres[index]
+        amp_centre = input_eyes[name]["first"] + input_eyes[name]["phase"]
+        counts = {"threshold": 0, "phase": 0, "latch": 0, "decisions": 0}
+        wrong = []
+        for edge, pair in outputs.items():
+            output = differential(vectors, *[nodes[net] for net in pair])
+            for crossing in measure.crossings(time, clock, 0.0, edge):
+                symbol = FIRST_BIT + int(round((crossing - centre) / UNIT))
+                if crossing < start or symbol >= symbols.size or crossing + UNIT > time[-1]:
+                    continue
+                wanted = symbols[symbol] >= level
+                counts["decisions"] += 1
+                if (np.interp(crossing + UNIT, time, output) > 0) == wanted:
+                    continue
+                wrong.append(symbol)
+                amp_at_centre = np.interp(amp_centre + (symbol - FIRST_BIT) * UNIT, time, at_amp)
+                if (amp_at_centre > 0) != wanted:
+                    counts["threshold"] += 1
+                elif (np.interp(crossing, time, at_latch) > 0) != wanted:
+                    counts["phase"] += 1
+                else:
+                    counts["latch"] += 1
+        result[name] = dict(counts, wrong=sorted(wrong))
+    return result
 
 
 def figures(vectors, wave, env, hbts, nodes, start_time):
@@ -351,10 +450,12 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
                              start_time + PIPELINE)
     if received.shape[1] < WORDS:
         raise BenchError(f"only {received.shape[1]} words reached the outputs, not {WORDS}")
-    comparison = measure.compare(received[:, :WORDS], wave["sent"], MAX_LATENCY, FIRST_BIT)
+    comparison = measure.compare(received[:, :WORDS], wave["sent"], MAX_LATENCY, FIRST_BIT,
+                                 order=LANE_POSITION)
 
-    eyes = sub_eyes(vectors, nodes, wave, start_time)
+    eyes = sub_eyes(vectors, nodes, wave)
     offsets = clock_offsets(vectors, nodes, wave, start_time)
+    decided = decisions(vectors, nodes, wave, start_time)
 
     # collector-emitter voltages and supply power
     pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
@@ -365,9 +466,8 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
     return {
         "errors": comparison["errors"], "bits": comparison["bits"],
         "lane_order": comparison["offsets"], "consistent": comparison["consistent"],
-        "subeye_upper_mv": eyes[0] * 1e3, "subeye_lower_mv": eyes[1] * 1e3,
-        "clock_offsets_ui": offsets, "vce_max_v": vce, "vce_device": device,
-        "power_w": power,
+        "in_order": comparison["in_order"], "eyes": eyes, "clock_offsets_ui": offsets,
+        "decisions": decided, "vce_max_v": vce, "vce_device": device, "power_w": power,
     }
 
 
@@ -386,19 +486,41 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
+def front_end(env, cells, wave, clock_delay, codes, folder, name, bits):
+    """A run of the front end alone, to the decoded 5 Gb/s streams."""
+    arrival = wave["times"][FIRST_BIT]
+    start = start_values(env, cells, folder, codes, "lane_front")
+    vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
+                            dict(start, stop=arrival + bits * UNIT), {}, folder, name,
+                            "lane_front")
+    return vectors, cpu
+
+
 def lane(env, cells, folder):
     seed = int(env["seed"])
     wave = transmission(seed, BITS, folder)
-    codes = threshold_codes(wave["fit"])
     arrival = wave["times"][FIRST_BIT]
-
-    # The latch clock is moved onto the middle of the two eye centres, both
-    # measured at the latch inputs in a short run of the front end.
-    front = start_values(env, cells, folder, codes, "lane_front")
     trial = arrival % (2 * UNIT)
-    vectors, _ = simulate(env, cells, wave, trial, codes, dict(front, stop=arrival + PRE_BITS * UNIT),
-                          {}, folder, "phase", "lane_front")
-    offsets = clock_offsets(vectors, node_names("lane_front"), wave, arrival)
+    nodes = node_names("lane_front")
+
+    # Codes: each threshold is moved onto its sub-eye centre at the
+    # limiting-amplifier input, measured in a front-end run at the codes of the
+    # channel model's pad levels, at the step measured in the same run. The run
+    # covers every bit that the lane compares, because the channel's slow tail
+    # moves the levels with the pattern's running balance, and a shorter window
+    # would centre the thresholds on its own pattern.
+    first = initial_codes(wave["fit"])
+    vectors, cpu_centre = front_end(env, cells, wave, trial, first, folder, "centre",
+                                    CENTRE_BITS)
+    step = measured_step(vectors, nodes, first, arrival)
+    first_eyes = sub_eyes(vectors, nodes, wave)
+    codes = centred_codes(first, {name: eye["centre"] for name, eye in first_eyes.items()}, step)
+
+    # Clock: the latch clock is moved onto the middle of the two eye centres,
+    # both measured at the latch inputs in a front-end run at the centred codes.
+    vectors, cpu_phase = front_end(env, cells, wave, trial, codes, folder, "phase", PRE_BITS)
+    offsets = clock_offsets(vectors, nodes, wave, arrival)
+    centred_eyes = sub_eyes(vectors, nodes, wave)
     middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
     clock_delay = (trial - middle * UNIT) % (2 * UNIT)
 
@@ -413,18 +535,39 @@ def lane(env, cells, folder):
     # is counted twice and the energy errs high.
     tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
     energy = (result["power_w"] + tree_vdd_mw * 1e-3) * UNIT * 1e12
+    eyes = result["eyes"]
+    decided = result["decisions"]
+    write_decisions(Path(folder) / "decisions.txt", decided)
 
+    print(f"initial_code_upper = {first['upper']}")
+    print(f"initial_code_lower = {first['lower']}")
+    print(f"initial_centre_upper_mv = {first_eyes['upper']['centre'] * 1e3:.2f}")
+    print(f"initial_centre_lower_mv = {first_eyes['lower']['centre'] * 1e3:.2f}")
+    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
     print(f"code_upper = {codes['upper']}")
     print(f"code_lower = {codes['lower']}")
+    print(f"centred_centre_upper_mv = {centred_eyes['upper']['centre'] * 1e3:.2f}")
+    print(f"centred_centre_lower_mv = {centred_eyes['lower']['centre'] * 1e3:.2f}")
     print(f"phase_run_offset_upper_ui = {offsets[0]:.4f}")
     print(f"phase_run_offset_lower_ui = {offsets[1]:.4f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
+    print(f"lane_order_as_logic = {int(result['in_order'])}")
+    base = min(result["lane_order"])
+    print("lane_position = " + "".join(str(offset - base) for offset in result["lane_order"]))
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
-    print(f"subeye_mv = {min(result['subeye_upper_mv'], result['subeye_lower_mv']):.2f}")
-    print(f"subeye_upper_mv = {result['subeye_upper_mv']:.2f}")
-    print(f"subeye_lower_mv = {result['subeye_lower_mv']:.2f}")
+    for name in ("upper", "lower"):
+        for cause in ("threshold", "phase", "latch"):
+            print(f"{name}_errors_{cause} = {decided[name][cause]}")
+        print(f"{name}_decisions = {decided[name]['decisions']}")
+    print(f"subeye_mv = {min(eyes['upper']['height'], eyes['lower']['height']) * 1e3:.2f}")
+    print(f"subeye_upper_mv = {eyes['upper']['height'] * 1e3:.2f}")
+    print(f"subeye_lower_mv = {eyes['lower']['height'] * 1e3:.2f}")
+    print(f"centre_upper_mv = {eyes['upper']['centre'] * 1e3:.2f}")
+    print(f"centre_lower_mv = {eyes['lower']['centre'] * 1e3:.2f}")
+    print(f"clock_offset_upper_ui = {result['clock_offsets_ui'][0]:.4f}")
+    print(f"clock_offset_lower_ui = {result['clock_offsets_ui'][1]:.4f}")
     print(f"clock_offset_ui = {measure.worst(result['clock_offsets_ui']):.4f}")
     print(f"vce_max_v = {result['vce_max_v']:.4f}")
     print(f"lane_power_mw = {result['power_w'] * 1e3:.2f}")
@@ -432,13 +575,21 @@ def lane(env, cells, folder):
     print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"front_end_cpu_s = {cpu_centre + cpu_phase:.1f}")
     return result
+
+
+def write_decisions(path, decided):
+    """The wrong symbols of each comparator, for reading after a run."""
+    lines = [f"{name}: " + (" ".join(str(symbol) for symbol in found["wrong"]) or "none")
+             for name, found in decided.items()]
+    Path(path).write_text("wrong symbols at the comparators' flip-flops\n" + "\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description="homshift lane bench")
     parser.add_argument("bench", choices=["lane"])
-    options = parser.parse_args()
+    parser.parse_args()
     env = spice.corner()
     lane(env, env["netlist"], env["dir"])
 

@@ -1,5 +1,5 @@
 * ===========================================================================
-* input_buffer.sp          Cascoded degenerated HBT input buffer
+* input_buffer.sp          Cascoded degenerated HBT input buffer and low-pass
 * ===========================================================================
 *
 * The kit's model computes every MOS junction area and perimeter from w and
@@ -11,6 +11,15 @@
 * both rsil, so the gain tracks the sheet and the temperature coefficient.
 * The emitter resistors carry a small cap_cmim bypass that lifts the
 * response near the output pole.
+*
+* A two-section rppd and cap_cmim ladder behind the loads cuts the band to
+* 2.0 GHz at -3 dB (poles near 2 and 12 GHz), because the aggressor's
+* far-end crosstalk rises above the through path past 13 GHz and the
+* duobinary target needs little above 5 GHz. The -3 dB point moves from
+* 1.33 GHz (slow) to 2.51 GHz (fast): rppd and cap_cmim give 0.85 to 1.19 of
+* that, and the threshold-stage inputs on the high-impedance output node
+* the rest. The ladder's DC path carries only the threshold-stage base
+* currents, about 20 uA a side, 35 mV of common-mode drop.
 
 .subckt input_buffer inp inn outp outn vcc vss ib
 
@@ -38,13 +47,13 @@ Xmt   ntail ib vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=120
 
 * cascode
 * Nx=2: 1.5 mA per unit at peak fT, least collector capacitance on the output
-Xq3   outn ncas ncn vss  npn13G2 Nx=2
-Xq4   outp ncas ncp vss  npn13G2 Nx=2
+Xq3   lon  ncas ncn vss  npn13G2 Nx=2
+Xq4   lop  ncas ncp vss  npn13G2 Nx=2
 
 * loads
 * 100 ohm: 0.3 V common-mode drop at 3 mA, w=2u for 1.5 mA/um
-Xrlp  vcc  outp vss  rsil w=2u l=27.5u
-Xrln  vcc  outn vss  rsil w=2u l=27.5u
+Xrlp  vcc  lop  vss  rsil w=2u l=27.5u
+Xrln  vcc  lon  vss  rsil w=2u l=27.5u
 
 * cascode base bias
 * 250 uA and the base currents through 1.14 kohm rsil put the bases
@@ -56,8 +65,27 @@ Xrcb  vcc  ncas vss    rsil w=0.5u l=81.5u
 * 1 pF to vcc, bottom plate on vcc: 140 MHz corner with 1.14 kohm
 Xccb  ncas vcc         cap_cmim w=26u l=26u
 
-* wires to the two threshold stages
-* about 100 um of Metal3 each side at 0.1 fF/um
+* low-pass ladder, first section
+* 790 ohm with heads: five times the slow-corner load, so the rsil load
+* moves the band by about 6 %
+Xr1p  lop  mp   vss    rppd w=1u l=2.8u
+Xr1n  lon  mn   vss    rppd w=1u l=2.8u
+* 12.6 fF across the pair, 25 fF a side
+Xc1   mp   mn          cap_cmim w=2.9u l=2.9u
+
+* low-pass ladder, second section
+* 1.1 kohm: with the output node's 35 fF a side it sets the dominant pole
+Xr2p  mp   outp vss    rppd w=1u l=4.0u
+Xr2n  mn   outn vss    rppd w=1u l=4.0u
+* 6.6 fF across the pair, beside 12 fF a side of threshold-stage input
+* and the output wires
+Xc2   outp outn        cap_cmim w=2.1u l=2.1u
+
+* wires
+* loads to the ladder, about 20 um of Metal3 a side
+Cwlp    lop  vss  2f
+Cwln    lon  vss  2f
+* ladder to the two threshold stages, about 100 um of Metal3 a side at 0.1 fF/um
 Cwoutp  outp vss  10f
 Cwoutn  outn vss  10f
 

@@ -208,3 +208,154 @@ short front-end run, and the lower comparator misses about 2 bits in 36 at
 every sampling phase. The cause is the pad sub-eyes of 18 and 25 mV with the
 aggressor at its worst, which the first-cut receiver, having no
 equalisation, does not widen. The row stays open with its best figure.
+
+7. Front-end filter and threshold codes
+---------------------------------------
+
+**Where the first lane's wrong bits were decided.** The first-cut lane was
+run again at typical before anything was changed (lane bench, schematic,
+seed 1, 136 bits compared) and gave the same 3 wrong bits. Each was traced
+back from the converter outputs. All three (bits 26, 46 and 153, and bits 9
+and 173 outside the compared words) were decided wrong at the lower
+comparator's flip-flops, and the XOR and the 1:2 stages added none. The upper
+comparator made no wrong decision in 182. At the limiting-amplifier input the
+lower sub-eye was open by 29.8 mV, but its centre sat 37.7 mV above the lower
+threshold (the upper one sat 14.3 mV above its own), so level-0 samples after
+a falling pattern lay above the threshold even at the eye centre. The cause
+was the threshold position, not the latch or the clock. The codes were the
+channel model's pad centres over the design step, and the levels that the
+front end delivers differ from them. The lane's codes now come from the
+sub-eye centres measured at the limiting-amplifier inputs.
+
+**Short centring window.** A first centring run of 48 bits put the two
+sub-eye centres at codes +37 and -9 instead of near a mirror pair. Over those
+bits the middle level at the pads sat at +17 mV, because the cable's slow tail
+moves the levels with the running balance of the precoded pattern, and a
+window shorter than a PRBS7 period does not average it out. The centring run
+now covers every bit that the lane compares. Over that window the middle
+level at the pads still sits at about +6 mV (levels -88, +6 and +98 mV), so
+the codes end up unequal (+30 and -17 at typical).
+
+**Alignment on a closed sub-eye.** The same run read the lower sub-eye as
+-176 mV and moved its code to +16. The symbols were aligned to the waveform
+by the comparator's own decisions, and a threshold outside the sub-eye gives
+the same decision at every alignment. The limiting-amplifier input is linear
+in the pad voltage, so the sub-eyes there are now aligned by correlation with
+the symbols' levels.
+
+**The model's worst aggressor setting was misread.** ``pad_levels`` took the
+worst phase from the shift axis and the worst shift from the phase axis, and
+failed once the worst shift passed 99. Both indices are now read from their
+own axes.
+
+**A low-pass ahead of the threshold stages.** The plan asked for two poles
+near 3 to 4 GHz from rppd and cap_cmim. A ladder of two rppd and cap_cmim
+sections behind the buffer's loads was sized on the kit at the four corners,
+with both threshold stages as its load. Their inputs put about 12 fF a side on
+the ladder's output node (16 fF at slow), and with that node at about 1.1 kohm
+the poles split to about 2 and 12 GHz (2.0 GHz at -3 dB at typical). Pushing
+the poles together needs a lower first-section resistance, and then the rsil
+load moves the band more over the corners (0.61 of typical at slow, against
+0.67 as built). The built ladder moves its -3 dB point from 1.33 GHz (slow) to
+2.51 GHz (fast). rppd and cap_cmim alone account for 0.85 to 1.19 of that, and
+the threshold-stage inputs for the rest. The stage's own bandwidth, measured
+from its input, is unchanged (``tstage`` at slow, 33 codes: 31.7 GHz least,
+1.8 % spread).
+
+**The channel model behind ideal two-pole filters.** ``tools/fit_taps.py
+--ideal`` gives the pad-referred sub-eyes below, the narrowest over every
+aggressor shift, polarity and phase (0.02 UI steps), with the threshold held
+3 mV clear of both levels. With the plan's taps the model reproduces the
+plan's figures within 1.5 mV and 0.02 UI. Taps fitted for the widest opening
+rather than by least squares take a positive pre tap of 0.17 to 0.26 and
+gain about 0.1 UI in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Front end
+     - Taps
+     - Alone
+     - With the aggressor, upper and lower
+   * - 100 ohm, no filter
+     - -0.006, 0.681, -0.313
+     - 64.5 mV
+     - 21.2 and 26.0 mV, 0.07 and 0.09 UI
+   * - 68 ohm, 3.6 GHz
+     - -0.01, 0.62, -0.37 (plan)
+     - 48.0 mV
+     - 30.3 and 31.3 mV, 0.28 and 0.29 UI
+   * - 100 ohm, 3.2 GHz
+     - -0.01, 0.62, -0.37 (plan)
+     - 55.3 mV
+     - 35.1 and 35.2 mV, 0.34 and 0.34 UI
+   * - 149 ohm, 2.6 GHz
+     - -0.01, 0.62, -0.37 (plan)
+     - 51.1 mV
+     - 31.7 and 34.1 mV, 0.32 and 0.37 UI
+   * - 149 ohm, 2.3 GHz
+     - -0.01, 0.62, -0.37 (plan)
+     - 39.9 mV
+     - 22.9 and 25.6 mV, 0.26 and 0.31 UI
+   * - 100 ohm, 3.2 GHz
+     - 0.17, 0.48, -0.35 (fitted at 68 ohm, 3.6 GHz)
+     - 59.2 mV
+     - 39.8 and 39.3 mV, 0.43 and 0.44 UI
+
+**The transistor front end and the taps.** ``tools/fit_taps.py`` takes the
+AC response from the pads to the buffer output of the transistor front end
+(schematic, both threshold stages as load) at each corner, and fits the taps
+at the fast corner. The model behind that response gives the sub-eyes below
+with the committed taps (0.04, 0.60, -0.36), pad-referred, from
+``tools/fit_taps.py --report``. The slow corner is closed because its band
+is 0.67 times typical. A pole trim, or a front end whose band moves less, is
+needed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Termination
+     - Alone
+     - With the aggressor, upper and lower
+   * - typical
+     - 100 ohm
+     - 52.2 mV
+     - 31.7 and 34.7 mV, 0.28 and 0.32 UI
+   * - fast
+     - 68 ohm
+     - 53.3 mV
+     - 33.4 and 34.5 mV, 0.30 and 0.31 UI
+   * - cold
+     - 90 ohm
+     - 41.3 mV
+     - 23.5 and 26.2 mV, 0.23 and 0.26 UI
+   * - slow
+     - 149 ohm
+     - 31.6 mV
+     - 11.6 and 15.4 mV, 0.07 and 0.11 UI
+
+**A large pre tap lost in the lane.** Fitted without a bound on the pre tap,
+the same tool chose (0.18, 0.48, -0.34), which the model ranks better at every
+corner (typical 35.0 and 38.4 mV, 0.37 and 0.42 UI). The lane at typical with
+those taps (lane bench, schematic, seed 1, 136 bits) made no error at the
+converters, but its sub-eyes at the limiting-amplifier inputs were 27.4 and
+16.6 mV, against 40.3 and 31.7 mV with (0.04, 0.60, -0.36), and the lower
+comparator decided one symbol outside the compared words wrong. The model and
+the transistors disagree on that ranking, and the cause is not found yet. The
+committed fit keeps the pre tap within 0.04.
+
+**The lane at typical with the low-pass.** With the taps (0.04, 0.60, -0.36)
+and the centred codes, the lane at typical (lane bench, schematic, seed 1)
+compared 136 bits at the converter outputs with no error. Both comparators
+decided all 182 symbols of the run correctly. The sub-eyes at the
+limiting-amplifier inputs were 40.3 and 31.7 mV with their centres within
+1.8 mV of the thresholds, and the latch clock sat 0.047 and 0.037 UI from the
+two comparators' eye centres. The lane order matched the logic's.
+
+**Lane run time.** The lane run at typical took 1469 CPU seconds (7.3 a bit
+time) and the two front-end runs 453 CPU seconds more, against 911 and 150
+for the first cut with its shorter clock-phase run. The transient took about
+the same number of steps (11857 against 12434), and the runs shared the
+machine with three others, so part of the rise may be load. The lane is far
+from its aim of 2 CPU seconds a bit.

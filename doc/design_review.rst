@@ -143,3 +143,100 @@ against the design as built.
        let the termination set the pads at ``vcm``.
      - The project's own row pad_common_mode on the ``threshold`` bench at
        every corner, and the lane, whose pads sit at ``vcm``.
+
+3. Review of the first lane
+---------------------------
+
+The first transistor lane was read in the same way, from its netlists, a
+clean CI run and that run's waveforms at the typical and slow corners. The
+plan was changed where the lane showed it wrong, and the changed plan was read
+once more by a reader who had no part in it (cases 14 to 17). The table gives
+each case with what covers it now or the bench and row that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The front end passes the aggressor at full bandwidth. Far-end
+       crosstalk is 10.5 dB below the through path at 5 GHz and above it past
+       13 GHz, so the pad sub-eyes with the aggressor fall to 18.5 and 25.4 mV
+       and the opening to 0.06 to 0.10 UI. The lane missed 3 of 136 bits at
+       typical.
+     - blocks prbs_errors_typical, subeye_height, subeye_width
+     - A low-pass of about 2 GHz at -3 dB from rppd and cap_cmim in
+       ``input_buffer``, with the taps refitted behind the transistor front
+       end at the fast corner.
+     - ``tools/fit_taps.py --report`` (openings behind the transistor front
+       end at every corner) and the lane at every corner. The model bench at
+       every corner is not built yet.
+   * - 11
+     - The threshold stage's output cascodes reach 1.53 V collector-emitter
+       at slow, because their base drop (250 uA into 2 kohm rsil) grows to
+       0.75 V at 125 C.
+     - blocks hbt_vce
+     - Base drops come from the replica loops, so they hold over the corners.
+     - Lane ``vce_max_v`` at every corner (row hbt_vce, listed as pending).
+       The replica loops and the stress bench at slow and cold are not built
+       yet.
+   * - 12
+     - The lane's codes were the channel model's pad centres over the design
+       step, so the front end's offset and step put the thresholds off
+       centre. The lower threshold sat 38 mV below its sub-eye centre at the
+       limiting-amplifier input, and all three wrong bits at typical were
+       decided there.
+     - degrades prbs_errors
+     - Until the logic trains them, the codes come from the sub-eye centres
+       measured at the limiting-amplifier inputs in a short front-end run,
+       at the step measured in the same run.
+     - The lane prints the initial codes, the measured centres and step, the
+       codes used and the centres left after centring, and puts each wrong
+       decision down to threshold, sampling phase or latch.
+   * - 13
+     - The clock phase came from the lane's own transistor eye, which is
+       closed at slow (-0.232 UI from the eye centre at slow, -0.113 UI at
+       fast).
+     - blocks prbs_errors at slow
+     - Phase from the model's eye centre less the measured clock-path delay.
+     - A row on ``clock_offset_ui`` at every corner, with the model (not
+       built yet). The lane prints both comparators' offsets from the clock.
+   * - 14
+     - rppd and cap_cmim still move the filter poles 0.80 to 1.23 times, and
+       taps fitted at typical leave 0.18 UI at fast.
+     - blocks subeye_width at fast
+     - Taps fitted at the fast corner, where the band is widest.
+       The built ladder moves 0.67 to 1.26 times, because the threshold-stage
+       inputs load its output node, and the slow corner is then closed.
+     - ``tools/fit_taps.py --report`` at every corner, and the model bench at
+       every corner (not built yet). A trimmed pole is the plan's fallback.
+   * - 15
+     - A DAC reference of V_ref across R_E alone leaves the step following
+       (R_E + r_e + RE) / R_E, about 1.46 mV at fast.
+     - blocks threshold_step, threshold_range at cold and fast
+     - A replica of the buffer's half-circuit driven by a fraction of V_ref
+       sets the DAC unit, so the step is that voltage times R_shift / R_L.
+       This replaces the fix of case B.
+     - Bench ``threshold`` at every corner (bias not built yet, listed as
+       pending).
+   * - 16
+     - Level shifters that pull each DAC switch up with 5 uA settle bit 6 in
+       about 30 ns, so a 5-word skip counts words at the old threshold.
+     - degrades residual_threshold
+     - Every bit settles within one word, and the logic's skip is the
+       measured settling plus the latency plus one word.
+     - A code-step transient bench at slow and cold, and the logic bench
+       with the model's settling (neither built yet).
+   * - 17
+     - The CPU plan did not close. The lane alone took 11 to 17 CPU minutes
+       a corner before its other runs, and DRC, LVS and extraction were not
+       counted, so CI would pass 120 minutes on a 2-core machine.
+     - blocks every landing on a 2-core machine
+     - The whole CI within 200 CPU minutes, with the lane near 2 CPU seconds
+       a bit.
+     - ``.ci/run`` printing its CPU minutes, and the lane printing
+       ``cpu_s_per_bit`` (the lane is not yet at 2 CPU seconds a bit).

@@ -81,17 +81,21 @@ def lane_order(received, sent, max_latency):
     return np.array(offsets), np.array(misses)
 
 
-def compare(received, sent, max_latency, first_bit=0):
+def compare(received, sent, max_latency, first_bit=0, order=None):
     """Errors and bits of the lane after one search for its order.
 
     The offsets of the lanes must be a run of consecutive bits, as the divider
     reset fixes them; any other set is a wrong lane order, and the bits of every
-    lane that falls outside the run count as errors. Words that carry a bit sent
-    before first_bit (the transmitter's start-up) are left out of the count.
+    lane that falls outside the run count as errors. Where order is given, lane k
+    must carry bit order[k] of each run, and every lane that does not counts as
+    wrong throughout. Words that carry a bit sent before first_bit (the
+    transmitter's start-up) are left out of the count.
     """
     received = np.asarray(received, dtype=np.uint8)
     offsets, _ = lane_order(received, sent, max_latency)
     lanes, count = received.shape
+    if order is not None and sorted(order) != list(range(lanes)):
+        raise BenchError(f"the lane order {list(order)} is no arrangement of {lanes} lanes")
     base = int(offsets.min())
     first_word = max(0, -(-(first_bit - base) // lanes))
     if first_word >= count:
@@ -99,16 +103,20 @@ def compare(received, sent, max_latency, first_bit=0):
     words_kept = np.arange(first_word, count)
     expected = set(range(base, base + lanes))
     consistent = set(offsets.tolist()) == expected
+    in_order = order is None or all(offset == base + position
+                                    for offset, position in zip(offsets, order))
     errors, seen = 0, set()
     for lane, offset in enumerate(offsets):
         picks = lanes * words_kept + offset
         wrong = int(np.count_nonzero(sent[picks] != received[lane, words_kept]))
         if not consistent and (offset in seen or offset not in expected):
             wrong = words_kept.size
+        if order is not None and offset != base + order[lane]:
+            wrong = words_kept.size
         seen.add(int(offset))
         errors += wrong
     return {"errors": errors, "bits": lanes * words_kept.size, "offsets": offsets.tolist(),
-            "consistent": consistent}
+            "consistent": consistent, "in_order": in_order}
 
 
 # ---------------------------------------------------------------------------
@@ -123,6 +131,17 @@ def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
     level 2 and level 1, for the lower one between level 1 and level 0. The best
     phase over one unit is taken, and the opening may be negative.
     """
+    return sub_eye_levels(time, signal, symbols, first, unit, upper, phases)["height"]
+
+
+def sub_eye_levels(time, signal, symbols, first, unit, upper, phases=40):
+    """Opening, centre and phase of one sub-eye at its best phase, as sub_eye takes them.
+
+    The centre is the mid-point between the lowest sample of the higher level and
+    the highest sample of the lower level, in the signal's own units; a comparator
+    whose threshold sits at the signal's zero is centred when it is zero. The
+    phase is the best sampling time's offset from first, in seconds.
+    """
     symbols = np.asarray(symbols)
     if symbols.size < 8:
         raise BenchError("a sub-eye needs eight symbols or more")
@@ -131,7 +150,7 @@ def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
     high, low = (2, 1) if upper else (1, 0)
     if not (np.any(symbols == high) and np.any(symbols == low)):
         raise BenchError("the symbols hold no pair of levels for this sub-eye")
-    best = -np.inf
+    best = None
     for shift in (np.arange(phases) / phases - 0.5) * unit:
         instants = first + shift + unit * np.arange(symbols.size)
         inside = (instants >= time[0]) & (instants <= time[-1])
@@ -139,8 +158,11 @@ def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
         picked = symbols[inside]
         if not (np.any(picked == high) and np.any(picked == low)):
             continue
-        best = max(best, values[picked == high].min() - values[picked == low].max())
-    if not np.isfinite(best):
+        top, bottom = values[picked == high].min(), values[picked == low].max()
+        if best is None or top - bottom > best["height"]:
+            best = {"height": float(top - bottom), "centre": float((top + bottom) / 2),
+                    "phase": float(shift)}
+    if best is None:
         raise BenchError("no sampling phase saw both levels of the sub-eye")
     return best
 
@@ -172,6 +194,34 @@ def symbol_alignment(time, signal, symbols, start, unit, threshold_level, search
     longest = max(runs, key=len)
     middle = (longest[0] + longest[-1]) / 2
     return start + middle * unit / steps, int(scores.max())
+
+
+def level_alignment(time, signal, symbols, start, unit, search, steps=8):
+    """Time of symbol 0 in a linear copy of the received signal, by correlation.
+
+    Candidate times are start + k * unit / steps for k below search. The middle
+    of the longest run of candidates whose samples correlate best with the
+    symbols' levels is returned with that correlation. Unlike symbol_alignment
+    it needs no threshold inside the eye, only a signal that rises with the level.
+    """
+    symbols = np.asarray(symbols, dtype=float)
+    if symbols.size < 8 or np.ptp(symbols) == 0:
+        raise BenchError("alignment needs eight symbols or more of two levels or more")
+    scores = []
+    for step in range(search):
+        instants = start + step * unit / steps + unit * np.arange(symbols.size)
+        if instants[-1] > time[-1]:
+            break
+        values = np.interp(instants, time, signal)
+        scores.append(float(np.corrcoef(values, symbols)[0, 1]) if np.ptp(values) > 0 else -1.0)
+    scores = np.array(scores)
+    if scores.size == 0 or scores.max() <= -1.0:
+        raise BenchError("the waveform is too short or flat to align the symbols")
+    best = np.flatnonzero(scores >= scores.max() - 1e-9)
+    runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
+    longest = max(runs, key=len)
+    middle = (longest[0] + longest[-1]) / 2
+    return start + middle * unit / steps, float(scores.max())
 
 
 def phase(times, unit):

@@ -266,17 +266,22 @@ class Fit:
     residual:    float    # ISI left, relative to the target
 
 
+def _duobinary_columns(time, pulse, instant):
+    """Pulse samples around an instant for the pre, main and post tap, and the target."""
+    target = np.zeros(FIT_BEFORE + FIT_AFTER + 1)
+    target[FIT_BEFORE] = target[FIT_BEFORE + 1] = 1.0
+    columns = [sampled(time, pulse, instant + shift, FIT_BEFORE, FIT_AFTER)
+               for shift in (UNIT_INTERVAL, 0.0, -UNIT_INTERVAL)]
+    return np.stack(columns, axis=1), target
+
+
 def fit_taps(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE, step=1e-12):
     """Least-squares FFE for a duobinary target, sampling instant chosen for the least residual."""
     time, pulse, _ = pulse_responses(termination, pad_capacitance)
     peak = time[np.argmax(pulse)]
-    target = np.zeros(FIT_BEFORE + FIT_AFTER + 1)
-    target[FIT_BEFORE] = target[FIT_BEFORE + 1] = 1.0
     best = None
     for instant in np.arange(peak - UNIT_INTERVAL, peak + UNIT_INTERVAL / 2, step):
-        columns = [sampled(time, pulse, instant + shift, FIT_BEFORE, FIT_AFTER)
-                   for shift in (UNIT_INTERVAL, 0.0, -UNIT_INTERVAL)]
-        matrix = np.stack(columns, axis=1)
+        matrix, target = _duobinary_columns(time, pulse, instant)
         taps, *_ = np.linalg.lstsq(matrix, target, rcond=None)
         residual = np.linalg.norm(matrix @ taps - target)
         if best is None or residual < best[0]:
@@ -285,6 +290,26 @@ def fit_taps(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE, step=1e-1
     taps = taps / np.sum(np.abs(taps))
     return Fit(taps=tuple(round(float(tap), 4) for tap in taps), cursor_time=float(instant),
                residual=float(residual))
+
+
+def fixed_fit(taps, termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE, step=1e-12):
+    """Sampling instant at the pads for given taps, where the duobinary residual is least.
+
+    The target's scale is free, so the residual is taken after the best gain.
+    """
+    time, pulse, _ = pulse_responses(termination, pad_capacitance)
+    peak = time[np.argmax(pulse)]
+    taps = np.asarray(taps, dtype=float)
+    best = None
+    for instant in np.arange(peak - UNIT_INTERVAL, peak + UNIT_INTERVAL / 2, step):
+        matrix, target = _duobinary_columns(time, pulse, instant)
+        shaped = matrix @ taps
+        gain = float(shaped @ target) / float(target @ target)
+        residual = np.linalg.norm(shaped / gain - target) if gain > 0 else np.inf
+        if best is None or residual < best[0]:
+            best = (residual, instant)
+    return Fit(taps=tuple(float(tap) for tap in taps), cursor_time=float(best[1]),
+               residual=float(best[0]))
 
 
 # ---------------------------------------------------------------------------
@@ -367,7 +392,7 @@ def pad_levels(fit=None, termination=TERMINATION, pad_capacitance=PAD_CAPACITANC
         result[f"{name}_centre"] = float((top + bottom) / 2)
         result[f"{name}_height_aggressor"] = float(heights[worst])
         result[f"{name}_centre_aggressor"] = float((tops[worst] + bottoms[worst]) / 2)
-        result[f"{name}_worst_phase"] = float(phases[worst[2]])
-        result[f"{name}_worst_shift"] = int(worst[1])
+        result[f"{name}_worst_phase"] = float(phases[worst[1]])
+        result[f"{name}_worst_shift"] = int(worst[2])
         result[f"{name}_height_bound"] = float(top - bottom - 2 * bound)
     return result

@@ -48,3 +48,132 @@ def test_clock_points_negative_side_is_the_complement():
     minus = np.array(link.clock_points(30e-12, 1e-9, -1, 2.0))
     assert np.allclose(plus[:, 0], minus[:, 0])
     assert np.allclose(plus[:, 1] + minus[:, 1], 4.0)
+
+
+# ---------------------------------------------------------------------------
+# Codes from the measured sub-eyes
+# ---------------------------------------------------------------------------
+
+NODES = {"tup": "up", "tun": "un", "tlp": "lp", "tln": "ln"}
+
+
+def stage_outputs(step, codes, time):
+    """Both threshold stages on one input, each output its input less its threshold."""
+    signal = 0.1 * np.sin(2 * np.pi * 1e9 * time)
+    return {"time": time,
+            "v(up)": signal - step * codes["upper"], "v(un)": np.zeros_like(time),
+            "v(lp)": signal - step * codes["lower"], "v(ln)": np.zeros_like(time)}
+
+
+def test_measured_step_known_answer():
+    time = np.linspace(0, 10e-9, 2001)
+    codes = {"upper": 38, "lower": -38}
+    step = link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
+    assert step == pytest.approx(2.6e-3, rel=1e-9)
+    swapped = {"upper": -38, "lower": 38}
+    assert link.measured_step(stage_outputs(2.6e-3, swapped, time), NODES, swapped,
+                              1e-9) == pytest.approx(2.6e-3, rel=1e-9)
+
+
+def test_measured_step_rejects_equal_codes_and_a_wrong_sign():
+    time = np.linspace(0, 10e-9, 2001)
+    codes = {"upper": 10, "lower": 10}
+    with pytest.raises(BenchError):
+        link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
+    vectors = stage_outputs(2.6e-3, {"upper": -38, "lower": 38}, time)
+    with pytest.raises(BenchError):
+        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 1e-9)
+    with pytest.raises(BenchError):
+        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 20e-9)
+
+
+def test_centred_codes_move_towards_each_centre():
+    codes = {"upper": 38, "lower": -38}
+    moved = link.centred_codes(codes, {"upper": 0.026, "lower": -0.013}, 2.6e-3)
+    assert moved == {"upper": 48, "lower": -43}
+    moved = link.centred_codes(codes, {"upper": -0.013, "lower": 0.026}, 2.6e-3)
+    assert moved == {"upper": 33, "lower": -28}
+    assert link.centred_codes(codes, {"upper": 1.0, "lower": -1.0}, 2.6e-3) == \
+        {"upper": 127, "lower": -127}
+    with pytest.raises(BenchError):
+        link.centred_codes(codes, {"upper": 0.0, "lower": 0.0}, 0.0)
+
+
+def test_lane_position_is_an_arrangement_of_bit_reversed_outputs():
+    assert sorted(link.LANE_POSITION) == list(range(link.LANES))
+    for output, position in enumerate(link.LANE_POSITION):
+        assert position == int(f"{output:03b}"[::-1], 2)
+
+
+# ---------------------------------------------------------------------------
+# Where wrong decisions arise
+# ---------------------------------------------------------------------------
+
+UNIT = link.UNIT
+FIRST_CENTRE = 1.2e-9
+LATCH_DELAY = 10e-12
+DECIDE_NODES = {net: net for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln",
+                                     "uep", "uen", "uop", "uon", "lep", "len", "lop", "lon",
+                                     "c5p", "c5n")}
+LEVELS_AT_AMPLIFIER = {"upper": {0: -0.30, 1: -0.05, 2: 0.05},
+                       "lower": {0: -0.05, 1: 0.05, 2: 0.30}}
+
+
+def decision_run(threshold_miss=None, latch_miss=None, count=120):
+    """A lane front end whose comparators decide every symbol of a duobinary stream.
+
+    threshold_miss puts one lower-comparator symbol on the wrong side at the
+    amplifier input, and latch_miss flips one upper flip-flop decision.
+    """
+    from model.transmitter import prbs7
+    bits = prbs7(count + 1)
+    symbols = (bits[1:] + bits[:-1]).astype(int)
+    time = np.arange(0.0, FIRST_CENTRE + (count - link.FIRST_BIT + 2) * UNIT, 1e-12)
+    index = np.clip(np.floor((time - FIRST_CENTRE) / UNIT + 0.5).astype(int) + link.FIRST_BIT,
+                    0, count - 1)
+    vectors = {"time": time}
+    for name, (amp, latch, even, odd, level) in {
+            "upper": (("tup", "tun"), ("lup", "lun"), ("uep", "uen"), ("uop", "uon"), 2),
+            "lower": (("tlp", "tln"), ("llp", "lln"), ("lep", "len"), ("lop", "lon"), 1)}.items():
+        values = np.array([LEVELS_AT_AMPLIFIER[name][symbol] for symbol in symbols])
+        if name == "lower" and threshold_miss is not None:
+            values[threshold_miss] = 0.02 if symbols[threshold_miss] == 0 else -0.02
+        amp_wave = values[index]
+        vectors[f"v({amp[0]})"], vectors[f"v({amp[1]})"] = amp_wave, np.zeros_like(time)
+        latch_wave = np.interp(time - LATCH_DELAY, time, amp_wave)
+        vectors[f"v({latch[0]})"], vectors[f"v({latch[1]})"] = latch_wave, np.zeros_like(time)
+
+        # each flip-flop holds the latch input's sign from its edge for two UI
+        decided = np.where(values > 0, 0.3, -0.3)
+        if name == "upper" and latch_miss is not None:
+            decided[latch_miss] = -decided[latch_miss]
+        for parity, pair in ((0, even), (1, odd)):
+            held = (np.floor((time - FIRST_CENTRE - LATCH_DELAY - parity * UNIT) / (2 * UNIT))
+                    * 2 + parity).astype(int) + link.FIRST_BIT
+            vectors[f"v({pair[0]})"] = np.where(held >= 0, decided[np.clip(held, 0, count - 1)], 0)
+            vectors[f"v({pair[1]})"] = np.zeros_like(time)
+
+    # clock rising at even symbols' latch centres, falling at odd ones'
+    phase = (time - FIRST_CENTRE - LATCH_DELAY) / UNIT
+    vectors["v(c5p)"] = np.sin(np.pi * phase) * 0.2
+    vectors["v(c5n)"] = np.zeros_like(time)
+    wave = {"symbols": symbols, "times": FIRST_CENTRE - 30e-12 + UNIT * (np.arange(count)
+                                                                         - link.FIRST_BIT)}
+    return vectors, wave
+
+
+def test_decisions_clean_run_has_no_wrong_symbol():
+    vectors, wave = decision_run()
+    found = link.decisions(vectors, DECIDE_NODES, wave, FIRST_CENTRE)
+    for name in ("upper", "lower"):
+        assert found[name]["wrong"] == []
+        assert found[name]["decisions"] > 90
+
+
+def test_decisions_put_each_miss_down_to_its_cause():
+    vectors, wave = decision_run(threshold_miss=40, latch_miss=57)
+    found = link.decisions(vectors, DECIDE_NODES, wave, FIRST_CENTRE)
+    assert found["lower"]["wrong"] == [40]
+    assert found["lower"]["threshold"] == 1 and found["lower"]["latch"] == 0
+    assert found["upper"]["wrong"] == [57]
+    assert found["upper"]["latch"] == 1 and found["upper"]["threshold"] == 0

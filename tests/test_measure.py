@@ -50,6 +50,33 @@ def test_compare_finds_latency_and_counts_no_error():
     assert result["offsets"] == list(range(13, 21))
 
 
+LOGIC_ORDER = (0, 4, 2, 6, 1, 5, 3, 7)
+
+
+def test_compare_accepts_the_logic_order():
+    sent = prbs7(400)
+    received = lanes_from(sent, 13, 20, order=LOGIC_ORDER)
+    result = measure.compare(received, sent, 64, order=LOGIC_ORDER)
+    assert result["errors"] == 0 and result["in_order"] and result["consistent"]
+
+
+def test_compare_other_order_fails_the_logic_order():
+    sent = prbs7(400)
+    received = lanes_from(sent, 13, 20)
+    result = measure.compare(received, sent, 64, order=LOGIC_ORDER)
+    assert result["consistent"] and not result["in_order"]
+    assert result["errors"] == 4 * 20
+    swapped = lanes_from(sent, 13, 20, order=(0, 4, 2, 6, 1, 5, 7, 3))
+    result = measure.compare(swapped, sent, 64, order=LOGIC_ORDER)
+    assert not result["in_order"] and result["errors"] == 2 * 20
+
+
+def test_compare_rejects_a_garbled_order():
+    sent = prbs7(400)
+    with pytest.raises(BenchError):
+        measure.compare(lanes_from(sent, 13, 20), sent, 64, order=(0, 1, 2, 3, 4, 5, 6, 6))
+
+
 def test_compare_counts_flipped_bits():
     sent = prbs7(400)
     received = lanes_from(sent, 5, 20)
@@ -111,19 +138,34 @@ def duobinary_wave(levels, unit, first, points=20):
     return time, symbols[index]
 
 
-def test_sub_eye_known_opening_both_orders():
-    unit = 100e-12
+def three_level_wave(unit=100e-12, first=1e-9):
+    """A duobinary wave at -0.30, -0.04 and 0.06 V, with its symbols."""
     bits = prbs7(200)
     symbols = bits[1:] + bits[:-1]
     values = {0: -0.30, 1: -0.04, 2: 0.06}
-    time, symbol_wave = duobinary_wave(symbols, unit, 1e-9)
-    wave = np.vectorize(values.get)(symbol_wave).astype(float)
-    upper = measure.sub_eye(time, wave, symbols, 1e-9, unit, upper=True)
-    lower = measure.sub_eye(time, wave, symbols, 1e-9, unit, upper=False)
+    time, symbol_wave = duobinary_wave(symbols, unit, first)
+    return time, np.vectorize(values.get)(symbol_wave).astype(float), symbols
+
+
+def test_sub_eye_known_opening_both_orders():
+    time, wave, symbols = three_level_wave()
+    upper = measure.sub_eye(time, wave, symbols, 1e-9, 100e-12, upper=True)
+    lower = measure.sub_eye(time, wave, symbols, 1e-9, 100e-12, upper=False)
     assert upper == pytest.approx(0.10, abs=1e-6)
     assert lower == pytest.approx(0.26, abs=1e-6)
     assert measure.worst([upper, lower]) == lower
     assert min(upper, lower) == upper and min(lower, upper) == upper
+
+
+def test_sub_eye_centre_known_and_signed():
+    time, wave, symbols = three_level_wave()
+    upper = measure.sub_eye_levels(time, wave, symbols, 1e-9, 100e-12, upper=True)
+    lower = measure.sub_eye_levels(time, wave, symbols, 1e-9, 100e-12, upper=False)
+    assert upper["centre"] == pytest.approx(0.01, abs=1e-6)
+    assert lower["centre"] == pytest.approx(-0.17, abs=1e-6)
+    assert upper["height"] == pytest.approx(0.10, abs=1e-6)
+    lowered = measure.sub_eye_levels(time, wave - 0.02, symbols, 1e-9, 100e-12, True)
+    assert lowered["centre"] == pytest.approx(-0.01, abs=1e-6)
 
 
 def test_sub_eye_rejects_bad_symbols():
@@ -141,6 +183,27 @@ def test_symbol_alignment_finds_delay():
     first, score = measure.symbol_alignment(time, wave, symbols, 1.0e-9, unit, 2, 40)
     assert first == pytest.approx(delay, abs=unit / 4)
     assert score == symbols.size - 1 or score == symbols.size
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.25, -0.25])
+def test_level_alignment_finds_delay_with_the_threshold_anywhere(offset):
+    unit = 100e-12
+    bits = prbs7(150)
+    symbols = bits[1:] + bits[:-1]
+    delay = 1.3e-9
+    time, symbol_wave = duobinary_wave(symbols, unit, delay)
+    wave = 0.1 * symbol_wave - offset
+    first, score = measure.level_alignment(time, wave, symbols, 1.0e-9, unit, 40)
+    assert first == pytest.approx(delay, abs=unit / 8)
+    assert score == pytest.approx(1.0, abs=1e-3)
+
+
+def test_level_alignment_rejects_a_flat_wave_and_one_level():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(BenchError):
+        measure.level_alignment(time, np.zeros_like(time), [0, 1, 2] * 10, 1e-9, 100e-12, 8)
+    with pytest.raises(BenchError):
+        measure.level_alignment(time, np.sin(time * 1e9), [1] * 30, 1e-9, 100e-12, 8)
 
 
 def test_clock_offset_sign_and_size():

@@ -110,6 +110,13 @@ def test_pad_levels(fit):
     assert levels["upper_centre"] > 0.03 and levels["lower_centre"] < -0.03
 
 
+def test_pad_levels_worst_setting_in_range():
+    levels = tx.pad_levels(tx.fixed_fit((0.04, 0.60, -0.36)))
+    for name in ("upper", "lower"):
+        assert 0.0 <= levels[f"{name}_worst_phase"] < 1.0
+        assert 0 <= levels[f"{name}_worst_shift"] < tx.PRBS_PERIOD
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_sub_eyes_pick_the_worst_sample(order):
     received = np.array([0.10, 0.12, 0.01, -0.02, -0.11, -0.09])[::order]

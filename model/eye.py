@@ -1,0 +1,183 @@
+# ===========================================================================
+# eye.py                   Sub-eye openings behind the front-end filter
+# ===========================================================================
+
+import itertools
+
+import numpy as np
+
+from model import transmitter
+from model.transmitter import PRBS_PERIOD, SWING_OPEN, UNIT_INTERVAL
+
+CLEARANCE = 3e-3          # V the threshold must keep from both levels
+SPAN = 200                # UI of pulse tail folded onto the PRBS period
+
+
+# ---------------------------------------------------------------------------
+# Front-end filter
+# ---------------------------------------------------------------------------
+
+def two_pole(frequency, pole):
+    """Ideal low-pass with two real poles at the same frequency, unity at DC."""
+    return 1.0 / (1.0 + 1j * np.asarray(frequency, dtype=float) / pole) ** 2
+
+
+def measured(frequency, response):
+    """A simulated front-end response, normalised to its lowest frequency, as a function."""
+    frequency = np.asarray(frequency, dtype=float).real
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 10 or frequency.size != response.size or np.any(np.diff(frequency) <= 0):
+        raise ValueError("a front-end response needs ten or more rising frequencies")
+    if not np.all(np.isfinite(response)) or abs(response[0]) == 0:
+        raise ValueError("the front-end response holds a zero or non-finite point")
+    response = response / abs(response[0])
+
+    def transfer(grid):
+        grid = np.asarray(grid, dtype=float)
+        out = np.interp(grid, frequency, response.real) + 1j * np.interp(grid, frequency,
+                                                                          response.imag)
+        out[grid < frequency[0]] = response[0]
+        out[grid > frequency[-1]] = 0.0
+        return out
+    return transfer
+
+
+def pulses(termination, transfer=None):
+    """Victim and FEXT pulse responses behind the filter, referred to the pads.
+
+    transfer maps frequencies to the filter's response; None leaves the pads as they are.
+    """
+    time, victim, crosstalk = transmitter.pulse_responses(termination)
+    if transfer is None:
+        return time, victim.copy(), crosstalk.copy()
+    count = time.size
+    grid = np.fft.rfftfreq(count, time[1] - time[0])
+    shape = transfer(grid)
+    return (time,) + tuple(np.fft.irfft(np.fft.rfft(pulse) * shape, count)
+                           for pulse in (victim, crosstalk))
+
+
+# ---------------------------------------------------------------------------
+# Openings with the aggressor
+# ---------------------------------------------------------------------------
+
+def _periodic_samples(time, pulse, instants, symbols):
+    """Received samples of a periodic symbol stream at each instant: instants x PRBS period."""
+    spectrum = np.fft.fft(symbols)
+    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN))
+            for instant in instants]
+    return np.real(np.fft.ifft(spectrum[None, :] * np.fft.fft(np.array(rows), axis=1), axis=1))
+
+
+def _run_width(open_mask, centre):
+    """Length of the run of True around index centre in each column."""
+    rows = open_mask.shape[0]
+    width = np.zeros(open_mask.shape[1], dtype=int)
+    for column in range(open_mask.shape[1]):
+        if not open_mask[centre[column], column]:
+            continue
+        low = high = centre[column]
+        while low > 0 and open_mask[low - 1, column]:
+            low -= 1
+        while high < rows - 1 and open_mask[high + 1, column]:
+            high += 1
+        width[column] = high - low + 1
+    return width
+
+
+def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
+             clearance=CLEARANCE, state=0x7F):
+    """Worst sub-eye heights and widths over every fixed aggressor setting.
+
+    The victim sends a precoded PRBS7, and the aggressor its own precoded PRBS7 at
+    every shift, polarity and phase (phase_step apart). For each setting the height
+    is the largest vertical opening over the sampling instants, and the width is
+    the run of instants, around that best one, at which both levels stay clearance
+    away from a threshold fixed at the best instant's mid-point. Returns a dict of
+    heights (V), widths (UI) and the victim's best opening alone (V).
+    """
+    if len(taps) != 3:
+        raise ValueError("the FFE has three taps")
+    shaped = transmitter.equalised(time, victim, taps) * SWING_OPEN / 2
+    coupled = transmitter.equalised(time, crosstalk, taps) * SWING_OPEN / 2
+    coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
+    symbols = 2.0 * coded - 1.0
+    level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
+
+    peak = time[np.argmax(shaped)]
+    instants = peak - UNIT_INTERVAL + np.arange(0.0, 2 * UNIT_INTERVAL, step)
+    received = _periodic_samples(time, shaped, instants, symbols)
+    index = np.arange(PRBS_PERIOD)
+    circulant = (index[None, :] - index[:, None]) % PRBS_PERIOD
+
+    def sub_eyes(samples):
+        return {"upper": (np.min(samples[..., level == 1], axis=-1),
+                          np.max(samples[..., level == 0], axis=-1)),
+                "lower": (np.min(samples[..., level == 0], axis=-1),
+                          np.max(samples[..., level == -1], axis=-1))}
+
+    alone = sub_eyes(received)
+    result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values()))}
+    worst = {name: [np.inf, np.inf] for name in alone}
+    for phase in np.arange(0.0, UNIT_INTERVAL - phase_step / 2, phase_step):
+        added = _periodic_samples(time, coupled, instants - phase, symbols)[:, circulant]
+        for polarity in (1.0, -1.0):
+            for name, (top, bottom) in sub_eyes(received[:, None, :] + polarity * added).items():
+                height = top - bottom
+                best = np.argmax(height, axis=0)
+                columns = np.arange(height.shape[1])
+                threshold = (top[best, columns] + bottom[best, columns]) / 2
+                clear = (top - threshold >= clearance) & (threshold - bottom >= clearance)
+                width = _run_width(clear, best) * step / UNIT_INTERVAL
+                worst[name][0] = min(worst[name][0], float(height[best, columns].min()))
+                worst[name][1] = min(worst[name][1], float(width.min()))
+    for name, (height, width) in worst.items():
+        result[f"{name}_height_v"] = height
+        result[f"{name}_width_ui"] = width
+    return result
+
+
+def narrowest(result):
+    """The smaller width and the smaller height of an openings result."""
+    return (min(result["upper_width_ui"], result["lower_width_ui"]),
+            min(result["upper_height_v"], result["lower_height_v"]))
+
+
+# ---------------------------------------------------------------------------
+# Tap fit for the widest opening
+# ---------------------------------------------------------------------------
+
+def fit_taps(time, victim, crosstalk, pre=(-0.04, 0.0, 0.04, 0.08, 0.12, 0.16),
+             post=tuple(np.round(np.arange(-0.45, -0.239, 0.03), 3)), refine=0.01,
+             pre_limit=None):
+    """Pre and post taps for the widest worst-case opening, then the tallest.
+
+    A coarse grid is searched first, then grids of refine steps around the best
+    until it no longer lies on a grid's edge (five rounds at most). The main tap
+    takes what is left of a unit sum of magnitudes, and no pre tap beyond
+    pre_limit in magnitude is tried.
+    """
+    def search(pres, posts, step, phase_step):
+        best = None
+        for first, last in itertools.product(pres, posts):
+            main = float(1.0 - abs(first) - abs(last))
+            if main <= 0 or (pre_limit is not None and abs(first) > pre_limit + 1e-9):
+                continue
+            taps = (round(float(first), 4), round(main, 4), round(float(last), 4))
+            score = narrowest(openings(time, victim, crosstalk, taps, step, phase_step))
+            if best is None or score > best[0]:
+                best = (score, taps)
+        if best is None:
+            raise ValueError("no tap set on the grid leaves a positive main tap")
+        return best
+
+    _, taps = search(pre, post, 2e-12, 5e-12)
+    for _ in range(5):
+        pres = np.round(taps[0] + refine * np.arange(-2, 3), 4)
+        posts = np.round(taps[2] + refine * np.arange(-2, 3), 4)
+        _, taps = search(pres, posts, 2e-12, 5e-12)
+        inside = pres[0] < taps[0] < pres[-1] or (pre_limit is not None
+                                                  and abs(taps[0]) >= pre_limit - 1e-9)
+        if inside and posts[0] < taps[2] < posts[-1]:
+            break
+    return taps

@@ -20,7 +20,7 @@ stage's bandwidth, does not move with the code.
 ```
  pads ─ rx_pad ─┬─ termination ─ input_buffer ─┬─ threshold_stage (upper) ─ limiting_amp ─ 2 cml_flipflop ─┐
  (200 fF each)     (100 ohm rsil, vcm)         └─ threshold_stage (lower) ─ limiting_amp ─ 2 cml_flipflop ─┤
-                                                                                 even path alignment latch │
+                                 (low-pass)                                      even path alignment latch │
                                                                                         2 cml_xor, 5 Gb/s ─┤
  clk 5 GHz ─ clock_buffer ─┬─ flip-flops                                                                   │
  (50 ohm)                  └─ cml_divider ─ cml_divider ── 2 cml_demux (2.5 Gb/s) ─ 4 cml_demux (1.25 Gb/s)
@@ -112,17 +112,35 @@ raises the threshold by 1.32 mV a step at the pads (2.64 mV at the threshold
 stage's input, behind the buffer's gain of 2). The upper comparator is
 trimmed into the upper sub-eye and the lower one into the lower sub-eye.
 
+The input buffer ends in a two-section rppd and cap_cmim low-pass, 2.0 GHz at
+-3 dB at typical, because the aggressor's far-end crosstalk rises above the
+through path past 13 GHz while the duobinary target needs little above
+5 GHz. The bench transmitter's taps are fixed at (0.04, 0.60, -0.36). They
+were fitted once by `tools/fit_taps.py`, behind the transistor front end's AC
+response at the fast corner, where its band is widest, for the widest
+worst-case sub-eye with the aggressor, and they serve every corner.
+
 Until the training logic exists, the lane bench sets both codes and the clock
-phase by a calculation stated in `benches/link.py`. Each code is the centre of
-its sub-eye at the pads, taken from the channel model's pulse response with
-the aggressor's PRBS7 at its worst shift and phase, divided by the design
-step of 1.32 mV and rounded (38 and -38). For the clock phase, a short run of
-the front end on the transistors, at the same corner and with the same
-channel data, finds each comparator's best decision time at its latch input:
-the middle of the longest run of sampling times, 2 ps apart, whose decisions
-all match the symbols sent. The clock source is then moved so that the latch
-clock crosses at the middle of the two comparators' times. Nothing in either
-calculation is tuned to the lane's result.
+phase by a calculation stated in `benches/link.py`. A front-end run on the
+transistors, at the same corner and with the same channel data, starts from
+the codes of the channel model's pad sub-eye centres and covers every bit that
+the lane compares. Each sub-eye centre is measured at its limiting-amplifier
+input, the step there is measured from the difference between the two
+threshold stages' outputs, and each code is moved by its centre over that
+step. A second, shorter front-end run at those codes finds each comparator's
+best decision time at its latch input: the middle of the longest run of
+sampling times, 2 ps apart, whose decisions all match the symbols sent. The
+clock source is then moved so that the latch clock crosses at the middle of
+the two comparators' times. Nothing in either calculation is tuned to the
+lane's result.
+
+The eight converter outputs carry each group of eight bits in the order below,
+which the logic's last 1:2 stage takes as given after the divider reset. The
+lane bench fails every output that carries another position.
+
+| Output | q0 | q1 | q2 | q3 | q4 | q5 | q6 | q7 |
+|---|---|---|---|---|---|---|---|---|
+| Bit of the group, earliest first | 0 | 4 | 2 | 6 | 1 | 5 | 3 | 7 |
 
 ## 4. Running it
 
