@@ -158,7 +158,7 @@ def node_names(top):
     return names
 
 
-def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
+def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="tran"):
     nodes = node_names(top)
     head = ["* homshift lane", f".include {env['header']}", f".include {cells}"] + \
         [f".include {ROOT / level}" for level in LEVELS]
@@ -172,18 +172,14 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top):
     body = bench_sources(env, wave, clock_delay, codes, start)
     body += TOPS[top]["line"] + "\n"
 
-    control = "\n".join([
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save {saves} i(vvcc) i(vvdd)",
-        f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
-        "write lane.raw",
-        "rusage totiter traniter tranpoints trantime",
-        "quit",
-        ".endc",
-        ".end",
-    ])
+    if analysis == "op":
+        run = ["op", "write lane.raw all"]
+    else:
+        run = [f"save {saves} i(vvcc) i(vvdd)",
+               f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
+               "write lane.raw", "rusage totiter traniter tranpoints trantime"]
+    control = "\n".join([".control", "set num_threads=1", "set filetype=binary"] + run
+                        + ["quit", ".endc", ".end"])
     return "\n".join(head) + "\n\n" + body + "\n" + control + "\n"
 
 
@@ -235,6 +231,48 @@ def start_values(env, cells, folder, codes, top):
             nodesets[f"{path}.{inner}"] = value
     return {"ib": values["ib"], "vcm": values["vcm"], "clock_cm": values["clkp"],
             "nodesets": nodesets}
+
+
+def front_operating_point(env, cells, wave, codes, folder):
+    """Every node voltage of the front end's operating point at the given codes.
+
+    From its blocks' start values alone the whole lane's operating point fails
+    at the fast and cold corners, where the input buffer's ladder feeds the
+    threshold-stage followers. The front end alone converges, and its solution
+    then guides both the clock-phase run and the whole lane.
+    """
+    start = start_values(env, cells, folder, codes, "lane_front")
+    deck = lane_deck(env, cells, wave, 0.0, codes, dict(start, stop=0.0), {}, "lane_front", "op")
+    spice.run(deck, folder, "front_op")
+    raw = Path(folder) / "front_op.raw"
+    (Path(folder) / "lane.raw").rename(raw)
+    values = {name[2:-1]: float(np.real(vector[0])) for name, vector in spice.read_raw(raw).items()
+              if name.startswith("v(")}
+    for name in ("padp", "xrx.bufp", "xrx.tup", "c5p", "evp"):
+        if name not in values:
+            raise BenchError(f"the front end's operating point gave no value for {name}")
+    return values
+
+
+FRONT_PORTS = {"evp", "evn", "odp", "odn", "c5p", "c5n", "ib"}
+
+
+def lane_nodesets(front):
+    """The front end's node voltages under their names in the whole lane.
+
+    Inside the lane the front end is instance xfe of xrx, and the nets that
+    leave it are the lane's own inner nets. Sources, pads, clock and code pins
+    keep their names.
+    """
+    named = {}
+    for name, value in front.items():
+        if name.startswith("xrx."):
+            named["xrx.xfe." + name[4:]] = value
+        elif name in FRONT_PORTS:
+            named["xrx." + name] = value
+        else:
+            named[name] = value
+    return named
 
 
 # ---------------------------------------------------------------------------
@@ -486,10 +524,16 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
-def front_end(env, cells, wave, clock_delay, codes, folder, name, bits):
-    """A run of the front end alone, to the decoded 5 Gb/s streams."""
+def front_end(env, cells, wave, clock_delay, codes, folder, name, bits, guide=None):
+    """A run of the front end alone, to the decoded 5 Gb/s streams.
+
+    guide holds node voltages of a solved operating point that replace the
+    blocks' start values.
+    """
     arrival = wave["times"][FIRST_BIT]
     start = start_values(env, cells, folder, codes, "lane_front")
+    if guide is not None:
+        start["nodesets"] = dict(guide)
     vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
                             dict(start, stop=arrival + bits * UNIT), {}, folder, name,
                             "lane_front")
@@ -518,7 +562,9 @@ def lane(env, cells, folder):
 
     # Clock: the latch clock is moved onto the middle of the two eye centres,
     # both measured at the latch inputs in a front-end run at the centred codes.
-    vectors, cpu_phase = front_end(env, cells, wave, trial, codes, folder, "phase", PRE_BITS)
+    front = front_operating_point(env, cells, wave, codes, folder)
+    vectors, cpu_phase = front_end(env, cells, wave, trial, codes, folder, "phase", PRE_BITS,
+                                   front)
     offsets = clock_offsets(vectors, nodes, wave, arrival)
     centred_eyes = sub_eyes(vectors, nodes, wave)
     middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
@@ -526,6 +572,7 @@ def lane(env, cells, folder):
 
     hbts = hbt_terminals(cells, "lane")
     start = start_values(env, cells, folder, codes, "lane")
+    start["nodesets"].update(lane_nodesets(front))
     stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
     vectors, cpu = simulate(env, cells, wave, clock_delay, codes, dict(start, stop=stop), hbts,
                             folder, "lane", "lane")

@@ -13,13 +13,15 @@
 * response near the output pole.
 *
 * A two-section rppd and cap_cmim ladder behind the loads cuts the band to
-* 2.0 GHz at -3 dB (poles near 2 and 12 GHz), because the aggressor's
+* 1.95 GHz at -3 dB (poles near 2 and 13 GHz), because the aggressor's
 * far-end crosstalk rises above the through path past 13 GHz and the
 * duobinary target needs little above 5 GHz. The -3 dB point moves from
-* 1.33 GHz (slow) to 2.51 GHz (fast): rppd and cap_cmim give 0.85 to 1.19 of
-* that, and the threshold-stage inputs on the high-impedance output node
-* the rest. The ladder's DC path carries only the threshold-stage base
-* currents, about 20 uA a side, 35 mV of common-mode drop.
+* 1.46 GHz (slow) to 2.48 GHz (fast). rppd and cap_cmim give 0.85 to 1.19 of
+* that and the rsil load the rest. The ladder is kept near 300 ohm a section,
+* because at 1.9 kohm the threshold-stage inputs on its output moved the band
+* further and the lane's operating point no longer converged at the fast and
+* cold corners. Its DC path carries only the threshold-stage base currents,
+* about 20 uA a side.
 
 .subckt input_buffer inp inn outp outn vcc vss ib
 
@@ -66,20 +68,19 @@ Xrcb  vcc  ncas vss    rsil w=0.5u l=81.5u
 Xccb  ncas vcc         cap_cmim w=26u l=26u
 
 * low-pass ladder, first section
-* 790 ohm with heads: five times the slow-corner load, so the rsil load
-* moves the band by about 6 %
-Xr1p  lop  mp   vss    rppd w=1u l=2.8u
-Xr1n  lon  mn   vss    rppd w=1u l=2.8u
-* 12.6 fF across the pair, 25 fF a side
-Xc1   mp   mn          cap_cmim w=2.9u l=2.9u
+* 217 ohm with heads, behind the 100 ohm load
+Xr1p  lop  mp   vss    rppd w=1u l=0.6u
+Xr1n  lon  mn   vss    rppd w=1u l=0.6u
+* 54 fF across the pair, 108 fF a side: dominant pole with the second section
+Xc1   mp   mn          cap_cmim w=6u l=6u
 
 * low-pass ladder, second section
-* 1.1 kohm: with the output node's 35 fF a side it sets the dominant pole
-Xr2p  mp   outp vss    rppd w=1u l=4.0u
-Xr2n  mn   outn vss    rppd w=1u l=4.0u
-* 6.6 fF across the pair, beside 12 fF a side of threshold-stage input
-* and the output wires
-Xc2   outp outn        cap_cmim w=2.1u l=2.1u
+* 321 ohm with heads
+Xr2p  mp   outp vss    rppd w=1u l=1.0u
+Xr2n  mn   outn vss    rppd w=1u l=1.0u
+* 34 fF across the pair, 68 fF a side, three times the threshold-stage
+* inputs and wires, so the HBT capacitances move the band little
+Xc2   outp outn        cap_cmim w=4.75u l=4.75u
 
 * wires
 * loads to the ladder, about 20 um of Metal3 a side

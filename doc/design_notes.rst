@@ -251,16 +251,31 @@ own axes.
 **A low-pass ahead of the threshold stages.** The plan asked for two poles
 near 3 to 4 GHz from rppd and cap_cmim. A ladder of two rppd and cap_cmim
 sections behind the buffer's loads was sized on the kit at the four corners,
-with both threshold stages as its load. Their inputs put about 12 fF a side on
-the ladder's output node (16 fF at slow), and with that node at about 1.1 kohm
-the poles split to about 2 and 12 GHz (2.0 GHz at -3 dB at typical). Pushing
-the poles together needs a lower first-section resistance, and then the rsil
-load moves the band more over the corners (0.61 of typical at slow, against
-0.67 as built). The built ladder moves its -3 dB point from 1.33 GHz (slow) to
-2.51 GHz (fast). rppd and cap_cmim alone account for 0.85 to 1.19 of that, and
-the threshold-stage inputs for the rest. The stage's own bandwidth, measured
-from its input, is unchanged (``tstage`` at slow, 33 codes: 31.7 GHz least,
-1.8 % spread).
+with both threshold stages as its load, which put about 12 fF a side on the
+ladder's output node (16 fF at slow). The first ladder, at about 0.8 and
+1.1 kohm, split its poles to about 2 and 12 GHz (2.0 GHz at -3 dB at typical)
+and moved its -3 dB point from 0.67 (slow) to 1.26 (fast) times typical,
+because the threshold-stage inputs set most of its output pole. It carried the
+lane at typical without error, but the lane's operating point then failed at
+the fast corner (front end alone) and at the cold corner (whole lane), where
+it had converged before. The followers' bases hung on 1.9 kohm, and neither
+gmin stepping, source stepping, the transient operating point with ramped
+supplies nor more iterations found a solution. A ladder of about 220 and
+320 ohm with larger capacitors keeps the same shape (poles near 2 and 13 GHz,
+1.95 GHz at -3 dB at typical) and moves it from 0.75 (slow) to 1.27 (fast)
+times typical, because the fixed capacitors now outweigh the HBT inputs. The
+lane's operating point with it converges at every corner once the front end's
+own operating point guides it (below). The stage's own bandwidth, measured
+from its input, is unchanged (``tstage`` at slow, 33 codes: 32.4 GHz least,
+0.5 % spread, in the CI run of the built ladder).
+
+**The whole lane's operating point.** With the built ladder the whole lane's
+operating point still failed at the cold corner from the blocks' start
+values. It converged, after about 10 CPU minutes of gmin stepping, once every
+node of the front end's own operating point, solved first at the same codes,
+was given as a start value. The front end's operating point converges from
+the blocks' start values at every corner. The lane bench now solves it first
+and uses it for the clock-phase run and the whole lane.
 
 **The channel model behind ideal two-pole filters.** ``tools/fit_taps.py
 --ideal`` gives the pad-referred sub-eyes below, the narrowest over every
@@ -306,10 +321,12 @@ gain about 0.1 UI in the model.
 AC response from the pads to the buffer output of the transistor front end
 (schematic, both threshold stages as load) at each corner, and fits the taps
 at the fast corner. The model behind that response gives the sub-eyes below
-with the committed taps (0.04, 0.60, -0.36), pad-referred, from
-``tools/fit_taps.py --report``. The slow corner is closed because its band
-is 0.67 times typical. A pole trim, or a front end whose band moves less, is
-needed there.
+with the committed taps (0.03, 0.61, -0.36) and the built ladder,
+pad-referred, from ``tools/fit_taps.py --report``. The first ladder with its
+taps (0.04, 0.60, -0.36) gave 31.7 and 34.7 mV, 0.28 and 0.32 UI at typical
+and 11.6 and 15.4 mV, 0.07 and 0.11 UI at slow. The slow corner is closed
+because its band is 0.75 times typical. A pole trim, or a front end whose
+band moves less, is needed there.
 
 .. list-table::
    :header-rows: 1
@@ -320,42 +337,61 @@ needed there.
      - With the aggressor, upper and lower
    * - typical
      - 100 ohm
-     - 52.2 mV
-     - 31.7 and 34.7 mV, 0.28 and 0.32 UI
+     - 50.5 mV
+     - 30.2 and 32.9 mV, 0.26 and 0.29 UI
    * - fast
      - 68 ohm
-     - 53.3 mV
-     - 33.4 and 34.5 mV, 0.30 and 0.31 UI
+     - 52.2 mV
+     - 32.8 and 34.6 mV, 0.29 and 0.30 UI
    * - cold
      - 90 ohm
-     - 41.3 mV
-     - 23.5 and 26.2 mV, 0.23 and 0.26 UI
+     - 40.4 mV
+     - 22.1 and 25.0 mV, 0.21 and 0.24 UI
    * - slow
      - 149 ohm
-     - 31.6 mV
-     - 11.6 and 15.4 mV, 0.07 and 0.11 UI
+     - 35.6 mV
+     - 15.2 and 18.9 mV, 0.11 and 0.15 UI
 
-**A large pre tap lost in the lane.** Fitted without a bound on the pre tap,
-the same tool chose (0.18, 0.48, -0.34), which the model ranks better at every
-corner (typical 35.0 and 38.4 mV, 0.37 and 0.42 UI). The lane at typical with
-those taps (lane bench, schematic, seed 1, 136 bits) made no error at the
-converters, but its sub-eyes at the limiting-amplifier inputs were 27.4 and
-16.6 mV, against 40.3 and 31.7 mV with (0.04, 0.60, -0.36), and the lower
-comparator decided one symbol outside the compared words wrong. The model and
-the transistors disagree on that ranking, and the cause is not found yet. The
-committed fit keeps the pre tap within 0.04.
+**A large pre tap lost in the lane.** Fitted behind the first ladder without
+a bound on the pre tap, the same tool chose (0.18, 0.48, -0.34), which the
+model ranks better at every corner (typical 35.0 and 38.4 mV, 0.37 and
+0.42 UI). The lane at typical with those taps (lane bench, schematic, seed 1,
+136 bits) made no error at the converters, but its sub-eyes at the
+limiting-amplifier inputs were 27.4 and 16.6 mV, against 40.3 and 31.7 mV
+with (0.04, 0.60, -0.36), and the lower comparator decided one symbol outside
+the compared words wrong. The model and the transistors disagree on that
+ranking, and the cause is not found yet. The committed fit keeps the pre tap
+within 0.04.
 
-**The lane at typical with the low-pass.** With the taps (0.04, 0.60, -0.36)
-and the centred codes, the lane at typical (lane bench, schematic, seed 1)
-compared 136 bits at the converter outputs with no error. Both comparators
-decided all 182 symbols of the run correctly. The sub-eyes at the
+**The lane at typical with the first ladder.** With the taps (0.04, 0.60,
+-0.36) and the centred codes, the lane at typical (lane bench, schematic,
+seed 1) compared 136 bits at the converter outputs with no error. Both
+comparators decided all 182 symbols of the run correctly. The sub-eyes at the
 limiting-amplifier inputs were 40.3 and 31.7 mV with their centres within
 1.8 mV of the thresholds, and the latch clock sat 0.047 and 0.037 UI from the
-two comparators' eye centres. The lane order matched the logic's.
+two comparators' eye centres. The lane order matched the logic's. The CI run
+of that version gave the same at typical, and at slow 3 wrong bits in 136
+with sub-eyes of -6.1 and -3.4 mV, and it stopped at fast and cold on the
+operating point.
 
-**Lane run time.** The lane run at typical took 1469 CPU seconds (7.3 a bit
-time) and the two front-end runs 453 CPU seconds more, against 911 and 150
-for the first cut with its shorter clock-phase run. The transient took about
-the same number of steps (11857 against 12434), and the runs shared the
-machine with three others, so part of the rise may be load. The lane is far
-from its aim of 2 CPU seconds a bit.
+**The lane at every corner with the built ladder.** The CI run of the built
+ladder with the taps (0.03, 0.61, -0.36) (lane bench at the four corners,
+schematic, seed 1, 136 bits each) gave no wrong bit at typical, fast and cold,
+and 2 at slow. The sub-eyes at the limiting-amplifier inputs were 39.3 and
+30.8 mV at typical, 40.9 and 40.1 mV at fast, 27.2 and 18.9 mV at cold and
+8.0 and 6.2 mV at slow, so the slow corner stays closed as the model behind
+the AC response predicts. At slow the wrong decisions were put down to the
+threshold (2), the sampling phase (1) and the latch (3) over both
+comparators, all on that closed sub-eye. The codes came to (30, -17) at
+typical, (36, -20) at fast, (27, -15) at cold and (22, -12) at slow, where
+the step at the limiting-amplifier inputs was 2.59, 1.80, 2.26 and 3.77 mV a
+code. The latch clock sat within 0.055 UI of both eye centres at typical,
+0.013 at fast, 0.020 at slow and 0.075 UI at cold. The order of the eight
+outputs was the logic's at every corner.
+
+**Lane run time with the low-pass.** In that CI run the lane's own transient
+took 1561 to 1951 CPU seconds a corner (7.8 to 9.7 a bit time) and its
+centring, operating-point and clock-phase runs 474 to 631 CPU seconds more,
+against 911 and 150 for the first cut in its own run at typical. The whole CI
+run took 218.2 CPU minutes, over the budget of 200, and the lane is far from
+its aim of 2 CPU seconds a bit.

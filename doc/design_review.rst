@@ -169,7 +169,7 @@ each case with what covers it now or the bench and row that will.
        and the opening to 0.06 to 0.10 UI. The lane missed 3 of 136 bits at
        typical.
      - blocks prbs_errors_typical, subeye_height, subeye_width
-     - A low-pass of about 2 GHz at -3 dB from rppd and cap_cmim in
+     - A low-pass of 1.95 GHz at -3 dB from rppd and cap_cmim in
        ``input_buffer``, with the taps refitted behind the transistor front
        end at the fast corner.
      - ``tools/fit_taps.py --report`` (openings behind the transistor front
@@ -209,9 +209,9 @@ each case with what covers it now or the bench and row that will.
      - rppd and cap_cmim still move the filter poles 0.80 to 1.23 times, and
        taps fitted at typical leave 0.18 UI at fast.
      - blocks subeye_width at fast
-     - Taps fitted at the fast corner, where the band is widest.
-       The built ladder moves 0.67 to 1.26 times, because the threshold-stage
-       inputs load its output node, and the slow corner is then closed.
+     - Taps fitted at the fast corner, where the band is widest. The built
+       ladder moves its band 0.75 to 1.27 times, the rsil load adding to the
+       spread of rppd and cap_cmim, and the slow corner is then closed.
      - ``tools/fit_taps.py --report`` at every corner, and the model bench at
        every corner (not built yet). A trimmed pole is the plan's fallback.
    * - 15

@@ -6,4 +6,4 @@
 # transistor front end's AC response, for the widest worst-case sub-eye,
 # with the pre tap held within 0.04.
 
-TAPS = (0.0400, 0.6000, -0.3600)
+TAPS = (0.0300, 0.6100, -0.3600)

@@ -177,3 +177,12 @@ def test_decisions_put_each_miss_down_to_its_cause():
     assert found["lower"]["threshold"] == 1 and found["lower"]["latch"] == 0
     assert found["upper"]["wrong"] == [57]
     assert found["upper"]["latch"] == 1 and found["upper"]["threshold"] == 0
+
+
+def test_lane_nodesets_rename_the_front_end_inside_the_lane():
+    front = {"xrx.bufp": 3.2, "xrx.xbias.xqf.t": 7.4, "evp": 3.1, "ib": 0.9, "padp": 2.0,
+             "usign": 0.0, "vcc": 3.3}
+    named = link.lane_nodesets(front)
+    assert named == {"xrx.xfe.bufp": 3.2, "xrx.xfe.xbias.xqf.t": 7.4, "xrx.evp": 3.1,
+                     "xrx.ib": 0.9, "padp": 2.0, "usign": 0.0, "vcc": 3.3}
+    assert set(link.FRONT_PORTS) <= set(link.TOPS["lane_front"]["ports"])

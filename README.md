@@ -35,41 +35,49 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 
 ## 2. Results
 
-Every figure below comes from a `signoff sim` run of the named bench at the
-named corner, on the first-cut transistor blocks with estimated wire loads
-(the schematic), except the channel's figures, which come from the channel
-model and its SPICE view. Nothing is drawn or extracted yet. The lane's bit
-counts are bits compared in one transient run, which proves no error rate.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone
+of this version, seed 1, on the first-cut transistor blocks with estimated
+wire loads (the schematic), except where the bench column says model. Nothing
+is drawn or extracted yet. The lane's bit counts are bits compared in one
+transient run, which proves no error rate.
 
 | Figure | Limit | Typical | Slow | Fast | Cold | Bench |
 |---|---|---|---|---|---|---|
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB | | | | `channel` (model) |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB | | | | `channel` (model) |
-| Pad sub-eyes, aggressor at its worst shift and phase (upper, lower) | | 17.8, 24.5 mV | | | | `channel` (model) |
-| Lane bits in error / bits compared | 0 / 127 or more | 3 / 136 | 122 / 136 | 2 / 136 | 4 / 136 | `lane` |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 29.8 mV | -14.0 mV | 30.5 mV | 26.4 mV | `lane` |
-| Latch clock from the eye centre at the latch input | within 0.05 UI | 0.048 UI | -0.232 UI | -0.113 UI | -0.024 UI | `lane` |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.341 V | 1.530 V | 1.231 V | 1.353 V | `lane` |
+| Pad sub-eyes before the low-pass, aggressor at its worst (upper, lower) | | 8.4, 10.2 mV | | | | `channel` (model) |
+| Pad-referred sub-eyes behind the front end, aggressor at its worst (upper, lower) | | 30.2, 32.9 mV; 0.26, 0.29 UI | 15.2, 18.9 mV; 0.11, 0.15 UI | 32.8, 34.6 mV; 0.29, 0.30 UI | 22.1, 25.0 mV; 0.21, 0.24 UI | `tools/fit_taps.py --report` (model behind the schematic's AC response, run outside CI) |
+| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 2 / 136 | 0 / 136 | 0 / 136 | `lane` |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 30.8 mV | 6.2 mV | 40.1 mV | 18.9 mV | `lane` |
+| Codes used (upper, lower) | | 30, -17 | 22, -12 | 36, -20 | 27, -15 | `lane` |
+| Latch clock from each eye centre at the latch input (upper, lower) | within 0.05 UI | 0.045, 0.055 UI | 0.020, 0.020 UI | -0.003, -0.013 UI | 0.055, 0.075 UI | `lane` |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.320 V | 1.471 V | 1.226 V | 1.333 V | `lane` |
 | Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 37.2 pJ/bit | 34.7 pJ/bit | 39.8 pJ/bit | 34.9 pJ/bit | `lane` |
-| Threshold step at the pads | 1.15 to 1.5 mV | 1.321 mV | 1.815 mV | 0.978 mV | 1.293 mV | `threshold` |
-| Threshold range at the pads | +-140 mV or more | +-169.7 mV | +-232.8 mV | +-125.7 mV | +-166.1 mV | `threshold` |
+| Threshold step at the pads | 1.15 to 1.5 mV | 1.320 mV | 1.811 mV | 0.977 mV | 1.291 mV | `threshold` |
+| Threshold range at the pads | +-140 mV or more | +-169.5 mV | +-232.3 mV | +-125.7 mV | +-165.9 mV | `threshold` |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` |
-| Follower current spread over all codes | 1 % or less | 0.013 % | 0.110 % | 0.005 % | 0.016 % | `threshold` |
+| Follower current spread over all codes | 1 % or less | 0.013 % | 0.117 % | 0.005 % | 0.016 % | `threshold` |
 | Pads below vcc (own row) | 1.2 to 1.4 V | 1.276 V | 1.272 V | 1.261 V | 1.352 V | `threshold` |
-| Threshold-stage bandwidth, least over codes / spread | 10 GHz or more / 8 % or less at slow | | 31.8 GHz / 2.4 % | | | `tstage` |
+| Threshold-stage bandwidth, least over codes / spread | 10 GHz or more / 8 % or less at slow | | 32.4 GHz / 0.5 % | | | `tstage` |
 | CMOS tree bits in error / bits compared | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` |
 | CMOS tree worst sampling offset, retiming / first / second 1:2 stage | within 0.15 UI | 0.042 / 0.083 / 0.067 | 0.082 / 0.126 / 0.092 | 0.023 / 0.066 / 0.044 | 0.093 / 0.125 / 0.083 | `cmos_tree` |
 | CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.055 V / 1.226 V | `latch_cold` |
 
-All runs use seed 1. The `tstage` bench simulates every eighth code and both
-ends (33 codes), not all 255. The lane run at typical took 1002 CPU seconds of
-ngspice for the 201 bit times that it simulates, 5.0 CPU seconds a bit, and
-its phase, start and tree runs take about five minutes more. Rows not met,
+The `tstage` bench simulates every eighth code and both ends (33 codes), not
+all 255. At every corner the lane's eight outputs came in the order that the
+logic takes (section 3). At slow the two wrong bits were decided at the
+comparators' flip-flops on sub-eyes of 8.0 and 6.2 mV. At cold the latch
+clock sat 0.075 UI from the lower comparator's eye centre, outside 0.05 UI,
+because the phase is still set from the transistor front end's own run and
+not yet from the model. The lane run at typical took 1745 CPU seconds of
+ngspice for the 201 bit times that it simulates, 8.7 CPU seconds a bit, and
+its centring, operating-point and clock-phase runs 474 CPU seconds more. The
+whole CI run took 218.2 CPU minutes, over the budget of 200. Rows not met,
 and rows and parts not built yet, stand in `signoff/pending` with their
-reasons.
-`doc/channel_loss.png` shows the channel's loss and crosstalk and
-`doc/lane_eye.png` the eye at the limiting-amplifier inputs of the lane run
-at typical.
+reasons. `doc/channel_loss.png` shows the channel's loss and crosstalk, and
+`doc/lane_eye.png` and `doc/lane_eye_unfiltered.png` the eyes at the
+limiting-amplifier inputs of the lane at typical in this CI run and of the
+first cut without the low-pass (a `signoff sim` run of the first cut).
 
 ## 3. Operation
 
@@ -112,10 +120,10 @@ raises the threshold by 1.32 mV a step at the pads (2.64 mV at the threshold
 stage's input, behind the buffer's gain of 2). The upper comparator is
 trimmed into the upper sub-eye and the lower one into the lower sub-eye.
 
-The input buffer ends in a two-section rppd and cap_cmim low-pass, 2.0 GHz at
+The input buffer ends in a two-section rppd and cap_cmim low-pass, 1.95 GHz at
 -3 dB at typical, because the aggressor's far-end crosstalk rises above the
 through path past 13 GHz while the duobinary target needs little above
-5 GHz. The bench transmitter's taps are fixed at (0.04, 0.60, -0.36). They
+5 GHz. The bench transmitter's taps are fixed at (0.03, 0.61, -0.36). They
 were fitted once by `tools/fit_taps.py`, behind the transistor front end's AC
 response at the fast corner, where its band is widest, for the widest
 worst-case sub-eye with the aggressor, and they serve every corner.
