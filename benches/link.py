@@ -403,12 +403,12 @@ def eye_centres(vectors, nodes, wave):
     return centres
 
 
-def clock_offsets(vectors, nodes, wave, start):
-    """Offset of the latch clock from the eye centre at each comparator's latch input, in UI."""
+def clock_offsets(vectors, nodes, centres, start):
+    """Offset of the latch clock from each comparator's eye centre at its latch input, in UI."""
     time = vectors["time"]
     clock = crossing_times(time, differential(vectors, nodes["c5p"], nodes["c5n"]), start)
     phase = measure.phase(clock, UNIT)
-    return [measure.wrap(phase - centre, UNIT) / UNIT for centre in eye_centres(vectors, nodes, wave)]
+    return [measure.wrap(phase - centre, UNIT) / UNIT for centre in centres]
 
 
 def sub_eyes(vectors, nodes, wave):
@@ -431,7 +431,7 @@ def sub_eyes(vectors, nodes, wave):
     return eyes
 
 
-def decisions(vectors, nodes, wave, start):
+def decisions(vectors, nodes, wave, start, latch_centres, input_eyes):
     """Where each comparator's wrong decisions arise, from its flip-flops back.
 
     Every latch-clock edge after start is matched to the symbol whose eye centre
@@ -440,13 +440,12 @@ def decisions(vectors, nodes, wave, start):
     threshold where the limiting-amplifier input is on the wrong side even at
     its own eye centre, to the sampling phase where only the latch input at the
     clock edge is, and to the latch where the latch input was right.
+    latch_centres and input_eyes are eye_centres and sub_eyes of the same run.
     Returns counts per comparator and the indices of the wrong symbols.
     """
     time = vectors["time"]
     clock = differential(vectors, nodes["c5p"], nodes["c5n"])
     symbols = wave["symbols"]
-    latch_centres = eye_centres(vectors, nodes, wave)
-    input_eyes = sub_eyes(vectors, nodes, wave)
     result = {}
     for index, (name, latch_in, amp_in, level, outputs) in enumerate((
             ("upper", ("lup", "lun"), ("tup", "tun"), 2, {1: ("uep", "uen"), -1: ("uop", "uon")}),
@@ -492,8 +491,9 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
                                  order=LANE_POSITION)
 
     eyes = sub_eyes(vectors, nodes, wave)
-    offsets = clock_offsets(vectors, nodes, wave, start_time)
-    decided = decisions(vectors, nodes, wave, start_time)
+    centres = eye_centres(vectors, nodes, wave)
+    offsets = clock_offsets(vectors, nodes, centres, start_time)
+    decided = decisions(vectors, nodes, wave, start_time, centres, eyes)
 
     # collector-emitter voltages and supply power
     pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
@@ -565,7 +565,7 @@ def lane(env, cells, folder):
     front = front_operating_point(env, cells, wave, codes, folder)
     vectors, cpu_phase = front_end(env, cells, wave, trial, codes, folder, "phase", PRE_BITS,
                                    front)
-    offsets = clock_offsets(vectors, nodes, wave, arrival)
+    offsets = clock_offsets(vectors, nodes, eye_centres(vectors, nodes, wave), arrival)
     centred_eyes = sub_eyes(vectors, nodes, wave)
     middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
     clock_delay = (trial - middle * UNIT) % (2 * UNIT)

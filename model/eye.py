@@ -111,10 +111,7 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
     circulant = (index[None, :] - index[:, None]) % PRBS_PERIOD
 
     def sub_eyes(samples):
-        return {"upper": (np.min(samples[..., level == 1], axis=-1),
-                          np.max(samples[..., level == 0], axis=-1)),
-                "lower": (np.min(samples[..., level == 0], axis=-1),
-                          np.max(samples[..., level == -1], axis=-1))}
+        return dict(zip(("upper", "lower"), transmitter.sub_eyes(samples, level)))
 
     alone = sub_eyes(received)
     result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values()))}

@@ -162,9 +162,15 @@ def decision_run(threshold_miss=None, latch_miss=None, count=120):
     return vectors, wave
 
 
+def decide(vectors, wave):
+    return link.decisions(vectors, DECIDE_NODES, wave, FIRST_CENTRE,
+                          link.eye_centres(vectors, DECIDE_NODES, wave),
+                          link.sub_eyes(vectors, DECIDE_NODES, wave))
+
+
 def test_decisions_clean_run_has_no_wrong_symbol():
     vectors, wave = decision_run()
-    found = link.decisions(vectors, DECIDE_NODES, wave, FIRST_CENTRE)
+    found = decide(vectors, wave)
     for name in ("upper", "lower"):
         assert found[name]["wrong"] == []
         assert found[name]["decisions"] > 90
@@ -172,7 +178,7 @@ def test_decisions_clean_run_has_no_wrong_symbol():
 
 def test_decisions_put_each_miss_down_to_its_cause():
     vectors, wave = decision_run(threshold_miss=40, latch_miss=57)
-    found = link.decisions(vectors, DECIDE_NODES, wave, FIRST_CENTRE)
+    found = decide(vectors, wave)
     assert found["lower"]["wrong"] == [40]
     assert found["lower"]["threshold"] == 1 and found["lower"]["latch"] == 0
     assert found["upper"]["wrong"] == [57]
