@@ -227,14 +227,15 @@ channel model's pad centres over the design step, and the levels that the
 front end delivers differ from them. The lane's codes now come from the
 sub-eye centres measured at the limiting-amplifier inputs.
 
-**Short centring window.** A first centring run of 48 bits put the two
-sub-eye centres at codes +37 and -9 instead of near a mirror pair. Over those
-bits the middle level at the pads sat at +17 mV, because the cable's slow tail
-moves the levels with the running balance of the precoded pattern, and a
-window shorter than a PRBS7 period does not average it out. The centring run
-now covers every bit that the lane compares. Over that window the middle
-level at the pads still sits at about +6 mV (levels -88, +6 and +98 mV), so
-the codes end up unequal (+30 and -17 at typical).
+**Short centring window.** A first centring run of 48 bits (lane bench at
+typical, schematic, first ladder) put the two sub-eye centres at codes +37
+and -9 instead of near a mirror pair. Over those bits the middle level at the
+pads sat at +17 mV, because the cable's slow tail moves the levels with the
+running balance of the precoded pattern, and a window shorter than a PRBS7
+period does not average it out. The centring run now covers every bit that
+the lane compares. Over that window the middle level at the pads still sits
+at about +6 mV (levels -88, +6 and +98 mV, same run), so the codes end up
+unequal (+30 and -17 at typical in the CI run of the built ladder).
 
 **Alignment on a closed sub-eye.** The same run read the lower sub-eye as
 -176 mV and moved its code to +16. The symbols were aligned to the waveform
@@ -395,3 +396,9 @@ centring, operating-point and clock-phase runs 474 to 631 CPU seconds more,
 against 911 and 150 for the first cut in its own run at typical. The whole CI
 run took 218.2 CPU minutes, over the budget of 200, and the lane is far from
 its aim of 2 CPU seconds a bit.
+
+**CI printed no CPU time.** The first CPU report of ``.ci/run`` read 0.0
+minutes after a whole run, because the shell's ``times`` builtin ran in a
+pipe, that is in a subshell that had no children of its own. It now writes
+to a file from the shell itself (218.2 CPU minutes in the CI run of the built
+ladder).
