@@ -13,9 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from homshift import spice, threshold  # noqa: E402
 
-# Every eighth code and both ends: a code costs two operating points of about
-# 1.5 s each, so all 255 would take over 12 minutes a corner.
-CODES       = [-127] + list(range(-120, 121, 8)) + [127]
+# Thresholds are swept at every eighth code and both ends, and interpolated
+# between them for the AC runs. A code's AC costs a fresh operating point of
+# about 1.7 s, its DC sweep 41 points more.
+SWEPT       = [-127] + list(range(-120, 121, 8)) + [127]
+CODES       = list(range(-127, 128))
 FLOOR       = 8e-3           # half window at code 0, buffer-input volts
 POINTS      = 41
 # The step follows rsil until the DAC has its own reference, so each window
@@ -75,18 +77,19 @@ def main():
 
     # thresholds at the buffer input
     lines = []
-    for code in CODES:
+    for code in SWEPT:
         start, stop, step = window(code)
         lines += threshold.code_alters(code, env["vdd"])
         lines.append(f"dc vd {start:.5f} {stop:.5f} {step:.6f}")
         lines.append(f"write {folder / f'dc_{code + 127:03d}.raw'} v(outp) v(outn)")
         lines.append("destroy all")
     spice.run(deck(env, "\n".join(lines)), folder, name="tstage_dc")
-    balance = {}
-    for code in CODES:
+    swept = []
+    for code in SWEPT:
         sweep, vectors = threshold.sweep_vectors(folder / f"dc_{code + 127:03d}.raw",
                                                  ["v(outp)", "v(outn)"])
-        balance[code] = threshold.zero_crossing(sweep, vectors["v(outp)"] - vectors["v(outn)"])
+        swept.append(threshold.zero_crossing(sweep, vectors["v(outp)"] - vectors["v(outn)"]))
+    balance = dict(zip(CODES, np.interp(CODES, SWEPT, swept)))
 
     # AC at each code's threshold, stage output over stage input
     lines = []
