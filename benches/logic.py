@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# logic.py                 Training logic against the bit-by-bit model
+# ===========================================================================
+
+import os
+
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import argparse
+import json
+import math
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+for path in (BENCHES, ROOT):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+from homshift import logic_words as words  # noqa: E402
+from homshift import spice  # noqa: E402
+from homshift.spice import BenchError  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+SOURCES        = sorted((ROOT / "rtl").glob("*.sv")) + [BENCHES / "logic_harness.sv"]
+TOP            = "logic_harness"
+TEST_MODULE    = "logic_lane"
+
+CELLS          = ["rx_pad", "termination", "input_buffer", "threshold_stage", "bias",
+                  "limiting_amp", "cml_latch", "cml_xor", "clock_buffer", "cml_divider",
+                  "cml_to_cmos", "cmos_demux", "cmos_divider"]
+
+SEEDS          = range(1, 21)
+MONITOR_PHASES = (0, 21, 42, 63)
+NARROW_CODES   = 8          # smaller sub-eye of the narrow case, in codes, noise aside
+RESET_AT       = 6000       # words after release, inside the upper threshold's centring
+STUCK          = ({"upper": 0}, {"lower": 1})
+TIMEOUT_WORDS  = 1000       # bracketing time-out of the time-out case, under one search
+WINDOW         = 4096       # the logic's free-running window after training
+LIMIT          = 60000      # words the bench waits for done or fail
+TOLERANCE      = 1          # codes from the model's sub-eye centre
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) / "logic" if folder else Path("/tmp/logic/bench")
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+def link_figures(blocks_path):
+    """Sub-eye centres and the skip of a Link built from the block figures."""
+    from model.link import Blocks, Link
+
+    link = Link(Blocks.from_json(Path(blocks_path).read_text()))
+    return {"skip": words.skip_words(link.settle_words, link.latency_words),
+            "settle_words": link.settle_words, "latency_words": link.latency_words}
+
+
+def narrow_swing(blocks_path, codes=NARROW_CODES):
+    """Transmitter swing at which the smaller sub-eye is codes high, by bisection."""
+    from model.link import Blocks, Link
+
+    blocks = Blocks.from_json(Path(blocks_path).read_text())
+
+    def height(swing):
+        levels = Link(blocks, swing=swing).sub_eye_levels()
+        return min((top - bottom) / abs(getattr(blocks, f"step_{side}_v"))
+                   for side, (top, bottom) in levels.items())
+
+    low, high = 0.0, 1.0
+    if height(high) < codes:
+        raise BenchError(f"the sub-eye is under {codes} codes at full swing")
+    for _ in range(7):
+        middle = (low + high) / 2
+        if height(middle) < codes:
+            low = middle
+        else:
+            high = middle
+    return high, height(high)
+
+
+def simulate(blocks_path, folder, jobs, name, parameters):
+    """Runs jobs in one Icarus simulation of the logic and returns their results."""
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog and vvp must be on PATH")
+    folder = Path(folder).resolve()
+    build = folder / f"{name}_build"
+    jobs_file = folder / f"{name}_jobs.json"
+    results_file = folder / f"{name}_results.json"
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs_file.write_text(json.dumps(jobs, indent=1))
+    results_file.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    environment = {"LOGIC_JOBS": str(jobs_file), "LOGIC_RESULTS": str(results_file),
+                   "LOGIC_BLOCKS": str(Path(blocks_path).resolve())}
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build, always=True,
+                     parameters=parameters, timescale=("1ps", "1ps"),
+                     log_file=folder / f"{name}_build.log")
+        xml = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=build,
+                          test_dir=folder, extra_env=environment, seed=1,
+                          results_xml=f"{name}_results.xml", log_file=folder / f"{name}_sim.log")
+        tests, failed = get_results(Path(xml))
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the {name} simulation failed ({error}); see {folder}/{name}_*.log")
+    if tests != 1 or failed:
+        raise BenchError(f"the {name} simulation's test did not pass; see {folder}/{name}_sim.log")
+    if not results_file.is_file():
+        raise BenchError(f"the {name} simulation wrote no results")
+    results = json.loads(results_file.read_text())
+    if len(results) != len(jobs):
+        raise BenchError(f"the {name} simulation finished {len(results)} of {len(jobs)} jobs")
+    return results
+
+
+def training_job(name, seed=1, swing=1.0, stuck=None, monitor_phase=0, reset_at=None,
+                 density=False, skip=None, check_order=False):
+    """One training run; check_order compares word[63:0] with the bits sent, every word."""
+    return {"kind": "training", "name": name, "seed": seed, "swing": swing, "stuck": stuck,
+            "monitor_phase": monitor_phase, "reset_at": reset_at, "density": density,
+            "window": WINDOW, "skip": skip, "limit": LIMIT, "check_order": check_order}
+
+
+def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase=0):
+    """Trains the logic once on the model of the block figures and returns its result.
+
+    The result holds the trained codes, the status flags, training_words and
+    training_us from the logic's own count, the mark densities that the logic
+    counts over its free-running window after training, and the model's
+    sub-eye centres.
+    """
+    figures = link_figures(blocks_json_path)
+    job = training_job("train", seed, swing, stuck, monitor_phase, density=True,
+                       skip=figures["skip"], check_order=True)
+    result = simulate(blocks_json_path, folder, [job], "train",
+                      {"SKIP_WORDS": figures["skip"]})[0]
+    status = result["status"]
+    return {
+        "done": status["done"], "fail": status["fail"],
+        "rail_upper": status["rail_upper"], "rail_lower": status["rail_lower"],
+        "timeout_bracket": status["timeout_bracket"], "timeout_centre": status["timeout_centre"],
+        "code_upper": result["code_upper"], "code_lower": result["code_lower"],
+        "centre_upper": result["centre"]["upper"], "centre_lower": result["centre"]["lower"],
+        "training_words": result["training_words"],
+        "training_us": words.training_us(result["training_words"]),
+        "upper_density_pct": 100 * result["marks_upper"] / WINDOW,
+        "lower_density_pct": 100 * result["marks_lower"] / WINDOW,
+        "window_errors": result["errors"],
+        "skip_words": figures["skip"],
+    }
+
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+def worst_code_error(results):
+    """Largest distance in codes of a trained code from the model's sub-eye centre."""
+    return max(abs(result[f"code_{side}"] - result["centre"][side])
+               for result in results for side in ("upper", "lower"))
+
+
+def common_misses(result):
+    misses = []
+    if result["order_errors"]:
+        misses.append(f"{result['order_errors']} words on word[63:0] differ from those sent")
+    if result["minus_zero"]:
+        misses.append(f"minus zero driven on {result['minus_zero']} words")
+    return misses
+
+
+def trained_misses(result):
+    """Reasons a training job that must succeed did not."""
+    misses = common_misses(result)
+    status = result["status"]
+    if not status["done"] or status["fail"] or result["bench_words"] is None:
+        misses.append(f"ended with done {int(status['done'])}, fail {int(status['fail'])}")
+    for side in ("upper", "lower"):
+        error = result[f"code_{side}"] - result["centre"][side]
+        if abs(error) > TOLERANCE:
+            misses.append(f"{side} code {result[f'code_{side}']} is {error:+.2f} codes "
+                          f"from the centre {result['centre'][side]:.2f}")
+    pins = [words.from_sign_magnitude(value) for value in result["pins"] if value != 0x80]
+    if pins != [result["code_upper"], result["code_lower"]]:
+        misses.append(f"code pins {result['pins']} differ from the code registers")
+    if result["bench_words"] is not None and abs(result["training_words"] - result["bench_words"]) > 4:
+        misses.append(f"training_words {result['training_words']} against "
+                      f"{result['bench_words']} words counted by the bench")
+    return misses
+
+
+def failed_misses(result, rail=None, timeout=None):
+    """Reasons a training job that must fail did not fail as it should."""
+    misses = common_misses(result)
+    status = result["status"]
+    if status["done"] or not status["fail"] or result["bench_words"] is None:
+        misses.append(f"ended with done {int(status['done'])}, fail {int(status['fail'])}")
+    if rail is not None and not any(status[f"rail_{side}"] for side in rail):
+        misses.append("no rail flag of " + " or ".join(rail))
+    if timeout is not None and not status[f"timeout_{timeout}"]:
+        misses.append(f"no {timeout} time-out flag")
+    return misses
+
+
+def register_misses(result):
+    misses = []
+    if not result["busy_after_reset"]:
+        misses.append("not busy after reset")
+    if result["manual_pins"] != [0x85, 0x00]:
+        misses.append(f"manual codes 0x85, 0x80 drove {result['manual_pins']}, not 0x85, 0x00")
+    if result["manual_status"]["busy"]:
+        misses.append("busy in manual mode")
+    if any(result["unused"]):
+        misses.append(f"unused addresses read {result['unused']}")
+    if result["kept"] != [0x2, 0x85, 0x80, 0x00]:
+        misses.append(f"writes to unused addresses left {result['kept']}")
+    if result["zero_errors"] != WINDOW:
+        misses.append(f"an all-zero word counted {result['zero_errors']} errors in {WINDOW} words")
+    if result["loopback_errors"] != 0:
+        misses.append(f"the generator's pattern counted {result['loopback_errors']} errors")
+    if not result["restart_status"]["busy"] or result["restart_status"]["done"]:
+        misses.append("start did not restart training")
+    if result["minus_zero"]:
+        misses.append("minus zero driven")
+    return misses
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def blocks_file(folder, blocks_path):
+    """The corner's block figures as JSON in the run folder, from the model's block runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "blocks.json"
+    if blocks_path is not None:
+        text = Path(blocks_path).read_text()
+    else:
+        try:
+            from model.blocks import measure
+        except ImportError as error:
+            raise BenchError(f"the model's block runs (model.blocks.measure) are missing: {error}")
+        text = measure(spice.corner(), CELLS, folder / "blocks").to_json()
+    target.write_text(text)
+    return target
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", help="block figures as JSON in place of the block runs")
+    arguments = parser.parse_args()
+
+    folder = run_folder()
+    blocks_path = blocks_file(folder, arguments.blocks)
+    figures = link_figures(blocks_path)
+    skip = figures["skip"]
+    swing, narrow_codes = narrow_swing(blocks_path)
+
+    cases = {}
+    jobs = [training_job("typical", seed, density=(seed == 1), skip=skip, check_order=(seed == 1))
+            for seed in SEEDS]
+    jobs += [training_job("transmitter_off", swing=0.0, skip=skip)]
+    jobs += [training_job(f"stuck_{side}_{value}", stuck={side: value}, skip=skip)
+             for stuck in STUCK for side, value in stuck.items()]
+    jobs += [training_job("reset", seed=3, reset_at=RESET_AT, skip=skip, check_order=True)]
+    jobs += [training_job(f"monitor_phase_{phase}", seed=4, monitor_phase=phase, skip=skip)
+             for phase in MONITOR_PHASES]
+    jobs += [training_job("narrow", seed=5, swing=swing, skip=skip)]
+    jobs += [{"kind": "registers", "name": "registers", "window": WINDOW, "skip": skip}]
+    results = simulate(blocks_path, folder, jobs, "cases", {"SKIP_WORDS": skip})
+    timeout = simulate(blocks_path, folder, [{"kind": "timeout", "name": "timeout", "limit": LIMIT}],
+                       "timeout", {"SKIP_WORDS": skip, "BRACKET_TIMEOUT": TIMEOUT_WORDS})[0]
+    by_name = {result["name"]: result for result in results}
+
+    # training over the noise seeds
+    typical = [by_name["typical"]] if len(SEEDS) == 1 else [r for r in results if r["name"] == "typical"]
+    misses = []
+    for seed, result in zip(SEEDS, typical):
+        misses += [f"seed {seed}: {miss}" for miss in trained_misses(result)]
+    first = typical[0]
+    if first["errors"] != 0:
+        misses.append(f"seed 1: {first['errors']} errored words in {WINDOW} at the trained codes")
+    cases["training_typical"] = misses
+
+    cases["transmitter_off"] = failed_misses(by_name["transmitter_off"], rail=("upper", "lower"))
+    for stuck in STUCK:
+        for side, value in stuck.items():
+            cases[f"stuck_{side}_{value}"] = failed_misses(by_name[f"stuck_{side}_{value}"], rail=(side,))
+
+    reset = by_name["reset"]
+    cases["reset_mid_training"] = trained_misses(reset)
+    if not reset["reset_clean"]:
+        cases["reset_mid_training"].append("done, fail or a code not cleared during reset")
+    if reset["reset_state"] != {"done": 0, "fail": 0}:
+        cases["reset_mid_training"].append(f"training had ended before the reset: {reset['reset_state']}")
+
+    misses = []
+    for phase in MONITOR_PHASES:
+        misses += [f"phase {phase}: {miss}" for miss in trained_misses(by_name[f"monitor_phase_{phase}"])]
+    cases["monitor_phase"] = misses
+
+    cases["narrow_subeye"] = trained_misses(by_name["narrow"])
+    cases["timeout"] = failed_misses(timeout, timeout="bracket")
+    if timeout["bench_words"] is not None and abs(timeout["bench_words"] - TIMEOUT_WORDS) > 4:
+        cases["timeout"].append(f"failed {timeout['bench_words']} words after release, "
+                                f"not at the time-out of {TIMEOUT_WORDS}")
+    cases["registers"] = register_misses(by_name["registers"])
+
+    # report
+    failures = sum(len(misses) for misses in cases.values())
+    for name, misses in cases.items():
+        print(f"case_{name} = {len(misses)}")
+        for miss in misses:
+            print(f"{name}: {miss}", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"training_words = {first['training_words']}")
+    print(f"training_us = {words.training_us(first['training_words']):.2f}")
+    print(f"code_error_max = {worst_code_error(typical):.2f}")
+    print(f"upper_density_pct = {100 * first['marks_upper'] / WINDOW:.2f}")
+    print(f"lower_density_pct = {100 * first['marks_lower'] / WINDOW:.2f}")
+    print(f"narrow_swing = {swing:.4f}")
+    print(f"narrow_subeye_codes = {narrow_codes:.2f}")
+    print(f"off_words = {by_name['transmitter_off']['training_words']}")
+    print(f"skip_words = {skip}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    spice.main(main)

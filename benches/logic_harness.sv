@@ -1,0 +1,67 @@
+// ===========================================================================
+// logic_harness.sv         Word clock and half-word drive for the logic
+// ===========================================================================
+
+`timescale 1ps/1ps
+
+module logic_harness #(
+    parameter int SKIP_WORDS      = 6,
+    parameter int BRACKET_TIMEOUT = 8192,
+    parameter int CENTRE_TIMEOUT  = 32768
+);
+
+    localparam int HALF_PERIOD = 3200;   // 156.25 MHz word clock
+    localparam int LAUNCH      = 1000;   // half-words change 1 ns after each edge
+
+    // driven by the bench
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [63:0] halves;           // second half-word above the first, as on d
+    logic [1:0]  monitors;         // lower, upper
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic        write;
+
+    // read by the bench, one handle a word
+    logic [31:0] d;
+    logic [7:0]  code_upper;
+    logic [7:0]  code_lower;
+    logic [63:0] word;
+    logic        done;
+    logic        fail;
+    logic [15:0] rdata;
+    logic [17:0] pins;
+
+    assign pins = {done, fail, code_upper, code_lower};
+
+    always #HALF_PERIOD clk = ~clk;
+
+    // The bench writes both half-words just after a rising edge. Each reaches
+    // d one launch delay after the edge that starts its half of the period,
+    // as from the 1:2 stage ahead, so neither edge of the logic sees a change.
+    logic launched;
+    assign #LAUNCH launched = clk;
+    assign d = launched ? halves[31:0] : halves[63:32];
+
+    homshift_logic #(
+        .SKIP_WORDS      (SKIP_WORDS),
+        .BRACKET_TIMEOUT (BRACKET_TIMEOUT),
+        .CENTRE_TIMEOUT  (CENTRE_TIMEOUT)
+    ) dut (
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .d             (d),
+        .monitor_upper (monitors[0]),
+        .monitor_lower (monitors[1]),
+        .code_upper    (code_upper),
+        .code_lower    (code_lower),
+        .word          (word),
+        .done          (done),
+        .fail          (fail),
+        .addr          (addr),
+        .wdata         (wdata),
+        .write         (write),
+        .rdata         (rdata)
+    );
+
+endmodule
