@@ -1,0 +1,193 @@
+# ===========================================================================
+# test_logic.py            Training logic: synthesis, lane order, figures
+# ===========================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from homshift import logic_words as words  # noqa: E402
+from homshift.spice import BenchError  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
+           / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH* t:$_DLATCHSR*"
+
+
+# ---------------------------------------------------------------------------
+# Synthesis on the kit's standard cells
+# ---------------------------------------------------------------------------
+
+def test_logic_synthesises_without_latches(tmp_path):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing"
+    assert RTL, "no RTL under rtl/"
+    sources = " ".join(str(path) for path in RTL)
+
+    # check -assert catches the combinational loop that read_slang makes of
+    # an incomplete always_comb, where another front end would infer a latch
+    script = (f"read_liberty -lib {LIBERTY}; read_slang {sources} --top homshift_logic; "
+              f"synth -top homshift_logic -flatten; check -assert; "
+              f"select -assert-none {LATCHES}; "
+              f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean; check -assert; "
+              f"select -assert-none t:sg13g2_dl* t:$_*; "
+              f"tee -o {tmp_path / 'cells.txt'} stat -liberty {LIBERTY}")
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    cells = (tmp_path / "cells.txt").read_text()
+    assert "sg13g2_dfrbpq_1" in cells
+    assert "sg13g2_dl" not in cells
+
+
+# ---------------------------------------------------------------------------
+# Lane order
+# ---------------------------------------------------------------------------
+
+def test_line_positions_are_bit_reversed():
+    assert [words.reversed_line(line) for line in (0, 1, 2, 3, 16, 30, 31)] == [0, 16, 8, 24, 1, 15, 31]
+    assert sorted(words.POSITION) == list(range(32))
+    for line in (-1, 32, 1.5, True):
+        with pytest.raises(ValueError):
+            words.reversed_line(line)
+
+
+def test_halves_put_each_position_on_its_line():
+    # bit 1 is sent second, so it rides in the first half-word on d[16]
+    bits = [0] * 64
+    bits[1] = 1
+    assert words.halves(bits) == 1 << 16
+    bits = [0] * 64
+    bits[33] = 1
+    assert words.halves(bits) == 1 << (32 + 16)
+    assert words.halves([0, 1] * 32) == 0xFFFF0000FFFF0000
+    assert words.word_value([0, 1] * 32) == 0xAAAAAAAAAAAAAAAA
+    assert words.word_value([1] + [0] * 63) == 1
+
+
+def test_garbled_words_are_refused():
+    for bits in ([0] * 63, [0] * 65, [2] + [0] * 63, [0.5] * 64, ["1"] * 64):
+        with pytest.raises(ValueError):
+            words.halves(bits)
+        with pytest.raises(ValueError):
+            words.word_value(bits)
+
+
+# ---------------------------------------------------------------------------
+# Codes
+# ---------------------------------------------------------------------------
+
+def test_sign_magnitude_known_words():
+    assert words.to_sign_magnitude(5) == 0x05
+    assert words.to_sign_magnitude(-5) == 0x85
+    assert words.to_sign_magnitude(-127) == 0xFF
+    assert words.to_sign_magnitude(0) == 0x00
+    assert words.from_sign_magnitude(0x85) == -5
+    assert words.from_sign_magnitude(0x05) == 5
+    for code in range(-127, 128):
+        assert words.from_sign_magnitude(words.to_sign_magnitude(code)) == code
+
+
+def test_minus_zero_and_range_are_refused():
+    with pytest.raises(ValueError):
+        words.from_sign_magnitude(0x80)
+    for value in (-1, 0x100, 1.5, None):
+        with pytest.raises((ValueError, TypeError)):
+            words.from_sign_magnitude(value)
+    for code in (128, -128, 2.5):
+        with pytest.raises(ValueError):
+            words.to_sign_magnitude(code)
+
+
+def test_skip_is_settling_and_latency_rounded_up_plus_one():
+    assert words.skip_words(0.78125, 3.5) == 6
+    assert words.skip_words(0.5, 3.5) == 5
+    assert words.skip_words(4.7, 3.5) == 10
+    for figures in ((-0.1, 3.5), (0.5, float("nan")), (None, 3.5)):
+        with pytest.raises(ValueError):
+            words.skip_words(*figures)
+
+
+def test_training_time_in_microseconds():
+    assert words.training_us(10000) == pytest.approx(64.0)
+
+
+# ---------------------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------------------
+
+def test_figures_are_read_once_each():
+    text = "note\nunknown_outputs = 3\nunknown_during_reset = 0\n"
+    assert words.figures(text, ("unknown_outputs", "unknown_during_reset")) == {
+        "unknown_outputs": 3.0, "unknown_during_reset": 0.0}
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs =\n", "unknown_outputs = x\n",
+                                  "unknown_outputs = 1\nunknown_outputs = 0\n",
+                                  "unknown_output = 0\n"])
+def test_missing_or_garbled_figures_raise(text):
+    with pytest.raises(BenchError):
+        words.figures(text, ("unknown_outputs",))
+
+
+# ---------------------------------------------------------------------------
+# Bench checks
+# ---------------------------------------------------------------------------
+
+def trained(code_upper=29, code_lower=-30, done=True, fail=False, **changes):
+    result = {
+        "name": "typical", "centre": {"upper": 28.95, "lower": -29.66},
+        "status": {"done": done, "busy": False, "fail": fail, "rail_upper": False,
+                   "rail_lower": False, "timeout_bracket": False, "timeout_centre": False},
+        "code_upper": code_upper, "code_lower": code_lower,
+        "pins": [words.to_sign_magnitude(code_upper), words.to_sign_magnitude(code_lower)],
+        "training_words": 8610, "bench_words": 8613, "order_errors": 0, "minus_zero": 0,
+    }
+    result.update(changes)
+    return result
+
+
+def test_trained_codes_within_one_pass():
+    assert logic.trained_misses(trained()) == []
+
+
+@pytest.mark.parametrize("codes", [(31, -30), (29, -32), (27, -30), (29, -28), (-29, -30)])
+def test_codes_more_than_one_off_fail(codes):
+    assert len(logic.trained_misses(trained(*codes))) == 1
+
+
+def test_worst_code_error_in_both_orders():
+    upper_worse = [trained(30, -30), trained(29, -29)]
+    lower_worse = [trained(29, -31), trained(30, -30)]
+    assert logic.worst_code_error(upper_worse) == pytest.approx(1.05)
+    assert logic.worst_code_error(lower_worse) == pytest.approx(1.34)
+    assert logic.worst_code_error(list(reversed(lower_worse))) == pytest.approx(1.34)
+
+
+def test_failures_of_a_training_that_must_succeed():
+    assert logic.trained_misses(trained(done=False, fail=True))
+    assert logic.trained_misses(trained(order_errors=2))
+    assert logic.trained_misses(trained(minus_zero=1))
+    assert logic.trained_misses(trained(training_words=4000))
+    assert logic.trained_misses(trained(pins=[0x1D, 0x9F]))
+
+
+def test_a_failing_case_needs_fail_and_its_flag():
+    off = trained(done=False, fail=True)
+    assert logic.failed_misses(off) == []
+    assert logic.failed_misses(off, rail=("upper", "lower")) == ["no rail flag of upper or lower"]
+    off["status"]["rail_lower"] = True
+    assert logic.failed_misses(off, rail=("upper", "lower")) == []
+    assert logic.failed_misses(off, rail=("upper",)) == ["no rail flag of upper"]
+    assert logic.failed_misses(trained(), rail=("upper",))
+    assert logic.failed_misses(off, timeout="bracket") == ["no bracket time-out flag"]
