@@ -104,7 +104,7 @@ module training_sequencer #(
     // count is above the target and a negative one while it is not.
 
     logic [15:0] target_upper, target_lower;
-    logic        sign_upper_next, sign_lower_next;
+    logic        negative_upper_next, negative_lower_next;
     logic [6:0]  magnitude_upper_next, magnitude_lower_next;
     logic [6:0]  bit_now, bit_next;
 
@@ -114,13 +114,13 @@ module training_sequencer #(
     assign bit_next     = 7'(7'h40 >> step);
 
     always_comb begin
-        sign_upper_next      = negative_upper;
-        sign_lower_next      = negative_lower;
+        negative_upper_next      = negative_upper;
+        negative_lower_next      = negative_lower;
         magnitude_upper_next = magnitude_upper;
         magnitude_lower_next = magnitude_lower;
         if (step == 3'd0) begin
-            sign_upper_next      = !(marks_upper > target_upper);
-            sign_lower_next      = !(marks_lower > target_lower);
+            negative_upper_next      = !(marks_upper > target_upper);
+            negative_lower_next      = !(marks_lower > target_lower);
             magnitude_upper_next = '0;
             magnitude_lower_next = '0;
         end else begin
@@ -225,14 +225,14 @@ module training_sequencer #(
     // -----------------------------------------------------------------------
 
     logic timed_out;
-    logic result;
+    logic measured;
 
     assign timed_out = (state == BRACKET && phase_words >= 20'(BRACKET_TIMEOUT))
                     || (state == CENTRE  && phase_words >= 20'(CENTRE_TIMEOUT));
 
     // A window finishing the word after a start belongs to the window that
     // the start cut short.
-    assign result = finished && waiting && !measure;
+    assign measured = finished && waiting && !measure;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -314,16 +314,16 @@ module training_sequencer #(
 
                     // both comparators side by side, one step a window
                     BRACKET:
-                        if (result) begin
-                            negative_upper  <= sign_upper_next;
-                            negative_lower  <= sign_lower_next;
+                        if (measured) begin
+                            negative_upper  <= negative_upper_next;
+                            negative_lower  <= negative_lower_next;
                             magnitude_upper <= magnitude_upper_next;
                             magnitude_lower <= magnitude_lower_next;
 
                             if (step != 3'd7) begin
                                 step       <= step + 3'd1;
-                                code_upper <= signed_code(sign_upper_next, magnitude_upper_next | bit_next);
-                                code_lower <= signed_code(sign_lower_next, magnitude_lower_next | bit_next);
+                                code_upper <= signed_code(negative_upper_next, magnitude_upper_next | bit_next);
+                                code_lower <= signed_code(negative_lower_next, magnitude_lower_next | bit_next);
                                 measure    <= 1'b1;
                             end else if (magnitude_upper_next == 7'h7f || magnitude_lower_next == 7'h7f) begin
                                 rail_upper <= magnitude_upper_next == 7'h7f;
@@ -333,18 +333,18 @@ module training_sequencer #(
                                 busy       <= 1'b0;
                                 waiting    <= 1'b0;
                             end else if (!side) begin
-                                high_upper <= signed_code(sign_upper_next, magnitude_upper_next);
-                                high_lower <= signed_code(sign_lower_next, magnitude_lower_next);
+                                high_upper <= signed_code(negative_upper_next, magnitude_upper_next);
+                                high_lower <= signed_code(negative_lower_next, magnitude_lower_next);
                                 side       <= 1'b1;
                                 step       <= '0;
                                 code_upper <= '0;
                                 code_lower <= '0;
                                 measure    <= 1'b1;
                             end else begin
-                                start_upper <= mean(high_upper, signed_code(sign_upper_next, magnitude_upper_next));
-                                start_lower <= mean(high_lower, signed_code(sign_lower_next, magnitude_lower_next));
-                                code_upper  <= mean(high_upper, signed_code(sign_upper_next, magnitude_upper_next));
-                                code_lower  <= mean(high_lower, signed_code(sign_lower_next, magnitude_lower_next));
+                                start_upper <= mean(high_upper, signed_code(negative_upper_next, magnitude_upper_next));
+                                start_lower <= mean(high_lower, signed_code(negative_lower_next, magnitude_lower_next));
+                                code_upper  <= mean(high_upper, signed_code(negative_upper_next, magnitude_upper_next));
+                                code_lower  <= mean(high_lower, signed_code(negative_lower_next, magnitude_lower_next));
                                 state       <= CENTRE;
                                 scan        <= FIRST;
                                 lower_turn  <= 1'b0;
@@ -356,7 +356,7 @@ module training_sequencer #(
 
                     // one threshold at a time, the other held at its code
                     CENTRE:
-                        if (result) begin
+                        if (measured) begin
                             if (railed) begin
                                 if (lower_turn) rail_lower <= 1'b1;
                                 else            rail_upper <= 1'b1;
@@ -390,7 +390,7 @@ module training_sequencer #(
 
                     // free-running windows, so the registers read the counts at the final codes
                     DONE, FAILED:
-                        if (result || !waiting) begin
+                        if (measured || !waiting) begin
                             window  <= 16'(MONITOR_WORDS);
                             measure <= 1'b1;
                             waiting <= 1'b1;
@@ -399,7 +399,7 @@ module training_sequencer #(
                     MANUAL:
                         if (!manual)
                             state <= IDLE;
-                        else if (code_upper != manual_upper || code_lower != manual_lower || result || !waiting) begin
+                        else if (code_upper != manual_upper || code_lower != manual_lower || measured || !waiting) begin
                             code_upper <= manual_upper;
                             code_lower <= manual_lower;
                             window     <= 16'(MONITOR_WORDS);
