@@ -140,8 +140,9 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
     """Trains the logic once on the model of the block figures and returns its result.
 
     The result holds the trained codes, the status flags, training_words and
-    training_us from the logic's own count, the mark densities that the logic
-    counts over its free-running window after training, and the model's
+    training_us from the logic's own count, the mark densities and errored
+    words that the logic counts over its free-running window after training,
+    the words whose word[63:0] differed from the bits sent, and the model's
     sub-eye centres.
     """
     figures = link_figures(blocks_json_path)
@@ -161,6 +162,8 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
         "upper_density_pct": 100 * result["marks_upper"] / WINDOW,
         "lower_density_pct": 100 * result["marks_lower"] / WINDOW,
         "window_errors": result["errors"],
+        "order_errors": result["order_errors"],
+        "minus_zero": result["minus_zero"],
         "skip_words": figures["skip"],
     }
 
