@@ -17,9 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from homshift import logic_words as words  # noqa: E402
 
-WORD_PS = 6400
-ALIGN_PS = 500          # the bench acts half a nanosecond after each rising edge
-RESET_WORDS = 3
+WORD_PS       = 6400
+ALIGN_PS      = 500     # the bench acts half a nanosecond after each rising edge
+RESET_WORDS   = 3
 RELEASE_WORDS = 4       # reset synchroniser and word register refilled
 
 # ---------------------------------------------------------------------------

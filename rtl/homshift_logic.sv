@@ -2,6 +2,9 @@
 // homshift_logic.sv        Training logic of the receiver slice
 // ===========================================================================
 
+// SKIP_WORDS is counted from the code change to the counter: DAC settling
+// plus latency, rounded up, plus one word. The centring time-out applies to
+// each threshold and lies above a walk and a scan from rail to rail.
 module homshift_logic #(
     parameter int SKIP_WORDS      = 6,
     parameter int BRACKET_WORDS   = 256,
