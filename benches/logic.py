@@ -34,10 +34,6 @@ SOURCES        = sorted((ROOT / "rtl").glob("*.sv")) + [BENCHES / "logic_harness
 TOP            = "logic_harness"
 TEST_MODULE    = "logic_lane"
 
-CELLS          = ["rx_pad", "termination", "input_buffer", "threshold_stage", "bias",
-                  "limiting_amp", "cml_latch", "cml_xor", "clock_buffer", "cml_divider",
-                  "cml_to_cmos", "cmos_demux", "cmos_divider"]
-
 SEEDS          = range(1, 21)
 MONITOR_PHASES = (0, 21, 42, 63)
 NARROW_CODES   = 8          # smaller sub-eye of the narrow case, in codes, noise aside
@@ -258,7 +254,8 @@ def blocks_file(folder, blocks_path):
             from model.blocks import measure
         except ImportError as error:
             raise BenchError(f"the model's block runs (model.blocks.measure) are missing: {error}")
-        text = measure(spice.corner(), CELLS, folder / "blocks").to_json()
+        env = spice.corner()
+        text = measure(env, env["netlist"], folder / "blocks").to_json()
     target.write_text(text)
     return target
 
