@@ -10,7 +10,6 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import argparse
 import json
-import math
 import resource
 import shutil
 import sys
@@ -261,8 +260,9 @@ def blocks_file(folder, blocks_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocks", help="block figures as JSON in place of the block runs")
+    parser = argparse.ArgumentParser(description="Training logic against the bit-by-bit model")
+    parser.add_argument("--blocks", help="block figures as JSON in place of the block runs, "
+                                         "while the model's runs are not at hand")
     arguments = parser.parse_args()
 
     folder = run_folder()
@@ -288,7 +288,7 @@ def main():
     by_name = {result["name"]: result for result in results}
 
     # training over the noise seeds
-    typical = [by_name["typical"]] if len(SEEDS) == 1 else [r for r in results if r["name"] == "typical"]
+    typical = [result for result in results if result["name"] == "typical"]
     misses = []
     for seed, result in zip(SEEDS, typical):
         misses += [f"seed {seed}: {miss}" for miss in trained_misses(result)]
