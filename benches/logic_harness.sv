@@ -16,8 +16,7 @@ module logic_harness #(
     // driven by the bench
     logic        clk = 1'b0;
     logic        rst_n;
-    logic [63:0] halves;           // second half-word above the first, as on d
-    logic [1:0]  monitors;         // lower, upper
+    logic [65:0] drive;            // monitor lower, upper, then the half-words on d
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic        write;
@@ -41,7 +40,7 @@ module logic_harness #(
     // as from the 1:2 stage ahead, so neither edge of the logic sees a change.
     logic launched;
     assign #LAUNCH launched = clk;
-    assign d = launched ? halves[31:0] : halves[63:32];
+    assign d = launched ? drive[31:0] : drive[63:32];
 
     homshift_logic #(
         .SKIP_WORDS      (SKIP_WORDS),
@@ -51,8 +50,8 @@ module logic_harness #(
         .clk           (clk),
         .rst_n         (rst_n),
         .d             (d),
-        .monitor_upper (monitors[0]),
-        .monitor_lower (monitors[1]),
+        .monitor_upper (drive[64]),
+        .monitor_lower (drive[65]),
         .code_upper    (code_upper),
         .code_lower    (code_lower),
         .word          (word),

@@ -62,6 +62,7 @@ class Lane:
         self.released = None
         self.previous = None
         self.pins = 0
+        self.tick = Timer(WORD_PS, unit="ps")
         self.check_order = True
         self.order_errors = 0
         self.minus_zero = 0
@@ -97,12 +98,12 @@ class Lane:
             bits, monitor_upper, monitor_lower = [0] * words.WORD_BITS, 0, 0
         else:
             bits, monitor_upper, monitor_lower = self.link.word(upper, lower)
-        dut.halves.value = words.halves(bits)
-        dut.monitors.value = int(monitor_lower) << 1 | int(monitor_upper)
+        dut.drive.value = (int(monitor_lower) << 65 | int(monitor_upper) << 64
+                           | words.halves(bits))
         if self.check_order:
             self.previous = words.word_value(bits)
 
-        await Timer(WORD_PS, unit="ps")
+        await self.tick
         self.words += 1
 
     async def steps(self, count):
@@ -251,8 +252,7 @@ async def logic_jobs(dut):
     dut.addr.value = 0
     dut.wdata.value = 0
     dut.write.value = 0
-    dut.halves.value = 0
-    dut.monitors.value = 0
+    dut.drive.value = 0
     await RisingEdge(dut.clk)
     await Timer(ALIGN_PS, unit="ps")
 
