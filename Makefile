@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -58,6 +58,9 @@ channel-bench:
 
 latch_cold:
 	signoff sim signoff/homshift.toml latch_cold --corner cold
+
+logic reset:
+	signoff sim signoff/homshift.toml $@
 
 clean:
 	rm -rf build
