@@ -94,6 +94,21 @@ def clock_points(delay, stop, sign, common_mode):
     return points
 
 
+def wave_file(wave, side, common_mode):
+    """Write one pad's channel output for an XSPICE filesource and return its name.
+
+    A PWL source sets a breakpoint at each of its points, and ngspice cuts the
+    time step to a tenth of their spacing after every breakpoint, which doubled
+    the lane's time points. The filesource interpolates the same points
+    without breakpoints.
+    """
+    name = f"pad_{side}.txt"
+    lines = [f"0 {common_mode:.6f}"] + [f"{time:.5e} {common_mode + value:.6f}"
+                                        for time, value in wave[f"pad_{side}"]]
+    (Path(wave["folder"]) / name).write_text("\n".join(lines) + "\n")
+    return name
+
+
 def bench_sources(env, wave, clock_delay, codes, start):
     vcc, vdd = env["vcc"], env["vdd"]
     text = [
@@ -121,9 +136,10 @@ def bench_sources(env, wave, clock_delay, codes, start):
     out += "rckp ckps clkp 50\nrckn ckns clkn 50\n"
     out += "\n* channel output behind its 50 ohm port impedance, at the pads' common mode\n"
     for side in ("p", "n"):
-        points = [(0.0, start["vcm"])] + [(time, start["vcm"] + value)
-                                          for time, value in wave[f"pad_{side}"]]
-        out += pwl(f"vpad{side}", f"pads{side}", "0", points)
+        out += f"apad{side} %vd([pads{side} 0]) pad{side}wave\n"
+        out += (f".model pad{side}wave filesource (file=\"{wave_file(wave, side, start['vcm'])}\" "
+                "amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false "
+                "amplstep=false)\n")
         out += f"rpad{side} pads{side} pad{side} 50\n"
     out += "\n* operating-point guesses from the blocks alone\n"
     out += "".join(f".nodeset v({node})={value:.5f}\n"
@@ -178,8 +194,12 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="
         run = [f"save {saves} i(vvcc) i(vvdd)",
                f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
                "write lane.raw", "rusage totiter traniter tranpoints trantime"]
-    control = "\n".join([".control", "set num_threads=1", "set filetype=binary"] + run
-                        + ["quit", ".endc", ".end"])
+    # KLU cuts the lane's operating point about fourfold and its transient
+    # about 1.7 times against the default solver. The first plain Newton
+    # solve always fails on a NaN in an HBT's temperature, so it is skipped
+    # for gmin stepping at once.
+    control = "\n".join([".options klu noopiter", ".control", "set num_threads=1",
+                          "set filetype=binary"] + run + ["quit", ".endc", ".end"])
     return "\n".join(head) + "\n\n" + body + "\n" + control + "\n"
 
 
@@ -314,7 +334,7 @@ def transmission(seed, bits, folder):
     victim, _ = transmitter.lane_bits(seed, bits)
     coded = transmitter.precode(victim)
     wave.update(sent=np.asarray(sent, dtype=np.uint8), times=np.asarray(times) - shift,
-                symbols=coded + np.concatenate([[0], coded[:-1]]), fit=fit)
+                symbols=coded + np.concatenate([[0], coded[:-1]]), fit=fit, folder=folder)
     return wave
 
 
