@@ -253,6 +253,26 @@ def worst(values):
     return max(values, key=abs)
 
 
+def agreement_pct(model, transistors):
+    """Worst relative difference of the model's sub-eye heights from the transistors', in percent.
+
+    Both map each sub-eye to its height at the limiting-amplifier input. The
+    transistors' height is the reference, so a closed transistor sub-eye
+    gives no figure.
+    """
+    if set(model) != set(transistors) or not transistors:
+        raise BenchError(f"sub-eyes {sorted(model)} of the model and {sorted(transistors)} "
+                         "of the transistors differ")
+    differences = []
+    for name, reference in transistors.items():
+        if not (np.isfinite(reference) and np.isfinite(model[name])):
+            raise BenchError(f"the {name} sub-eye height is not a number")
+        if reference <= 0:
+            raise BenchError(f"the transistors' {name} sub-eye is closed ({reference * 1e3:.2f} mV)")
+        differences.append(abs(model[name] - reference) / reference * 100)
+    return max(differences)
+
+
 # ---------------------------------------------------------------------------
 # Devices and supplies
 # ---------------------------------------------------------------------------

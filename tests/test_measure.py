@@ -222,6 +222,26 @@ def test_worst_keeps_sign_both_orders():
         measure.worst([])
 
 
+def test_agreement_known_answer_both_orders():
+    transistors = {"upper": 0.040, "lower": 0.020}
+    assert measure.agreement_pct({"upper": 0.044, "lower": 0.021}, transistors) == pytest.approx(10)
+    assert measure.agreement_pct({"upper": 0.041, "lower": 0.024}, transistors) == pytest.approx(20)
+    # the transistors are the reference, so halving and doubling differ
+    assert measure.agreement_pct({"upper": 0.020, "lower": 0.020}, transistors) == pytest.approx(50)
+    assert measure.agreement_pct({"upper": 0.080, "lower": 0.020}, transistors) == pytest.approx(100)
+
+
+def test_agreement_refuses_bad_input():
+    with pytest.raises(BenchError):
+        measure.agreement_pct({"upper": 0.04}, {"upper": 0.04, "lower": 0.02})
+    with pytest.raises(BenchError):
+        measure.agreement_pct({"upper": 0.04, "lower": 0.02}, {"upper": 0.04, "lower": -0.001})
+    with pytest.raises(BenchError):
+        measure.agreement_pct({"upper": float("nan"), "lower": 0.02}, {"upper": 0.04, "lower": 0.02})
+    with pytest.raises(BenchError):
+        measure.agreement_pct({}, {})
+
+
 def test_average_power_known_answer():
     time = np.linspace(0, 1e-9, 101)
     current = -np.full_like(time, 0.1)
