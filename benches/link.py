@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 from model import taps, transmitter  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -635,10 +636,13 @@ def write_decisions(path, decided):
 
 def main():
     parser = argparse.ArgumentParser(description="homshift lane bench")
-    parser.add_argument("bench", choices=["lane"])
-    parser.parse_args()
+    parser.add_argument("bench", choices=["lane", "model"])
+    options = parser.parse_args()
     env = spice.corner()
-    lane(env, env["netlist"], env["dir"])
+    if options.bench == "model":
+        model_bench.run(env, env["netlist"], env["dir"])
+    else:
+        lane(env, env["netlist"], env["dir"])
 
 
 if __name__ == "__main__":

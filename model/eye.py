@@ -42,12 +42,13 @@ def measured(frequency, response):
     return transfer
 
 
-def pulses(termination, transfer=None):
+def pulses(termination, transfer=None, pad_capacitance=transmitter.PAD_CAPACITANCE,
+           unit=UNIT_INTERVAL):
     """Victim and FEXT pulse responses behind the filter, referred to the pads.
 
     transfer maps frequencies to the filter's response; None leaves the pads as they are.
     """
-    time, victim, crosstalk = transmitter.pulse_responses(termination)
+    time, victim, crosstalk = transmitter.pulse_responses(termination, pad_capacitance, unit)
     if transfer is None:
         return time, victim.copy(), crosstalk.copy()
     count = time.size
@@ -61,10 +62,10 @@ def pulses(termination, transfer=None):
 # Openings with the aggressor
 # ---------------------------------------------------------------------------
 
-def _periodic_samples(time, pulse, instants, symbols):
+def _periodic_samples(time, pulse, instants, symbols, unit=UNIT_INTERVAL):
     """Received samples of a periodic symbol stream at each instant: instants x PRBS period."""
     spectrum = np.fft.fft(symbols)
-    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN))
+    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN, unit))
             for instant in instants]
     return np.real(np.fft.ifft(spectrum[None, :] * np.fft.fft(np.array(rows), axis=1), axis=1))
 
@@ -86,7 +87,7 @@ def _run_width(open_mask, centre):
 
 
 def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
-             clearance=CLEARANCE, state=0x7F):
+             clearance=CLEARANCE, state=0x7F, unit=UNIT_INTERVAL):
     """Worst sub-eye heights and widths over every fixed aggressor setting.
 
     The victim sends a precoded PRBS7, and the aggressor its own precoded PRBS7 at
@@ -94,19 +95,21 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
     is the largest vertical opening over the sampling instants, and the width is
     the run of instants, around that best one, at which both levels stay clearance
     away from a threshold fixed at the best instant's mid-point. Returns a dict of
-    heights (V), widths (UI) and the victim's best opening alone (V).
+    heights (V), widths (UI) and the victim's best opening alone (V), and for
+    each sub-eye the setting (shift, polarity, phase in UI) of its narrowest
+    width and the best instant of the victim alone (s).
     """
     if len(taps) != 3:
         raise ValueError("the FFE has three taps")
-    shaped = transmitter.equalised(time, victim, taps) * SWING_OPEN / 2
-    coupled = transmitter.equalised(time, crosstalk, taps) * SWING_OPEN / 2
+    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
+    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
     coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
     symbols = 2.0 * coded - 1.0
     level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
 
     peak = time[np.argmax(shaped)]
-    instants = peak - UNIT_INTERVAL + np.arange(0.0, 2 * UNIT_INTERVAL, step)
-    received = _periodic_samples(time, shaped, instants, symbols)
+    instants = peak - unit + np.arange(0.0, 2 * unit, step)
+    received = _periodic_samples(time, shaped, instants, symbols, unit)
     index = np.arange(PRBS_PERIOD)
     circulant = (index[None, :] - index[:, None]) % PRBS_PERIOD
 
@@ -114,23 +117,29 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
         return dict(zip(("upper", "lower"), transmitter.sub_eyes(samples, level)))
 
     alone = sub_eyes(received)
-    result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values()))}
-    worst = {name: [np.inf, np.inf] for name in alone}
-    for phase in np.arange(0.0, UNIT_INTERVAL - phase_step / 2, phase_step):
-        added = _periodic_samples(time, coupled, instants - phase, symbols)[:, circulant]
-        for polarity in (1.0, -1.0):
+    smaller = np.minimum(*[top - bottom for top, bottom in alone.values()])
+    result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values())),
+              "centre_s": float(instants[np.argmax(smaller)])}
+    worst = {name: [np.inf, np.inf, None] for name in alone}
+    for phase in np.arange(0.0, unit - phase_step / 2, phase_step):
+        added = _periodic_samples(time, coupled, instants - phase, symbols, unit)[:, circulant]
+        for polarity in (1, -1):
             for name, (top, bottom) in sub_eyes(received[:, None, :] + polarity * added).items():
                 height = top - bottom
                 best = np.argmax(height, axis=0)
                 columns = np.arange(height.shape[1])
                 threshold = (top[best, columns] + bottom[best, columns]) / 2
                 clear = (top - threshold >= clearance) & (threshold - bottom >= clearance)
-                width = _run_width(clear, best) * step / UNIT_INTERVAL
+                width = _run_width(clear, best) * step / unit
                 worst[name][0] = min(worst[name][0], float(height[best, columns].min()))
-                worst[name][1] = min(worst[name][1], float(width.min()))
-    for name, (height, width) in worst.items():
+                if width.min() < worst[name][1]:
+                    shift = int(np.argmin(width))
+                    worst[name][1] = float(width[shift])
+                    worst[name][2] = (shift, polarity, round(float(phase / unit), 6))
+    for name, (height, width, setting) in worst.items():
         result[f"{name}_height_v"] = height
         result[f"{name}_width_ui"] = width
+        result[f"{name}_setting"] = setting
     return result
 
 

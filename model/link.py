@@ -8,6 +8,7 @@ from dataclasses import MISSING, asdict, dataclass, fields
 
 import numpy as np
 
+from homshift.spice import BenchError
 from model import eye, transmitter
 from model.transmitter import PRBS_PERIOD, SWING_OPEN
 
@@ -21,7 +22,7 @@ SIDES = ("upper", "lower")
 MONITOR_LATENCY_WORDS = 1
 
 
-class BlockError(ValueError):
+class BlockError(BenchError, ValueError):
     """A block figure is missing, garbled or out of its physical range."""
 
 
@@ -35,6 +36,7 @@ class Blocks:
     unit_interval_s:     float
     taps:                tuple     # pre, main, post
     termination_ohm:     float     # differential, at the pads
+    pad_capacitance_f:   float     # each pad, with the buffer's input
     frequency_hz:        tuple     # front-end response, pads to limiting-amplifier input
     response_real:       tuple
     response_imag:       tuple
@@ -65,12 +67,13 @@ class Blocks:
                 raise BlockError(f"block figure {name} is {value!r}, not a number")
             if not math.isfinite(value):
                 raise BlockError(f"block figure {name} is not finite")
-        positive = ("unit_interval_s", "termination_ohm", "amplifier_gain", "noise_v_rms",
+        positive = ("unit_interval_s", "termination_ohm", "pad_capacitance_f", "amplifier_gain",
                     "clock_delay_s", "data_delay_s", "latency_words")
         for name in positive:
             if not getattr(self, name) > 0:
                 raise BlockError(f"block figure {name} = {getattr(self, name)} must be positive")
-        for name in ("clock_jitter_s_rms", "source_jitter_s_rms", "settle_s", "amplifier_delay_s"):
+        for name in ("noise_v_rms", "clock_jitter_s_rms", "source_jitter_s_rms", "settle_s",
+                     "amplifier_delay_s"):
             if getattr(self, name) < 0:
                 raise BlockError(f"block figure {name} = {getattr(self, name)} is negative")
         for name in ("step_upper_v", "step_lower_v"):
@@ -225,7 +228,8 @@ class Link:
 
         # pad-referred pulses behind the front end
         transfer = eye.measured(blocks.frequency_hz, blocks.response)
-        time, victim, crosstalk = eye.pulses(blocks.termination_ohm, transfer)
+        time, victim, crosstalk = eye.pulses(blocks.termination_ohm, transfer,
+                                             blocks.pad_capacitance_f)
         shaped = transmitter.equalised(time, victim, blocks.taps) * SWING_OPEN / 2
         coupled = transmitter.equalised(time, crosstalk, blocks.taps) * SWING_OPEN / 2
 

@@ -220,7 +220,8 @@ def pad_transfer(network, termination=TERMINATION, pad_capacitance=PAD_CAPACITAN
 
 
 @lru_cache(maxsize=8)
-def pulse_responses(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE):
+def pulse_responses(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE,
+                    unit=UNIT_INTERVAL):
     """Pad response to one unit symbol (one UI, real edges, unit open-circuit amplitude).
 
     Returns time, victim pulse and aggressor (FEXT) pulse, symbol starting at t = 0.
@@ -231,7 +232,7 @@ def pulse_responses(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE):
     count = int(round(window / TIME_STEP))
     time = np.arange(count) * TIME_STEP
     lead = 200e-12
-    symbol = sample_edge(time, lead) - sample_edge(time, lead + UNIT_INTERVAL)
+    symbol = sample_edge(time, lead) - sample_edge(time, lead + unit)
     spectrum = np.fft.rfft(symbol)
     grid = np.fft.rfftfreq(count, TIME_STEP)
     inside = grid <= network.f[-1]
@@ -244,15 +245,15 @@ def pulse_responses(termination=TERMINATION, pad_capacitance=PAD_CAPACITANCE):
     return time - lead, responses[0], responses[1]
 
 
-def sampled(time, pulse, instant, before, after):
+def sampled(time, pulse, instant, before, after, unit=UNIT_INTERVAL):
     """Pulse samples at instant + k UI, k from -before to after."""
-    offsets = np.arange(-before, after + 1) * UNIT_INTERVAL
+    offsets = np.arange(-before, after + 1) * unit
     return np.interp(instant + offsets, time, pulse)
 
 
-def equalised(time, pulse, taps):
+def equalised(time, pulse, taps, unit=UNIT_INTERVAL):
     """Pulse after the FFE: c0 h(t + T) + c1 h(t) + c2 h(t - T)."""
-    shift = int(round(UNIT_INTERVAL / TIME_STEP))
+    shift = int(round(unit / TIME_STEP))
     result = taps[1] * pulse
     result[:-shift] += taps[0] * pulse[shift:]
     result[shift:] += taps[2] * pulse[:-shift]

@@ -24,6 +24,7 @@ def two_pole_blocks(**changes):
     response = 2.0 * eye.two_pole(frequency, 3.2e9) * np.exp(-2j * np.pi * frequency * 30e-12)
     figures = dict(
         corner="typical", unit_interval_s=100e-12, taps=TAPS, termination_ohm=100.0,
+        pad_capacitance_f=200e-15,
         frequency_hz=tuple(float(value) for value in frequency),
         response_real=tuple(float(value) for value in response.real),
         response_imag=tuple(float(value) for value in response.imag),

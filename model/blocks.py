@@ -1,0 +1,442 @@
+# ===========================================================================
+# blocks.py                Block runs that set the link model
+# ===========================================================================
+
+import importlib
+import math
+from pathlib import Path
+
+import numpy as np
+
+from homshift import spice, threshold
+from homshift.measure import crossings
+from homshift.spice import BenchError
+from model import taps
+from model.link import BlockError, Blocks
+from model.transmitter import UNIT_INTERVAL
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = [ROOT / "lane" / "cml_flipflop.sp"]
+
+IREF          = 50e-6
+AC_CODE       = 0              # both stages at code 0, so the limiting amplifiers sit at balance
+DC_CODES      = (-96, 0, 96)
+DC_SPAN       = 0.3            # V, pad difference swept either way
+DC_INCREMENT  = 4e-3           # the stage is linear over a few mV, so crossings interpolate
+FLIP_FLOP_PIN = "30f"          # two flip-flop data inputs, 15 fF a side each
+LOW_BAND      = 1e8            # self-heating moves the gain below 100 MHz
+PAD_BAND      = (2e9, 5e9)     # where the pads' capacitance is read
+CLOCK_SWING   = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 ohm
+CLOCK_EDGE    = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
+CLOCK_START   = 0.4e-9         # first rising source crossing
+TIMING_STOP   = 2.5e-9
+SETTLED       = 1.0e-9         # crossings before this are not measured
+PATTERN_SWING = 0.2            # V open circuit a side at the pads
+PATTERN_UI    = 2              # pad pattern holds each level two UI
+
+# A bench clock source of good quality, stated rather than measured
+SOURCE_JITTER = 0.1e-12
+
+# Code change to the first decision that reaches the logic's counter: 12.4 ns
+# through the CML and CMOS 1:2 tree, then the logic's word register and its
+# counter register, 3.5 words of 6.4 ns in all. It follows from the lane's
+# structure and is not measured here.
+LATENCY_WORDS = 3.5
+
+CODE_NAMES = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+
+def supplies(env):
+    return "\n".join([
+        f"vvcc vcc 0 {env['vcc']}",
+        f"vvdd vdd 0 {env['vdd']}",
+        f"iref vcc iref {IREF}",
+        "* 1 Gohm beside the reference: the first iteration is singular without it",
+        "rref vcc iref 1g",
+    ]) + "\n"
+
+
+def code_sources(prefix, code, vdd):
+    levels = threshold.code_levels(code, vdd)
+    return "\n".join(f"v{prefix}{name} {prefix}{name} 0 dc {levels[name]}"
+                     for name in CODE_NAMES) + "\n"
+
+
+def code_pins(prefix):
+    return " ".join(f"{prefix}{name}" for name in CODE_NAMES)
+
+
+def front_chain(codes, vdd):
+    """Pads, termination, bias, buffer, both threshold stages and limiting amplifiers."""
+    return "\n".join([
+        code_sources("u", codes[0], vdd) + code_sources("l", codes[1], vdd),
+        "xpadp padp vcc 0 rx_pad",
+        "xpadn padn vcc 0 rx_pad",
+        "xterm padp padn vcm termination",
+        "xbias iref ib vcm vcc 0 bias",
+        "xbuf  padp padn bufp bufn vcc 0 ib input_buffer",
+        f"xtsu  bufp bufn tup tun {code_pins('u')} vcc vdd 0 ib threshold_stage",
+        f"xtsl  bufp bufn tlp tln {code_pins('l')} vcc vdd 0 ib threshold_stage",
+        "xlau  tup tun lup lun vcc 0 ib limiting_amp",
+        "xlal  tlp tln llp lln vcc 0 ib limiting_amp",
+    ]) + "\n"
+
+
+def pin_loads():
+    return "\n".join(f"c{net} {net} 0 {FLIP_FLOP_PIN}" for net in ("lup", "lun", "llp", "lln")) + "\n"
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set filetype=binary"] + lines
+                     + ["quit", ".endc", ".end", ""])
+
+
+def vectors_of(path, names):
+    vectors = spice.read_raw(path)
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise BenchError(f"{Path(path).name} lacks {', '.join(missing)}")
+    return vectors
+
+
+# ---------------------------------------------------------------------------
+# Front end: AC and noise
+# ---------------------------------------------------------------------------
+
+def front_deck(env, cells):
+    head = spice.deck_head("homshift model front end", dict(env, netlist=cells))
+    body = supplies(env) + "\n".join([
+        "* 50 ohm a side, coupled into the pads",
+        "vsp srcp 0 dc 0 ac 0.5",
+        "vsn srcn 0 dc 0 ac 0.5 180",
+        "rsp srcp sp 50",
+        "rsn srcn sn 50",
+        "csp sp padp 100n",
+        "csn sn padn 100n",
+    ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"]) + pin_loads()
+    saves = "v(padp) v(padn) v(bufp) v(bufn) v(tup) v(tun) v(tlp) v(tln) v(lup) v(lun)"
+    return head + body + control([
+        "op",
+        "write front_op.raw all",
+        "ac dec 50 10meg 100g",
+        f"write front_ac.raw {saves}",
+        "noise v(lup,lun) vsp dec 20 1meg 100g",
+        "setplot noise2",
+        "print onoise_total",
+    ])
+
+
+def pad_figures(frequency, pads):
+    """Differential termination and capacitance per pad from the pad voltage of a 1 V source.
+
+    The source has 100 ohm differential, so the pads' impedance is 100 g / (1 - g).
+    """
+    impedance = 100.0 * pads / (1.0 - pads)
+    admittance = 1.0 / impedance
+    low = np.argmin(np.abs(frequency - LOW_BAND))
+    termination = 1.0 / admittance[low].real
+    band = (frequency >= PAD_BAND[0]) & (frequency <= PAD_BAND[1])
+    if band.sum() < 2:
+        raise BenchError("the AC run holds too few points to read the pads' capacitance")
+    differential = np.mean(admittance[band].imag / (2 * np.pi * frequency[band]))
+    if not termination > 0 or not differential > 0:
+        raise BenchError(f"the pads read {termination:.4g} ohm and {differential:.4g} F, "
+                         "which is not a termination")
+    return float(termination), float(2.0 * differential)
+
+
+def front_end(env, cells, folder):
+    log = spice.run(front_deck(env, cells), folder, "front")
+    noise = spice.measures(log, ["onoise_total"])["onoise_total"]
+    vectors = vectors_of(Path(folder) / "front_ac.raw",
+                         ["frequency", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)",
+                          "v(lup)", "v(lun)"])
+    frequency = np.real(vectors["frequency"])
+    pads = vectors["v(padp)"] - vectors["v(padn)"]
+    upper = (vectors["v(tup)"] - vectors["v(tun)"]) / pads
+    lower = (vectors["v(tlp)"] - vectors["v(tln)"]) / pads
+    amplifier = (vectors["v(lup)"] - vectors["v(lun)"]) / (vectors["v(tup)"] - vectors["v(tun)"])
+    termination, capacitance = pad_figures(frequency, pads)
+
+    # both comparators see one pulse, the mean of their two responses
+    band = frequency >= LOW_BAND
+    response = (upper[band] + lower[band]) / 2
+    gain = float(abs(amplifier[band][0]))
+    if not gain > 1:
+        raise BenchError(f"the limiting amplifier's gain of {gain:.3g} is not a gain")
+    if not noise > 0 or not math.isfinite(noise):
+        raise BenchError(f"the front end's output noise {noise!r} is not a noise figure")
+    return {
+        "frequency": frequency[band], "response": response, "termination": termination,
+        "pad_capacitance": capacitance, "amplifier_gain": gain,
+        "amplifier_bandwidth": float(frequency[band][np.argmax(
+            np.abs(amplifier[band]) < gain / math.sqrt(2))]),
+        "noise": noise / gain,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Thresholds in DC
+# ---------------------------------------------------------------------------
+
+def threshold_deck(env, cells):
+    head = spice.deck_head("homshift model thresholds", dict(env, netlist=cells))
+    body = supplies(env) + "* pad difference, its common mode set by the termination\n"
+    body += "vd padp padn dc 0\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
+    lines = []
+    for index, code in enumerate(DC_CODES):
+        for prefix in ("u", "l"):
+            levels = threshold.code_levels(code, env["vdd"])
+            lines += [f"alter v{prefix}{name} dc={levels[name]}" for name in CODE_NAMES]
+        lines += [f"dc vd {-DC_SPAN} {DC_SPAN} {DC_INCREMENT}",
+                  f"write threshold{index}.raw v(padp) v(padn) v(tup) v(tun) v(tlp) v(tln)"]
+    return head + body + control(lines)
+
+
+def line_fit(codes, thresholds):
+    """Step and code-0 threshold of one comparator, with the code-0 point measured."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if 0 not in codes:
+        raise BenchError("the threshold runs hold no code 0")
+    step = threshold.step_fit(codes, thresholds)
+    return step, float(thresholds[list(codes).index(0)])
+
+
+def thresholds(env, cells, folder):
+    spice.run(threshold_deck(env, cells), folder, "threshold")
+    found = {"upper": [], "lower": []}
+    gains = []
+    for index, _ in enumerate(DC_CODES):
+        vectors = vectors_of(Path(folder) / f"threshold{index}.raw",
+                             ["v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
+        pad = np.real(vectors["v(padp)"] - vectors["v(padn)"])
+        for side, (plus, minus) in (("upper", ("tup", "tun")), ("lower", ("tlp", "tln"))):
+            output = np.real(vectors[f"v({plus})"] - vectors[f"v({minus})"])
+            crossing = threshold.zero_crossing(pad, output)
+            found[side].append(crossing)
+            gains.append(np.interp(crossing, pad, np.gradient(output, pad)))
+    result = {}
+    for side in found:
+        step, offset = line_fit(DC_CODES, found[side])
+        result[f"step_{side}"] = step
+        result[f"offset_{side}"] = offset
+    result["dc_gain"] = float(np.median(gains))
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Clock path and data path in time, and the clock path's noise
+# ---------------------------------------------------------------------------
+
+def clock_points(sign):
+    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps."""
+    period = 2 * UNIT_INTERVAL
+    high, low = sign * CLOCK_SWING, -sign * CLOCK_SWING
+    points = [(0.0, 0.0), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, 0.0),
+              (CLOCK_START - period / 2 + CLOCK_EDGE / 4, low)]
+    rise = CLOCK_START
+    while rise < TIMING_STOP + period:
+        fall = rise + period / 2
+        points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
+                   (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
+        rise += period
+    return points
+
+
+def pattern_points(sign):
+    """Pad pattern of PATTERN_UI ones then as many zeros, changing on the clock's falling edges.
+
+    It rests at zero until one pattern length before the first change, so the
+    coupling capacitors charged at the operating point see no average offset.
+    """
+    length = PATTERN_UI * UNIT_INTERVAL
+    level = -sign * PATTERN_SWING
+    change = CLOCK_START + UNIT_INTERVAL / 2
+    points = [(0.0, 0.0), (change - length - CLOCK_EDGE / 2, 0.0),
+              (change - length + CLOCK_EDGE / 2, level)]
+    while change < TIMING_STOP:
+        points += [(change - CLOCK_EDGE / 2, level), (change + CLOCK_EDGE / 2, -level)]
+        level = -level
+        change += length
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+
+
+def operating_point(folder):
+    """Node voltages of the front run's operating point, which guide the timing run's."""
+    values = {name[2:-1]: float(np.real(vector[0]))
+              for name, vector in spice.read_raw(Path(folder) / "front_op.raw").items()
+              if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")}
+    for source in ("srcp", "srcn", "sp", "sn"):
+        values.pop(source, None)
+    if "bufp" not in values or "ib" not in values:
+        raise BenchError("the front run's operating point holds no buffer or bias nodes")
+    return values
+
+
+def timing_deck(env, cells, guide):
+    head = spice.deck_head("homshift model timing", dict(env, netlist=cells), LEVELS)
+    body = supplies(env) + "\n".join([
+        "* 5 GHz clock, 50 ohm a side, coupled into the clock buffer's own termination",
+        f"vckp ckps 0 dc 0 ac 0.5 {pwl(clock_points(+1))}",
+        f"vckn ckns 0 dc 0 ac 0.5 180 {pwl(clock_points(-1))}",
+        "rckp ckps ckpr 50", "rckn ckns cknr 50",
+        "cckp ckpr clkp 1n", "cckn cknr clkn 1n",
+        "",
+        "* pad pattern, 50 ohm a side, coupled into the pads",
+        f"vdp dps 0 {pwl(pattern_points(+1))}",
+        f"vdn dns 0 {pwl(pattern_points(-1))}",
+        "rdp dps dpr 50", "rdn dns dnr 50",
+        "cdp dpr padp 100n", "cdn dnr padn 100n",
+        "",
+        "* divider reset held low",
+        "vrst rst 0 dc 0",
+        "",
+        front_chain((0, 0), env["vdd"]),
+        "* the lane's half-rate sampling and every load on the 5 GHz clock",
+        "xclk  clkp clkn c5p c5n vcc 0 ib clock_buffer",
+        "xffue lup lun c5p c5n uep uen vcc 0 ib cml_flipflop",
+        "xffuo lup lun c5n c5p uop uon vcc 0 ib cml_flipflop",
+        "xffle llp lln c5p c5n lep len vcc 0 ib cml_flipflop",
+        "xfflo llp lln c5n c5p lop lon vcc 0 ib cml_flipflop",
+        "xalu  uep uen c5n c5p uap uan vcc 0 ib cml_latch",
+        "xall  lep len c5n c5p lap lan vcc 0 ib cml_latch",
+        "xdiv1 c5p c5n d1p d1n d1bp d1bn rst vcc 0 ib cml_divider",
+        "* the many latches' operating point on a balanced clock needs a shunt on every node",
+        ".option rshunt=1e12 gmin=1e-10",
+        "",
+        "* The bias cell's follower and the threshold stages start with a NaN in an HBT",
+        "* temperature, which stops this deck's operating point. The front end's own,",
+        "* solved alone, guides it.",
+    ]) + "\n" + "".join(f".nodeset v({node})={value:.5f}\n" for node, value in sorted(guide.items()))
+    saves = "v(ckps) v(ckns) v(padp) v(padn) v(tup) v(tun) v(lup) v(lun) v(c5p) v(c5n)"
+    return head + body + control([
+        "op",
+        "noise v(c5p,c5n) vckp dec 20 1meg 100g",
+        "setplot noise2",
+        "print onoise_total",
+        "setplot const",
+        f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
+        f"write timing.raw {saves}",
+    ])
+
+
+def delays(time, cause, effect, after, limit):
+    """Median delay from each zero crossing of cause to the next of effect, both edges."""
+    found = []
+    for edge in (1, -1):
+        causes = crossings(time, cause, 0.0, edge)
+        effects = crossings(time, effect, 0.0, edge)
+        for start in causes[causes > after]:
+            later = effects[(effects > start) & (effects < start + limit)]
+            if later.size:
+                found.append(later[0] - start)
+    if len(found) < 4:
+        raise BenchError(f"only {len(found)} crossings could be matched for a delay")
+    return float(np.median(found))
+
+
+def slope_at_crossings(time, signal, after):
+    slopes = []
+    for edge in (1, -1):
+        for instant in crossings(time, signal, 0.0, edge):
+            if instant > after:
+                at = np.searchsorted(time, instant)
+                slopes.append(abs((signal[at] - signal[at - 1]) / (time[at] - time[at - 1])))
+    if not slopes:
+        raise BenchError("the latch clock never crosses after the start")
+    return float(np.median(slopes))
+
+
+def timing(env, cells, folder):
+    log = spice.run(timing_deck(env, cells, operating_point(folder)), folder, "timing")
+    noise = spice.measures(log, ["onoise_total"])["onoise_total"]
+    names = ["time", "v(ckps)", "v(ckns)", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)",
+             "v(lun)", "v(c5p)", "v(c5n)"]
+    vectors = vectors_of(Path(folder) / "timing.raw", names)
+    time = np.real(vectors["time"])
+
+    def pair(plus, minus):
+        return np.real(vectors[f"v({plus})"] - vectors[f"v({minus})"])
+
+    source = pair("ckps", "ckns")
+    clock = pair("c5p", "c5n")
+    pads = pair("padp", "padn")
+    amplifier_in = pair("tup", "tun")
+    latch_in = pair("lup", "lun")
+    clock_delay = delays(time, source, clock, SETTLED, UNIT_INTERVAL)
+    data_delay = delays(time, pads, latch_in, SETTLED, PATTERN_UI * UNIT_INTERVAL)
+    amplifier_delay = delays(time, amplifier_in, latch_in, SETTLED, UNIT_INTERVAL)
+    slope = slope_at_crossings(time, clock, SETTLED)
+    if not noise > 0 or not math.isfinite(noise):
+        raise BenchError(f"the clock path's output noise {noise!r} is not a noise figure")
+    return {"clock_delay": clock_delay, "data_delay": data_delay,
+            "amplifier_delay": amplifier_delay, "clock_noise": noise, "clock_slope": slope,
+            "clock_jitter": noise / slope}
+
+
+# ---------------------------------------------------------------------------
+# DAC settling
+# ---------------------------------------------------------------------------
+
+def settling(env, cells, folder):
+    """Longest code-change settling of the DAC, in seconds, from its own transient bench."""
+    try:
+        module = importlib.import_module("homshift.settling")
+    except ModuleNotFoundError as error:
+        raise BlockError("the DAC settling figure is missing: homshift.settling (code_settling), "
+                         "the code-step transient bench, is not in this tree, so the model "
+                         "has no settling time and stops here") from error
+    figures = module.code_settling(env, cells, Path(folder) / "settling")
+    if not isinstance(figures, dict) or not figures:
+        raise BlockError(f"the DAC settling bench returned {figures!r}, not a dict of times")
+    times = []
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value < 0:
+            raise BlockError(f"the DAC settling figure {name} = {value!r} is not a time")
+        times.append(float(value))
+    return max(times), figures
+
+
+# ---------------------------------------------------------------------------
+# All figures of one corner
+# ---------------------------------------------------------------------------
+
+def measure_parts(env, cells, folder):
+    """Every block figure of the corner except the DAC settling."""
+    folder = spice.prepare(folder)
+    parts = {"front": front_end(env, cells, folder),
+             "threshold": thresholds(env, cells, folder),
+             "timing": timing(env, cells, folder)}
+    return parts
+
+
+def assemble(env, parts, settle):
+    front, levels, times = parts["front"], parts["threshold"], parts["timing"]
+    return Blocks(
+        corner=env["name"], unit_interval_s=UNIT_INTERVAL, taps=tuple(taps.TAPS),
+        termination_ohm=front["termination"], pad_capacitance_f=front["pad_capacitance"],
+        frequency_hz=tuple(float(value) for value in front["frequency"]),
+        response_real=tuple(float(value) for value in front["response"].real),
+        response_imag=tuple(float(value) for value in front["response"].imag),
+        step_upper_v=levels["step_upper"], offset_upper_v=levels["offset_upper"],
+        step_lower_v=levels["step_lower"], offset_lower_v=levels["offset_lower"],
+        amplifier_gain=front["amplifier_gain"], amplifier_delay_s=times["amplifier_delay"],
+        noise_v_rms=front["noise"], clock_jitter_s_rms=times["clock_jitter"],
+        source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=times["clock_delay"],
+        data_delay_s=times["data_delay"], settle_s=settle, latency_words=LATENCY_WORDS)
+
+
+def measure(env, cells, folder) -> Blocks:
+    parts = measure_parts(env, cells, folder)
+    settle, _ = settling(env, cells, folder)
+    return assemble(env, parts, settle)

@@ -1,0 +1,182 @@
+# ===========================================================================
+# test_model_bench.py      Tests of the model bench's figures
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from homshift.spice import BenchError  # noqa: E402
+from model import bench, blocks, eye  # noqa: E402
+from model.link import BlockError  # noqa: E402
+from model.transmitter import UNIT_INTERVAL  # noqa: E402
+
+
+# ---------------------------------------------------------------------------
+# Q scaling
+# ---------------------------------------------------------------------------
+
+def test_q_at_1e12_is_7_03():
+    assert bench.q_factor(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert bench.q_factor(1e-3) == pytest.approx(3.090, abs=1e-3)
+
+
+@pytest.mark.parametrize("rate", [0.0, 0.5, -1e-3, 1.0])
+def test_q_of_an_impossible_rate_raises(rate):
+    with pytest.raises(ValueError):
+        bench.q_factor(rate)
+
+
+def test_error_rate_of_a_q_scaled_eye():
+    sigma = 1e-3
+    height = 2 * bench.q_factor(1e-12) * sigma
+    assert bench.log10_error_rate(height, sigma) == pytest.approx(-12.0, abs=1e-3)
+    assert bench.log10_error_rate(0.0, sigma) == pytest.approx(np.log10(0.5))
+    with pytest.raises(ValueError):
+        bench.log10_error_rate(height, 0.0)
+
+
+def test_width_takes_the_jitter_tails_from_the_smaller():
+    jitter = 1e-12
+    q = 7.0
+    taken = 2 * q * jitter / UNIT_INTERVAL
+    assert bench.width_at([0.30, 0.40], jitter, UNIT_INTERVAL, q) == pytest.approx(0.30 - taken)
+    assert bench.width_at([0.40, 0.30], jitter, UNIT_INTERVAL, q) == pytest.approx(0.30 - taken)
+
+
+def test_worst_setting_follows_the_narrower_sub_eye_both_orders():
+    first = {"upper_width_ui": 0.2, "lower_width_ui": 0.3,
+             "upper_setting": (5, 1, 0.1), "lower_setting": (9, -1, 0.5)}
+    second = {"upper_width_ui": 0.3, "lower_width_ui": 0.2,
+              "upper_setting": (5, 1, 0.1), "lower_setting": (9, -1, 0.5)}
+    assert bench.worst_setting(first) == (5, 1, 0.1)
+    assert bench.worst_setting(second) == (9, -1, 0.5)
+
+
+def test_noise_clearance_narrows_the_eye():
+    time = np.arange(-2e-9, 28e-9, 1e-12)
+    victim = np.where((time >= 0) & (time < 2 * UNIT_INTERVAL), 0.05, 0.0)
+    ramp = np.convolve(victim, np.ones(40) / 40)[:time.size]
+    quiet = eye.openings(time, ramp, np.zeros_like(time), (0, 1, 0), phase_step=20e-12,
+                         clearance=0.0)
+    noisy = eye.openings(time, ramp, np.zeros_like(time), (0, 1, 0), phase_step=20e-12,
+                         clearance=7.03 * 2e-3)
+    assert noisy["upper_width_ui"] < quiet["upper_width_ui"] - 0.1
+
+
+def test_openings_report_the_worst_aggressor_setting():
+    time = np.arange(-2e-9, 28e-9, 1e-12)
+    victim = np.where((time >= 0) & (time < 2 * UNIT_INTERVAL), 0.05, 0.0)
+    crosstalk = np.where((time >= 0) & (time < UNIT_INTERVAL), 0.01, 0.0)
+    result = eye.openings(time, victim, crosstalk, (0, 1, 0), phase_step=20e-12)
+    shift, polarity, phase = result["upper_setting"]
+    assert 0 <= shift < 127 and polarity in (1, -1) and 0 <= phase < 1
+
+
+def test_duobinary_taps_of_a_plain_pulse():
+    unit = 80e-12
+    time = np.arange(-2e-9, 28e-9, 1e-12)
+    pulse = np.where((time >= 0) & (time < unit), 1.0, 0.0)
+    pulse = np.convolve(pulse, np.ones(30) / 30)[:time.size]
+    taps = bench.duobinary_taps(time, pulse, unit)
+    assert sum(abs(tap) for tap in taps) == pytest.approx(1.0, abs=1e-3)
+    assert taps[1] > 0.3
+
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+def test_pad_figures_recover_termination_and_capacitance():
+    frequency = np.geomspace(1e7, 1e11, 401)
+    termination, capacitance = 149.0, 210e-15
+    admittance = 1 / termination + 2j * np.pi * frequency * capacitance / 2
+    impedance = 1 / admittance
+    pads = impedance / (impedance + 100.0)
+    found = blocks.pad_figures(frequency, pads)
+    assert found[0] == pytest.approx(termination, rel=1e-3)
+    assert found[1] == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_pad_figures_refuse_an_open_circuit():
+    frequency = np.geomspace(1e7, 1e11, 401)
+    with pytest.raises(BenchError):
+        blocks.pad_figures(frequency, np.full(frequency.size, 1.2 + 0j))
+
+
+def test_delays_find_a_known_lag_on_both_edges():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    cause = np.sin(2 * np.pi * 2.5e9 * time)
+    effect = np.sin(2 * np.pi * 2.5e9 * (time - 17e-12))
+    assert blocks.delays(time, cause, effect, 0.5e-9, 100e-12) == pytest.approx(17e-12, abs=0.2e-12)
+
+    # an inverted effect is a lag of half a period, out of reach of the limit
+    with pytest.raises(BenchError):
+        blocks.delays(time, cause, -effect, 0.5e-9, 100e-12)
+
+
+def test_delays_refuse_a_flat_signal():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    with pytest.raises(BenchError):
+        blocks.delays(time, np.sin(2 * np.pi * 2.5e9 * time), np.ones_like(time), 0.5e-9, 1e-10)
+
+
+def test_clock_and_pattern_sources():
+    clock = blocks.clock_points(+1)
+    times = np.array([point[0] for point in clock])
+    values = np.array([point[1] for point in clock])
+    assert np.all(np.diff(times) > 0)
+    rises = blocks.CLOCK_START + 2 * UNIT_INTERVAL * np.arange(5)
+    assert np.allclose(np.interp(rises, times, values), 0.0, atol=1e-9)
+    assert np.interp(rises[0] + 20e-12, times, values) > 0
+
+    pattern = blocks.pattern_points(+1)
+    times = np.array([point[0] for point in pattern])
+    assert np.all(np.diff(times) > 0)
+    assert pattern[0] == (0.0, 0.0)
+
+
+def test_line_fit_of_the_thresholds():
+    codes = [-96, 0, 96]
+    step, offset = blocks.line_fit(codes, [-96 * 1.3e-3 + 2e-3, 2e-3, 96 * 1.3e-3 + 2e-3])
+    assert step == pytest.approx(1.3e-3)
+    assert offset == pytest.approx(2e-3)
+    step, _ = blocks.line_fit(codes, [96 * 1.3e-3, 0.0, -96 * 1.3e-3])
+    assert step == pytest.approx(-1.3e-3)
+    with pytest.raises(BenchError):
+        blocks.line_fit([-96, 96], [-0.1, 0.1])
+
+
+def test_missing_settling_bench_stops_the_model(monkeypatch):
+    def absent(name):
+        raise ModuleNotFoundError(f"No module named {name!r}")
+    monkeypatch.setattr(blocks.importlib, "import_module", absent)
+    with pytest.raises(BlockError, match="settling"):
+        blocks.settling({}, "cells", Path("/tmp"))
+
+
+@pytest.mark.parametrize("figures", [{}, None, {"63_to_64": float("nan")},
+                                     {"63_to_64": -1e-9}, {"63_to_64": "fast"}])
+def test_garbled_settling_figures_raise(monkeypatch, figures):
+    class Bench:
+        @staticmethod
+        def code_settling(env, cells, folder):
+            return figures
+    monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Bench)
+    with pytest.raises(BlockError):
+        blocks.settling({}, "cells", Path("/tmp"))
+
+
+def test_settling_takes_the_slower_change_both_orders(monkeypatch):
+    for figures in ({"63_to_64": 4e-9, "-1_to_0": 2e-9}, {"63_to_64": 2e-9, "-1_to_0": 4e-9}):
+        class Bench:
+            @staticmethod
+            def code_settling(env, cells, folder, figures=figures):
+                return figures
+        monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Bench)
+        assert blocks.settling({}, "cells", Path("/tmp"))[0] == pytest.approx(4e-9)
