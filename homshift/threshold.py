@@ -40,6 +40,11 @@ def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib"):
             + f" {vcc} {vdd} {vss} {ib} threshold_stage")
 
 
+def bias_call(iref="iref", vcc="vcc", vss="0"):
+    """Instance line of the bias cell with its lines on the benches' own net names."""
+    return f"Xbias  {iref} ib vcm {vcc} {vss} bias"
+
+
 def code_sources():
     return "\n".join(f"V{name:<6} {name:<5} 0 dc 0" for name in BITS)
 
