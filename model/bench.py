@@ -4,27 +4,19 @@
 
 import math
 import resource
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
-from scipy.special import erfcinv, log_ndtr
+from scipy.special import log_ndtr
 
 from model import blocks, channel, eye, taps, transmitter
+from model.eye import q_factor
 from model.link import Link
 from model.transmitter import UNIT_INTERVAL
 
-TARGET_BER = 1e-12
 STRETCH_UNIT = 80e-12          # 12.5 Gb/s
 STRETCH_FEXT_DB = -20.0        # far-end crosstalk at 5 GHz in the stretch case
 STRETCH_PHASE_STEP = 4e-12
-
-
-def q_factor(ber):
-    """Gaussian Q at which one tail holds the given probability."""
-    if not 0 < ber < 0.5:
-        raise ValueError(f"a bit error rate of {ber!r} has no Q")
-    return float(math.sqrt(2.0) * erfcinv(2.0 * ber))
 
 
 def log10_error_rate(height, sigma):
@@ -37,12 +29,6 @@ def log10_error_rate(height, sigma):
 def width_at(widths, jitter, unit, q):
     """Smaller width less the jitter's two Q-scaled tails, in UI."""
     return min(widths) - 2.0 * q * jitter / unit
-
-
-def worst_setting(result):
-    """Aggressor setting of the narrower sub-eye of an openings result."""
-    side = min(("upper", "lower"), key=lambda name: result[f"{name}_width_ui"])
-    return result[f"{side}_setting"]
 
 
 def duobinary_taps(time, pulse, unit, before=3, after=12, step=1e-12):
@@ -89,14 +75,14 @@ def run(env, cells, folder) -> dict:
     start = cpu_seconds()
     folder = Path(folder)
     parts = blocks.measure_parts(env, cells, folder / "blocks")
-    front, levels, times = parts["front"], parts["threshold"], parts["timing"]
-    q = q_factor(TARGET_BER)
+    front, levels, clock = parts["front"], parts["threshold"], parts["clock"]
+    q = q_factor(eye.TARGET_BER)
 
     # noise and jitter
     transfer = eye.measured(front["frequency"], front["response"])
     gain = float(abs(front["response"][0]))
     pad_noise = front["noise"] / gain
-    jitter = math.hypot(times["clock_jitter"], blocks.SOURCE_JITTER)
+    jitter = math.hypot(clock["clock_jitter"], blocks.SOURCE_JITTER)
 
     # sub-eyes at the pads and at the limiting-amplifier input
     time, victim, crosstalk = eye.pulses(front["termination"], None, front["pad_capacitance"])
@@ -104,7 +90,7 @@ def run(env, cells, folder) -> dict:
     time, victim, crosstalk = eye.pulses(front["termination"], transfer, front["pad_capacitance"])
     inside = eye.openings(time, victim, crosstalk, taps.TAPS, clearance=q * pad_noise)
     width = width_at([inside["upper_width_ui"], inside["lower_width_ui"]], jitter, UNIT_INTERVAL, q)
-    clock_phase = (inside["centre_s"] + times["amplifier_delay"] - times["clock_delay"]) \
+    clock_phase = (inside["centre_s"] + front["amplifier_delay"] - clock["clock_delay"]) \
         % (2 * UNIT_INTERVAL)
 
     # 12.5 Gb/s with the aggressor's coupling raised to -20 dB
@@ -129,11 +115,11 @@ def run(env, cells, folder) -> dict:
         "noise_mv_rms":             1e3 * front["noise"],
         "noise_pad_mv_rms":         1e3 * pad_noise,
         "jitter_ps_rms":            1e12 * jitter,
-        "clock_jitter_ps_rms":      1e12 * times["clock_jitter"],
+        "clock_jitter_ps_rms":      1e12 * clock["clock_jitter"],
         "source_jitter_ps_rms":     1e12 * blocks.SOURCE_JITTER,
-        "clock_delay_ps":           1e12 * times["clock_delay"],
-        "data_delay_ps":            1e12 * times["data_delay"],
-        "amplifier_delay_ps":       1e12 * times["amplifier_delay"],
+        "clock_delay_ps":           1e12 * clock["clock_delay"],
+        "data_delay_ps":            1e12 * front["data_delay"],
+        "amplifier_delay_ps":       1e12 * front["amplifier_delay"],
         "clock_phase_ps":           1e12 * clock_phase,
         "step_upper_mv":            1e3 * levels["step_upper"],
         "step_lower_mv":            1e3 * levels["step_lower"],
@@ -148,7 +134,7 @@ def run(env, cells, folder) -> dict:
     for name, value in figures.items():
         emit(name, value)
     print(f"# aggressor of the narrowest sub-eye: shift, polarity, phase = "
-          f"{worst_setting(inside)}; channel FEXT {fext:.2f} dB at 5 GHz; "
+          f"{eye.worst_setting(inside)}; channel FEXT {fext:.2f} dB at 5 GHz; "
           f"stretch taps {stretch_taps}", flush=True)
 
     figures["cpu_s"] = cpu_seconds() - start
@@ -156,9 +142,7 @@ def run(env, cells, folder) -> dict:
 
     # the Link needs the DAC's settling, which has its own transient bench
     settle, _ = blocks.settling(env, cells, folder / "blocks")
-    shift, polarity, phase = worst_setting(inside)
-    built = replace(blocks.assemble(env, parts, settle), aggressor_shift=shift,
-                    aggressor_polarity=polarity, aggressor_phase_ui=phase)
+    built = blocks.assemble(env, parts, settle, eye.worst_setting(inside))
     (folder / "blocks.json").write_text(built.to_json() + "\n")
     lane = Link(built)
     centres = lane.centre_codes()

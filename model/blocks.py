@@ -11,7 +11,7 @@ import numpy as np
 from homshift import spice, threshold
 from homshift.measure import crossings
 from homshift.spice import BenchError
-from model import taps
+from model import eye, taps
 from model.link import BlockError, Blocks
 from model.transmitter import UNIT_INTERVAL
 
@@ -29,8 +29,9 @@ PAD_BAND      = (2e9, 5e9)     # where the pads' capacitance is read
 CLOCK_SWING   = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 ohm
 CLOCK_EDGE    = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 CLOCK_START   = 0.4e-9         # first rising source crossing
-TIMING_STOP   = 2.5e-9
-SETTLED       = 1.0e-9         # crossings before this are not measured
+RESET_END     = 0.3e-9
+TIMING_STOP   = 2.0e-9
+SETTLED       = 0.8e-9         # crossings before this are not measured
 PATTERN_SWING = 0.2            # V open circuit a side at the pads
 PATTERN_UI    = 2              # pad pattern holds each level two UI
 
@@ -104,15 +105,87 @@ def vectors_of(path, names):
 
 
 # ---------------------------------------------------------------------------
-# Front end: AC and noise
+# Sources in time
+# ---------------------------------------------------------------------------
+
+def clock_points(sign):
+    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps."""
+    period = 2 * UNIT_INTERVAL
+    high, low = sign * CLOCK_SWING, -sign * CLOCK_SWING
+    points = [(0.0, 0.0), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, 0.0),
+              (CLOCK_START - period / 2 + CLOCK_EDGE / 4, low)]
+    rise = CLOCK_START
+    while rise < TIMING_STOP + period:
+        fall = rise + period / 2
+        points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
+                   (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
+        rise += period
+    return points
+
+
+def pattern_points(sign):
+    """Pad pattern of PATTERN_UI ones then as many zeros, changing on the clock's falling edges.
+
+    It rests at zero until one pattern length before the first change, so the
+    coupling capacitors charged at the operating point see no average offset.
+    """
+    length = PATTERN_UI * UNIT_INTERVAL
+    level = -sign * PATTERN_SWING
+    change = CLOCK_START + UNIT_INTERVAL / 2
+    points = [(0.0, 0.0), (change - length - CLOCK_EDGE / 2, 0.0),
+              (change - length + CLOCK_EDGE / 2, level)]
+    while change < TIMING_STOP:
+        points += [(change - CLOCK_EDGE / 2, level), (change + CLOCK_EDGE / 2, -level)]
+        level = -level
+        change += length
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+
+
+def delays(time, cause, effect, after, limit):
+    """Median delay from each zero crossing of cause to the next of effect, both edges."""
+    found = []
+    for edge in (1, -1):
+        causes = crossings(time, cause, 0.0, edge)
+        effects = crossings(time, effect, 0.0, edge)
+        for start in causes[causes > after]:
+            later = effects[(effects > start) & (effects < start + limit)]
+            if later.size:
+                found.append(later[0] - start)
+    if len(found) < 4:
+        raise BenchError(f"only {len(found)} crossings could be matched for a delay")
+    return float(np.median(found))
+
+
+def slope_at_crossings(time, signal, after):
+    slopes = []
+    for edge in (1, -1):
+        for instant in crossings(time, signal, 0.0, edge):
+            if instant > after:
+                at = np.searchsorted(time, instant)
+                slopes.append(abs((signal[at] - signal[at - 1]) / (time[at] - time[at - 1])))
+    if not slopes:
+        raise BenchError("the signal never crosses zero after the start")
+    return float(np.median(slopes))
+
+
+def differential(vectors, plus, minus):
+    return np.real(vectors[f"v({plus})"] - vectors[f"v({minus})"])
+
+
+# ---------------------------------------------------------------------------
+# Front end: AC, noise and data-path delay
 # ---------------------------------------------------------------------------
 
 def front_deck(env, cells):
     head = spice.deck_head("homshift model front end", dict(env, netlist=cells))
     body = supplies(env) + "\n".join([
         "* 50 ohm a side, coupled into the pads",
-        "vsp srcp 0 dc 0 ac 0.5",
-        "vsn srcn 0 dc 0 ac 0.5 180",
+        f"vsp srcp 0 dc 0 ac 0.5 {pwl(pattern_points(+1))}",
+        f"vsn srcn 0 dc 0 ac 0.5 180 {pwl(pattern_points(-1))}",
         "rsp srcp sp 50",
         "rsn srcn sn 50",
         "csp sp padp 100n",
@@ -127,6 +200,9 @@ def front_deck(env, cells):
         "noise v(lup,lun) vsp dec 20 1meg 100g",
         "setplot noise2",
         "print onoise_total",
+        "setplot const",
+        f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
+        "write front_tran.raw v(padp) v(padn) v(tup) v(tun) v(lup) v(lun)",
     ])
 
 
@@ -170,12 +246,19 @@ def front_end(env, cells, folder):
         raise BenchError(f"the limiting amplifier's gain of {gain:.3g} is not a gain")
     if not noise > 0 or not math.isfinite(noise):
         raise BenchError(f"the front end's output noise {noise!r} is not a noise figure")
+
+    # data path in time: pads to latch input, and through the limiting amplifier
+    vectors = vectors_of(Path(folder) / "front_tran.raw",
+                         ["time", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)", "v(lun)"])
+    time = np.real(vectors["time"])
+    pads = differential(vectors, "padp", "padn")
+    amplifier_in = differential(vectors, "tup", "tun")
+    latch_in = differential(vectors, "lup", "lun")
     return {
         "frequency": frequency[band], "response": response, "termination": termination,
-        "pad_capacitance": capacitance, "amplifier_gain": gain,
-        "amplifier_bandwidth": float(frequency[band][np.argmax(
-            np.abs(amplifier[band]) < gain / math.sqrt(2))]),
-        "noise": noise / gain,
+        "pad_capacitance": capacitance, "amplifier_gain": gain, "noise": noise / gain,
+        "data_delay": delays(time, pads, latch_in, SETTLED, PATTERN_UI * UNIT_INTERVAL),
+        "amplifier_delay": delays(time, amplifier_in, latch_in, SETTLED, UNIT_INTERVAL),
     }
 
 
@@ -210,114 +293,65 @@ def line_fit(codes, thresholds):
 def thresholds(env, cells, folder):
     spice.run(threshold_deck(env, cells), folder, "threshold")
     found = {"upper": [], "lower": []}
-    gains = []
     for index, _ in enumerate(DC_CODES):
         vectors = vectors_of(Path(folder) / f"threshold{index}.raw",
                              ["v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
-        pad = np.real(vectors["v(padp)"] - vectors["v(padn)"])
+        pad = differential(vectors, "padp", "padn")
         for side, (plus, minus) in (("upper", ("tup", "tun")), ("lower", ("tlp", "tln"))):
-            output = np.real(vectors[f"v({plus})"] - vectors[f"v({minus})"])
-            crossing = threshold.zero_crossing(pad, output)
-            found[side].append(crossing)
-            gains.append(np.interp(crossing, pad, np.gradient(output, pad)))
+            found[side].append(threshold.zero_crossing(pad, differential(vectors, plus, minus)))
     result = {}
     for side in found:
-        step, offset = line_fit(DC_CODES, found[side])
-        result[f"step_{side}"] = step
-        result[f"offset_{side}"] = offset
-    result["dc_gain"] = float(np.median(gains))
+        result[f"step_{side}"], result[f"offset_{side}"] = line_fit(DC_CODES, found[side])
     return result
 
 
 # ---------------------------------------------------------------------------
-# Clock path and data path in time, and the clock path's noise
+# Clock path: delay and noise
 # ---------------------------------------------------------------------------
 
-def clock_points(sign):
-    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps."""
-    period = 2 * UNIT_INTERVAL
-    high, low = sign * CLOCK_SWING, -sign * CLOCK_SWING
-    points = [(0.0, 0.0), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, 0.0),
-              (CLOCK_START - period / 2 + CLOCK_EDGE / 4, low)]
-    rise = CLOCK_START
-    while rise < TIMING_STOP + period:
-        fall = rise + period / 2
-        points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
-                   (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
-        rise += period
-    return points
-
-
-def pattern_points(sign):
-    """Pad pattern of PATTERN_UI ones then as many zeros, changing on the clock's falling edges.
-
-    It rests at zero until one pattern length before the first change, so the
-    coupling capacitors charged at the operating point see no average offset.
-    """
-    length = PATTERN_UI * UNIT_INTERVAL
-    level = -sign * PATTERN_SWING
-    change = CLOCK_START + UNIT_INTERVAL / 2
-    points = [(0.0, 0.0), (change - length - CLOCK_EDGE / 2, 0.0),
-              (change - length + CLOCK_EDGE / 2, level)]
-    while change < TIMING_STOP:
-        points += [(change - CLOCK_EDGE / 2, level), (change + CLOCK_EDGE / 2, -level)]
-        level = -level
-        change += length
-    return points
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
-
-
-def operating_point(folder):
-    """Node voltages of the front run's operating point, which guide the timing run's."""
+def bias_guide(folder):
+    """The bias cell's node voltages in the front run's operating point."""
     values = {name[2:-1]: float(np.real(vector[0]))
               for name, vector in spice.read_raw(Path(folder) / "front_op.raw").items()
-              if name.startswith("v(") and "#" not in name and not name.startswith("v(n.")}
-    for source in ("srcp", "srcn", "sp", "sn"):
-        values.pop(source, None)
-    if "bufp" not in values or "ib" not in values:
-        raise BenchError("the front run's operating point holds no buffer or bias nodes")
+              if name.startswith(("v(xbias.", "v(ib)", "v(vcm)", "v(iref)")) and "#" not in name}
+    if "ib" not in values or "vcm" not in values:
+        raise BenchError("the front run's operating point holds no bias nodes")
     return values
 
 
-def timing_deck(env, cells, guide):
-    head = spice.deck_head("homshift model timing", dict(env, netlist=cells), LEVELS)
+def clock_deck(env, cells, guide):
+    head = spice.deck_head("homshift model clock path", dict(env, netlist=cells), LEVELS)
+    vcc, vdd = env["vcc"], env["vdd"]
     body = supplies(env) + "\n".join([
+        "xbias iref ib vcm vcc 0 bias",
+        "",
         "* 5 GHz clock, 50 ohm a side, coupled into the clock buffer's own termination",
         f"vckp ckps 0 dc 0 ac 0.5 {pwl(clock_points(+1))}",
         f"vckn ckns 0 dc 0 ac 0.5 180 {pwl(clock_points(-1))}",
         "rckp ckps ckpr 50", "rckn ckns cknr 50",
         "cckp ckpr clkp 1n", "cckn cknr clkn 1n",
+        "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
         "",
-        "* pad pattern, 50 ohm a side, coupled into the pads",
-        f"vdp dps 0 {pwl(pattern_points(+1))}",
-        f"vdn dns 0 {pwl(pattern_points(-1))}",
-        "rdp dps dpr 50", "rdn dns dnr 50",
-        "cdp dpr padp 100n", "cdn dnr padn 100n",
+        "* flip-flop data at fixed C-levels, so every latch has one operating point",
+        f"vdh dh 0 {vcc}", f"vdl dl 0 {vcc - 0.3}",
         "",
-        "* divider reset held low",
-        "vrst rst 0 dc 0",
+        "* the divider is held in reset through the operating point",
+        f"vrst rst 0 pwl(0 {vdd} {RESET_END:.3e} {vdd} {RESET_END + 20e-12:.3e} 0)",
         "",
-        front_chain((0, 0), env["vdd"]),
-        "* the lane's half-rate sampling and every load on the 5 GHz clock",
-        "xclk  clkp clkn c5p c5n vcc 0 ib clock_buffer",
-        "xffue lup lun c5p c5n uep uen vcc 0 ib cml_flipflop",
-        "xffuo lup lun c5n c5p uop uon vcc 0 ib cml_flipflop",
-        "xffle llp lln c5p c5n lep len vcc 0 ib cml_flipflop",
-        "xfflo llp lln c5n c5p lop lon vcc 0 ib cml_flipflop",
+        "* every load of the lane on the 5 GHz clock",
+        "xffue dh dl c5p c5n uep uen vcc 0 ib cml_flipflop",
+        "xffuo dl dh c5n c5p uop uon vcc 0 ib cml_flipflop",
+        "xffle dh dl c5p c5n lep len vcc 0 ib cml_flipflop",
+        "xfflo dl dh c5n c5p lop lon vcc 0 ib cml_flipflop",
         "xalu  uep uen c5n c5p uap uan vcc 0 ib cml_latch",
         "xall  lep len c5n c5p lap lan vcc 0 ib cml_latch",
         "xdiv1 c5p c5n d1p d1n d1bp d1bn rst vcc 0 ib cml_divider",
-        "* the many latches' operating point on a balanced clock needs a shunt on every node",
-        ".option rshunt=1e12 gmin=1e-10",
         "",
-        "* The bias cell's follower and the threshold stages start with a NaN in an HBT",
-        "* temperature, which stops this deck's operating point. The front end's own,",
-        "* solved alone, guides it.",
+        "* The bias cell's follower starts with a NaN in its HBT temperature, which",
+        "* stops this deck's operating point at some corners. The front run's own",
+        "* bias nodes guide it, and the latches need a shunt on every node.",
+        ".option rshunt=1e12 gmin=1e-10",
     ]) + "\n" + "".join(f".nodeset v({node})={value:.5f}\n" for node, value in sorted(guide.items()))
-    saves = "v(ckps) v(ckns) v(padp) v(padn) v(tup) v(tun) v(lup) v(lun) v(c5p) v(c5n)"
     return head + body + control([
         "op",
         "noise v(c5p,c5n) vckp dec 20 1meg 100g",
@@ -325,62 +359,23 @@ def timing_deck(env, cells, guide):
         "print onoise_total",
         "setplot const",
         f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
-        f"write timing.raw {saves}",
+        "write clock.raw v(ckps) v(ckns) v(c5p) v(c5n)",
     ])
 
 
-def delays(time, cause, effect, after, limit):
-    """Median delay from each zero crossing of cause to the next of effect, both edges."""
-    found = []
-    for edge in (1, -1):
-        causes = crossings(time, cause, 0.0, edge)
-        effects = crossings(time, effect, 0.0, edge)
-        for start in causes[causes > after]:
-            later = effects[(effects > start) & (effects < start + limit)]
-            if later.size:
-                found.append(later[0] - start)
-    if len(found) < 4:
-        raise BenchError(f"only {len(found)} crossings could be matched for a delay")
-    return float(np.median(found))
-
-
-def slope_at_crossings(time, signal, after):
-    slopes = []
-    for edge in (1, -1):
-        for instant in crossings(time, signal, 0.0, edge):
-            if instant > after:
-                at = np.searchsorted(time, instant)
-                slopes.append(abs((signal[at] - signal[at - 1]) / (time[at] - time[at - 1])))
-    if not slopes:
-        raise BenchError("the latch clock never crosses after the start")
-    return float(np.median(slopes))
-
-
-def timing(env, cells, folder):
-    log = spice.run(timing_deck(env, cells, operating_point(folder)), folder, "timing")
+def clock_path(env, cells, folder):
+    log = spice.run(clock_deck(env, cells, bias_guide(folder)), folder, "clock")
     noise = spice.measures(log, ["onoise_total"])["onoise_total"]
-    names = ["time", "v(ckps)", "v(ckns)", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)",
-             "v(lun)", "v(c5p)", "v(c5n)"]
-    vectors = vectors_of(Path(folder) / "timing.raw", names)
+    vectors = vectors_of(Path(folder) / "clock.raw", ["time", "v(ckps)", "v(ckns)", "v(c5p)",
+                                                      "v(c5n)"])
     time = np.real(vectors["time"])
-
-    def pair(plus, minus):
-        return np.real(vectors[f"v({plus})"] - vectors[f"v({minus})"])
-
-    source = pair("ckps", "ckns")
-    clock = pair("c5p", "c5n")
-    pads = pair("padp", "padn")
-    amplifier_in = pair("tup", "tun")
-    latch_in = pair("lup", "lun")
-    clock_delay = delays(time, source, clock, SETTLED, UNIT_INTERVAL)
-    data_delay = delays(time, pads, latch_in, SETTLED, PATTERN_UI * UNIT_INTERVAL)
-    amplifier_delay = delays(time, amplifier_in, latch_in, SETTLED, UNIT_INTERVAL)
+    source = differential(vectors, "ckps", "ckns")
+    clock = differential(vectors, "c5p", "c5n")
     slope = slope_at_crossings(time, clock, SETTLED)
     if not noise > 0 or not math.isfinite(noise):
         raise BenchError(f"the clock path's output noise {noise!r} is not a noise figure")
-    return {"clock_delay": clock_delay, "data_delay": data_delay,
-            "amplifier_delay": amplifier_delay, "clock_noise": noise, "clock_slope": slope,
-            "clock_jitter": noise / slope}
+    return {"clock_delay": delays(time, source, clock, SETTLED, UNIT_INTERVAL),
+            "clock_noise": noise, "clock_slope": slope, "clock_jitter": noise / slope}
 
 
 # ---------------------------------------------------------------------------
@@ -395,7 +390,10 @@ def settling(env, cells, folder):
         raise BlockError("the DAC settling figure is missing: homshift.settling (code_settling), "
                          "the code-step transient bench, is not in this tree, so the model "
                          "has no settling time and stops here") from error
-    figures = module.code_settling(env, cells, Path(folder) / "settling")
+    try:
+        figures = module.code_settling(dict(env, netlist=cells), [], Path(folder) / "settling")
+    except BenchError as error:
+        raise BlockError(f"the DAC settling bench gave no figure: {error}") from error
     if not isinstance(figures, dict) or not figures:
         raise BlockError(f"the DAC settling bench returned {figures!r}, not a dict of times")
     times = []
@@ -414,14 +412,23 @@ def settling(env, cells, folder):
 def measure_parts(env, cells, folder):
     """Every block figure of the corner except the DAC settling."""
     folder = spice.prepare(folder)
-    parts = {"front": front_end(env, cells, folder),
-             "threshold": thresholds(env, cells, folder),
-             "timing": timing(env, cells, folder)}
-    return parts
+    return {"front": front_end(env, cells, folder),
+            "threshold": thresholds(env, cells, folder),
+            "clock": clock_path(env, cells, folder)}
 
 
-def assemble(env, parts, settle):
-    front, levels, times = parts["front"], parts["threshold"], parts["timing"]
+def aggressor_setting(parts):
+    """Aggressor setting that narrows a sub-eye most with the front end's noise clearance."""
+    front = parts["front"]
+    transfer = eye.measured(front["frequency"], front["response"])
+    clearance = eye.q_factor(eye.TARGET_BER) * front["noise"] / abs(front["response"][0])
+    time, victim, crosstalk = eye.pulses(front["termination"], transfer, front["pad_capacitance"])
+    return eye.worst_setting(eye.openings(time, victim, crosstalk, taps.TAPS, clearance=clearance))
+
+
+def assemble(env, parts, settle, setting):
+    front, levels, clock = parts["front"], parts["threshold"], parts["clock"]
+    shift, polarity, phase = setting
     return Blocks(
         corner=env["name"], unit_interval_s=UNIT_INTERVAL, taps=tuple(taps.TAPS),
         termination_ohm=front["termination"], pad_capacitance_f=front["pad_capacitance"],
@@ -430,13 +437,14 @@ def assemble(env, parts, settle):
         response_imag=tuple(float(value) for value in front["response"].imag),
         step_upper_v=levels["step_upper"], offset_upper_v=levels["offset_upper"],
         step_lower_v=levels["step_lower"], offset_lower_v=levels["offset_lower"],
-        amplifier_gain=front["amplifier_gain"], amplifier_delay_s=times["amplifier_delay"],
-        noise_v_rms=front["noise"], clock_jitter_s_rms=times["clock_jitter"],
-        source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=times["clock_delay"],
-        data_delay_s=times["data_delay"], settle_s=settle, latency_words=LATENCY_WORDS)
+        amplifier_gain=front["amplifier_gain"], amplifier_delay_s=front["amplifier_delay"],
+        noise_v_rms=front["noise"], clock_jitter_s_rms=clock["clock_jitter"],
+        source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=clock["clock_delay"],
+        data_delay_s=front["data_delay"], settle_s=settle, latency_words=LATENCY_WORDS,
+        aggressor_shift=shift, aggressor_polarity=polarity, aggressor_phase_ui=phase)
 
 
 def measure(env, cells, folder) -> Blocks:
     parts = measure_parts(env, cells, folder)
     settle, _ = settling(env, cells, folder)
-    return assemble(env, parts, settle)
+    return assemble(env, parts, settle, aggressor_setting(parts))

@@ -3,14 +3,24 @@
 # ===========================================================================
 
 import itertools
+import math
 
 import numpy as np
+from scipy.special import erfcinv
 
 from model import transmitter
 from model.transmitter import PRBS_PERIOD, SWING_OPEN, UNIT_INTERVAL
 
 CLEARANCE = 3e-3          # V the threshold must keep from both levels
 SPAN = 200                # UI of pulse tail folded onto the PRBS period
+TARGET_BER = 1e-12
+
+
+def q_factor(ber):
+    """Gaussian Q at which one tail holds the given probability."""
+    if not 0 < ber < 0.5:
+        raise ValueError(f"a bit error rate of {ber!r} has no Q")
+    return float(math.sqrt(2.0) * erfcinv(2.0 * ber))
 
 
 # ---------------------------------------------------------------------------
@@ -141,6 +151,12 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
         result[f"{name}_width_ui"] = width
         result[f"{name}_setting"] = setting
     return result
+
+
+def worst_setting(result):
+    """Aggressor setting (shift, polarity, phase in UI) of the narrower sub-eye."""
+    side = min(("upper", "lower"), key=lambda name: result[f"{name}_width_ui"])
+    return result[f"{side}_setting"]
 
 
 def narrowest(result):

@@ -22,19 +22,19 @@ from model.transmitter import UNIT_INTERVAL  # noqa: E402
 # ---------------------------------------------------------------------------
 
 def test_q_at_1e12_is_7_03():
-    assert bench.q_factor(1e-12) == pytest.approx(7.034, abs=1e-3)
-    assert bench.q_factor(1e-3) == pytest.approx(3.090, abs=1e-3)
+    assert eye.q_factor(1e-12) == pytest.approx(7.034, abs=1e-3)
+    assert eye.q_factor(1e-3) == pytest.approx(3.090, abs=1e-3)
 
 
 @pytest.mark.parametrize("rate", [0.0, 0.5, -1e-3, 1.0])
 def test_q_of_an_impossible_rate_raises(rate):
     with pytest.raises(ValueError):
-        bench.q_factor(rate)
+        eye.q_factor(rate)
 
 
 def test_error_rate_of_a_q_scaled_eye():
     sigma = 1e-3
-    height = 2 * bench.q_factor(1e-12) * sigma
+    height = 2 * eye.q_factor(1e-12) * sigma
     assert bench.log10_error_rate(height, sigma) == pytest.approx(-12.0, abs=1e-3)
     assert bench.log10_error_rate(0.0, sigma) == pytest.approx(np.log10(0.5))
     with pytest.raises(ValueError):
@@ -54,8 +54,8 @@ def test_worst_setting_follows_the_narrower_sub_eye_both_orders():
              "upper_setting": (5, 1, 0.1), "lower_setting": (9, -1, 0.5)}
     second = {"upper_width_ui": 0.3, "lower_width_ui": 0.2,
               "upper_setting": (5, 1, 0.1), "lower_setting": (9, -1, 0.5)}
-    assert bench.worst_setting(first) == (5, 1, 0.1)
-    assert bench.worst_setting(second) == (9, -1, 0.5)
+    assert eye.worst_setting(first) == (5, 1, 0.1)
+    assert eye.worst_setting(second) == (9, -1, 0.5)
 
 
 def test_noise_clearance_narrows_the_eye():
@@ -169,6 +169,16 @@ def test_garbled_settling_figures_raise(monkeypatch, figures):
             return figures
     monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Bench)
     with pytest.raises(BlockError):
+        blocks.settling({}, "cells", Path("/tmp"))
+
+
+def test_failed_settling_run_stops_the_model(monkeypatch):
+    class Bench:
+        @staticmethod
+        def code_settling(env, cells, folder):
+            raise BenchError("the output is still moving at the end of the run")
+    monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Bench)
+    with pytest.raises(BlockError, match="DAC settling bench gave no figure: the output is still"):
         blocks.settling({}, "cells", Path("/tmp"))
 
 
