@@ -27,8 +27,8 @@ def log10_error_rate(height, sigma):
 
 
 def width_at(widths, jitter, unit, q):
-    """Smaller width less the jitter's two Q-scaled tails, in UI."""
-    return min(widths) - 2.0 * q * jitter / unit
+    """Smaller width less the jitter's two Q-scaled tails, in UI; a closed eye gives 0."""
+    return max(0.0, min(widths) - 2.0 * q * jitter / unit)
 
 
 def duobinary_taps(time, pulse, unit, before=3, after=12, step=1e-12):

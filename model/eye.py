@@ -130,7 +130,7 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
     smaller = np.minimum(*[top - bottom for top, bottom in alone.values()])
     result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values())),
               "centre_s": float(instants[np.argmax(smaller)])}
-    worst = {name: [np.inf, np.inf, None] for name in alone}
+    worst = {name: [np.inf, np.inf, None, np.inf] for name in alone}
     for phase in np.arange(0.0, unit - phase_step / 2, phase_step):
         added = _periodic_samples(time, coupled, instants - phase, symbols, unit)[:, circulant]
         for polarity in (1, -1):
@@ -141,12 +141,16 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
                 threshold = (top[best, columns] + bottom[best, columns]) / 2
                 clear = (top - threshold >= clearance) & (threshold - bottom >= clearance)
                 width = _run_width(clear, best) * step / unit
-                worst[name][0] = min(worst[name][0], float(height[best, columns].min()))
-                if width.min() < worst[name][1]:
-                    shift = int(np.argmin(width))
+                opening = height[best, columns]
+                worst[name][0] = min(worst[name][0], float(opening.min()))
+
+                # the narrowest setting, and among equal widths the lowest
+                shift = int(np.lexsort((opening, width))[0])
+                if (width[shift], opening[shift]) < (worst[name][1], worst[name][3]):
                     worst[name][1] = float(width[shift])
+                    worst[name][3] = float(opening[shift])
                     worst[name][2] = (shift, polarity, round(float(phase / unit), 6))
-    for name, (height, width, setting) in worst.items():
+    for name, (height, width, setting, _) in worst.items():
         result[f"{name}_height_v"] = height
         result[f"{name}_width_ui"] = width
         result[f"{name}_setting"] = setting

@@ -47,6 +47,7 @@ def test_width_takes_the_jitter_tails_from_the_smaller():
     taken = 2 * q * jitter / UNIT_INTERVAL
     assert bench.width_at([0.30, 0.40], jitter, UNIT_INTERVAL, q) == pytest.approx(0.30 - taken)
     assert bench.width_at([0.40, 0.30], jitter, UNIT_INTERVAL, q) == pytest.approx(0.30 - taken)
+    assert bench.width_at([0.0, 0.30], jitter, UNIT_INTERVAL, q) == 0.0
 
 
 def test_worst_setting_follows_the_narrower_sub_eye_both_orders():
@@ -67,6 +68,15 @@ def test_noise_clearance_narrows_the_eye():
     noisy = eye.openings(time, ramp, np.zeros_like(time), (0, 1, 0), phase_step=20e-12,
                          clearance=7.03 * 2e-3)
     assert noisy["upper_width_ui"] < quiet["upper_width_ui"] - 0.1
+
+
+def test_closed_eyes_report_the_lowest_setting():
+    time = np.arange(-2e-9, 28e-9, 1e-12)
+    victim = np.where((time >= 0) & (time < 2 * UNIT_INTERVAL), 0.05, 0.0)
+    crosstalk = np.where((time >= 0) & (time < UNIT_INTERVAL), 0.06, 0.0)
+    result = eye.openings(time, victim, crosstalk, (0, 1, 0), phase_step=20e-12)
+    assert result["upper_width_ui"] == 0.0
+    assert result["upper_setting"] != (0, 1, 0.0)
 
 
 def test_openings_report_the_worst_aggressor_setting():
