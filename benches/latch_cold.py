@@ -28,7 +28,7 @@ DECK = """{head}
 Vcc    vcc   0 {vcc}
 Vref   vref  0 {vcc}
 Iref   vref  iref 50u
-Xbias  iref ib vcm vref 0 bias
+Xbias  iref ib idac vcm vref 0 bias
 * The bias cell's common-mode follower leaves the operating point unsolved
 * without a start near its working point.
 .nodeset v(vcm)={vcm} v(ib)=0.95

@@ -196,7 +196,7 @@ def start_values(env, cells, folder, codes, top):
              f".include {env['header']}", f".include {cells}",
              f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}",
              f"iref vcc iref {IREF}", "rref vcc iref 1g",
-             "xbias iref ib vcm vcc 0 bias",
+             "xbias iref ib idac vcm vcc 0 bias",
              "xbuf vcm vcm bufp bufn vcc 0 ib input_buffer",
              "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
              f"vsp sp 0 {vcc}", f"vsn sn 0 {vcc - 0.3}",
@@ -205,13 +205,13 @@ def start_values(env, cells, folder, codes, top):
         names = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
         lines += [f"v{name} {name} 0 {level}" for name, level in zip(names, code_levels(code, vdd))]
         lines.append(f"xts{prefix} bufp bufn t{prefix}p t{prefix}n {' '.join(names)} "
-                     f"vcc vdd 0 ib threshold_stage")
+                     f"vcc vdd 0 ib idac threshold_stage")
     lines += [".control", "set num_threads=1", "op", "set filetype=binary", "write start.raw all",
               "quit", ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, "start")
     values = {name[2:-1]: float(vector[0]) for name, vector in
               spice.read_raw(Path(folder) / "start.raw").items() if name.startswith("v(")}
-    for name in ("ib", "vcm", "clkp"):
+    for name in ("ib", "idac", "vcm", "clkp"):
         if name not in values:
             raise BenchError(f"the start run gave no value for {name}")
 
@@ -224,6 +224,7 @@ def start_values(env, cells, folder, codes, top):
                "xclk": [f"{front}.xclk"], "xtsu": [f"{front}.xtsu"],
                "xtsl": [f"{front}.xtsl"], "xcon": converters}
     nodesets = {nodes["ib"]: values["ib"], nodes["vcm"]: values["vcm"], "iref": values["iref"],
+                f"{front}.idac": values["idac"],
                 f"{front}.bufp": values["bufp"], f"{front}.bufn": values["bufn"]}
     for name, value in values.items():
         block, _, inner = name.partition(".")

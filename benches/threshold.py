@@ -27,7 +27,7 @@ Vcc    vcc  0 {{vcc}}
 Vdd    vdd  0 {{vdd}}
 Vref   vref 0 {{vcc}}
 Iref   vref iref {iref}
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * code and window
 * One nested DC sweep runs every code, because each separate analysis pays

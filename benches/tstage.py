@@ -32,7 +32,7 @@ Vcc    vcc  0 {{vcc}}
 Vdd    vdd  0 {{vdd}}
 Vref   vref 0 {{vcc}}
 Iref   vref iref {iref}
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * differential drive about vcm
 Vd     vd 0 dc 0 ac 1

@@ -1,60 +1,205 @@
 * ===========================================================================
-* bias.sp                  Reference mirror and pad common mode
+* bias.sp                  Bandgap, replica loops and pad common mode
 * ===========================================================================
 *
 * The kit's model computes every MOS junction area and perimeter from w and
 * ng, so no as, ad, ps or pd is given.
 *
 * The reference current flows into iref from outside (the bench sources
-* 50 uA from vcc), through a 2 kohm rppd and down the diode-connected
-* reference device to vss. That device's gate and drain are the ib line, so
-* every tail sized 10u x I / 50 uA at l=1u carries I at every corner, within
-* the drain-voltage error of a plain mirror (-4 % at 0.5 V, +6 % at 2 V).
+* 50 uA from vcc). It biases the two error amplifiers and starts the
+* bandgap, and nothing else follows it.
+*
+* The bandgap is a current-mode core with diode-connected HBTs, so every
+* HBT in it sits at VCE = VBE. Its branch current is V_BG / R2 with all of
+* its resistors rppd, and vref = 1.2 V is that current into a third rppd.
+*
+* The ib line carries 0.2 V of that reference (the tap nx) over a 2 kohm
+* rsil, halved into the 10u/1u reference device. Every tail sized
+* 10u x I / 50 uA at l=1u therefore carries I at typical and scales with
+* 1 / rsil at the other corners, so any tail current into an rsil load or
+* bias resistor drops a fixed share of vref.
+*
+* The DAC reference is a replica of one input-buffer half-circuit pair at a
+* quarter of its size (Nx=1 at 0.75 mA, four 31.5 ohm emitter resistors in
+* series) with a base difference dV taken from the ib line through rsil.
+* The collector difference dV / (4 (R_E + r_e + RE)) sets idac, twelve DAC
+* units. The pad step is then 2 R_shift I_u / buffer gain = dV R_shift /
+* (24 R_L), which holds only resistor ratios and vref.
 *
 * vcm is the pad common mode, vcc - 1.3 V. The link is AC coupled on the
 * board, so the termination passes no DC current into vcm and the follower
-* only supplies the input buffer's base currents. The cap_cmim on vcm holds
-* it low in impedance for the common-mode part of the signal.
-*
-* The follower's base sits below vcc by a drop across rsil and rppd in
-* parallel. The current is fixed, so the rsil share (3100 ppm/K) offsets
-* the follower's VBE slope and the rppd share (170 ppm/K) holds the rest.
-* The split gives the smallest worst vcm error over the four corners. The
-* two resistors stay in parallel because an r3_cmc pair in series under a
-* bypassed node left the operating point singular.
+* only supplies the input buffer's base currents. Its base drop runs on the
+* bandgap current (V_BG over rppd), through rsil and rppd in parallel. The
+* rsil share rises with temperature against the follower's VBE slope.
 
-.subckt bias iref ib vcm vcc vss
+.subckt bias iref ib idac vcm vcc vss
 
-* reference mirror
-* w=10u l=1u: the reference device of every tail, diode connected
-Xmref  ib   ib   vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
-* 2 kohm keeps the iref pin apart from the line, 0.1 V at 50 uA
-Xrib   iref ib   vss      rppd w=1u l=7.5u
-* 2 pF against 1/gm of the reference, 2.5 kohm: holds ib below 30 MHz
-* against the tails' drain kick-back
-Xcib   ib   vss           cap_cmim w=36u l=37u
+* ---------------------------------------------------------------------------
+* Reference current
+* ---------------------------------------------------------------------------
+
+* reference diode
+* w=10u l=1u at 50 uA, as the tails' own reference device
+Xmir   nir  nir  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+* 2 kohm keeps the iref pin apart from the diode, 0.1 V at 50 uA
+Xrir   iref nir  vss       rppd w=1u l=7.5u
+
+* amplifier tails
+Xmia   ntp  nir  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+Xpta   ntp  ntp  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
+* 4u/1u: 20 uA each
+Xpt1   nt1  ntp  vcc  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xpt2   nt2  ntp  vcc  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* Bandgap core
+* ---------------------------------------------------------------------------
+
+* branch sources
+* 4u/2u: 33 uA a branch at typical, l=2u for the mirror's drain error
+Xpc1   na   ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
+Xpc2   nb   ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
+Xpc3   vref ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
+Xpcd   ngc  ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
+* second stage: the error amplifier sets the branch current through it
+Xnc2   ngc  no1  vss  vss  sg13_hv_nmos w=2u l=1u ng=1 m=1
+
+* diodes, 1 : 8
+Xqa    na   na   vss  vss  npn13G2 Nx=1
+Xqb    nq   nq   vss  vss  npn13G2 Nx=8
+* R1 5.3 kohm: VT ln 8 / R1 = 10 uA
+Xr1    nb   nq   vss       rppd w=1u l=20u
+* R2 32 kohm: R2 / R1 = 6 cancels the VBE slope at 10 uA
+Xr2a   na   vss  vss       rppd w=1u l=122u
+Xr2b   nb   vss  vss       rppd w=1u l=122u
+
+* error amplifier
+* hv pmos pair: inputs sit at VBE, 0.55 V at 125 C
+Xpa1   nl1  na   nt1  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xpa2   no1  nb   nt1  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xna1   nl1  nl1  vss  vss  sg13_hv_nmos w=2u l=2u ng=1 m=1
+Xna2   no1  nl1  vss  vss  sg13_hv_nmos w=2u l=2u ng=1 m=1
+* 1 pF: dominant pole of the loop
+Xco1   no1  vss            cap_cmim w=26u l=26u
+
+* output
+* 36 kohm in all: 1.2 V at 33 uA, tapped at 0.2 V for the ib loop
+Xr3a   vref nx   vss       rppd w=1u l=116u
+Xr3b   nx   vss  vss       rppd w=1u l=23u
+
+* start-up
+* The core also rests with no current, its diodes off and both inputs at
+* zero. A copy of the branch current against 15 uA from iref holds nsu low
+* until the core runs, and nsu low pulls the second stage on.
+Xpss   nsu  ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
+Xnss   nsu  nir  vss  vss  sg13_hv_nmos w=3u l=1u ng=1 m=1
+* 1u/4u: a few uA into the 1 pF, enough to lift the second stage
+Xpsu   no1  nsu  vcc  vcc  sg13_hv_pmos w=1u l=4u ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* ib loop
+* ---------------------------------------------------------------------------
+
+* error amplifier, as the core's
+Xpb1   nl2  nx   nt2  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xpb2   no2  nrx  nt2  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xnb1   nl2  nl2  vss  vss  sg13_hv_nmos w=2u l=2u ng=1 m=1
+Xnb2   no2  nl2  vss  vss  sg13_hv_nmos w=2u l=2u ng=1 m=1
+Xco2   no2  vss            cap_cmim w=26u l=26u
+
+* 0.2 V over 2 kohm rsil: 100 uA at typical
+* 20u/1u: low VGS, the amplifier output tops out near 1.3 V
+Xmx    ngx  no2  nrx  vss  sg13_hv_nmos w=20u l=1u ng=1 m=1
+Xrx    nrx  vss  vss       rsil w=0.5u l=147u
+
+* ib line
+Xpxd   ngx  ngx  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=2
+* half of 100 uA into the reference device
+Xpxi   ib   ngx  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
+Xmib   ib   ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+* 2 pF holds ib against the tails' drain kick-back
+Xcib   ib   vss            cap_cmim w=36u l=37u
+
+* ---------------------------------------------------------------------------
+* DAC reference
+* ---------------------------------------------------------------------------
+
+* base string
+* 200 uA from ib: bases 1.05 V below vcc, so the pair's VCE stays near 0.7 V
+Xrst   vcc  nb1  vss       rsil w=0.5u l=350u
+* dV = 38.6 mV at 200 uA, for a 1.32 mV pad step
+Xrsd   nb1  nb2  vss       rsil w=2u l=50u
+Xmsd   nb2  ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=4
+
+* replica pair
+* Nx=1 at 0.75 mA: the buffer's Nx=4 at 3 mA, same current density
+Xq1    nc1  nb1  ne1  vss  npn13G2 Nx=1
+Xq2    nc2  nb2  ne2  vss  npn13G2 Nx=1
+* four of the buffer's own 31.5 ohm emitter resistors in series a side
+Xre1a  ne1  n1a  vss       rsil w=2u l=7.8u
+Xre1b  n1a  n1b  vss       rsil w=2u l=7.8u
+Xre1c  n1b  n1c  vss       rsil w=2u l=7.8u
+Xre1d  n1c  nrt  vss       rsil w=2u l=7.8u
+Xre2a  ne2  n2a  vss       rsil w=2u l=7.8u
+Xre2b  n2a  n2b  vss       rsil w=2u l=7.8u
+Xre2c  n2b  n2c  vss       rsil w=2u l=7.8u
+Xre2d  n2c  nrt  vss       rsil w=2u l=7.8u
+* 1.5 mA: a quarter of the buffer's 6 mA tail
+Xmrt   nrt  ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=30
+
+* difference current
+* 80u/0.5u at 11 uA/um: VSG 1.2 V keeps the collectors low
+Xpr1   nc1  nc1  vcc  vcc  sg13_hv_pmos w=80u l=0.5u ng=8 m=1
+Xpr2   nc2  nc1  vcc  vcc  sg13_hv_pmos w=80u l=0.5u ng=8 m=1
+* I1 - I2 leaves nc2 through a common-gate pmos into the DAC reference
+Xpf    idac nfg  nc2  vcc  sg13_hv_pmos w=40u l=0.5u ng=4 m=1
+* twelve DAC units, diode connected: 16.5 uA a unit at typical
+Xmdac  idac idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=12
+* 2 pF holds idac against the DAC sinks' drain kick-back
+Xcdac  idac vss            cap_cmim w=36u l=37u
+
+* folding gate
+* Two diodes at the densities of Xpr1 and Xpf put nc2 at the voltage of
+* nc1, so both mirror halves see the same drain voltage.
+Xpg1   ng1  ng1  vcc  vcc  sg13_hv_pmos w=4.5u l=0.5u ng=1 m=1
+Xpg2   nfg  nfg  ng1  vcc  sg13_hv_pmos w=10u l=0.5u ng=1 m=1
+Xmg    nfg  ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* Pad common mode
+* ---------------------------------------------------------------------------
+
+* bandgap current line
+* 6.3u/2u: 52 uA at typical into a 10u/1u diode
+Xpcm   nbg  ngc  vcc  vcc  sg13_hv_pmos w=6.3u l=2u ng=1 m=1
+Xmbg   nbg  nbg  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
 
 * follower base drop
-* 500 uA from ib drops 0.42 V at typical, 24 % of it through rsil
-Xmvb   nvb  ib   vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=10
-Xrvs   vcc  nvb  vss      rsil w=0.5u l=235u
-Xrvp   vcc  nvb  vss      rppd w=1u l=3.7u
+* 520 uA drops 0.42 V at typical, 24 % of it through rsil
+Xmvb   nvb  nbg  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=10
+Xrvs   vcc  nvb  vss       rsil w=0.5u l=235u
+Xrvp   vcc  nvb  vss       rppd w=1u l=3.7u
 * 0.5 pF to vcc holds the base on vcc above 400 MHz, bottom plate on vcc
-Xcvb   nvb  vcc           cap_cmim w=18u l=18u
+Xcvb   nvb  vcc            cap_cmim w=18u l=18u
 
 * common-mode follower
-* Nx=2 at 1 mA: 0.5 mA per unit as the drop was set for, 48 ohm out
-Xqf    ncf  nvb  vcm vss  npn13G2 Nx=2
-Xmvf   vcm  ib   vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=20
+* Nx=2 at 1 mA: 0.5 mA per unit, 48 ohm out
+Xqf    ncf  nvb  vcm  vss  npn13G2 Nx=2
+Xmvf   vcm  nbg  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=20
 * 200 ohm drops 0.2 V so the follower VCE stays near 1.15 V at -40 C
-Xrcf   vcc  ncf  vss      rsil w=1u l=27.6u
-Xccf   ncf  vss           cap_cmim w=18u l=18u
+Xrcf   vcc  ncf  vss       rsil w=1u l=27.6u
+Xccf   ncf  vss            cap_cmim w=18u l=18u
 * 5 pF: 6.4 ohm at 5 GHz at the centre tap
-Xcvcm  vcm  vss           cap_cmim w=58u l=58u
+Xcvcm  vcm  vss            cap_cmim w=58u l=58u
 
-* bias lines across the slice
+* ---------------------------------------------------------------------------
+* Bias lines across the slice
+* ---------------------------------------------------------------------------
+
 * ib reaches every block, about 1.5 mm of Metal2 at 0.1 fF/um
 Cwib   ib   vss  150f
+* idac reaches both threshold stages
+Cwidac idac vss  150f
 * vcm runs about 300 um to the termination
 Cwvcm  vcm  vss  30f
 

@@ -59,9 +59,9 @@ Xrln  vcc  lon  vss  rsil w=2u l=27.5u
 
 * cascode base bias
 * 250 uA and the base currents through 1.14 kohm rsil put the bases
-* 0.32 V below vcc, and the drop tracks the load drop over the corners.
-* It is set below 0.4 V because it grows by half at the slow corner, and
-* the cascode of a side that is off sees all of it as VCB.
+* 0.32 V below vcc. ib scales with 1 / rsil, so the drop holds over the
+* corners as the load drop does. The cascode of a side that is off sees
+* all of it as VCB.
 Xmcb  ncas ib vss vss  sg13_hv_nmos w=10u l=1u ng=1 m=5
 Xrcb  vcc  ncas vss    rsil w=0.5u l=81.5u
 * 1 pF to vcc, bottom plate on vcc: 140 MHz corner with 1.14 kohm

@@ -7,8 +7,8 @@
 *
 * Each stage steers 3 mA into 100 ohm rsil loads, which gives the D-level
 * outputs their 0.3 V single-ended swing and vcc - 0.15 V common mode at
-* typical. Both stages run undegenerated, and their loads follow rsil over
-* the corners until the replica loops in bias take over.
+* typical. Both stages run undegenerated. ib scales with 1 / rsil, so the
+* swing and common mode hold over the corners.
 
 .subckt limiting_amp inp inn outp outn vcc vss ib
 

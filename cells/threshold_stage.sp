@@ -5,7 +5,8 @@
 * The kit's model computes every MOS junction area and perimeter from w and
 * ng, so no as, ad, ps or pd is given.
 *
-* Each emitter follower carries a constant 2 x I0 = 4.2 mA. The DAC steers
+* Each emitter follower carries a constant 2 x I0 = 4.2 mA at typical. The
+* DAC steers
 * that current between a sink at the emitter E and a sink at the far end F
 * of the 80 ohm R_shift, so F sits R_shift x (I0 +- alpha) below E and the
 * follower's bias never moves with the code. The P side takes 127 + |code|
@@ -13,16 +14,21 @@
 * the N side the complement, so positive codes raise the threshold by
 * 2 x R_shift x I_u = 2.64 mV a code at the input.
 *
+* The DAC units mirror idac, the bias cell's replica of the input buffer,
+* so I_u follows 1 / (R_E + r_e + RE) of the buffer and the pad step holds
+* over the corners. The pair tails and the cascode base drop run on ib,
+* which scales with 1 / rsil, so the output common mode and the drop hold.
+*
 * Every DAC sink sits under an hv cascode whose gate is two VGS above vss,
-* which holds each sink's drain at the reference device's own VDS whether
-* its current goes to E or to F.
+* which holds each sink's drain at the DAC reference device's own VDS
+* whether its current goes to E or to F.
 *
 * Sizing figures are from the project's device tables at the typical corner
 * (VCE 1 V, |VDS| 1 V) and from a sweep of the same devices at the slow
 * and cold corners.
 
 .subckt threshold_stage inp inn outp outn sign b6 b5 b4 b3 b2 b1 b0
-+                       vcc vdd vss ib
++                       vcc vdd vss ib idac
 
 * ---------------------------------------------------------------------------
 * Emitter followers
@@ -104,83 +110,81 @@ Xccb   vcc  ncas      cap_cmim w=25.8u l=25.8u
 * DAC cascode bias
 * ---------------------------------------------------------------------------
 
-* The stack copies the reference device (10u/1u at 50 uA, diode) under a
-* cascode device at the unit density, so the sinks' drains sit at the ib
+* The stack copies the DAC reference device (units at 16.5 uA, diode) under
+* a cascode device at the unit density, so the sinks' drains sit at the idac
 * voltage, as the reference device's drain does.
-* 50 uA, 10u/1u as the reference
-Xmbs   nbp  ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+* 50 uA, three units
+Xmbs   nbp  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=3
 * 10u/1u hv pmos mirror at 5 uA/um, |VGS| 1.2 V
 Xmbp   nbp  nbp  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
 Xmbq   ncd  nbp  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
 * 10u/0.5u at 5 uA/um: the cascode units' density
 Xmbc   ncd  ncd  nbm  vss  sg13_hv_nmos w=10u l=0.5u ng=1 m=1
-* 10u/1u diode: the reference device's copy
-Xmbd   nbm  nbm  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+* three units, diode connected: the DAC reference device's copy
+Xmbd   nbm  nbm  vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=3
 
 * ---------------------------------------------------------------------------
 * DAC sinks, P side
 * ---------------------------------------------------------------------------
 
-* Unit I_u = I0 / 127 = 16.5 uA: 10u x 16.5 uA / 50 uA is 3.31u, but a
-* 3.31u device carries 5.5% more per micron than the 10u reference at
-* typical, so the unit is w=3.14u l=1u. The width effect moves by +-5% over
-* the corners, which the step carries until the DAC has its own reference.
+* Unit I_u = I0 / 127 = 16.5 uA at typical, w=3.14u l=1u as the bias cell's
+* DAC reference device, so no width effect enters the ratio.
 * Cascode units 3.14u/0.5u at 5 uA/um, 0.19 V vdsat.
 * Switches at l=0.45u see 1.9 V of gate drive with 1.2 V of body bias; each
 * is sized for about 100 uA/um.
 
 * fixed 127 units, to F for positive codes
 * m=127: I0 = 2.1 mA
-Xmfp   sfp  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
+Xmfp   sfp  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
 Xkfp   kfp  ncd  sfp  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=127
 * 20u: 2.1 mA at 100 uA/um
 Xwfpf  fp   hsb  kfp  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 Xwfpe  ep   hs   kfp  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 
 * bit 6, 64 units
-Xms6p  s6p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
+Xms6p  s6p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
 Xmk6p  k6p  ncd  s6p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=64
 * 10u: 1.06 mA at 100 uA/um
 Xwf6p  fp   hx6  k6p  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 Xwe6p  ep   hxb6 k6p  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 
 * bit 5, 32 units
-Xms5p  s5p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32
+Xms5p  s5p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32
 Xmk5p  k5p  ncd  s5p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=32
 * 5u: 0.53 mA
 Xwf5p  fp   hx5  k5p  vss  sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 Xwe5p  ep   hxb5 k5p  vss  sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 
 * bit 4, 16 units
-Xms4p  s4p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=16
+Xms4p  s4p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=16
 Xmk4p  k4p  ncd  s4p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=16
 * 2.5u: 0.26 mA
 Xwf4p  fp   hx4  k4p  vss  sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 Xwe4p  ep   hxb4 k4p  vss  sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 
 * bit 3, 8 units
-Xms3p  s3p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=8
+Xms3p  s3p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=8
 Xmk3p  k3p  ncd  s3p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=8
 * 1.3u: 132 uA
 Xwf3p  fp   hx3  k3p  vss  sg13_hv_nmos w=1.3u l=0.45u ng=1 m=1
 Xwe3p  ep   hxb3 k3p  vss  sg13_hv_nmos w=1.3u l=0.45u ng=1 m=1
 
 * bit 2, 4 units
-Xms2p  s2p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=4
+Xms2p  s2p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=4
 Xmk2p  k2p  ncd  s2p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=4
 * 1u: the smallest switch kept, 66 uA
 Xwf2p  fp   hx2  k2p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xwe2p  ep   hxb2 k2p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * bit 1, 2 units
-Xms1p  s1p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=2
+Xms1p  s1p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=2
 Xmk1p  k1p  ncd  s1p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=2
 * 1u: 33 uA
 Xwf1p  fp   hx1  k1p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xwe1p  ep   hxb1 k1p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * bit 0, 1 unit
-Xms0p  s0p  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=1
+Xms0p  s0p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=1
 Xmk0p  k0p  ncd  s0p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=1
 * 1u: 16.5 uA
 Xwf0p  fp   hx0  k0p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -193,49 +197,49 @@ Xwe0p  ep   hxb0 k0p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * Same devices as the P side with the switch gates swapped.
 
 * fixed 127 units, to F for negative codes
-Xmfn   sfn  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
+Xmfn   sfn  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
 Xkfn   kfn  ncd  sfn  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=127
 Xwfnf  fn   hs   kfn  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 Xwfne  en   hsb  kfn  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 
 * bit 6
-Xms6n  s6n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
+Xms6n  s6n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
 Xmk6n  k6n  ncd  s6n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=64
 Xwf6n  fn   hxb6 k6n  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 Xwe6n  en   hx6  k6n  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 
 * bit 5
-Xms5n  s5n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32
+Xms5n  s5n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32
 Xmk5n  k5n  ncd  s5n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=32
 Xwf5n  fn   hxb5 k5n  vss  sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 Xwe5n  en   hx5  k5n  vss  sg13_hv_nmos w=5u l=0.45u ng=1 m=1
 
 * bit 4
-Xms4n  s4n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=16
+Xms4n  s4n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=16
 Xmk4n  k4n  ncd  s4n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=16
 Xwf4n  fn   hxb4 k4n  vss  sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 Xwe4n  en   hx4  k4n  vss  sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 
 * bit 3
-Xms3n  s3n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=8
+Xms3n  s3n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=8
 Xmk3n  k3n  ncd  s3n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=8
 Xwf3n  fn   hxb3 k3n  vss  sg13_hv_nmos w=1.3u l=0.45u ng=1 m=1
 Xwe3n  en   hx3  k3n  vss  sg13_hv_nmos w=1.3u l=0.45u ng=1 m=1
 
 * bit 2
-Xms2n  s2n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=4
+Xms2n  s2n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=4
 Xmk2n  k2n  ncd  s2n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=4
 Xwf2n  fn   hxb2 k2n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xwe2n  en   hx2  k2n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * bit 1
-Xms1n  s1n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=2
+Xms1n  s1n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=2
 Xmk1n  k1n  ncd  s1n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=2
 Xwf1n  fn   hxb1 k1n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xwe1n  en   hx1  k1n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * bit 0
-Xms0n  s0n  ib   vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=1
+Xms0n  s0n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=1
 Xmk0n  k0n  ncd  s0n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=1
 Xwf0n  fn   hxb0 k0n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xwe0n  en   hx0  k0n  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
@@ -254,6 +258,16 @@ Xnsi   nsb  sign vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpsi   nsb  sign vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnso   ns   nsb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpso   ns   nsb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* level-shifter drivers of the sign
+* Each pull-down gate is driven by its own inverter with a weak pmos, so a
+* rail starts to fall about 1 ns after its partner starts to rise. The new
+* switch is then on before the old one turns off, because with both off the
+* cascode node collapses and kicks idac, which held the threshold off by
+* 5 mV for 10 ns at slow. The nmos is sized to the hv pull-down gate.
+Xnsr   nlb  sign vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpsr   nlb  sign vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+Xnsl   nl   nsb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpsl   nl   nsb  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 
 * bit 6 xor sign
 Xnb6i  nab6 b6   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -262,10 +276,12 @@ Xnb6a  nt6  nsb  b6   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6a  nt6  ns   b6   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb6b  nt6  ns   nab6 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6b  nt6  nsb  nab6 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb6r  nxb6 nt6  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb6r  nxb6 nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb6o  nx6  nxb6 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb6o  nx6  nxb6 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6c  nc6  nt6  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb6c  nc6  nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6r  nxb6 nt6  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb6r  nxb6 nt6  vdd  vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+Xnb6o  nx6  nc6  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb6o  nx6  nc6  vdd  vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 
 * bit 5 xor sign
 Xnb5i  nab5 b5   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -274,10 +290,12 @@ Xnb5a  nt5  nsb  b5   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5a  nt5  ns   b5   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb5b  nt5  ns   nab5 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5b  nt5  nsb  nab5 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb5r  nxb5 nt5  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb5r  nxb5 nt5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb5o  nx5  nxb5 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb5o  nx5  nxb5 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb5c  nc5  nt5  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb5c  nc5  nt5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb5r  nxb5 nt5  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xpb5r  nxb5 nt5  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+Xnb5o  nx5  nc5  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xpb5o  nx5  nc5  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 
 * bit 4 xor sign
 Xnb4i  nab4 b4   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -286,10 +304,12 @@ Xnb4a  nt4  nsb  b4   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4a  nt4  ns   b4   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb4b  nt4  ns   nab4 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4b  nt4  nsb  nab4 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb4c  nc4  nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb4c  nc4  nt4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb4r  nxb4 nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb4r  nxb4 nt4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb4o  nx4  nxb4 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb4o  nx4  nxb4 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xpb4r  nxb4 nt4  vdd  vdd  sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
+Xnb4o  nx4  nc4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb4o  nx4  nc4  vdd  vdd  sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 
 * bit 3 xor sign
 Xnb3i  nab3 b3   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -298,10 +318,12 @@ Xnb3a  nt3  nsb  b3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3a  nt3  ns   b3   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb3b  nt3  ns   nab3 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3b  nt3  nsb  nab3 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb3r  nxb3 nt3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb3r  nxb3 nt3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb3o  nx3  nxb3 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb3o  nx3  nxb3 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb3c  nc3  nt3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb3c  nc3  nt3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb3r  nxb3 nt3  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb3r  nxb3 nt3  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb3o  nx3  nc3  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb3o  nx3  nc3  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * bit 2 xor sign
 Xnb2i  nab2 b2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -310,10 +332,12 @@ Xnb2a  nt2  nsb  b2   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2a  nt2  ns   b2   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb2b  nt2  ns   nab2 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2b  nt2  nsb  nab2 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb2r  nxb2 nt2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb2r  nxb2 nt2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb2o  nx2  nxb2 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb2o  nx2  nxb2 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb2c  nc2  nt2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb2c  nc2  nt2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb2r  nxb2 nt2  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb2r  nxb2 nt2  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb2o  nx2  nc2  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb2o  nx2  nc2  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * bit 1 xor sign
 Xnb1i  nab1 b1   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -322,10 +346,12 @@ Xnb1a  nt1  nsb  b1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1a  nt1  ns   b1   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb1b  nt1  ns   nab1 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1b  nt1  nsb  nab1 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb1r  nxb1 nt1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb1r  nxb1 nt1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb1o  nx1  nxb1 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb1o  nx1  nxb1 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb1c  nc1  nt1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb1c  nc1  nt1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb1r  nxb1 nt1  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb1r  nxb1 nt1  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb1o  nx1  nc1  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb1o  nx1  nc1  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * bit 0 xor sign
 Xnb0i  nab0 b0   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -334,67 +360,70 @@ Xnb0a  nt0  nsb  b0   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0a  nt0  ns   b0   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb0b  nt0  ns   nab0 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0b  nt0  nsb  nab0 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb0r  nxb0 nt0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb0r  nxb0 nt0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb0o  nx0  nxb0 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb0o  nx0  nxb0 vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb0c  nc0  nt0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb0c  nc0  nt0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb0r  nxb0 nt0  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb0r  nxb0 nt0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb0o  nx0  nc0  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Level shifters to vcc
 * ---------------------------------------------------------------------------
 
-* Each rail is an hv nmos pull-down on a 5 uA hv pmos source from the bias
+* Each rail is an hv nmos pull-down on an hv pmos source from the bias
 * mirror. The pull-downs hold no state, so a code change needs no latch to
 * flip, and a DC sweep over the codes converges without gmin stepping.
-* 1u/0.45u hv nmos: about 20 uA at 1.14 V gate drive, four times the source
-* 1u/1u hv pmos on the mirror gate: 5 uA, a tenth of the 10u/1u reference
+* Each source gives 12 uA per micron of switch gate on its rail, so every
+* rail rises within about 1 ns at slow. The first cut's 5 uA took 30 ns on
+* bit 6. The hv nmos pull-down sinks three times the source at 1.14 V of
+* gate drive (about 20 uA per micron at l=0.45u).
 
-* sign
-Xnhsa  hsb  ns   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnhsb  hs   nsb  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xphsa  hsb  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xphsb  hs   nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* sign: 40u of switch a rail, 480 uA
+Xnhsa  hsb  ns   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
+Xnhsb  hs   nsb  vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
+Xphsa  hsb  nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
+Xphsb  hs   nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
 
-* bit 6
-Xnh6a  hxb6 nx6  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh6b  hx6  nxb6 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph6a  hxb6 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph6b  hx6  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 6: 20u of switch a rail, 240 uA
+Xnh6a  hxb6 nx6  vss  vss  sg13_hv_nmos w=36u l=0.45u ng=4 m=1
+Xnh6b  hx6  nxb6 vss  vss  sg13_hv_nmos w=36u l=0.45u ng=4 m=1
+Xph6a  hxb6 nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
+Xph6b  hx6  nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
 
-* bit 5
-Xnh5a  hxb5 nx5  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh5b  hx5  nxb5 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph5a  hxb5 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph5b  hx5  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 5: 10u of switch a rail, 120 uA
+Xnh5a  hxb5 nx5  vss  vss  sg13_hv_nmos w=18u l=0.45u ng=2 m=1
+Xnh5b  hx5  nxb5 vss  vss  sg13_hv_nmos w=18u l=0.45u ng=2 m=1
+Xph5a  hxb5 nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=3 m=1
+Xph5b  hx5  nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=3 m=1
 
-* bit 4
-Xnh4a  hxb4 nx4  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh4b  hx4  nxb4 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph4a  hxb4 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph4b  hx4  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 4: 5u of switch a rail, 60 uA
+Xnh4a  hxb4 nx4  vss  vss  sg13_hv_nmos w=9u l=0.45u ng=1 m=1
+Xnh4b  hx4  nxb4 vss  vss  sg13_hv_nmos w=9u l=0.45u ng=1 m=1
+Xph4a  hxb4 nbp  vcc  vcc  sg13_hv_pmos w=12u l=1u ng=1 m=1
+Xph4b  hx4  nbp  vcc  vcc  sg13_hv_pmos w=12u l=1u ng=1 m=1
 
-* bit 3
-Xnh3a  hxb3 nx3  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh3b  hx3  nxb3 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph3a  hxb3 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph3b  hx3  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 3: 2.6u of switch a rail, 31 uA
+Xnh3a  hxb3 nx3  vss  vss  sg13_hv_nmos w=4.7u l=0.45u ng=1 m=1
+Xnh3b  hx3  nxb3 vss  vss  sg13_hv_nmos w=4.7u l=0.45u ng=1 m=1
+Xph3a  hxb3 nbp  vcc  vcc  sg13_hv_pmos w=6.2u l=1u ng=1 m=1
+Xph3b  hx3  nbp  vcc  vcc  sg13_hv_pmos w=6.2u l=1u ng=1 m=1
 
-* bit 2
-Xnh2a  hxb2 nx2  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh2b  hx2  nxb2 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph2a  hxb2 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph2b  hx2  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 2: 2u of switch a rail, 24 uA
+Xnh2a  hxb2 nx2  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xnh2b  hx2  nxb2 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xph2a  hxb2 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+Xph2b  hx2  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
 
-* bit 1
-Xnh1a  hxb1 nx1  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh1b  hx1  nxb1 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph1a  hxb1 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph1b  hx1  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+* bit 1: 2u of switch a rail, 24 uA
+Xnh1a  hxb1 nx1  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xnh1b  hx1  nxb1 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xph1a  hxb1 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+Xph1b  hx1  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
 
-* bit 0
-Xnh0a  hxb0 nx0  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xnh0b  hx0  nxb0 vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-Xph0a  hxb0 nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-Xph0b  hx0  nbp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
-
+* bit 0: 2u of switch a rail, 24 uA
+Xnh0a  hxb0 nx0  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xnh0b  hx0  nxb0 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
+Xph0a  hxb0 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+Xph0b  hx0  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
 .ends threshold_stage

@@ -105,7 +105,7 @@ def deck(env, words, seed):
               f"Vvdd     vdd   0  {vdd}",
               f"Vref     ref   0  {vcc}",
               "Iref     ref   iref  50u",
-              "Xbias    iref  ib  vcm  ref  0  bias",
+              "Xbias    iref  ib  idac  vcm  ref  0  bias",
               "",
               "* data converters, lanes change LAUNCH after the CML clock falls"]
     for lane in range(LANES):

@@ -34,15 +34,15 @@ def code_levels(code, vdd):
     return levels
 
 
-def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib"):
+def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib", idac="idac"):
     """Instance line of the stage with its code nets named after the bits."""
     return (f"X{STAGE[1:]} {inp} {inn} {outp} {outn} " + " ".join(BITS)
-            + f" {vcc} {vdd} {vss} {ib} threshold_stage")
+            + f" {vcc} {vdd} {vss} {ib} {idac} threshold_stage")
 
 
 def bias_call(iref="iref", vcc="vcc", vss="0"):
     """Instance line of the bias cell with its lines on the benches' own net names."""
-    return f"Xbias  {iref} ib vcm {vcc} {vss} bias"
+    return f"Xbias  {iref} ib idac vcm {vcc} {vss} bias"
 
 
 def code_sources():

@@ -18,15 +18,15 @@
 xpadp   padp vcc vss                      rx_pad
 xpadn   padn vcc vss                      rx_pad
 xterm   padp padn vcm                     termination
-xbias   iref ib vcm vcc vss               bias
+xbias   iref ib idac vcm vcc vss          bias
 
 * ---------------------------------------------------------------------------
 * Front end: buffer, thresholds, limiting amplifiers
 * ---------------------------------------------------------------------------
 
 xbuf    padp padn bufp bufn vcc vss ib    input_buffer
-xtsu    bufp bufn tup tun usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 vcc vdd vss ib  threshold_stage
-xtsl    bufp bufn tlp tln lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 vcc vdd vss ib  threshold_stage
+xtsu    bufp bufn tup tun usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 vcc vdd vss ib idac threshold_stage
+xtsl    bufp bufn tlp tln lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 vcc vdd vss ib idac threshold_stage
 xlau    tup tun lup lun vcc vss ib        limiting_amp
 xlal    tlp tln llp lln vcc vss ib        limiting_amp
 

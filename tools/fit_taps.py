@@ -48,7 +48,7 @@ Vdd    vdd  0 {vdd}
 Vref   vref 0 {vcc}
 Iref   vref iref 50u
 Riref  vref iref 1g
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * source
 Vs     vs 0 dc 0 ac 1
@@ -64,8 +64,8 @@ Xpadp  padp vcc 0 rx_pad
 Xpadn  padn vcc 0 rx_pad
 Xterm  padp padn vcm termination
 Xbuf   padp padn outp outn vcc 0 ib input_buffer
-Xtsu   outp outn tup tun 0 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib threshold_stage
-Xtsl   outp outn tlp tln vdd 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib threshold_stage
+Xtsu   outp outn tup tun 0 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib idac threshold_stage
+Xtsl   outp outn tlp tln vdd 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib idac threshold_stage
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Iref  vref iref 50u
 * 1 Gohm beside the reference source: without it the first operating-point
 * iteration of the diode-connected reference is singular
 Riref vref iref 1g
-Xbias iref ib vcm vcc 0 bias
+Xbias iref ib idac vcm vcc 0 bias
 Vd1   d1 0 0.5
 Vd2   d2 0 1.0
 Vd3   d3 0 2.0
@@ -51,7 +51,7 @@ NAMES = ["vib", "vcmv", "vcmerr", "icc", "isink1", "isink2", "isink3"]
 
 def main():
     text = (frontend.ROOT / "cells" / "bias.sp").read_text()
-    devices = frontend.hbts(text, "bias", "xbias", ["iref", "ib", "vcm", "vcc", "0"])
+    devices = frontend.hbts(text, "bias", "xbias", ["iref", "ib", "idac", "vcm", "vcc", "0"])
     for corner, setting in CORNERS.items():
         deck = DECK.format(header=frontend.header(corner, ["bias"]), vcc=setting["vcc"])
         log = frontend.run(deck, "bias", corner)

@@ -26,7 +26,7 @@ def loads(outp, outn, tag, capload):
     for name, code in CODES.items():
         bits = " ".join("vdd" if bit == "1" else "0" for bit in code.split())
         lines.append(f"Xts{tag}{name} {outp} {outn} ts{tag}{name}p ts{tag}{name}n {bits} "
-                     "vcc vdd 0 ib threshold_stage")
+                     "vcc vdd 0 ib idac threshold_stage")
     return "\n".join(lines) + "\n"
 
 DECK = """* input buffer
@@ -39,7 +39,7 @@ Iref   vref iref 50u
 * 1 Gohm beside the reference source: without it the first operating-point
 * iteration of the diode-connected reference is singular
 Riref  vref iref 1g
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * differential drive about vcm
 Vd     vd 0 dc 0 ac 1

@@ -23,7 +23,7 @@ Iref   vref iref 50u
 * 1 Gohm beside the reference source: without it the first operating-point
 * iteration of the diode-connected reference is singular
 Riref  vref iref 1g
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * differential drive at the threshold stage's output common mode
 Vicm   icm 0 {{vcc - 0.2}}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ===========================================================================
-# tstage_stress.py         Threshold-stage HBT voltages at the cold corner
+# tstage_stress.py         Threshold-stage HBT voltages at slow and cold
 # ===========================================================================
 
 import numpy as np
@@ -9,8 +9,7 @@ import frontend
 from frontend import CORNERS
 from homshift import threshold
 
-CORNER      = "cold"
-VDD         = 1.14
+STRESSED    = ["slow", "cold"]
 CODES       = [0, 127, -127]
 SWING       = 0.5            # largest differential input, volts
 IN_BELOW    = 0.3            # input common mode below vcc, the buffer's output
@@ -24,7 +23,7 @@ Vcc    vcc  0 {vcc}
 Vdd    vdd  0 {vdd}
 Vref   vref 0 {vcc}
 Iref   vref iref 50u
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * differential drive at the buffer's output common mode
 Vcm    incm 0 {incm}
@@ -46,26 +45,31 @@ set filetype=binary
 
 
 def main():
-    setting = CORNERS[CORNER]
-    vcc = setting["vcc"]
+    for corner in STRESSED:
+        stress(corner)
+
+
+def stress(corner):
+    setting = CORNERS[corner]
+    vcc, vdd = setting["vcc"], setting["vdd"]
     text = (frontend.ROOT / "cells" / "threshold_stage.sp").read_text()
-    ports = ["inp", "inn", "outp", "outn"] + threshold.BITS + ["vcc", "vdd", "0", "ib"]
+    ports = ["inp", "inn", "outp", "outn"] + threshold.BITS + ["vcc", "vdd", "0", "ib", "idac"]
     devices = frontend.hbts(text, "threshold_stage", threshold.STAGE, ports)
 
     # each sweep starts at zero input, where the operating point converges
     runs = []
     for code in CODES:
-        runs += threshold.code_alters(code, VDD)
+        runs += threshold.code_alters(code, vdd)
         for sign in (1, -1):
             runs.append(f"dc vd 0 {sign * SWING} {sign * 0.01}")
             runs.append(f"write {raw_name(code, sign)}")
             runs.append("destroy all")
-    deck = DECK.format(header=frontend.header(CORNER, ["bias", "threshold_stage"]),
-                       mos=setting["mos"], vdd=VDD, vcc=vcc, incm=vcc - IN_BELOW,
+    deck = DECK.format(header=frontend.header(corner, ["bias", "threshold_stage"]),
+                       mos=setting["mos"], vdd=vdd, vcc=vcc, incm=vcc - IN_BELOW,
                        stage=threshold.stage_call("inp", "inn", "outp", "outn"),
                        sources=threshold.code_sources(), load=LOAD, runs="\n".join(runs))
-    frontend.run(deck, "tstage_stress", CORNER)
-    folder = frontend.RUNS / "tstage_stress" / CORNER
+    frontend.run(deck, "tstage_stress", corner)
+    folder = frontend.RUNS / "tstage_stress" / corner
 
     worst_vce, worst_vcb = {}, {}
     tail, sink = [], []
@@ -80,12 +84,12 @@ def main():
 
     for device in worst_vce:
         name = device.split(".")[-1]
-        frontend.emit(f"vce_{name}_v", worst_vce[device])
-        frontend.emit(f"vcb_{name}_v", worst_vcb[device])
-    frontend.emit("vce_max_v", frontend.worst(worst_vce)[1])
-    frontend.emit("vcb_max_v", frontend.worst(worst_vcb)[1])
-    frontend.emit("tail_vds_min_v", min(tail))
-    frontend.emit("dac_vds_min_v", min(sink))
+        frontend.emit(f"vce_{name}_{corner}_v", worst_vce[device])
+        frontend.emit(f"vcb_{name}_{corner}_v", worst_vcb[device])
+    frontend.emit(f"vce_max_{corner}_v", frontend.worst(worst_vce)[1])
+    frontend.emit(f"vcb_max_{corner}_v", frontend.worst(worst_vcb)[1])
+    frontend.emit(f"tail_vds_min_{corner}_v", min(tail))
+    frontend.emit(f"dac_vds_min_{corner}_v", min(sink))
 
 
 def raw_name(code, sign):
