@@ -16,8 +16,8 @@ from homshift.spice import BenchError  # noqa: E402
 
 DELTA_STEP  = 1.0 / 12       # inner sweep of -1 to 1 in 25 points
 FLOOR       = 12e-3          # half window at code 0, pad volts
-# The step follows rsil until the DAC has its own reference, so each window
-# spans 0.5 to 1.7 times the design threshold.
+# Each window spans 0.5 to 1.7 times the design threshold, well past the
+# step row's 1.15 to 1.5 mV.
 SCALE       = 1.1
 SPAN        = 0.6
 

@@ -18,8 +18,8 @@ from homshift import spice, threshold  # noqa: E402
 CODES       = [-127] + list(range(-120, 121, 8)) + [127]
 FLOOR       = 8e-3           # half window at code 0, buffer-input volts
 POINTS      = 41
-# The step follows rsil until the DAC has its own reference, so each window
-# spans 0.5 to 1.7 times the design threshold.
+# Each window spans 0.5 to 1.7 times the design threshold, well past the
+# step row's 1.15 to 1.5 mV.
 LOW, HIGH   = 0.5, 1.7
 
 # limiting_amp input estimate: Nx=4 pair at 1.5 mA a side, undegenerated,

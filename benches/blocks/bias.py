@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ===========================================================================
-# bias.py                  Bias line, mirror accuracy and pad common mode
+# bias.py                  Bias lines, reference and pad common mode
 # ===========================================================================
 
 import frontend
 from frontend import CORNERS
 
-# test sinks on ib at three drain voltages, each 10u x 1u as a 50 uA tail
+# test sinks on ib at three drain voltages, each 10u x 1u as a 50 uA tail,
+# and one DAC unit on idac
 DECK = """* bias block
 {header}
 Vcc   vcc  0 {{vcc}}
@@ -22,6 +23,8 @@ Vd3   d3 0 2.0
 Xm1   d1 ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
 Xm2   d2 ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
 Xm3   d3 ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+Vdu   du 0 1.0
+Xmu   du idac 0 0 sg13_hv_nmos w=3.14u l=1u ng=1 m=1
 Iprobe 0 vcm dc 0 ac 1
 .control
 set num_threads=1
@@ -35,7 +38,9 @@ let icc = -i(vcc)
 let isink1 = -i(vd1)
 let isink2 = -i(vd2)
 let isink3 = -i(vd3)
-print vib vcmv vcmerr icc isink1 isink2 isink3
+let vrefv = v(xbias.vref)
+let iunit = -i(vdu)
+print vib vcmv vcmerr icc isink1 isink2 isink3 vrefv iunit
 ac dec 10 10meg 10g
 let zmag = mag(v(vcm))
 meas ac z100m find zmag at=100e6
@@ -46,7 +51,7 @@ meas ac zmax max zmag from=10e6 to=5e9
 .end
 """
 
-NAMES = ["vib", "vcmv", "vcmerr", "icc", "isink1", "isink2", "isink3"]
+NAMES = ["vib", "vcmv", "vcmerr", "icc", "isink1", "isink2", "isink3", "vrefv", "iunit"]
 
 
 def main():
@@ -60,8 +65,12 @@ def main():
         frontend.emit(f"vcm_{corner}_v", figures["vcmv"])
         frontend.emit(f"vcm_offset_{corner}_mv", 1e3 * figures["vcmerr"])
         frontend.emit(f"bias_supply_{corner}_ma", 1e3 * figures["icc"])
-        for index, vds in enumerate(["0v5", "1v0", "2v0"], start=1):
-            error = 100.0 * (figures[f"isink{index}"] / 50e-6 - 1.0)
+        # ib scales with 1 / rsil, so the drain error is taken against the 1 V sink
+        frontend.emit(f"vref_{corner}_v", figures["vrefv"])
+        frontend.emit(f"ib_sink_{corner}_ua", 1e6 * figures["isink2"])
+        frontend.emit(f"dac_unit_{corner}_ua", 1e6 * figures["iunit"])
+        for index, vds in ((1, "0v5"), (3, "2v0")):
+            error = 100.0 * (figures[f"isink{index}"] / figures["isink2"] - 1.0)
             frontend.emit(f"mirror_error_vds{vds}_{corner}_pct", error)
         table = frontend.headroom(frontend.read_raw(frontend.RUNS / "bias" / corner / "op.raw"),
                                   devices)
