@@ -30,6 +30,7 @@ CLOCK_SWING   = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 oh
 CLOCK_EDGE    = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 CLOCK_START   = 0.4e-9         # first rising source crossing
 RESET_END     = 0.3e-9
+CLOCK_REST    = 0.02           # V open circuit a side before the first edge
 TIMING_STOP   = 2.0e-9
 SETTLED       = 0.8e-9         # crossings before this are not measured
 PATTERN_SWING = 0.2            # V open circuit a side at the pads
@@ -78,10 +79,10 @@ def front_chain(codes, vdd):
         "xpadp padp vcc 0 rx_pad",
         "xpadn padn vcc 0 rx_pad",
         "xterm padp padn vcm termination",
-        "xbias iref ib vcm vcc 0 bias",
+        "xbias iref ib idac vcm vcc 0 bias",
         "xbuf  padp padn bufp bufn vcc 0 ib input_buffer",
-        f"xtsu  bufp bufn tup tun {code_pins('u')} vcc vdd 0 ib threshold_stage",
-        f"xtsl  bufp bufn tlp tln {code_pins('l')} vcc vdd 0 ib threshold_stage",
+        f"xtsu  bufp bufn tup tun {code_pins('u')} vcc vdd 0 ib idac threshold_stage",
+        f"xtsl  bufp bufn tlp tln {code_pins('l')} vcc vdd 0 ib idac threshold_stage",
         "xlau  tup tun lup lun vcc 0 ib limiting_amp",
         "xlal  tlp tln llp lln vcc 0 ib limiting_amp",
     ]) + "\n"
@@ -108,11 +109,16 @@ def vectors_of(path, names):
 # Sources in time
 # ---------------------------------------------------------------------------
 
-def clock_points(sign):
-    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps."""
+def clock_points(sign, common_mode=0.0):
+    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps.
+
+    It rests CLOCK_REST above its common mode (the positive side) until the
+    first edge, so every latch has one operating point.
+    """
     period = 2 * UNIT_INTERVAL
     high, low = sign * CLOCK_SWING, -sign * CLOCK_SWING
-    points = [(0.0, 0.0), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, 0.0),
+    rest = sign * CLOCK_REST
+    points = [(0.0, rest), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, rest),
               (CLOCK_START - period / 2 + CLOCK_EDGE / 4, low)]
     rise = CLOCK_START
     while rise < TIMING_STOP + period:
@@ -120,7 +126,7 @@ def clock_points(sign):
         points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
                    (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
         rise += period
-    return points
+    return [(time, common_mode + value) for time, value in points]
 
 
 def pattern_points(sign):
@@ -191,6 +197,12 @@ def front_deck(env, cells):
         "csp sp padp 100n",
         "csn sn padn 100n",
     ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"]) + pin_loads()
+    body += "\n".join([
+        "* clock buffer on its own input termination, for its common mode and noise",
+        "xclk  clkp clkn c5p c5n vcc 0 ib clock_buffer",
+        f"vrst  rst 0 dc {env['vdd']}",
+        "xdiv1 c5p c5n d1p d1n d1bp d1bn rst vcc 0 ib cml_divider",
+    ]) + "\n"
     saves = "v(padp) v(padn) v(bufp) v(bufn) v(tup) v(tun) v(tlp) v(tln) v(lup) v(lun)"
     return head + body + control([
         "op",
@@ -199,7 +211,13 @@ def front_deck(env, cells):
         f"write front_ac.raw {saves}",
         "noise v(lup,lun) vsp dec 20 1meg 100g",
         "setplot noise2",
-        "print onoise_total",
+        "let front_noise = onoise_total",
+        "print front_noise",
+        "setplot const",
+        "noise v(c5p,c5n) vsp dec 20 1meg 100g",
+        "setplot noise4",
+        "let clock_noise = onoise_total",
+        "print clock_noise",
         "setplot const",
         f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
         "write front_tran.raw v(padp) v(padn) v(tup) v(tun) v(lup) v(lun)",
@@ -227,7 +245,7 @@ def pad_figures(frequency, pads):
 
 def front_end(env, cells, folder):
     log = spice.run(front_deck(env, cells), folder, "front")
-    noise = spice.measures(log, ["onoise_total"])["onoise_total"]
+    noise, clock_noise = spice.measures(log, ["front_noise", "clock_noise"]).values()
     vectors = vectors_of(Path(folder) / "front_ac.raw",
                          ["frequency", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)",
                           "v(lup)", "v(lun)"])
@@ -244,8 +262,9 @@ def front_end(env, cells, folder):
     gain = float(abs(amplifier[band][0]))
     if not gain > 1:
         raise BenchError(f"the limiting amplifier's gain of {gain:.3g} is not a gain")
-    if not noise > 0 or not math.isfinite(noise):
-        raise BenchError(f"the front end's output noise {noise!r} is not a noise figure")
+    for name, value in (("front end's", noise), ("clock buffer's", clock_noise)):
+        if not value > 0 or not math.isfinite(value):
+            raise BenchError(f"the {name} output noise {value!r} is not a noise figure")
 
     # data path in time: pads to latch input, and through the limiting amplifier
     vectors = vectors_of(Path(folder) / "front_tran.raw",
@@ -257,6 +276,7 @@ def front_end(env, cells, folder):
     return {
         "frequency": frequency[band], "response": response, "termination": termination,
         "pad_capacitance": capacitance, "amplifier_gain": gain, "noise": noise / gain,
+        "clock_noise": clock_noise,
         "data_delay": delays(time, pads, latch_in, SETTLED, PATTERN_UI * UNIT_INTERVAL),
         "amplifier_delay": delays(time, amplifier_in, latch_in, SETTLED, UNIT_INTERVAL),
     }
@@ -310,26 +330,29 @@ def thresholds(env, cells, folder):
 # ---------------------------------------------------------------------------
 
 def bias_guide(folder):
-    """The bias cell's node voltages in the front run's operating point."""
+    """The bias cell's node voltages and the clock's input common mode in the front run."""
     values = {name[2:-1]: float(np.real(vector[0]))
               for name, vector in spice.read_raw(Path(folder) / "front_op.raw").items()
-              if name.startswith(("v(xbias.", "v(ib)", "v(vcm)", "v(iref)")) and "#" not in name}
-    if "ib" not in values or "vcm" not in values:
-        raise BenchError("the front run's operating point holds no bias nodes")
+              if name.startswith(("v(xbias.", "v(ib)", "v(idac)", "v(vcm)", "v(iref)", "v(clkp)"))
+              and "#" not in name}
+    if not {"ib", "vcm", "clkp"} <= set(values):
+        raise BenchError("the front run's operating point holds no bias or clock input nodes")
     return values
 
 
 def clock_deck(env, cells, guide):
     head = spice.deck_head("homshift model clock path", dict(env, netlist=cells), LEVELS)
     vcc, vdd = env["vcc"], env["vdd"]
+    common_mode = guide.pop("clkp")
     body = supplies(env) + "\n".join([
-        "xbias iref ib vcm vcc 0 bias",
+        "xbias iref ib idac vcm vcc 0 bias",
         "",
-        "* 5 GHz clock, 50 ohm a side, coupled into the clock buffer's own termination",
-        f"vckp ckps 0 dc 0 ac 0.5 {pwl(clock_points(+1))}",
-        f"vckn ckns 0 dc 0 ac 0.5 180 {pwl(clock_points(-1))}",
-        "rckp ckps ckpr 50", "rckn ckns cknr 50",
-        "cckp ckpr clkp 1n", "cckn cknr clkn 1n",
+        "* 5 GHz clock, 50 ohm a side at the clock buffer's own input common mode",
+        f"vckp ckps 0 dc {common_mode + CLOCK_REST:.5f} ac 0.5 "
+        f"{pwl(clock_points(+1, common_mode))}",
+        f"vckn ckns 0 dc {common_mode - CLOCK_REST:.5f} ac 0.5 180 "
+        f"{pwl(clock_points(-1, common_mode))}",
+        "rckp ckps clkp 50", "rckn ckns clkn 50",
         "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
         "",
         "* flip-flop data at fixed C-levels, so every latch has one operating point",
@@ -347,33 +370,32 @@ def clock_deck(env, cells, guide):
         "xall  lep len c5n c5p lap lan vcc 0 ib cml_latch",
         "xdiv1 c5p c5n d1p d1n d1bp d1bn rst vcc 0 ib cml_divider",
         "",
-        "* The bias cell's follower starts with a NaN in its HBT temperature, which",
-        "* stops this deck's operating point at some corners. The front run's own",
-        "* bias nodes guide it, and the latches need a shunt on every node.",
+        "",
+        "* With the latches on ib the bandgap's operating point does not solve, even",
+        "* from nodesets. Its nodes are held at the front run's solution through the",
+        "* transient's initial point instead, and the latches need a shunt on every node.",
         ".option rshunt=1e12 gmin=1e-10",
-    ]) + "\n" + "".join(f".nodeset v({node})={value:.5f}\n" for node, value in sorted(guide.items()))
+    ]) + "\n" + "".join(f".ic v({node})={value:.5f}\n" for node, value in sorted(guide.items()))
     return head + body + control([
-        "op",
-        "noise v(c5p,c5n) vckp dec 20 1meg 100g",
-        "setplot noise2",
-        "print onoise_total",
-        "setplot const",
         f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
         "write clock.raw v(ckps) v(ckns) v(c5p) v(c5n)",
     ])
 
 
-def clock_path(env, cells, folder):
-    log = spice.run(clock_deck(env, cells, bias_guide(folder)), folder, "clock")
-    noise = spice.measures(log, ["onoise_total"])["onoise_total"]
+def clock_path(env, cells, folder, noise):
+    """Clock delay and slope at the latch clock pins, and the jitter of the buffer's noise.
+
+    The noise comes from the front run, where the clock buffer drives the
+    divider alone, because the latches' balanced operating point does not
+    solve. Their load would narrow the noise band, so the jitter errs high.
+    """
+    spice.run(clock_deck(env, cells, bias_guide(folder)), folder, "clock")
     vectors = vectors_of(Path(folder) / "clock.raw", ["time", "v(ckps)", "v(ckns)", "v(c5p)",
                                                       "v(c5n)"])
     time = np.real(vectors["time"])
     source = differential(vectors, "ckps", "ckns")
     clock = differential(vectors, "c5p", "c5n")
     slope = slope_at_crossings(time, clock, SETTLED)
-    if not noise > 0 or not math.isfinite(noise):
-        raise BenchError(f"the clock path's output noise {noise!r} is not a noise figure")
     return {"clock_delay": delays(time, source, clock, SETTLED, UNIT_INTERVAL),
             "clock_noise": noise, "clock_slope": slope, "clock_jitter": noise / slope}
 
@@ -412,9 +434,9 @@ def settling(env, cells, folder):
 def measure_parts(env, cells, folder):
     """Every block figure of the corner except the DAC settling."""
     folder = spice.prepare(folder)
-    return {"front": front_end(env, cells, folder),
-            "threshold": thresholds(env, cells, folder),
-            "clock": clock_path(env, cells, folder)}
+    front = front_end(env, cells, folder)
+    return {"front": front, "threshold": thresholds(env, cells, folder),
+            "clock": clock_path(env, cells, folder, front["clock_noise"])}
 
 
 def aggressor_setting(parts):
