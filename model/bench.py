@@ -88,12 +88,21 @@ def run(env, cells, folder) -> dict:
     time, victim, crosstalk = eye.pulses(front["termination"], None, front["pad_capacitance"])
     pads = eye.openings(time, victim, crosstalk, taps.TAPS)
     time, victim, crosstalk = eye.pulses(front["termination"], transfer, front["pad_capacitance"])
+
+    # At 1e-12 the threshold must clear both levels by Q times the noise at
+    # every instant counted in the width, and the jitter's two Q-scaled tails
+    # then come off that width.
     inside = eye.openings(time, victim, crosstalk, taps.TAPS, clearance=q * pad_noise)
     width = width_at([inside["upper_width_ui"], inside["lower_width_ui"]], jitter, UNIT_INTERVAL, q)
+
+    # The source's rising crossing, after the start of an even symbol at the
+    # transmitter, that puts the latch clock on the eye centre at the latch input
     clock_phase = (inside["centre_s"] + front["amplifier_delay"] - clock["clock_delay"]) \
         % (2 * UNIT_INTERVAL)
 
     # 12.5 Gb/s with the aggressor's coupling raised to -20 dB
+    # The estimate takes the noise at the best instant of the worst aggressor
+    # setting and leaves the jitter out, because the eye there is closed.
     scale, fext = crosstalk_scale()
     time, victim, crosstalk = eye.pulses(front["termination"], transfer, front["pad_capacitance"],
                                          STRETCH_UNIT)
@@ -137,9 +146,6 @@ def run(env, cells, folder) -> dict:
           f"{eye.worst_setting(inside)}; channel FEXT {fext:.2f} dB at 5 GHz; "
           f"stretch taps {stretch_taps}", flush=True)
 
-    figures["cpu_s"] = cpu_seconds() - start
-    emit("cpu_s", figures["cpu_s"], ".1f")
-
     # the Link needs the DAC's settling, which has its own transient bench
     settle, _ = blocks.settling(env, cells, folder / "blocks")
     built = blocks.assemble(env, parts, settle, eye.worst_setting(inside))
@@ -148,6 +154,7 @@ def run(env, cells, folder) -> dict:
     centres = lane.centre_codes()
     figures.update(settle_words=lane.settle_words,
                    centre_code_upper=centres["upper"], centre_code_lower=centres["lower"])
-    for name in ("settle_words", "centre_code_upper", "centre_code_lower"):
+    figures["cpu_s"] = cpu_seconds() - start
+    for name in ("settle_words", "centre_code_upper", "centre_code_lower", "cpu_s"):
         emit(name, figures[name])
     return figures

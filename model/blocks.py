@@ -89,7 +89,8 @@ def front_chain(codes, vdd):
 
 
 def pin_loads():
-    return "\n".join(f"c{net} {net} 0 {FLIP_FLOP_PIN}" for net in ("lup", "lun", "llp", "lln")) + "\n"
+    nets = ("lup", "lun", "llp", "lln")
+    return "\n".join(f"c{net} {net} 0 {FLIP_FLOP_PIN}" for net in nets) + "\n"
 
 
 def control(lines):
@@ -420,8 +421,8 @@ def settling(env, cells, folder):
         raise BlockError(f"the DAC settling bench returned {figures!r}, not a dict of times")
     times = []
     for name, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or value < 0:
+        number = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not number or not math.isfinite(value) or value < 0:
             raise BlockError(f"the DAC settling figure {name} = {value!r} is not a time")
         times.append(float(value))
     return max(times), figures

@@ -200,3 +200,8 @@ def test_settling_takes_the_slower_change_both_orders(monkeypatch):
                 return figures
         monkeypatch.setattr(blocks.importlib, "import_module", lambda name: Bench)
         assert blocks.settling({}, "cells", Path("/tmp"))[0] == pytest.approx(4e-9)
+
+
+def test_bias_guide_needs_the_front_run(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        blocks.bias_guide(tmp_path)
