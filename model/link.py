@@ -341,8 +341,3 @@ class Link:
             for side in SIDES:
                 del self.history[side][:surplus]
             self.first_bit += surplus
-
-    def sent(self, count, start=0):
-        """Data bits the lane should decode, from bit start of the stream."""
-        index = (start + np.arange(count)) % PRBS_PERIOD
-        return self.data[index]
