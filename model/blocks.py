@@ -187,7 +187,14 @@ def differential(vectors, plus, minus):
 # Front end: AC, noise and data-path delay
 # ---------------------------------------------------------------------------
 
-def front_deck(env, cells):
+def front_deck(env, cells, pattern=False):
+    """The front end from 50 ohm sources, for AC and noise or for the pad pattern in time.
+
+    The AC and noise deck also holds the clock buffer on its own input
+    termination, driving the divider in reset, for the clock's common mode and
+    the buffer's noise. The pattern deck leaves them out, because with them
+    the transient stalls at the cold corner.
+    """
     head = spice.deck_head("homshift model front end", dict(env, netlist=cells))
     body = supplies(env) + "\n".join([
         "* 50 ohm a side, coupled into the pads",
@@ -198,8 +205,13 @@ def front_deck(env, cells):
         "csp sp padp 100n",
         "csn sn padn 100n",
     ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"]) + pin_loads()
+    if pattern:
+        return head + body + control([
+            f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
+            "write front_tran.raw v(padp) v(padn) v(tup) v(tun) v(lup) v(lun)",
+        ])
     body += "\n".join([
-        "* clock buffer on its own input termination, for its common mode and noise",
+        "* clock buffer on its own input termination",
         "xclk  clkp clkn c5p c5n vcc 0 ib clock_buffer",
         f"vrst  rst 0 dc {env['vdd']}",
         "xdiv1 c5p c5n d1p d1n d1bp d1bn rst vcc 0 ib cml_divider",
@@ -219,9 +231,6 @@ def front_deck(env, cells):
         "setplot noise4",
         "let clock_noise = onoise_total",
         "print clock_noise",
-        "setplot const",
-        f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
-        "write front_tran.raw v(padp) v(padn) v(tup) v(tun) v(lup) v(lun)",
     ])
 
 
@@ -268,6 +277,7 @@ def front_end(env, cells, folder):
             raise BenchError(f"the {name} output noise {value!r} is not a noise figure")
 
     # data path in time: pads to latch input, and through the limiting amplifier
+    spice.run(front_deck(env, cells, pattern=True), folder, "pattern")
     vectors = vectors_of(Path(folder) / "front_tran.raw",
                          ["time", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)", "v(lun)"])
     time = np.real(vectors["time"])
