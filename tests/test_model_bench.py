@@ -205,3 +205,15 @@ def test_settling_takes_the_slower_change_both_orders(monkeypatch):
 def test_bias_guide_needs_the_front_run(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         blocks.bias_guide(tmp_path)
+
+
+def test_threshold_deck_sweeps_a_window_around_each_code():
+    env = {"header": Path("/tmp/header.spice"), "netlist": Path("/tmp/cells.spice"),
+           "vcc": 3.3, "vdd": 1.2}
+    deck = blocks.threshold_deck(env, env["netlist"])
+    sweeps = [line.split() for line in deck.splitlines() if line.startswith("dc vd")]
+    assert len(sweeps) == len(blocks.DC_CODES)
+    for code, sweep in zip(blocks.DC_CODES, sweeps):
+        low, high = float(sweep[2]), float(sweep[3])
+        assert low < code * 1.32e-3 < high
+    assert "alter vusign dc=1.2" in deck and "alter vlb6 dc=0.0" in deck
