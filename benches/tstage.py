@@ -20,8 +20,8 @@ SWEPT       = [-127] + list(range(-120, 121, 8)) + [127]
 CODES       = list(range(-127, 128))
 FLOOR       = 8e-3           # half window at code 0, buffer-input volts
 POINTS      = 41
-# The step follows rsil until the DAC has its own reference, so each window
-# spans 0.5 to 1.7 times the design threshold.
+# Each window spans 0.5 to 1.7 times the design threshold, well past the
+# step row's 1.15 to 1.5 mV.
 LOW, HIGH   = 0.5, 1.7
 
 # limiting_amp input estimate: Nx=4 pair at 1.5 mA a side, undegenerated,
@@ -34,7 +34,7 @@ Vcc    vcc  0 {{vcc}}
 Vdd    vdd  0 {{vdd}}
 Vref   vref 0 {{vcc}}
 Iref   vref iref {iref}
-Xbias  iref ib vcm vcc 0 bias
+Xbias  iref ib idac vcm vcc 0 bias
 
 * differential drive about vcm
 Vd     vd 0 dc 0 ac 1

@@ -3,14 +3,24 @@
 # ===========================================================================
 
 import itertools
+import math
 
 import numpy as np
+from scipy.special import erfcinv
 
 from model import transmitter
 from model.transmitter import PRBS_PERIOD, SWING_OPEN, UNIT_INTERVAL
 
 CLEARANCE = 3e-3          # V the threshold must keep from both levels
 SPAN = 200                # UI of pulse tail folded onto the PRBS period
+TARGET_BER = 1e-12
+
+
+def q_factor(ber):
+    """Gaussian Q at which one tail holds the given probability."""
+    if not 0 < ber < 0.5:
+        raise ValueError(f"a bit error rate of {ber!r} has no Q")
+    return float(math.sqrt(2.0) * erfcinv(2.0 * ber))
 
 
 # ---------------------------------------------------------------------------
@@ -42,12 +52,13 @@ def measured(frequency, response):
     return transfer
 
 
-def pulses(termination, transfer=None):
+def pulses(termination, transfer=None, pad_capacitance=transmitter.PAD_CAPACITANCE,
+           unit=UNIT_INTERVAL):
     """Victim and FEXT pulse responses behind the filter, referred to the pads.
 
     transfer maps frequencies to the filter's response; None leaves the pads as they are.
     """
-    time, victim, crosstalk = transmitter.pulse_responses(termination)
+    time, victim, crosstalk = transmitter.pulse_responses(termination, pad_capacitance, unit)
     if transfer is None:
         return time, victim.copy(), crosstalk.copy()
     count = time.size
@@ -61,10 +72,10 @@ def pulses(termination, transfer=None):
 # Openings with the aggressor
 # ---------------------------------------------------------------------------
 
-def _periodic_samples(time, pulse, instants, symbols):
+def _periodic_samples(time, pulse, instants, symbols, unit=UNIT_INTERVAL):
     """Received samples of a periodic symbol stream at each instant: instants x PRBS period."""
     spectrum = np.fft.fft(symbols)
-    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN))
+    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN, unit))
             for instant in instants]
     return np.real(np.fft.ifft(spectrum[None, :] * np.fft.fft(np.array(rows), axis=1), axis=1))
 
@@ -86,7 +97,7 @@ def _run_width(open_mask, centre):
 
 
 def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
-             clearance=CLEARANCE, state=0x7F):
+             clearance=CLEARANCE, state=0x7F, unit=UNIT_INTERVAL):
     """Worst sub-eye heights and widths over every fixed aggressor setting.
 
     The victim sends a precoded PRBS7, and the aggressor its own precoded PRBS7 at
@@ -94,19 +105,21 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
     is the largest vertical opening over the sampling instants, and the width is
     the run of instants, around that best one, at which both levels stay clearance
     away from a threshold fixed at the best instant's mid-point. Returns a dict of
-    heights (V), widths (UI) and the victim's best opening alone (V).
+    heights (V), widths (UI) and the victim's best opening alone (V), and for
+    each sub-eye the setting (shift, polarity, phase in UI) of its narrowest
+    width and the best instant of the victim alone (s).
     """
     if len(taps) != 3:
         raise ValueError("the FFE has three taps")
-    shaped = transmitter.equalised(time, victim, taps) * SWING_OPEN / 2
-    coupled = transmitter.equalised(time, crosstalk, taps) * SWING_OPEN / 2
+    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
+    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
     coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
     symbols = 2.0 * coded - 1.0
     level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
 
     peak = time[np.argmax(shaped)]
-    instants = peak - UNIT_INTERVAL + np.arange(0.0, 2 * UNIT_INTERVAL, step)
-    received = _periodic_samples(time, shaped, instants, symbols)
+    instants = peak - unit + np.arange(0.0, 2 * unit, step)
+    received = _periodic_samples(time, shaped, instants, symbols, unit)
     index = np.arange(PRBS_PERIOD)
     circulant = (index[None, :] - index[:, None]) % PRBS_PERIOD
 
@@ -114,24 +127,40 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
         return dict(zip(("upper", "lower"), transmitter.sub_eyes(samples, level)))
 
     alone = sub_eyes(received)
-    result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values()))}
-    worst = {name: [np.inf, np.inf] for name in alone}
-    for phase in np.arange(0.0, UNIT_INTERVAL - phase_step / 2, phase_step):
-        added = _periodic_samples(time, coupled, instants - phase, symbols)[:, circulant]
-        for polarity in (1.0, -1.0):
+    smaller = np.minimum(*[top - bottom for top, bottom in alone.values()])
+    result = {"alone_v": float(min(np.max(top - bottom) for top, bottom in alone.values())),
+              "centre_s": float(instants[np.argmax(smaller)])}
+    worst = {name: [np.inf, np.inf, None, np.inf] for name in alone}
+    for phase in np.arange(0.0, unit - phase_step / 2, phase_step):
+        added = _periodic_samples(time, coupled, instants - phase, symbols, unit)[:, circulant]
+        for polarity in (1, -1):
             for name, (top, bottom) in sub_eyes(received[:, None, :] + polarity * added).items():
                 height = top - bottom
                 best = np.argmax(height, axis=0)
                 columns = np.arange(height.shape[1])
                 threshold = (top[best, columns] + bottom[best, columns]) / 2
                 clear = (top - threshold >= clearance) & (threshold - bottom >= clearance)
-                width = _run_width(clear, best) * step / UNIT_INTERVAL
-                worst[name][0] = min(worst[name][0], float(height[best, columns].min()))
-                worst[name][1] = min(worst[name][1], float(width.min()))
-    for name, (height, width) in worst.items():
+                width = _run_width(clear, best) * step / unit
+                opening = height[best, columns]
+                worst[name][0] = min(worst[name][0], float(opening.min()))
+
+                # the narrowest setting, and among equal widths the lowest
+                shift = int(np.lexsort((opening, width))[0])
+                if (width[shift], opening[shift]) < (worst[name][1], worst[name][3]):
+                    worst[name][1] = float(width[shift])
+                    worst[name][3] = float(opening[shift])
+                    worst[name][2] = (shift, polarity, round(float(phase / unit), 6))
+    for name, (height, width, setting, _) in worst.items():
         result[f"{name}_height_v"] = height
         result[f"{name}_width_ui"] = width
+        result[f"{name}_setting"] = setting
     return result
+
+
+def worst_setting(result):
+    """Aggressor setting (shift, polarity, phase in UI) of the narrower sub-eye."""
+    side = min(("upper", "lower"), key=lambda name: result[f"{name}_width_ui"])
+    return result[f"{side}_setting"]
 
 
 def narrowest(result):
