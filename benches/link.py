@@ -4,6 +4,7 @@
 # ===========================================================================
 
 import argparse
+import dataclasses
 import resource
 import sys
 from pathlib import Path
@@ -15,8 +16,13 @@ sys.path.insert(0, str(ROOT))
 
 from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
-from model import taps, transmitter  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as logic_bench  # noqa: E402
 from model import bench as model_bench  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+from model import taps, transmitter  # noqa: E402
+from model.link import Link  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -28,14 +34,11 @@ MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
 WORDS       = 17             # 8-bit words compared at the converter outputs
-PRE_BITS    = 48             # bits after FIRST_BIT in the clock-phase run
-CENTRE_BITS = 180            # bits after FIRST_BIT in the centring run, past the last one compared
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
 RESET_START = 20e-12         # reset rises after the operating point, which it would saturate
 RESET_END   = 0.8e-9
-STEP_MV     = 1.32           # design step of the threshold DAC at the pads
 CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
@@ -57,13 +60,6 @@ CHANNEL = ROOT / "channel" / "channel.sp"
 # ---------------------------------------------------------------------------
 # Codes and sources
 # ---------------------------------------------------------------------------
-
-def code_of(threshold_mv, step_mv=STEP_MV):
-    """Threshold code nearest a pad-referred threshold, within the DAC's range."""
-    if step_mv <= 0:
-        raise BenchError("the DAC step must be positive")
-    return int(np.clip(round(threshold_mv / step_mv), -127, 127))
-
 
 def code_levels(code, vdd):
     """Static levels of sign and b6..b0 for a code."""
@@ -340,50 +336,6 @@ def transmission(seed, bits, folder):
     return wave
 
 
-def initial_codes(fit):
-    """Codes at the pads' sub-eye centres with the aggressor, at the design step.
-
-    They only start the front-end run that centres the codes, because the
-    front end's offset and step are not in the channel model.
-    """
-    levels = transmitter.pad_levels(fit)
-    return {"upper": code_of(levels["upper_centre_aggressor"] * 1e3),
-            "lower": code_of(levels["lower_centre_aggressor"] * 1e3)}
-
-
-def measured_step(vectors, nodes, codes, start):
-    """Threshold step at the limiting-amplifier inputs, volts a code.
-
-    Both threshold stages see the same input, so their outputs differ by the
-    distance between their thresholds, which is the code difference times the
-    step at the stage gain.
-    """
-    spread = codes["upper"] - codes["lower"]
-    if spread == 0:
-        raise BenchError("the two codes are equal, so the step cannot be measured")
-    late = vectors["time"] > start
-    if late.sum() < 2:
-        raise BenchError("the run ends before the step can be measured")
-    difference = (differential(vectors, nodes["tlp"], nodes["tln"])
-                  - differential(vectors, nodes["tup"], nodes["tun"]))[late]
-    step = float(np.mean(difference)) / spread
-    if not step > 0:
-        raise BenchError(f"the measured step {step:.3g} V is not positive")
-    return step
-
-
-def centred_codes(codes, centres, step):
-    """Codes that move each threshold onto its sub-eye centre.
-
-    A centre above the threshold (positive) needs a higher threshold, and a
-    positive code raises it by one step.
-    """
-    if not step > 0:
-        raise BenchError("the DAC step must be positive")
-    return {name: int(np.clip(codes[name] + round(centres[name] / step), -127, 127))
-            for name in ("upper", "lower")}
-
-
 # ---------------------------------------------------------------------------
 # Figures of one run
 # ---------------------------------------------------------------------------
@@ -546,53 +498,73 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
-def front_end(env, cells, wave, clock_delay, codes, folder, name, bits, guide=None):
-    """A run of the front end alone, to the decoded 5 Gb/s streams.
+def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
+    """Sign of the aggressor's precoded symbols against the victim's, shifted.
 
-    guide holds node voltages of a solved operating point that replace the
-    blocks' start values.
+    Both lanes send the same PRBS7, the aggressor shift bits ahead, and each is
+    precoded from zero, so the aggressor's symbols are the victim's shifted,
+    either as they are or inverted.
     """
-    arrival = wave["times"][FIRST_BIT]
-    start = start_values(env, cells, folder, codes, "lane_front")
-    if guide is not None:
-        start["nodesets"] = dict(guide)
-    vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
-                            dict(start, stop=arrival + bits * UNIT), {}, folder, name,
-                            "lane_front")
-    return vectors, cpu
+    chosen = transmitter.setting(seed)
+    victim, aggressor = transmitter.lane_bits(seed, bits + chosen.aggressor_shift)
+    shifted = transmitter.precode(victim)[chosen.aggressor_shift:]
+    coded = transmitter.precode(aggressor)[:shifted.size]
+    if np.array_equal(coded, shifted):
+        return 1
+    if np.array_equal(coded, 1 - shifted):
+        return -1
+    raise BenchError("the aggressor's symbols are not the victim's, shifted")
+
+
+def lane_link(blocks, seed):
+    """The model at the lane's own aggressor setting, for the agreement figure."""
+    chosen = transmitter.setting(seed)
+    return Link(dataclasses.replace(
+        blocks, aggressor_shift=(-chosen.aggressor_shift) % transmitter.PRBS_PERIOD,
+        aggressor_polarity=aggressor_polarity(seed), aggressor_phase_ui=chosen.aggressor_phase))
+
+
+def source_offset(link, blocks, fit):
+    """Clock source's crossing after a bit's cursor time at the pads, in seconds.
+
+    It is the model's eye centre behind the front end, moved on by the
+    amplifier's delay to the latch input and back by the clock path's delay
+    from the source to the latch, measured from the same symbol's cursor time
+    at the pads.
+    """
+    return link.instant + blocks.amplifier_delay_s - blocks.clock_delay_s - fit.cursor_time
+
+
+def trained_codes(blocks, folder, seed):
+    """Codes that the logic trains on the model of this corner's blocks."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "blocks.json"
+    path.write_text(blocks.to_json() + "\n")
+    result = logic_bench.train(path, folder / "training", seed)
+    if not result["done"] or result["fail"]:
+        raise BenchError(f"training on the model ended with done {int(result['done'])}, "
+                         f"fail {int(result['fail'])}")
+    return {"upper": result["code_upper"], "lower": result["code_lower"]}, result
 
 
 def lane(env, cells, folder):
     seed = int(env["seed"])
+    folder = Path(folder)
     wave = transmission(seed, BITS, folder)
     arrival = wave["times"][FIRST_BIT]
-    trial = arrival % (2 * UNIT)
-    nodes = node_names("lane_front")
 
-    # Codes: each threshold is moved onto its sub-eye centre at the
-    # limiting-amplifier input, measured in a front-end run at the codes of the
-    # channel model's pad levels, at the step measured in the same run. The run
-    # covers every bit that the lane compares, because the channel's slow tail
-    # moves the levels with the pattern's running balance, and a shorter window
-    # would centre the thresholds on its own pattern.
-    first = initial_codes(wave["fit"])
-    vectors, cpu_centre = front_end(env, cells, wave, trial, first, folder, "centre",
-                                    CENTRE_BITS)
-    step = measured_step(vectors, nodes, first, arrival)
-    first_eyes = sub_eyes(vectors, nodes, wave)
-    codes = centred_codes(first, {name: eye["centre"] for name, eye in first_eyes.items()}, step)
-
-    # Clock: the latch clock is moved onto the middle of the two eye centres,
-    # both measured at the latch inputs in a front-end run at the centred codes.
-    front = front_operating_point(env, cells, wave, codes, folder)
-    vectors, cpu_phase = front_end(env, cells, wave, trial, codes, folder, "phase", PRE_BITS,
-                                   front)
-    offsets = clock_offsets(vectors, nodes, eye_centres(vectors, nodes, wave), arrival)
-    centred_eyes = sub_eyes(vectors, nodes, wave)
-    middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
-    clock_delay = (trial - middle * UNIT) % (2 * UNIT)
+    # Codes from the logic trained on the model, and the clock source's phase
+    # from the model's eye centre less the clock path's delay, both from this
+    # corner's block runs.
+    blocks = model_blocks.measure(env, cells, folder / "blocks")
+    codes, training = trained_codes(blocks, folder, seed)
+    model = lane_link(blocks, seed)
+    offset = source_offset(model, blocks, wave["fit"])
+    clock_delay = (arrival + offset) % (2 * UNIT)
 
     hbts = hbt_terminals(cells, "lane")
+    front = front_operating_point(env, cells, wave, codes, folder)
     start = start_values(env, cells, folder, codes, "lane")
     start["nodesets"].update(lane_nodesets(front))
     stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
@@ -600,25 +572,25 @@ def lane(env, cells, folder):
                             folder, "lane", "lane")
     result = figures(vectors, wave, env, hbts, node_names("lane"), arrival)
 
+    # model against transistors at the same corner, codes and aggressor
+    eyes = result["eyes"]
+    levels = model.sub_eye_levels()
+    predicted = {name: (top - bottom) * blocks.front_gain for name, (top, bottom) in levels.items()}
+    agreement = measure.agreement_pct(predicted, {name: eyes[name]["height"] for name in eyes})
+
     # The tree's own run holds the ten converters again, so their 1.2 V share
     # is counted twice and the energy errs high.
     tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
     energy = (result["power_w"] + tree_vdd_mw * 1e-3) * UNIT * 1e12
-    eyes = result["eyes"]
     decided = result["decisions"]
-    write_decisions(Path(folder) / "decisions.txt", decided)
+    write_decisions(folder / "decisions.txt", decided)
 
-    print(f"initial_code_upper = {first['upper']}")
-    print(f"initial_code_lower = {first['lower']}")
-    print(f"initial_centre_upper_mv = {first_eyes['upper']['centre'] * 1e3:.2f}")
-    print(f"initial_centre_lower_mv = {first_eyes['lower']['centre'] * 1e3:.2f}")
-    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
     print(f"code_upper = {codes['upper']}")
     print(f"code_lower = {codes['lower']}")
-    print(f"centred_centre_upper_mv = {centred_eyes['upper']['centre'] * 1e3:.2f}")
-    print(f"centred_centre_lower_mv = {centred_eyes['lower']['centre'] * 1e3:.2f}")
-    print(f"phase_run_offset_upper_ui = {offsets[0]:.4f}")
-    print(f"phase_run_offset_lower_ui = {offsets[1]:.4f}")
+    print(f"model_centre_upper = {training['centre_upper']:.2f}")
+    print(f"model_centre_lower = {training['centre_lower']:.2f}")
+    print(f"training_us = {training['training_us']:.2f}")
+    print(f"source_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
     print(f"lane_order_as_logic = {int(result['in_order'])}")
@@ -631,10 +603,11 @@ def lane(env, cells, folder):
             print(f"{name}_errors_{cause} = {decided[name][cause]}")
         print(f"{name}_decisions = {decided[name]['decisions']}")
     print(f"subeye_mv = {min(eyes['upper']['height'], eyes['lower']['height']) * 1e3:.2f}")
-    print(f"subeye_upper_mv = {eyes['upper']['height'] * 1e3:.2f}")
-    print(f"subeye_lower_mv = {eyes['lower']['height'] * 1e3:.2f}")
-    print(f"centre_upper_mv = {eyes['upper']['centre'] * 1e3:.2f}")
-    print(f"centre_lower_mv = {eyes['lower']['centre'] * 1e3:.2f}")
+    for name in ("upper", "lower"):
+        print(f"subeye_{name}_mv = {eyes[name]['height'] * 1e3:.2f}")
+        print(f"model_subeye_{name}_mv = {predicted[name] * 1e3:.2f}")
+        print(f"centre_{name}_mv = {eyes[name]['centre'] * 1e3:.2f}")
+    print(f"agreement_pct = {agreement:.2f}")
     print(f"clock_offset_upper_ui = {result['clock_offsets_ui'][0]:.4f}")
     print(f"clock_offset_lower_ui = {result['clock_offsets_ui'][1]:.4f}")
     print(f"clock_offset_ui = {measure.worst(result['clock_offsets_ui']):.4f}")
@@ -644,7 +617,6 @@ def lane(env, cells, folder):
     print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"front_end_cpu_s = {cpu_centre + cpu_phase:.1f}")
     return result
 
 

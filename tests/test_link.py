@@ -15,18 +15,6 @@ from homshift import measure  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
 
-def test_code_of_rounds_and_keeps_sign():
-    assert link.code_of(50.0) == 38
-    assert link.code_of(-50.0) == -38
-    assert link.code_of(25.0) == 19
-    assert link.code_of(500.0) == 127 and link.code_of(-500.0) == -127
-
-
-def test_code_of_rejects_bad_step():
-    with pytest.raises(BenchError):
-        link.code_of(50.0, 0.0)
-
-
 def test_code_levels_sign_and_magnitude():
     assert link.code_levels(38, 1.2) == [0.0, 0.0, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
     assert link.code_levels(-38, 1.2) == [1.2, 0.0, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
@@ -51,52 +39,42 @@ def test_clock_points_negative_side_is_the_complement():
 
 
 # ---------------------------------------------------------------------------
-# Codes from the measured sub-eyes
+# Model settings handed to the lane
 # ---------------------------------------------------------------------------
 
-NODES = {"tup": "up", "tun": "un", "tlp": "lp", "tln": "ln"}
+def test_aggressor_polarity_matches_the_shifted_symbols():
+    for seed in (1, 2, 3, 7):
+        sign = link.aggressor_polarity(seed)
+        chosen = link.transmitter.setting(seed)
+        victim, aggressor = link.transmitter.lane_bits(seed, 300)
+        shifted = link.transmitter.precode(victim)[chosen.aggressor_shift:]
+        coded = link.transmitter.precode(aggressor)[:shifted.size]
+        assert np.array_equal(coded, shifted if sign > 0 else 1 - shifted)
 
 
-def stage_outputs(step, codes, time):
-    """Both threshold stages on one input, each output its input less its threshold."""
-    signal = 0.1 * np.sin(2 * np.pi * 1e9 * time)
-    return {"time": time,
-            "v(up)": signal - step * codes["upper"], "v(un)": np.zeros_like(time),
-            "v(lp)": signal - step * codes["lower"], "v(ln)": np.zeros_like(time)}
-
-
-def test_measured_step_known_answer():
-    time = np.linspace(0, 10e-9, 2001)
-    codes = {"upper": 38, "lower": -38}
-    step = link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
-    assert step == pytest.approx(2.6e-3, rel=1e-9)
-    swapped = {"upper": -38, "lower": 38}
-    assert link.measured_step(stage_outputs(2.6e-3, swapped, time), NODES, swapped,
-                              1e-9) == pytest.approx(2.6e-3, rel=1e-9)
-
-
-def test_measured_step_rejects_equal_codes_and_a_wrong_sign():
-    time = np.linspace(0, 10e-9, 2001)
-    codes = {"upper": 10, "lower": 10}
+def test_aggressor_polarity_refuses_unrelated_streams(monkeypatch):
+    def scrambled(seed, count):
+        return np.zeros(count, dtype=np.uint8), np.arange(count, dtype=np.uint8) % 3 == 0
+    monkeypatch.setattr(link.transmitter, "lane_bits", scrambled)
     with pytest.raises(BenchError):
-        link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
-    vectors = stage_outputs(2.6e-3, {"upper": -38, "lower": 38}, time)
-    with pytest.raises(BenchError):
-        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 1e-9)
-    with pytest.raises(BenchError):
-        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 20e-9)
+        link.aggressor_polarity(1)
 
 
-def test_centred_codes_move_towards_each_centre():
-    codes = {"upper": 38, "lower": -38}
-    moved = link.centred_codes(codes, {"upper": 0.026, "lower": -0.013}, 2.6e-3)
-    assert moved == {"upper": 48, "lower": -43}
-    moved = link.centred_codes(codes, {"upper": -0.013, "lower": 0.026}, 2.6e-3)
-    assert moved == {"upper": 33, "lower": -28}
-    assert link.centred_codes(codes, {"upper": 1.0, "lower": -1.0}, 2.6e-3) == \
-        {"upper": 127, "lower": -127}
-    with pytest.raises(BenchError):
-        link.centred_codes(codes, {"upper": 0.0, "lower": 0.0}, 0.0)
+class Stand:
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def test_source_offset_known_answer_and_signs():
+    fit = Stand(cursor_time=300e-12)
+    link_model = Stand(instant=340e-12)
+    blocks = Stand(amplifier_delay_s=25e-12, clock_delay_s=18e-12)
+    assert link.source_offset(link_model, blocks, fit) == pytest.approx(47e-12)
+    # a longer clock path moves the source earlier, a longer data path later
+    later_clock = Stand(amplifier_delay_s=25e-12, clock_delay_s=36e-12)
+    assert link.source_offset(link_model, later_clock, fit) == pytest.approx(29e-12)
+    later_data = Stand(amplifier_delay_s=50e-12, clock_delay_s=18e-12)
+    assert link.source_offset(link_model, later_data, fit) == pytest.approx(72e-12)
 
 
 def test_lane_position_is_an_arrangement_of_bit_reversed_outputs():
