@@ -21,7 +21,7 @@ LEVELS = [ROOT / "lane" / "cml_flipflop.sp"]
 IREF          = 50e-6
 AC_CODE       = 0              # both stages at code 0, so the limiting amplifiers sit at balance
 DC_CODES      = (-96, 0, 96)
-DC_INCREMENT  = 2e-3           # the stage is linear over a few mV, so crossings interpolate
+DC_POINTS     = 9              # the stage is linear across each window, so crossings interpolate
 FLIP_FLOP_PIN = "30f"          # two flip-flop data inputs, 15 fF a side each
 LOW_BAND      = 1e8            # self-heating moves the gain below 100 MHz
 PAD_BAND      = (2e9, 5e9)     # where the pads' capacitance is read
@@ -306,7 +306,8 @@ def threshold_deck(env, cells):
             levels = threshold.code_levels(code, env["vdd"])
             lines += [f"alter v{prefix}{name} dc={levels[name]}" for name in CODE_NAMES]
         low, high = threshold.window(code)
-        lines += [f"dc vd {low:.5f} {high:.5f} {DC_INCREMENT}",
+        increment = (high - low) / (DC_POINTS - 1)
+        lines += [f"dc vd {low:.6f} {high + increment / 2:.6f} {increment:.6f}",
                   f"write threshold{index}.raw v(padp) v(padn) v(tup) v(tun) v(tlp) v(tln)"]
     return head + body + control(lines)
 
