@@ -22,7 +22,7 @@ import logic as logic_bench  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import taps, transmitter  # noqa: E402
-from model.link import Link  # noqa: E402
+from model.link import Blocks, Link  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -620,6 +620,28 @@ def lane(env, cells, folder):
     return result
 
 
+def model(env, cells, folder):
+    """The model's figures at this corner, then the logic trained on that model."""
+    model_bench.run(env, cells, folder)
+    path = Path(folder) / "blocks.json"
+    Blocks.from_json(path.read_text())
+    training = logic_bench.train(path, Path(folder) / "training", int(env["seed"]))
+
+    # A training that fails prints its flags and no figure, so its rows fail
+    # as unmeasured while the model's own figures above still count.
+    for flag in ("done", "fail", "rail_upper", "rail_lower", "timeout_bracket", "timeout_centre"):
+        print(f"training_{flag} = {int(training[flag])}")
+    if not training["done"] or training["fail"]:
+        return
+    print(f"code_upper = {training['code_upper']}")
+    print(f"code_lower = {training['code_lower']}")
+    print(f"training_words = {training['training_words']}")
+    print(f"training_us = {training['training_us']:.2f}")
+    print(f"upper_density_pct = {training['upper_density_pct']:.2f}")
+    print(f"lower_density_pct = {training['lower_density_pct']:.2f}")
+    print(f"window_errors = {training['window_errors']}")
+
+
 def write_decisions(path, decided):
     """The wrong symbols of each comparator, for reading after a run."""
     lines = [f"{name}: " + (" ".join(str(symbol) for symbol in found["wrong"]) or "none")
@@ -633,7 +655,7 @@ def main():
     options = parser.parse_args()
     env = spice.corner()
     if options.bench == "model":
-        model_bench.run(env, env["netlist"], env["dir"])
+        model(env, env["netlist"], env["dir"])
     else:
         lane(env, env["netlist"], env["dir"])
 
