@@ -39,13 +39,13 @@
 * ---------------------------------------------------------------------------
 
 * reference diode
-* w=10u l=1u at 50 uA, as the tails' own reference device
-Xmir   nir  nir  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
-* 2 kohm keeps the iref pin apart from the diode, 0.1 V at 50 uA
-Xrir   iref nir  vss       rppd w=1u l=7.5u
+* w=10u l=1u at 50 uA, as the tails' own reference device. It sits on the
+* pin itself, because a resistor between an ideal source and the diode
+* left the operating point of the latch bench unsolved.
+Xmir   iref iref vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
 
 * amplifier tails
-Xmia   ntp  nir  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+Xmia   ntp  iref vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
 Xpta   ntp  ntp  vcc  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
 * 4u/1u: 20 uA each
 Xpt1   nt1  ntp  vcc  vcc  sg13_hv_pmos w=4u l=1u ng=1 m=1
@@ -92,7 +92,7 @@ Xr3b   nx   vss  vss       rppd w=1u l=23u
 * zero. A copy of the branch current against 15 uA from iref holds nsu low
 * until the core runs, and nsu low pulls the second stage on.
 Xpss   nsu  ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
-Xnss   nsu  nir  vss  vss  sg13_hv_nmos w=3u l=1u ng=1 m=1
+Xnss   nsu  iref vss  vss  sg13_hv_nmos w=3u l=1u ng=1 m=1
 * 1u/4u: a few uA into the 1 pF, enough to lift the second stage
 Xpsu   no1  nsu  vcc  vcc  sg13_hv_pmos w=1u l=4u ng=1 m=1
 

@@ -97,12 +97,13 @@ Cwoutp outp vss  10f
 Cwoutn outn vss  10f
 
 * cascode base bias
-* 250 uA through 2 kohm rsil puts the bases 0.5 V below vcc, tracking the
-* load drop over the corners. At 0.4 V the input device that a full input
-* and code turn off saw 1.43 V collector-emitter at cold, its collector
-* floating up under a cascode that carries no current.
+* 250 uA through 1.8 kohm rsil puts the bases 0.45 V below vcc at every
+* corner, because ib scales with 1 / rsil. The cascode that a full input
+* turns off sees the drop plus VBE at a few uA, and the input device below
+* a cascode that carries no current sees its collector float up, so the
+* drop splits the cold corner's margin between the two (1.36 V each).
 Xmcb   ncas ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=5
-Xrcb   vcc  ncas vss  rsil w=0.5u l=144u
+Xrcb   vcc  ncas vss  rsil w=0.5u l=129.6u
 * 1 pF to vcc: 80 MHz corner with 2 kohm, keeps the bases on vcc
 Xccb   vcc  ncas      cap_cmim w=25.8u l=25.8u
 
