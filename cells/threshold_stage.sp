@@ -97,11 +97,12 @@ Cwoutp outp vss  10f
 Cwoutn outn vss  10f
 
 * cascode base bias
-* 250 uA through 1.8 kohm rsil puts the bases 0.45 V below vcc at every
-* corner, because ib scales with 1 / rsil. The cascode that a full input
-* turns off sees the drop plus VBE at a few uA, and the input device below
-* a cascode that carries no current sees its collector float up, so the
-* drop splits the cold corner's margin between the two (1.36 V each).
+* 250 uA and the cascodes' base currents through 1.8 kohm rsil put the
+* bases 0.5 V below vcc at typical, and the drop holds over the corners
+* because ib scales with 1 / rsil. The cascode that a full input turns off
+* sees the drop plus VBE at a few uA, and the input device below a cascode
+* that carries no current sees its collector float up, so the drop splits
+* the cold corner's margin between the two (1.35 and 1.36 V).
 Xmcb   ncas ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=5
 Xrcb   vcc  ncas vss  rsil w=0.5u l=129.6u
 * 1 pF to vcc: 80 MHz corner with 2 kohm, keeps the bases on vcc
