@@ -29,9 +29,10 @@ Vcc    vcc   0 {vcc}
 Vref   vref  0 {vcc}
 Iref   vref  iref 50u
 Xbias  iref ib idac vcm vref 0 bias
-* The bias cell's common-mode follower leaves the operating point unsolved
-* without a start near its working point.
-.nodeset v(vcm)={vcm} v(ib)=0.95
+* With the latches on its lines the bandgap's operating point fails under
+* gmin and source stepping, so its nodes are held at the bias cell's own
+* solution through the transient's initial point.
+{held}
 
 * C-level clock from a follower like the clock buffer's, 2.5 mA at Nx=1
 Vckp   sckp  0 {clock_plus}
@@ -80,7 +81,37 @@ def square(high, low, start, period, cycles, park):
     return points
 
 
-def build(env):
+BIAS_DECK = """{head}
+.temp {temp}
+Vcc    vcc   0 {vcc}
+Iref   vcc   iref 50u
+Xbias  iref ib idac vcm vcc 0 bias
+.control
+set num_threads=1
+set filetype=binary
+op
+write bias.raw all
+.endc
+.end
+"""
+
+
+def bias_solution(env, folder):
+    """Node voltages of the bias cell alone, which draws no DC current into its lines' gates."""
+    deck = BIAS_DECK.format(head=spice.deck_head("bias cell alone", env), temp=env["temp"],
+                            vcc=env["vcc"])
+    spice.run(deck, folder, "bias")
+    values = {name[2:-1]: float(np.real(vector[0]))
+              for name, vector in spice.read_raw(Path(folder) / "bias.raw").items()
+              if name.startswith("v(") and "#" not in name}
+    wanted = {name: value for name, value in values.items()
+              if name.startswith("xbias.") or name in ("ib", "idac", "vcm", "iref")}
+    if not {"ib", "idac", "vcm"} <= set(wanted):
+        raise BenchError("the bias cell's run gave no ib, idac or vcm")
+    return wanted
+
+
+def build(env, held):
     vcc = env["vcc"]
     stop = START + CYCLES * PERIOD + 2 * PARK
     high, low = vcc, vcc - SWING
@@ -91,7 +122,9 @@ def build(env):
     mirror = [(t, 2 * vcc - SWING - v) for t, v in data]
     clock_minus = [(t, 2 * vcc - SWING - v) for t, v in clock]
     return DECK.format(head=spice.deck_head("cml_latch headroom at the corner", env),
-                       temp=env["temp"], vcc=vcc, vcm=vcc - 1.3, stop=stop,
+                       temp=env["temp"], vcc=vcc, stop=stop,
+                       held="\n".join(f".ic v({node})={value:.5f}"
+                                       for node, value in sorted(held.items())),
                        clock_plus=pwl(clock), clock_minus=pwl(clock_minus),
                        data_plus=pwl(data), data_minus=pwl(mirror),
                        open_high=vcc - 0.9, open_low=vcc - 1.2)
@@ -164,8 +197,8 @@ def figures(vectors, hbts, tails, start):
 def main():
     env = spice.corner()
     hbts, tails = latch_devices(env)
-    deck = build(env)
     folder = Path(env["dir"]) / "latch_cold"
+    deck = build(env, bias_solution(env, folder))
     spice.run(deck, folder, "latch_cold")
     vectors = spice.read_raw(folder / "latch_cold.raw")
     output = voltage(vectors, "qp") - voltage(vectors, "qn")

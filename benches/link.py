@@ -106,6 +106,18 @@ def wave_file(wave, side, common_mode):
     return name
 
 
+def held(node):
+    """Whether a node belongs to the bias cell or its lines, which the operating point holds.
+
+    With the latches and flip-flops on its lines, the bandgap's operating point
+    fails under gmin and source stepping even from nodesets. Its nodes are
+    held at the solution of a smaller deck through the transient's initial
+    point instead, and released at time zero.
+    """
+    parts = node.split(".")
+    return "xbias" in parts[:-1] or parts[-1] in ("ib", "idac", "vcm", "iref")
+
+
 def bench_sources(env, wave, clock_delay, codes, start):
     vcc, vdd = env["vcc"], env["vdd"]
     text = [
@@ -138,9 +150,9 @@ def bench_sources(env, wave, clock_delay, codes, start):
                 "amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false "
                 "amplstep=false)\n")
         out += f"rpad{side} pads{side} pad{side} 50\n"
-    out += "\n* operating-point guesses from the blocks alone\n"
-    out += "".join(f".nodeset v({node})={value:.5f}\n"
-                   for node, value in sorted(start["nodesets"].items()))
+    out += "\n* operating-point guesses from the blocks alone, the bias cell's held\n"
+    out += "".join(f".{'ic' if held(node) else 'nodeset'} v({node})={value:.5f}\n"
+                   for node, value in sorted(start["nodesets"].items()) if "#" not in node)
     return out
 
 
@@ -186,16 +198,15 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="
     body += TOPS[top]["line"] + "\n"
 
     if analysis == "op":
-        run = ["op", "write lane.raw all"]
+        run = [f"tran {STEP:.3e} {2 * STEP:.3e}", "write lane.raw all"]
     else:
         run = [f"save {saves} i(vvcc) i(vvdd)",
                f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
                "write lane.raw", "rusage totiter traniter tranpoints trantime"]
     # KLU cuts the lane's operating point about fourfold and its transient
-    # about 1.7 times against the default solver. The first plain Newton
-    # solve always fails on a NaN in an HBT's temperature, so it is skipped
-    # for gmin stepping at once.
-    control = "\n".join([".options klu noopiter", ".control", "set num_threads=1",
+    # about 1.7 times against the default solver. It needs a shunt on every
+    # node, because the bias cell's compensation nodes float in DC.
+    control = "\n".join([".options klu rshunt=1e12", ".control", "set num_threads=1",
                           "set filetype=binary"] + run + ["quit", ".endc", ".end"])
     return "\n".join(head) + "\n\n" + body + "\n" + control + "\n"
 
@@ -253,6 +264,9 @@ def start_values(env, cells, folder, codes, top):
 
 def front_operating_point(env, cells, wave, codes, folder):
     """Every node voltage of the front end's operating point at the given codes.
+
+    It is the initial point of a short transient, so that the bias cell's
+    nodes are held (see held).
 
     From its blocks' start values alone the whole lane's operating point fails
     at the fast and cold corners, where the input buffer's ladder feeds the

@@ -170,3 +170,10 @@ def test_lane_nodesets_rename_the_front_end_inside_the_lane():
     assert named == {"xrx.xfe.bufp": 3.2, "xrx.xfe.xbias.xqf.t": 7.4, "xrx.evp": 3.1,
                      "xrx.ib": 0.9, "padp": 2.0, "usign": 0.0, "vcc": 3.3}
     assert set(link.FRONT_PORTS) <= set(link.TOPS["lane_front"]["ports"])
+
+
+def test_held_nodes_are_the_bias_cell_and_its_lines():
+    for node in ("xrx.xfe.xbias.n1a", "xrx.xbias.ncf", "xrx.ib", "xrx.xfe.idac", "xrx.vcm", "iref"):
+        assert link.held(node)
+    for node in ("xrx.xfe.tup", "xrx.xfe.xtsu.ep", "padp", "xrx.xbiasx", "xrx.xfe.xbuf.lop"):
+        assert not link.held(node)
