@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -50,8 +50,11 @@ eye:
 # Single benches at the typical corner
 # ---------------------------------------------------------------------------
 
-lane cmos_tree threshold tstage:
+lane cmos_tree threshold tstage model:
 	signoff sim signoff/homshift.toml $@ --corner typical
+
+codestep startup stress:
+	signoff sim signoff/homshift.toml $@ --corner slow,cold
 
 channel-bench:
 	signoff sim signoff/homshift.toml channel
@@ -61,6 +64,11 @@ latch_cold:
 
 logic reset:
 	signoff sim signoff/homshift.toml $@
+
+# the threshold step with iref at 45 and 55 uA, outside sign-off
+step_vs_iref:
+	signoff sim tools/step_vs_iref.toml iref_low --corner typical
+	signoff sim tools/step_vs_iref.toml iref_high --corner typical
 
 clean:
 	rm -rf build
