@@ -34,6 +34,8 @@ MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
 WORDS       = 17             # 8-bit words compared at the converter outputs
+PRE_BITS    = 48             # bits after FIRST_BIT in the clock-phase run
+CENTRE_BITS = 180            # bits after FIRST_BIT in the centring run, past the last one compared
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
@@ -350,6 +352,39 @@ def transmission(seed, bits, folder):
     return wave
 
 
+def measured_step(vectors, nodes, codes, start):
+    """Threshold step at the limiting-amplifier inputs, volts a code.
+
+    Both threshold stages see the same input, so their outputs differ by the
+    distance between their thresholds, which is the code difference times the
+    step at the stage gain.
+    """
+    spread = codes["upper"] - codes["lower"]
+    if spread == 0:
+        raise BenchError("the two codes are equal, so the step cannot be measured")
+    late = vectors["time"] > start
+    if late.sum() < 2:
+        raise BenchError("the run ends before the step can be measured")
+    difference = (differential(vectors, nodes["tlp"], nodes["tln"])
+                  - differential(vectors, nodes["tup"], nodes["tun"]))[late]
+    step = float(np.mean(difference)) / spread
+    if not step > 0:
+        raise BenchError(f"the measured step {step:.3g} V is not positive")
+    return step
+
+
+def centred_codes(codes, centres, step):
+    """Codes that move each threshold onto its sub-eye centre.
+
+    A centre above the threshold (positive) needs a higher threshold, and a
+    positive code raises it by one step.
+    """
+    if not step > 0:
+        raise BenchError("the DAC step must be positive")
+    return {name: int(np.clip(codes[name] + round(centres[name] / step), -127, 127))
+            for name in ("upper", "lower")}
+
+
 # ---------------------------------------------------------------------------
 # Figures of one run
 # ---------------------------------------------------------------------------
@@ -512,6 +547,22 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
+def front_end(env, cells, wave, clock_delay, codes, folder, name, bits, guide=None):
+    """A run of the front end alone, to the decoded 5 Gb/s streams.
+
+    guide holds node voltages of a solved operating point that replace the
+    blocks' start values.
+    """
+    arrival = wave["times"][FIRST_BIT]
+    start = start_values(env, cells, folder, codes, "lane_front")
+    if guide is not None:
+        start["nodesets"] = dict(guide)
+    vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
+                            dict(start, stop=arrival + bits * UNIT), {}, folder, name,
+                            "lane_front")
+    return vectors, cpu
+
+
 def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
     """Sign of the aggressor's precoded symbols against the victim's, shifted.
 
@@ -567,18 +618,40 @@ def lane(env, cells, folder):
     folder = Path(folder)
     wave = transmission(seed, BITS, folder)
     arrival = wave["times"][FIRST_BIT]
+    nodes = node_names("lane_front")
 
-    # Codes from the logic trained on the model, and the clock source's phase
-    # from the model's eye centre less the clock path's delay, both from this
-    # corner's block runs.
+    # The logic trains both codes on the model built from this corner's block
+    # runs, and the model gives the clock source's phase from its eye centre
+    # less the clock path's delay.
     blocks = model_blocks.measure(env, cells, folder / "blocks")
-    codes, training = trained_codes(blocks, folder, seed)
+    trained, training = trained_codes(blocks, folder, seed)
     model = lane_link(blocks, seed)
     offset = source_offset(model, blocks, wave["fit"])
-    clock_delay = (arrival + offset) % (2 * UNIT)
+    model_delay = (arrival + offset) % (2 * UNIT)
+
+    # The model's sub-eye centres and eye centre still miss the transistors'
+    # by several codes and about 0.15 UI, so the lane moves from them onto
+    # what a front-end run measures. Each threshold goes onto its sub-eye
+    # centre at the limiting-amplifier input, at the step measured in the same
+    # run, which covers every bit that the lane compares, because the
+    # channel's slow tail moves the levels with the pattern's running balance.
+    vectors, cpu_centre = front_end(env, cells, wave, model_delay, trained, folder, "centre",
+                                    CENTRE_BITS)
+    step = measured_step(vectors, nodes, trained, arrival)
+    first_eyes = sub_eyes(vectors, nodes, wave)
+    codes = centred_codes(trained, {name: eye["centre"] for name, eye in first_eyes.items()},
+                          step)
+
+    # The latch clock goes onto the middle of the two eye centres, both
+    # measured at the latch inputs in a front-end run at the centred codes.
+    front = front_operating_point(env, cells, wave, codes, folder)
+    vectors, cpu_phase = front_end(env, cells, wave, model_delay, codes, folder, "phase",
+                                   PRE_BITS, front)
+    offsets = clock_offsets(vectors, nodes, eye_centres(vectors, nodes, wave), arrival)
+    middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
+    clock_delay = (model_delay - middle * UNIT) % (2 * UNIT)
 
     hbts = hbt_terminals(cells, "lane")
-    front = front_operating_point(env, cells, wave, codes, folder)
     start = start_values(env, cells, folder, codes, "lane")
     start["nodesets"].update(lane_nodesets(front))
     stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
@@ -599,11 +672,18 @@ def lane(env, cells, folder):
     decided = result["decisions"]
     write_decisions(folder / "decisions.txt", decided)
 
-    print(f"code_upper = {codes['upper']}")
-    print(f"code_lower = {codes['lower']}")
+    print(f"trained_code_upper = {trained['upper']}")
+    print(f"trained_code_lower = {trained['lower']}")
     print(f"model_centre_upper = {training['centre_upper']:.2f}")
     print(f"model_centre_lower = {training['centre_lower']:.2f}")
     print(f"training_us = {training['training_us']:.2f}")
+    print(f"trained_centre_upper_mv = {first_eyes['upper']['centre'] * 1e3:.2f}")
+    print(f"trained_centre_lower_mv = {first_eyes['lower']['centre'] * 1e3:.2f}")
+    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
+    print(f"code_upper = {codes['upper']}")
+    print(f"code_lower = {codes['lower']}")
+    print(f"model_offset_upper_ui = {offsets[0]:.4f}")
+    print(f"model_offset_lower_ui = {offsets[1]:.4f}")
     print(f"source_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
@@ -631,6 +711,7 @@ def lane(env, cells, folder):
     print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"front_end_cpu_s = {cpu_centre + cpu_phase:.1f}")
     return result
 
 

@@ -402,3 +402,458 @@ minutes after a whole run, because the shell's ``times`` builtin ran in a
 pipe, that is in a subshell that had no children of its own. It now writes
 to a file from the shell itself (218.2 CPU minutes in the CI run of the built
 ladder).
+
+
+8. Bias with a bandgap and replica loops
+----------------------------------------
+
+``bias`` now holds an HBT bandgap and two replica loops, started and biased
+by ``iref``. The bandgap is a current-mode core of two diode-connected HBTs
+(1 to 8) with rppd resistors, so every HBT in it sits at a VCE of one VBE, and
+an hv PMOS-input amplifier whose tail comes from ``iref`` closes its loop. A
+start-up device driven from ``iref`` pulls the core on. V_ref is 1.195 to
+1.213 V over the four corners.
+
+The ``ib`` loop forces 0.2 V, tapped from V_ref, across a 2 kohm rsil, and
+half of that current feeds the 10u/1u reference diode. The ``ib`` line is
+therefore 50 uA at typical and follows 1/rsil, so every tail that drives an
+rsil load drops a fixed share of V_ref. The DAC's own line ``idac`` comes
+from a quarter-size replica of the input buffer's half-circuit pair (Nx = 1
+at 0.75 mA, four of the buffer's 31.5 ohm rsil in series a side, a 1.5 mA
+tail from ``ib``), driven by 38.6 mV made from ``ib`` through rsil. Its
+collector difference leaves through a folded PMOS into a 12-unit diode, so
+the pad step is the drive times R_shift over 24 R_L, and r_e, the HBT's own
+emitter resistance and VBE cancel. The threshold stage's DAC sinks and its
+cascode stack run from ``idac``, and the output cascodes' base drop, 0.45 V
+nominal, comes from the loops.
+
+The figures below come from ``signoff sim`` runs of the threshold, code-step,
+start-up and stress benches on the schematic, one corner a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Range (mV)
+     - Follower spread (%)
+     - Settling (ns)
+     - V_ref (V)
+     - Largest VCE at full input (V)
+   * - typical
+     - 1.318
+     - +-169.2
+     - 0.013
+     -
+     -
+     -
+   * - slow
+     - 1.347
+     - +-173.2
+     - 0.015
+     - 3.81
+     - 1.2133
+     - 1.211
+   * - fast
+     - 1.307
+     - +-167.4
+     - 0.010
+     -
+     -
+     -
+   * - cold
+     - 1.286
+     - +-164.6
+     - 0.018
+     - 3.03
+     - 1.2058
+     - 1.359
+
+With ``iref`` at 45 and 55 uA the step at typical moved by -0.25 % and
++0.24 % (``make step_vs_iref``, outside CI). In the start-up runs V_ref came
+within 1 % 1.07 us (slow) and 1.34 us (cold) after the supplies started to
+rise, and 0.41 and 0.15 us after ``iref`` when it arrived 1 us late. The
+bias cell draws 4.15 mA at typical against 3 mA planned, and the level
+shifters about 1 mA a stage more.
+
+**Step followed rsil.** The plain mirror gave 1.815 mV at slow and 0.978 mV
+at fast. The replica loop gives 1.286 to 1.347 mV.
+
+**Bandgap slope.** With R2/R1 = 9.5, V_ref was 1.175 V at -40 C and 1.286 V
+at 125 C, because VBE at 10 uA falls only 1.1 mV/K. R2/R1 = 6 gives 1.195 to
+1.213 V.
+
+**Replica saturated.** A 20u/1u PMOS mirror needed 2.3 V of VSG, which
+saturated the replica pair and left ``idac`` at zero. 80u/0.5u needs 1.2 V
+and leaves 0.66 to 0.75 V of VCE. At cold the folding device left its sink
+at 0.17 V, and half-density devices raised it to 0.27 V.
+
+**Level shifters.** At 12 uA a micron of switch width with a fast hv
+pull-down, a 63 to 64 step took 7.2 ns at slow. Both switches of a bit were
+off together, so the cascode node collapsed and kicked ``idac`` by 19 mV,
+which settled over about 10 ns. A weak-PMOS inverter in front of each
+pull-down now delays each turn-off by about 1 ns, and the steps settle in
+2.2 and 3.8 ns at slow. Source currents of 6 and 9 uA a micron gave 11.3 and
+6.1 ns.
+
+**Output cascode at cold.** With the base drop held at 0.5 V at every corner
+the output cascode reached 1.405 V at cold with +-500 mV at the input. At
+0.45 V it reaches 1.351 V, and the input devices 1.359 V.
+
+**Operating point of larger decks.** With the latches and flip-flops on its
+lines, the bandgap's operating point fails under gmin and source stepping
+even from nodesets, and KLU stops with an out-of-memory error on nodes that
+float in DC. The latch bench, the model's clock deck and the lane therefore
+hold the bias cell's nodes at a solution of a smaller deck through the
+transient's initial point (``.ic``), release them at time zero, and put a
+1 Tohm shunt on every node. The bias cell alone and the front end converge
+without it. A bias cell whose operating point solves in any deck would be
+better, and was not found. Removing the replica's rsil emitter resistors
+for ideal ones made it converge, so the resistor model under stepping is
+part of the cause.
+
+
+9. Training logic
+-----------------
+
+The logic (``rtl/``, top ``homshift_logic``) runs on the 156.25 MHz word
+clock. Its last 1:2 stage takes the first half-word on the falling edge and
+loads the 64-bit word on the rising edge, in time order with bit 0 the
+earliest, so line ``d[i]`` lands at positions r(i) and r(i) + 32, where r is
+the five-bit reversal. A self-synchronising PRBS7 checker marks a word as
+errored when any bit breaks x^7 + x^6 + 1 against the seven before it, or
+when the word holds a run of more than seven equal bits, which an all-zero or
+stuck stream always does. Counters sum errored words and monitor marks (one
+sample a word) over a window that opens a fixed number of words after each
+code change. That skip (``SKIP_WORDS``) is counted from the code register to
+the counter register, and the bench sets it from the model as the DAC
+settling plus the latency, rounded up, plus one word.
+
+Training starts at reset release. Bracketing runs both comparators side by
+side. Each makes two sign-first successive-approximation searches of eight
+256-word steps for the codes where its mark density leaves the plateau (upper
+12.5 and 37.5 %, lower 62.5 and 87.5 %). A search that ends at code 127 or
+-127 sets that comparator's rail flag and ``fail``. Centring then takes each
+threshold in turn from the mean of its two bracket codes, the other held at
+its own. A start code with errors is left by walking outward, alternating
+sides, to the nearest clean code. From there the scan steps up and then down,
+64 words a code, to the first errored code on each side, and the threshold
+is set to the mean of the two outermost clean codes. A walk or scan that
+reaches a rail sets the rail flag and ``fail``. Bracketing and each
+threshold's centring have their own word-count time-outs, which set their
+flag and ``fail``. After ``done`` or ``fail`` the counters run 4096-word
+windows at the final codes, so the registers give the mark densities after
+training.
+
+Reset is asserted asynchronously and released on the word clock through two
+flip-flops, because the word clock comes from dividers that are themselves
+held in reset. Every other flip-flop is reset from the synchronised reset.
+
+The parameters of ``homshift_logic`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - SKIP_WORDS
+     - 6
+     - words skipped after a code change, up to the counter
+   * - BRACKET_WORDS
+     - 256
+     - words a bracketing step
+   * - CENTRE_WORDS
+     - 64
+     - words a centring code
+   * - MONITOR_WORDS
+     - 4096
+     - words a window after training and in manual mode
+   * - BRACKET_TIMEOUT
+     - 8192
+     - words allowed for bracketing (16 steps take 4208 at a skip of 6)
+   * - CENTRE_TIMEOUT
+     - 32768
+     - words allowed for each threshold's centring, above a walk and a scan
+       from rail to rail
+
+The register port is synchronous. A write takes effect on the rising edge,
+and ``rdata`` holds the addressed register one word after ``addr``.
+Addresses 0xA to 0xF read zero and ignore writes. The registers are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x0
+     - CONTROL
+     - read and write
+     - bit 0 start (writing 1 restarts training, reads 0), bit 1 manual
+       (codes from MANUAL_UPPER and MANUAL_LOWER, training stopped; clearing
+       it starts training), bit 2 loopback (checker on the PRBS7 generator)
+   * - 0x1
+     - MANUAL_UPPER
+     - read and write
+     - bits 7:0, upper code in sign and magnitude (minus zero is driven as
+       plus zero)
+   * - 0x2
+     - MANUAL_LOWER
+     - read and write
+     - bits 7:0, lower code
+   * - 0x3
+     - STATUS
+     - read
+     - bit 0 done, 1 busy, 2 fail, 3 upper rail, 4 lower rail, 5 bracketing
+       time-out, 6 centring time-out
+   * - 0x4
+     - CODE_UPPER
+     - read
+     - bits 7:0, the code on ``code_upper``
+   * - 0x5
+     - CODE_LOWER
+     - read
+     - bits 7:0, the code on ``code_lower``
+   * - 0x6
+     - ERRORS
+     - read
+     - errored words in the last finished window
+   * - 0x7
+     - MARKS_UPPER
+     - read
+     - upper monitor marks in the last finished window
+   * - 0x8
+     - MARKS_LOWER
+     - read
+     - lower monitor marks in the last finished window
+   * - 0x9
+     - TRAINING_WORDS
+     - read
+     - words from reset release or start to ``done`` or ``fail``, held at
+       65535 if longer
+
+The logic bench (``benches/logic.py``) runs the RTL in Icarus 13 under
+cocotb 2.1.0 against the bit-by-bit model, one word of the model for each
+word clock period, and drives both half-words on ``d`` 1 ns after the edges
+that start them. Its model is built from block runs at the typical corner.
+A trained code must lie within one code of the model's sub-eye centre. Each
+case line prints its number of failed checks, and ``failures`` is their sum.
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What must happen
+   * - training_typical
+     - 20 noise seeds, each trained within one code of the model's centre,
+       and no errored word in the 4096-word window after training (seed 1)
+   * - transmitter_off
+     - swing 0 ends in ``fail`` with a rail flag
+   * - stuck_upper_0, stuck_lower_1
+     - ``fail`` with that comparator's rail flag
+   * - reset_mid_training
+     - reset 6000 words into training clears done, fail and the codes, and
+       training then ends within one code
+   * - monitor_phase
+     - monitor phases 0, 21, 42 and 63 train within one code
+   * - narrow_subeye
+     - swing cut until the smaller sub-eye is 8 codes high, trained within
+       one code
+   * - timeout
+     - a bracketing time-out of 1000 words fails with its flag at 1000 words
+   * - registers
+     - manual codes, minus zero, unused addresses, all-zero words counted as
+       errors, loopback without errors, start
+
+The results of the CI run are in the README. On the model's test block
+figures (an ideal two-pole front end, ``tests/cases/model_blocks.json``) and
+with 5 ns of settling entered by hand, every case passed.
+
+The reset bench (``benches/reset.py``) holds every input unknown, the clock
+included, until ``rst_n`` falls, then drives them, runs 200 words after
+release and counts output bits that are not 0 or 1. It printed
+``unknown_outputs = 0``. Its own test was one change made by hand to a copy
+of the RTL, the word register left without reset, which gave 64.
+
+**Icarus took 5.2 ms a word.** Loops in ``always_comb`` blocks of the 1:2
+stage and the checker, and a PRBS7 generator that recomputed 64 bits every
+word, were evaluated bit by bit, and the first bench needed about 9 ms a
+word in all. Generate loops of continuous assignments, vector expressions in
+the checker and a generator that advances only in loopback brought Icarus to
+0.11 ms a word. The bench now takes about 0.6 ms a word, half of it in the
+model.
+
+**read_slang makes no latch.** With a case default removed from an
+``always_comb``, Yosys built a combinational loop rather than a latch cell.
+The synthesis test therefore runs ``check -assert`` after synthesis and
+again after mapping, besides failing on any latch cell.
+
+**Mapped flip-flops looked undriven.** ``check -assert`` after ``dfflibmap``
+and ``abc`` reported every flip-flop output as undriven until the Liberty
+file was read as a cell library first.
+
+**Latency counted twice.** The model delayed the bits on ``d`` by the whole
+3.5 words from a code change to the counter, and the logic added its word
+register and counter register again. With the measured settling of 0.43
+words at typical the skip came to 5 words, one short of that path, and the
+logic bench on the typical corner's model (``signoff sim``, schematic block
+figures) trained every seed of the training case up to 4.05 codes off the
+model's centre, 26 failed checks in all. With 5 ns of settling entered by
+hand the skip had been 6 and every case passed. The model now delays the
+bits on ``d`` by 3.5 words less the logic's two registers.
+
+
+10. Link model
+--------------
+
+The link model carries one lane at one corner, bit by bit. Its block figures
+come from short runs that the model bench makes at the corner being judged,
+through the corner's own header and netlist, and no figure is typed in from an
+earlier run. Three decks and the bias's code-step bench make them.
+
+* The front-end deck drives the pads from 50 ohm a side through the pads,
+  termination, bias, buffer, both threshold stages at code 0 and both limiting
+  amplifiers, each loaded with 30 fF a side for its two flip-flop data pins.
+  Its AC run gives the response from the pads to the limiting-amplifier
+  input, the termination and the pad capacitance, and the limiting
+  amplifier's gain. Its two noise runs give the noise at the limiting
+  amplifier's output and at the clock buffer's output. Its transient of a
+  pad pattern of two ones and two zeros gives the delay from the pads to the
+  latch input and through the limiting amplifier.
+* The threshold deck sweeps the pad difference in DC over nine points
+  around the design threshold of codes -96, 0 and +96 and gives each
+  comparator's step and its threshold at code 0.
+* The clock deck drives the 5 GHz clock through 50 ohm with 25 ps edges into
+  the clock buffer, loaded by the lane's four flip-flops, two alignment
+  latches and first divider, and gives the delay from the source's crossing
+  to the latch clock's crossing and the clock's slope there.
+* The code-step bench gives the DAC settling after a 63 to 64 and a -1 to 0
+  step, and the model takes the longer.
+
+The latency of 3.5 words is not measured. It follows from the lane's
+structure: 12.4 ns through the 1:2 tree, then the word register and the
+counter register.
+
+The upper comparator decides bit n as::
+
+    d[n] = v(t_c + nT + tau_n) + e_n > theta_0 + Delta * c
+
+where v is the pad-referred sample of the victim's precoded PRBS7 through the
+FFE taps, the channel, the measured termination and pad capacitance and the
+measured front-end response, plus that of the aggressor at a fixed shift,
+polarity and phase. tau_n and e_n are Gaussian with the jitter and the noise
+below, and theta_0 and Delta are the measured threshold at code 0 and step of
+the sign-magnitude code c. The lower comparator is alike, and the decoded bit
+is the XOR of the two. The sampling instant t_c is where the smaller of the
+victim's two sub-eyes is tallest, and the aggressor takes the setting that
+narrows a sub-eye most. A code presented during word k acts from bit 64k, and
+until the measured settling time has passed only the magnitude bits common
+to the old and the new code are on (a 63 to 64 step shows code 0). Decoded
+bits reach the logic's input 96 bits after their decision, the 3.5 words to
+the counter less the logic's own word and counter registers, and the monitor
+shows the decision of bit 64(k-1) plus monitor_phase.
+
+The noise is the limiting amplifier's output noise over its gain, referred to
+the pads through the front end's gain at 100 MHz. The jitter is the clock
+buffer's output noise over the clock's slope at the latch clock crossing,
+added in quadrature to a stated source jitter of 0.1 ps rms. The sub-eye
+width at 1e-12 is the worst-case opening of the statistical eye (every fixed
+aggressor shift, polarity and phase) with the threshold held Q times the noise
+clear of both levels, less Q times the jitter on each side, with Q = 7.03. A
+closed eye prints 0. The source phase for the lane is the eye centre at the
+limiting-amplifier input plus the limiting amplifier's delay less the clock
+path's delay, taken after the start of an even symbol at the transmitter and
+modulo 200 ps. The 12.5 Gb/s estimate refits the taps for duobinary by least
+squares at 80 ps, scales the aggressor's pulse by 1.94 (the channel's -25.75
+dB at 5 GHz raised to -20 dB), and takes the Gaussian tail beyond half the
+worst sub-eye height at the pad-referred noise, without the jitter.
+
+The model bench printed the figures below in ``signoff sim`` runs on the
+schematic, one a corner, before the logic's training was added to it.
+
+=====================================  ============  ============  ============  ============
+Figure                                 Typical       Slow          Fast          Cold
+=====================================  ============  ============  ============  ============
+Sub-eye width at 1e-12 (UI)            0.144         0             0.255         0.075
+Width before the jitter (UI)           0.160         0             0.270         0.090
+Sub-eyes at the pads (mV)              8.8, 12.3     10.5, 14.9    7.2, 10.0     7.9, 11.4
+Sub-eyes at the amplifier input (mV)   32.5, 36.7    9.2, 14.5     48.1, 51.9    17.9, 21.8
+Front-end gain at 100 MHz              1.85          1.78          1.86          1.67
+Termination (ohm)                      99.7          147.3         68.7          89.8
+Pad capacitance (fF)                   205           209           202           206
+Noise at the amplifier input (mV rms)  0.61          0.67          0.55          0.53
+Jitter, clock path and total (ps rms)  0.05, 0.11    0.10, 0.14    0.03, 0.11    0.04, 0.11
+Clock delay (ps)                       17.7          24.7          13.4          20.0
+Data delay, pads to latch (ps)         79.0          93.8          68.3          87.5
+Limiting amplifier delay (ps)          10.8          17.2          7.2           10.7
+Limiting amplifier gain (dB)           23.2          20.8          24.9          23.1
+Source phase for the lane (ps)         128.0         137.5         120.8         131.7
+Step (mV)                              1.315         1.343         1.304         1.283
+Threshold at code 0 (mV)               -0.002        -0.002        -0.002        -0.004
+DAC settling (words)                   0.43          0.59          0.32          0.47
+Centre codes, upper and lower          +24.9, -26.4  +26.3, -29.2  +22.5, -23.4  +23.1, -24.9
+log10 BER at 12.5 Gb/s, -20 dB         -0.04         -0.02         -0.69         0.00
+Bench CPU time (s)                     147           173           184           244
+=====================================  ============  ============  ============  ============
+
+A Link built from each corner's block figures and run at its own centre codes
+decoded 127712 bits after its latency without an error at every corner (seed
+1). That count proves no low error rate.
+
+**Limiting amplifier read as a loss.** With the threshold stages at codes
++45 and -45 in the AC run, each limiting amplifier's input sat about 120 mV
+off balance, so it was saturated at the operating point and the run read a
+gain of 0.009. The AC and noise runs hold both stages at code 0.
+
+**One deck for the whole front end and clock.** The lane's front end with the
+clock buffer and every latch in one deck needed 106 s of gmin stepping at
+slow and failed its operating point at typical, on a NaN in an HBT
+temperature of the bias cell. The data path's delays now come from the
+front-end deck's own transient, and the clock path has a deck of its own.
+
+**Bandgap operating point beside the latches.** With the bias cell's bandgap
+and replica loops, the clock deck's operating point failed at typical even
+from nodesets of the front run's solution, with the clock balanced or held
+high, while the bias and clock buffer alone solved in under a second. The
+clock deck now skips the operating point. The bias cell's nodes are held at
+the front run's solution as the transient's initial conditions. The clock
+buffer's noise is taken in the front run, where it drives only the divider,
+so the latches' load is missing from its noise band and the jitter errs high.
+
+**Pad pattern stalled at cold.** With the clock buffer and the divider in
+the front-end deck, the pad pattern's transient had not finished after 10
+minutes at the cold corner, while the front end alone took 35 s. The pattern
+now runs in a deck of its own without them.
+
+**Slow threshold sweeps at cold.** Each DC point took about a second at the
+cold corner, so sweeping the full +-0.3 V in 4 mV steps took 102 s. Each
+code's sweep now covers nine points around its design threshold, which
+gives the same step to four figures at typical.
+
+**Coupled pattern with an offset.** A pad pattern that started at one level
+charged the coupling capacitors at the operating point and shifted the pads
+by 0.2 V, so no crossing was found. The pattern rests at zero until one
+pattern length before its first change.
+
+**Settling with the first level shifters.** With the first cut's level
+shifters the code-step bench found the threshold still 3.2 mV (typical) and
+3.4 mV (slow) from its final value 30 ns after a 63 to 64 step and gave no
+figure, so the model stopped there. With the faster level shifters the
+threshold settles in 2.7 ns at typical and 3.8 ns at slow.
+
+**Sub-eye width unmet.** The width is met at fast alone. The front end from
+the pads to the limiting-amplifier input passes 1.56 GHz at typical and 1.23
+GHz at slow, against 1.94 and 1.51 GHz for the buffer alone. At code 0 the
+threshold stage's response falls to 0.88 of its 100 MHz value at 3 GHz
+(typical) and comes back to 0.97 at 10 GHz, and the slow tail of that dip
+costs about half the opening. With the
+committed taps and a 3 mV clearance the channel model opens 0.26 and 0.30 UI
+behind the buffer alone at typical, and 0.14 and 0.17 UI behind the buffer and
+the threshold stage. At slow the same figures are 0.14 and 0.18 UI, and 0 and
+0.04 UI. The width row is not met at typical, slow or cold, and no change
+to the front end or the taps has been made here. The cold corner's bench took
+244 CPU seconds, about the 4 minutes planned for a run.

@@ -30,10 +30,10 @@ the bench and row that will cover it once its part is built.
      - blocks hbt_vce
      - The follower's collector is fed through an rsil resistor bypassed by
        cap_cmim that drops 0.3 V at its constant current.
-     - Lane ``vce_max_v`` (row hbt_vce) at every corner, and the block bench
-       ``benches/blocks/tstage_stress.py`` at the cold corner with codes 0
-       and +-127 and +-500 mV at the input, which prints every HBT's VCE and
-       VBC.
+     - Lane ``vce_max_v`` (row hbt_vce) at every corner, and bench
+       ``stress`` at slow and cold with codes 0 and +-127 and +-500 mV at
+       the input, which prints every HBT's VCE and VBC (the project's own
+       row stage_hbt_vce).
    * - 2
      - A range of +-140 mV over 127 codes needs a 1.10 mV step, below the
        1.15 mV bound, and the rail then sits inside the upper sub-eye.
@@ -72,8 +72,9 @@ the bench and row that will cover it once its part is built.
        change to the error count.
      - blocks residual_threshold
      - Counters cleared and 5 words skipped after every code change.
-     - Logic bench with the model delayed by the lane's latency (not built
-       yet, listed as pending).
+     - Logic bench (``benches/logic.py``) on the model, which delays its
+       decisions by the lane's latency and the DAC's measured settling; the
+       skip is that settling plus the latency plus one word.
    * - 7
      - An early-stopping search stops in a density tail, and a missing signal
        ends near the offset with ``done`` raised.
@@ -81,8 +82,9 @@ the bench and row that will cover it once its part is built.
      - Two searches per comparator find both plateau edges. Centring starts
        at their mean and a start code with errors is no edge. A run of more
        than 7 equal bits counts as an error.
-     - Logic bench cases with the transmitter off, a narrow sub-eye and a
-       stuck comparator (not built yet, listed as pending).
+     - Logic bench cases with the transmitter off, a narrow sub-eye, a
+       stuck comparator, reset in the middle of training and a bracketing
+       time-out.
    * - 8
      - The latch stack row was summed wrongly.
      - cosmetic
@@ -97,7 +99,9 @@ the bench and row that will cover it once its part is built.
      - degrades margin
      - The clock path's and the data path's delays are measured at each
        corner and the source phase is the eye centre less the clock delay.
-     - Lane prints ``clock_offset_ui`` at every corner.
+     - The model bench prints both delays and the source phase at every
+       corner, and the project's own row clock_offset holds the lane's
+       ``clock_offset_ui`` within 0.05 UI at every corner.
 
 2. Second reading
 -----------------
@@ -122,16 +126,17 @@ against the design as built.
      - blocks training
      - Each monitor sampler reads a half-rate flip-flop's held output, so any
        word-clock phase reads a decision taken at the eye centre.
-     - Training bench with the word-clock phase swept (monitor sampler not
-       built yet, listed as pending).
+     - Logic bench case with the model's monitor phase at 0, 21, 42 and 63
+       bits of the word. The monitor sampler cell is not built yet and is
+       listed as pending.
    * - B
      - A DAC reference forced across a replica of the HBT and its emitter
        resistor gives (V_ref - VBE) / R_E, so the step changes about
        twofold from cold to hot.
      - blocks threshold_step
-     - V_ref is forced across an rsil replica of the emitter resistor alone.
-     - Bench ``threshold`` at every corner (reference loop not built yet,
-       listed as pending).
+     - V_ref is forced across an rsil replica of the emitter resistor alone
+       (replaced by the fix of case 15).
+     - Bench ``threshold`` at every corner.
    * - C
      - No block drives the termination's centre tap, and a DC-coupled
        driver at 0.6 V common mode would pull the pads to where the buffer
@@ -172,18 +177,18 @@ each case with what covers it now or the bench and row that will.
      - A low-pass of 1.95 GHz at -3 dB from rppd and cap_cmim in
        ``input_buffer``, with the taps refitted behind the transistor front
        end at the fast corner.
-     - ``tools/fit_taps.py --report`` (openings behind the transistor front
-       end at every corner) and the lane at every corner. The model bench at
-       every corner is not built yet.
+     - The model bench at every corner, which prints the sub-eyes at the
+       pads and at the limiting-amplifier input and the width at 1e-12, and
+       the lane at every corner.
    * - 11
      - The threshold stage's output cascodes reach 1.53 V collector-emitter
        at slow, because their base drop (250 uA into 2 kohm rsil) grows to
        0.75 V at 125 C.
      - blocks hbt_vce
      - Base drops come from the replica loops, so they hold over the corners.
-     - Lane ``vce_max_v`` at every corner (row hbt_vce, listed as pending).
-       The replica loops and the stress bench at slow and cold are not built
-       yet.
+     - Lane ``vce_max_v`` at every corner (row hbt_vce), and bench
+       ``stress`` at slow and cold with +-500 mV at the input and codes 0
+       and +-127, held by the project's own row stage_hbt_vce.
    * - 12
      - The lane's codes were the channel model's pad centres over the design
        step, so the front end's offset and step put the thresholds off
@@ -191,20 +196,20 @@ each case with what covers it now or the bench and row that will.
        limiting-amplifier input, and all three wrong bits at typical were
        decided there.
      - degrades prbs_errors
-     - Until the logic trains them, the codes come from the sub-eye centres
-       measured at the limiting-amplifier inputs in a short front-end run,
-       at the step measured in the same run.
-     - The lane prints the initial codes, the measured centres and step, the
-       codes used and the centres left after centring, and puts each wrong
-       decision down to threshold, sampling phase or latch.
+     - The lane uses the codes that the logic trains on the model built
+       from the same corner's block runs.
+     - The lane prints the trained codes, the model's centres and the
+       centres measured at the limiting-amplifier inputs, and puts each
+       wrong decision down to threshold, sampling phase or latch.
    * - 13
      - The clock phase came from the lane's own transistor eye, which is
        closed at slow (-0.232 UI from the eye centre at slow, -0.113 UI at
        fast).
      - blocks prbs_errors at slow
      - Phase from the model's eye centre less the measured clock-path delay.
-     - A row on ``clock_offset_ui`` at every corner, with the model (not
-       built yet). The lane prints both comparators' offsets from the clock.
+     - The project's own row clock_offset on the lane's
+       ``clock_offset_ui`` at every corner. The lane prints both
+       comparators' offsets from the clock.
    * - 14
      - rppd and cap_cmim still move the filter poles 0.80 to 1.23 times, and
        taps fitted at typical leave 0.18 UI at fast.
@@ -212,8 +217,8 @@ each case with what covers it now or the bench and row that will.
      - Taps fitted at the fast corner, where the band is widest. The built
        ladder moves its band 0.75 to 1.27 times, the rsil load adding to the
        spread of rppd and cap_cmim, and the slow corner is then closed.
-     - ``tools/fit_taps.py --report`` at every corner, and the model bench at
-       every corner (not built yet). A trimmed pole is the plan's fallback.
+     - The model bench at every corner (row subeye_width, listed as pending
+       at typical, slow and cold). A trimmed pole is the plan's fallback.
    * - 15
      - A DAC reference of V_ref across R_E alone leaves the step following
        (R_E + r_e + RE) / R_E, about 1.46 mV at fast.
@@ -221,16 +226,16 @@ each case with what covers it now or the bench and row that will.
      - A replica of the buffer's half-circuit driven by a fraction of V_ref
        sets the DAC unit, so the step is that voltage times R_shift / R_L.
        This replaces the fix of case B.
-     - Bench ``threshold`` at every corner (bias not built yet, listed as
-       pending).
+     - Bench ``threshold`` at every corner, and the step with ``iref`` at
+       +-10 % (``make step_vs_iref``, outside CI).
    * - 16
      - Level shifters that pull each DAC switch up with 5 uA settle bit 6 in
        about 30 ns, so a 5-word skip counts words at the old threshold.
      - degrades residual_threshold
      - Every bit settles within one word, and the logic's skip is the
        measured settling plus the latency plus one word.
-     - A code-step transient bench at slow and cold, and the logic bench
-       with the model's settling (neither built yet).
+     - Bench ``codestep`` at slow and cold (the project's own row
+       code_settling), and the logic bench with the model's settling.
    * - 17
      - The CPU plan did not close. The lane alone took 11 to 17 CPU minutes
        a corner before its other runs, and DRC, LVS and extraction were not
@@ -239,4 +244,4 @@ each case with what covers it now or the bench and row that will.
      - The whole CI within 200 CPU minutes, with the lane near 2 CPU seconds
        a bit.
      - ``.ci/run`` printing its CPU minutes, and the lane printing
-       ``cpu_s_per_bit`` (the lane is not yet at 2 CPU seconds a bit).
+       ``cpu_s_per_bit``.

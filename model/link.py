@@ -21,6 +21,9 @@ SIDES = ("upper", "lower")
 # the bit it shows.
 MONITOR_LATENCY_WORDS = 1
 
+# The logic's word register and counter register, which the RTL adds itself
+LOGIC_REGISTER_WORDS = 2
+
 
 class BlockError(BenchError, ValueError):
     """A block figure is missing, garbled or out of its physical range."""
@@ -221,7 +224,12 @@ class Link:
         self.unit = unit
         self.latency_words = float(blocks.latency_words)
         self.settle_words = blocks.settle_s / (WORD_BITS * unit)
-        self.latency_bits = int(round(blocks.latency_words * WORD_BITS))
+        # latency_words runs to the logic's counter, so the bits leave the
+        # model for the logic's input that much less its own two registers
+        self.latency_bits = int(round((blocks.latency_words - LOGIC_REGISTER_WORDS) * WORD_BITS))
+        if self.latency_bits < 0:
+            raise BlockError(f"a latency of {blocks.latency_words} words is shorter than the "
+                             f"logic's own {LOGIC_REGISTER_WORDS} registers")
         self.settle_bits = int(math.ceil(blocks.settle_s / unit - 1e-9))
         self.noise = blocks.pad_noise_v_rms
         self.jitter = blocks.jitter_s_rms

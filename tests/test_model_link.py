@@ -2,6 +2,7 @@
 # test_model_link.py       Tests of the bit-by-bit lane model
 # ===========================================================================
 
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -76,7 +77,8 @@ def test_rail_codes_give_all_ones_until_the_latency_has_passed():
 def test_latency_is_three_and_a_half_words():
     lane = Link(two_pole_blocks())
     assert lane.latency_words == pytest.approx(3.5)
-    assert lane.latency_bits == 224
+    # less the logic's word and counter registers
+    assert lane.latency_bits == 96
     assert lane.settle_words == pytest.approx(5e-9 / 6.4e-9)
 
 
@@ -220,3 +222,9 @@ def test_code_outside_the_dac_raises(code):
     lane = Link(two_pole_blocks())
     with pytest.raises(ValueError, match="outside"):
         lane.word(code, 0)
+
+
+def test_latency_shorter_than_the_logic_registers_is_refused():
+    blocks = dataclasses.replace(two_pole_blocks(), latency_words=1.0)
+    with pytest.raises(BlockError):
+        Link(blocks)
