@@ -110,10 +110,13 @@ bias. The lane bench drives the pads at `vcm` from the channel's open-circuit
 voltage behind 50 ohm.
 
 Each `ib` port is one bias line, the gate voltage of a 10u/1u sg13_hv NMOS
-carrying 50 uA in `bias`, and every tail is a multiple of that device. In this
-first cut `bias` is a plain mirror of the reference current, so CML swings and
-the threshold step follow rsil over the corners until the bandgap and its
-replica loops are built.
+carrying 50 uA at typical in `bias`, and every tail is a multiple of that
+device. `bias` holds an HBT bandgap (V_ref 1.195 to 1.213 V over the corners)
+started and biased by `iref`. Its `ib` loop forces a fixed share of V_ref
+across an rsil replica, so every CML swing is a fixed share of V_ref. Its
+`idac` line, which sets the threshold DAC's unit, comes from a replica of the
+input buffer's half-circuit driven by a voltage taken from V_ref, so the
+threshold step follows resistor ratios alone.
 
 A threshold code is `sign` plus `b6..b0`, from -127 to +127. A positive code
 raises the threshold by 1.32 mV a step at the pads (2.64 mV at the threshold
@@ -128,19 +131,20 @@ were fitted once by `tools/fit_taps.py`, behind the transistor front end's AC
 response at the fast corner, where its band is widest, for the widest
 worst-case sub-eye with the aggressor, and they serve every corner.
 
-Until the training logic exists, the lane bench sets both codes and the clock
-phase by a calculation stated in `benches/link.py`. A front-end run on the
-transistors, at the same corner and with the same channel data, starts from
-the codes of the channel model's pad sub-eye centres and covers every bit that
-the lane compares. Each sub-eye centre is measured at its limiting-amplifier
-input, the step there is measured from the difference between the two
-threshold stages' outputs, and each code is moved by its centre over that
-step. A second, shorter front-end run at those codes finds each comparator's
-best decision time at its latch input: the middle of the longest run of
-sampling times, 2 ps apart, whose decisions all match the symbols sent. The
-clock source is then moved so that the latch clock crosses at the middle of
-the two comparators' times. Nothing in either calculation is tuned to the
-lane's result.
+The lane bench takes its codes and clock phase from the model and the logic
+(`benches/link.py`). Short block runs at the corner being judged give the
+model's figures, the logic trains both codes on that model in Icarus, and
+the model gives the clock source's phase from its eye centre less the clock
+path's delay. The model's sub-eye centres and eye centre still miss the
+transistors', so a front-end run on the transistors, at the same corner and
+with the same channel data, starts from the trained codes and the model's
+phase, measures each sub-eye centre at its limiting-amplifier input and the
+step there, and moves each code onto its centre. A second, shorter
+front-end run at those codes finds each comparator's best decision time at
+its latch input, and the clock source is moved so that the latch clock
+crosses at the middle of the two. The lane prints the trained codes, the
+model's phase error and the codes and phase that it used. Nothing in these
+calculations is tuned to the lane's result.
 
 The eight converter outputs carry each group of eight bits in the order below,
 which the logic's last 1:2 stage takes as given after the divider reset. The
@@ -150,19 +154,34 @@ lane bench fails every output that carries another position.
 |---|---|---|---|---|---|---|---|---|
 | Bit of the group, earliest first | 0 | 4 | 2 | 6 | 1 | 5 | 3 | 7 |
 
+The training logic (`rtl/`, top `homshift_logic`) runs on the 156.25 MHz
+word clock. Its ports are listed below, and its registers and training
+sequence are described in section 9 of `doc/design_notes.rst`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk, rst_n | in | word clock, reset asserted low and released on the clock |
+| d[31:0] | in | 32 streams at 312.5 Mb/s; d[i] carries word positions r(i) and r(i) + 32, r the five-bit reversal |
+| monitor_upper, monitor_lower | in | each comparator's held half-rate decision, sampled once a word |
+| code_upper[7:0], code_lower[7:0] | out | threshold codes, sign in bit 7 and magnitude in bits 6:0 |
+| word[63:0] | out | decoded word, bit 0 the earliest |
+| done, fail | out | training ended well, or reached a rail or a time-out |
+| addr[3:0], wdata[15:0], write, rdata[15:0] | in, out | synchronous register port |
+
 ## 4. Running it
 
-Two commands on a machine with the kit under `$PDK_ROOT`, ngspice and
-`signoff` installed set the project up and run the main job, which holds
-every test and the whole sign-off run, the lane included:
+Two commands on a machine with the kit under `$PDK_ROOT`, ngspice, Icarus
+Verilog, Yosys and `signoff` installed set the project up and run the main
+job, which holds every test and the whole sign-off run, the lane included:
 
 ```
 make setup
 make check
 ```
 
-`make test` runs the tests alone and `make lane` the lane bench alone at the
-typical corner. `signoff` is a tool that the project needs. Only a last line
+`make test` runs the tests alone, `make lane` and `make model` the lane and
+model benches alone at the typical corner, and `make logic` and `make reset`
+the logic's benches. `signoff` is a tool that the project needs. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with
 its reason, and `make check` prints that list first. The Python packages are
