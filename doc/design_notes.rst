@@ -857,3 +857,61 @@ the threshold stage. At slow the same figures are 0.14 and 0.18 UI, and 0 and
 0.04 UI. The width row is not met at typical, slow or cold, and no change
 to the front end or the taps has been made here. The cold corner's bench took
 244 CPU seconds, about the 4 minutes planned for a run.
+
+11. Lane on the trained codes
+-----------------------------
+
+The lane bench now measures the model's block figures at its corner, trains
+the logic on that model in Icarus and takes the model's source phase, the
+eye centre behind the front end plus the limiting amplifier's delay less the
+clock path's delay. A front-end run on the transistors then starts from the
+trained codes and the model's phase and moves each code onto the sub-eye
+centre that it measures at the limiting-amplifier input, and a second run
+moves the clock onto the middle of the two eye centres at the latch inputs.
+The lane prints how far both moves went, so the model's error is in every
+run.
+
+**Trained codes and the model's phase missed.** The first lane run on the
+trained codes and the model's phase alone (``signoff sim``, typical,
+schematic, seed 1, 136 bits) had 6 wrong bits. Three were decided at the
+upper comparator's latch, and at the lower comparator one at the threshold,
+two at the sampling phase and two at the latch. The trained codes were 29 and
+-24, the lower threshold sat 18.5 mV from its sub-eye centre at the
+limiting-amplifier input, and the latch clock crossed 0.133 and 0.173 UI
+before the two eye centres. The model gave 48.1 and 42.7 mV of sub-eye at the
+limiting-amplifier inputs where the transistors gave 40.1 and 30.6 mV (39.4 %
+apart). The model's front end is the small-signal AC response from the pads
+to the limiting-amplifier input, and the transistor front end compresses
+the outer levels and moves the middle one, which a linear model cannot show.
+The codes then trained were also taken on a model that counted the logic's
+two registers twice (section 9). The lane therefore moves from the trained
+codes and phase onto the transistors' own centres. With that, the next run
+(same settings) gave no wrong bit in 136, codes 30 and -17, the clock 0.046
+and 0.056 UI from the eye centres, and 38.4 % between the model's and the
+transistors' sub-eye heights. The model's phase had put the latch clock
+0.138 and 0.218 UI early. A large-signal front end in the model is the next
+attempt at the agreement row, and until then the clock_offset row and the
+model_agreement row stay open.
+
+**Lane run time with KLU and a file source.** A copy of the lane deck at
+typical from the last whole CI run, cut to 4 ns, was run four ways (outside CI, schematic). The
+default solver took 880 CPU seconds for the operating point and 231 for the
+transient, KLU 224 and 135. Device evaluation then takes nine tenths of the
+time, so the solver is no longer the limit. The pads were driven by PWL
+sources with a point every 10 ps, and ngspice cuts the time step to a tenth
+of the breakpoint spacing after every breakpoint. An XSPICE filesource
+interpolates the same points without breakpoints, and with it the transient
+took 1247 time points instead of 2349 and 83 CPU seconds, 2.1 a bit time.
+Skipping the first plain Newton solve, which always ends on a NaN in an HBT's
+temperature, saved another 46 s of the operating point, but with the bias
+cell's loops the lane runs KLU with a 1 Tohm shunt on every node and without
+that skip (section 8). A largest step of
+6 ps instead of 4 ps saved only 18 % more and was not taken. Source stepping
+in place of gmin stepping failed on the same NaN. The earlier finding that
+KLU needed true gmin stepping no longer holds against the default solver,
+which needs it too.
+
+In the run at typical above the lane's own transient and operating point
+took 636 CPU seconds for 201 bit times, 384 of them in the transient (1.9 a
+bit time), its two front-end runs 227 and the block runs of the model with
+the training about 300, 20 CPU minutes for the bench in all.
