@@ -911,6 +911,31 @@ in place of gmin stepping failed on the same NaN. The earlier finding that
 KLU needed true gmin stepping no longer holds against the default solver,
 which needs it too.
 
+**Lane at every corner.** In the whole CI run of this version (schematic,
+seed 1, 136 bits a corner) the lane gave no wrong bit at any corner. The
+codes trained on the model were within one code of the model's centres (24
+and -26 at typical against 24.95 and -26.42), and the front-end run moved
+them by 4 to 12 codes onto the transistors' centres, (30, -17) at typical,
+(32, -18) at slow, (27, -15) at fast and (27, -15) at cold. The model's
+phase put the latch clock 0.11 to 0.28 UI early at every corner, and the
+clock that the lane used sat up to 0.076 UI (slow) from one comparator's eye
+centre. The model's sub-eyes at the limiting-amplifier inputs were 20 to
+57 % taller than the transistors'. The slow corner's smaller sub-eye there
+came to 15.4 mV, against 6.2 mV with the plain-mirror bias, and the largest
+HBT VCE to 1.358 V (fast). The whole run took 205.9 CPU minutes.
+
+**Crossed corners, first runs.** The short benches were run once outside CI
+(``signoff sim`` with a private configuration, schematic) at three crossed
+corners: fast devices at 125 C and low supplies, slow devices at 125 C with
+bcs passives, and fast devices at -40 C with wcs passives. The start-up,
+code-step and latch benches met their rows at all three (V_ref within 1e-7 %,
+settling 2.6 to 3.6 ns, latch tail VDS at least 1.32 V and HBT VCE at most
+1.12 V), the CMOS tree passed 288 bits at the first, and the threshold-stage
+bandwidth at the first was 36.7 GHz with a 4.0 % spread. The stress bench had
+not finished after its 5 minutes at any of the three, on a machine loaded
+with a CI run, and the other runs were stopped to leave that run its cores.
+Those cases stay open.
+
 In the run at typical above the lane's own transient and operating point
 took 636 CPU seconds for 201 bit times, 384 of them in the transient (1.9 a
 bit time), its two front-end runs 227 and the block runs of the model with

@@ -36,47 +36,58 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of this version, seed 1, on the first-cut transistor blocks with estimated
-wire loads (the schematic), except where the bench column says model. Nothing
-is drawn or extracted yet. The lane's bit counts are bits compared in one
-transient run, which proves no error rate.
+of this version (seed 1), on the transistor blocks with estimated wire loads
+(the schematic), except where the bench column says model. Nothing is drawn
+or extracted yet. The lane's bit counts are bits compared in one transient
+run, which proves no error rate. A rate or width from the model is an
+estimate with the noise and jitter in its row.
 
 | Figure | Limit | Typical | Slow | Fast | Cold | Bench |
 |---|---|---|---|---|---|---|
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB | | | | `channel` (model) |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB | | | | `channel` (model) |
-| Pad sub-eyes before the low-pass, aggressor at its worst (upper, lower) | | 8.4, 10.2 mV | | | | `channel` (model) |
-| Pad-referred sub-eyes behind the front end, aggressor at its worst (upper, lower) | | 30.2, 32.9 mV; 0.26, 0.29 UI | 15.2, 18.9 mV; 0.11, 0.15 UI | 32.8, 34.6 mV; 0.29, 0.30 UI | 22.1, 25.0 mV; 0.21, 0.24 UI | `tools/fit_taps.py --report` (model behind the schematic's AC response, run outside CI) |
-| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 2 / 136 | 0 / 136 | 0 / 136 | `lane` |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 30.8 mV | 6.2 mV | 40.1 mV | 18.9 mV | `lane` |
-| Codes used (upper, lower) | | 30, -17 | 22, -12 | 36, -20 | 27, -15 | `lane` |
-| Latch clock from each eye centre at the latch input (upper, lower) | within 0.05 UI | 0.045, 0.055 UI | 0.020, 0.020 UI | -0.003, -0.013 UI | 0.055, 0.075 UI | `lane` |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.320 V | 1.471 V | 1.226 V | 1.333 V | `lane` |
-| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 37.2 pJ/bit | 34.7 pJ/bit | 39.8 pJ/bit | 34.9 pJ/bit | `lane` |
-| Threshold step at the pads | 1.15 to 1.5 mV | 1.320 mV | 1.811 mV | 0.977 mV | 1.291 mV | `threshold` |
-| Threshold range at the pads | +-140 mV or more | +-169.5 mV | +-232.3 mV | +-125.7 mV | +-165.9 mV | `threshold` |
+| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 30.8 mV | 15.4 mV | 42.9 mV | 18.8 mV | `lane` |
+| Model's sub-eyes at the limiting-amplifier input, same codes and aggressor (upper, lower) | | 48.1, 42.7 mV | 30.5, 24.1 mV | 59.8, 55.5 mV | 32.8, 27.3 mV | `lane` (model) |
+| Model against transistors, worst sub-eye height | 20 % or less | 38.4 % | 56.6 % | 39.2 % | 45.6 % | `lane` |
+| Codes trained on the model (upper, lower) | | 24, -26 | 26, -30 | 22, -24 | 23, -25 | `lane` (model and logic) |
+| Codes used, moved onto the measured sub-eye centres | | 30, -17 | 32, -18 | 27, -15 | 27, -15 | `lane` |
+| Latch clock at the model's phase, from each eye centre (upper, lower) | | -0.138, -0.218 UI | -0.113, -0.273 UI | -0.123, -0.133 UI | -0.148, -0.278 UI | `lane` |
+| Latch clock used, from each eye centre (upper, lower) | within 0.05 UI | 0.046, 0.056 UI | 0.066, 0.076 UI | 0.008, -0.002 UI | 0.060, 0.070 UI | `lane` |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.270 V | 1.203 V | 1.358 V | 1.339 V | `lane` |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 38.95 pJ/bit | 25.24 pJ/bit | 59.30 pJ/bit | 39.61 pJ/bit | `lane` |
+| Sub-eye width at 1e-12 | 0.25 UI or more | 0.144 UI | 0 UI | 0.255 UI | 0.075 UI | `model` (estimate) |
+| Training time, reset release to done | 300 us or less | 43.4 us | 39.7 us | 47.0 us | 39.4 us | `model` (model and logic) |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.80 % | 24.39, 74.71 % | 24.39, 74.73 % | 24.39, 74.80 % | `model` (model and logic) |
+| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.03 | -0.02 | -0.70 | 0.00 | `model` (estimate) |
+| Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` |
+| Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` |
-| Follower current spread over all codes | 1 % or less | 0.013 % | 0.117 % | 0.005 % | 0.016 % | `threshold` |
-| Pads below vcc (own row) | 1.2 to 1.4 V | 1.276 V | 1.272 V | 1.261 V | 1.352 V | `threshold` |
-| Threshold-stage bandwidth, least over codes / spread | 10 GHz or more / 8 % or less at slow | | 32.4 GHz / 0.5 % | | | `tstage` |
+| Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` |
+| Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` |
+| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow | | 29.4 GHz / 1.9 % | | | `tstage` |
+| Threshold settling after a code change (own row) | 6.4 ns or less | | 3.81 ns | | 3.03 ns | `codestep` |
+| V_ref from zero supplies, error after start-up (own row) | 1 % or less | | 1.1e-7 % | | 2.1e-7 % | `startup` |
+| Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less | | 1.211 V | | 1.359 V | `stress` |
 | CMOS tree bits in error / bits compared | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` |
-| CMOS tree worst sampling offset, retiming / first / second 1:2 stage | within 0.15 UI | 0.042 / 0.083 / 0.067 | 0.082 / 0.126 / 0.092 | 0.023 / 0.066 / 0.044 | 0.093 / 0.125 / 0.083 | `cmos_tree` |
-| CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.055 V / 1.226 V | `latch_cold` |
+| CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.036 V / 1.241 V | `latch_cold` |
+| Logic bench failed checks | 0 | 0 | | | | `logic` (RTL on the typical model) |
+| Logic outputs unknown after reset | 0 | 0 | | | | `reset` (RTL) |
 
-The `tstage` bench simulates every eighth code and both ends (33 codes), not
-all 255. At every corner the lane's eight outputs came in the order that the
-logic takes (section 3). At slow the two wrong bits were decided at the
-comparators' flip-flops on sub-eyes of 8.0 and 6.2 mV. At cold the latch
-clock sat 0.075 UI from the lower comparator's eye centre, outside 0.05 UI,
-because the phase is still set from the transistor front end's own run and
-not yet from the model. The lane run at typical took 1745 CPU seconds of
-ngspice for the 201 bit times that it simulates, 8.7 CPU seconds a bit, and
-its centring, operating-point and clock-phase runs 474 CPU seconds more. The
-whole CI run took 218.2 CPU minutes, over the budget of 200. Rows not met,
-and rows and parts not built yet, stand in `signoff/pending` with their
-reasons. `doc/channel_loss.png` shows the channel's loss and crosstalk, and
-`doc/lane_eye.png` and `doc/lane_eye_unfiltered.png` the eyes at the
-limiting-amplifier inputs of the lane at typical in this CI run and of the
+At every corner the lane's eight outputs came in the order that the logic
+takes (section 3). The model's noise at the limiting-amplifier input was
+0.53 to 0.67 mV rms and its jitter 0.11 to 0.14 ps rms, of which 0.1 ps is
+the stated jitter of the bench's clock source. The lane's power follows the
+`ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
+typical at slow and 1.5 times typical at fast. The lane bench took 724 to
+998 CPU seconds for its own transient and operating point (3.6 to 5.0 a bit
+time), 285 to 369 more for its two front-end runs, and about 5 minutes for
+the model's block runs and the training. The whole CI run took 205.9 CPU
+minutes, over the budget of 200. Rows not met, and rows and parts not built
+yet, stand in `signoff/pending` with their reasons. `doc/channel_loss.png`
+shows the channel's loss and crosstalk, and `doc/lane_eye.png` and
+`doc/lane_eye_unfiltered.png` the eyes at the limiting-amplifier inputs of
+the lane at typical in the CI run of the first low-pass version and of the
 first cut without the low-pass (a `signoff sim` run of the first cut).
 
 ## 3. Operation
