@@ -927,14 +927,16 @@ HBT VCE to 1.358 V (fast). The whole run took 205.9 CPU minutes.
 **Crossed corners, first runs.** The short benches were run once outside CI
 (``signoff sim`` with a private configuration, schematic) at three crossed
 corners: fast devices at 125 C and low supplies, slow devices at 125 C with
-bcs passives, and fast devices at -40 C with wcs passives. The start-up,
-code-step and latch benches met their rows at all three (V_ref within 1e-7 %,
-settling 2.6 to 3.6 ns, latch tail VDS at least 1.32 V and HBT VCE at most
-1.12 V), the CMOS tree passed 288 bits at the first, and the threshold-stage
-bandwidth at the first was 36.7 GHz with a 4.0 % spread. The stress bench had
-not finished after its 5 minutes at any of the three, on a machine loaded
-with a CI run, and the other runs were stopped to leave that run its cores.
-Those cases stay open.
+bcs passives, and fast devices at -40 C with wcs passives. The start-up and
+code-step benches met their rows at all three (V_ref within 1e-7 %, settling
+2.6 to 3.6 ns). The latch bench met its rows at the first two (tail VDS at
+least 1.32 V, HBT VCE at most 1.12 V), the CMOS tree passed 288 bits at the
+first, and the threshold-stage bandwidth at the first was 36.7 GHz with a
+4.0 % spread. The stress bench had not finished after its 5 minutes at any
+of the three, on a machine loaded with a CI run. The latch bench at the
+third corner and the CMOS tree and bandwidth benches at the other two were
+stopped unfinished to leave that run its cores. Those cases stay open, and
+the threshold, model and lane benches were not run at the crossed corners.
 
 In the run at typical above the lane's own transient and operating point
 took 636 CPU seconds for 201 bit times, 384 of them in the transient (1.9 a
