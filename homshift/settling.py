@@ -186,18 +186,6 @@ def worst(times):
 # Runs
 # ---------------------------------------------------------------------------
 
-def read(path, names):
-    """Named vectors of one raw file; every name must be there."""
-    try:
-        vectors = spice.read_raw(path)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    missing = [key for key in names if key not in vectors]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    return vectors
-
-
 def code_settling(env, cells, folder):
     """Settling of the threshold after each code change of CHANGES, in seconds.
 
@@ -213,14 +201,14 @@ def code_settling(env, cells, folder):
         raw = f"settle_{name}_op.raw"
         spice.run(deck(env, list(cells), old, new, raw, held=True), folder,
                   name=f"settle_{name}_op")
-        vectors = read(folder / raw, ["v(outp)", "v(outn)"])
+        vectors = spice.read_named(folder / raw, ["v(outp)", "v(outn)"])
         final = float(np.real(vectors["v(outp)"] - vectors["v(outn)"])[0])
 
         # transient across the change
         raw = f"settle_{name}.raw"
         spice.run(deck(env, list(cells), old, new, raw), folder, name=f"settle_{name}")
         wanted = ["time", "v(outp)", "v(outn)"] + [f"v({bit})" for bit in threshold.BITS]
-        vectors = read(folder / raw, wanted)
+        vectors = spice.read_named(folder / raw, wanted)
         time = np.real(vectors["time"])
         output = np.real(vectors["v(outp)"] - vectors["v(outn)"])
         bits = {bit: np.real(vectors[f"v({bit})"]) for bit in threshold.BITS}

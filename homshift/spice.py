@@ -143,6 +143,18 @@ def read_raw(path):
     return {name: body[:, column] for column, name in enumerate(names)}
 
 
+def read_named(path, names):
+    """Named vectors of one raw file; every name must be there."""
+    try:
+        vectors = read_raw(path)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    missing = [key for key in names if key not in vectors]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return vectors
+
+
 def deck_head(title, env, includes=()):
     """Title, corner header, cell netlist and project includes of a bench deck."""
     lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]

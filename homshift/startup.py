@@ -100,30 +100,20 @@ def time_within(time, wave, reference, tolerance=TOLERANCE):
 # Runs
 # ---------------------------------------------------------------------------
 
-def read(path, names):
-    try:
-        vectors = spice.read_raw(path)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from error
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    return vectors
-
-
 def start_up(env, folder):
     """DC V_ref and, for each case, its end error (percent) and time within tolerance (s).
 
     vref_error_pct is the worse end error of the cases.
     """
     spice.run(deck(env, None, "bandgap_op.raw"), folder, name="bandgap_op")
-    reference = float(np.real(read(folder / "bandgap_op.raw", ["v(xbias.vref)"])["v(xbias.vref)"][0]))
+    operating = spice.read_named(folder / "bandgap_op.raw", ["v(xbias.vref)"])
+    reference = float(np.real(operating["v(xbias.vref)"][0]))
     figures = {"vref_v": reference}
     for case in CASES:
         name = case[0]
         raw = f"startup_{name}.raw"
         spice.run(deck(env, case, raw), folder, name=f"startup_{name}")
-        vectors = read(folder / raw, ["time", "v(xbias.vref)"])
+        vectors = spice.read_named(folder / raw, ["time", "v(xbias.vref)"])
         time = np.real(vectors["time"])
         vref = np.real(vectors["v(xbias.vref)"])
         error = end_error_pct(time, vref, reference)

@@ -151,7 +151,7 @@ def test_held_deck_has_no_edges():
 
 def test_read_missing_file_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
-        settling.read(tmp_path / "none.raw", ["v(outp)"])
+        settling.spice.read_named(tmp_path / "none.raw", ["v(outp)"])
 
 
 def test_read_missing_vector_fails(tmp_path):
@@ -160,7 +160,7 @@ def test_read_missing_vector_fails(tmp_path):
               "No. Points: 1", "Variables:", "\t0\tv(outp)\tvoltage"]
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.zeros(1).tobytes())
     with pytest.raises(BenchError, match="lacks v\\(outn\\)"):
-        settling.read(path, ["v(outp)", "v(outn)"])
+        settling.spice.read_named(path, ["v(outp)", "v(outn)"])
 
 
 def test_pad_between_the_codes():
