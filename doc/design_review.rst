@@ -196,11 +196,14 @@ each case with what covers it now or the bench and row that will.
        limiting-amplifier input, and all three wrong bits at typical were
        decided there.
      - degrades prbs_errors
-     - The lane uses the codes that the logic trains on the model built
-       from the same corner's block runs.
-     - The lane prints the trained codes, the model's centres and the
-       centres measured at the limiting-amplifier inputs, and puts each
-       wrong decision down to threshold, sampling phase or latch.
+     - The logic trains the codes on the model built from the same corner's
+       block runs. The model's centres still miss the transistors' by 4 to
+       12 codes, so a front-end run moves the trained codes onto the sub-eye
+       centres that it measures at the limiting-amplifier inputs.
+     - The lane prints the trained codes, the model's centres, the centres
+       measured at the trained codes and the codes used, and puts each
+       wrong decision down to threshold, sampling phase or latch. Row
+       model_agreement is listed as pending.
    * - 13
      - The clock phase came from the lane's own transistor eye, which is
        closed at slow (-0.232 UI from the eye centre at slow, -0.113 UI at
@@ -208,8 +211,10 @@ each case with what covers it now or the bench and row that will.
      - blocks prbs_errors at slow
      - Phase from the model's eye centre less the measured clock-path delay.
      - The project's own row clock_offset on the lane's
-       ``clock_offset_ui`` at every corner. The lane prints both
-       comparators' offsets from the clock.
+       ``clock_offset_ui`` at every corner (listed as pending). The model's
+       phase still puts the clock 0.11 to 0.28 UI early, so a front-end
+       run moves it onto the eye centres, and the lane prints both the
+       model's and the final offsets.
    * - 14
      - rppd and cap_cmim still move the filter poles 0.80 to 1.23 times, and
        taps fitted at typical leave 0.18 UI at fast.
