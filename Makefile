@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref bathtub clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -40,6 +40,11 @@ channel:
 # the transmitter's taps, fitted behind the transistor front end at the fast corner
 taps:
 	$(PYTHON) tools/fit_taps.py
+
+# after `make model`
+bathtub:
+	$(PYTHON) tools/plot_bathtub.py build/signoff/homshift.sim.model/spec/model/typical/blocks.json \
+		--title "model bathtub, typical, block figures of a signoff sim run (schematic)"
 
 # after `make lane`
 eye:

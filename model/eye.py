@@ -6,7 +6,7 @@ import itertools
 import math
 
 import numpy as np
-from scipy.special import erfcinv
+from scipy.special import erfcinv, log_ndtr
 
 from model import transmitter
 from model.transmitter import PRBS_PERIOD, SWING_OPEN, UNIT_INTERVAL
@@ -154,6 +154,44 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
         result[f"{name}_height_v"] = height
         result[f"{name}_width_ui"] = width
         result[f"{name}_setting"] = setting
+    return result
+
+
+def bathtub(time, victim, crosstalk, taps, setting, noise, step=1e-12, state=0x7F,
+            unit=UNIT_INTERVAL):
+    """Estimated log10 error rate of each sub-eye against the sampling instant.
+
+    The aggressor stays at one setting (shift, polarity, phase in UI). Each
+    threshold is fixed at the middle of its sub-eye at the instant where that
+    sub-eye is tallest, and at every instant the error rate is that of the
+    worst upper and worst lower level against it, each with Gaussian noise of
+    the given rms, averaged over the two. Returns the instants (s, over two UI
+    from one UI before the victim's pulse peak, as openings) and the log10
+    rates of both sub-eyes.
+    """
+    if not noise > 0:
+        raise ValueError(f"the noise {noise!r} must be positive")
+    shift, polarity, phase = setting
+    if polarity not in (1, -1) or not 0 <= shift < PRBS_PERIOD or not 0 <= phase < 1:
+        raise ValueError(f"{setting!r} is no aggressor setting (shift, polarity, phase)")
+    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
+    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
+    coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
+    symbols = 2.0 * coded - 1.0
+    level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
+
+    peak = time[np.argmax(shaped)]
+    instants = peak - unit + np.arange(0.0, 2 * unit, step)
+    received = _periodic_samples(time, shaped, instants, symbols, unit)
+    added = _periodic_samples(time, coupled, instants - phase * unit, symbols, unit)
+    received = received + polarity * np.roll(added, shift, axis=1)
+    result = {"instants": instants}
+    for name, (top, bottom) in zip(("upper", "lower"), transmitter.sub_eyes(received, level)):
+        best = int(np.argmax(top - bottom))
+        threshold = (top[best] + bottom[best]) / 2
+        tails = np.logaddexp(log_ndtr(-(top - threshold) / noise),
+                             log_ndtr(-(threshold - bottom) / noise)) - math.log(2.0)
+        result[name] = tails / math.log(10.0)
     return result
 
 

@@ -92,3 +92,46 @@ def test_measured_response_is_normalised_and_cut_above_its_range():
 def test_measured_response_rejects_garbled_input(frequency, response):
     with pytest.raises(ValueError):
         eye.measured(frequency, response)
+
+
+# ---------------------------------------------------------------------------
+# Bathtub
+# ---------------------------------------------------------------------------
+
+def test_bathtub_known_answer_and_noise_scaling():
+    victim = rectangle(0.0, 2 * UNIT_INTERVAL, 0.05)
+    quiet = np.zeros_like(TIME)
+    # sub-eye 80 mV, so the threshold lies 40 mV from either level
+    narrow = eye.bathtub(TIME, victim, quiet, UNITY, (5, 1, 0.0), 4e-3, step=5e-12)
+    wide = eye.bathtub(TIME, victim, quiet, UNITY, (5, 1, 0.0), 8e-3, step=5e-12)
+    assert narrow["upper"].min() == pytest.approx(np.log10(7.6199e-24), abs=0.01)
+    assert wide["upper"].min() == pytest.approx(np.log10(2.8665e-7), abs=0.01)
+    assert narrow["lower"].min() == pytest.approx(narrow["upper"].min(), abs=1e-9)
+
+
+def test_bathtub_crosstalk_closes_the_sub_eye():
+    victim = rectangle(0.0, 2 * UNIT_INTERVAL, 0.05)
+    crosstalk = rectangle(0.0, UNIT_INTERVAL, 0.01)
+    # 16 mV of closing leaves 32 mV either side of the threshold
+    for polarity in (1, -1):
+        result = eye.bathtub(TIME, victim, crosstalk, UNITY, (5, polarity, 0.0), 4e-3, step=5e-12)
+        assert result["upper"].min() == pytest.approx(np.log10(6.2210e-16), abs=0.01)
+
+
+def test_bathtub_is_lowest_at_the_tallest_instant_and_rises_either_side():
+    victim = rectangle(0.0, 2 * UNIT_INTERVAL, 0.05)
+    ramp = np.convolve(victim, np.ones(200) / 200)[:TIME.size]
+    result = eye.bathtub(TIME, ramp, np.zeros_like(TIME), UNITY, (5, 1, 0.0), 4e-3, step=2e-12)
+    best = int(np.argmin(result["upper"]))
+    assert 0 < best < result["instants"].size - 1
+    assert result["upper"][0] > result["upper"][best] + 1
+    assert result["upper"][-1] > result["upper"][best] + 1
+
+
+def test_bathtub_refuses_bad_noise_and_settings():
+    victim = rectangle(0.0, 2 * UNIT_INTERVAL, 0.05)
+    quiet = np.zeros_like(TIME)
+    for noise, setting in ((0.0, (5, 1, 0.0)), (1e-3, (5, 0, 0.0)), (1e-3, (127, 1, 0.0)),
+                           (1e-3, (5, 1, 1.0))):
+        with pytest.raises(ValueError):
+            eye.bathtub(TIME, victim, quiet, UNITY, setting, noise)

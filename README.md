@@ -89,6 +89,10 @@ shows the channel's loss and crosstalk, and `doc/lane_eye.png` and
 `doc/lane_eye_unfiltered.png` the eyes at the limiting-amplifier inputs of
 the lane at typical in the CI run of the first low-pass version and of the
 first cut without the low-pass (a `signoff sim` run of the first cut).
+`doc/model_bathtub.png` is the model's estimated error rate of both sub-eyes
+against the sampling instant at typical, from the block figures of this CI
+run, with the aggressor at its worst setting and the noise but not the
+jitter (`tools/plot_bathtub.py`, run outside CI).
 
 ## 3. Operation
 
