@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref bathtub clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -45,6 +45,11 @@ taps:
 bathtub:
 	$(PYTHON) tools/plot_bathtub.py build/signoff/homshift.sim.model/spec/model/typical/blocks.json \
 		--title "model bathtub, typical, block figures of a signoff sim run (schematic)"
+
+# after `make model`
+training:
+	$(PYTHON) tools/plot_training.py build/signoff/homshift.sim.model/spec/model/typical/blocks.json \
+		--title "logic trained on the model, typical, block figures of a signoff sim run (schematic)"
 
 # after `make lane`
 eye:

@@ -137,8 +137,9 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
     The result holds the trained codes, the status flags, training_words and
     training_us from the logic's own count, the mark densities and errored
     words that the logic counts over its free-running window after training,
-    the words whose word[63:0] differed from the bits sent, and the model's
-    sub-eye centres.
+    the words whose word[63:0] differed from the bits sent, the model's
+    sub-eye centres, and the trace of both codes as [word, upper, lower] at
+    each change, words counted from reset release.
     """
     figures = link_figures(blocks_json_path)
     job = training_job("train", seed, swing, stuck, monitor_phase, density=True,
@@ -160,6 +161,7 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
         "order_errors": result["order_errors"],
         "minus_zero": result["minus_zero"],
         "skip_words": figures["skip"],
+        "trace": result["trace"],
     }
 
 

@@ -66,6 +66,7 @@ class Lane:
         self.check_order = True
         self.order_errors = 0
         self.minus_zero = 0
+        self.trace = []
 
     @property
     def done(self):
@@ -91,6 +92,8 @@ class Lane:
         dut = self.dut
         self.pins = dut.pins.value.to_unsigned()
         upper, lower = self.codes()
+        if self.released is not None and (not self.trace or self.trace[-1][1:] != [upper, lower]):
+            self.trace.append([self.words - self.released, upper, lower])
         if self.check_order and self.running() and dut.word.value.to_unsigned() != self.previous:
             self.order_errors += 1
 
@@ -159,6 +162,7 @@ async def training(lane, blocks, job):
     result = {"name": job["name"], "centre": link.centre_codes()}
 
     await lane.reset()
+    lane.trace = []
     if job.get("reset_at") is not None:
         await lane.steps(job["reset_at"])
         result["reset_state"] = {"done": int(lane.done), "fail": int(lane.fail)}
@@ -169,6 +173,7 @@ async def training(lane, blocks, job):
     result["done_pin"] = int(lane.done)
     result["fail_pin"] = int(lane.fail)
     result["pins"] = [lane.pins >> 8 & 0xFF, lane.pins & 0xFF]
+    result["trace"] = lane.trace
 
     result["status"] = status_flags(await lane.read(STATUS))
     result["code_upper"] = words.from_sign_magnitude(await lane.read(CODE_UPPER))

@@ -92,7 +92,9 @@ first cut without the low-pass (a `signoff sim` run of the first cut).
 `doc/model_bathtub.png` is the model's estimated error rate of both sub-eyes
 against the sampling instant at typical, from the block figures of this CI
 run, with the aggressor at its worst setting and the noise but not the
-jitter (`tools/plot_bathtub.py`, run outside CI).
+jitter (`tools/plot_bathtub.py`, run outside CI), and
+`doc/training_trace.png` both codes while the logic trains on that model
+(seed 1, `tools/plot_training.py`, run outside CI).
 
 ## 3. Operation
 
