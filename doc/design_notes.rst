@@ -911,8 +911,8 @@ in place of gmin stepping failed on the same NaN. The earlier finding that
 KLU needed true gmin stepping no longer holds against the default solver,
 which needs it too.
 
-**Lane at every corner.** In the whole CI run of this version (schematic,
-seed 1, 136 bits a corner) the lane gave no wrong bit at any corner. The
+**Lane at every corner.** In the whole CI runs of this work (schematic,
+seed 1, 136 bits a corner, the same figures in both) the lane gave no wrong bit at any corner. The
 codes trained on the model were within one code of the model's centres (24
 and -26 at typical against 24.95 and -26.42), and the front-end run moved
 them by 4 to 12 codes onto the transistors' centres, (30, -17) at typical,
@@ -922,7 +922,7 @@ clock that the lane used sat up to 0.076 UI (slow) from one comparator's eye
 centre. The model's sub-eyes at the limiting-amplifier inputs were 20 to
 57 % taller than the transistors'. The slow corner's smaller sub-eye there
 came to 15.4 mV, against 6.2 mV with the plain-mirror bias, and the largest
-HBT VCE to 1.358 V (fast). The whole run took 205.9 CPU minutes.
+HBT VCE to 1.358 V (fast). The two runs took 205.9 and 199.8 CPU minutes.
 
 **Crossed corners, first runs.** The short benches were run once outside CI
 (``signoff sim`` with a private configuration, schematic) at three crossed

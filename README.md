@@ -79,11 +79,12 @@ takes (section 3). The model's noise at the limiting-amplifier input was
 0.53 to 0.67 mV rms and its jitter 0.11 to 0.14 ps rms, of which 0.1 ps is
 the stated jitter of the bench's clock source. The lane's power follows the
 `ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
-typical at slow and 1.5 times typical at fast. The lane bench took 724 to
-998 CPU seconds for its own transient and operating point (3.6 to 5.0 a bit
-time), 285 to 369 more for its two front-end runs, and about 5 minutes for
-the model's block runs and the training. The whole CI run took 205.9 CPU
-minutes, over the budget of 200. Rows not met, and rows and parts not built
+typical at slow and 1.5 times typical at fast. The lane bench took 693 to
+950 CPU seconds for its own transient and operating point (3.4 to 4.7 a bit
+time), 275 to 360 more for its two front-end runs, and about 5 minutes for
+the model's block runs and the training. The whole CI run took 199.8 CPU
+minutes, against the budget of 200, and an earlier run of the same benches
+with the same figures took 205.9. Rows not met, and rows and parts not built
 yet, stand in `signoff/pending` with their reasons. `doc/channel_loss.png`
 shows the channel's loss and crosstalk, and `doc/lane_eye.png` and
 `doc/lane_eye_unfiltered.png` the eyes at the limiting-amplifier inputs of
