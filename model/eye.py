@@ -96,6 +96,22 @@ def _run_width(open_mask, centre):
     return width
 
 
+def _streams(time, victim, crosstalk, taps, step, state, unit):
+    """Both lanes through the FFE, and the victim's precoded PRBS7 sampled at every instant.
+
+    The instants span two UI from one UI before the victim's pulse peak.
+    """
+    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
+    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
+    coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
+    symbols = 2.0 * coded - 1.0
+    level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
+    peak = time[np.argmax(shaped)]
+    instants = peak - unit + np.arange(0.0, 2 * unit, step)
+    received = _periodic_samples(time, shaped, instants, symbols, unit)
+    return coupled, symbols, level, instants, received
+
+
 def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
              clearance=CLEARANCE, state=0x7F, unit=UNIT_INTERVAL):
     """Worst sub-eye heights and widths over every fixed aggressor setting.
@@ -111,15 +127,8 @@ def openings(time, victim, crosstalk, taps, step=1e-12, phase_step=2e-12,
     """
     if len(taps) != 3:
         raise ValueError("the FFE has three taps")
-    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
-    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
-    coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
-    symbols = 2.0 * coded - 1.0
-    level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
-
-    peak = time[np.argmax(shaped)]
-    instants = peak - unit + np.arange(0.0, 2 * unit, step)
-    received = _periodic_samples(time, shaped, instants, symbols, unit)
+    coupled, symbols, level, instants, received = _streams(time, victim, crosstalk, taps, step,
+                                                           state, unit)
     index = np.arange(PRBS_PERIOD)
     circulant = (index[None, :] - index[:, None]) % PRBS_PERIOD
 
@@ -174,15 +183,8 @@ def bathtub(time, victim, crosstalk, taps, setting, noise, step=1e-12, state=0x7
     shift, polarity, phase = setting
     if polarity not in (1, -1) or not 0 <= shift < PRBS_PERIOD or not 0 <= phase < 1:
         raise ValueError(f"{setting!r} is no aggressor setting (shift, polarity, phase)")
-    shaped = transmitter.equalised(time, victim, taps, unit) * SWING_OPEN / 2
-    coupled = transmitter.equalised(time, crosstalk, taps, unit) * SWING_OPEN / 2
-    coded = transmitter.precode(transmitter.prbs7(PRBS_PERIOD, state))
-    symbols = 2.0 * coded - 1.0
-    level = np.asarray(transmitter.duobinary(coded, previous=int(coded[-1])))
-
-    peak = time[np.argmax(shaped)]
-    instants = peak - unit + np.arange(0.0, 2 * unit, step)
-    received = _periodic_samples(time, shaped, instants, symbols, unit)
+    coupled, symbols, level, instants, received = _streams(time, victim, crosstalk, taps, step,
+                                                           state, unit)
     added = _periodic_samples(time, coupled, instants - phase * unit, symbols, unit)
     received = received + polarity * np.roll(added, shift, axis=1)
     result = {"instants": instants}
