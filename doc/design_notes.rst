@@ -473,8 +473,9 @@ With ``iref`` at 45 and 55 uA the step at typical moved by -0.25 % and
 +0.24 % (``make step_vs_iref``, outside CI). In the start-up runs V_ref came
 within 1 % 1.07 us (slow) and 1.34 us (cold) after the supplies started to
 rise, and 0.41 and 0.15 us after ``iref`` when it arrived 1 us late. The
-bias cell draws 4.15 mA at typical against 3 mA planned, and the level
-shifters about 1 mA a stage more.
+bias cell draws 4.15 mA at typical against 3 mA planned (block bench
+``benches/blocks/bias.py``, schematic, outside CI), and the level shifters
+about 1 mA a stage more.
 
 **Step followed rsil.** The plain mirror gave 1.815 mV at slow and 0.978 mV
 at fast. The replica loop gives 1.286 to 1.347 mV.
