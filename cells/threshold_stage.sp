@@ -53,10 +53,14 @@ Xccn   vcc  cfn       cap_cmim w=25.8u l=25.8u
 * 80 ohm: R_shift x I0 = 168 mV, w=6u for 4.2 mA at full code
 Xrsp   ep   fp   vss  rsil w=6u l=67.5u
 Xrsn   en   fn   vss  rsil w=6u l=67.5u
-* 1 pF bypass, bottom plate on E so its plate capacitance loads the follower
-* rather than the pair input
-Xcsp   fp   ep        cap_cmim w=25.8u l=25.8u
-Xcsn   fn   en        cap_cmim w=25.8u l=25.8u
+* 3 pF bypass against about 110 fF at F, from the pair base, the switch
+* drains and the cascode drains behind every switch that is on. The divider
+* they make with R_shift dips 4 % between 1 and 2 GHz at typical, where 1 pF
+* dipped 10 % near 3 GHz. A larger bypass slows a code change by about 0.5 ns
+* a pF at slow. Bottom plate on E so its plate capacitance loads the follower
+* rather than the pair input.
+Xcsp   fp   ep        cap_cmim w=44.7u l=44.7u
+Xcsn   fn   en        cap_cmim w=44.7u l=44.7u
 
 * pair input wires
 * about 50 um of Metal3 from each shift resistor to the pair
