@@ -80,6 +80,17 @@ Xqin   cin  fn   dn   vss  npn13G2 Nx=1
 * 178 ohm emitter to emitter: gain 2 x 133 / (178 + 2 x (17 + 28.5)) = 1.0
 Xrdg   dp   dn   vss  rsil w=2u l=50u
 
+* peaking
+* 0.41 kohm and 0.39 pF in series across the degeneration raise the pair's
+* gain by about 20 % between 0.3 and 2 GHz, so the stage sits 1.0 dB (typical)
+* and 1.1 dB (slow) above its 100 MHz gain from 2 to 5 GHz. The lift makes up
+* the followers' droop into the DAC capacitance on E and part of the input
+* buffer's low-pass, which the slow corner's sub-eye width needs. rsil and
+* cap_cmim, as R_shift and its bypass.
+Xrpp   dp   pkp  vss  rsil w=0.5u l=14.6u
+Xcpk   pkp  pkn       cap_cmim w=16.1u l=16.1u
+Xrpn   dn   pkn  vss  rsil w=0.5u l=14.6u
+
 * tails
 * split tails keep the degeneration out of the DC path: 1.5 mA each, 10u x 1.5 mA / 50 uA
 Xmtp   dp   ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=30
