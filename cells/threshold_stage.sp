@@ -53,14 +53,10 @@ Xccn   vcc  cfn       cap_cmim w=25.8u l=25.8u
 * 80 ohm: R_shift x I0 = 168 mV, w=6u for 4.2 mA at full code
 Xrsp   ep   fp   vss  rsil w=6u l=67.5u
 Xrsn   en   fn   vss  rsil w=6u l=67.5u
-* 3 pF bypass against about 110 fF at F, from the pair base, the switch
-* drains and the cascode drains behind every switch that is on. The divider
-* they make with R_shift dips 4 % between 1 and 2 GHz at typical, where 1 pF
-* dipped 10 % near 3 GHz. A larger bypass slows a code change by about 0.5 ns
-* a pF at slow. Bottom plate on E so its plate capacitance loads the follower
-* rather than the pair input.
-Xcsp   fp   ep        cap_cmim w=44.7u l=44.7u
-Xcsn   fn   en        cap_cmim w=44.7u l=44.7u
+* 1 pF bypass, bottom plate on E so its plate capacitance loads the follower
+* rather than the pair input
+Xcsp   fp   ep        cap_cmim w=25.8u l=25.8u
+Xcsn   fn   en        cap_cmim w=25.8u l=25.8u
 
 * pair input wires
 * about 50 um of Metal3 from each shift resistor to the pair
@@ -79,17 +75,6 @@ Xqin   cin  fn   dn   vss  npn13G2 Nx=1
 * degeneration
 * 178 ohm emitter to emitter: gain 2 x 133 / (178 + 2 x (17 + 28.5)) = 1.0
 Xrdg   dp   dn   vss  rsil w=2u l=50u
-
-* peaking
-* 0.41 kohm and 0.39 pF in series across the degeneration raise the pair's
-* gain by about 20 % between 0.3 and 2 GHz, so the stage sits 1.0 dB (typical)
-* and 1.1 dB (slow) above its 100 MHz gain from 2 to 5 GHz. The lift makes up
-* the followers' droop into the DAC capacitance on E and part of the input
-* buffer's low-pass, which the slow corner's sub-eye width needs. rsil and
-* cap_cmim, as R_shift and its bypass.
-Xrpp   dp   pkp  vss  rsil w=0.5u l=14.6u
-Xcpk   pkp  pkn       cap_cmim w=16.1u l=16.1u
-Xrpn   dn   pkn  vss  rsil w=0.5u l=14.6u
 
 * tails
 * split tails keep the degeneration out of the DC path: 1.5 mA each, 10u x 1.5 mA / 50 uA
