@@ -33,9 +33,9 @@ STEP        = 1e-12          # output interval of the transient
 MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
-WORDS       = 17             # 8-bit words compared at the converter outputs
-PRE_BITS    = 48             # bits after FIRST_BIT in the clock-phase run
 CENTRE_BITS = 180            # bits after FIRST_BIT in the centring run, past the last one compared
+PREAMBLE    = 2 * transmitter.PRBS_PERIOD  # bits sent ahead of them, in the channel run alone
+WORDS       = 17             # 8-bit words compared at the converter outputs
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
@@ -102,8 +102,13 @@ def wave_file(wave, side, common_mode):
     without breakpoints.
     """
     name = f"pad_{side}.txt"
+
+    # The operating point sets every HBT's temperature, and the thermal time
+    # constant is about 5 ns. The pads start balanced, at the stream's mean,
+    # so the stages start near their average temperature rather than at one
+    # level, and the stream follows from its second point on.
     lines = [f"0 {common_mode:.6f}"] + [f"{time:.5e} {common_mode + value:.6f}"
-                                        for time, value in wave[f"pad_{side}"]]
+                                        for time, value in wave[f"pad_{side}"] if time > 0]
     (Path(wave["folder"]) / name).write_text("\n".join(lines) + "\n")
     return name
 
@@ -317,19 +322,24 @@ def transmission(seed, bits, folder):
     """Channel output, decoded bits, duobinary symbols and pad sampling times of a run.
 
     Both transmitters and the channel run first, into an open far end, with
-    no common mode. The lane deck then drives each pad from that open-circuit
-    voltage behind the channel's 50 ohm port impedance, moved earlier so bit 0
-    arrives at FIRST_ARRIVAL. The receiver's reflection that this leaves out
-    returns only through the channel's far-end reflection, below -30 dB.
+    no common mode. They send PREAMBLE bits ahead of the lane's own, because
+    the channel's tail holds a symbol for hundreds of UI, and a stream begun
+    from a held level leaves the pads 20 mV off at bit 8 and 5 mV off at bit
+    160 while that level dies away. The lane deck then drives each pad from
+    the open-circuit voltage behind the channel's 50 ohm port impedance, from
+    the bit after the preamble on, moved earlier so that bit arrives at
+    FIRST_ARRIVAL. The receiver's reflection that this leaves out returns only
+    through the channel's far-end reflection, below -30 dB.
     """
     fit = transmitter.fixed_fit(taps.TAPS)
-    sent, times = transmitter.sent_bits(seed, bits, TX_START, fit.cursor_time)
-    shift = times[0] - FIRST_ARRIVAL
+    count = PREAMBLE + bits
+    sent, times = transmitter.sent_bits(seed, count, TX_START, fit.cursor_time)
+    shift = times[PREAMBLE] - FIRST_ARRIVAL
     stop = times[-1] + 4e-9
     deck = "\n".join([
         "* homshift lane channel",
         f".include {CHANNEL}",
-        transmitter.lane_sources(seed, bits, fit.taps, TX_START, ("txp", "txn"),
+        transmitter.lane_sources(seed, count, fit.taps, TX_START, ("txp", "txn"),
                                  ("agp", "agn"), common_mode=0.0),
         "xchp txp farp agp aop 0 channel", "xchn txn farn agn aon 0 channel",
         "rfarp farp 0 1g", "rfarn farn 0 1g", "raop aop 0 50", "raon aon 0 50",
@@ -341,14 +351,16 @@ def transmission(seed, bits, folder):
     spice.run(deck, folder, "channel")
     vectors = spice.read_raw(Path(folder) / "channel.raw")
     grid = np.arange(shift, stop, WAVE_STEP)
-    wave = {f"pad_{side}": list(zip(grid - shift + WAVE_STEP,
+    wave = {f"pad_{side}": list(zip(grid - shift,
                                     np.interp(grid, vectors["time"], vectors[f"v(far{side})"])))
             for side in ("p", "n")}
 
-    victim, _ = transmitter.lane_bits(seed, bits)
+    victim, _ = transmitter.lane_bits(seed, count)
     coded = transmitter.precode(victim)
-    wave.update(sent=np.asarray(sent, dtype=np.uint8), times=np.asarray(times) - shift,
-                symbols=coded + np.concatenate([[0], coded[:-1]]), fit=fit, folder=folder)
+    symbols = coded + np.concatenate([[0], coded[:-1]])
+    wave.update(sent=np.asarray(sent[PREAMBLE:], dtype=np.uint8),
+                times=np.asarray(times[PREAMBLE:]) - shift, symbols=symbols[PREAMBLE:], fit=fit,
+                folder=folder)
     return wave
 
 
@@ -374,15 +386,20 @@ def measured_step(vectors, nodes, codes, start):
 
 
 def centred_codes(codes, centres, step):
-    """Codes that move each threshold onto its sub-eye centre.
+    """Nearest codes, within the DAC's range, that put each threshold on its sub-eye centre."""
+    return {name: int(np.clip(round(value), -127, 127))
+            for name, value in transistor_centres(codes, centres, step).items()}
+
+
+def transistor_centres(codes, centres, step):
+    """Codes that would put each threshold on its sub-eye centre, unrounded.
 
     A centre above the threshold (positive) needs a higher threshold, and a
     positive code raises it by one step.
     """
     if not step > 0:
         raise BenchError("the DAC step must be positive")
-    return {name: int(np.clip(codes[name] + round(centres[name] / step), -127, 127))
-            for name in ("upper", "lower")}
+    return {name: codes[name] + centres[name] / step for name in ("upper", "lower")}
 
 
 # ---------------------------------------------------------------------------
@@ -547,20 +564,12 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     return spice.read_raw(raw), cpu
 
 
-def front_end(env, cells, wave, clock_delay, codes, folder, name, bits, guide=None):
-    """A run of the front end alone, to the decoded 5 Gb/s streams.
-
-    guide holds node voltages of a solved operating point that replace the
-    blocks' start values.
-    """
+def front_end(env, cells, wave, clock_delay, codes, folder, name, bits):
+    """A run of the front end alone, to the decoded 5 Gb/s streams."""
     arrival = wave["times"][FIRST_BIT]
     start = start_values(env, cells, folder, codes, "lane_front")
-    if guide is not None:
-        start["nodesets"] = dict(guide)
-    vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
-                            dict(start, stop=arrival + bits * UNIT), {}, folder, name,
-                            "lane_front")
-    return vectors, cpu
+    return simulate(env, cells, wave, clock_delay, codes, dict(start, stop=arrival + bits * UNIT),
+                    {}, folder, name, "lane_front")
 
 
 def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
@@ -581,23 +590,24 @@ def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
     raise BenchError("the aggressor's symbols are not the victim's, shifted")
 
 
-def lane_link(blocks, seed):
-    """The model at the lane's own aggressor setting, for the agreement figure."""
+def lane_blocks(blocks, seed):
+    """The block figures with the aggressor at the lane run's own shift, polarity and phase."""
     chosen = transmitter.setting(seed)
-    return Link(dataclasses.replace(
+    return dataclasses.replace(
         blocks, aggressor_shift=(-chosen.aggressor_shift) % transmitter.PRBS_PERIOD,
-        aggressor_polarity=aggressor_polarity(seed), aggressor_phase_ui=chosen.aggressor_phase))
+        aggressor_polarity=aggressor_polarity(seed), aggressor_phase_ui=chosen.aggressor_phase)
 
 
-def source_offset(link, blocks, fit):
+def source_offset(link, blocks, fit, codes):
     """Clock source's crossing after a bit's cursor time at the pads, in seconds.
 
-    It is the model's eye centre behind the front end, moved on by the
-    amplifier's delay to the latch input and back by the clock path's delay
-    from the source to the latch, measured from the same symbol's cursor time
-    at the pads.
+    It is the model's eye middle behind the front end at the trained codes,
+    moved on by the amplifier's delay to the latch input and back by the
+    clock path's delay from the source to the latch, measured from the same
+    symbol's cursor time at the pads.
     """
-    return link.instant + blocks.amplifier_delay_s - blocks.clock_delay_s - fit.cursor_time
+    return link.eye_middle(codes) + blocks.amplifier_delay_s - blocks.clock_delay_s \
+        - fit.cursor_time
 
 
 def trained_codes(blocks, folder, seed):
@@ -618,39 +628,33 @@ def lane(env, cells, folder):
     folder = Path(folder)
     wave = transmission(seed, BITS, folder)
     arrival = wave["times"][FIRST_BIT]
-    nodes = node_names("lane_front")
+    front_nodes = node_names("lane_front")
 
     # The logic trains both codes on the model built from this corner's block
-    # runs, and the model gives the clock source's phase from its eye centre
-    # less the clock path's delay.
+    # runs, at the aggressor setting that narrows a sub-eye most. The model at
+    # the lane run's own aggressor then gives the clock source's phase from its
+    # eye middle at those codes less the clock path's delay.
     blocks = model_blocks.measure(env, cells, folder / "blocks")
     trained, training = trained_codes(blocks, folder, seed)
-    model = lane_link(blocks, seed)
-    offset = source_offset(model, blocks, wave["fit"])
-    model_delay = (arrival + offset) % (2 * UNIT)
+    model = Link(lane_blocks(blocks, seed))
+    trained_delay = (arrival + source_offset(model, blocks, wave["fit"], trained)) % (2 * UNIT)
 
-    # The model's sub-eye centres and eye centre still miss the transistors'
-    # by several codes and about 0.15 UI, so the lane moves from them onto
-    # what a front-end run measures. Each threshold goes onto its sub-eye
-    # centre at the limiting-amplifier input, at the step measured in the same
-    # run, which covers every bit that the lane compares, because the
-    # channel's slow tail moves the levels with the pattern's running balance.
-    vectors, cpu_centre = front_end(env, cells, wave, model_delay, trained, folder, "centre",
+    # The trained codes still miss the transistors' sub-eye centres by up to
+    # five codes at slow, where a sub-eye is about ten codes tall, so a run of
+    # the front end moves each threshold onto the centre that it measures at
+    # the limiting-amplifier input. The clock follows the model's eye middle
+    # at the moved codes.
+    vectors, cpu_centre = front_end(env, cells, wave, trained_delay, trained, folder, "centre",
                                     CENTRE_BITS)
-    step = measured_step(vectors, nodes, trained, arrival)
-    first_eyes = sub_eyes(vectors, nodes, wave)
-    codes = centred_codes(trained, {name: eye["centre"] for name, eye in first_eyes.items()},
-                          step)
+    step = measured_step(vectors, front_nodes, trained, arrival)
+    measured = {name: eye["centre"] for name, eye in sub_eyes(vectors, front_nodes, wave).items()}
+    centres = transistor_centres(trained, measured, step)
+    codes = centred_codes(trained, measured, step)
+    offset = source_offset(model, blocks, wave["fit"], codes)
+    clock_delay = (arrival + offset) % (2 * UNIT)
 
-    # The latch clock goes onto the middle of the two eye centres, both
-    # measured at the latch inputs in a front-end run at the centred codes.
+    # The whole lane's operating point starts from the front end's own.
     front = front_operating_point(env, cells, wave, codes, folder)
-    vectors, cpu_phase = front_end(env, cells, wave, model_delay, codes, folder, "phase",
-                                   PRE_BITS, front)
-    offsets = clock_offsets(vectors, nodes, eye_centres(vectors, nodes, wave), arrival)
-    middle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets)))) / (2 * np.pi)
-    clock_delay = (model_delay - middle * UNIT) % (2 * UNIT)
-
     hbts = hbt_terminals(cells, "lane")
     start = start_values(env, cells, folder, codes, "lane")
     start["nodesets"].update(lane_nodesets(front))
@@ -672,18 +676,19 @@ def lane(env, cells, folder):
     decided = result["decisions"]
     write_decisions(folder / "decisions.txt", decided)
 
+    lane_centres = model.centre_codes()
     print(f"trained_code_upper = {trained['upper']}")
     print(f"trained_code_lower = {trained['lower']}")
     print(f"model_centre_upper = {training['centre_upper']:.2f}")
     print(f"model_centre_lower = {training['centre_lower']:.2f}")
-    print(f"training_us = {training['training_us']:.2f}")
-    print(f"trained_centre_upper_mv = {first_eyes['upper']['centre'] * 1e3:.2f}")
-    print(f"trained_centre_lower_mv = {first_eyes['lower']['centre'] * 1e3:.2f}")
-    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
+    print(f"model_lane_centre_upper = {lane_centres['upper']:.2f}")
+    print(f"model_lane_centre_lower = {lane_centres['lower']:.2f}")
+    print(f"transistor_centre_upper = {centres['upper']:.2f}")
+    print(f"transistor_centre_lower = {centres['lower']:.2f}")
     print(f"code_upper = {codes['upper']}")
     print(f"code_lower = {codes['lower']}")
-    print(f"model_offset_upper_ui = {offsets[0]:.4f}")
-    print(f"model_offset_lower_ui = {offsets[1]:.4f}")
+    print(f"training_us = {training['training_us']:.2f}")
+    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
     print(f"source_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
@@ -711,7 +716,7 @@ def lane(env, cells, folder):
     print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"front_end_cpu_s = {cpu_centre + cpu_phase:.1f}")
+    print(f"centre_run_cpu_s = {cpu_centre:.1f}")
     return result
 
 

@@ -725,9 +725,15 @@ earlier run. Three decks and the bias's code-step bench make them.
   amplifier's output and at the clock buffer's output. Its transient of a
   pad pattern of two ones and two zeros gives the delay from the pads to the
   latch input and through the limiting amplifier.
-* The threshold deck sweeps the pad difference in DC over nine points
-  around the design threshold of codes -96, 0 and +96 and gives each
+* The threshold deck holds the pads balanced, the mean of a data stream, at
+  codes -32, 0 and +32, and takes each stage's output there and its gain from
+  the pads at 100 MHz. Each threshold is the pad difference at which that
+  output reaches zero at that gain, and a line through the three gives each
   comparator's step and its threshold at code 0.
+* The amplifier deck ramps the pads down through code 0's threshold in 1 ns,
+  once after holding both limiting amplifiers high and once from balanced
+  pads, and the difference between the two inputs at which each output falls
+  is the amplifier's thermal shift.
 * The clock deck drives the 5 GHz clock through 50 ohm with 25 ps edges into
   the clock buffer, loaded by the lane's four flip-flops, two alignment
   latches and first divider, and gives the delay from the source's crossing
@@ -741,14 +747,16 @@ counter register.
 
 The upper comparator decides bit n as::
 
-    d[n] = v(t_c + nT + tau_n) + e_n > theta_0 + Delta * c
+    d[n] = v(t_c + nT + tau_n) + e_n > theta_0 + (2 D - 1) theta_A / G + Delta * c
 
 where v is the pad-referred sample of the victim's precoded PRBS7 through the
 FFE taps, the channel, the measured termination and pad capacitance and the
 measured front-end response, plus that of the aggressor at a fixed shift,
 polarity and phase. tau_n and e_n are Gaussian with the jitter and the noise
 below, and theta_0 and Delta are the measured threshold at code 0 and step of
-the sign-magnitude code c. The lower comparator is alike, and the decoded bit
+the sign-magnitude code c. theta_A is the limiting amplifier's thermal shift,
+G the front end's gain at 100 MHz and D the comparator's share of ones (1/4
+for the upper, 3/4 for the lower). The lower comparator is alike, and the decoded bit
 is the XOR of the two. The sampling instant t_c is where the smaller of the
 victim's two sub-eyes is tallest, and the aggressor takes the setting that
 narrows a sub-eye most. A code presented during word k acts from bit 64k, and
@@ -765,10 +773,11 @@ added in quadrature to a stated source jitter of 0.1 ps rms. The sub-eye
 width at 1e-12 is the worst-case opening of the statistical eye (every fixed
 aggressor shift, polarity and phase) with the threshold held Q times the noise
 clear of both levels, less Q times the jitter on each side, with Q = 7.03. A
-closed eye prints 0. The source phase for the lane is the eye centre at the
-limiting-amplifier input plus the limiting amplifier's delay less the clock
-path's delay, taken after the start of an even symbol at the transmitter and
-modulo 200 ps. The 12.5 Gb/s estimate refits the taps for duobinary by least
+closed eye prints 0. The source phase for the lane is the eye middle at the
+limiting-amplifier input, the mean of the middles of the instants at which
+each sub-eye is open at its comparator's code, plus the limiting amplifier's
+delay less the clock path's delay, taken after the start of an even symbol at
+the transmitter and modulo 200 ps. The 12.5 Gb/s estimate refits the taps for duobinary by least
 squares at 80 ps, scales the aggressor's pulse by 1.94 (the channel's -25.75
 dB at 5 GHz raised to -20 dB), and takes the Gaussian tail beyond half the
 worst sub-eye height at the pad-referred noise, without the jitter.
@@ -846,31 +855,103 @@ shifters the code-step bench found the threshold still 3.2 mV (typical) and
 figure, so the model stopped there. With the faster level shifters the
 threshold settles in 2.7 ns at typical and 3.8 ns at slow.
 
-**Sub-eye width unmet.** The width is met at fast alone. The front end from
-the pads to the limiting-amplifier input passes 1.56 GHz at typical and 1.23
-GHz at slow, against 1.94 and 1.51 GHz for the buffer alone. At code 0 the
-threshold stage's response falls to 0.88 of its 100 MHz value at 3 GHz
-(typical) and comes back to 0.97 at 10 GHz, and the slow tail of that dip
-costs about half the opening. With the
-committed taps and a 3 mV clearance the channel model opens 0.26 and 0.30 UI
-behind the buffer alone at typical, and 0.14 and 0.17 UI behind the buffer and
-the threshold stage. At slow the same figures are 0.14 and 0.18 UI, and 0 and
-0.04 UI. The width row is not met at typical, slow or cold, and no change
-to the front end or the taps has been made here. The cold corner's bench took
-244 CPU seconds, about the 4 minutes planned for a run.
+**Dip in the threshold stage.** The sub-eye width was met at fast alone
+(0.144 UI at typical, 0 at slow and 0.075 at cold in the last whole CI run
+before this change). AC runs of the stage alone at codes 0, +-64 and +-127,
+driven from the input buffer as the ``tstage`` bench drives it and loaded by
+a limiting amplifier with 30 fF a side (``signoff sim``, typical and slow,
+schematic), split its response node by node. At code 0 it fell to 0.885 of
+its 100 MHz value at 3 GHz at typical and to 0.908 at 2 GHz at slow. The
+table below gives each part at typical.
+
+==================================  =======  =======
+Part, ratio to 100 MHz              3 GHz    5 GHz
+==================================  =======  =======
+Follower, E over the input          0.956    0.941
+Shift resistor, F over E            0.904    0.917
+Pair and cascode, output over F     1.024    1.056
+Stage, output over input            0.885    0.911
+==================================  =======  =======
+
+The dip is the divider of the 80 ohm shift resistor and its 1 pF bypass
+against about 110 fF at F. That capacitance is 48 fF with no switch on at F
+and 176 fF with all 254 units there, because each switch that is on hangs
+its cascodes' drains on F. The followers droop into the same DAC capacitance
+on E, and the tails' capacitance lifts the pair above 3 GHz. A 15 pF
+collector-feed bypass cut the followers' collector swing tenfold and left
+the response as it was. The cascode base network and self-heating were not
+varied on their own.
+
+Two attempts at the width followed, each on the schematic through
+``signoff sim``. The first raised the bypass to 3 pF, which leaves a 4 %
+dip between 1 and 2 GHz at typical. A larger one slows a code change, and
+the code-step bench at slow gave 3.81, 4.86, 5.37 and 6.35 ns with 1, 3, 4
+and 6 pF against 6.4 ns. Cascodes in two fingers ran the model's
+pad-pattern transient for over 12 minutes at typical against 17 s, and were
+dropped. With the 3 pF bypass alone the model gave 0.184 UI at typical and
+0.061 at slow. The second added a series rsil and cap_cmim network across
+the degeneration, which lifts the pair's gain above about 0.5 GHz. The
+table below gives the model's sub-eye width with each network (model bench,
+3 pF bypass).
+
+==============================  =======  =======  =======  =======
+Network                         Typical  Slow     Fast     Cold
+==============================  =======  =======  =======  =======
+None                            0.184    0.061    not run  not run
+2.5 kohm, 80 fF                 0.224    0.101    not run  not run
+1.2 kohm, 165 fF                0.264    0.151    0.295    0.215
+0.7 kohm, 0.26 pF               not run  0.211    not run  not run
+0.7 kohm, 0.13 pF               not run  0.191    not run  not run
+0.7 kohm, 0.40 pF               not run  0.201    not run  not run
+0.41 kohm, 0.39 pF              0.334    0.291    0.265    0.305
+==============================  =======  =======  =======  =======
+
+With the last network the stage sat 1.0 dB (typical) and 1.1 dB (slow)
+above its 100 MHz gain from 2 to 5 GHz, the front end passed 1.89 GHz at
+slow, ``tstage`` at slow gave 29.5 GHz least with 0.97 % spread over all 255
+codes, the code-step bench 4.57 ns at slow and the stress bench 1.211 V at
+slow and 1.359 V at cold. The whole lane at slow then stopped 0.8 ns into its
+transient on a time step too small, in the lower limiting amplifier, at the
+divider's reset edge. It stopped there with the peaking network alone and
+with the bypass alone as well, and with the gear method or a tighter
+truncation tolerance. The logic bench at typical trained one of its 20
+seeds 1.07 codes from the model's centre against the case's 1 code. The
+stage was therefore returned to its 1 pF bypass without peaking, and the
+width row stays open with both attempts recorded.
+
+**DC thresholds against a data stream.** The model took each threshold from
+DC sweeps, and at slow it put the lower comparator's sub-eye centre 3.1
+codes further out than the transistor lane found it. Each npn13G2 follows
+its dissipation with a thermal time constant of about 5 ns (the kit's rth
+times cth). In a DC sweep the threshold stage's pair is balanced at the
+crossing, while in a stream it sits at the temperatures of the stream's
+mean, with its pair unbalanced by the threshold. The model now takes the
+thresholds at balanced pads and the gain at 100 MHz, above the thermal
+corner. At slow that gives a step of 1.388 mV against 1.343 mV in DC.
+
+**Limiting amplifier's thermal shift.** The lane's limiting amplifiers
+switched at about +3 mV (upper) and -4 mV (lower) at their inputs at
+typical and slow, read at each output crossing from the lane's waveforms.
+Their pairs switch fully, the upper comparator decides 1 a quarter of the
+time and the lower three quarters, so the side that conducts more runs
+hotter and the threshold moves towards the rarer level. The amplifier deck
+measures the shift after holding the output high (-3.84 mV at slow), and the
+model puts (2 d - 1) times it on each threshold, with d the comparator's
+share of ones. The ramp lets about a tenth of the shift relax, so the
+figure errs low.
 
 11. Lane on the trained codes
 -----------------------------
 
-The lane bench now measures the model's block figures at its corner, trains
-the logic on that model in Icarus and takes the model's source phase, the
-eye centre behind the front end plus the limiting amplifier's delay less the
-clock path's delay. A front-end run on the transistors then starts from the
-trained codes and the model's phase and moves each code onto the sub-eye
-centre that it measures at the limiting-amplifier input, and a second run
-moves the clock onto the middle of the two eye centres at the latch inputs.
-The lane prints how far both moves went, so the model's error is in every
-run.
+The lane bench measures the model's block figures at its corner and trains
+the logic on that model in Icarus, at the aggressor setting that narrows a
+sub-eye most. A front-end run on the transistors starts from the trained
+codes and moves each code onto the sub-eye centre that it measures at the
+limiting-amplifier input. The clock source's phase comes from the model at
+the lane run's own aggressor setting: its eye middle at the moved codes, plus
+the limiting amplifier's delay, less the clock path's delay. The lane prints
+the trained codes, the model's centres, the transistors' centres and both
+comparators' clock offsets, so the model's error is in every run.
 
 **Trained codes and the model's phase missed.** The first lane run on the
 trained codes and the model's phase alone (``signoff sim``, typical,
@@ -893,6 +974,56 @@ transistors' sub-eye heights. The model's phase had put the latch clock
 0.138 and 0.218 UI early. A large-signal front end in the model is the next
 attempt at the agreement row, and until then the clock_offset row and the
 model_agreement row stay open.
+
+**Stream begun from a held level.** The transistors' sub-eyes at the
+limiting-amplifier inputs were 20 to 57 % smaller than the model's, and their
+centres lay 4 to 12 codes above the model's at every corner. The same
+front-end response applied to the lane's own pad waveform gave the
+transistors' sub-eyes within 6 %, so the pads differed, not the front end.
+The transmitters held their first level from time zero, and the channel's
+tail holds a symbol for hundreds of UI, 20 mV of a held level at bit 8 and
+5 mV at bit 160. The lane's pads therefore sat 17 mV above the model's over
+the first 20 bits and 5 mV above it at the end. The pad file also ran 10 ps
+behind the symbol times that the bench aligns on. The channel run now sends
+two PRBS7 periods ahead of the lane's bits, the lane takes the stream from
+the bit after them with its exact times, and at typical (``signoff sim``,
+schematic, seed 1) the pads' sub-eyes after the front-end response came
+within 5 % of the model's with symmetric centres.
+
+**Temperatures at the operating point.** With the stream joined at its
+first sample, the operating point held the pads at that sample's 98 mV, and
+every HBT started at the temperatures of that one level. A run of the front
+end with self-heating off in every npn13G2 (a copy of the centring deck at
+typical, outside CI) left 0.7 mV rms between the transistors and the linear
+model and no offset, against 1.4 mV rms and 4.2 mV of offset with it on.
+The pads now start balanced, the stream's mean, which gave 0.8 mV rms and
+offsets of -1.4 and +2.0 mV, the steady thermal shifts of the two stages
+that section 10 describes.
+
+**Model's phase at the tallest instant.** The model put the clock where the
+smaller sub-eye is tallest, while the clock_offset row measures the clock
+against the middle of each eye at its latch input. At the trained codes the
+model's sub-eyes are open from -8 to +18 ps and from -11 to +28 ps about
+that instant at typical, so their middles lie 5.0 and 8.5 ps later. The
+model now gives the mean of the two middles. With the stream, the balanced
+start and the middle, the lane on the trained codes and the model's phase
+alone gave no wrong bit of 136 at typical (``signoff sim``, schematic, seed
+1), the clock 0.006 and 0.026 UI from the two eye centres, and 8.8 % between
+the model's and the transistors' sub-eye heights.
+
+**Trained codes alone at slow.** The same flow at slow missed 2 bits of 136
+at the lower comparator's sampling phase. The codes trained on the model
+were 24 and -31, where the transistors' centres were 25.86 and -26.14, so
+the lower threshold sat 12.0 mV under its sub-eye centre at the
+limiting-amplifier input, in a sub-eye of 25.7 mV, and its eye centre at the
+latch input lay 0.10 UI after the clock. At the worst aggressor setting the
+model's slow upper sub-eye is under 4 mV at the pads, its comparator's
+errors end the lower comparator's scan, and the scan stopped at -25 on one
+side of a plateau that reaches -21. Trained at the lane run's own aggressor
+setting instead, the logic started the scan 4.7 codes from the lower
+centre, found no clean upper code and ran the upper code to its rail. The
+lane therefore keeps the centring run on the transistors, and the clock now
+follows the model's eye middle at the centred codes without a second run.
 
 **Lane run time with KLU and a file source.** A copy of the lane deck at
 typical from the last whole CI run, cut to 4 ns, was run four ways (outside CI, schematic). The

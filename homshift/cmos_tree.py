@@ -148,6 +148,8 @@ def deck(env, words, seed):
     lines += [f".meas tran ivcc avg i(vvcc) from={window[0]:.4e} to={window[1]:.4e}",
               f".meas tran ivdd avg i(vvdd) from={window[0]:.4e} to={window[1]:.4e}",
               "",
+              "* KLU takes a sixth off the transient, with the same currents to seven figures",
+              ".options klu",
               ".control",
               "set num_threads=1",
               "save " + " ".join(saved_vectors()),

@@ -135,6 +135,7 @@ def run(env, cells, folder) -> dict:
         "offset_upper_mv":          1e3 * levels["offset_upper"],
         "offset_lower_mv":          1e3 * levels["offset_lower"],
         "amplifier_gain_db":        20 * math.log10(front["amplifier_gain"]),
+        "amplifier_thermal_mv":     1e3 * parts["amplifier_thermal"],
         "stretch_log10_ber":        log10_error_rate(stretch_height, pad_noise),
         "stretch_subeye_pad_mv":    1e3 * stretch_height,
         "stretch_fext_scale":       scale,

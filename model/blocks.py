@@ -20,8 +20,7 @@ LEVELS = [ROOT / "lane" / "cml_flipflop.sp"]
 
 IREF          = 50e-6
 AC_CODE       = 0              # both stages at code 0, so the limiting amplifiers sit at balance
-DC_CODES      = (-96, 0, 96)
-DC_POINTS     = 9              # the stage is linear across each window, so crossings interpolate
+ISO_CODES     = (-32, 0, 32)   # near the trained codes, where the stage is linear from the mean
 FLIP_FLOP_PIN = "30f"          # two flip-flop data inputs, 15 fF a side each
 LOW_BAND      = 1e8            # self-heating moves the gain below 100 MHz
 PAD_BAND      = (2e9, 5e9)     # where the pads' capacitance is read
@@ -293,23 +292,41 @@ def front_end(env, cells, folder):
 
 
 # ---------------------------------------------------------------------------
-# Thresholds in DC
+# Thresholds in a data stream
 # ---------------------------------------------------------------------------
 
 def threshold_deck(env, cells):
+    """Operating point at the pads' mean and gain above the thermal corner, at each ISO_CODE.
+
+    Every HBT's temperature follows its dissipation with about 5 ns, so in a
+    data stream a threshold stage sits at the temperatures of the stream's
+    mean, balanced pads, and not at those of its DC threshold, where its pair
+    is balanced instead. The two differ by a few percent of the threshold.
+    """
     head = spice.deck_head("homshift model thresholds", dict(env, netlist=cells))
     body = supplies(env) + "* pad difference, its common mode set by the termination\n"
-    body += "vd padp padn dc 0\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
+    body += "vd padp padn dc 0 ac 1\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
     lines = []
-    for index, code in enumerate(DC_CODES):
+    for index, code in enumerate(ISO_CODES):
         for prefix in ("u", "l"):
             levels = threshold.code_levels(code, env["vdd"])
             lines += [f"alter v{prefix}{name} dc={levels[name]}" for name in CODE_NAMES]
-        low, high = threshold.window(code)
-        increment = (high - low) / (DC_POINTS - 1)
-        lines += [f"dc vd {low:.6f} {high + increment / 2:.6f} {increment:.6f}",
-                  f"write threshold{index}.raw v(padp) v(padn) v(tup) v(tun) v(tlp) v(tln)"]
+        lines += ["op", f"write mean{index}.raw v(tup) v(tun) v(tlp) v(tln)",
+                  f"ac lin 1 {LOW_BAND:.4e} {LOW_BAND:.4e}",
+                  f"write gain{index}.raw v(padp) v(padn) v(tup) v(tun) v(tlp) v(tln)"]
     return head + body + control(lines)
+
+
+def stream_threshold(output, gain):
+    """Pad difference at which a stage's output, output at the pads' mean, reaches zero.
+
+    gain is the stage's gain from the pads above the thermal corner, at which
+    the temperatures hold while the data crosses the threshold.
+    """
+    gain = complex(gain)
+    if not gain.real > 0 or not math.isfinite(gain.real) or not math.isfinite(output):
+        raise BenchError(f"a stage output of {output!r} V at a gain of {gain!r} gives no threshold")
+    return -float(output) / gain.real
 
 
 def line_fit(codes, thresholds):
@@ -325,16 +342,83 @@ def line_fit(codes, thresholds):
 def thresholds(env, cells, folder):
     spice.run(threshold_deck(env, cells), folder, "threshold")
     found = {"upper": [], "lower": []}
-    for index, _ in enumerate(DC_CODES):
-        vectors = vectors_of(Path(folder) / f"threshold{index}.raw",
-                             ["v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
-        pad = differential(vectors, "padp", "padn")
+    for index, _ in enumerate(ISO_CODES):
+        mean = vectors_of(Path(folder) / f"mean{index}.raw", ["v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
+        gain = vectors_of(Path(folder) / f"gain{index}.raw",
+                          ["v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
+        pads = gain["v(padp)"][0] - gain["v(padn)"][0]
         for side, (plus, minus) in (("upper", ("tup", "tun")), ("lower", ("tlp", "tln"))):
-            found[side].append(threshold.zero_crossing(pad, differential(vectors, plus, minus)))
+            output = float(np.real(mean[f"v({plus})"][0] - mean[f"v({minus})"][0]))
+            stage = (gain[f"v({plus})"][0] - gain[f"v({minus})"][0]) / pads
+            found[side].append(stream_threshold(output, stage))
     result = {}
     for side in found:
-        result[f"step_{side}"], result[f"offset_{side}"] = line_fit(DC_CODES, found[side])
+        result[f"step_{side}"], result[f"offset_{side}"] = line_fit(ISO_CODES, found[side])
     return result
+
+
+# ---------------------------------------------------------------------------
+# Limiting amplifier's thermal offset
+# ---------------------------------------------------------------------------
+
+HELD_PAD    = 0.06             # V at the pads, both limiting amplifiers held high
+RAMP_PAD    = 0.025            # V at the pads either side of code 0's threshold
+RAMP_START  = 50e-12
+RAMP_TIME   = 1e-9             # a fifth of the thermal time constant, far above the delays
+
+
+def amplifier_thermal_deck(env, cells, held):
+    """The pads ramped down through code 0's threshold, from held high or from balanced."""
+    head = spice.deck_head("homshift model amplifier offset", dict(env, netlist=cells))
+    start = HELD_PAD if held else 0.0
+    ramp = pwl([(0.0, start), (RAMP_START, RAMP_PAD), (RAMP_START + RAMP_TIME, -RAMP_PAD)])
+    body = supplies(env) + "* pad difference, its common mode set by the termination\n"
+    body += f"vd padp padn dc {start} {ramp}\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
+    return head + body + control([
+        f"tran 1p {RAMP_START + RAMP_TIME:.4e} 0 2p",
+        "write ramp.raw v(tup) v(tun) v(tlp) v(tln) v(lup) v(lun) v(llp) v(lln)",
+    ])
+
+
+def input_at_switch(time, amplifier_in, amplifier_out):
+    """Limiting-amplifier input when its output first falls through zero."""
+    falls = crossings(time, amplifier_out, 0.0, -1)
+    if falls.size == 0:
+        raise BenchError("the limiting amplifier's output never fell through zero on the ramp")
+    return float(np.interp(falls[0], time, amplifier_in))
+
+
+def amplifier_thermal(env, cells, folder):
+    """Shift of the limiting amplifier's threshold after its output has been held high.
+
+    Its input pair switches fully, so the side that conducts runs hotter and
+    its VBE falls with a time constant of about 5 ns. A ramp after the output
+    was held high switches at another input than one from a balanced start,
+    and the two ramps share every delay, so the difference is the thermal
+    shift alone, less the tenth of it that relaxes during the ramp.
+    """
+    switched = {}
+    for held in (True, False):
+        name = "held" if held else "balanced"
+        spice.run(amplifier_thermal_deck(env, cells, held), folder, name)
+        switched[name] = ramp_switches(vectors_of(
+            Path(folder) / "ramp.raw",
+            ["time", "v(tup)", "v(tun)", "v(tlp)", "v(tln)", "v(lup)", "v(lun)", "v(llp)",
+             "v(lln)"]))
+    return thermal_shift(switched["held"], switched["balanced"])
+
+
+def ramp_switches(vectors):
+    """Each limiting amplifier's input when its output falls on the ramp, upper first."""
+    time = np.real(vectors["time"])
+    return [input_at_switch(time, differential(vectors, *inputs), differential(vectors, *outputs))
+            for inputs, outputs in ((("tup", "tun"), ("lup", "lun")),
+                                    (("tlp", "tln"), ("llp", "lln")))]
+
+
+def thermal_shift(held, balanced):
+    """Mean shift of the amplifiers' switching input from a balanced start to a held one."""
+    return float(np.mean([first - second for first, second in zip(held, balanced)]))
 
 
 # ---------------------------------------------------------------------------
@@ -448,6 +532,7 @@ def measure_parts(env, cells, folder):
     folder = spice.prepare(folder)
     front = front_end(env, cells, folder)
     return {"front": front, "threshold": thresholds(env, cells, folder),
+            "amplifier_thermal": amplifier_thermal(env, cells, folder),
             "clock": clock_path(env, cells, folder, front["clock_noise"])}
 
 
@@ -472,6 +557,7 @@ def assemble(env, parts, settle, setting):
         step_upper_v=levels["step_upper"], offset_upper_v=levels["offset_upper"],
         step_lower_v=levels["step_lower"], offset_lower_v=levels["offset_lower"],
         amplifier_gain=front["amplifier_gain"], amplifier_delay_s=front["amplifier_delay"],
+        amplifier_thermal_v=parts["amplifier_thermal"],
         noise_v_rms=front["noise"], clock_jitter_s_rms=clock["clock_jitter"],
         source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=clock["clock_delay"],
         data_delay_s=front["data_delay"], settle_s=settle, latency_words=LATENCY_WORDS,

@@ -16,6 +16,11 @@ WORD_BITS = 64
 CODE_LIMIT = 127
 SIDES = ("upper", "lower")
 
+# Share of decisions that are 1 at each comparator, from the duobinary levels'
+# probabilities of 1/4, 1/2 and 1/4, which sets how far its limiting
+# amplifier's input pair runs hotter on one side
+DUTY = {"upper": 0.25, "lower": 0.75}
+
 # The monitor sampler is one CMOS flip-flop on the word clock, read by the
 # logic on the next edge, so its decision reaches the logic one word after
 # the bit it shows.
@@ -49,6 +54,7 @@ class Blocks:
     offset_lower_v:      float
     amplifier_gain:      float     # limiting amplifier, DC, V/V
     amplifier_delay_s:   float     # limiting-amplifier input to latch input
+    amplifier_thermal_v: float     # its threshold's shift after its output was held high
     noise_v_rms:         float     # at the limiting-amplifier input
     clock_jitter_s_rms:  float     # clock path, from its own noise
     source_jitter_s_rms: float     # stated for the 5 GHz source
@@ -141,10 +147,15 @@ class Blocks:
         return math.hypot(self.clock_jitter_s_rms, self.source_jitter_s_rms)
 
     def threshold(self, side, code):
-        """Pad-referred threshold of one comparator at a code (sign-magnitude DAC)."""
+        """Pad-referred threshold of one comparator at a code (sign-magnitude DAC).
+
+        It holds the limiting amplifier's thermal shift at the comparator's
+        share of ones, which moves the threshold towards its rarer level.
+        """
         step = getattr(self, f"step_{side}_v")
         offset = getattr(self, f"offset_{side}_v")
-        return offset + step * np.asarray(code, dtype=float)
+        thermal = (2 * DUTY[side] - 1) * self.amplifier_thermal_v / self.front_gain
+        return offset + thermal + step * np.asarray(code, dtype=float)
 
 
 # ---------------------------------------------------------------------------
@@ -175,6 +186,19 @@ def eye_centre(time, shaped, symbols, level, unit, step=1e-12):
     (upper_top, upper_bottom), (lower_top, lower_bottom) = transmitter.sub_eyes(samples, level)
     smaller = np.minimum(upper_top - upper_bottom, lower_top - lower_bottom)
     return float(instants[np.argmax(smaller)])
+
+
+def longest_run(mask):
+    """First and last index of the longest run of True, the earliest of equal ones, or None."""
+    best, start = None, None
+    for index, value in enumerate(list(mask) + [False]):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if best is None or index - 1 - start > best[1] - best[0]:
+                best = (start, index - 1)
+            start = None
+    return best
 
 
 def sign_magnitude(code):
@@ -244,19 +268,13 @@ class Link:
         # one PRBS period of samples at the sampling instant, and their slopes
         self.data, symbols, self.level = victim_symbols()
         self.instant = eye_centre(time, shaped, symbols, self.level, unit)
+        self._pulses = (time, shaped, coupled, symbols)
         delta = 0.5e-12
-        lag = blocks.aggressor_phase_ui * unit
-        self.victim = periodic_values(time, shaped, self.instant, symbols, unit)
-        self.victim_slope = (periodic_values(time, shaped, self.instant + delta, symbols, unit)
-                             - periodic_values(time, shaped, self.instant - delta, symbols,
-                                               unit)) / (2 * delta)
-        aggressor = periodic_values(time, coupled, self.instant - lag, symbols, unit)
-        aggressor_slope = (periodic_values(time, coupled, self.instant - lag + delta, symbols, unit)
-                           - periodic_values(time, coupled, self.instant - lag - delta, symbols,
-                                             unit)) / (2 * delta)
-        sign = blocks.aggressor_polarity
-        self.aggressor = sign * np.roll(aggressor, blocks.aggressor_shift)
-        self.aggressor_slope = sign * np.roll(aggressor_slope, blocks.aggressor_shift)
+        self.victim, self.aggressor = self._received(self.instant)
+        later, later_aggressor = self._received(self.instant + delta)
+        earlier, earlier_aggressor = self._received(self.instant - delta)
+        self.victim_slope = (later - earlier) / (2 * delta)
+        self.aggressor_slope = (later_aggressor - earlier_aggressor) / (2 * delta)
 
         # decisions made before the first word, at code 0
         self.bit = -self.latency_bits
@@ -267,6 +285,15 @@ class Link:
         if self.latency_bits:
             self._decide(self.latency_bits)
         self.words = 0
+
+    def _received(self, instant):
+        """Victim and aggressor samples of one PRBS period, both sampled at instant."""
+        time, shaped, coupled, symbols = self._pulses
+        lag = self.blocks.aggressor_phase_ui * self.unit
+        victim = periodic_values(time, shaped, instant, symbols, self.unit)
+        aggressor = periodic_values(time, coupled, instant - lag, symbols, self.unit)
+        sign = self.blocks.aggressor_polarity
+        return victim, sign * np.roll(aggressor, self.blocks.aggressor_shift)
 
     # -----------------------------------------------------------------------
     # Sub-eye centres
@@ -284,9 +311,34 @@ class Link:
         centres = {}
         for side, (top, bottom) in self.sub_eye_levels().items():
             step = getattr(self.blocks, f"step_{side}_v")
-            offset = getattr(self.blocks, f"offset_{side}_v")
-            centres[side] = ((top + bottom) / 2 - offset) / step
+            centres[side] = ((top + bottom) / 2 - self.blocks.threshold(side, 0)) / step
         return centres
+
+    def eye_middle(self, codes, step=1e-12):
+        """Sampling instant midway across both sub-eyes at the comparators' thresholds.
+
+        A sub-eye is open at an instant where all its higher level lies above
+        its comparator's threshold and all its lower level below, aggressor on.
+        The middle of each one's longest open run of instants within half a UI
+        of the model's own instant is taken, and one clock serves both
+        comparators, so the two middles are averaged.
+        """
+        instants = self.instant + np.arange(-self.unit / 2, self.unit / 2, step)
+        clearance = {side: [] for side in SIDES}
+        for instant in instants:
+            victim, aggressor = self._received(instant)
+            received = self.swing * victim + aggressor
+            for side, (high, low) in (("upper", (1, 0)), ("lower", (0, -1))):
+                threshold = self.blocks.threshold(side, sign_magnitude(codes[side]))
+                clearance[side].append(min(received[self.level == high].min() - threshold,
+                                           threshold - received[self.level == low].max()))
+        middles = []
+        for side in SIDES:
+            run = longest_run(np.array(clearance[side]) > 0)
+            if run is None:
+                raise BlockError(f"the {side} sub-eye is closed at code {codes[side]}")
+            middles.append((instants[run[0]] + instants[run[1]]) / 2)
+        return float(np.mean(middles))
 
     # -----------------------------------------------------------------------
     # Bit by bit

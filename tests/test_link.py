@@ -75,16 +75,22 @@ def test_measured_step_rejects_equal_codes_and_a_wrong_sign():
         link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 20e-9)
 
 
-def test_centred_codes_move_towards_each_centre():
+def test_centred_codes_round_and_hold_the_range():
     codes = {"upper": 38, "lower": -38}
-    moved = link.centred_codes(codes, {"upper": 0.026, "lower": -0.013}, 2.6e-3)
-    assert moved == {"upper": 48, "lower": -43}
-    moved = link.centred_codes(codes, {"upper": -0.013, "lower": 0.026}, 2.6e-3)
-    assert moved == {"upper": 33, "lower": -28}
+    assert link.centred_codes(codes, {"upper": 0.0261, "lower": -0.0129}, 2.6e-3) == \
+        {"upper": 48, "lower": -43}
     assert link.centred_codes(codes, {"upper": 1.0, "lower": -1.0}, 2.6e-3) == \
         {"upper": 127, "lower": -127}
+
+
+def test_transistor_centres_move_towards_each_centre():
+    codes = {"upper": 38, "lower": -38}
+    moved = link.transistor_centres(codes, {"upper": 0.026, "lower": -0.013}, 2.6e-3)
+    assert moved == pytest.approx({"upper": 48.0, "lower": -43.0})
+    moved = link.transistor_centres(codes, {"upper": -0.013, "lower": 0.026}, 2.6e-3)
+    assert moved == pytest.approx({"upper": 33.0, "lower": -28.0})
     with pytest.raises(BenchError):
-        link.centred_codes(codes, {"upper": 0.0, "lower": 0.0}, 0.0)
+        link.transistor_centres(codes, {"upper": 0.0, "lower": 0.0}, 0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -99,6 +105,19 @@ def test_aggressor_polarity_matches_the_shifted_symbols():
         shifted = link.transmitter.precode(victim)[chosen.aggressor_shift:]
         coded = link.transmitter.precode(aggressor)[:shifted.size]
         assert np.array_equal(coded, shifted if sign > 0 else 1 - shifted)
+
+
+def test_lane_blocks_carry_the_lane_runs_aggressor():
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+    from make_model_blocks import two_pole_blocks
+    plain = two_pole_blocks()
+    for seed in (1, 2):
+        chosen = link.transmitter.setting(seed)
+        moved = link.lane_blocks(plain, seed)
+        assert moved.aggressor_shift == (127 - chosen.aggressor_shift) % 127
+        assert moved.aggressor_polarity == link.aggressor_polarity(seed)
+        assert moved.aggressor_phase_ui == chosen.aggressor_phase
+        assert moved.step_upper_v == plain.step_upper_v and moved.taps == plain.taps
 
 
 def test_aggressor_polarity_refuses_unrelated_streams(monkeypatch):
@@ -116,14 +135,15 @@ class Stand:
 
 def test_source_offset_known_answer_and_signs():
     fit = Stand(cursor_time=300e-12)
-    link_model = Stand(instant=340e-12)
+    codes = {"upper": 24, "lower": -26}
+    link_model = Stand(eye_middle=lambda chosen: 340e-12 if chosen == codes else None)
     blocks = Stand(amplifier_delay_s=25e-12, clock_delay_s=18e-12)
-    assert link.source_offset(link_model, blocks, fit) == pytest.approx(47e-12)
+    assert link.source_offset(link_model, blocks, fit, codes) == pytest.approx(47e-12)
     # a longer clock path moves the source earlier, a longer data path later
     later_clock = Stand(amplifier_delay_s=25e-12, clock_delay_s=36e-12)
-    assert link.source_offset(link_model, later_clock, fit) == pytest.approx(29e-12)
+    assert link.source_offset(link_model, later_clock, fit, codes) == pytest.approx(29e-12)
     later_data = Stand(amplifier_delay_s=50e-12, clock_delay_s=18e-12)
-    assert link.source_offset(link_model, later_data, fit) == pytest.approx(72e-12)
+    assert link.source_offset(link_model, later_data, fit, codes) == pytest.approx(72e-12)
 
 
 def test_lane_position_is_an_arrangement_of_bit_reversed_outputs():

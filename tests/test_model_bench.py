@@ -207,13 +207,55 @@ def test_bias_guide_needs_the_front_run(tmp_path):
         blocks.bias_guide(tmp_path)
 
 
-def test_threshold_deck_sweeps_a_window_around_each_code():
+def test_threshold_deck_takes_the_mean_and_the_gain_at_each_code():
     env = {"header": Path("/tmp/header.spice"), "netlist": Path("/tmp/cells.spice"),
            "vcc": 3.3, "vdd": 1.2}
     deck = blocks.threshold_deck(env, env["netlist"])
-    sweeps = [line.split() for line in deck.splitlines() if line.startswith("dc vd")]
-    assert len(sweeps) == len(blocks.DC_CODES)
-    for code, sweep in zip(blocks.DC_CODES, sweeps):
-        low, high = float(sweep[2]), float(sweep[3])
-        assert low < code * 1.32e-3 < high
+    lines = deck.splitlines()
+    assert lines.count("op") == len(blocks.ISO_CODES)
+    assert sum(line.startswith("ac lin 1 1.0000e+08") for line in lines) == len(blocks.ISO_CODES)
+    assert "vd padp padn dc 0 ac 1" in lines
     assert "alter vusign dc=1.2" in deck and "alter vlb6 dc=0.0" in deck
+
+
+def test_stream_threshold_known_answer_and_signs():
+    # 2 V/V from the pads and 80 mV out at the mean: the threshold is 40 mV below the mean
+    assert blocks.stream_threshold(0.08, 2.0 + 0.3j) == pytest.approx(-0.04)
+    assert blocks.stream_threshold(-0.05, 2.5) == pytest.approx(0.02)
+    for gain in (0.0, -2.0, float("nan")):
+        with pytest.raises(BenchError):
+            blocks.stream_threshold(0.08, gain)
+    with pytest.raises(BenchError):
+        blocks.stream_threshold(float("nan"), 2.0)
+
+
+def ramp(switch_time, level_in):
+    """Amplifier input falling at 10 mV a ns, its output falling 15 ps after the crossing."""
+    time = np.linspace(0.0, 1e-9, 1001)
+    amplifier_in = level_in - (time - switch_time) * 1e7
+    amplifier_out = -np.tanh((time - switch_time - 15e-12) * 1e11)
+    return time, amplifier_in, amplifier_out
+
+
+def test_input_at_switch_reads_the_input_when_the_output_falls():
+    time, amplifier_in, amplifier_out = ramp(400e-12, 0.003)
+    assert blocks.input_at_switch(time, amplifier_in, amplifier_out) == \
+        pytest.approx(0.003 - 15e-12 * 1e7, abs=2e-6)
+    with pytest.raises(BenchError, match="never fell"):
+        blocks.input_at_switch(time, amplifier_in, np.ones_like(time))
+
+
+def test_ramp_switches_reads_upper_then_lower():
+    time, upper_in, upper_out = ramp(300e-12, 0.004)
+    _, lower_in, lower_out = ramp(600e-12, -0.002)
+    vectors = {"time": time, "v(tup)": upper_in, "v(tun)": 0 * time, "v(lup)": upper_out,
+               "v(lun)": 0 * time, "v(tlp)": 0 * time, "v(tln)": -lower_in,
+               "v(llp)": 0 * time, "v(lln)": -lower_out}
+    upper, lower = blocks.ramp_switches(vectors)
+    assert upper == pytest.approx(0.004 - 0.00015, abs=2e-6)
+    assert lower == pytest.approx(-0.002 - 0.00015, abs=2e-6)
+
+
+def test_thermal_shift_is_held_less_balanced():
+    assert blocks.thermal_shift([-0.006, -0.008], [0.001, -0.001]) == pytest.approx(-0.007)
+    assert blocks.thermal_shift([0.001, -0.001], [-0.006, -0.008]) == pytest.approx(0.007)

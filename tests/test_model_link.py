@@ -16,7 +16,7 @@ sys.path.insert(0, str(HERE / "cases"))
 
 from make_model_blocks import two_pole_blocks  # noqa: E402
 from model import transmitter  # noqa: E402
-from model.link import BlockError, Blocks, Link, settling_code  # noqa: E402
+from model.link import BlockError, Blocks, Link, longest_run, settling_code  # noqa: E402
 
 QUIET = dict(noise_v_rms=0.0, clock_jitter_s_rms=0.0, source_jitter_s_rms=0.0)
 
@@ -162,6 +162,66 @@ def test_offset_moves_the_centre_by_its_codes():
     plain = Link(two_pole_blocks(offset_lower_v=0.0, **QUIET)).centre_codes()
     moved = Link(two_pole_blocks(offset_lower_v=2.64e-3, **QUIET)).centre_codes()
     assert moved["lower"] == pytest.approx(plain["lower"] - 2.0)
+
+
+def test_amplifier_thermal_shift_moves_each_threshold_towards_its_rarer_level():
+    plain = Link(two_pole_blocks(**QUIET)).centre_codes()
+    # -10 mV at the amplifier input is -5 mV at the pads through a gain of 2,
+    # and half of it at shares of ones of 1/4 and 3/4
+    warmed = Link(two_pole_blocks(amplifier_thermal_v=-0.01, **QUIET)).centre_codes()
+    assert warmed["upper"] == pytest.approx(plain["upper"] - 2.5e-3 / 1.32e-3, abs=0.01)
+    assert warmed["lower"] == pytest.approx(plain["lower"] + 2.5e-3 / 1.32e-3, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Eye middle
+# ---------------------------------------------------------------------------
+
+def triangle_eyes(lane, upper_peak, lower_peak, height=0.05, half_width=30e-12):
+    """Received samples whose upper and lower sub-eyes peak at the given offsets."""
+    def received(instant):
+        shape = {side: max(0.0, 1 - abs(instant - lane.instant - peak) / half_width)
+                 for side, peak in (("upper", upper_peak), ("lower", lower_peak))}
+        victim = np.where(lane.level > 0, height * shape["upper"],
+                          np.where(lane.level < 0, -height * shape["lower"], 0.0))
+        return victim, np.zeros_like(victim)
+    return received
+
+
+def test_longest_run_known_answers_in_both_orders():
+    assert longest_run([True, True, False, True, True, True]) == (3, 5)
+    assert longest_run([True, True, True, False, True, True]) == (0, 2)
+    assert longest_run([False, True, True, False, True, True]) == (1, 2)
+    assert longest_run([False, False]) is None
+
+
+def test_eye_middle_is_the_mean_of_both_windows():
+    lane = Link(two_pole_blocks(offset_upper_v=0.0, offset_lower_v=0.0, **QUIET))
+    lane._received = triangle_eyes(lane, 8e-12, -2e-12)
+    # thresholds at half the height open each sub-eye over +-15 ps of its peak
+    middle = lane.eye_middle({"upper": 19, "lower": -19})
+    assert middle - lane.instant == pytest.approx(3e-12, abs=0.6e-12)
+    lane._received = triangle_eyes(lane, -2e-12, 8e-12)
+    assert lane.eye_middle({"upper": 19, "lower": -19}) - lane.instant == \
+        pytest.approx(3e-12, abs=0.6e-12)
+
+
+def test_eye_middle_follows_a_delayed_front_end():
+    plain = two_pole_blocks(**QUIET)
+    delay = np.exp(-2j * np.pi * np.array(plain.frequency_hz) * 20e-12)
+    response = plain.response * delay
+    delayed = dataclasses.replace(plain, response_real=tuple(response.real),
+                                  response_imag=tuple(response.imag))
+    codes = {side: round(centre) for side, centre in Link(plain).centre_codes().items()}
+    shift = Link(delayed).eye_middle(codes) - Link(plain).eye_middle(codes)
+    assert shift == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_eye_middle_of_a_closed_sub_eye_raises():
+    lane = Link(two_pole_blocks(offset_upper_v=0.0, offset_lower_v=0.0, **QUIET))
+    lane._received = triangle_eyes(lane, 0.0, 0.0)
+    with pytest.raises(BlockError, match="upper"):
+        lane.eye_middle({"upper": 60, "lower": -19})
 
 
 # ---------------------------------------------------------------------------
