@@ -914,7 +914,9 @@ slow and 1.359 V at cold. The whole lane at slow then stopped 0.8 ns into its
 transient on a time step too small, in the lower limiting amplifier, at the
 divider's reset edge. It stopped there with the peaking network alone and
 with the bypass alone as well, and with the gear method or a tighter
-truncation tolerance. The logic bench at typical trained one of its 20
+truncation tolerance. The same deck with the reset edge moved from 0.8 to
+0.75 ns ran past 1.5 ns, where it was cut, so the stop sits at that
+breakpoint rather than in the stage, and it is not mended yet. The logic bench at typical trained one of its 20
 seeds 1.07 codes from the model's centre against the case's 1 code. The
 stage was therefore returned to its 1 pF bypass without peaking, and the
 width row stays open with both attempts recorded.
@@ -1025,6 +1027,25 @@ centre, found no clean upper code and ran the upper code to its rail. The
 lane therefore keeps the centring run on the transistors, and the clock now
 follows the model's eye middle at the centred codes without a second run.
 
+**Model agreement, three attempts.** The row asks the model's sub-eye heights
+at the limiting-amplifier inputs to lie within 20 % of the transistors'.
+The first attempt, the small-signal front end of section 10, gave 38.4 to
+56.6 % in the last whole CI run before this work. The second put the lane's
+stream and temperatures in their steady state (above), which gave 20.0 % at
+typical. The third took the thresholds and the limiting amplifier's shift as
+a stream sees them and the clock at the eye middle, which left the heights
+as they were and brought the centres within 1 code of the transistors' at
+the lane's aggressor setting (26.13 and -25.32 against 25.85 and -26.15 at
+slow). The ``signoff sim`` runs of this version (schematic, seed 1) then
+gave 8.8 % at typical, 22.7 % at slow, 8.5 % at fast and 20.5 % at cold. At
+slow the model's front-end response applied to the lane's own pad waveform
+gave the transistors' sub-eyes within 2 % (13.86 against 14.02 mV
+pad-referred, upper), while the model's own pads gave 17.16 mV. The slow
+corner's termination reads 147 ohm, and the model computes the pads from
+the channel's full scattering matrix into that load, while the lane drives
+them from the channel view's open-circuit voltage behind 50 ohm. The row
+stays open at slow and cold with these three attempts recorded.
+
 **Lane run time with KLU and a file source.** A copy of the lane deck at
 typical from the last whole CI run, cut to 4 ns, was run four ways (outside CI, schematic). The
 default solver took 880 CPU seconds for the operating point and 231 for the
@@ -1043,18 +1064,26 @@ in place of gmin stepping failed on the same NaN. The earlier finding that
 KLU needed true gmin stepping no longer holds against the default solver,
 which needs it too.
 
-**Lane at every corner.** In the whole CI runs of this work (schematic,
-seed 1, 136 bits a corner, the same figures in both) the lane gave no wrong bit at any corner. The
-codes trained on the model were within one code of the model's centres (24
-and -26 at typical against 24.95 and -26.42), and the front-end run moved
-them by 4 to 12 codes onto the transistors' centres, (30, -17) at typical,
-(32, -18) at slow, (27, -15) at fast and (27, -15) at cold. The model's
-phase put the latch clock 0.11 to 0.28 UI early at every corner, and the
-clock that the lane used sat up to 0.076 UI (slow) from one comparator's eye
-centre. The model's sub-eyes at the limiting-amplifier inputs were 20 to
-57 % taller than the transistors'. The slow corner's smaller sub-eye there
-came to 15.4 mV, against 6.2 mV with the plain-mirror bias, and the largest
-HBT VCE to 1.358 V (fast). The two runs took 205.9 and 199.8 CPU minutes.
+**Lane at every corner.** In the two whole CI runs before the steady stream
+(schematic, seed 1, 136 bits a corner, the same figures in both) the lane
+gave no wrong bit at any corner. Its front-end run moved the trained codes by
+4 to 12 codes onto the transistors' centres, the model's phase put the latch
+clock 0.11 to 0.28 UI early, and the slow corner's smaller sub-eye at the
+limiting-amplifier input came to 15.4 mV. The two runs took 205.9 and 199.8
+CPU minutes.
+
+In the CI run of 96d36f8, with the steady stream, the stream thresholds and
+the eye middle (schematic, seed 1), the lane again gave no wrong bit of 136
+at any corner. The model at the lane's aggressor setting put the sub-eye
+centres within 1.1 codes of the transistors' at every corner (19.66 and
+-19.26 against 20.74 and -20.53 at fast), and the centring run moved the
+codes trained at the worst setting by 0 to 5 codes, to (24, -24) at
+typical, (26, -26) at slow, (21, -21) at fast and (22, -22) at cold. The
+latch clock at the model's eye middle sat 0.002 to 0.047 UI from the eye
+centres, so the clock_offset row is met at every corner. The smaller
+sub-eye at the limiting-amplifier input came to 40.3, 24.9, 51.2 and 26.1 mV
+(typical, slow, fast, cold), the largest HBT VCE to 1.358 V (fast), and the
+run took 191.0 CPU minutes, 36 minutes on 8 cores.
 
 **Crossed corners, first runs.** The short benches were run once outside CI
 (``signoff sim`` with a private configuration, schematic) at three crossed

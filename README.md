@@ -36,7 +36,8 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of this version (seed 1), on the transistor blocks with estimated wire loads
+of 96d36f8 (seed 1), whose circuits, benches and model this version keeps,
+on the transistor blocks with estimated wire loads
 (the schematic), except where the bench column says model. Nothing is drawn
 or extracted yet. The lane's bit counts are bits compared in one transient
 run, which proves no error rate. A rate or width from the model is an
@@ -47,19 +48,21 @@ estimate with the noise and jitter in its row.
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB | | | | `channel` (model) |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB | | | | `channel` (model) |
 | Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 30.8 mV | 15.4 mV | 42.9 mV | 18.8 mV | `lane` |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 40.3 mV | 24.9 mV | 51.2 mV | 26.1 mV | `lane` |
 | Model's sub-eyes at the limiting-amplifier input, same codes and aggressor (upper, lower) | | 48.1, 42.7 mV | 30.5, 24.1 mV | 59.8, 55.5 mV | 32.8, 27.3 mV | `lane` (model) |
-| Model against transistors, worst sub-eye height | 20 % or less | 38.4 % | 56.6 % | 39.2 % | 45.6 % | `lane` |
-| Codes trained on the model (upper, lower) | | 24, -26 | 26, -30 | 22, -24 | 23, -25 | `lane` (model and logic) |
-| Codes used, moved onto the measured sub-eye centres | | 30, -17 | 32, -18 | 27, -15 | 27, -15 | `lane` |
-| Latch clock at the model's phase, from each eye centre (upper, lower) | | -0.138, -0.218 UI | -0.113, -0.273 UI | -0.123, -0.133 UI | -0.148, -0.278 UI | `lane` |
-| Latch clock used, from each eye centre (upper, lower) | within 0.05 UI | 0.046, 0.056 UI | 0.066, 0.076 UI | 0.008, -0.002 UI | 0.060, 0.070 UI | `lane` |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.270 V | 1.203 V | 1.358 V | 1.339 V | `lane` |
-| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 38.95 pJ/bit | 25.24 pJ/bit | 59.30 pJ/bit | 39.61 pJ/bit | `lane` |
+| Model against transistors, worst sub-eye height | 20 % or less | 8.8 % | 22.7 % | 8.5 % | 20.5 % | `lane` |
+| Codes trained on the model, worst aggressor (upper, lower) | | 22, -24 | 24, -31 | 18, -19 | 20, -22 | `lane` (model and logic) |
+| Model's sub-eye centres at the lane's aggressor (upper, lower) | | 23.9, -23.0 | 26.1, -25.3 | 19.7, -19.3 | 21.5, -20.6 | `lane` (model) |
+| Transistors' sub-eye centres (upper, lower) | | 24.1, -24.0 | 25.9, -26.2 | 20.7, -20.5 | 22.0, -21.6 | `lane` |
+| Codes used, moved onto the measured sub-eye centres | | 24, -24 | 26, -26 | 21, -21 | 22, -22 | `lane` |
+| Latch clock at the model's eye middle, from each eye centre (upper, lower) | within 0.05 UI | 0.017, 0.047 UI | 0.027, 0.037 UI | 0.002, 0.032 UI | 0.019, 0.039 UI | `lane` |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.269 V | 1.203 V | 1.358 V | 1.338 V | `lane` |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 38.95 pJ/bit | 25.24 pJ/bit | 59.29 pJ/bit | 39.60 pJ/bit | `lane` |
 | Sub-eye width at 1e-12 | 0.25 UI or more | 0.144 UI | 0 UI | 0.255 UI | 0.075 UI | `model` (estimate) |
-| Training time, reset release to done | 300 us or less | 43.4 us | 39.7 us | 47.0 us | 39.4 us | `model` (model and logic) |
-| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.80 % | 24.39, 74.71 % | 24.39, 74.73 % | 24.39, 74.80 % | `model` (model and logic) |
+| Training time, reset release to done | 300 us or less | 42.5 us | 36.9 us | 44.8 us | 38.9 us | `model` (model and logic) |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.80 % | 24.41, 74.80 % | 24.51, 74.90 % | 24.51, 74.80 % | `model` (model and logic) |
 | log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.03 | -0.02 | -0.70 | 0.00 | `model` (estimate) |
+| Threshold step in a data stream / limiting amplifier's thermal shift | | 1.401 mV / -6.5 mV | 1.388 mV / -4.0 mV | 1.447 mV / -9.9 mV | 1.383 mV / -7.5 mV | `model` |
 | Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` |
 | Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` |
@@ -79,20 +82,21 @@ takes (section 3). The model's noise at the limiting-amplifier input was
 0.53 to 0.67 mV rms and its jitter 0.11 to 0.14 ps rms, of which 0.1 ps is
 the stated jitter of the bench's clock source. The lane's power follows the
 `ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
-typical at slow and 1.5 times typical at fast. The lane bench took 693 to
-950 CPU seconds for its own transient and operating point (3.4 to 4.7 a bit
-time), 275 to 360 more for its two front-end runs, and about 5 minutes for
-the model's block runs and the training. The whole CI run took 199.8 CPU
-minutes, against the budget of 200, and an earlier run of the same benches
-with the same figures took 205.9. Rows not met, and rows and parts not built
+typical at slow and 1.5 times typical at fast. The lane bench took 653 to
+982 CPU seconds for its own transient and operating point (3.2 to 4.9 a bit
+time), 206 to 294 more for its front-end run, and about 5 minutes for the
+model's block runs and the training. The whole CI run took 191.0 CPU
+minutes and 36 minutes on 8 cores, against the budget of 200, and two
+earlier runs of the benches before this version took 199.8 and 205.9, so
+runs of the same benches differ by a few minutes. Rows not met, and rows and parts not built
 yet, stand in `signoff/pending` with their reasons. `doc/channel_loss.png`
 shows the channel's loss and crosstalk, and `doc/lane_eye.png` and
 `doc/lane_eye_unfiltered.png` the eyes at the limiting-amplifier inputs of
 the lane at typical in the CI run of the first low-pass version and of the
 first cut without the low-pass (a `signoff sim` run of the first cut).
 `doc/model_bathtub.png` is the model's estimated error rate of both sub-eyes
-against the sampling instant at typical, from the block figures of this CI
-run, with the aggressor at its worst setting and the noise but not the
+against the sampling instant at typical, from the block figures of the CI
+run of 96d36f8, with the aggressor at its worst setting and the noise but not the
 jitter (`tools/plot_bathtub.py`, run outside CI), and
 `doc/training_trace.png` both codes while the logic trains on that model
 (seed 1, `tools/plot_training.py`, run outside CI).
