@@ -197,9 +197,11 @@ each case with what covers it now or the bench and row that will.
        decided there.
      - degrades prbs_errors
      - The logic trains the codes on the model built from the same corner's
-       block runs. The model's centres still miss the transistors' by 4 to
-       12 codes, so a front-end run moves the trained codes onto the sub-eye
-       centres that it measures at the limiting-amplifier inputs.
+       block runs, at the aggressor setting that narrows a sub-eye most.
+       At the lane's own setting the model's centres lie within 1.1 codes
+       of the transistors', but the trained codes miss them by up to 5
+       codes at slow, so a front-end run moves the trained codes onto the
+       sub-eye centres that it measures at the limiting-amplifier inputs.
      - The lane prints the trained codes, the model's centres, the centres
        measured at the trained codes and the codes used, and puts each
        wrong decision down to threshold, sampling phase or latch. Row
@@ -209,12 +211,12 @@ each case with what covers it now or the bench and row that will.
        closed at slow (-0.232 UI from the eye centre at slow, -0.113 UI at
        fast).
      - blocks prbs_errors at slow
-     - Phase from the model's eye centre less the measured clock-path delay.
+     - Phase from the model's eye middle at the lane's codes less the
+       measured clock-path delay.
      - The project's own row clock_offset on the lane's
-       ``clock_offset_ui`` at every corner (listed as pending). The model's
-       phase still puts the clock 0.11 to 0.28 UI early, so a front-end
-       run moves it onto the eye centres, and the lane prints both the
-       model's and the final offsets.
+       ``clock_offset_ui`` at every corner, met in the CI run of 96d36f8
+       (0.002 to 0.047 UI), with the clock at the model's phase and no
+       transistor run to move it.
    * - 14
      - rppd and cap_cmim still move the filter poles 0.80 to 1.23 times, and
        taps fitted at typical leave 0.18 UI at fast.
