@@ -1096,8 +1096,45 @@ first, and the threshold-stage bandwidth at the first was 36.7 GHz with a
 4.0 % spread. The stress bench had not finished after its 5 minutes at any
 of the three, on a machine loaded with a CI run. The latch bench at the
 third corner and the CMOS tree and bandwidth benches at the other two were
-stopped unfinished to leave that run its cores. Those cases stay open, and
-the threshold, model and lane benches were not run at the crossed corners.
+stopped unfinished to leave that run its cores. Those cases and the
+threshold, model and lane benches were run in the second runs below.
+
+**Crossed corners, second runs.** The remaining benches were run once
+outside CI on the version of the CI run of 96d36f8 (``signoff sim`` with
+the private configuration, schematic, seed 1), with the table below as
+their figures. Fast devices at 125 C and low supplies are hot_fast, slow
+devices at 125 C with bcs passives slow_bcs, and fast devices at -40 C with
+wcs passives fast_wcs.
+
+======================================  ============  ============  ============
+Figure                                  hot_fast      slow_bcs      fast_wcs
+======================================  ============  ============  ============
+Lane bits in error / compared           0 / 136       no run        0 / 136
+Smaller sub-eye at the amplifier (mV)   41.0          no run        35.1
+Model against transistors (%)           12.9          no run        19.6
+Clock from the eye centres (UI)         0.052         no run        0.043
+Largest HBT VCE in the lane (V)         1.165         no run        1.369
+Sub-eye width at 1e-12 (UI, model)      0.082         0.153         0.105
+Training time (us, model and logic)     41.2          46.9          38.5
+Threshold step (mV)                     1.324         1.324         1.331
+Threshold range (mV)                    +-170.6       +-169.9       +-171.1
+Stage bandwidth, least / spread         36.7 / 4.0 %  33.5 / 0.5 %  51.1 / 7.1 %
+CMOS tree bits in error / compared      0 / 288       0 / 288       0 / 288
+Latch tail VDS / largest VCE (V)        met           met           1.45 / 1.17
+======================================  ============  ============  ============
+
+The hot_fast stage bandwidth and CMOS tree and the latch rows of the first
+two crossings are those of the first runs above, whose cells this version
+keeps, and the threshold rows were met at every crossing. Three cases failed. The whole lane's operating
+point at slow_bcs stopped on a time step too small in the bias cell's
+amplifier device (xqa), after its front-end runs had passed, so that corner
+has no lane figures. The stress bench's operating point stopped on the same
+device at all three crossings, once its time-out was raised to let it reach
+it. The sub-eye width misses at all three, as it does at the locked corners.
+The clock at hot_fast sat 0.052 UI from one eye centre, just outside the
+project's own 0.05 UI row. The bias cell's start-up bench reaches V_ref at
+every crossing in its transient, so the failures are the operating points
+of decks that hold the bias cell, and no mend is made here.
 
 In the run at typical above the lane's own transient and operating point
 took 636 CPU seconds for 201 bit times, 384 of them in the transient (1.9 a
