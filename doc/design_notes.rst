@@ -990,14 +990,15 @@ behind the symbol times that the bench aligns on. The channel run now sends
 two PRBS7 periods ahead of the lane's bits, the lane takes the stream from
 the bit after them with its exact times, and at typical (``signoff sim``,
 schematic, seed 1) the pads' sub-eyes after the front-end response came
-within 5 % of the model's with symmetric centres.
+within 6 % of the model's with symmetric centres.
 
 **Temperatures at the operating point.** With the stream joined at its
 first sample, the operating point held the pads at that sample's 98 mV, and
 every HBT started at the temperatures of that one level. A run of the front
 end with self-heating off in every npn13G2 (a copy of the centring deck at
 typical, outside CI) left 0.7 mV rms between the transistors and the linear
-model and no offset, against 1.4 mV rms and 4.2 mV of offset with it on.
+model and no offset, against 1.4 mV rms and offsets of 1.0 and 4.2 mV with
+it on.
 The pads now start balanced, the stream's mean, which gave 0.8 mV rms and
 offsets of -1.4 and +2.0 mV, the steady thermal shifts of the two stages
 that section 10 describes.
@@ -1031,13 +1032,14 @@ follows the model's eye middle at the centred codes without a second run.
 at the limiting-amplifier inputs to lie within 20 % of the transistors'.
 The first attempt, the small-signal front end of section 10, gave 38.4 to
 56.6 % in the last whole CI run before this work. The second put the lane's
-stream and temperatures in their steady state (above), which gave 20.0 % at
-typical. The third took the thresholds and the limiting amplifier's shift as
-a stream sees them and the clock at the eye middle, which left the heights
-as they were and brought the centres within 1 code of the transistors' at
-the lane's aggressor setting (26.13 and -25.32 against 25.85 and -26.15 at
-slow). The ``signoff sim`` runs of this version (schematic, seed 1) then
-gave 8.8 % at typical, 22.7 % at slow, 8.5 % at fast and 20.5 % at cold. At
+stream in its steady state (above), which gave 20.0 % at typical in a
+``signoff sim`` run. The third started the pads balanced and took the
+thresholds and the limiting amplifier's shift as a stream sees them and the
+clock at the eye middle, which left the heights as they were and brought
+the centres within 1.3 codes of the transistors' at the lane's aggressor
+setting (26.10 and -25.29 against 25.85 and -26.15 at slow). The CI run of
+96d36f8 (schematic, seed 1) then gave 8.8 % at typical, 22.7 % at slow,
+8.5 % at fast and 20.5 % at cold. At
 slow the model's front-end response applied to the lane's own pad waveform
 gave the transistors' sub-eyes within 2 % (13.86 against 14.02 mV
 pad-referred, upper), while the model's own pads gave 17.16 mV. The slow
@@ -1075,7 +1077,7 @@ CPU minutes.
 In the CI run of 96d36f8, with the steady stream, the stream thresholds and
 the eye middle (schematic, seed 1), the lane again gave no wrong bit of 136
 at any corner. The model at the lane's aggressor setting put the sub-eye
-centres within 1.1 codes of the transistors' at every corner (19.66 and
+centres within 1.3 codes of the transistors' at every corner (19.66 and
 -19.26 against 20.74 and -20.53 at fast), and the centring run moved the
 codes trained at the worst setting by 0 to 5 codes, to (24, -24) at
 typical, (26, -26) at slow, (21, -21) at fast and (22, -22) at cold. The

@@ -198,7 +198,7 @@ each case with what covers it now or the bench and row that will.
      - degrades prbs_errors
      - The logic trains the codes on the model built from the same corner's
        block runs, at the aggressor setting that narrows a sub-eye most.
-       At the lane's own setting the model's centres lie within 1.1 codes
+       At the lane's own setting the model's centres lie within 1.3 codes
        of the transistors', but the trained codes miss them by up to 5
        codes at slow, so a front-end run moves the trained codes onto the
        sub-eye centres that it measures at the limiting-amplifier inputs.
