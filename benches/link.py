@@ -601,7 +601,7 @@ def lane_blocks(blocks, seed):
 def source_offset(link, blocks, fit, codes):
     """Clock source's crossing after a bit's cursor time at the pads, in seconds.
 
-    It is the model's eye middle behind the front end at the trained codes,
+    It is the model's eye middle behind the front end at the given codes,
     moved on by the amplifier's delay to the latch input and back by the
     clock path's delay from the source to the latch, measured from the same
     symbol's cursor time at the pads.
@@ -632,8 +632,8 @@ def lane(env, cells, folder):
 
     # The logic trains both codes on the model built from this corner's block
     # runs, at the aggressor setting that narrows a sub-eye most. The model at
-    # the lane run's own aggressor then gives the clock source's phase from its
-    # eye middle at those codes less the clock path's delay.
+    # the lane run's own aggressor gives the clock source's phase from its eye
+    # middle at the codes in use less the clock path's delay.
     blocks = model_blocks.measure(env, cells, folder / "blocks")
     trained, training = trained_codes(blocks, folder, seed)
     model = Link(lane_blocks(blocks, seed))
