@@ -942,6 +942,13 @@ model puts (2 d - 1) times it on each threshold, with d the comparator's
 share of ones. The ramp lets about a tenth of the shift relax, so the
 figure errs low.
 
+**Amplifier ramp too short.** The first ramp ran the pads from +8 to -8 mV,
+and with the peaking stage of the second width attempt the held amplifier at
+typical had not switched when it ended, so the logic bench stopped on the
+missing crossing (``signoff sim``, schematic). Its shift there proved to be
+-6.4 mV at its input. The ramp now spans +-25 mV at the pads in the same
+1 ns, and the two ramps still share every delay.
+
 11. Lane on the trained codes
 -----------------------------
 
@@ -1065,6 +1072,11 @@ that skip (section 8). A largest step of
 in place of gmin stepping failed on the same NaN. The earlier finding that
 KLU needed true gmin stepping no longer holds against the default solver,
 which needs it too.
+
+**CMOS tree power run.** The lane's run of the CMOS tree for its 1.2 V
+power took 162 s at typical with the default solver. With KLU a copy of it
+took 135 s and gave the same supply currents to seven figures, so the tree's
+decks now use KLU.
 
 **Lane at every corner.** In the two whole CI runs before the steady stream
 (schematic, seed 1, 136 bits a corner, the same figures in both) the lane

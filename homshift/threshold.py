@@ -57,13 +57,6 @@ def inner(net):
     return f"v({STAGE}.{net})"
 
 
-def window(code, step_mv=STEP_MV):
-    """Pad-referred sweep (start, stop) in volts around a code's expected threshold."""
-    centre = code * step_mv * 1e-3
-    half = 12e-3 + 0.3 * abs(centre)
-    return centre - half, centre + half
-
-
 # ---------------------------------------------------------------------------
 # Sweeps
 # ---------------------------------------------------------------------------
