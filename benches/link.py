@@ -5,6 +5,7 @@
 
 import argparse
 import dataclasses
+import math
 import resource
 import sys
 from pathlib import Path
@@ -40,7 +41,8 @@ FIRST_BIT   = 8              # bits whose intersymbol interference reaches back 
 PIPELINE    = 3.5e-9          # wait from a bit's arrival at the pads to the first word sampled
 MAX_LATENCY = 64             # bits searched for each lane's offset
 RESET_START = 20e-12         # reset rises after the operating point, which it would saturate
-RESET_END   = 0.8e-9
+RESET_AFTER = 0.7e-9         # earliest release of the divider reset
+RESET_EDGE  = 20e-12
 CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
@@ -125,8 +127,21 @@ def held(node):
     return "xbias" in parts[:-1] or parts[-1] in ("ib", "idac", "vcm", "iref")
 
 
+def reset_release(clock_delay):
+    """Start of the divider reset's falling edge, midway between two clock crossings.
+
+    A reset synchroniser on the chip releases reset a clock-to-Q after a clock
+    edge. A release that fell on a crossing stopped the slow corner's
+    transient on a time step too small.
+    """
+    crossing = clock_delay % (2 * UNIT) + UNIT
+    crossing += math.ceil((RESET_AFTER - crossing) / UNIT) * UNIT
+    return crossing + (UNIT - RESET_EDGE) / 2
+
+
 def bench_sources(env, wave, clock_delay, codes, start):
     vcc, vdd = env["vcc"], env["vdd"]
+    release = reset_release(clock_delay)
     text = [
         "* supplies",
         f"vvcc vccs 0 {vcc}", "rvcc vccs vcc 0.05",
@@ -136,8 +151,8 @@ def bench_sources(env, wave, clock_delay, codes, start):
         f"iref vcc iref {IREF}", "rref vcc iref 1g",
         "",
         "* divider reset",
-        f"vrst rsts 0 pwl(0 0 {RESET_START:.3e} {vdd} {RESET_END:.3e} {vdd} "
-        f"{RESET_END + 20e-12:.3e} 0)",
+        f"vrst rsts 0 pwl(0 0 {RESET_START:.3e} {vdd} {release:.4e} {vdd} "
+        f"{release + RESET_EDGE:.4e} 0)",
         "rrst rsts rst 1k",
         "",
         "* threshold codes",

@@ -246,3 +246,15 @@ def test_held_nodes_are_the_bias_cell_and_its_lines():
         assert link.held(node)
     for node in ("xrx.xfe.tup", "xrx.xfe.xtsu.ep", "padp", "xrx.xbiasx", "xrx.xfe.xbuf.lop"):
         assert not link.held(node)
+
+
+def test_reset_release_falls_midway_between_clock_crossings():
+    for delay in (0.0, 37e-12, 150e-12):
+        release = link.reset_release(delay)
+        middle = release + link.RESET_EDGE / 2
+        time, value = np.array(link.clock_points(delay, 2e-9, +1, 0.0)).T
+        crossings = np.concatenate([measure.crossings(time, value, 0.0, edge) for edge in (1, -1)])
+        nearest = np.min(np.abs(crossings - middle))
+        assert release >= link.RESET_AFTER
+        assert release < link.RESET_AFTER + link.UNIT
+        assert nearest == pytest.approx(link.UNIT / 2, abs=1e-15)
