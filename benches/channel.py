@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from homshift import spice
+from homshift import channel_ac, spice
 from model import channel, taps, transmitter
 
 SPICE_FILE = ROOT / "channel" / "channel.sp"
@@ -29,7 +29,7 @@ def run_folder():
 
 
 def main():
-    frequency, through, fext = channel.spice_ac(SPICE_FILE, run_folder())
+    frequency, through, fext = channel_ac.spice_ac(SPICE_FILE, run_folder())
     loss = -20 * np.log10(abs(channel.at_frequency(frequency, through)))
     crosstalk = 20 * np.log10(abs(channel.at_frequency(frequency, fext)))
     if not (np.isfinite(loss) and np.isfinite(crosstalk)):

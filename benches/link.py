@@ -20,8 +20,8 @@ from homshift.spice import BenchError  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic as logic_bench  # noqa: E402
-from model import bench as model_bench  # noqa: E402
-from model import blocks as model_blocks  # noqa: E402
+from homshift import blocks as model_blocks  # noqa: E402
+from homshift import model_bench, sources  # noqa: E402
 from model import taps, transmitter  # noqa: E402
 from model.link import Blocks, Link  # noqa: E402
 
@@ -354,7 +354,7 @@ def transmission(seed, bits, folder):
     deck = "\n".join([
         "* homshift lane channel",
         f".include {CHANNEL}",
-        transmitter.lane_sources(seed, count, fit.taps, TX_START, ("txp", "txn"),
+        sources.lane_sources(seed, count, fit.taps, TX_START, ("txp", "txn"),
                                  ("agp", "agn"), common_mode=0.0),
         "xchp txp farp agp aop 0 channel", "xchn txn farn agn aon 0 channel",
         "rfarp farp 0 1g", "rfarn farn 0 1g", "raop aop 0 50", "raon aon 0 50",

@@ -251,10 +251,7 @@ def blocks_file(folder, blocks_path):
     if blocks_path is not None:
         text = Path(blocks_path).read_text()
     else:
-        try:
-            from model.blocks import measure
-        except ImportError as error:
-            raise BenchError(f"the model's block runs (model.blocks.measure) are missing: {error}")
+        from homshift.blocks import measure
         env = spice.corner()
         text = measure(env, env["netlist"], folder / "blocks").to_json()
     target.write_text(text)

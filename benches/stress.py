@@ -10,10 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import frontend  # noqa: E402
-from homshift import spice, threshold  # noqa: E402
+from homshift import headroom, spice, threshold  # noqa: E402
 
 CODES       = [0, 127, -127]
 SWING       = 0.5            # largest differential input, volts
@@ -55,7 +53,7 @@ def main():
     env = spice.corner()
     folder = spice.prepare(env["dir"] / "stress")
     ports = ["inp", "inn", "outp", "outn"] + threshold.BITS + ["vcc", "vdd", "0", "ib", "idac"]
-    devices = frontend.hbts(Path(env["netlist"]).read_text(), "threshold_stage", threshold.STAGE,
+    devices = headroom.hbts(Path(env["netlist"]).read_text(), "threshold_stage", threshold.STAGE,
                             ports)
 
     # each sweep starts at zero input, where the operating point converges
@@ -76,15 +74,15 @@ def main():
     for code in CODES:
         for sign in (1, -1):
             vectors = spice.read_raw(folder / raw_name(code, sign))
-            for device, (vce, vcb) in frontend.headroom(vectors, devices).items():
+            for device, (vce, vcb) in headroom.headroom(vectors, devices).items():
                 worst_vce[device] = max(vce, worst_vce.get(device, -np.inf))
                 worst_vcb[device] = max(vcb, worst_vcb.get(device, -np.inf))
     for device in worst_vce:
         name = device.split(".")[-1]
         threshold.emit(f"vce_{name}_v", worst_vce[device])
         threshold.emit(f"vcb_{name}_v", worst_vcb[device])
-    threshold.emit("vce_max_v", frontend.worst(worst_vce)[1])
-    threshold.emit("vcb_max_v", frontend.worst(worst_vcb)[1])
+    threshold.emit("vce_max_v", headroom.worst(worst_vce)[1])
+    threshold.emit("vcb_max_v", headroom.worst(worst_vcb)[1])
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import spice
+from homshift import channel_ac, spice
 from model import channel
 
 SPICE_FILE = ROOT / "channel" / "channel.sp"
@@ -92,7 +92,7 @@ def pulse_deck(path):
 
 
 def spice_pulses(path, folder):
-    channel.check_file(path)
+    channel_ac.check_file(path)
     spice.run(pulse_deck(path), folder, "pulse")
     vectors = spice.read_raw(Path(folder) / "pulse.raw")
     time = np.arange(0.0, STOP, STEP)
@@ -150,7 +150,7 @@ def test_fext_pulse_matches_model(pulses):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(spice.BenchError, match="missing"):
-        channel.spice_ac(tmp_path / "channel.sp", tmp_path / "run")
+        channel_ac.spice_ac(tmp_path / "channel.sp", tmp_path / "run")
 
 
 def test_cut_file_fails(tmp_path):
@@ -167,7 +167,7 @@ def test_garbled_element_fails(tmp_path):
     garbled = tmp_path / "channel.sp"
     garbled.write_text("\n".join(text) + "\n")
     with pytest.raises(spice.BenchError):
-        channel.spice_ac(garbled, tmp_path / "run")
+        channel_ac.spice_ac(garbled, tmp_path / "run")
 
 
 def test_garbled_number_fails(tmp_path):
@@ -178,4 +178,4 @@ def test_garbled_number_fails(tmp_path):
     garbled = tmp_path / "channel.sp"
     garbled.write_text("\n".join(text) + "\n")
     with pytest.raises(spice.BenchError, match="garbled"):
-        channel.spice_ac(garbled, tmp_path / "run")
+        channel_ac.spice_ac(garbled, tmp_path / "run")

@@ -12,7 +12,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from homshift.spice import BenchError  # noqa: E402
-from model import bench, blocks, eye  # noqa: E402
+from homshift import blocks, model_bench as bench  # noqa: E402
+from model import eye  # noqa: E402
 from model.link import BlockError  # noqa: E402
 from model.transmitter import UNIT_INTERVAL  # noqa: E402
 

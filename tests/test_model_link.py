@@ -231,8 +231,16 @@ def test_eye_middle_of_a_closed_sub_eye_raises():
 def test_json_round_trip():
     blocks = two_pole_blocks()
     assert Blocks.from_json(blocks.to_json()) == blocks
-    stored = (HERE / "cases" / "model_blocks.json").read_text()
-    assert Blocks.from_json(stored) == blocks
+
+    # numpy's logspace can differ in the last digit between hosts
+    stored = json.loads((HERE / "cases" / "model_blocks.json").read_text())
+    made = json.loads(blocks.to_json())
+    assert stored.keys() == made.keys()
+    for name, value in made.items():
+        if isinstance(value, (int, float, list)) and not isinstance(value, bool):
+            assert np.allclose(stored[name], value, rtol=1e-12, atol=0), name
+        else:
+            assert stored[name] == value, name
 
 
 def test_missing_figure_is_named():

@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import transmitter as tx
+from homshift import sources  # noqa: E402
+from model import transmitter as tx  # noqa: E402
 
 
 def pwl_values(text):
@@ -132,11 +133,11 @@ def test_sub_eyes_pick_the_worst_sample(order):
 
 def test_pwl_swing_and_common_mode():
     bits = np.array([1] * 8 + [0] * 8 + [1] * 8)
-    text = tx.source_lines("tx", "padp", "padn", "0", bits, (0.0, 1.0, 0.0), start=1e-9,
-                           common_mode=1.5)
-    sources = pwl_values(text)
-    _, positive = sources["Vtx_p"]
-    _, negative = sources["Vtx_n"]
+    text = sources.source_lines("tx", "padp", "padn", "0", bits, (0.0, 1.0, 0.0), start=1e-9,
+                                common_mode=1.5)
+    values = pwl_values(text)
+    _, positive = values["Vtx_p"]
+    _, negative = values["Vtx_n"]
     assert positive.max() == pytest.approx(1.9, abs=1e-6)
     assert positive.min() == pytest.approx(1.1, abs=1e-6)
     assert (positive - negative).max() - (positive - negative).min() == pytest.approx(1.6, abs=1e-6)
@@ -146,9 +147,9 @@ def test_pwl_swing_and_common_mode():
 def test_pwl_long_run_carries_the_ffe_sum():
     taps = (-0.05, 0.65, -0.3)
     bits = np.zeros(20, dtype=np.uint8)
-    sources = pwl_values(tx.source_lines("tx", "a", "b", "0", bits, taps, start=0.0,
-                                         common_mode=0.0))
-    _, positive = sources["Vtx_p"]
+    values = pwl_values(sources.source_lines("tx", "a", "b", "0", bits, taps, start=0.0,
+                                             common_mode=0.0))
+    _, positive = values["Vtx_p"]
     assert positive[-1] == pytest.approx(-0.4 * sum(taps), abs=1e-6)
 
 
@@ -166,9 +167,9 @@ def test_edge_is_25ps_from_20_to_80_percent():
 def test_seed_determinism():
     assert tx.setting(7) == tx.setting(7)
     assert tx.setting(7) != tx.setting(8)
-    first = tx.lane_sources(7, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
-    again = tx.lane_sources(7, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
-    other = tx.lane_sources(8, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
+    first = sources.lane_sources(7, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
+    again = sources.lane_sources(7, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
+    other = sources.lane_sources(8, 40, (0.0, 0.7, -0.3), 1e-9, ("vp", "vn"), ("ap", "an"))
     assert first == again and first != other
 
 

@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from homshift import spice
+from homshift import channel_ac, spice
 from model import channel
 
 COMMAND = "python3 tools/make_channel.py"
@@ -58,7 +58,7 @@ def main():
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         fit, delay, sections = channel.write_spice(SPICE_FILE, COMMAND)
-    frequency, through, fext = channel.spice_ac(SPICE_FILE, RUN_FOLDER)
+    frequency, through, fext = channel_ac.spice_ac(SPICE_FILE, RUN_FOLDER)
     plot(sections, frequency, through, fext)
     loss, crosstalk = channel.figures_db(channel.channel_network(sections))
     print(f"delay_ps = {delay * 1e12:.0f}")

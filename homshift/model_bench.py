@@ -1,5 +1,5 @@
 # ===========================================================================
-# bench.py                 Model bench: block runs, eye and stretch
+# model_bench.py           Model bench: block runs, eye and stretch
 # ===========================================================================
 
 import math
@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy.special import log_ndtr
 
-from model import blocks, channel, eye, taps, transmitter
+from homshift import blocks
+from model import channel, eye, taps, transmitter
 from model.eye import q_factor
 from model.link import Link
 from model.transmitter import UNIT_INTERVAL
