@@ -17,7 +17,7 @@ setup:
 
 check: test signoff
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -62,6 +62,9 @@ eye:
 
 lane cmos_tree threshold tstage model:
 	signoff sim signoff/homshift.toml $@ --corner typical
+
+# the main job on a fresh machine
+lane model: setup
 
 codestep startup stress:
 	signoff sim signoff/homshift.toml $@ --corner slow,cold

@@ -195,18 +195,22 @@ sequence are described in section 9 of `doc/design_notes.rst`.
 ## 4. Running it
 
 Two commands on a machine with the kit under `$PDK_ROOT`, ngspice, Icarus
-Verilog, Yosys and `signoff` installed set the project up and run the main
-job, which holds every test and the whole sign-off run, the lane included:
+Verilog, Yosys and `signoff` installed each install the pinned Python
+packages and then run. The first runs the main job, the lane bench through
+`signoff` at the typical corner, and the second passes the tests:
 
 ```
-make setup
-make check
+make lane
+make test
 ```
 
-`make test` runs the tests alone, `make lane` and `make model` the lane and
-model benches alone at the typical corner, and `make logic` and `make reset`
-the logic's benches. `signoff` is a tool that the project needs. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. A last line of
+`make check` runs the tests and then `signoff run` whole on every
+configuration in `signoff/`, as CI does. `make model`, `make threshold` and
+`make tstage` run those benches alone at the typical corner, and `make logic`
+and `make reset` the logic's benches.
+
+`signoff` is a tool that the project needs. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with
 its reason, and `make check` prints that list first. The Python packages are
 pinned in `requirements.txt`. Every package that the project names is served
