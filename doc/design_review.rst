@@ -202,6 +202,7 @@ each case with what covers it now or the bench and row that will.
        of the transistors', but the trained codes miss them by up to 5
        codes at slow, so a front-end run moves the trained codes onto the
        sub-eye centres that it measures at the limiting-amplifier inputs.
+       Case 18 replaces this move.
      - The lane prints the trained codes, the model's centres, the centres
        measured at the trained codes and the codes used, and puts each
        wrong decision down to threshold, sampling phase or latch. Row
@@ -252,3 +253,138 @@ each case with what covers it now or the bench and row that will.
        a bit.
      - ``.ci/run`` printing its CPU minutes, and the lane printing
        ``cpu_s_per_bit``.
+
+4. Review of the trained lane
+-----------------------------
+
+The lane trained on the model was read in the same way, from its netlists,
+the kit's passive models, the benches, the model and the logic, and a clean
+CI run of the landed version. Figures marked calculation come from the
+kit's model values and the netlists, not from simulation. The table gives
+each case with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The lane does not run on the codes that the logic trained. A
+       front-end run on the transistors moves them onto the transistors'
+       own sub-eye centres, by up to 5 codes (slow: trained 24 and -31,
+       used 26 and -26), and the PRBS rows are met on the moved codes. The
+       trained codes alone miss 2 of 136 bits at slow, and the pending list
+       does not say so.
+     - the PRBS rows do not show what they claim
+     - The logic trains on the model at the aggressor setting that the lane
+       sends, as a lane in the field trains with its neighbour running, and
+       the lane runs on those codes alone. Until that holds at every
+       corner, the deviation stands in the pending list under the PRBS
+       rows.
+     - The lane bench prints the trained and the used codes and
+       ``codes_as_trained`` at every corner.
+   * - 19
+     - The front end's band follows the passives. At slow it is 0.75 of
+       typical (1.46 GHz), of which cap_cmim gives 0.92, rppd 0.95 and the
+       rsil load 0.90 (calculation). Taps fitted at fast leave the slow
+       corner with 0 UI of modelled width and a 24.9 mV sub-eye. The
+       trimmed pole of the plan was not built.
+     - blocks subeye_width and subeye_height at slow
+     - The threshold stage's droop first (case 21). If the slow corner
+       still misses, a cap_cmim bank on the ladder whose code is set at
+       start-up, by an RC replica timed on the word clock or by a training
+       step.
+     - The model bench's ``subeye_width_ui`` at every corner, with the
+       decision on a trim recorded in the design notes (section 7).
+   * - 20
+     - The gain from the pads to the limiting-amplifier input is 1.78 at
+       slow, where the pad sub-eye is 14.0 mV, so 40 mV needs 2.86. The
+       buffer cannot give more without shrinking the pad-referred range
+       (164.6 mV at cold against 140 mV).
+     - blocks subeye_height
+     - Less degeneration in the threshold stage's pair, from 178 ohm to
+       about 75 to 113 ohm. The shift sits ahead of the pair, so the pad
+       step, the range and the power stay.
+     - The lane's ``subeye_mv`` at slow, and the threshold bench's step and
+       range.
+   * - 21
+     - The threshold stage droops 5 to 15 % from 1 to 5 GHz, because the
+       80 ohm shift resistor and its 1 pF bypass work against 48 to 176 fF
+       at F, which moves with the code. A 3 pF bypass with 0.41 kohm and
+       0.39 pF across the degeneration gave 0.334, 0.291, 0.265 and
+       0.305 UI in the model and was removed, because the whole lane then
+       stopped at slow on the divider reset's breakpoint, which a 50 ps
+       move of that edge cleared.
+     - blocks subeye_width
+     - The network restored and the bench mended, with the reset released
+       between clock edges on a real edge.
+     - Own rows from the ``tstage`` bench on the stage's in-band response
+       over codes 0, +-64 and +-127 at slow and fast, and the lane at slow
+       running to its end with the divider reset released midway between
+       clock edges.
+   * - 22
+     - The bandgap's start-up releases at 15 uA of branch current, when the
+       core's diodes carry nanoamperes and the loop's drive is 0.1 mV
+       (typical) or 1 uV (cold), below the amplifier's offset. A copy of
+       the cell with +10 mV in series with the amplifier's second input did
+       not start from ramped supplies, leaving V_ref 44.6 % short at
+       typical and 39.0 % at cold (slow started, and so did every corner
+       at -10 mV). No bench had offsets, and the operating points at the
+       crossed corners failed in this amplifier's device.
+     - degrades every bias-dependent row
+     - A small start current into the core, or a release on the core's own
+       voltage.
+     - The start-up bench with +-10 mV on the amplifier's input and +-2 %
+       on its mirror, both signs, at typical, slow and cold (row
+       bandgap_startup).
+   * - 23
+     - The threshold stage's pair and cascode (Nx = 1) carry both tails on
+       every far-level symbol, 3.0 mA at typical and 4.4 mA at fast,
+       against 3.5 mA for one emitter unit.
+     - reliability at fast
+     - Nx = 2 for the pair and the cascode, with their base capacitance
+       counted at F.
+     - An own row on the lane's largest collector current per emitter unit
+       at every corner.
+   * - 24
+     - The stated cause of the agreement miss at slow does not hold. The
+       channel's output return loss is 42 to 49 dB, so driving the pads
+       from the channel's open-circuit voltage behind 50 ohm differs from
+       the full solution into 147 ohm by at most 0.7 % (calculation with
+       the project's channel model). With the aggressor at other shifts
+       and phases the gap was 26.5 % at typical and 45.7 % at slow, one
+       modelled sub-eye taller and the other shorter than the transistors'.
+       Part of it is that the lane takes each sub-eye at its own best phase
+       and the model both at one instant (at slow, 12.3 mV against 20.1 mV
+       for the model's own lower sub-eye, 0.07 UI apart).
+     - model_agreement at slow and cold
+     - One front-end run at slow with the channel's SPICE view in the deck
+       locates the gap, and the pending reason is corrected.
+     - The agreement row, comparing each sub-eye at the same instant in the
+       model and on the transistors, and a front-end run at slow with the
+       channel's SPICE view in the deck.
+   * - 25
+     - Eight deliberate errors in the measurement code passed every test:
+       the sampling edge, the sign of the clock offset, twice the energy,
+       ngspice's exit status 0 after an error, the larger sub-eye taken for
+       the smaller, twice the jitter, the noise not divided by the gain and
+       the source jitter dropped. One test checks only Python's ``min``.
+     - the rows rest on untested code
+     - Tests with known answers that catch each of these.
+     - The project's tests, with each of the eight errors caught by a
+       named test.
+   * - 26
+     - The training logic's mean rounds down, which puts the centred codes
+       half a code low. An unknown error count reads as clean in
+       simulation, and the centring time-out is never exercised. The
+       latency of 3.5 words is typed in, where the plan measures it.
+     - degrades residual_threshold
+     - Round to the nearest code, count an unknown as an error, a bench
+       case for each time-out, and the latency measured on the lane.
+     - Logic bench cases for rounding to the nearest code, an unknown error
+       count and the centring time-out, and the latency measured on the
+       transistors.

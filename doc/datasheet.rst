@@ -1,0 +1,586 @@
+.. ===========================================================================
+.. datasheet.rst           Datasheet of the receiver slice
+.. ===========================================================================
+
+Homshift datasheet
+==================
+
+Homshift is a 10 Gb/s duobinary receiver slice in IHP SG13G2. Its data path
+is npn13G2 HBT current-mode logic on 3.3 V (``vcc``), its deserialiser is
+sg13_lv CMOS on 1.2 V (``vdd``), and its bias and DAC devices on ``vcc`` are
+sg13_hv. Two comparators slice the upper and lower sub-eyes at half rate, an
+XOR decodes the precoded stream, and CML and CMOS 1:2 stages deliver 32
+streams at 312.5 Mb/s to the training logic, which forms 64-bit words on a
+156.25 MHz clock and trains both thresholds.
+
+The threshold stage sets the design apart. Each threshold is moved by
+splitting an emitter follower's constant current between the follower's
+emitter and the far end of a series rsil shift resistor that a cap_cmim
+bypasses. A 7-bit current DAC with a sign switch steers the split. The DC
+drop across the resistor follows the code, while the follower's current, and
+with it the stage's bandwidth, stays the same at every code.
+
+Every measured figure names its run. "CI run of 96d36f8" means the
+``signoff run`` of that commit on the schematic (transistor blocks with
+estimated wire loads, seed 1). Nothing is drawn or extracted yet, so no
+figure here comes from an extracted layout. Sizes and design values are
+taken from the netlists and are not measurements.
+
+1. Bias
+-------
+
+CML swings and the threshold step are voltages across rsil resistors, which
+move from 0.68 to 1.49 times nominal over the corners. Every current that
+``bias`` delivers is therefore V_ref over a replica of the resistor that
+turns it into a voltage.
+
+A current-mode HBT bandgap gives V_ref of about 1.2 V. Its core holds two
+diode-connected npn13G2 at an emitter ratio of 1 to 8 with rppd resistors
+(R1 5.3 kohm, R2 32 kohm, R2/R1 = 6), so every HBT in it sits at a VCE of one
+VBE. An hv PMOS-input error amplifier closes the loop through a second stage
+that sets the branch current, about 33 uA at typical, and V_ref is that
+current into 36 kohm of rppd. The reference current ``iref`` biases the two
+error amplifiers and starts the core, and nothing else follows it. A copy of
+the branch current against 15 uA from ``iref`` holds the start-up node low
+until the core runs, and that node pulls the second stage on.
+
+The ``ib`` loop forces 0.2 V, tapped from V_ref, across 2 kohm of rsil, and
+half of that current (50 uA at typical) flows into a 10u/1u sg13_hv NMOS
+diode whose gate is the ``ib`` line. Every tail in the slice is a multiple of
+that device (10u x I / 50 uA at l = 1u), so it carries I at typical and
+scales with 1/rsil at the other corners. A tail into an rsil load then drops
+a fixed share of V_ref, and every CML swing follows V_ref rather than the
+sheet resistance.
+
+The ``idac`` line sets the threshold DAC's unit. It comes from a replica of
+the input buffer's half-circuit pair at a quarter of its size: Nx = 1 HBTs at
+0.75 mA, four of the buffer's 31.5 ohm rsil emitter resistors in series on
+each side, and a 1.5 mA tail from ``ib``. The bases differ by dV = 38.6 mV,
+dropped by 200 uA from ``ib`` in rsil. The collector difference,
+dV / (4 (R_E + r_e + RE)), leaves through a folded PMOS into a diode of
+twelve DAC units (16.5 uA a unit at typical). The pad-referred step is then
+dV R_shift / (24 R_L), with R_L the buffer's load, so r_e, the HBT's own
+emitter resistance RE and VBE cancel and the step follows resistor ratios
+and V_ref alone.
+
+``vcm`` is the pad common mode, about 1.3 V below ``vcc``. An Nx = 2 HBT
+follower at 1 mA drives it, with 5 pF at the termination's centre tap. The
+follower's base drop is 520 uA from the bandgap current into rsil and rppd
+in parallel, and the rsil share rises with temperature against the
+follower's VBE slope. The link is AC coupled on the board. A transmitter can
+be DC coupled only if its common mode lies within 0.1 V of ``vcm``.
+
+The ports of ``bias`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - iref
+     - in
+     - reference current of 50 uA, flowing into the pin from ``vcc``
+   * - ib
+     - out
+     - bias line, the gate of a 10u/1u sg13_hv NMOS carrying 50 uA at
+       typical
+   * - idac
+     - out
+     - DAC line, the gate of twelve DAC units of 16.5 uA each at typical
+   * - vcm
+     - out
+     - pad common mode, about ``vcc`` - 1.3 V
+   * - vcc, vss
+     - supply
+     - 3.3 V and ground
+
+The lines that ``bias`` drives, and what each follows, are given below. The
+netlist carries an estimated wire load on each (150 fF on ``ib`` and
+``idac``, 30 fF on ``vcm``), and 2 pF of cap_cmim holds ``ib`` and ``idac``
+against the drain kick-back of their loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Line
+     - Loads
+     - Follows
+   * - ib
+     - every tail and current sink on ``vcc`` and the cascode base drops
+     - 1/rsil, a fixed share of V_ref into every rsil load
+   * - idac
+     - the DAC unit sinks and DAC cascode bias of both threshold stages
+     - 1/(R_E + r_e + RE) of the input buffer
+   * - vcm
+     - the centre tap of the termination
+     - ``vcc``
+
+The figures below were measured on the schematic in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - V_ref
+     - 1.2133 V slow, 1.2058 V cold
+     - start-up bench, ``signoff sim``
+   * - V_ref within 1 % after the supplies start to rise
+     - 1.07 us slow, 1.34 us cold
+     - start-up bench, ``signoff sim``
+   * - V_ref within 1 % after ``iref`` arriving 1 us late
+     - 0.41 us slow, 0.15 us cold
+     - start-up bench, ``signoff sim``
+   * - V_ref error at the end of the start-up runs
+     - 1.1e-7 % slow, 2.1e-7 % cold
+     - CI run of 96d36f8
+   * - Pad step with ``iref`` at 45 and 55 uA
+     - -0.25 % and +0.24 % at typical
+     - ``make step_vs_iref``, outside CI
+   * - Pads below ``vcc``
+     - 1.296, 1.243, 1.321, 1.335 V (typical, slow, fast, cold)
+     - CI run of 96d36f8, threshold bench
+   * - Supply current of the cell
+     - 4.15 mA at typical
+     - block bench of the cell, outside CI
+
+The start-up releases at 15 uA of branch current. A copy of the cell with
++10 mV in series with the amplifier's second input did not start in the
+start-up bench (V_ref 44.6 % short at typical and 39.0 % at cold), and decks
+that hold the cell lost their operating point at crossed corners in its
+amplifier device. Both stand in the design review (section 4, case 22) and
+the design notes (section 11).
+
+2. Threshold stage
+------------------
+
+Each side of the stage begins with an Nx = 2 emitter follower that carries
+2 I0 = 4.2 mA at typical. Its collector is fed through 71 ohm of rsil
+bypassed by 1 pF of cap_cmim, which drops 0.3 V at that constant current,
+because with its collector on ``vcc`` the follower would see 1.55 V
+collector-emitter at -40 C. An 80 ohm rsil shift resistor runs from the
+follower's emitter E to the node F that drives the output pair, and a
+cap_cmim across it carries the signal past it. The bypass has its bottom
+plate on E, so its plate capacitance loads the follower rather than the pair.
+
+The DAC sinks the follower's whole current, part at E and part at F. Each
+side has 254 unit sinks of I_u = 16.5 uA at typical, a fixed half of 127
+units and binary bits of 64 down to 1 unit. On the P side the fixed half goes
+to F for positive codes, and bit k goes to F when b_k differs from the sign,
+so F carries 127 + \|code\| units for positive codes and 127 - \|code\| for
+negative ones. The N side takes the complement. F then sits
+R_shift (I0 +- alpha) below E, the follower carries 2 I0 at every code, and
+the threshold moves by 2 R_shift I_u = 2.64 mV a code at the stage input,
+1.32 mV at the pads behind the buffer's gain of 2. R_shift I0 is 168 mV, so
+the 127 codes either way span +-168 mV at the pads.
+
+The unit sinks are 3.14u/1u sg13_hv NMOS, the same device as the bias cell's
+DAC diode, so no width effect enters the ratio. Each sits under an hv
+cascode at the unit density (3.14u/0.5u at 5 uA/um), whose gate comes from a
+stack that copies the DAC diode, so every sink's drain sits at the ``idac``
+voltage whether its current goes to E or to F. The switches are hv NMOS at
+l = 0.45u, sized for about 100 uA/um.
+
+The code arrives on ``vdd`` as ``sign`` and ``b6..b0``. The XOR of each bit
+with the sign is formed at 1.2 V by transmission gates, and only its result
+crosses to ``vcc``. Each level shifter is an hv NMOS pull-down on an hv PMOS
+source of 12 uA per micron of the switch gate that it drives. It holds no
+state, so a code change flips no latch and a DC sweep over the codes
+converges without gmin stepping. Each pull-down has its own inverter with a
+weak PMOS, so a rail starts to fall about 1 ns after its partner starts to
+rise. The new switch is then on before the old one turns off, because with
+both off the cascode node collapses and kicks ``idac``.
+
+F drives an npn13G2 output pair with split tails of 1.5 mA each from ``ib``
+and an rsil degeneration between the emitters, which keeps the degeneration
+out of the DC path. The pair drives 133 ohm rsil loads through an npn13G2
+cascode, whose bases sit about 0.5 V below ``vcc`` at typical (250 uA from
+``ib`` and the base currents in 1.8 kohm of rsil). That drop scales with
+``ib``, so it holds over the corners. The shift sits ahead of the pair, so
+the pair's gain sets neither the pad step nor the range.
+
+The stage's sizes are being changed at present: a larger shift bypass, a
+series RC network across the degeneration, less degeneration, and Nx = 2 in
+the pair and its cascode. The structure and the principle above stay as
+they are. The table below holds the values that will move, as the cell
+stands now, and is the one place where they are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Value
+     - Now
+   * - Shift bypass, each side (cap_cmim)
+     - 1 pF
+   * - Degeneration, emitter to emitter (rsil)
+     - 178 ohm
+   * - RC network across the degeneration
+     - none
+   * - Output pair, Nx
+     - 1
+   * - Output cascode, Nx
+     - 1
+   * - Gain, stage input to output, by design
+     - 1.0, 2 x 133 / (178 + 2 (17 + 28.5))
+
+The figures below were measured on the stage with the values above, in the
+CI run of 96d36f8 (schematic). The threshold bench sweeps all 255 codes from
+the pads, the ``tstage`` bench drives the stage from the input buffer over
+all 255 codes, the code-step bench times a 63 to 64 and a -1 to 0 step to
+within half a step, and the stress bench puts +-500 mV on the input at codes
+0 and +-127.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 13 13 13 13 12
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Cold
+     - Bench
+   * - Step at the pads
+     - 1.318 mV
+     - 1.346 mV
+     - 1.307 mV
+     - 1.286 mV
+     - threshold
+   * - Range at the pads
+     - +-169.2 mV
+     - +-173.2 mV
+     - +-167.4 mV
+     - +-164.6 mV
+     - threshold
+   * - Code steps whose threshold does not rise
+     - 0
+     - 0
+     - 0
+     - 0
+     - threshold
+   * - Follower current spread over all codes
+     - 0.013 %
+     - 0.015 %
+     - 0.010 %
+     - 0.018 %
+     - threshold
+   * - -3 dB bandwidth, least over all codes / spread
+     -
+     - 29.4 GHz / 1.9 %
+     -
+     -
+     - tstage
+   * - Settling after a code change
+     -
+     - 3.81 ns
+     -
+     - 3.03 ns
+     - codestep
+   * - Largest HBT collector-emitter voltage
+     -
+     - 1.211 V
+     -
+     - 1.359 V
+     - stress
+
+The bandwidth is wide, but the in-band response is not flat. AC runs of the
+stage at codes 0, +-64 and +-127, driven from the input buffer and loaded by
+a limiting amplifier with 30 fF a side (``signoff sim``, typical and slow,
+schematic), fell at code 0 to 0.885 of the 100 MHz value at 3 GHz at typical
+and to 0.908 at 2 GHz at slow. The shift resistor and its bypass divide
+against the capacitance at F, which is 48 fF with no switch on at F and
+176 fF with all 254 units there, because every switch that is on hangs its
+cascode's drain on F. The larger bypass and the network across the
+degeneration are meant to remove this droop.
+
+3. Training sequence
+--------------------
+
+The training logic (top ``homshift_logic``) runs on the 156.25 MHz word
+clock, 6.4 ns a word. Its ports are listed in the readme (section 3). Reset
+is asserted asynchronously and released on the word clock through two
+flip-flops, because the word clock comes from dividers that are themselves
+held in reset. The last 1:2 stage takes the first half-word on the falling
+edge and loads the word on the rising edge, bit 0 the earliest.
+
+Training starts at reset release or on a write of ``start``, and brackets
+both comparators side by side. Each comparator makes two successive-
+approximation searches, sign first and then magnitude bits 6 to 0, one step
+a window of 256 words, for the codes at which its mark density leaves its
+plateau on the high and on the low side. The targets are 12.5 and 37.5 %
+for the upper comparator and 62.5 and 87.5 % for the lower (32, 96, 160 and
+224 marks in 256 words), with one monitor sample a word. Marks fall as the
+code rises, so a positive search keeps a bit while the count is above the
+target and a negative one while it is not. A search whose magnitude ends at
+127 sets that comparator's rail flag and ``fail``.
+
+Each threshold is then centred in turn, the upper first, while the other is
+held at its code. The scan starts from the mean of the threshold's two
+bracket codes. If that code counts errors, the scan walks outward,
+alternating sides (+1, -1, +2, -2 and so on), to the nearest clean code.
+From there it steps up one code a window of 64 words until a code counts an
+error, then down from below its starting point until a code counts an
+error, and the threshold is set to the mean of the two outermost clean
+codes. A walk or scan that would pass code +-127 sets the rail flag and
+``fail``. In the present RTL both means are rounded down.
+
+Every window starts with the counters cleared and ``SKIP_WORDS`` words
+skipped, counted from the code change to the counter. The skip must cover
+the DAC's settling and the latency from a code change to the counter,
+rounded up, plus one word. That latency is 3.5 words by the lane's structure
+(12.4 ns through the 1:2 tree, then the word register and the counter
+register). The PRBS7 checker is self-synchronising. A word counts as errored
+when any bit breaks x^7 + x^6 + 1 against the seven before it, or when the
+word holds a run of more than seven equal bits, which PRBS7 never holds, so
+an all-zero or stuck stream never passes.
+
+Bracketing and each threshold's centring have their own word-count
+time-outs, and either sets its flag and ``fail``. ``done`` rises when the
+lower threshold is centred. After ``done`` or ``fail`` the counters run
+windows of 4096 words at the final codes, so the registers read the error
+count and the mark densities after training. Setting ``manual`` stops
+training and puts MANUAL_UPPER and MANUAL_LOWER on the codes, and clearing
+it starts training again.
+
+The parameters of ``homshift_logic`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - SKIP_WORDS
+     - 6
+     - words skipped after a code change, up to the counter
+   * - BRACKET_WORDS
+     - 256
+     - words a bracketing step
+   * - CENTRE_WORDS
+     - 64
+     - words a centring code
+   * - MONITOR_WORDS
+     - 4096
+     - words a window after training and in manual mode
+   * - BRACKET_TIMEOUT
+     - 8192
+     - words allowed for bracketing
+   * - CENTRE_TIMEOUT
+     - 32768
+     - words allowed for each threshold's centring
+
+The register port is synchronous. A write takes effect on the rising edge of
+``clk``, and ``rdata`` holds the addressed register one word after ``addr``.
+Addresses 0xA to 0xF read zero and ignore writes. Codes are in sign and
+magnitude, sign in bit 7, and a manual minus zero is driven as plus zero.
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 18 10 63
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x0
+     - CONTROL
+     - read, write
+     - bit 0 start (writing 1 restarts training, reads 0), bit 1 manual,
+       bit 2 loopback (checker on the PRBS7 generator)
+   * - 0x1
+     - MANUAL_UPPER
+     - read, write
+     - bits 7:0, upper code used in manual mode
+   * - 0x2
+     - MANUAL_LOWER
+     - read, write
+     - bits 7:0, lower code used in manual mode
+   * - 0x3
+     - STATUS
+     - read
+     - bit 0 done, 1 busy, 2 fail, 3 upper rail, 4 lower rail, 5 bracketing
+       time-out, 6 centring time-out
+   * - 0x4
+     - CODE_UPPER
+     - read
+     - bits 7:0, the code on ``code_upper``
+   * - 0x5
+     - CODE_LOWER
+     - read
+     - bits 7:0, the code on ``code_lower``
+   * - 0x6
+     - ERRORS
+     - read
+     - errored words in the last finished window
+   * - 0x7
+     - MARKS_UPPER
+     - read
+     - upper monitor marks in the last finished window
+   * - 0x8
+     - MARKS_LOWER
+     - read
+     - lower monitor marks in the last finished window
+   * - 0x9
+     - TRAINING_WORDS
+     - read
+     - words from reset release or start to ``done`` or ``fail``, held at
+       65535 if longer
+
+A window of W words takes W + 7 words from one code change to the next at
+the default skip. The time budget below is calculated from the default
+parameters, not measured. A sub-eye of N clean codes takes N + 2 centring
+windows when the scan starts inside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 18 24
+
+   * - Phase
+     - Words
+     - Time
+   * - Bracketing, 16 steps of 263 words
+     - 4208
+     - 26.9 us
+   * - Centring, one code
+     - 71
+     - 0.45 us
+   * - Centring a 45-code sub-eye
+     - 3337
+     - 21.4 us
+   * - Training with two 45-code sub-eyes
+     - 10882
+     - 69.6 us
+   * - Training whose scans cover all 255 codes of each threshold
+     - 40418
+     - 258.7 us
+   * - Bracketing time-out
+     - 8192
+     - 52.4 us
+   * - Centring time-out, each threshold
+     - 32768
+     - 209.7 us
+
+In the CI run of 96d36f8 the model bench trained the RTL on the model built
+from each corner's schematic block runs. Training took 42.5, 36.9, 44.8 and
+38.9 us from reset release to ``done`` at typical, slow, fast and cold, and
+the mark densities after training were 24.39 to 24.51 % (upper) and 74.80 to
+74.90 % (lower).
+
+The logic bench runs the RTL in Icarus under cocotb against the link model
+built from block runs at the typical corner, one model word each word-clock
+period. A trained code must lie within one code of the model's sub-eye
+centre. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What must happen
+   * - training_typical
+     - 20 noise seeds, each trained within one code, and no errored word in
+       the window after training (seed 1)
+   * - transmitter_off
+     - swing 0 ends in ``fail`` with a rail flag
+   * - stuck_upper_0, stuck_lower_1
+     - ``fail`` with that comparator's rail flag
+   * - reset_mid_training
+     - reset 6000 words into training clears ``done``, ``fail`` and the
+       codes, and training then ends within one code
+   * - monitor_phase
+     - monitor phases 0, 21, 42 and 63 train within one code
+   * - narrow_subeye
+     - swing cut until the smaller sub-eye is 8 codes high, trained within
+       one code
+   * - timeout
+     - a bracketing time-out of 1000 words fails with its flag at 1000 words
+   * - registers
+     - manual codes, minus zero, unused addresses, all-zero words counted as
+       errors, loopback without errors, start
+
+The reset bench holds every input unknown, the clock included, until
+``rst_n`` falls, then drives them, runs 200 words after release and counts
+output bits that are not 0 or 1. In the CI run of 96d36f8 the logic bench
+gave no failed check and the reset bench no unknown output.
+
+4. Link model
+-------------
+
+The link model carries one lane at one corner, bit by bit. Its block figures
+come from short runs that the model and lane benches make at the corner
+being judged, through that corner's header and netlist, and none is typed in
+from an earlier run. The runs and what each gives are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Run
+     - Deck
+     - Figures
+   * - Front end
+     - pads, termination, bias, buffer, both stages at code 0 and both
+       limiting amplifiers, each loaded with 30 fF a side, in AC and noise
+     - response from the pads to the limiting-amplifier input,
+       termination, pad capacitance, amplifier gain, noise at the
+       amplifier's and the clock buffer's outputs
+   * - Pad pattern
+     - the front end with two ones and two zeros at the pads
+     - delay from the pads to the latch input and through the limiting
+       amplifier
+   * - Threshold
+     - the front end with balanced pads at codes -32, 0 and +32
+     - each comparator's step and threshold at code 0, at the gain at
+       100 MHz
+   * - Amplifier
+     - the pads ramped through code 0's threshold, once after holding both
+       amplifiers high and once from balance
+     - the limiting amplifier's thermal shift
+   * - Clock
+     - the 5 GHz clock through 50 ohm with 25 ps edges into the clock
+       buffer, loaded by the lane's latches and first divider
+     - delay to the latch clock's crossing and the clock's slope there
+   * - Code step
+     - the threshold path at a 63 to 64 and a -1 to 0 step
+     - DAC settling, the longer of the two
+
+The upper comparator decides bit n as::
+
+    d[n] = v(t_c + nT + tau_n) + e_n > theta_0 + (2 D - 1) theta_A / G + Delta * c
+
+where v is the pad-referred sample of the victim's precoded PRBS7 through the
+FFE taps, the channel, the measured termination, pad capacitance and front
+end, plus the aggressor at a fixed shift, polarity and phase. tau_n and e_n
+are Gaussian with the jitter and noise below. theta_0 and Delta are the
+measured threshold at code 0 and step of the code c, theta_A the amplifier's
+thermal shift, G the front end's gain at 100 MHz and D the comparator's share
+of ones (1/4 upper, 3/4 lower). The lower comparator is alike, and the
+decoded bit is the XOR of the two. A code presented during word k acts from
+bit 64k, and until the settling time has passed only the magnitude bits
+common to the old and the new code are on.
+
+The noise is the limiting amplifier's output noise over its gain, referred to
+the pads. The jitter is the clock buffer's output noise over the clock's
+slope, in quadrature with a stated source jitter of 0.1 ps rms. The clock
+buffer's noise is taken where it drives only the divider, so the jitter errs
+high, and the amplifier ramp lets about a tenth of the thermal shift relax,
+so that shift errs low. The sub-eye width at 1e-12 is the narrowest opening
+of the statistical eye over every aggressor setting, with the threshold held
+Q times the noise clear of both levels and less Q times the jitter on each
+side (Q = 7.03). A closed eye gives 0. The 12.5 Gb/s estimate refits the taps
+at 80 ps, raises the aggressor to -20 dB at 5 GHz and takes the Gaussian tail
+beyond half the worst sub-eye at the pad-referred noise, without jitter.
+
+The lane bench's clock phase is the model's eye middle at the limiting-
+amplifier input, the mean of the middles of the instants at which each
+sub-eye is open at its code, plus the limiting amplifier's delay less the
+clock path's delay. Decoded bits reach the logic 96 bits after their
+decision, the 3.5 words to the counter less the logic's own two registers.
