@@ -180,7 +180,7 @@ lane bench fails every output that carries another position.
 
 The training logic (`rtl/`, top `homshift_logic`) runs on the 156.25 MHz
 word clock. Its ports are listed below, and its registers and training
-sequence are described in section 9 of `doc/design_notes.rst`.
+sequence are described in section 3 of the datasheet (`doc/datasheet.rst`).
 
 | Port | Direction | Meaning |
 |---|---|---|
