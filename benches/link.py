@@ -687,7 +687,7 @@ def lane(env, cells, folder):
     # The tree's own run holds the ten converters again, so their 1.2 V share
     # is counted twice and the energy errs high.
     tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
-    energy = (result["power_w"] + tree_vdd_mw * 1e-3) * UNIT * 1e12
+    energy = measure.energy_per_bit_pj([result["power_w"], tree_vdd_mw * 1e-3], UNIT)
     decided = result["decisions"]
     write_decisions(folder / "decisions.txt", decided)
 
@@ -716,7 +716,7 @@ def lane(env, cells, folder):
         for cause in ("threshold", "phase", "latch"):
             print(f"{name}_errors_{cause} = {decided[name][cause]}")
         print(f"{name}_decisions = {decided[name]['decisions']}")
-    print(f"subeye_mv = {min(eyes['upper']['height'], eyes['lower']['height']) * 1e3:.2f}")
+    print(f"subeye_mv = {measure.smaller_sub_eye(eyes) * 1e3:.2f}")
     for name in ("upper", "lower"):
         print(f"subeye_{name}_mv = {eyes[name]['height'] * 1e3:.2f}")
         print(f"model_subeye_{name}_mv = {predicted[name] * 1e3:.2f}")

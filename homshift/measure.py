@@ -245,6 +245,17 @@ def clock_offset(data_crossings, clock_crossings, unit):
     return wrap(phase(clock_crossings, unit) - centre, unit) / unit
 
 
+def smaller_sub_eye(eyes):
+    """Height of the smaller of the upper and lower sub-eyes; a closed one is negative."""
+    heights = []
+    for name in ("upper", "lower"):
+        height = float(eyes.get(name, {}).get("height", np.nan))
+        if not np.isfinite(height):
+            raise BenchError(f"the {name} sub-eye has no measured height")
+        heights.append(height)
+    return min(heights)
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     values = list(values)
@@ -286,6 +297,16 @@ def average_power(time, current, voltage, start, stop):
     # ngspice gives a source's current flowing into its positive node
     return -voltage * np.trapezoid(np.asarray(current)[inside], time[inside]) / (
         time[inside][-1] - time[inside][0])
+
+
+def energy_per_bit_pj(powers, unit):
+    """Energy per bit in pJ of the supplies' powers in watts, one bit a unit."""
+    powers = [float(power) for power in powers]
+    if not powers or not all(np.isfinite(power) and power >= 0 for power in powers):
+        raise BenchError(f"the supply powers {powers} are not all finite and non-negative")
+    if not unit > 0:
+        raise BenchError(f"the bit time {unit} is not positive")
+    return sum(powers) * unit * 1e12
 
 
 def largest_difference(vectors, pairs, start):

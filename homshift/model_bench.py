@@ -10,6 +10,7 @@ import numpy as np
 from scipy.special import log_ndtr
 
 from homshift import blocks
+from homshift.spice import BenchError
 from model import channel, eye, taps, transmitter
 from model.eye import q_factor
 from model.link import Link
@@ -25,6 +26,27 @@ def log10_error_rate(height, sigma):
     if not sigma > 0:
         raise ValueError("the noise must be positive")
     return float(log_ndtr(-(height / 2) / sigma) / math.log(10.0))
+
+
+def noise_and_jitter(front, clock):
+    """Front end's gain, its noise referred to the pads, and the jitter at the latch.
+
+    The jitter combines the clock path's with the bench source's as
+    uncorrelated sources.
+    """
+    try:
+        gain = float(abs(front["response"][0]))
+        noise = float(front["noise"])
+        clock_jitter = float(clock["clock_jitter"])
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise BenchError(f"the block figures lack the gain, noise or jitter ({error})") from None
+    if not (math.isfinite(gain) and gain > 0):
+        raise BenchError(f"the front end's gain {gain} is not positive")
+    for name, value in (("noise", noise), ("clock jitter", clock_jitter),
+                        ("source jitter", blocks.SOURCE_JITTER)):
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"the {name} {value} is not finite and non-negative")
+    return gain, noise / gain, math.hypot(clock_jitter, blocks.SOURCE_JITTER)
 
 
 def width_at(widths, jitter, unit, q):
@@ -81,9 +103,7 @@ def run(env, cells, folder) -> dict:
 
     # noise and jitter
     transfer = eye.measured(front["frequency"], front["response"])
-    gain = float(abs(front["response"][0]))
-    pad_noise = front["noise"] / gain
-    jitter = math.hypot(clock["clock_jitter"], blocks.SOURCE_JITTER)
+    gain, pad_noise, jitter = noise_and_jitter(front, clock)
 
     # sub-eyes at the pads and at the limiting-amplifier input
     time, victim, crosstalk = eye.pulses(front["termination"], None, front["pad_capacitance"])

@@ -153,6 +153,37 @@ def test_lane_position_is_an_arrangement_of_bit_reversed_outputs():
 
 
 # ---------------------------------------------------------------------------
+# Clock offset at the latch inputs
+# ---------------------------------------------------------------------------
+
+def latch_clock(crossing, stop=3e-9):
+    """5 GHz latch clock crossing zero at crossing plus whole UI, both edges."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    return {"time": time, "v(cp)": 0.2 * np.sin(np.pi * (time - crossing) / link.UNIT),
+            "v(cn)": np.zeros_like(time)}
+
+
+def test_clock_offsets_known_answer_sign_and_order():
+    nodes = {"c5p": "cp", "c5n": "cn"}
+    vectors = latch_clock(1.037e-9)
+
+    # a clock 20 ps after the upper eye's centre is late (+0.2 UI), 30 ps before the lower's early
+    centres = [1.017e-9 + 12 * link.UNIT, 1.067e-9 + 3 * link.UNIT]
+    offsets = link.clock_offsets(vectors, nodes, centres, 0.3e-9)
+    assert offsets == pytest.approx([0.2, -0.3], abs=1e-4)
+    offsets = link.clock_offsets(vectors, nodes, centres[::-1], 0.3e-9)
+    assert offsets == pytest.approx([-0.3, 0.2], abs=1e-4)
+    assert measure.worst(offsets) == pytest.approx(-0.3, abs=1e-4)
+
+
+def test_clock_offsets_of_a_clock_without_crossings_fail():
+    vectors = latch_clock(1.037e-9)
+    vectors["v(cp)"] = np.full_like(vectors["time"], 0.2)
+    with pytest.raises(BenchError):
+        link.clock_offsets(vectors, {"c5p": "cp", "c5n": "cn"}, [1e-9], 0.3e-9)
+
+
+# ---------------------------------------------------------------------------
 # Where wrong decisions arise
 # ---------------------------------------------------------------------------
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from homshift import measure, netlist
+from homshift import measure, netlist, spice
 from homshift.spice import BenchError, read_raw
 from model.transmitter import prbs7
 
@@ -33,6 +33,63 @@ def test_crossings_reject_bad_direction_and_length():
 def test_sample_outside_run_fails():
     with pytest.raises(BenchError):
         measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+WORD = 800e-12
+FIRST_RISE = 1e-9
+CLOCK_TO_Q = 60e-12
+EDGE = 20e-12
+
+
+def retimed(bits, vdd=1.2):
+    """Word clock and outputs of flip-flops that take bit k from its rising edge k on.
+
+    Output q changes a clock-to-Q after each rising edge of the clock, as the
+    converters' retiming flip-flops do, so only the falling edges fall mid-bit.
+    """
+    bits = np.asarray(bits)
+    count = bits.shape[1]
+    time = np.arange(0.0, FIRST_RISE + count * WORD, 1e-12)
+    clock_points = [(0.0, 0.0)]
+    for word in range(count):
+        rise = FIRST_RISE + word * WORD
+        clock_points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                         (rise + WORD / 2 - EDGE / 2, vdd), (rise + WORD / 2 + EDGE / 2, 0.0)]
+    clock = np.interp(time, *zip(*clock_points))
+    outputs = []
+    for row in bits:
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for word, bit in enumerate(row):
+            change = FIRST_RISE + word * WORD + CLOCK_TO_Q
+            points += [(change - EDGE / 2, level), (change + EDGE / 2, vdd * bit)]
+            level = vdd * bit
+        outputs.append(np.interp(time, *zip(*points)))
+    return time, outputs, clock
+
+
+def test_words_sample_mid_bit_on_the_falling_edges():
+    bits = np.array([prbs7(40)[lane:lane + 12] for lane in range(3)], dtype=np.uint8)
+    bits[1] = 1 - bits[0]
+    time, outputs, clock = retimed(bits)
+
+    # from just before rising edge 1, the first falling edge carries bit 1
+    start = FIRST_RISE + WORD - 10e-12
+    found = measure.words(time, outputs, clock, 1.2, start)
+    assert found.shape == (3, 11)
+    assert np.array_equal(found, bits[:, 1:])
+
+    # from mid-way to a falling edge, still bit 1
+    found = measure.words(time, outputs, clock, 1.2, FIRST_RISE + WORD + WORD / 4)
+    assert np.array_equal(found, bits[:, 1:])
+
+
+def test_words_without_a_falling_edge_fail():
+    time, outputs, clock = retimed(np.ones((2, 4), dtype=np.uint8))
+    with pytest.raises(BenchError):
+        measure.words(time, outputs, clock, 1.2, time[-1] - 1e-12)
+    with pytest.raises(BenchError):
+        measure.words(time, outputs, np.zeros_like(time), 1.2, 0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -147,14 +204,36 @@ def three_level_wave(unit=100e-12, first=1e-9):
     return time, np.vectorize(values.get)(symbol_wave).astype(float), symbols
 
 
-def test_sub_eye_known_opening_both_orders():
+def test_sub_eye_known_openings():
     time, wave, symbols = three_level_wave()
     upper = measure.sub_eye(time, wave, symbols, 1e-9, 100e-12, upper=True)
     lower = measure.sub_eye(time, wave, symbols, 1e-9, 100e-12, upper=False)
     assert upper == pytest.approx(0.10, abs=1e-6)
     assert lower == pytest.approx(0.26, abs=1e-6)
-    assert measure.worst([upper, lower]) == lower
-    assert min(upper, lower) == upper and min(lower, upper) == upper
+
+
+def test_smaller_sub_eye_known_answer_both_orders():
+    assert measure.smaller_sub_eye({"upper": {"height": 0.010}, "lower": {"height": 0.026}}) == 0.010
+    assert measure.smaller_sub_eye({"upper": {"height": 0.026}, "lower": {"height": 0.010}}) == 0.010
+
+    # a closed sub-eye is the smaller, however wide the other
+    assert measure.smaller_sub_eye({"upper": {"height": -0.030}, "lower": {"height": 0.020}}) == -0.030
+    assert measure.smaller_sub_eye({"upper": {"height": 0.020}, "lower": {"height": -0.030}}) == -0.030
+
+
+def test_smaller_sub_eye_of_the_measured_wave():
+    time, wave, symbols = three_level_wave()
+    eyes = {name: measure.sub_eye_levels(time, wave, symbols, 1e-9, 100e-12, upper)
+            for name, upper in (("upper", True), ("lower", False))}
+    assert measure.smaller_sub_eye(eyes) == pytest.approx(0.10, abs=1e-6)
+
+
+@pytest.mark.parametrize("eyes", [{}, {"upper": {"height": 0.01}},
+                                  {"upper": {"height": 0.01}, "lower": {"height": float("nan")}},
+                                  {"upper": {"height": 0.01}, "lower": {}}])
+def test_smaller_sub_eye_refuses_a_missing_or_garbled_eye(eyes):
+    with pytest.raises(BenchError):
+        measure.smaller_sub_eye(eyes)
 
 
 def test_sub_eye_centre_known_and_signed():
@@ -215,6 +294,22 @@ def test_clock_offset_sign_and_size():
     assert measure.clock_offset(data, clock, unit) == pytest.approx(-0.2, abs=1e-6)
 
 
+def test_phase_and_wrap_known_answers():
+    unit = 100e-12
+    assert measure.phase(np.arange(30) * unit + 37e-12, unit) == pytest.approx(37e-12, abs=1e-18)
+    assert measure.phase(np.arange(30) * unit + 63e-12, unit) == pytest.approx(63e-12, abs=1e-18)
+
+    # events either side of a unit boundary average to the boundary, not to mid-unit
+    straddling = np.concatenate([np.arange(10) * unit + 4e-12, np.arange(10) * unit + 94e-12])
+    assert measure.wrap(measure.phase(straddling, unit), unit) == pytest.approx(-1e-12, abs=1e-18)
+    assert measure.wrap(70e-12, unit) == pytest.approx(-30e-12, abs=1e-18)
+    assert measure.wrap(-70e-12, unit) == pytest.approx(30e-12, abs=1e-18)
+    assert measure.wrap(20e-12, unit) == pytest.approx(20e-12, abs=1e-18)
+    assert measure.wrap(-20e-12, unit) == pytest.approx(-20e-12, abs=1e-18)
+    with pytest.raises(BenchError):
+        measure.phase([], unit)
+
+
 def test_worst_keeps_sign_both_orders():
     assert measure.worst([0.1, -0.3]) == -0.3
     assert measure.worst([-0.3, 0.1]) == -0.3
@@ -246,6 +341,20 @@ def test_average_power_known_answer():
     time = np.linspace(0, 1e-9, 101)
     current = -np.full_like(time, 0.1)
     assert measure.average_power(time, current, 3.3, 0, 1e-9) == pytest.approx(0.33)
+
+
+def test_energy_per_bit_known_answer():
+    # 50 mW of lane and 10 mW of tree at 10 Gb/s
+    assert measure.energy_per_bit_pj([0.050, 0.010], 100e-12) == pytest.approx(6.0, rel=1e-12)
+    assert measure.energy_per_bit_pj([0.010, 0.050], 100e-12) == pytest.approx(6.0, rel=1e-12)
+    assert measure.energy_per_bit_pj([0.020], 100e-12) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("powers, unit", [([], 100e-12), ([0.05, float("nan")], 100e-12),
+                                          ([0.05, -0.01], 100e-12), ([0.05], 0.0)])
+def test_energy_per_bit_refuses_garbled_input(powers, unit):
+    with pytest.raises(BenchError):
+        measure.energy_per_bit_pj(powers, unit)
 
 
 # ---------------------------------------------------------------------------
@@ -322,3 +431,40 @@ def test_raw_round_trip(tmp_path):
     path.write_bytes(header.encode() + body)
     vectors = read_raw(path)
     assert np.allclose(vectors["v(a)"], [1, 2, 4])
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+
+RESISTOR = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n"
+
+
+def control(*lines):
+    return "\n".join([".control", *lines, "quit", ".endc", ".end", ""])
+
+
+def test_run_returns_the_log_of_a_clean_deck(tmp_path):
+    log = spice.run(RESISTOR + control("op", "print v(b)"), tmp_path, "clean")
+    assert "v(b) = 5.000000e-01" in log
+    assert (tmp_path / "clean.log").read_text() == log
+
+
+def test_run_fails_on_an_error_line_after_exit_0(tmp_path):
+    # ngspice reports a vector it cannot find and still exits 0
+    with pytest.raises(BenchError, match="RHS"):
+        spice.run(RESISTOR + control("op", "let x = v(nothing)"), tmp_path, "missing")
+    assert "Error" in (tmp_path / "missing.log").read_text()
+
+
+def test_run_fails_on_a_non_zero_exit(tmp_path):
+    with pytest.raises(BenchError, match="exited"):
+        spice.run(RESISTOR + "x1 a b absent\n" + control("op"), tmp_path, "unknown")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(out)",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
+                                  "Error on line 12 : r1 a b",
+                                  "Warning: singular matrix:  check node a\nrun simulation(s) aborted"])
+def test_fatal_lines_are_recognised(line):
+    assert any(spice.FATAL.search(part) for part in line.splitlines())

@@ -51,6 +51,37 @@ def test_width_takes_the_jitter_tails_from_the_smaller():
     assert bench.width_at([0.0, 0.30], jitter, UNIT_INTERVAL, q) == 0.0
 
 
+def test_noise_and_jitter_known_answer(monkeypatch):
+    monkeypatch.setattr(blocks, "SOURCE_JITTER", 0.4e-12)
+    front = {"response": np.array([3.0 + 4.0j, 1.0, 0.5]), "noise": 10e-3}
+    gain, pad_noise, jitter = bench.noise_and_jitter(front, {"clock_jitter": 0.3e-12})
+    assert gain == pytest.approx(5.0, rel=1e-12)
+    assert pad_noise == pytest.approx(2e-3, rel=1e-12)
+    assert jitter * 1e12 == pytest.approx(0.5, rel=1e-12)
+
+    # 0.3 UI less two tails of 7 x 0.5 ps
+    assert bench.width_at([0.40, 0.30], jitter, UNIT_INTERVAL, 7.0) == pytest.approx(0.23)
+
+
+def test_noise_and_jitter_keep_the_source_alone():
+    front = {"response": np.array([2.0]), "noise": 1e-3}
+    _, _, jitter = bench.noise_and_jitter(front, {"clock_jitter": 0.0})
+    assert blocks.SOURCE_JITTER > 0
+    assert jitter / blocks.SOURCE_JITTER == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("front, clock", [
+    ({"response": np.array([0.0]), "noise": 1e-3}, {"clock_jitter": 1e-13}),
+    ({"response": np.array([2.0]), "noise": float("nan")}, {"clock_jitter": 1e-13}),
+    ({"response": np.array([2.0]), "noise": 1e-3}, {"clock_jitter": -1e-13}),
+    ({"response": np.array([]), "noise": 1e-3}, {"clock_jitter": 1e-13}),
+    ({"response": np.array([2.0])}, {"clock_jitter": 1e-13}),
+    ({"response": np.array([2.0]), "noise": 1e-3}, {})])
+def test_noise_and_jitter_refuse_missing_or_garbled_figures(front, clock):
+    with pytest.raises(BenchError):
+        bench.noise_and_jitter(front, clock)
+
+
 def test_worst_setting_follows_the_narrower_sub_eye_both_orders():
     first = {"upper_width_ui": 0.2, "lower_width_ui": 0.3,
              "upper_setting": (5, 1, 0.1), "lower_setting": (9, -1, 0.5)}
