@@ -39,6 +39,8 @@ NARROW_CODES   = 8          # smaller sub-eye of the narrow case, in codes, nois
 RESET_AT       = 6000       # words after release, inside the upper threshold's centring
 STUCK          = ({"upper": 0}, {"lower": 1})
 TIMEOUT_WORDS  = 1000       # bracketing time-out of the time-out case, under one search
+CENTRE_TIMEOUT = 400        # centring time-out of its case, under the upper threshold's scan
+BRACKET_STEPS  = 16         # code changes of bracketing, eight a search
 WINDOW         = 4096       # the logic's free-running window after training
 LIMIT          = 60000      # words the bench waits for done or fail
 TOLERANCE      = 1          # codes from the model's sub-eye centre
@@ -217,6 +219,29 @@ def failed_misses(result, rail=None, timeout=None):
     return misses
 
 
+def centre_timeout_misses(result):
+    """Reasons the centring time-out case did not fail on its time-out.
+
+    Bracketing changes the codes once a step, so the trace's entry after its
+    steps is the first centring code, and the fail must come the time-out's
+    words later.
+    """
+    misses = failed_misses(result, timeout="centre")
+    status = result["status"]
+    flags = [name for name in ("rail_upper", "rail_lower", "timeout_bracket") if status[name]]
+    if flags:
+        misses.append(f"flags {', '.join(flags)} set as well")
+    trace = result["trace"]
+    if len(trace) <= BRACKET_STEPS:
+        misses.append(f"the codes changed {len(trace) - 1} times, so centring never began")
+    elif result["bench_words"] is not None:
+        centring = result["bench_words"] - trace[BRACKET_STEPS][0]
+        if abs(centring - CENTRE_TIMEOUT) > 4:
+            misses.append(f"failed {centring} words into centring, not at the time-out "
+                          f"of {CENTRE_TIMEOUT}")
+    return misses
+
+
 def register_misses(result):
     misses = []
     if not result["busy_after_reset"]:
@@ -284,6 +309,9 @@ def main():
     results = simulate(blocks_path, folder, jobs, "cases", {"SKIP_WORDS": skip})
     timeout = simulate(blocks_path, folder, [{"kind": "timeout", "name": "timeout", "limit": LIMIT}],
                        "timeout", {"SKIP_WORDS": skip, "BRACKET_TIMEOUT": TIMEOUT_WORDS})[0]
+    centre_timeout = simulate(blocks_path, folder, [training_job("timeout_centre", skip=skip)],
+                              "timeout_centre", {"SKIP_WORDS": skip,
+                                                 "CENTRE_TIMEOUT": CENTRE_TIMEOUT})[0]
     by_name = {result["name"]: result for result in results}
 
     # training over the noise seeds
@@ -318,6 +346,7 @@ def main():
     if timeout["bench_words"] is not None and abs(timeout["bench_words"] - TIMEOUT_WORDS) > 4:
         cases["timeout"].append(f"failed {timeout['bench_words']} words after release, "
                                 f"not at the time-out of {TIMEOUT_WORDS}")
+    cases["timeout_centre"] = centre_timeout_misses(centre_timeout)
     cases["registers"] = register_misses(by_name["registers"])
 
     # report

@@ -87,10 +87,14 @@ module training_sequencer #(
         return negative ? -$signed({1'b0, magnitude}) : $signed({1'b0, magnitude});
     endfunction
 
+    // Nearest code to the mean. A tie rounds away from zero, so that sub-eyes
+    // mirrored about zero train to mirrored codes on the sign-magnitude DAC.
     function automatic logic signed [7:0] mean(input logic signed [7:0] a, input logic signed [7:0] b);
         logic signed [8:0] sum;
-        sum = 9'(a) + 9'(b);
-        return 8'(sum >>> 1);
+        logic signed [8:0] rounded;
+        sum     = 9'(a) + 9'(b);
+        rounded = sum + (sum < 0 ? 9'sd0 : 9'sd1);
+        return 8'(rounded >>> 1);
     endfunction
 
     function automatic logic in_range(input logic signed [9:0] code);
@@ -151,6 +155,11 @@ module training_sequencer #(
     logic              centred;
     logic              railed;
 
+    // Case equality, so that an unknown count reads as errors in simulation
+    // and never as a clean code.
+    logic clean;
+    assign clean = errors === 16'd0;
+
     assign scanned     = lower_turn ? code_lower  : code_upper;
     assign scan_start  = lower_turn ? start_lower : start_upper;
     assign plus_next   = 10'(scan_start) + $signed({2'b00, offset});
@@ -175,7 +184,7 @@ module training_sequencer #(
 
             // A start code with errors is no edge, so walk to the nearest clean code.
             FIRST, WALK:
-                if (errors == 16'd0) begin
+                if (clean) begin
                     origin_load = 1'b1;
                     scan_next   = UP;
                     code_next   = up_next;
@@ -200,7 +209,7 @@ module training_sequencer #(
                 end
 
             UP:
-                if (errors != 16'd0) begin
+                if (!clean) begin
                     edge_load = 1'b1;
                     scan_next = DOWN;
                     code_next = down_next;
@@ -208,7 +217,7 @@ module training_sequencer #(
                     code_next = up_next;
 
             DOWN:
-                if (errors != 16'd0)
+                if (!clean)
                     centred = 1'b1;
                 else
                     code_next = 10'(scanned) - 10'sd1;

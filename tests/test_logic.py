@@ -191,3 +191,116 @@ def test_a_failing_case_needs_fail_and_its_flag():
     assert logic.failed_misses(off, rail=("upper",)) == ["no rail flag of upper"]
     assert logic.failed_misses(trained(), rail=("upper",))
     assert logic.failed_misses(off, timeout="bracket") == ["no bracket time-out flag"]
+
+
+CENTRING = 4211
+
+
+def centring_timed_out(fail_word=CENTRING + logic.CENTRE_TIMEOUT + 1, **flags):
+    bracketing = [[0, 0, 0]] + [[263 * step + 3, 64 >> step % 8, -(64 >> step % 8)]
+                                for step in range(1, 16)]
+    trace = bracketing + [[CENTRING, 30, -30], [CENTRING + 71, 31, -30], [CENTRING + 142, 32, -30]]
+    result = trained(done=False, fail=True, bench_words=fail_word, trace=trace)
+    result["status"]["timeout_centre"] = True
+    result["status"].update(flags)
+    return result
+
+
+def test_centring_time_out_case_known_answer():
+    assert logic.centre_timeout_misses(centring_timed_out()) == []
+    assert logic.centre_timeout_misses(centring_timed_out(timeout_centre=False)) == \
+        ["no centre time-out flag"]
+    assert logic.centre_timeout_misses(centring_timed_out(fail=False)) == \
+        ["ended with done 0, fail 0"]
+    assert logic.centre_timeout_misses(centring_timed_out(rail_upper=True)) == \
+        ["flags rail_upper set as well"]
+    assert logic.centre_timeout_misses(centring_timed_out(timeout_bracket=True)) == \
+        ["flags timeout_bracket set as well"]
+
+
+def test_centring_time_out_case_checks_its_word():
+    timeout = logic.CENTRE_TIMEOUT
+    assert logic.centre_timeout_misses(centring_timed_out(fail_word=CENTRING + timeout + 4)) == []
+    assert logic.centre_timeout_misses(centring_timed_out(fail_word=CENTRING + timeout + 5))
+    assert logic.centre_timeout_misses(centring_timed_out(fail_word=CENTRING + timeout - 5))
+    short = centring_timed_out()
+    short["trace"] = short["trace"][:16]
+    assert logic.centre_timeout_misses(short) == ["the codes changed 15 times, so centring never began"]
+    missing = centring_timed_out()
+    missing["bench_words"] = None
+    assert logic.centre_timeout_misses(missing)
+
+
+# ---------------------------------------------------------------------------
+# Sequencer on set clean ranges
+# ---------------------------------------------------------------------------
+
+SEQUENCER_TB = ROOT / "tests" / "cases" / "sequencer_tb.sv"
+
+
+def sequencer(folder, centre_timeout=None, **settings):
+    """Result flags and codes of the training sequencer alone, its counters modelled."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    build = ["iverilog", "-g2012", "-o", "sequencer.vvp", "-s", "sequencer_tb"]
+    if centre_timeout is not None:
+        build.append(f"-Psequencer_tb.CENTRE_TIMEOUT={centre_timeout}")
+    build += [str(ROOT / "rtl" / "training_sequencer.sv"), str(SEQUENCER_TB)]
+    result = subprocess.run(build, cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    run = ["vvp", "-n", "sequencer.vvp"] + [f"+{name}={value}" for name, value in settings.items()]
+    result = subprocess.run(run, cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("result ")]
+    assert len(lines) == 1, result.stdout
+    return {name: int(value) for name, value in
+            (field.split("=") for field in lines[0].split()[1:])}
+
+
+def ranges(upper, lower, **settings):
+    return dict(upper_low=upper[0], upper_high=upper[1], lower_low=lower[0], lower_high=lower[1],
+                upper_start=sum(upper) // 2, lower_start=sum(lower) // 2, **settings)
+
+
+# clean ranges of both thresholds and the centres, rounded to the nearest
+# code with a tie away from zero
+CENTRES = [
+    ((10, 20), (-20, -10), 15, -15),
+    ((10, 21), (-21, -10), 16, -16),
+    ((11, 20), (-20, -11), 16, -16),
+    ((-3, 2), (-60, -40), -1, -50),
+    ((-2, 3), (-41, -10), 1, -26),
+    ((40, 75), (-4, 3), 58, -1),
+    ((40, 74), (-3, 3), 57, 0),
+]
+
+
+@pytest.mark.parametrize("upper, lower, centre_upper, centre_lower", CENTRES)
+def test_centre_rounds_to_the_nearest_code(tmp_path, upper, lower, centre_upper, centre_lower):
+    found = sequencer(tmp_path, **ranges(upper, lower))
+    assert (found["done"], found["fail"]) == (1, 0)
+    assert (found["code_upper"], found["code_lower"]) == (centre_upper, centre_lower)
+
+
+@pytest.mark.parametrize("side, code, z, centres", [
+    (0, 25, 0, (17, -20)),      # X above the start: the upper edge
+    (0, 25, 1, (17, -20)),      # Z as X
+    (0, 13, 0, (22, -20)),      # X below the start: the lower edge
+    (1, -25, 0, (20, -17)),     # X on the lower threshold's scan
+])
+def test_unknown_error_count_is_an_error(tmp_path, side, code, z, centres):
+    found = sequencer(tmp_path, **ranges((10, 30), (-30, -10), unknown_side=side,
+                                         unknown_code=code, unknown_z=z))
+    assert (found["done"], found["fail"]) == (1, 0)
+    assert (found["code_upper"], found["code_lower"]) == centres
+
+
+def test_centring_time_out_fails_with_its_flag(tmp_path):
+    found = sequencer(tmp_path, centre_timeout=40, **ranges((10, 30), (-30, -10)))
+    assert (found["done"], found["fail"], found["timeout_centre"]) == (0, 1, 1)
+    assert (found["timeout_bracket"], found["rail_upper"], found["rail_lower"]) == (0, 0, 0)
+
+
+def test_sequencer_bench_refuses_missing_settings(tmp_path):
+    with pytest.raises(AssertionError):
+        sequencer(tmp_path, upper_low=10, upper_high=20)
