@@ -328,7 +328,9 @@ From there it steps up one code a window of 64 words until a code counts an
 error, then down from below its starting point until a code counts an
 error, and the threshold is set to the mean of the two outermost clean
 codes. A walk or scan that would pass code +-127 sets the rail flag and
-``fail``. In the present RTL both means are rounded down.
+``fail``. Both means are rounded to the nearest code, and a tie rounds away
+from zero, so mirrored sub-eyes train to mirrored codes. An error count
+that is unknown in simulation counts as an error.
 
 Every window starts with the counters cleared and ``SKIP_WORDS`` words
 skipped, counted from the code change to the counter. The skip must cover
@@ -502,6 +504,9 @@ centre. Its cases are listed below.
        one code
    * - timeout
      - a bracketing time-out of 1000 words fails with its flag at 1000 words
+   * - timeout_centre
+     - a centring time-out of 400 words fails with its flag and no other,
+       400 +- 4 words after centring began
    * - registers
      - manual codes, minus zero, unused addresses, all-zero words counted as
        errors, loopback without errors, start
