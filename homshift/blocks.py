@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from homshift import spice, threshold
+from homshift import latency, spice, threshold
 from homshift.measure import crossings
 from homshift.spice import BenchError
 from model import eye, taps
-from model.link import BlockError, Blocks
+from model.link import LOGIC_REGISTER_WORDS, BlockError, Blocks
 from model.transmitter import UNIT_INTERVAL
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,12 +36,6 @@ PATTERN_UI    = 2              # pad pattern holds each level two UI
 
 # A bench clock source of good quality, stated rather than measured
 SOURCE_JITTER = 0.1e-12
-
-# Code change to the first decision that reaches the logic's counter: 12.4 ns
-# through the CML and CMOS 1:2 tree, then the logic's word register and its
-# counter register, 3.5 words of 6.4 ns in all. It follows from the lane's
-# structure and is not measured here.
-LATENCY_WORDS = 3.5
 
 CODE_NAMES = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0"]
 
@@ -531,9 +525,23 @@ def measure_parts(env, cells, folder):
     """Every block figure of the corner except the DAC settling."""
     folder = spice.prepare(folder)
     front = front_end(env, cells, folder)
+    clock = clock_path(env, cells, folder, front["clock_noise"])
     return {"front": front, "threshold": thresholds(env, cells, folder),
-            "amplifier_thermal": amplifier_thermal(env, cells, folder),
-            "clock": clock_path(env, cells, folder, front["clock_noise"])}
+            "amplifier_thermal": amplifier_thermal(env, cells, folder), "clock": clock,
+            "latency": latency.measure(dict(env, netlist=cells), bias_guide(folder),
+                                       clock["clock_delay"], folder)}
+
+
+def latency_words(parts):
+    """Words from a decision at the comparator's flip-flop to the logic's counter.
+
+    The path to the CMOS tree's outputs is measured, and the logic's word
+    register and counter register add one word each.
+    """
+    delay = parts["latency"]["latency"]
+    if not 0 < delay < math.inf:
+        raise BlockError(f"the deserialiser's latency {delay!r} is not a time")
+    return delay / (64 * UNIT_INTERVAL) + LOGIC_REGISTER_WORDS
 
 
 def aggressor_setting(parts):
@@ -560,7 +568,7 @@ def assemble(env, parts, settle, setting):
         amplifier_thermal_v=parts["amplifier_thermal"],
         noise_v_rms=front["noise"], clock_jitter_s_rms=clock["clock_jitter"],
         source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=clock["clock_delay"],
-        data_delay_s=front["data_delay"], settle_s=settle, latency_words=LATENCY_WORDS,
+        data_delay_s=front["data_delay"], settle_s=settle, latency_words=latency_words(parts),
         aggressor_shift=shift, aggressor_polarity=polarity, aggressor_phase_ui=phase)
 
 

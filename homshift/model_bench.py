@@ -140,10 +140,13 @@ def run(env, cells, folder) -> dict:
         "stretch_log10_ber":        log10_error_rate(stretch_height, pad_noise),
         "stretch_subeye_pad_mv":    1e3 * stretch_height,
         "stretch_fext_scale":       scale,
-        "latency_words":            blocks.LATENCY_WORDS,
+        "latency_words":            blocks.latency_words(parts),
+        "latency_cml_ns":           1e9 * parts["latency"]["cml"],
+        "latency_tree_ns":          1e9 * parts["latency"]["tree"],
+        "tree_order_as_logic":      float(parts["latency"]["tree_order_as_logic"]),
     }
     for name, value in figures.items():
-        emit(name, value)
+        emit(name, value, ".0f" if name == "tree_order_as_logic" else ".4f")
     print(f"# aggressor of the narrowest sub-eye: shift, polarity, phase = "
           f"{eye.worst_setting(inside)}; channel FEXT {fext:.2f} dB at 5 GHz; "
           f"stretch taps {stretch_taps}", flush=True)

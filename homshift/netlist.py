@@ -42,7 +42,7 @@ def subcircuits(*texts):
                     if word == "=":
                         break
                     ports.append(word)
-                found[current] = {"ports": ports, "instances": []}
+                found[current] = {"ports": ports, "instances": [], "parameters": {}}
             elif words[0] == ".ends":
                 if current is None:
                     raise BenchError(".ends without .subckt")
@@ -54,8 +54,27 @@ def subcircuits(*texts):
                 if len(tokens) < 2:
                     raise BenchError(f"garbled instance: {line!r}")
                 found[current]["instances"].append((tokens[0], tokens[1:-1], tokens[-1]))
+                found[current]["parameters"][tokens[0]] = {
+                    words[index - 1]: words[index + 1] for index, word in enumerate(words)
+                    if word == "=" and 0 < index < len(words) - 1}
     if current is not None:
         raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def instance_lines(text, name):
+    """Instance lines of one subcircuit, continuations joined, in lower case, by instance name."""
+    found, inside = {}, False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            found[words[0]] = line
+    if not found:
+        raise BenchError(f"subcircuit {name} holds no instances")
     return found
 
 
@@ -81,6 +100,30 @@ def devices(library, top, instance, connections, kind):
             result[path] = resolved
         elif child in library:
             result.update(devices(library, child, path, resolved, kind))
+    return result
+
+
+def units(library, top, instance, kind, name="nx"):
+    """A numeric instance parameter, 1 if absent, of every instance of kind below instance of top.
+
+    The paths are those that devices gives.
+    """
+    if top not in library:
+        raise BenchError(f"subcircuit {top} is not defined")
+    result = {}
+    for child_name, _, child in library[top]["instances"]:
+        path = f"{instance}.{child_name}"
+        if child == kind:
+            value = library[top].get("parameters", {}).get(child_name, {}).get(name.lower(), "1")
+            try:
+                count = float(value)
+            except ValueError:
+                raise BenchError(f"{name} of {path} is {value}, not a number") from None
+            if not count >= 1:
+                raise BenchError(f"{name} of {path} is {value}, not a number of units")
+            result[path] = count
+        elif child in library:
+            result.update(units(library, child, path, kind, name))
     return result
 
 

@@ -26,7 +26,8 @@ DUTY = {"upper": 0.25, "lower": 0.75}
 # the bit it shows.
 MONITOR_LATENCY_WORDS = 1
 
-# The logic's word register and counter register, which the RTL adds itself
+# The logic's word register (word_deserialiser) and counter register
+# (word_counters), one word each, which the RTL adds itself
 LOGIC_REGISTER_WORDS = 2
 
 
@@ -61,7 +62,7 @@ class Blocks:
     clock_delay_s:       float     # source crossing to the latch clock crossing
     data_delay_s:        float     # pads to latch input
     settle_s:            float     # code change to threshold within half a step
-    latency_words:       float     # code change to first counted decision
+    latency_words:       float     # flip-flop decision to the logic's counter
     aggressor_shift:     int = 0
     aggressor_polarity:  int = 1
     aggressor_phase_ui:  float = 0.0
