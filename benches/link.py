@@ -34,7 +34,6 @@ STEP        = 1e-12          # output interval of the transient
 MAX_STEP    = 4e-12          # largest internal time step
 LANES       = 8
 BITS        = 200            # bits sent in the lane run
-CENTRE_BITS = 180            # bits after FIRST_BIT in the centring run, past the last one compared
 PREAMBLE    = 2 * transmitter.PRBS_PERIOD  # bits sent ahead of them, in the channel run alone
 WORDS       = 17             # 8-bit words compared at the converter outputs
 FIRST_BIT   = 8              # bits whose intersymbol interference reaches back before the start
@@ -215,15 +214,17 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="
     if top == "lane":
         probes |= {"ckout"} | {f"q{lane}" for lane in range(LANES)}
     probes |= {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
-    saves = " ".join(f"v({node})" for node in sorted(probes))
+    probes |= set(CODE_PORTS.split()) if top == "lane" else set()
+    saves = [f"v({node})" for node in sorted(probes)] + ["i(vvcc)", "i(vvdd)"]
+    saves += [collector_current(path) for path in sorted(hbts)]
     body = bench_sources(env, wave, clock_delay, codes, start)
     body += TOPS[top]["line"] + "\n"
 
     if analysis == "op":
         run = [f"tran {STEP:.3e} {2 * STEP:.3e}", "write lane.raw all"]
     else:
-        run = [f"save {saves} i(vvcc) i(vvdd)",
-               f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
+        run = [f"save {' '.join(saves[index:index + 100])}" for index in range(0, len(saves), 100)]
+        run += [f"tran {STEP:.3e} {start['stop']:.4e} 0 {MAX_STEP:.3e}",
                "write lane.raw", "rusage totiter traniter tranpoints trantime"]
     # KLU cuts the lane's operating point about fourfold and its transient
     # about 1.7 times against the default solver. It needs a shunt on every
@@ -379,44 +380,6 @@ def transmission(seed, bits, folder):
     return wave
 
 
-def measured_step(vectors, nodes, codes, start):
-    """Threshold step at the limiting-amplifier inputs, volts a code.
-
-    Both threshold stages see the same input, so their outputs differ by the
-    distance between their thresholds, which is the code difference times the
-    step at the stage gain.
-    """
-    spread = codes["upper"] - codes["lower"]
-    if spread == 0:
-        raise BenchError("the two codes are equal, so the step cannot be measured")
-    late = vectors["time"] > start
-    if late.sum() < 2:
-        raise BenchError("the run ends before the step can be measured")
-    difference = (differential(vectors, nodes["tlp"], nodes["tln"])
-                  - differential(vectors, nodes["tup"], nodes["tun"]))[late]
-    step = float(np.mean(difference)) / spread
-    if not step > 0:
-        raise BenchError(f"the measured step {step:.3g} V is not positive")
-    return step
-
-
-def centred_codes(codes, centres, step):
-    """Nearest codes, within the DAC's range, that put each threshold on its sub-eye centre."""
-    return {name: int(np.clip(round(value), -127, 127))
-            for name, value in transistor_centres(codes, centres, step).items()}
-
-
-def transistor_centres(codes, centres, step):
-    """Codes that would put each threshold on its sub-eye centre, unrounded.
-
-    A centre above the threshold (positive) needs a higher threshold, and a
-    positive code raises it by one step.
-    """
-    if not step > 0:
-        raise BenchError("the DAC step must be positive")
-    return {name: codes[name] + centres[name] / step for name in ("upper", "lower")}
-
-
 # ---------------------------------------------------------------------------
 # Figures of one run
 # ---------------------------------------------------------------------------
@@ -429,8 +392,46 @@ def hbt_terminals(cells, top):
     return found
 
 
+def hbt_units(cells, top):
+    """Emitter units (Nx) of every npn13G2 of the top, by the paths of hbt_terminals."""
+    library = netlist.read([cells] + [ROOT / level for level in LEVELS])
+    return netlist.units(library, top, "xrx", "npn13g2", "nx")
+
+
+def collector_current(path):
+    """Save name of an npn13G2's collector current; the raw file holds it as i(name).
+
+    The kit's npn13G2 subcircuit holds its VBIC device as qnpn13g2, so the
+    device of an instance path sits at q.path.qnpn13g2.
+    """
+    return f"@q.{path}.qnpn13g2[ic]"
+
+
+def vector(vectors, name):
+    """One vector of a run, which must be there and finite."""
+    if name not in vectors:
+        raise BenchError(f"the run saved no vector {name}")
+    values = np.real(vectors[name])
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"vector {name} holds a NaN or an infinity")
+    return values
+
+
+def applied_code(vectors, prefix, vdd):
+    """Code on one comparator's sign and b6..b0 pins, read from the run."""
+    levels = []
+    for pin in [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]:
+        values = vector(vectors, f"v({pin})")
+        high, low = values.max() > vdd / 2, values.min() > vdd / 2
+        if high != low:
+            raise BenchError(f"code pin {pin} changed during the run")
+        levels.append(int(high))
+    magnitude = int("".join(str(level) for level in levels[1:]), 2)
+    return -magnitude if levels[0] else magnitude
+
+
 def differential(vectors, first, second):
-    return vectors[f"v({first})"] - vectors[f"v({second})"]
+    return vector(vectors, f"v({first})") - vector(vectors, f"v({second})")
 
 
 def crossing_times(time, signal, start):
@@ -446,7 +447,7 @@ def eye_centres(vectors, nodes, wave):
     decisions match the symbols sent. Crossings give no centre here, because
     each shifted sub-eye crosses zero away from the symbol boundary.
     """
-    time = vectors["time"]
+    time = vector(vectors, "time")
     symbols = wave["symbols"][FIRST_BIT:]
     keep = wave["times"][FIRST_BIT:] + 1e-9 < time[-1]
     centres = []
@@ -460,7 +461,7 @@ def eye_centres(vectors, nodes, wave):
 
 def clock_offsets(vectors, nodes, centres, start):
     """Offset of the latch clock from each comparator's eye centre at its latch input, in UI."""
-    time = vectors["time"]
+    time = vector(vectors, "time")
     clock = crossing_times(time, differential(vectors, nodes["c5p"], nodes["c5n"]), start)
     phase = measure.phase(clock, UNIT)
     return [measure.wrap(phase - centre, UNIT) / UNIT for centre in centres]
@@ -473,7 +474,7 @@ def sub_eyes(vectors, nodes, wave):
     threshold may lie outside the sub-eye, and gives its height, centre, best
     phase and the time of symbol FIRST_BIT.
     """
-    time = vectors["time"]
+    time = vector(vectors, "time")
     symbols = wave["symbols"][FIRST_BIT:]
     first_guess = wave["times"][FIRST_BIT]
     keep = wave["times"][FIRST_BIT:] + 2e-9 < time[-1]
@@ -498,7 +499,7 @@ def decisions(vectors, nodes, wave, start, latch_centres, input_eyes):
     latch_centres and input_eyes are eye_centres and sub_eyes of the same run.
     Returns counts per comparator and the indices of the wrong symbols.
     """
-    time = vectors["time"]
+    time = vector(vectors, "time")
     clock = differential(vectors, nodes["c5p"], nodes["c5n"])
     symbols = wave["symbols"]
     result = {}
@@ -533,12 +534,18 @@ def decisions(vectors, nodes, wave, start, latch_centres, input_eyes):
     return result
 
 
-def figures(vectors, wave, env, hbts, nodes, start_time):
-    time = vectors["time"]
+def figures(vectors, wave, env, hbts, units, nodes, start_time):
+    """Every figure of the lane run; a missing vector or one that is not finite stops it."""
+    time = vector(vectors, "time")
+    terminals = {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
+    currents = {path: f"i({collector_current(path)})" for path in hbts}
+    for name in ([f"v(q{lane})" for lane in range(LANES)] + ["v(ckout)", "i(vvcc)", "i(vvdd)"]
+                 + [f"v({node})" for node in sorted(terminals)] + sorted(currents.values())):
+        vector(vectors, name)
 
     # bits at the converter outputs
-    outputs = [vectors[f"v(q{lane})"] for lane in range(LANES)]
-    received = measure.words(time, outputs, vectors["v(ckout)"], env["vdd"],
+    outputs = [vector(vectors, f"v(q{lane})") for lane in range(LANES)]
+    received = measure.words(time, outputs, vector(vectors, "v(ckout)"), env["vdd"],
                              start_time + PIPELINE)
     if received.shape[1] < WORDS:
         raise BenchError(f"only {received.shape[1]} words reached the outputs, not {WORDS}")
@@ -550,17 +557,23 @@ def figures(vectors, wave, env, hbts, nodes, start_time):
     offsets = clock_offsets(vectors, nodes, centres, start_time)
     decided = decisions(vectors, nodes, wave, start_time, centres, eyes)
 
-    # collector-emitter voltages and supply power
+    # HBT stress and supply power
     pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
              for name, pins in hbts.items()}
     vce, device = measure.largest_difference(vectors, pairs, 0.0)
-    power = (measure.average_power(time, vectors["i(vvcc)"], env["vcc"], start_time, time[-1])
-             + measure.average_power(time, vectors["i(vvdd)"], env["vdd"], start_time, time[-1]))
+    current, carrier = measure.largest_current_per_unit(vectors, currents, units, 0.0)
+    power = (measure.average_power(time, vector(vectors, "i(vvcc)"), env["vcc"], start_time,
+                                   time[-1])
+             + measure.average_power(time, vector(vectors, "i(vvdd)"), env["vdd"], start_time,
+                                     time[-1]))
     return {
         "errors": comparison["errors"], "bits": comparison["bits"],
         "lane_order": comparison["offsets"], "consistent": comparison["consistent"],
         "in_order": comparison["in_order"], "eyes": eyes, "clock_offsets_ui": offsets,
         "decisions": decided, "vce_max_v": vce, "vce_device": device, "power_w": power,
+        "ic_max_a_per_unit": current, "ic_device": carrier,
+        "codes": {"upper": applied_code(vectors, "u", env["vdd"]),
+                  "lower": applied_code(vectors, "l", env["vdd"])},
     }
 
 
@@ -577,14 +590,6 @@ def simulate(env, cells, wave, clock_delay, codes, start, hbts, folder, name, to
     raw = Path(folder) / f"{name}.raw"
     (Path(folder) / "lane.raw").rename(raw)
     return spice.read_raw(raw), cpu
-
-
-def front_end(env, cells, wave, clock_delay, codes, folder, name, bits):
-    """A run of the front end alone, to the decoded 5 Gb/s streams."""
-    arrival = wave["times"][FIRST_BIT]
-    start = start_values(env, cells, folder, codes, "lane_front")
-    return simulate(env, cells, wave, clock_delay, codes, dict(start, stop=arrival + bits * UNIT),
-                    {}, folder, name, "lane_front")
 
 
 def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
@@ -625,6 +630,10 @@ def source_offset(link, blocks, fit, codes):
         - fit.cursor_time
 
 
+TRAINING_FLAGS = ("done", "fail", "rail_upper", "rail_lower", "timeout_bracket",
+                  "timeout_centre")
+
+
 def trained_codes(blocks, folder, seed):
     """Codes that the logic trains on the model of this corner's blocks."""
     folder = Path(folder)
@@ -633,8 +642,8 @@ def trained_codes(blocks, folder, seed):
     path.write_text(blocks.to_json() + "\n")
     result = logic_bench.train(path, folder / "training", seed)
     if not result["done"] or result["fail"]:
-        raise BenchError(f"training on the model ended with done {int(result['done'])}, "
-                         f"fail {int(result['fail'])}")
+        flags = ", ".join(f"{flag} {int(result[flag])}" for flag in TRAINING_FLAGS)
+        raise BenchError(f"training on the model ended with {flags}, so the lane has no codes")
     return {"upper": result["code_upper"], "lower": result["code_lower"]}, result
 
 
@@ -643,40 +652,31 @@ def lane(env, cells, folder):
     folder = Path(folder)
     wave = transmission(seed, BITS, folder)
     arrival = wave["times"][FIRST_BIT]
-    front_nodes = node_names("lane_front")
 
     # The logic trains both codes on the model built from this corner's block
-    # runs, at the aggressor setting that narrows a sub-eye most. The model at
-    # the lane run's own aggressor gives the clock source's phase from its eye
-    # middle at the codes in use less the clock path's delay.
+    # runs, with the aggressor at the lane run's own shift, polarity and phase,
+    # as a lane in the field trains with its neighbour running. The lane runs
+    # on those codes, and the clock source's phase is the model's eye middle
+    # at them less the clock path's delay.
     blocks = model_blocks.measure(env, cells, folder / "blocks")
-    trained, training = trained_codes(blocks, folder, seed)
-    model = Link(lane_blocks(blocks, seed))
-    trained_delay = (arrival + source_offset(model, blocks, wave["fit"], trained)) % (2 * UNIT)
-
-    # The trained codes still miss the transistors' sub-eye centres by up to
-    # five codes at slow, where a sub-eye is about ten codes tall, so a run of
-    # the front end moves each threshold onto the centre that it measures at
-    # the limiting-amplifier input. The clock follows the model's eye middle
-    # at the moved codes.
-    vectors, cpu_centre = front_end(env, cells, wave, trained_delay, trained, folder, "centre",
-                                    CENTRE_BITS)
-    step = measured_step(vectors, front_nodes, trained, arrival)
-    measured = {name: eye["centre"] for name, eye in sub_eyes(vectors, front_nodes, wave).items()}
-    centres = transistor_centres(trained, measured, step)
-    codes = centred_codes(trained, measured, step)
+    own = lane_blocks(blocks, seed)
+    trained, training = trained_codes(own, folder, seed)
+    model = Link(own)
+    codes = dict(trained)
     offset = source_offset(model, blocks, wave["fit"], codes)
     clock_delay = (arrival + offset) % (2 * UNIT)
 
     # The whole lane's operating point starts from the front end's own.
     front = front_operating_point(env, cells, wave, codes, folder)
     hbts = hbt_terminals(cells, "lane")
+    units = hbt_units(cells, "lane")
     start = start_values(env, cells, folder, codes, "lane")
     start["nodesets"].update(lane_nodesets(front))
     stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
     vectors, cpu = simulate(env, cells, wave, clock_delay, codes, dict(start, stop=stop), hbts,
                             folder, "lane", "lane")
-    result = figures(vectors, wave, env, hbts, node_names("lane"), arrival)
+    result = figures(vectors, wave, env, hbts, units, node_names("lane"), arrival)
+    used = result["codes"]
 
     # model against transistors at the same corner, codes and aggressor
     eyes = result["eyes"]
@@ -691,19 +691,26 @@ def lane(env, cells, folder):
     decided = result["decisions"]
     write_decisions(folder / "decisions.txt", decided)
 
-    lane_centres = model.centre_codes()
+    checked = {"agreement": agreement, "largest VCE": result["vce_max_v"],
+               "largest collector current": result["ic_max_a_per_unit"],
+               "lane power": result["power_w"], "tree power": tree_vdd_mw, "energy": energy}
+    for index, name in enumerate(("upper", "lower")):
+        checked.update({f"model's {name} sub-eye": predicted[name],
+                        f"{name} sub-eye": eyes[name]["height"],
+                        f"{name} sub-eye centre": eyes[name]["centre"],
+                        f"{name} clock offset": result["clock_offsets_ui"][index]})
+    finite(checked)
+
     print(f"trained_code_upper = {trained['upper']}")
     print(f"trained_code_lower = {trained['lower']}")
     print(f"model_centre_upper = {training['centre_upper']:.2f}")
     print(f"model_centre_lower = {training['centre_lower']:.2f}")
-    print(f"model_lane_centre_upper = {lane_centres['upper']:.2f}")
-    print(f"model_lane_centre_lower = {lane_centres['lower']:.2f}")
-    print(f"transistor_centre_upper = {centres['upper']:.2f}")
-    print(f"transistor_centre_lower = {centres['lower']:.2f}")
-    print(f"code_upper = {codes['upper']}")
-    print(f"code_lower = {codes['lower']}")
+    print(f"code_upper = {used['upper']}")
+    print(f"code_lower = {used['lower']}")
+    print(f"codes_as_trained = {int(used == trained)}")
     print(f"training_us = {training['training_us']:.2f}")
-    print(f"step_at_amplifier_mv = {step * 1e3:.3f}")
+    print(f"skip_words = {training['skip_words']}")
+    print(f"latency_words = {blocks.latency_words:.4f}")
     print(f"source_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
     print(f"lane_order_consistent = {int(result['consistent'])}")
@@ -726,35 +733,67 @@ def lane(env, cells, folder):
     print(f"clock_offset_lower_ui = {result['clock_offsets_ui'][1]:.4f}")
     print(f"clock_offset_ui = {measure.worst(result['clock_offsets_ui']):.4f}")
     print(f"vce_max_v = {result['vce_max_v']:.4f}")
+    print(f"# largest VCE in {result['vce_device']}, largest collector current per emitter "
+          f"unit in {result['ic_device']} (Nx = {units[result['ic_device']]:g})")
+    print(f"ic_max_ma_per_unit = {result['ic_max_a_per_unit'] * 1e3:.4f}")
     print(f"lane_power_mw = {result['power_w'] * 1e3:.2f}")
     print(f"tree_vdd_power_mw = {tree_vdd_mw:.2f}")
     print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"centre_run_cpu_s = {cpu_centre:.1f}")
     return result
 
 
 def model(env, cells, folder):
-    """The model's figures at this corner, then the logic trained on that model."""
+    """The model's figures at this corner, then the logic trained on that model.
+
+    The logic trains once with the aggressor at the setting that narrows a
+    sub-eye most, which sets the model's rows, and once at the lane run's own
+    setting, which gives the codes that the lane runs on.
+    """
+    folder = Path(folder)
+    seed = int(env["seed"])
     model_bench.run(env, cells, folder)
-    path = Path(folder) / "blocks.json"
-    Blocks.from_json(path.read_text())
-    training = logic_bench.train(path, Path(folder) / "training", int(env["seed"]))
+    worst = Blocks.from_json((folder / "blocks.json").read_text())
+    training = logic_bench.train(folder / "blocks.json", folder / "training", seed)
 
     # A training that fails prints its flags and no figure, so its rows fail
     # as unmeasured while the model's own figures above still count.
-    for flag in ("done", "fail", "rail_upper", "rail_lower", "timeout_bracket", "timeout_centre"):
+    for flag in TRAINING_FLAGS:
         print(f"training_{flag} = {int(training[flag])}")
-    if not training["done"] or training["fail"]:
-        return
-    print(f"code_upper = {training['code_upper']}")
-    print(f"code_lower = {training['code_lower']}")
-    print(f"training_words = {training['training_words']}")
-    print(f"training_us = {training['training_us']:.2f}")
-    print(f"upper_density_pct = {training['upper_density_pct']:.2f}")
-    print(f"lower_density_pct = {training['lower_density_pct']:.2f}")
-    print(f"window_errors = {training['window_errors']}")
+    if training["done"] and not training["fail"]:
+        print(f"code_upper = {training['code_upper']}")
+        print(f"code_lower = {training['code_lower']}")
+        print(f"training_words = {training['training_words']}")
+        print(f"training_us = {training['training_us']:.2f}")
+        print(f"upper_density_pct = {training['upper_density_pct']:.2f}")
+        print(f"lower_density_pct = {training['lower_density_pct']:.2f}")
+        print(f"window_errors = {training['window_errors']}")
+
+    # at the lane run's own aggressor setting
+    own = lane_blocks(worst, seed)
+    path = folder / "lane_blocks.json"
+    path.write_text(own.to_json() + "\n")
+    centres = Link(own).centre_codes()
+    print(f"# aggressor of the lane run: shift, polarity, phase = ({own.aggressor_shift}, "
+          f"{own.aggressor_polarity}, {own.aggressor_phase_ui:.2f})")
+    print(f"lane_centre_code_upper = {centres['upper']:.4f}")
+    print(f"lane_centre_code_lower = {centres['lower']:.4f}")
+    lane_training = logic_bench.train(path, folder / "lane_training", seed)
+    for flag in TRAINING_FLAGS:
+        print(f"lane_training_{flag} = {int(lane_training[flag])}")
+    if lane_training["done"] and not lane_training["fail"]:
+        print(f"lane_code_upper = {lane_training['code_upper']}")
+        print(f"lane_code_lower = {lane_training['code_lower']}")
+        print(f"lane_training_us = {lane_training['training_us']:.2f}")
+
+
+def finite(named):
+    """Stops the bench on the first figure that is not a finite number."""
+    for name, value in named.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value):
+            raise BenchError(f"the {name} is {value!r}, not a finite number")
 
 
 def write_decisions(path, decided):

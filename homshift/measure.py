@@ -307,3 +307,42 @@ def largest_difference(vectors, pairs, start):
         if value > peak:
             peak, where = value, name
     return peak, where
+
+
+def largest_current_per_unit(vectors, currents, units, start):
+    """Largest collector current per emitter unit over all devices and all times after start.
+
+    currents maps each device to the name of its saved collector current and
+    units to its number of emitter units. Returns the current in amperes and
+    the device.
+    """
+    if not currents:
+        raise BenchError("no device to scan")
+    if set(currents) != set(units):
+        raise BenchError("the devices with currents and with unit counts differ")
+    time = vectors.get("time")
+    if time is None:
+        raise BenchError("the raw file has no time vector")
+    inside = np.asarray(time) >= start
+    if not inside.any():
+        raise BenchError("the run holds no point after the start")
+    peak, where = -np.inf, None
+    for name, vector in currents.items():
+        if vector not in vectors:
+            raise BenchError(f"the collector current of {name} was not saved")
+        count = units[name]
+        if not count >= 1:
+            raise BenchError(f"{name} has {count!r} emitter units")
+        current = np.abs(np.real(np.asarray(vectors[vector])[inside]))
+        if not np.all(np.isfinite(current)):
+            raise BenchError(f"the collector current of {name} is not finite")
+
+        # ngspice saves a device parameter of a device that does not exist as
+        # zeros, and a real device always carries some leakage.
+        if not np.any(current):
+            raise BenchError(f"the collector current of {name} is exactly zero throughout, "
+                             "so its name matches no device")
+        value = float(np.max(current)) / count
+        if value > peak:
+            peak, where = value, name
+    return peak, where

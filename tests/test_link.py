@@ -39,61 +39,6 @@ def test_clock_points_negative_side_is_the_complement():
 
 
 # ---------------------------------------------------------------------------
-# Codes from the measured sub-eyes
-# ---------------------------------------------------------------------------
-
-NODES = {"tup": "up", "tun": "un", "tlp": "lp", "tln": "ln"}
-
-
-def stage_outputs(step, codes, time):
-    """Both threshold stages on one input, each output its input less its threshold."""
-    signal = 0.1 * np.sin(2 * np.pi * 1e9 * time)
-    return {"time": time,
-            "v(up)": signal - step * codes["upper"], "v(un)": np.zeros_like(time),
-            "v(lp)": signal - step * codes["lower"], "v(ln)": np.zeros_like(time)}
-
-
-def test_measured_step_known_answer():
-    time = np.linspace(0, 10e-9, 2001)
-    codes = {"upper": 38, "lower": -38}
-    step = link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
-    assert step == pytest.approx(2.6e-3, rel=1e-9)
-    swapped = {"upper": -38, "lower": 38}
-    assert link.measured_step(stage_outputs(2.6e-3, swapped, time), NODES, swapped,
-                              1e-9) == pytest.approx(2.6e-3, rel=1e-9)
-
-
-def test_measured_step_rejects_equal_codes_and_a_wrong_sign():
-    time = np.linspace(0, 10e-9, 2001)
-    codes = {"upper": 10, "lower": 10}
-    with pytest.raises(BenchError):
-        link.measured_step(stage_outputs(2.6e-3, codes, time), NODES, codes, 1e-9)
-    vectors = stage_outputs(2.6e-3, {"upper": -38, "lower": 38}, time)
-    with pytest.raises(BenchError):
-        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 1e-9)
-    with pytest.raises(BenchError):
-        link.measured_step(vectors, NODES, {"upper": 38, "lower": -38}, 20e-9)
-
-
-def test_centred_codes_round_and_hold_the_range():
-    codes = {"upper": 38, "lower": -38}
-    assert link.centred_codes(codes, {"upper": 0.0261, "lower": -0.0129}, 2.6e-3) == \
-        {"upper": 48, "lower": -43}
-    assert link.centred_codes(codes, {"upper": 1.0, "lower": -1.0}, 2.6e-3) == \
-        {"upper": 127, "lower": -127}
-
-
-def test_transistor_centres_move_towards_each_centre():
-    codes = {"upper": 38, "lower": -38}
-    moved = link.transistor_centres(codes, {"upper": 0.026, "lower": -0.013}, 2.6e-3)
-    assert moved == pytest.approx({"upper": 48.0, "lower": -43.0})
-    moved = link.transistor_centres(codes, {"upper": -0.013, "lower": 0.026}, 2.6e-3)
-    assert moved == pytest.approx({"upper": 33.0, "lower": -28.0})
-    with pytest.raises(BenchError):
-        link.transistor_centres(codes, {"upper": 0.0, "lower": 0.0}, 0.0)
-
-
-# ---------------------------------------------------------------------------
 # Model settings handed to the lane
 # ---------------------------------------------------------------------------
 
