@@ -418,10 +418,12 @@ def finite_vectors(vectors, names):
 
 
 def measure(env, guide, clock_delay, folder):
-    """Latency from the lane's flip-flop decisions to the CMOS tree's outputs, in seconds.
+    """Latency from the lane's flip-flop decisions to the CMOS tree's outputs.
 
-    Returns the whole latency, its CML part to the converters' inputs, its
-    converter and tree part, and the data's launch after the converters' clock.
+    Returns the whole latency in seconds, its CML part to the converters'
+    inputs and its converter and tree part, the data's launch after the
+    converters' clock, and whether the tree's order is the one that the
+    logic assumes.
     """
     missing = [name for name in ("ib", "clkp") if name not in guide]
     if missing:
