@@ -63,8 +63,11 @@ eye:
 lane cmos_tree threshold tstage model:
 	signoff sim signoff/homshift.toml $@ --corner typical
 
-codestep startup stress:
+codestep stress:
 	signoff sim signoff/homshift.toml $@ --corner slow,cold
+
+startup:
+	signoff sim signoff/homshift.toml $@ --corner typical,slow,fast,cold
 
 channel-bench:
 	signoff sim signoff/homshift.toml channel

@@ -19,17 +19,20 @@ CODES       = [0, 127, -127]
 SWING       = 0.5            # largest differential input, volts
 IN_BELOW    = 0.3            # input common mode below vcc, the buffer's output
 LOAD        = "40f"          # limiting_amp input estimate per side
+RAMP        = 1e-6           # power-up of the supplies and input common mode
+SETTLE      = 6e-6           # end of the power-up run
+STEP_TIME   = 10e-9          # largest time step of the power-up run
 
 DECK = """\
 {head}
-Vcc    vcc  0 {{vcc}}
-Vdd    vdd  0 {{vdd}}
-Vref   vref 0 {{vcc}}
+Vcc    vcc  0 dc {{vcc}} pwl(0 0 {ramp} {{vcc}})
+Vdd    vdd  0 dc {{vdd}} pwl(0 0 {ramp} {{vdd}})
+Vref   vref 0 dc {{vcc}} pwl(0 0 {ramp} {{vcc}})
 Iref   vref iref 50u
 {bias}
 
 * differential drive at the buffer's output common mode
-Vcm    incm 0 {incm}
+Vcm    incm 0 dc {incm} pwl(0 0 {ramp} {incm})
 Vd     vd 0 dc 0
 Ep     inp incm vd 0 0.5
 En     inn incm vd 0 -0.5
@@ -37,7 +40,7 @@ En     inn incm vd 0 -0.5
 {sources}
 Clp    outp 0 {load}
 Cln    outn 0 {load}
-
+{nodesets}
 .control
 set num_threads=1
 set filetype=binary
@@ -51,12 +54,31 @@ def raw_name(code, sign):
     return f"stress_{code + 127:03d}_{'up' if sign > 0 else 'down'}.raw"
 
 
+def deck(env, runs, nodesets):
+    return DECK.format(head=spice.deck_head("threshold stage at full input", env),
+                       bias=threshold.bias_call(), incm=env["vcc"] - IN_BELOW, ramp=f"{RAMP:.3g}",
+                       stage=threshold.stage_call("inp", "inn", "outp", "outn"),
+                       sources=threshold.code_sources(), load=LOAD, nodesets=nodesets,
+                       runs="\n".join(runs))
+
+
 def main():
     env = spice.corner()
     folder = spice.prepare(env["dir"] / "stress")
     ports = ["inp", "inn", "outp", "outn"] + threshold.BITS + ["vcc", "vdd", "0", "ib", "idac"]
     devices = frontend.hbts(Path(env["netlist"]).read_text(), "threshold_stage", threshold.STAGE,
                             ports)
+
+    # power-up at code 0
+    # The deck's operating point fails from a cold start at some corners,
+    # because the first iteration leaves a NaN in an HBT temperature that no
+    # stepping clears. Every sweep starts from the node voltages at the end of
+    # a power-up run instead.
+    sources = ["vcc", "vdd", "vref", "incm", "vd", "inp", "inn"] + threshold.BITS
+    power_up = [f"tran {STEP_TIME:.3g} {SETTLE:.3g} 0 {STEP_TIME:.3g} uic",
+                f"write {folder / 'stress_power_up.raw'} all"]
+    spice.run(deck(env, power_up, ""), folder, "stress_power_up")
+    start = spice.nodesets(spice.read_raw(folder / "stress_power_up.raw"), sources)
 
     # each sweep starts at zero input, where the operating point converges
     runs = []
@@ -66,11 +88,7 @@ def main():
             runs.append(f"dc vd 0 {sign * SWING} {sign * 0.01}")
             runs.append(f"write {folder / raw_name(code, sign)}")
             runs.append("destroy all")
-    deck = DECK.format(head=spice.deck_head("threshold stage at full input", env),
-                       bias=threshold.bias_call(), incm=env["vcc"] - IN_BELOW,
-                       stage=threshold.stage_call("inp", "inn", "outp", "outn"),
-                       sources=threshold.code_sources(), load=LOAD, runs="\n".join(runs))
-    spice.run(deck, folder, "stress")
+    spice.run(deck(env, runs, start), folder, "stress")
 
     worst_vce, worst_vcb = {}, {}
     for code in CODES:

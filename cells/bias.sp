@@ -89,12 +89,28 @@ Xr3b   nx   vss  vss       rppd w=1u l=23u
 
 * start-up
 * The core also rests with no current, its diodes off and both inputs at
-* zero. A copy of the branch current against 15 uA from iref holds nsu low
-* until the core runs, and nsu low pulls the second stage on.
-Xpss   nsu  ngc  vcc  vcc  sg13_hv_pmos w=4u l=2u ng=1 m=1
-Xnss   nsu  iref vss  vss  sg13_hv_nmos w=3u l=1u ng=1 m=1
-* 1u/4u: a few uA into the 1 pF, enough to lift the second stage
-Xpsu   no1  nsu  vcc  vcc  sg13_hv_pmos w=1u l=4u ng=1 m=1
+* zero. Close to that state the loop's own drive is below the amplifier's
+* offset, so the start-up holds the second stage on until na passes the VBE
+* of xqs, a diode at about a twentieth of xqa's current, where the core's
+* own drive is 19 to 30 mV over the corners. Its inputs are gates, so the
+* core's DC point does not see it.
+* 1u/10u: 0.5 uA from the tail mirror
+Xprs   nrs  ntp  vcc  vcc  sg13_hv_pmos w=1u l=10u ng=1 m=1
+Xqs    nrs  nrs  vss  vss  npn13G2 Nx=1
+* comparator: 5.8 uA tail, 2.9 uA sunk at nsh
+* 10u/1u pair: running, na sits 55 to 117 mV above nrs and xps1 carries
+* 1.3 to 1.9 uA, so nsh stays low
+Xpst   nts  ntp  vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 m=1
+Xps1   nsh  na   nts  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
+Xps2   vss  nrs  nts  vcc  sg13_hv_pmos w=10u l=1u ng=1 m=1
+Xnss   nsh  iref vss  vss  sg13_hv_nmos w=1u l=2u ng=1 m=1
+* inverter: nsh high pulls nsu down against 0.5 uA
+Xpsp   nsu  ntp  vcc  vcc  sg13_hv_pmos w=1u l=10u ng=1 m=1
+Xnsi   nsu  nsh  vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=1
+* nsu low switches 40 uA into no1, twice the amplifier's tail, and with no
+* iref there is none
+Xpsl   nsl  ntp  vcc  vcc  sg13_hv_pmos w=8u l=1u ng=1 m=1
+Xpsu   no1  nsu  nsl  vcc  sg13_hv_pmos w=2u l=1u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * ib loop

@@ -155,6 +155,30 @@ def read_named(path, names):
     return vectors
 
 
+def nodesets(vectors, skip=()):
+    """.nodeset lines that hold every node at its value at the end of a transient.
+
+    Nets in skip (those that sources drive) and device-internal nodes are left out.
+    """
+    if "time" not in vectors or len(vectors["time"]) == 0:
+        raise BenchError("the power-up run has no time points")
+    skip = {net.lower() for net in skip}
+    lines = []
+    for name, wave in sorted(vectors.items()):
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        net = name[2:-1]
+        if net in skip or "#" in net:
+            continue
+        value = float(np.real(wave[-1]))
+        if not np.isfinite(value):
+            raise BenchError(f"the power-up run ends with {net} not finite")
+        lines.append(f".nodeset v({net})={value:.6g}")
+    if not lines:
+        raise BenchError("the power-up run holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
 def deck_head(title, env, includes=()):
     """Title, corner header, cell netlist and project includes of a bench deck."""
     lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
