@@ -54,12 +54,31 @@ def raw_name(code, sign):
     return f"stress_{code + 127:03d}_{'up' if sign > 0 else 'down'}.raw"
 
 
-def deck(env, runs, nodesets):
+def deck(env, runs, nodesets=""):
     return DECK.format(head=spice.deck_head("threshold stage at full input", env),
                        bias=threshold.bias_call(), incm=env["vcc"] - IN_BELOW, ramp=f"{RAMP:.3g}",
                        stage=threshold.stage_call("inp", "inn", "outp", "outn"),
                        sources=threshold.code_sources(), load=LOAD, nodesets=nodesets,
                        runs="\n".join(runs))
+
+
+def power_up(env, folder):
+    """Nodesets from the end of a power-up run at code 0, or none if that run fails.
+
+    The deck's operating point failed from a cold start at the crossed
+    corners, because the first iteration leaves a NaN in an HBT temperature
+    that no stepping clears. The power-up run itself stops at -40 C with the
+    slow devices, where the cold start converges.
+    """
+    runs = [f"tran {STEP_TIME:.3g} {SETTLE:.3g} 0 {STEP_TIME:.3g} uic",
+            f"write {folder / 'stress_power_up.raw'} all"]
+    try:
+        spice.run(deck(env, runs), folder, "stress_power_up")
+    except spice.BenchError as error:
+        print(f"power-up run failed, sweeps start cold: {str(error).splitlines()[0]}")
+        return ""
+    sources = ["vcc", "vdd", "vref", "incm", "vd", "inp", "inn"] + threshold.BITS
+    return spice.nodesets(spice.read_raw(folder / "stress_power_up.raw"), sources)
 
 
 def main():
@@ -69,17 +88,6 @@ def main():
     devices = frontend.hbts(Path(env["netlist"]).read_text(), "threshold_stage", threshold.STAGE,
                             ports)
 
-    # power-up at code 0
-    # The deck's operating point fails from a cold start at some corners,
-    # because the first iteration leaves a NaN in an HBT temperature that no
-    # stepping clears. Every sweep starts from the node voltages at the end of
-    # a power-up run instead.
-    sources = ["vcc", "vdd", "vref", "incm", "vd", "inp", "inn"] + threshold.BITS
-    power_up = [f"tran {STEP_TIME:.3g} {SETTLE:.3g} 0 {STEP_TIME:.3g} uic",
-                f"write {folder / 'stress_power_up.raw'} all"]
-    spice.run(deck(env, power_up, ""), folder, "stress_power_up")
-    start = spice.nodesets(spice.read_raw(folder / "stress_power_up.raw"), sources)
-
     # each sweep starts at zero input, where the operating point converges
     runs = []
     for code in CODES:
@@ -88,7 +96,7 @@ def main():
             runs.append(f"dc vd 0 {sign * SWING} {sign * 0.01}")
             runs.append(f"write {folder / raw_name(code, sign)}")
             runs.append("destroy all")
-    spice.run(deck(env, runs, start), folder, "stress")
+    spice.run(deck(env, runs, power_up(env, folder)), folder, "stress")
 
     worst_vce, worst_vcb = {}, {}
     for code in CODES:

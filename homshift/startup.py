@@ -11,7 +11,9 @@ from homshift.spice import BenchError
 
 RAMP        = 1e-6           # supplies from zero
 STOP        = 6e-6           # end of every start-up run
-STEP_TIME   = 2e-9           # largest time step
+# With 2 ns steps the cell's run with late iref stopped at the crossed
+# corner slow_bcs on a time step too small in xqs, every node smooth.
+STEP_TIME   = 1e-9           # largest time step
 WINDOW      = 0.5e-6         # end window judged against the DC value
 TOLERANCE   = 1.0            # percent of the DC value
 IREF        = 50e-6
