@@ -39,7 +39,7 @@ COPIES      = [("nominal",       None,   None,     0.0),
                ("branch_down",   "xpc2", "mirror", -MIRROR)]
 
 # A copy's own DC V_ref must lie this close to the nominal cell's. The
-# offsets move it by about 6 %, and a copy that solved to the resting core
+# offsets move it by about 8 %, and a copy that solved to the resting core
 # would sit 40 % or more short, which no start-up run can be judged against.
 DC_SPREAD   = 15.0
 
