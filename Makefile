@@ -66,8 +66,11 @@ lane cmos_tree threshold tstage model:
 # the main job on a fresh machine
 lane model: setup
 
-codestep startup stress:
+codestep stress:
 	signoff sim signoff/homshift.toml $@ --corner slow,cold
+
+startup:
+	signoff sim signoff/homshift.toml $@ --corner typical,slow,fast,cold
 
 channel-bench:
 	signoff sim signoff/homshift.toml channel
