@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import frontend  # noqa: E402
 from homshift import spice, threshold  # noqa: E402
+from homshift.spice import BenchError  # noqa: E402
 
 CODES       = [0, 127, -127]
 SWING       = 0.5            # largest differential input, volts
@@ -41,6 +42,7 @@ Cln    outn 0 {load}
 .control
 set num_threads=1
 set filetype=binary
+{save}
 {runs}
 .endc
 .end
@@ -51,12 +53,44 @@ def raw_name(code, sign):
     return f"stress_{code + 127:03d}_{'up' if sign > 0 else 'down'}.raw"
 
 
+def emitter_units(text):
+    """Nx of each npn13G2 of the stage, by device name; Nx=1 where none is given."""
+    _, body = frontend.subckt_body(text, "threshold_stage")
+    units = {}
+    for words in body:
+        if words[0][0].lower() == "x" and len(words) > 5 and words[5].lower() == "npn13g2":
+            given = [word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("nx=")]
+            units[words[0].lower()] = int(float(given[0])) if given else 1
+    if not units:
+        raise BenchError("threshold_stage holds no npn13G2")
+    return units
+
+
+def collector_vector(device):
+    """Saved name of a stage HBT's collector current (the kit's VBIC inside its
+    subckt) and the name that ngspice writes it under."""
+    name = f"@q.{threshold.STAGE}.{device.split('.')[-1]}.qnpn13g2[ic]"
+    return name, f"i({name})"
+
+
+def per_unit_ma(current, nx):
+    """Largest collector current over a sweep, in mA per emitter unit."""
+    current = np.real(np.asarray(current, dtype=float))
+    if current.size == 0 or not np.all(np.isfinite(current)):
+        raise BenchError("a collector current is missing or not finite")
+    if not nx >= 1:
+        raise BenchError(f"an HBT with Nx={nx} has no emitter unit")
+    return float(1e3 * current.max() / nx)
+
+
 def main():
     env = spice.corner()
     folder = spice.prepare(env["dir"] / "stress")
     ports = ["inp", "inn", "outp", "outn"] + threshold.BITS + ["vcc", "vdd", "0", "ib", "idac"]
-    devices = frontend.hbts(Path(env["netlist"]).read_text(), "threshold_stage", threshold.STAGE,
-                            ports)
+    text = Path(env["netlist"]).read_text()
+    devices = frontend.hbts(text, "threshold_stage", threshold.STAGE, ports)
+    units = emitter_units(text)
+    currents = {device: collector_vector(device) for device, *_ in devices}
 
     # each sweep starts at zero input, where the operating point converges
     runs = []
@@ -69,22 +103,31 @@ def main():
     deck = DECK.format(head=spice.deck_head("threshold stage at full input", env),
                        bias=threshold.bias_call(), incm=env["vcc"] - IN_BELOW,
                        stage=threshold.stage_call("inp", "inn", "outp", "outn"),
-                       sources=threshold.code_sources(), load=LOAD, runs="\n".join(runs))
+                       sources=threshold.code_sources(), load=LOAD,
+                       save="save all " + " ".join(name for name, _ in currents.values()),
+                       runs="\n".join(runs))
     spice.run(deck, folder, "stress")
 
-    worst_vce, worst_vcb = {}, {}
+    worst_vce, worst_vcb, worst_ic = {}, {}, {}
     for code in CODES:
         for sign in (1, -1):
-            vectors = spice.read_raw(folder / raw_name(code, sign))
+            vectors = spice.read_named(folder / raw_name(code, sign),
+                                       [written for _, written in currents.values()])
             for device, (vce, vcb) in frontend.headroom(vectors, devices).items():
                 worst_vce[device] = max(vce, worst_vce.get(device, -np.inf))
                 worst_vcb[device] = max(vcb, worst_vcb.get(device, -np.inf))
+            for device, (_, written) in currents.items():
+                per_unit = per_unit_ma(vectors[written], units[device.split(".")[-1]])
+                worst_ic[device] = max(per_unit, worst_ic.get(device, -np.inf))
     for device in worst_vce:
         name = device.split(".")[-1]
         threshold.emit(f"vce_{name}_v", worst_vce[device])
         threshold.emit(f"vcb_{name}_v", worst_vcb[device])
+    for device, value in worst_ic.items():
+        threshold.emit(f"ic_{device.split('.')[-1]}_ma_per_unit", value)
     threshold.emit("vce_max_v", frontend.worst(worst_vce)[1])
     threshold.emit("vcb_max_v", frontend.worst(worst_vcb)[1])
+    threshold.emit("ic_per_unit_max_ma", frontend.worst(worst_ic)[1])
 
 
 if __name__ == "__main__":

@@ -12,12 +12,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from homshift import spice, threshold  # noqa: E402
+from homshift.spice import BenchError  # noqa: E402
 
 # Thresholds are swept at every eighth code and both ends, and interpolated
 # between them for the AC runs. A code's AC costs a fresh operating point of
 # about 1.7 s, its DC sweep 41 points more.
 SWEPT       = [-127] + list(range(-120, 121, 8)) + [127]
 CODES       = list(range(-127, 128))
+# The flatness rows judge these codes at slow and fast. Only slow, where the
+# bandwidth rows are judged, runs every code; the other corners run these five
+# with their own DC thresholds, to keep CPU low.
+FLAT_CODES  = [-127, -64, 0, 64, 127]
+FULL_CORNER = "slow"
+# band of the flatness rows and the reference point of each code's gain
+BAND        = (100e6, 5e9)
 FLOOR       = 8e-3           # half window at code 0, buffer-input volts
 POINTS      = 41
 # Each window spans 0.5 to 1.7 times the design threshold, well past the
@@ -74,10 +82,13 @@ def window(code):
 def main():
     env = spice.corner()
     folder = spice.prepare(env["dir"] / "tstage")
+    full = env["name"] == FULL_CORNER
+    swept_codes = SWEPT if full else FLAT_CODES
+    codes = CODES if full else FLAT_CODES
 
     # thresholds at the buffer input
     lines = []
-    for code in SWEPT:
+    for code in swept_codes:
         start, stop, step = window(code)
         lines += threshold.code_alters(code, env["vdd"])
         lines.append(f"dc vd {start:.5f} {stop:.5f} {step:.6f}")
@@ -85,15 +96,15 @@ def main():
         lines.append("destroy all")
     spice.run(deck(env, "\n".join(lines)), folder, name="tstage_dc")
     swept = []
-    for code in SWEPT:
+    for code in swept_codes:
         sweep, vectors = threshold.sweep_vectors(folder / f"dc_{code + 127:03d}.raw",
                                                  ["v(outp)", "v(outn)"])
         swept.append(threshold.zero_crossing(sweep, vectors["v(outp)"] - vectors["v(outn)"]))
-    balance = dict(zip(CODES, np.interp(CODES, SWEPT, swept)))
+    balance = dict(zip(codes, np.interp(codes, swept_codes, swept)))
 
     # AC at each code's threshold, stage output over stage input
     lines = []
-    for code in CODES:
+    for code in codes:
         lines += threshold.code_alters(code, env["vdd"])
         lines.append(f"alter vd dc={balance[code]:.7f}")
         lines.append("ac dec 40 100meg 200g")
@@ -101,18 +112,42 @@ def main():
         lines.append("destroy all")
     spice.run(deck(env, "\n".join(lines)), folder, name="tstage_ac")
     corners = []
-    for code in CODES:
+    flat = {}
+    grid = None
+    for code in codes:
         frequency, vectors = threshold.ac_vectors(folder / f"ac_{code + 127:03d}.raw",
                                                   ["v(outp)", "v(outn)", "v(bufp)", "v(bufn)"])
         response = (vectors["v(outp)"] - vectors["v(outn)"]) / (vectors["v(bufp)"] - vectors["v(bufn)"])
         corners.append(threshold.bandwidth(frequency, response))
+        if code in FLAT_CODES:
+            if grid is not None and not np.array_equal(grid, frequency):
+                raise BenchError(f"code {code}'s AC run has another frequency grid")
+            grid = frequency
+            flat[code] = response
         if code == 0:
             threshold.emit("gain_code0", float(np.abs(response[0])))
 
-    threshold.emit("bw_min_ghz", min(corners) / 1e9)
-    threshold.emit("bw_max_ghz", max(corners) / 1e9)
-    threshold.emit("bw_spread_pct", threshold.spread_of(corners))
-    threshold.emit("codes_simulated", len(CODES))
+    # gain flatness and its spread over the five codes
+    missing = [code for code in FLAT_CODES if code not in flat]
+    if missing:
+        raise BenchError(f"no AC response at codes {missing}")
+    responses = [flat[code] for code in FLAT_CODES]
+    for code in FLAT_CODES:
+        _, db = threshold.band_db(grid, flat[code], *BAND)
+        name = f"m{-code}" if code < 0 else f"{code}"
+        threshold.emit(f"peak_db_code{name}", float(db.max() - db[0]))
+        threshold.emit(f"dip_db_code{name}", float(db.min() - db[0]))
+    threshold.emit("flat_dev_db", threshold.flatness_db(grid, responses, *BAND))
+    threshold.emit("code_spread_db", threshold.code_spread_db(grid, responses, *BAND))
+
+    # bandwidth over every code, where every code runs
+    if full:
+        threshold.emit("bw_min_ghz", min(corners) / 1e9)
+        threshold.emit("bw_max_ghz", max(corners) / 1e9)
+        threshold.emit("bw_spread_pct", threshold.spread_of(corners))
+    else:
+        threshold.emit("bw_min_five_codes_ghz", min(corners) / 1e9)
+    threshold.emit("codes_simulated", len(codes))
 
 
 if __name__ == "__main__":

@@ -53,10 +53,14 @@ Xccn   vcc  cfn       cap_cmim w=25.8u l=25.8u
 * 80 ohm: R_shift x I0 = 168 mV, w=6u for 4.2 mA at full code
 Xrsp   ep   fp   vss  rsil w=6u l=67.5u
 Xrsn   en   fn   vss  rsil w=6u l=67.5u
-* 1 pF bypass, bottom plate on E so its plate capacitance loads the follower
-* rather than the pair input
-Xcsp   fp   ep        cap_cmim w=25.8u l=25.8u
-Xcsn   fn   en        cap_cmim w=25.8u l=25.8u
+* shift bypass
+* 3 pF against 53 to 181 fF at F (switch and cascode drains 48 to 176 fF with
+* the code, pair base 5 fF more at Nx=2): F/E 0.94 to 0.98 above 1 GHz, which
+* sign and magnitude cancel in the differential gain, 0.10 dB between codes.
+* 1 pF dipped 10 % near 3 GHz. Code settling 4.75 ns at slow against 6.4.
+* Bottom plate on E, so its plate capacitance loads the follower.
+Xcsp   fp   ep        cap_cmim w=44.7u l=44.7u
+Xcsn   fn   en        cap_cmim w=44.7u l=44.7u
 
 * pair input wires
 * about 50 um of Metal3 from each shift resistor to the pair
@@ -68,13 +72,29 @@ Cwfn   fn   vss  5f
 * ---------------------------------------------------------------------------
 
 * input pair
-* Nx=1: 1.5 mA at 330 GHz fT, least base capacitance on F
-Xqip   cip  fp   dp   vss  npn13G2 Nx=1
-Xqin   cin  fn   dn   vss  npn13G2 Nx=1
+* Nx=2: a far-level symbol puts both tails in one side, 4.5 mA at fast,
+* 2.25 mA a unit against 3.5; base 17 fF at 1.5 mA, 5 fF more than Nx=1
+Xqip   cip  fp   dp   vss  npn13G2 Nx=2
+Xqin   cin  fn   dn   vss  npn13G2 Nx=2
 
 * degeneration
-* 178 ohm emitter to emitter: gain 2 x 133 / (178 + 2 x (17 + 28.5)) = 1.0
-Xrdg   dp   dn   vss  rsil w=2u l=50u
+* 120 ohm: gain 2 x 133 / (120 + 2 x (17 + 14)) = 1.45, 1.34 at slow, 1.29
+* times that of 178 ohm; the shift sits ahead, so pad step and range stay
+Xrdg   dp   dn   vss  rsil w=2u l=33.2u
+
+* peaking
+* 330 ohm of rppd (two 165 ohm halves) and 0.5 pF in series across the
+* degeneration lift the gain 1.3 dB at slow and 0.5 dB at fast, under the
+* 1.5 dB flatness row. rppd barely moves while the rsil degeneration moves
+* 0.68 to 1.49 times, so the lift is largest at slow, where the ladder's band
+* is narrowest, and smallest at fast, where more lift passes the aggressor.
+* Model sub-eye width at slow and fast: 0.31 and 0.31 UI here, 0.31 and
+* 0.26 UI with 250 ohm of rsil, 0.26 and 0.29 UI with 350 ohm of rsil.
+* w=2u l=1u: 130 ohm of body and 35 ohm of heads each
+Xrpp   dp   pkp  vss  rppd w=2u l=1u
+* 0.5 pF: the lift rises from about 0.5 GHz at slow
+Xcpk   pkp  pkn       cap_cmim w=18.2u l=18.2u
+Xrpn   dn   pkn  vss  rppd w=2u l=1u
 
 * tails
 * split tails keep the degeneration out of the DC path: 1.5 mA each, 10u x 1.5 mA / 50 uA
@@ -82,9 +102,9 @@ Xmtp   dp   ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=30
 Xmtn   dn   ib   vss  vss  sg13_hv_nmos w=10u l=1u ng=1 m=30
 
 * cascode
-* Nx=1: 1.5 mA at peak fT, least collector capacitance on the output
-Xqcp   outn ncas cip  vss  npn13G2 Nx=1
-Xqcn   outp ncas cin  vss  npn13G2 Nx=1
+* Nx=2: the pair's current, 2.25 mA a unit at fast against 3.5
+Xqcp   outn ncas cip  vss  npn13G2 Nx=2
+Xqcn   outp ncas cin  vss  npn13G2 Nx=2
 
 * loads
 * 133 ohm: 0.2 V common-mode drop at 1.5 mA, w=3u for 1 mA/um at full switch

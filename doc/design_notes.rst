@@ -105,6 +105,28 @@ on 5 uA hv PMOS sources, which hold no state.
 rsil, so no crossing was found. Both benches sweep 0.5 to 1.7 times the
 design threshold.
 
+**The first peaking network at Nx=2.** The 3 pF bypass and the 0.41 kohm and
+0.39 pF rsil network, with the pair and cascode at Nx=2, lifted the stage
+1.85 dB at slow from 0.1 to 5 GHz (``tstage``, five codes), over the 1.5 dB
+flatness row. The tails' drain capacitance across 178 ohm added a rise above
+3 GHz. The degeneration went to 120 ohm, which moves that rise out of band.
+
+**rsil peaking too strong at fast.** 250 ohm of rsil and 0.5 pF across 120
+ohm gave the model 0.31 UI at slow but 0.26 at fast (0.26 and 0.29 UI with
+350 ohm), because rsil shrinks with the degeneration at fast and more lift
+passes the aggressor there. 330 ohm of rppd, which barely moves, lifts
+1.3 dB at slow and 0.5 dB at fast: 0.31 UI at both.
+
+**Stress deck at fast.** The stress bench's operating point fails at fast in
+the bias cell (NaN HBT temperature in the bandgap) at codes +-127, with the
+earlier stage as well. The fast collector currents came from the ``tstage``
+deck, the buffer driving the stage to +-609 mV. The stress rows are at slow
+and cold, where it converges.
+
+**Collector currents not found.** ngspice writes a saved ``@q...[ic]`` as
+``i(@q...[ic])``, so the first read found none. The stress bench saves one
+name and reads the other.
+
 5. CMOS deserialiser
 --------------------
 

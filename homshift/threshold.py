@@ -187,6 +187,50 @@ def bandwidth(frequency, response):
     return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
 
 
+def band_db(frequency, response, low, high):
+    """Gain in dB on the sweep's points from low to high, both ends included.
+
+    An end that falls between two points is interpolated in dB against
+    log frequency; the sweep must reach both ends."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 2 or frequency.size != magnitude.size:
+        raise BenchError("a band needs matching frequency and response vectors")
+    if not low < high:
+        raise BenchError("a band needs its low end below its high end")
+    if np.any(np.diff(frequency) <= 0) or not frequency[0] > 0:
+        raise BenchError("the frequencies must be positive and rising")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise BenchError(f"the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not"
+                         f" cover {low:.4g} to {high:.4g} Hz")
+    if not np.all(np.isfinite(magnitude)) or not np.all(magnitude > 0):
+        raise BenchError("the response holds a zero or a value that is not finite")
+    logs = np.log10(frequency)
+    db = 20 * np.log10(magnitude)
+    inside = (frequency > low * (1 + 1e-9)) & (frequency < high * (1 - 1e-9))
+    points = np.concatenate(([np.log10(low)], logs[inside], [np.log10(high)]))
+    return 10 ** points, np.interp(points, logs, db)
+
+
+def flatness_db(frequency, responses, low=100e6, high=5e9):
+    """Largest departure of any response's gain from its own gain at low, over low to high, in dB."""
+    if not responses:
+        raise BenchError("no response to judge")
+    worst = 0.0
+    for response in responses:
+        _, db = band_db(frequency, response, low, high)
+        worst = max(worst, float(np.max(np.abs(db - db[0]))))
+    return worst
+
+
+def code_spread_db(frequency, responses, low=100e6, high=5e9):
+    """Largest spread in dB between the responses at any frequency from low to high."""
+    if len(responses) < 2:
+        raise BenchError("a spread between codes needs two responses or more")
+    table = np.array([band_db(frequency, response, low, high)[1] for response in responses])
+    return float(np.max(np.ptp(table, axis=0)))
+
+
 def spread_of(values):
     """(largest - least) / least, in percent."""
     values = np.asarray(values, dtype=float)

@@ -227,3 +227,88 @@ def test_nested_sweep_short_fails():
     vectors = {"v(code)": np.repeat(codes, 4)[:-1].astype(float), "v(outp)": np.arange(11.0)}
     with pytest.raises(BenchError, match="points"):
         threshold.by_code(vectors, codes, 4)
+
+
+# ---------------------------------------------------------------------------
+# Gain flatness over 0.1 to 5 GHz
+# ---------------------------------------------------------------------------
+
+FLAT_GRID = np.logspace(8, 11, 121)           # 40 points a decade, as tstage runs
+
+
+def shelf(gain, zero, pole):
+    """A gain whose response rises from gain by pole / zero above the zero."""
+    return gain * (1 + 1j * FLAT_GRID / zero) / (1 + 1j * FLAT_GRID / pole)
+
+
+def test_flatness_known_answer():
+    # a single pole at 5 GHz is 3.01 dB down there, against 0.0017 dB at 0.1 GHz
+    droop = 1 / (1 + 1j * FLAT_GRID / 5e9)
+    expected = 10 * np.log10(2) - 10 * np.log10(1 + (0.1 / 5) ** 2)
+    assert threshold.flatness_db(FLAT_GRID, [droop]) == pytest.approx(expected, abs=1e-3)
+    # a shelf that has finished rising below the band reads flat
+    assert threshold.flatness_db(FLAT_GRID, [shelf(1.0, 1e3, 2e3)]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_flatness_catches_factor_two_and_sign():
+    # a lift of 2 x above 1 GHz reads +6 dB, a loss of 2 x reads 6 dB as well,
+    # and a response of half the size but the same shape reads the same
+    lift = shelf(1.0, 0.2e9, 0.4e9)
+    loss = shelf(1.0, 0.4e9, 0.2e9)
+    up = threshold.flatness_db(FLAT_GRID, [lift])
+    down = threshold.flatness_db(FLAT_GRID, [loss])
+    assert 5.0 < up < 6.03 and up == pytest.approx(down, abs=1e-9)
+    assert threshold.flatness_db(FLAT_GRID, [0.5 * lift]) == pytest.approx(up)
+    # the worst of several codes is taken, in either order
+    flat = shelf(1.0, 1e9, 1e9)
+    assert threshold.flatness_db(FLAT_GRID, [flat, lift]) == pytest.approx(up)
+    assert threshold.flatness_db(FLAT_GRID, [lift, flat]) == pytest.approx(up)
+
+
+def test_flatness_ends_interpolated():
+    # 5 GHz lies between two points of the grid; a ramp of 1 dB a decade in
+    # log frequency reads exactly its value at 5 GHz
+    db = np.log10(FLAT_GRID / 1e8)
+    response = 10 ** (db / 20)
+    assert threshold.flatness_db(FLAT_GRID, [response]) == pytest.approx(np.log10(50), abs=1e-9)
+    frequency, values = threshold.band_db(FLAT_GRID, response, 1e8, 5e9)
+    assert frequency[0] == pytest.approx(1e8) and frequency[-1] == pytest.approx(5e9)
+    assert values[-1] == pytest.approx(np.log10(50), abs=1e-9)
+
+
+def test_code_spread_known_answer():
+    # codes at gains 1 and 1.122 (1.0 dB) apart, one with a 2 x shelf above 1 GHz
+    base = shelf(1.0, 1e9, 1e9)
+    apart = 10 ** (1.0 / 20) * base
+    assert threshold.code_spread_db(FLAT_GRID, [base, apart]) == pytest.approx(1.0, abs=1e-9)
+    assert threshold.code_spread_db(FLAT_GRID, [apart, base, base]) == pytest.approx(1.0, abs=1e-9)
+    # twice the gain is 6.02 dB of spread, not 3 and not 12
+    assert threshold.code_spread_db(FLAT_GRID, [base, 2 * base]) == pytest.approx(6.0206, abs=1e-3)
+    # a spread that appears only high in the band is found there
+    lifted = shelf(1.0, 2e9, 4e9)
+    spread = threshold.code_spread_db(FLAT_GRID, [base, lifted])
+    expected = 20 * np.log10(abs(1 + 5j / 2) / abs(1 + 5j / 4))
+    assert spread == pytest.approx(expected, abs=1e-3)
+    assert spread > 1.0
+
+
+def test_flatness_missing_data_fails():
+    with pytest.raises(BenchError, match="no response"):
+        threshold.flatness_db(FLAT_GRID, [])
+    with pytest.raises(BenchError, match="two responses"):
+        threshold.code_spread_db(FLAT_GRID, [shelf(1.0, 1e9, 1e9)])
+    # a sweep that stops short of 5 GHz or starts above 0.1 GHz
+    with pytest.raises(BenchError, match="does not cover"):
+        threshold.flatness_db(np.logspace(8, 9.5, 61), [np.ones(61)])
+    with pytest.raises(BenchError, match="does not cover"):
+        threshold.flatness_db(np.logspace(8.5, 11, 101), [np.ones(101)])
+    # a response of another length or a dead point
+    with pytest.raises(BenchError, match="matching"):
+        threshold.flatness_db(FLAT_GRID, [np.ones(10)])
+    dead = np.ones(FLAT_GRID.size, dtype=complex)
+    dead[30] = 0
+    with pytest.raises(BenchError, match="zero"):
+        threshold.flatness_db(FLAT_GRID, [dead])
+    dead[30] = np.nan
+    with pytest.raises(BenchError, match="finite"):
+        threshold.code_spread_db(FLAT_GRID, [np.ones(FLAT_GRID.size), dead])
