@@ -297,6 +297,13 @@ The CI run of the built ladder gave 2 wrong bits of 136 at slow, with
 sub-eyes of 8.0 and 6.2 mV. The slow band is 0.75 of typical. A pole trim or
 a front end whose band moves less is needed.
 
+**No filter trim needed.** The ladder's band follows the passives (0.75 of
+typical at slow), and a switched cap_cmim bank was to be added if the model's
+slow width stayed under 0.28 UI once the stage was flat. With the flat stage
+(3 pF bypass, 120 ohm degeneration, rppd peaking) the model bench gave 0.334,
+0.311, 0.305 and 0.295 UI (typical, slow, fast, cold; ``signoff sim``,
+schematic), so the bank was not built.
+
 **A large pre tap lost in the lane.** Taps fitted without a bound, (0.18,
 0.48, -0.34), ranked better in the model at every corner (35.0 and 38.4 mV at
 typical). The lane at typical (seed 1, 136 bits) made no error, but its
@@ -334,6 +341,19 @@ memory on nodes that float in DC. The latch bench, the model's clock deck and
 the lane hold the bias nodes at a smaller deck's solution as the transient's
 initial point and put 1 Tohm on every node. Ideal replica emitter resistors
 made it converge, so the rsil model under stepping is part of the cause.
+
+**Start-up stalled with an amplifier offset.** Copies of the cell with
++10 mV on the amplifier's second input or +2 % on a mirror stayed 39 to 50 %
+short at typical, fast and cold (start-up bench). The release at 15 uA of
+branch current left the core's drive at 17 nV to 0.1 mV. A comparator now
+holds the second stage on until the core's own node passes a diode at 0.5 uA,
+a drive of 19 to 30 mV, with a start current from the iref mirror.
+
+**Start-up without iref.** A start current straight from vcc drove the core
+to 2.4 V with iref absent, and the slow late-iref run stopped on a time step
+too small. The start current comes from the iref mirror, so it is zero
+without iref. The copies' DC solves start with 1 V at iref, and the start-up
+runs take 1 ns steps, after slow_bcs stopped in the release diode at 2 ns.
 
 9. Training logic
 -----------------
@@ -442,6 +462,18 @@ eye is under 4 mV at the pads and its errors ended the lower scan. Trained at
 the lane's own setting, the upper code ran to its rail, so the lane keeps its
 centring run (design review, section 4, case 18).
 
+**Training at the lane's own aggressor railed at slow.** With the earlier
+stage, training at the lane run's own setting ran the upper code to its rail
+at slow (model bench, ``signoff sim``, schematic, seed 1, 0 UI of modelled
+width), so that lane had no codes. The flat stage opened the slow eye, and
+the lane now runs on the codes trained at its own setting alone.
+
+**Clock buffer over the emitter's current rating.** The lane's new row on
+collector current per emitter unit read 6.05 mA in the clock buffer's
+Nx = 1 output followers and 4.15 mA in its Nx = 2 pair at typical (lane
+bench, ``signoff sim``, schematic), against 3.5 mA. The tails scale to 1.5
+times typical at fast.
+
 **Model agreement, three attempts.** The small-signal front end gave 38.4 to
 56.6 % (last whole CI run before the steady stream). The steady stream gave
 20.0 % at typical (``signoff sim``). Balanced pads, thresholds and amplifier
@@ -468,4 +500,13 @@ configuration, seed 1) the lane's operating point at slow_bcs and the stress
 bench's at hot_fast, slow_bcs and fast_wcs stopped on a time step too small
 in the bias amplifier device (xqa). The model's width missed at all three
 (0.082, 0.153, 0.105 UI), and the clock at hot_fast sat 0.052 UI from one
-eye centre, outside the project's 0.05 UI row. No mend is made yet.
+eye centre, outside the project's 0.05 UI row. xqa proved to be only the
+first HBT of each deck. With ideal bias lines the stress deck failed the same
+way on the stage's own first HBT, and the cold start leaves a NaN in an HBT
+temperature that no stepping clears. The stress bench now starts its sweeps
+from the end of a power-up run, which converged at hot_fast and slow_bcs
+(1.201 and 1.196 V largest VCE). At fast_wcs the sweep still loses its point
+at 20 mV on an off follower's internal base at -40 C, and the whole lane at
+slow_bcs still fails its operating point on singular matrices in the lane's
+HBTs (xlau.xmt2, xtsu.xrdg, a demux flip-flop). A 1 Tohm shunt on every node
+cleared fast_wcs but moved the cold figure by 8 mV, so it was not kept.
