@@ -500,13 +500,16 @@ configuration, seed 1) the lane's operating point at slow_bcs and the stress
 bench's at hot_fast, slow_bcs and fast_wcs stopped on a time step too small
 in the bias amplifier device (xqa). The model's width missed at all three
 (0.082, 0.153, 0.105 UI), and the clock at hot_fast sat 0.052 UI from one
-eye centre, outside the project's 0.05 UI row. xqa proved to be only the
-first HBT of each deck. With ideal bias lines the stress deck failed the same
-way on the stage's own first HBT, and the cold start leaves a NaN in an HBT
-temperature that no stepping clears. The stress bench now starts its sweeps
-from the end of a power-up run, which converged at hot_fast and slow_bcs
-(1.201 and 1.196 V largest VCE). At fast_wcs the sweep still loses its point
-at 20 mV on an off follower's internal base at -40 C, and the whole lane at
-slow_bcs still fails its operating point on singular matrices in the lane's
-HBTs (xlau.xmt2, xtsu.xrdg, a demux flip-flop). A 1 Tohm shunt on every node
-cleared fast_wcs but moved the cold figure by 8 mV, so it was not kept.
+eye centre, outside the project's 0.05 UI row.
+
+**Crossed corners, the cause.** xqa is only the first HBT of each deck. With
+ideal bias lines the stress deck failed the same way on the stage's first
+HBT, because the cold start leaves a NaN in an HBT temperature that no
+stepping clears. The stress sweeps now start from the end of a power-up run,
+which gave 1.201 and 1.196 V of largest VCE at hot_fast and slow_bcs.
+
+**Crossed corners not mended.** At fast_wcs the stress sweep still loses its
+20 mV point on an off follower's internal base at -40 C, and the lane at
+slow_bcs fails its operating point on singular matrices in the lane's HBTs.
+A 1 Tohm shunt on every node cleared fast_wcs but moved the cold figure by
+8 mV, so it was not kept.
