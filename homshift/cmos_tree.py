@@ -5,9 +5,9 @@
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import linear_sum_assignment
 
 from homshift import spice
+from homshift.logic_words import POSITION
 from homshift.measure import crossings, worst
 from homshift.spice import BenchError
 from model.transmitter import prbs7
@@ -26,19 +26,23 @@ LAUNCH = 30e-12              # CML latch delay from its clock edge to the data
 START = 1e-9
 RESET_BITS = 3               # rst falls this many bits after START
 SETTLE = 6.4e-9              # from reset release to the first output word used
-TRAIN = 8                    # words that fix the lane order
+TRAIN = 8                    # words that fix the offset
 STEP = 50e-12                # largest time step; edges set the real ones
+
+# Converter j feeds tree outputs 4 j to 4 j + 3, which carry its bit of each
+# group of eight.
+LANE_ORDER = [POSITION[OUTPUTS // LANES * lane] % LANES for lane in range(LANES)]
 
 
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
 
-def split(serial, lanes=LANES):
-    """Serial bit n goes to lane n % lanes as that lane's bit n // lanes."""
+def split(serial):
+    """Converter j takes bit LANE_ORDER[j] of each group of eight, as in the lane."""
     serial = np.asarray(serial, dtype=np.uint8)
-    usable = serial.size - serial.size % lanes
-    return serial[:usable].reshape(-1, lanes).T.copy()
+    usable = serial.size - serial.size % LANES
+    return serial[:usable].reshape(-1, LANES)[:, LANE_ORDER].T.copy()
 
 
 def pwl(bits, start, unit, high, low):
@@ -222,7 +226,7 @@ def stage_offset(time, data, clock, unit, level, direction, start, stop):
 
 
 # ---------------------------------------------------------------------------
-# Lane order and comparison
+# Comparison in the logic's order
 # ---------------------------------------------------------------------------
 
 def mismatches(received, sent, max_latency):
@@ -242,28 +246,26 @@ def mismatches(received, sent, max_latency):
     return table
 
 
-def lane_order(received, sent, max_latency):
-    """Offset of the first output position and the position of each output.
+def base_offset(received, sent, max_latency):
+    """Offset of the first bit of the first group, with the outputs in the logic's order.
 
-    The 32 outputs must take 32 consecutive bits of each word, as the divider
-    reset fixes them. The base offset and the assignment with the fewest
-    mismatches are taken.
+    Output k of word m must carry sent bit OUTPUTS * m + base + POSITION[k].
+    The base with the fewest mismatches is taken.
     """
-    received = np.asarray(received, dtype=np.uint8)
-    outputs = received.shape[0]
-    table = mismatches(received, np.asarray(sent, dtype=np.uint8), max_latency)
-    best = None
-    for base in range(table.shape[1] - outputs + 1):
-        cost = table[:, base:base + outputs]
-        rows, columns = linear_sum_assignment(cost)
-        total = int(cost[rows, columns].sum())
-        if best is None or total < best[0]:
-            best = (total, base, columns[np.argsort(rows)])
-    return best[1], best[2]
+    table = mismatches(np.asarray(received, dtype=np.uint8), np.asarray(sent, dtype=np.uint8),
+                       max_latency)
+    order = np.asarray(POSITION)
+    bases = np.arange(table.shape[1] - order.max())
+    cost = table[np.arange(order.size)[:, None], bases[None, :] + order[:, None]].sum(axis=0)
+    return int(bases[np.argmin(cost)])
 
 
 def compare(received, sent, train=TRAIN, max_latency=256):
-    """Errors and bits after one lane-order search on the first train words."""
+    """Errors and bits in the logic's order, after one offset search on the first train words.
+
+    An output that carries another output's bits counts as errors, so the
+    figure also checks the tree's order.
+    """
     received = np.asarray(received)
     if received.ndim != 2 or received.shape[0] != OUTPUTS:
         raise BenchError(f"received bits must be {OUTPUTS} outputs x words, "
@@ -272,15 +274,14 @@ def compare(received, sent, train=TRAIN, max_latency=256):
         raise BenchError("received bits must be 0 or 1")
     outputs, count = received.shape
     if count < train:
-        raise BenchError(f"{count} words received, {train} needed for the lane order")
+        raise BenchError(f"{count} words received, {train} needed for the offset")
     sent = np.asarray(sent, dtype=np.uint8)
-    base, positions = lane_order(received[:, :train], sent, max_latency)
-    picks = outputs * np.arange(count)[None, :] + base + positions[:, None]
+    base = base_offset(received[:, :train], sent, max_latency)
+    picks = outputs * np.arange(count)[None, :] + base + np.asarray(POSITION)[:, None]
     if picks.max() >= sent.size:
         raise BenchError("the sent stream ends before the last received word")
     errors = int(np.count_nonzero(received != sent[picks]))
-    return {"errors": errors, "bits": int(received.size), "base": int(base),
-            "positions": positions.tolist()}
+    return {"errors": errors, "bits": int(received.size), "base": base}
 
 
 # ---------------------------------------------------------------------------

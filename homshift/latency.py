@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from homshift import netlist, spice
+from homshift.logic_words import POSITION
 from homshift.measure import crossings
 from homshift.spice import BenchError
 
@@ -96,20 +97,15 @@ def lane_positions():
     return [int(f"{lane:03b}"[::-1], 2) for lane in range(LANES)]
 
 
-def tree_positions(earlier_on_q0):
-    """Bit of each group of 32 on each tree output.
+def tree_orders():
+    """Orders of the tree's outputs that the run tells apart.
 
-    Output 4 j + 2 a + b comes from lane j through the first CMOS 1:2 stage's
-    output a and the second stage's output b. Each stage holds the earlier of
-    its two bits on output 0, as the logic assumes, or on output 1.
+    The logic's order is its five-bit reversal. The two CMOS 1:2 stages set
+    bits 3 and 4 of each position, so a tree whose stages give their earlier
+    bit on the other output carries the same positions with both bits flipped.
     """
-    found = []
-    for output in range(LINES):
-        lane, first, second = output // 4, output // 2 % 2, output % 2
-        if not earlier_on_q0:
-            first, second = 1 - first, 1 - second
-        found.append(LANES * (first + 2 * second) + lane_positions()[lane])
-    return found
+    return {"logic": list(POSITION),
+            "stages exchanged": [position ^ 0b11000 for position in POSITION]}
 
 
 def group_base(received, decoded, orders):
@@ -397,9 +393,8 @@ def tree_timing(vectors, serial, launch, vdd):
     # saves a third of the run.
     outputs = [np.real(vectors[f"v(w{line})"]) for line in range(LINES)]
     starts = TREE_START + launch + (np.arange(serial.size) // LANES) * SLOW_UNIT
-    orders = {"q0 earlier": tree_positions(True), "q1 earlier": tree_positions(False)}
-    delay, _, order = group_delay(time, outputs, [samples[-1], time[-1]], level, orders, serial,
-                                  starts)
+    delay, _, order = group_delay(time, outputs, [samples[-1], time[-1]], level, tree_orders(),
+                                  serial, starts)
     return delay, order
 
 
@@ -442,4 +437,4 @@ def measure(env, guide, clock_delay, folder):
     if not 0 < total < 4 * WORD:
         raise BenchError(f"a latency of {total * 1e9:.3g} ns is not a deserialiser's")
     return {"latency": total, "cml": cml, "tree": tree, "launch": launch,
-            "tree_order_as_logic": order == "q0 earlier"}
+            "tree_order_as_logic": order == "logic"}

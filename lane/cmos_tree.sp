@@ -39,14 +39,18 @@ Cwwck    wck   vss 20f
 * First stage, 1.25 Gb/s to 625 Mb/s
 * ---------------------------------------------------------------------------
 
-Xs1d0    d0    c625 e0   e1   vdd vss cmos_demux
-Xs1d1    d1    c625 e2   e3   vdd vss cmos_demux
-Xs1d2    d2    c625 e4   e5   vdd vss cmos_demux
-Xs1d3    d3    c625 e6   e7   vdd vss cmos_demux
-Xs1d4    d4    c625 e8   e9   vdd vss cmos_demux
-Xs1d5    d5    c625 e10  e11  vdd vss cmos_demux
-Xs1d6    d6    c625 e12  e13  vdd vss cmos_demux
-Xs1d7    d7    c625 e14  e15  vdd vss cmos_demux
+* A cmos_demux gives the earlier of its two bits on q1, so q1 drives the
+* lower-numbered net in both stages. Output k then carries bit r(k) of each
+* group of 32, r the five-bit reversal, as the logic's last 1:2 stage expects.
+
+Xs1d0    d0    c625 e1   e0   vdd vss cmos_demux
+Xs1d1    d1    c625 e3   e2   vdd vss cmos_demux
+Xs1d2    d2    c625 e5   e4   vdd vss cmos_demux
+Xs1d3    d3    c625 e7   e6   vdd vss cmos_demux
+Xs1d4    d4    c625 e9   e8   vdd vss cmos_demux
+Xs1d5    d5    c625 e11  e10  vdd vss cmos_demux
+Xs1d6    d6    c625 e13  e12  vdd vss cmos_demux
+Xs1d7    d7    c625 e15  e14  vdd vss cmos_demux
 
 * 50 um from each converter
 Cwd0     d0    vss 10f
@@ -62,22 +66,22 @@ Cwd7     d7    vss 10f
 * Second stage, 625 Mb/s to 312.5 Mb/s
 * ---------------------------------------------------------------------------
 
-Xs2d0    e0    c312 q0   q1   vdd vss cmos_demux
-Xs2d1    e1    c312 q2   q3   vdd vss cmos_demux
-Xs2d2    e2    c312 q4   q5   vdd vss cmos_demux
-Xs2d3    e3    c312 q6   q7   vdd vss cmos_demux
-Xs2d4    e4    c312 q8   q9   vdd vss cmos_demux
-Xs2d5    e5    c312 q10  q11  vdd vss cmos_demux
-Xs2d6    e6    c312 q12  q13  vdd vss cmos_demux
-Xs2d7    e7    c312 q14  q15  vdd vss cmos_demux
-Xs2d8    e8    c312 q16  q17  vdd vss cmos_demux
-Xs2d9    e9    c312 q18  q19  vdd vss cmos_demux
-Xs2d10   e10   c312 q20  q21  vdd vss cmos_demux
-Xs2d11   e11   c312 q22  q23  vdd vss cmos_demux
-Xs2d12   e12   c312 q24  q25  vdd vss cmos_demux
-Xs2d13   e13   c312 q26  q27  vdd vss cmos_demux
-Xs2d14   e14   c312 q28  q29  vdd vss cmos_demux
-Xs2d15   e15   c312 q30  q31  vdd vss cmos_demux
+Xs2d0    e0    c312 q1   q0   vdd vss cmos_demux
+Xs2d1    e1    c312 q3   q2   vdd vss cmos_demux
+Xs2d2    e2    c312 q5   q4   vdd vss cmos_demux
+Xs2d3    e3    c312 q7   q6   vdd vss cmos_demux
+Xs2d4    e4    c312 q9   q8   vdd vss cmos_demux
+Xs2d5    e5    c312 q11  q10  vdd vss cmos_demux
+Xs2d6    e6    c312 q13  q12  vdd vss cmos_demux
+Xs2d7    e7    c312 q15  q14  vdd vss cmos_demux
+Xs2d8    e8    c312 q17  q16  vdd vss cmos_demux
+Xs2d9    e9    c312 q19  q18  vdd vss cmos_demux
+Xs2d10   e10   c312 q21  q20  vdd vss cmos_demux
+Xs2d11   e11   c312 q23  q22  vdd vss cmos_demux
+Xs2d12   e12   c312 q25  q24  vdd vss cmos_demux
+Xs2d13   e13   c312 q27  q26  vdd vss cmos_demux
+Xs2d14   e14   c312 q29  q28  vdd vss cmos_demux
+Xs2d15   e15   c312 q31  q30  vdd vss cmos_demux
 
 * 30 um from the first stage
 Cwe0      e0    vss 6f

@@ -2,11 +2,18 @@
 # test_cmos_tree.py        Tests of the CMOS 1:2 tree bench helpers
 # ===========================================================================
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from homshift import cmos_tree
-from homshift.spice import BenchError, read_raw
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import link  # noqa: E402
+from homshift import cmos_tree, latency  # noqa: E402
+from homshift.logic_words import POSITION  # noqa: E402
+from homshift.spice import BenchError, read_raw  # noqa: E402
 
 UNIT = 800e-12
 
@@ -15,12 +22,16 @@ UNIT = 800e-12
 # Stimulus
 # ---------------------------------------------------------------------------
 
-def test_split_deals_serial_bits_to_lanes():
+def test_split_deals_serial_bits_to_lanes_in_the_lane_order():
     serial = np.zeros(27, dtype=np.uint8)
-    serial[13] = 1
+    serial[12] = 1
     lanes = cmos_tree.split(serial)
     assert lanes.shape == (8, 3)
-    assert lanes[5, 1] == 1 and lanes.sum() == 1
+    assert lanes[1, 1] == 1 and lanes.sum() == 1
+
+
+def test_lane_order_is_that_of_the_lane_and_the_latency_run():
+    assert cmos_tree.LANE_ORDER == list(link.LANE_POSITION) == latency.lane_positions()
 
 
 def test_pwl_edges_at_bit_boundaries():
@@ -39,7 +50,7 @@ def test_plan_needs_a_word():
 
 
 # ---------------------------------------------------------------------------
-# Lane order and comparison
+# Comparison in the logic's order
 # ---------------------------------------------------------------------------
 
 def outputs_from(sent, base, positions, words):
@@ -47,48 +58,73 @@ def outputs_from(sent, base, positions, words):
                      for position in positions], dtype=np.uint8)
 
 
-def test_compare_finds_base_and_order():
+def logic_outputs(sent, base=20, words=16):
+    return outputs_from(sent, base, POSITION, words)
+
+
+def test_compare_finds_the_base_in_the_logic_order():
     sent = cmos_tree.prbs7(1000, state=5)
-    positions = np.random.default_rng(3).permutation(32)
-    result = cmos_tree.compare(outputs_from(sent, 41, positions, 16), sent)
+    result = cmos_tree.compare(logic_outputs(sent, 41), sent)
     assert result["errors"] == 0 and result["bits"] == 512
-    assert result["base"] % 127 == 41 and result["positions"] == positions.tolist()
+    assert result["base"] % 127 == 41
 
 
-def test_compare_finds_a_swapped_pair():
+def test_compare_counts_a_swapped_pair():
     sent = cmos_tree.prbs7(1000, state=9)
-    positions = list(range(32))
+    positions = list(POSITION)
     positions[6], positions[7] = positions[7], positions[6]
     result = cmos_tree.compare(outputs_from(sent, 20, positions, 16), sent)
-    assert result["errors"] == 0
-    assert result["positions"][6] == 7 and result["positions"][7] == 6
+    assert 8 <= result["errors"] <= 32
+
+
+def test_compare_counts_groups_of_eight_in_reverse():
+    sent = cmos_tree.prbs7(1000, state=9)
+    reversed_groups = [position ^ 0b11000 for position in POSITION]
+    result = cmos_tree.compare(outputs_from(sent, 20, reversed_groups, 16), sent)
+    assert result["errors"] >= 100
+
+
+def test_compare_counts_one_group_of_eight_outputs_reversed():
+    sent = cmos_tree.prbs7(1000, state=9)
+    positions = list(POSITION)
+    positions[8:16] = positions[8:16][::-1]
+    assert cmos_tree.compare(outputs_from(sent, 20, positions, 16), sent)["errors"] >= 32
+
+
+def test_compare_counts_a_missing_stream():
+    sent = cmos_tree.prbs7(1000, state=9)
+    received = logic_outputs(sent)
+    received[17] = received[16]
+    assert cmos_tree.compare(received, sent)["errors"] >= 4
+    with pytest.raises(BenchError):
+        cmos_tree.compare(np.delete(received, 17, axis=0), sent)
 
 
 def test_compare_counts_one_lane_shifted_by_one_bit():
     sent = cmos_tree.prbs7(1000, state=9)
-    received = outputs_from(sent, 20, range(32), 16)
-    received[12] = outputs_from(sent, 21, [12], 16)[0]
+    received = logic_outputs(sent)
+    received[12] = outputs_from(sent, 21, [POSITION[12]], 16)[0]
     result = cmos_tree.compare(received, sent)
     assert 3 <= result["errors"] <= 16
 
 
 def test_compare_counts_a_single_flipped_bit():
     sent = cmos_tree.prbs7(1000, state=9)
-    received = outputs_from(sent, 20, range(32), 16)
+    received = logic_outputs(sent)
     received[3, 11] ^= 1
     assert cmos_tree.compare(received, sent)["errors"] == 1
 
 
 def test_compare_counts_a_stuck_output():
     sent = cmos_tree.prbs7(1000, state=9)
-    received = outputs_from(sent, 20, range(32), 16)
+    received = logic_outputs(sent)
     received[30] = 0
     assert cmos_tree.compare(received, sent)["errors"] >= 4
 
 
 def test_compare_rejects_garbled_bits():
     sent = cmos_tree.prbs7(1000)
-    received = outputs_from(sent, 20, range(32), 16)
+    received = logic_outputs(sent)
     received[0, 0] = 2
     with pytest.raises(BenchError):
         cmos_tree.compare(received, sent)
@@ -100,7 +136,7 @@ def test_compare_rejects_garbled_bits():
 
 def test_compare_rejects_a_short_sent_stream():
     sent = cmos_tree.prbs7(1000)
-    received = outputs_from(sent, 20, range(32), 16)
+    received = logic_outputs(sent)
     with pytest.raises(BenchError):
         cmos_tree.compare(received, sent[:300])
 

@@ -19,11 +19,13 @@ def test_lane_positions_are_the_three_bit_reversal():
 
 
 def test_tree_order_of_the_logic_is_the_five_bit_reversal():
-    assert latency.tree_positions(True) == list(POSITION)
-    later = latency.tree_positions(False)
-    assert sorted(later) == list(range(32)) and later != list(POSITION)
+    orders = latency.tree_orders()
+    assert orders["logic"] == list(POSITION)
+    assert orders["logic"][:8] == [0, 16, 8, 24, 4, 20, 12, 28]
+    exchanged = orders["stages exchanged"]
+    assert sorted(exchanged) == list(range(32)) and exchanged != list(POSITION)
     # lane 0's four outputs hold its groups of eight in the opposite order
-    assert later[:4] == [24, 8, 16, 0]
+    assert exchanged[:4] == [24, 8, 16, 0]
 
 
 def received_from(decoded, base, order, groups):
@@ -33,8 +35,8 @@ def received_from(decoded, base, order, groups):
 
 def test_group_base_finds_the_order_and_the_offset():
     decoded = np.random.default_rng(3).integers(0, 2, 400).astype(np.uint8)
-    orders = {"early": latency.tree_positions(True), "late": latency.tree_positions(False)}
-    for name, base in (("early", 37), ("late", 101)):
+    orders = latency.tree_orders()
+    for name, base in (("logic", 37), ("stages exchanged", 101)):
         received = received_from(decoded, base, orders[name], 2)
         assert latency.group_base(received, decoded, orders) == (name, base)
 
@@ -158,7 +160,7 @@ def tree_vectors(serial, launch, tree_delay, stop, late=False):
     """A tree run whose groups of 32 arrive tree_delay after their first bit's start."""
     time = np.arange(0.0, stop, 5e-12)
     starts = latency.TREE_START + launch + (np.arange(serial.size) // 8) * latency.SLOW_UNIT
-    order = np.asarray(latency.tree_positions(not late))
+    order = np.asarray(latency.tree_orders()["stages exchanged" if late else "logic"])
     bases = 16 + 32 * np.arange(serial.size // 32 - 1)
     arrivals = starts[bases] + tree_delay
     vectors = {"time": time}
@@ -179,7 +181,7 @@ def test_tree_timing_known_answer_and_order():
         vectors = tree_vectors(serial, 32e-12, 5.3e-9, latency.tree_stop(), late)
         delay, order = latency.tree_timing(vectors, serial, 32e-12, 1.2)
         assert delay == pytest.approx(5.3e-9, abs=6e-12)
-        assert order == ("q1 earlier" if late else "q0 earlier")
+        assert order == ("stages exchanged" if late else "logic")
 
 
 def test_tree_timing_refuses_a_short_run_and_a_stray_bit():
