@@ -198,6 +198,13 @@ the divider's one fewer, and the second divider takes qb in one stage.
 **Bench too slow.** Seeded jitter on the source edges tripled the time
 steps. All sources share edge times and the seed sets the PRBS phase.
 
+**Tree outputs out of the logic's order.** Each cmos_demux gives its
+earlier bit on q1, and the tree wired q0 to the lower-numbered net, so each
+lane's groups of eight reached the logic reversed within the half-word (a
+short latency run, ``signoff sim``, typical and slow). The tree bench matched
+outputs in any order and fed the converters in natural order. Each demux now
+drives the lower-numbered net from q1, and the bench counts in the logic's order.
+
 6. Lane bench
 -------------
 
