@@ -75,8 +75,7 @@ def pulses(termination, transfer=None, pad_capacitance=transmitter.PAD_CAPACITAN
 def _periodic_samples(time, pulse, instants, symbols, unit=UNIT_INTERVAL):
     """Received samples of a periodic symbol stream at each instant: instants x PRBS period."""
     spectrum = np.fft.fft(symbols)
-    rows = [transmitter.periodic(transmitter.sampled(time, pulse, instant, 0, SPAN, unit))
-            for instant in instants]
+    rows = [transmitter.folded(time, pulse, instant, SPAN, unit) for instant in instants]
     return np.real(np.fft.ifft(spectrum[None, :] * np.fft.fft(np.array(rows), axis=1), axis=1))
 
 

@@ -65,6 +65,7 @@ class Blocks:
     aggressor_shift:     int = 0
     aggressor_polarity:  int = 1
     aggressor_phase_ui:  float = 0.0
+    victim_state:        int = 0x7F    # PRBS7 start state, which sets the victim's polarity
 
     def __post_init__(self):
         scalars = [item.name for item in fields(self)
@@ -102,6 +103,8 @@ class Blocks:
             raise BlockError("the aggressor polarity must be +1 or -1")
         if not 0 <= self.aggressor_shift < PRBS_PERIOD:
             raise BlockError(f"the aggressor shift must lie in 0 to {PRBS_PERIOD - 1}")
+        if int(self.victim_state) != self.victim_state or not 0 < self.victim_state < 128:
+            raise BlockError(f"the victim state {self.victim_state!r} is no nonzero 7-bit value")
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=1)
@@ -164,8 +167,7 @@ class Blocks:
 
 def periodic_values(time, pulse, instant, symbols, unit):
     """Samples of a periodic symbol stream at one instant, one per symbol of the period."""
-    offsets = np.arange(eye.SPAN + 1) * unit
-    folded = transmitter.periodic(np.interp(instant + offsets, time, pulse), len(symbols))
+    folded = transmitter.folded(time, pulse, instant, eye.SPAN, unit, len(symbols))
     return np.real(np.fft.ifft(np.fft.fft(symbols) * np.fft.fft(folded)))
 
 
@@ -266,7 +268,7 @@ class Link:
         coupled = transmitter.equalised(time, crosstalk, blocks.taps) * SWING_OPEN / 2
 
         # one PRBS period of samples at the sampling instant, and their slopes
-        self.data, symbols, self.level = victim_symbols()
+        self.data, symbols, self.level = victim_symbols(int(blocks.victim_state))
         self.instant = eye_centre(time, shaped, symbols, self.level, unit)
         self._pulses = (time, shaped, coupled, symbols)
         delta = 0.5e-12
@@ -306,6 +308,27 @@ class Link:
                                                                                    self.level)
         return {"upper": (float(upper_top), float(upper_bottom)),
                 "lower": (float(lower_top), float(lower_bottom))}
+
+    def tallest_sub_eyes(self, step=1e-12):
+        """Pad-referred (top, bottom, instant) of each sub-eye at its own tallest instant.
+
+        Each sub-eye is scanned over one UI about the model's instant, aggressor
+        on, as the lane bench takes each at its own best phase.
+        """
+        instants = self.instant + np.arange(-self.unit / 2, self.unit / 2, step)
+        best = {}
+        for instant in instants:
+            victim, aggressor = self._received(instant)
+            eyes = transmitter.sub_eyes(self.swing * victim + aggressor, self.level)
+            for side, (top, bottom) in zip(SIDES, eyes):
+                if side not in best or top - bottom > best[side][0] - best[side][1]:
+                    best[side] = (float(top), float(bottom), float(instant))
+        return best
+
+    def sub_eye_heights(self):
+        """Each sub-eye's height at the limiting-amplifier input, at its own tallest instant."""
+        return {side: (top - bottom) * self.blocks.front_gain
+                for side, (top, bottom, _) in self.tallest_sub_eyes().items()}
 
     def centre_codes(self) -> dict:
         centres = {}

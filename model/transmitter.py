@@ -30,6 +30,11 @@ TIME_STEP = 1e-12
 FIT_BEFORE = 3
 FIT_AFTER = 12
 
+# UI of each pulse ahead of the sampling instant that the received samples
+# hold. The equalised pulse still has a precursor one UI ahead, and the
+# aggressor's lag and a half-UI scan of the instant each reach one UI further.
+PRECURSORS = 4
+
 
 # ---------------------------------------------------------------------------
 # Bit sequences
@@ -286,18 +291,30 @@ def crosstalk_bound(time, crosstalk, instant, span=100):
     """Peak distortion of the aggressor at its worst phase: (volts, phase in UI)."""
     worst = (0.0, 0.0)
     for phase in np.arange(0.0, 1.0, 0.01):
-        samples = sampled(time, crosstalk, instant - phase * UNIT_INTERVAL, 0, span)
+        samples = sampled(time, crosstalk, instant - phase * UNIT_INTERVAL, PRECURSORS, span)
         total = float(np.sum(np.abs(samples)))
         if total > worst[0]:
             worst = (total, float(phase))
     return worst
 
 
-def periodic(samples, period=PRBS_PERIOD):
-    """Pulse samples folded onto one PRBS period."""
+def periodic(samples, period=PRBS_PERIOD, before=0):
+    """Pulse samples folded onto one PRBS period.
+
+    The first sample is taken before UI ahead of the cursor.
+    """
     folded = np.zeros(period)
-    np.add.at(folded, np.arange(len(samples)) % period, samples)
+    np.add.at(folded, (np.arange(len(samples)) - before) % period, samples)
     return folded
+
+
+def folded(time, pulse, instant, span, unit=UNIT_INTERVAL, period=PRBS_PERIOD):
+    """Pulse at instant + k UI, k from -PRECURSORS to span, folded onto one period.
+
+    Symbol n of a periodic stream, sampled at instant + n UI, is then the
+    circular convolution of the symbols with these samples.
+    """
+    return periodic(sampled(time, pulse, instant, PRECURSORS, span, unit), period, PRECURSORS)
 
 
 def sub_eyes(received, level):
@@ -326,14 +343,14 @@ def pad_levels(fit=None, termination=TERMINATION, pad_capacitance=PAD_CAPACITANC
     coded = precode(prbs7(PRBS_PERIOD, state))
     symbols = 2.0 * coded - 1.0
     level = np.asarray(duobinary(coded, previous=int(coded[-1])))
-    response = periodic(sampled(time, victim, fit.cursor_time, 0, span))
+    response = folded(time, victim, fit.cursor_time, span)
     received = np.real(np.fft.ifft(np.fft.fft(symbols) * np.fft.fft(response)))
 
     # aggressor at every shift, polarity and phase
     spectrum = np.fft.fft(symbols)
     phases = np.arange(0.0, 1.0, 0.01)
-    coupled = np.stack([periodic(sampled(time, aggressor, fit.cursor_time - phase * UNIT_INTERVAL,
-                                         0, span)) for phase in phases])
+    coupled = np.stack([folded(time, aggressor, fit.cursor_time - phase * UNIT_INTERVAL, span)
+                        for phase in phases])
     added = np.real(np.fft.ifft(spectrum[None, :] * np.fft.fft(coupled, axis=1), axis=1))
     shifted = np.stack([np.roll(added, shift, axis=1) for shift in range(PRBS_PERIOD)], axis=1)
     combined = received[None, None, None, :] + np.stack([shifted, -shifted])[:, :, :, :]
