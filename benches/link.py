@@ -47,7 +47,8 @@ CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
 FIRST_ARRIVAL = 1e-9         # bit 0 at the pads
-WAVE_STEP   = 10e-12         # resampling step of the channel's output; each point is a breakpoint
+WAVE_STEP   = 5e-12          # resampling step of the pad sources
+PAD_SOURCE  = 50.0           # ohm behind each pad source, the channel's port impedance
 IREF        = 50e-6
 CODE_SOURCE = 1e3            # ohms behind each static code level
 
@@ -171,7 +172,7 @@ def bench_sources(env, wave, clock_delay, codes, start):
         out += (f".model pad{side}wave filesource (file=\"{wave_file(wave, side, start['vcm'])}\" "
                 "amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false "
                 "amplstep=false)\n")
-        out += f"rpad{side} pads{side} pad{side} 50\n"
+        out += f"rpad{side} pads{side} pad{side} {PAD_SOURCE:g}\n"
     out += "\n* operating-point guesses from the blocks alone, the bias cell's held\n"
     out += "".join(f".{'ic' if held(node) else 'nodeset'} v({node})={value:.5f}\n"
                    for node, value in sorted(start["nodesets"].items()) if "#" not in node)
@@ -333,18 +334,26 @@ def lane_nodesets(front):
 # Transmitted data
 # ---------------------------------------------------------------------------
 
-def transmission(seed, bits, folder):
+def transmission(seed, bits, folder, blocks):
     """Channel output, decoded bits, duobinary symbols and pad sampling times of a run.
 
-    Both transmitters and the channel run first, into an open far end, with
-    no common mode. They send PREAMBLE bits ahead of the lane's own, because
-    the channel's tail holds a symbol for hundreds of UI, and a stream begun
-    from a held level leaves the pads 20 mV off at bit 8 and 5 mV off at bit
-    160 while that level dies away. The lane deck then drives each pad from
-    the open-circuit voltage behind the channel's 50 ohm port impedance, from
-    the bit after the preamble on, moved earlier so that bit arrives at
-    FIRST_ARRIVAL. The receiver's reflection that this leaves out returns only
-    through the channel's far-end reflection, below -30 dB.
+    Both transmitters and the channel run first, with no common mode, into
+    a far end loaded by the pads as the block runs measure them (half the
+    termination beside the pad capacitance, each side). They send PREAMBLE
+    bits ahead of the lane's own, because the channel's tail holds a symbol
+    for hundreds of UI, and a stream begun from a held level leaves the pads
+    20 mV off at bit 8 and 5 mV off at bit 160 while that level dies away.
+    The lane deck then drives each pad behind 50 ohm from v + 50 i of that
+    load, which gives the loaded voltage again, from the bit after the
+    preamble on, moved earlier so that bit arrives at FIRST_ARRIVAL.
+
+    The channel's output is not 50 ohm below about 300 MHz (53 ohm at DC,
+    S22 up to -22 dB), where the PRBS7's low harmonics lie, so its
+    open-circuit voltage behind 50 ohm put a pattern-dependent error on pads
+    whose termination is far from 100 ohm (0.6 mV rms at slow, seed 1, in a
+    passive copy of the decks outside CI). The pad points are 5 ps apart,
+    because the load's current carries the edges' high frequencies and the
+    file source interpolates linearly.
     """
     fit = transmitter.fixed_fit(taps.TAPS)
     count = PREAMBLE + bits
@@ -357,17 +366,18 @@ def transmission(seed, bits, folder):
         sources.lane_sources(seed, count, fit.taps, TX_START, ("txp", "txn"),
                                  ("agp", "agn"), common_mode=0.0),
         "xchp txp farp agp aop 0 channel", "xchn txn farn agn aon 0 channel",
-        "rfarp farp 0 1g", "rfarn farn 0 1g", "raop aop 0 50", "raon aon 0 50",
+        pad_loads(blocks), "raop aop 0 50", "raon aon 0 50",
         ".options klu",
         ".control", "set num_threads=1", "set filetype=binary",
-        "save v(farp) v(farn)",
+        "save v(farp) v(farn) i(vloadp) i(vloadn)",
         f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
         "write channel.raw", "quit", ".endc", ".end", ""])
     spice.run(deck, folder, "channel")
     vectors = spice.read_raw(Path(folder) / "channel.raw")
     grid = np.arange(shift, stop, WAVE_STEP)
-    wave = {f"pad_{side}": list(zip(grid - shift,
-                                    np.interp(grid, vectors["time"], vectors[f"v(far{side})"])))
+    wave = {f"pad_{side}": list(zip(grid - shift, np.interp(
+                grid, vectors["time"],
+                vectors[f"v(far{side})"] + PAD_SOURCE * vectors[f"i(vload{side})"])))
             for side in ("p", "n")}
 
     victim, _ = transmitter.lane_bits(seed, count)
@@ -377,6 +387,15 @@ def transmission(seed, bits, folder):
                 times=np.asarray(times[PREAMBLE:]) - shift, symbols=symbols[PREAMBLE:], fit=fit,
                 folder=folder)
     return wave
+
+
+def pad_loads(blocks):
+    """Each pad as the block runs measure it: half the termination beside its capacitance."""
+    half = blocks.termination_ohm / 2
+    return "\n".join(f"vload{side} far{side} load{side} 0\n"
+                     f"rload{side} load{side} 0 {half:.4f}\n"
+                     f"cload{side} load{side} 0 {blocks.pad_capacitance_f:.4e}"
+                     for side in ("p", "n"))
 
 
 def measured_step(vectors, nodes, codes, start):
@@ -606,11 +625,16 @@ def aggressor_polarity(seed, bits=2 * transmitter.PRBS_PERIOD):
 
 
 def lane_blocks(blocks, seed):
-    """The block figures with the aggressor at the lane run's own shift, polarity and phase."""
+    """The block figures with the lane run's own victim and its aggressor's shift, polarity and phase.
+
+    The victim's start state sets whether its precoded period is that of
+    state 0x7F or its inverse, and an inverse swaps the two sub-eyes.
+    """
     chosen = transmitter.setting(seed)
     return dataclasses.replace(
         blocks, aggressor_shift=(-chosen.aggressor_shift) % transmitter.PRBS_PERIOD,
-        aggressor_polarity=aggressor_polarity(seed), aggressor_phase_ui=chosen.aggressor_phase)
+        aggressor_polarity=aggressor_polarity(seed), aggressor_phase_ui=chosen.aggressor_phase,
+        victim_state=chosen.state)
 
 
 def source_offset(link, blocks, fit, codes):
@@ -641,7 +665,8 @@ def trained_codes(blocks, folder, seed):
 def lane(env, cells, folder):
     seed = int(env["seed"])
     folder = Path(folder)
-    wave = transmission(seed, BITS, folder)
+    blocks = model_blocks.measure(env, cells, folder / "blocks")
+    wave = transmission(seed, BITS, folder, blocks)
     arrival = wave["times"][FIRST_BIT]
     front_nodes = node_names("lane_front")
 
@@ -649,7 +674,6 @@ def lane(env, cells, folder):
     # runs, at the aggressor setting that narrows a sub-eye most. The model at
     # the lane run's own aggressor gives the clock source's phase from its eye
     # middle at the codes in use less the clock path's delay.
-    blocks = model_blocks.measure(env, cells, folder / "blocks")
     trained, training = trained_codes(blocks, folder, seed)
     model = Link(lane_blocks(blocks, seed))
     trained_delay = (arrival + source_offset(model, blocks, wave["fit"], trained)) % (2 * UNIT)
@@ -678,10 +702,10 @@ def lane(env, cells, folder):
                             folder, "lane", "lane")
     result = figures(vectors, wave, env, hbts, node_names("lane"), arrival)
 
-    # model against transistors at the same corner, codes and aggressor
+    # model against transistors at the same corner, victim and aggressor, each
+    # sub-eye at its own best phase in both
     eyes = result["eyes"]
-    levels = model.sub_eye_levels()
-    predicted = {name: (top - bottom) * blocks.front_gain for name, (top, bottom) in levels.items()}
+    predicted = model.sub_eye_heights()
     agreement = measure.agreement_pct(predicted, {name: eyes[name]["height"] for name in eyes})
 
     # The tree's own run holds the ten converters again, so their 1.2 V share
