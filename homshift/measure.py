@@ -123,7 +123,7 @@ def compare(received, sent, max_latency, first_bit=0, order=None):
 # Eyes and clock phase
 # ---------------------------------------------------------------------------
 
-def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
+def sub_eye(time, signal, symbols, first, unit, upper, phases=100):
     """Vertical opening of one sub-eye of a shifted duobinary signal.
 
     symbols are the duobinary levels 0, 1, 2 in order; symbol n is centred near
@@ -134,13 +134,18 @@ def sub_eye(time, signal, symbols, first, unit, upper, phases=40):
     return sub_eye_levels(time, signal, symbols, first, unit, upper, phases)["height"]
 
 
-def sub_eye_levels(time, signal, symbols, first, unit, upper, phases=40):
+def sub_eye_levels(time, signal, symbols, first, unit, upper, phases=100):
     """Opening, centre and phase of one sub-eye at its best phase, as sub_eye takes them.
 
     The centre is the mid-point between the lowest sample of the higher level and
     the highest sample of the lower level, in the signal's own units; a comparator
     whose threshold sits at the signal's zero is centred when it is zero. The
     phase is the best sampling time's offset from first, in seconds.
+
+    The opening peaks in a corner, where two patterns' traces cross, so the
+    phases are 1 ps apart at 10 Gb/s. At 2.5 ps a linear lane of the model's
+    pulses (slow block figures of a model bench run, schematic, seed 5) read
+    1.45 mV less of a 25.7 mV sub-eye.
     """
     symbols = np.asarray(symbols)
     if symbols.size < 8:

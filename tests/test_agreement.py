@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent / "benches"))
 sys.path.insert(0, str(HERE / "cases"))
 
 import link as bench  # noqa: E402
+from homshift import measure  # noqa: E402
 from make_model_blocks import two_pole_blocks  # noqa: E402
 from model import transmitter  # noqa: E402
 from model.link import BlockError, Link, periodic_values  # noqa: E402
@@ -172,3 +173,24 @@ def test_pad_loads_put_half_the_termination_on_each_side():
         assert f"vload{side} far{side} load{side} 0" in lines
         assert f"rload{side} load{side} 0 73.6500" in lines
         assert f"cload{side} load{side} 0 2.0900e-13" in lines
+
+
+# ---------------------------------------------------------------------------
+# Transistor sub-eyes on the same grid of instants
+# ---------------------------------------------------------------------------
+
+def test_sub_eye_finds_a_sharp_peak_between_coarse_phases():
+    # a three-level wave whose upper opening peaks 3 ps after the symbol
+    # times, falling 1 mV a picosecond either side
+    bits = transmitter.prbs7(200)
+    symbols = bits[1:] + bits[:-1]
+    first = 1e-9
+    time = np.arange(first - UNIT, first + symbols.size * UNIT, 0.25e-12)
+    index = np.clip(np.round((time - first) / UNIT).astype(int), 0, symbols.size - 1)
+    offset = (time - first) - (index * UNIT + 3e-12)
+    middle = np.where(symbols[index] == 1, -0.04 + 0.5e9 * np.abs(offset), 0.0)
+    wave = np.where(symbols[index] == 2, 0.06 - 0.5e9 * np.abs(offset),
+                    np.where(symbols[index] == 0, -0.30, middle))
+    found = measure.sub_eye_levels(time, wave, symbols, first, UNIT, upper=True)
+    assert found["height"] == pytest.approx(0.10, abs=0.1e-3)
+    assert found["phase"] == pytest.approx(3e-12, abs=0.3e-12)
