@@ -14,12 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import numpy as np
 
-import frontend
 from homshift import spice
+from homshift.spice import BenchError
 from model import eye, transmitter
 
 COMMAND = "python3 tools/fit_taps.py"
@@ -35,6 +34,18 @@ PRE_LIMIT = 0.04
 
 # taps of the plan, fitted by least squares behind two poles at 3.6 GHz and 68 ohm
 PLAN_TAPS = (-0.01, 0.62, -0.37)
+
+# corners of the locked limits
+CORNERS = {
+    "typical": {"mos": "tt", "hbt": "typ", "res": "typ", "cap": "typ", "dio": "tt",
+                "temp": 27,  "vcc": 3.3,   "vdd": 1.2},
+    "slow":    {"mos": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "dio": "ss",
+                "temp": 125, "vcc": 3.135, "vdd": 1.14},
+    "fast":    {"mos": "ff", "hbt": "bcs", "res": "bcs", "cap": "bcs", "dio": "ff",
+                "temp": -40, "vcc": 3.465, "vdd": 1.26},
+    "cold":    {"mos": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "dio": "ss",
+                "temp": -40, "vcc": 3.135, "vdd": 1.14},
+}
 
 # pads' termination at each corner, from the rsil corners and 3100 ppm/K
 TERMINATION = {"typical": 100.0, "fast": 68.0, "slow": 149.0, "cold": 90.0}
@@ -77,11 +88,32 @@ write ac.raw v(outp) v(outn) v(padp) v(padn)
 """
 
 
+def header(corner, cells):
+    """Model sections, temperature, supplies and cell includes of one corner."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    setting = CORNERS[corner]
+    lines = [f".lib cornerMOSlv.lib mos_{setting['mos']}",
+             f".lib cornerMOShv.lib mos_{setting['mos']}",
+             f".lib cornerHBT.lib hbt_{setting['hbt']}",
+             f".lib cornerRES.lib res_{setting['res']}",
+             f".lib cornerCAP.lib cap_{setting['cap']}",
+             f".lib cornerDIO.lib dio_{setting['dio']}",
+             f".temp {setting['temp']}",
+             f".param vcc={setting['vcc']} vdd={setting['vdd']}"]
+    for cell in cells:
+        path = ROOT / "cells" / f"{cell}.sp"
+        if not path.is_file():
+            raise BenchError(f"cell {path} is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
 def response(corner):
     """Pads to buffer output of the transistor front end at one corner."""
-    setting = frontend.CORNERS[corner]
+    setting = CORNERS[corner]
     cells = ["bias", "rx_pad", "termination", "input_buffer", "threshold_stage"]
-    deck = DECK.format(header=frontend.header(corner, cells), vcc=setting["vcc"],
+    deck = DECK.format(header=header(corner, cells), vcc=setting["vcc"],
                        vdd=setting["vdd"])
     folder = RUN_FOLDER / corner
     spice.run(deck, folder, "ac")
@@ -160,7 +192,7 @@ def main():
                                              eye.measured(frequency, transfer))
         taps = eye.fit_taps(time, victim, crosstalk, pre_limit=PRE_LIMIT)
         write_taps(taps)
-    for corner in frontend.CORNERS:
+    for corner in CORNERS:
         frequency, transfer = response(corner)
         time, victim, crosstalk = eye.pulses(TERMINATION[corner], eye.measured(frequency, transfer))
         print(opening_line(f"{corner}, transistor front end, {TERMINATION[corner]:.0f} ohm", taps,
