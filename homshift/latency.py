@@ -32,7 +32,9 @@ RESET_AFTER    = 0.5e-9         # earliest release of the CML dividers' reset
 RESET_EDGE     = 20e-12
 CML_RUN        = 4.0e-9         # reset release to the end of the run
 CML_GROUPS     = 3              # groups of eight read at the converters' inputs
-MAX_STEP       = 10e-12         # as fine as 4 ps moved the figure by 0.1 ps
+# A 10 ps step stopped the cold corner's run 40 ps in on a time step too
+# small in an XOR's HBT, and 2 ps runs through.
+MAX_STEP       = 2e-12
 
 # converter and tree run
 SLOW_UNIT      = LANES * UNIT   # one bit of a converter input, 1.25 Gb/s
