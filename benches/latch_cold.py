@@ -34,11 +34,11 @@ Xbias  iref ib idac vcm vref 0 bias
 * solution through the transient's initial point.
 {held}
 
-* C-level clock from a follower like the clock buffer's, 2.5 mA at Nx=1
+* C-level clock from a follower like the clock buffer's, 2.5 mA at Nx=4
 Vckp   sckp  0 {clock_plus}
 Vckn   sckn  0 {clock_minus}
-Xfp    vcc sckp ckp 0 npn13G2 Nx=1
-Xfn    vcc sckn ckn 0 npn13G2 Nx=1
+Xfp    vcc sckp ckp 0 npn13G2 Nx=4
+Xfn    vcc sckn ckn 0 npn13G2 Nx=4
 Xtp    ckp ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=50
 Xtn    ckn ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=50
 

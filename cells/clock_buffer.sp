@@ -24,9 +24,11 @@ Xrcb cm vss vss rppd w=1u l=114u
 Xccm vcc cm cap_cmim w=26u l=26u
 
 * input pair
-* Nx=2: 5 mA switched into one device, at peak fT (345 GHz at 5 mA)
-Xq1 dn inp et vss npn13G2 Nx=2
-Xq2 dp inn et vss npn13G2 Nx=2
+* Nx=4: the tail is 8.4 mA at fast, and each edge adds 4 mA that charges
+* the tail's drain as the emitters rise 0.12 V, so a device peaks at
+* 12.5 mA, 3.1 mA per unit. 1.25 mA per unit at typical, fT 300 GHz.
+Xq1 dn inp et vss npn13G2 Nx=4
+Xq2 dp inn et vss npn13G2 Nx=4
 * w=10u l=1u m=100: 5 mA on ib; VDS 2 V at the cold corner
 Xmt et ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=100
 
@@ -42,9 +44,13 @@ Xrn vcc dn vss rsil w=2u l=16.7u
 Xrfc vcc fc vss rsil w=6u l=33u
 * cap_cmim 36u x 36u: 2 pF, 16 ohm at 5 GHz against the 40 ohm drop
 Xcfc fc vss cap_cmim w=36u l=36u
-* Nx=1 at 2.5 mA: peak fT
-Xqfp fc dp outp vss npn13G2 Nx=1
-Xqfn fc dn outn vss npn13G2 Nx=1
+* Nx=4: each follower sources its 4.2 mA tail and the charge of the clock
+* line, 9.9 mA at fast on a rising edge, 2.5 mA per unit. Nx=1 peaked at
+* 7.3 mA, and Nx=3 at 3.2 mA per unit, because the edge grows with Nx.
+* The smaller emitter resistance lifts the C-levels by 0.1 V against Nx=1,
+* so the latch clock pairs see up to 0.18 V forward collector-base at cold.
+Xqfp fc dp outp vss npn13G2 Nx=4
+Xqfn fc dn outn vss npn13G2 Nx=4
 * w=10u l=1u m=50: 2.5 mA each, slews 12 clock inputs and the spine by
 * 300 mV in 35 ps
 Xmfp outp ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=50

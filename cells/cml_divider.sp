@@ -101,9 +101,10 @@ Xmrsw rsrc rst vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 Xrfc vcc fc vss rsil w=4u l=39u
 * cap_cmim 26u x 26u: 1 pF, 53 ohm at 3 GHz against the 70 ohm drop
 Xcfc fc vss cap_cmim w=26u l=26u
-* Nx=1 at 1.5 mA: fT 330 GHz
-Xqfp fc qbp qp vss npn13G2 Nx=1
-Xqfn fc qbn qn vss npn13G2 Nx=1
+* Nx=2: each follower sources its tail and the charge of the clock spine,
+* which peaked at 5.0 mA at fast on a rising edge with Nx=1
+Xqfp fc qbp qp vss npn13G2 Nx=2
+Xqfn fc qbn qn vss npn13G2 Nx=2
 * w=10u l=1u m=30: 1.5 mA each, slews 21 clock inputs and the spine by
 * 300 mV in 80 ps
 Xmfp qp ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=30
