@@ -294,10 +294,11 @@ each case with the test or run that covers it.
        corner with 0 UI of modelled width and a 24.9 mV sub-eye. The
        trimmed pole of the plan was not built.
      - blocks subeye_width and subeye_height at slow
-     - The threshold stage's droop first (case 21). If the slow corner
-       still misses, a cap_cmim bank on the ladder whose code is set at
-       start-up, by an RC replica timed on the word clock or by a training
-       step.
+     - The threshold stage's droop first (case 21). With the flat stage the
+       model's slow width is 0.261 UI, over the 0.25 UI row but under the
+       0.28 UI that leaves room for the extraction, so a cap_cmim bank on
+       the ladder whose code is set after reset is still needed. It is not
+       built yet and stands in the pending list.
      - The model bench's ``subeye_width_ui`` at every corner, with the
        decision on a trim recorded in the design notes (section 7).
    * - 20
@@ -307,8 +308,9 @@ each case with the test or run that covers it.
        (164.6 mV at cold against 140 mV).
      - blocks subeye_height
      - Less degeneration in the threshold stage's pair, from 178 ohm to
-       about 75 to 113 ohm. The shift sits ahead of the pair, so the pad
-       step, the range and the power stay.
+       120 ohm, with a 330 ohm rppd and 0.5 pF network across it. The shift
+       sits ahead of the pair, so the pad step, the range and the power
+       stay.
      - The lane's ``subeye_mv`` at slow, and the threshold bench's step and
        range.
    * - 21
@@ -320,8 +322,10 @@ each case with the test or run that covers it.
        stopped at slow on the divider reset's breakpoint, which a 50 ps
        move of that edge cleared.
      - blocks subeye_width
-     - The network restored and the bench mended, with the reset released
-       between clock edges on a real edge.
+     - A 3 pF bypass, and the network across the degeneration in rppd,
+       whose value barely moves over the corners, so the lift is largest at
+       slow. The lane bench releases the reset midway between clock edges
+       on a 20 ps edge.
      - Own rows from the ``tstage`` bench on the stage's in-band response
        over codes 0, +-64 and +-127 at slow and fast, and the lane at slow
        running to its end with the divider reset released midway between
@@ -336,10 +340,11 @@ each case with the test or run that covers it.
        at -10 mV). No bench had offsets, and the operating points at the
        crossed corners failed in this amplifier's device.
      - degrades every bias-dependent row
-     - A small start current into the core, or a release on the core's own
-       voltage.
+     - A comparator holds the amplifier's second stage on, with 40 uA from
+       the iref mirror, until the core's own node passes a diode at
+       0.5 uA.
      - The start-up bench with +-10 mV on the amplifier's input and +-2 %
-       on its mirror, both signs, at typical, slow and cold (row
+       on each of its two mirrors, both signs, at every corner (row
        bandgap_startup).
    * - 23
      - The threshold stage's pair and cascode (Nx = 1) carry both tails on
@@ -347,7 +352,9 @@ each case with the test or run that covers it.
        against 3.5 mA for one emitter unit.
      - reliability at fast
      - Nx = 2 for the pair and the cascode, with their base capacitance
-       counted at F.
+       counted at F. The new row found the clock buffer's followers at
+       6.05 mA a unit at typical, and its pair and followers went to Nx = 4
+       and the divider's followers to Nx = 2.
      - An own row on the lane's largest collector current per emitter unit
        at every corner.
    * - 24
@@ -362,8 +369,12 @@ each case with the test or run that covers it.
        and the model both at one instant (at slow, 12.3 mV against 20.1 mV
        for the model's own lower sub-eye, 0.07 UI apart).
      - model_agreement at slow and cold
-     - One front-end run at slow with the channel's SPICE view in the deck
-       locates the gap, and the pending reason is corrected.
+     - Front-end runs at slow with the channel's SPICE view in the deck
+       located it. The model left out the pulse ahead of the cursor and
+       used the inverse of the lane's victim pattern, which swaps the two
+       sub-eyes, and the lane's replayed pads ignored the channel's 53 ohm
+       output below 300 MHz. All three are mended, and both sides give
+       each sub-eye at its own best instant.
      - The agreement row, comparing each sub-eye at the same instant in the
        model and on the transistors, and a front-end run at slow with the
        channel's SPICE view in the deck.
@@ -383,8 +394,9 @@ each case with the test or run that covers it.
        simulation, and the centring time-out is never exercised. The
        latency of 3.5 words is typed in, where the plan measures it.
      - degrades residual_threshold
-     - Round to the nearest code, count an unknown as an error, a bench
-       case for each time-out, and the latency measured on the lane.
+     - Round to the nearest code (a tie away from zero), count an unknown
+       as an error, a bench case for each time-out, and the latency
+       measured on transistors at every corner (about 3 words).
      - Logic bench cases for rounding to the nearest code, an unknown error
        count and the centring time-out, and the latency measured on the
        transistors.
