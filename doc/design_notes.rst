@@ -304,12 +304,12 @@ The CI run of the built ladder gave 2 wrong bits of 136 at slow, with
 sub-eyes of 8.0 and 6.2 mV. The slow band is 0.75 of typical. A pole trim or
 a front end whose band moves less is needed.
 
-**No filter trim needed.** The ladder's band follows the passives (0.75 of
-typical at slow), and a switched cap_cmim bank was to be added if the model's
-slow width stayed under 0.28 UI once the stage was flat. With the flat stage
-(3 pF bypass, 120 ohm degeneration, rppd peaking) the model bench gave 0.334,
-0.311, 0.305 and 0.295 UI (typical, slow, fast, cold; ``signoff sim``,
-schematic), so the bank was not built.
+**Slow band still short after the flat stage.** The ladder's band follows
+the passives (0.75 of typical at slow). With the flat stage the model bench
+gave 0.334, 0.311, 0.305 and 0.295 UI (typical, slow, fast, cold), but once
+the model kept the pulse ahead of the cursor (section 10) it gave 0.294,
+0.261, 0.265 and 0.255 UI (``signoff sim``, schematic), under the 0.28 UI
+at slow that leaves room for the extraction. The ladder's trim is not built.
 
 **A large pre tap lost in the lane.** Taps fitted without a bound, (0.18,
 0.48, -0.34), ranked better in the model at every corner (35.0 and 38.4 mV at
@@ -386,6 +386,17 @@ skip came to 5 words, one short, and the logic bench (``signoff sim``)
 trained every seed up to 4.05 codes off, 26 failed checks. The model now
 delays the bits by 3.5 words less the logic's two registers.
 
+**Latency run stopped at cold.** The transistor run that measures the
+deserialiser's latency (about 3 words at every corner) stopped 40 ps in at
+cold on a time step too small in an XOR's HBT, with a 10 ps largest step, so
+the model bench gave no figure there (``signoff sim``). A 2 ps step and a
+1 Tohm shunt on every node carry it through.
+
+**Centring time-out case fell in the wrong scan.** A 1000-word centring
+time-out fired 1911 words into centring, in the lower threshold's scan,
+because the upper one centres in about 910 words at typical. The logic
+bench's case uses 400 words.
+
 10. Link model
 --------------
 
@@ -431,6 +442,23 @@ times it on each threshold. The ramp lets a tenth relax, so it errs low.
 the held amplifier switched with the second width attempt at typical
 (``signoff sim``), and the logic bench stopped on the missing crossing. The
 shift there was -6.4 mV. The ramp spans +-25 mV in the same 1 ns.
+
+**The model left out the pulse ahead of the cursor.** Front-end runs at
+slow (schematic, seed 1) gave sub-eyes of 21.5 and 29.8 mV to a model that
+said 30.5 and 24.1. The model folded the pulse from the cursor on, used the
+inverse of the lane's victim pattern, which swaps the sub-eyes, and gave
+both at one instant. It now keeps 4 UI ahead of the cursor, takes the lane's
+own victim state and gives each sub-eye at its own best instant.
+
+**Worst-setting training failed with the precursor.** With the pulse ahead
+of the cursor the worst aggressor setting left a 7.7 mV lower sub-eye at slow
+on the earlier stage (8.17 mV on transistors), and training on the model
+failed at slow and cold (model bench, ``signoff sim``). On the flat stage it
+trains at every corner.
+
+**Sub-eye read short on a coarse grid.** Forty phases a UI read a 25.7 mV
+sub-eye 1.45 mV short on the same waveform. The measurement scans 100
+phases, 1 ps apart.
 
 11. Lane on the trained codes
 -----------------------------
@@ -487,6 +515,13 @@ times typical at fast.
 shift as a stream sees them and the clock at the eye middle left the heights
 as they were and the centres within 1.3 codes. The CI run of 96d36f8 gave
 8.8, 22.7, 8.5 and 20.5 % at typical, slow, fast and cold.
+
+**Replayed pads off at low frequency.** Driven from the channel's
+open-circuit voltage behind 50 ohm, the slow corner's pads sat 0.69 mV rms
+from a run with the channel's SPICE view in the deck, and the sub-eyes moved
+about 2 mV in opposite directions. The channel's output is 53 ohm at DC and
+reflects at up to -22 dB below 300 MHz. The channel run now ends in the pad
+load and replays v + 50 i, 0.08 mV rms from the full run.
 
 **Agreement at slow.** The model's front end applied to the lane's own pads
 gave the transistors' upper sub-eye within 2 % (13.86 against 14.02 mV at the
