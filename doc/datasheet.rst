@@ -40,9 +40,8 @@ diode-connected npn13G2 at an emitter ratio of 1 to 8 with rppd resistors
 VBE. An hv PMOS-input error amplifier closes the loop through a second stage
 that sets the branch current, about 33 uA at typical, and V_ref is that
 current into 36 kohm of rppd. The reference current ``iref`` biases the two
-error amplifiers and starts the core, and nothing else follows it. A copy of
-the branch current against 15 uA from ``iref`` holds the start-up node low
-until the core runs, and that node pulls the second stage on.
+error amplifiers and starts the core, and nothing else follows it. The
+start-up is described at the end of this section.
 
 The ``ib`` loop forces 0.2 V, tapped from V_ref, across 2 kohm of rsil, and
 half of that current (50 uA at typical) flows into a 10u/1u sg13_hv NMOS
@@ -149,12 +148,13 @@ The figures below were measured on the schematic in the runs named.
      - 4.15 mA at typical
      - block bench of the cell, outside CI
 
-The start-up releases at 15 uA of branch current. A copy of the cell with
-+10 mV in series with the amplifier's second input did not start in the
-start-up bench (V_ref 44.6 % short at typical and 39.0 % at cold), and decks
-that hold the cell lost their operating point at crossed corners in its
-amplifier device. Both stand in the design review (section 4, case 22) and
-the design notes (section 11).
+A comparator holds the amplifier's second stage on, with 40 uA taken from
+the ``iref`` mirror, until the core's own node passes the base-emitter
+voltage of a diode fed with 0.5 uA. At that point the core's own drive is 19
+to 30 mV, well above the amplifier's offset, and without ``iref`` there is no
+start current. Copies of the cell with +-10 mV on the amplifier's input or
++-2 % on either of its mirrors start at every corner (start-up bench,
+``signoff sim``, schematic).
 
 2. Threshold stage
 ------------------
@@ -204,100 +204,89 @@ cascode, whose bases sit about 0.5 V below ``vcc`` at typical (250 uA from
 ``ib``, so it holds over the corners. The shift sits ahead of the pair, so
 the pair's gain sets neither the pad step nor the range.
 
-The stage's sizes are being changed at present: a larger shift bypass, a
-series RC network across the degeneration, less degeneration, and Nx = 2 in
-the pair and its cascode. The structure and the principle above stay as
-they are. The table below holds the values that will move, as the cell
-stands now, and is the one place where they are kept.
+The shift bypass, the degeneration and a series network across it set the
+stage's in-band response, and the values that set it are listed below. The
+bypass is 3 pF because the capacitance at F moves from 53 to 181 fF with the
+code, and a 1 pF bypass let the stage droop 10 % near 3 GHz as that load
+changed. The network across the degeneration lifts the pair's gain above
+about 1.5 GHz against the front end's low-pass. It is rppd, whose value
+barely moves over the corners while the rsil degeneration does, so the lift
+is largest at slow (1.3 dB), where the band is narrowest, and least at fast
+(0.5 dB), where more lift would pass the aggressor's crosstalk.
 
 .. list-table::
    :header-rows: 1
    :widths: 60 40
 
    * - Value
-     - Now
+     - Design
    * - Shift bypass, each side (cap_cmim)
-     - 1 pF
+     - 3 pF
    * - Degeneration, emitter to emitter (rsil)
-     - 178 ohm
-   * - RC network across the degeneration
-     - none
-   * - Output pair, Nx
-     - 1
-   * - Output cascode, Nx
-     - 1
+     - 120 ohm
+   * - Network across the degeneration (rppd, cap_cmim, rppd)
+     - 165 ohm, 0.5 pF, 165 ohm
+   * - Output pair and cascode, Nx
+     - 2
    * - Gain, stage input to output, by design
-     - 1.0, 2 x 133 / (178 + 2 (17 + 28.5))
+     - 1.45, 2 x 133 / (120 + 2 (17 + 14))
 
-The figures below were measured on the stage with the values above, in the
-CI run of 96d36f8 (schematic). The threshold bench sweeps all 255 codes from
-the pads, the ``tstage`` bench drives the stage from the input buffer over
-all 255 codes, the code-step bench times a 63 to 64 and a -1 to 0 step to
-within half a step, and the stress bench puts +-500 mV on the input at codes
-0 and +-127.
+The figures below come from ``signoff sim`` runs of the named benches on the
+schematic, one corner a run, with the stage above. The threshold bench sweeps
+all 255 codes from the pads. The ``tstage`` bench drives the stage from the
+input buffer, over all 255 codes at slow and over codes 0, +-64 and +-127 at
+fast, and gives the least -3 dB bandwidth, its spread, the largest departure
+of the gain from its 100 MHz value over 0.1 to 5 GHz (flatness) and the
+largest spread between those codes at one frequency. The code-step bench
+times a 63 to 64 and a -1 to 0 step to within half a step, and the stress
+bench puts +-500 mV on the input at codes 0 and +-127.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 13 13 13 13 12
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - Typical
      - Slow
      - Fast
      - Cold
      - Bench
    * - Step at the pads
-     - 1.318 mV
-     - 1.346 mV
-     - 1.307 mV
+     - 1.347 mV
+     -
      - 1.286 mV
      - threshold
    * - Range at the pads
-     - +-169.2 mV
      - +-173.2 mV
-     - +-167.4 mV
+     -
      - +-164.6 mV
      - threshold
    * - Code steps whose threshold does not rise
      - 0
+     -
      - 0
-     - 0
-     - 0
-     - threshold
-   * - Follower current spread over all codes
-     - 0.013 %
-     - 0.015 %
-     - 0.010 %
-     - 0.018 %
      - threshold
    * - -3 dB bandwidth, least over all codes / spread
-     -
-     - 29.4 GHz / 1.9 %
+     - 23.72 GHz / 0.93 %
      -
      -
      - tstage
+   * - Flatness / spread between codes, 0.1 to 5 GHz
+     - 1.303 / 0.105 dB
+     - 0.477 / 0.103 dB
+     -
+     - tstage
    * - Settling after a code change
+     - 4.75 ns
      -
-     - 3.81 ns
-     -
-     - 3.03 ns
+     - 3.53 ns
      - codestep
    * - Largest HBT collector-emitter voltage
+     - 1.176 V
      -
-     - 1.211 V
-     -
-     - 1.359 V
+     - 1.329 V
      - stress
 
-The bandwidth is wide, but the in-band response is not flat. AC runs of the
-stage at codes 0, +-64 and +-127, driven from the input buffer and loaded by
-a limiting amplifier with 30 fF a side (``signoff sim``, typical and slow,
-schematic), fell at code 0 to 0.885 of the 100 MHz value at 3 GHz at typical
-and to 0.908 at 2 GHz at slow. The shift resistor and its bypass divide
-against the capacitance at F, which is 48 fF with no switch on at F and
-176 fF with all 254 units there, because every switch that is on hangs its
-cascode's drain on F. The larger bypass and the network across the
-degeneration are meant to remove this droop.
+The README's results give every corner from the last whole CI run.
 
 3. Training sequence
 --------------------
