@@ -35,10 +35,13 @@ Xbias  iref ib idac vcm vref 0 bias
 {held}
 
 * C-level clock from a follower like the clock buffer's, 2.5 mA at Nx=4
+* behind a 10 ohm rsil ballast
 Vckp   sckp  0 {clock_plus}
 Vckn   sckn  0 {clock_minus}
-Xfp    vcc sckp ckp 0 npn13G2 Nx=4
-Xfn    vcc sckn ckn 0 npn13G2 Nx=4
+Xfp    vcc sckp bckp 0 npn13G2 Nx=4
+Xfn    vcc sckn bckn 0 npn13G2 Nx=4
+Xbp    bckp ckp 0 rsil w=6u l=8.6u
+Xbn    bckn ckn 0 rsil w=6u l=8.6u
 Xtp    ckp ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=50
 Xtn    ckn ib 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=50
 

@@ -26,7 +26,7 @@ Xccm vcc cm cap_cmim w=26u l=26u
 * input pair
 * Nx=4: the tail is 8.4 mA at fast, and each edge adds 4 mA that charges
 * the tail's drain as the emitters rise 0.12 V, so a device peaks at
-* 12.5 mA, 3.1 mA per unit. 1.25 mA per unit at typical, fT 300 GHz.
+* 12.6 mA, 3.2 mA per unit. 1.25 mA per unit at typical, fT 300 GHz.
 Xq1 dn inp et vss npn13G2 Nx=4
 Xq2 dp inn et vss npn13G2 Nx=4
 * w=10u l=1u m=100: 5 mA on ib; VDS 2 V at the cold corner
@@ -45,12 +45,17 @@ Xrfc vcc fc vss rsil w=6u l=33u
 * cap_cmim 36u x 36u: 2 pF, 16 ohm at 5 GHz against the 40 ohm drop
 Xcfc fc vss cap_cmim w=36u l=36u
 * Nx=4: each follower sources its 4.2 mA tail and the charge of the clock
-* line, 9.9 mA at fast on a rising edge, 2.5 mA per unit. Nx=1 peaked at
-* 7.3 mA, and Nx=3 at 3.2 mA per unit, because the edge grows with Nx.
-* The smaller emitter resistance lifts the C-levels by 0.1 V against Nx=1,
-* so the latch clock pairs see up to 0.18 V forward collector-base at cold.
-Xqfp fc dp outp vss npn13G2 Nx=4
-Xqfn fc dn outn vss npn13G2 Nx=4
+* line on a rising edge, 9.2 mA at fast, 2.3 mA per unit. Nx=1 peaked at
+* 7.3 mA.
+Xqfp fc dp ep vss npn13G2 Nx=4
+Xqfn fc dn en vss npn13G2 Nx=4
+* rsil w=6u l=8.6u: 10 ohm, 25 mV at 2.5 mA, 0.4 mA/um
+* The ballast keeps the latches' clock edge near that of Nx=1 followers.
+* Without it the C-levels rose 0.1 V and the first edge from a balanced
+* clock drove the latches' Nx=1 devices to 3.7 mA at fast. At 20 ohm the
+* crossing slope fell 6 % below the Nx=1 buffer's at typical.
+Xrep ep outp vss rsil w=6u l=8.6u
+Xren en outn vss rsil w=6u l=8.6u
 * w=10u l=1u m=50: 2.5 mA each, slews 12 clock inputs and the spine by
 * 300 mV in 35 ps
 Xmfp outp ib vss vss sg13_hv_nmos w=10u l=1u ng=1 m=50
