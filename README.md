@@ -155,20 +155,21 @@ worst-case sub-eye with the aggressor, and they serve every corner.
 
 The lane bench takes its codes and clock phase from the model and the logic
 (`benches/link.py`). Short block runs at the corner being judged give the
-model's figures, and the logic trains both codes on that model in Icarus,
-with the aggressor at the setting that narrows a sub-eye most. The channel
-run sends two PRBS7 periods ahead of the lane's bits, so the lane sees the
-channel's tail in its steady state, and the pads start balanced, so every
-HBT starts near the temperature of the stream's mean. A front-end run on the
-transistors at the same corner, with the same channel data, starts from the
-trained codes, measures each sub-eye centre at its limiting-amplifier input
-and the step there, and moves each code onto its centre. The clock source's
-phase comes from the model at the lane run's own aggressor setting: the
-middle of the instants at which its two sub-eyes are open at those codes,
-plus the limiting amplifier's delay, less the clock path's delay. The lane
-prints the trained codes, the model's and the transistors' sub-eye centres
-and the codes and phase that it used. Nothing in these calculations is tuned
-to the lane's result.
+model's figures, the deserialiser's latency among them, and the logic trains
+both codes on that model in Icarus, with the aggressor at the shift,
+polarity and phase that the lane run sends, as a lane in the field trains
+with its neighbour running. The transistors then run on exactly those codes,
+and the lane prints the trained codes beside the codes read back from its
+code pins. The channel run sends two PRBS7 periods ahead of the lane's bits
+into the pads' measured load, so the lane sees the channel's tail in its
+steady state, and the pads start balanced, so every HBT starts near the
+temperature of the stream's mean. The clock source's phase comes from the
+model at the trained codes: the middle of the instants at which its two
+sub-eyes are open, plus the limiting amplifier's delay, less the clock
+path's delay. Nothing in these calculations is tuned to the lane's result.
+The model bench also trains at the aggressor setting that narrows a sub-eye
+most and prints that width and those codes, which show the margin against
+an unlucky neighbour.
 
 The eight converter outputs carry each group of eight bits in the order below,
 which the logic's last 1:2 stage takes as given after the divider reset. The
