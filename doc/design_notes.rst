@@ -505,9 +505,17 @@ the lane now runs on the codes trained at its own setting alone.
 
 **Clock buffer over the emitter's current rating.** The lane's new row on
 collector current per emitter unit read 6.05 mA in the clock buffer's
-Nx = 1 output followers and 4.15 mA in its Nx = 2 pair at typical (lane
-bench, ``signoff sim``, schematic), against 3.5 mA. The tails scale to 1.5
-times typical at fast.
+Nx = 1 output followers and 4.15 mA in its Nx = 2 pair at typical, and 7.1,
+5.4 and 5.0 mA at fast with the divider's followers (lane bench, ``signoff
+sim``, schematic), against 3.5 mA. The clock pair and followers went to
+Nx = 4 and the divider's followers to Nx = 2.
+
+**Bare Nx = 4 clock followers stressed the latches.** Their smaller emitter
+resistance raised the clock's C-levels by 0.1 V and sharpened its first
+edge, which drove the latches' Nx = 1 devices to 3.7 mA a unit at fast
+(lane bench, ``signoff sim``). A 10 ohm rsil ballast behind each follower
+holds the latches near their earlier stress, and the lane at fast then read
+3.40 mA a unit at most.
 
 **Model agreement, three attempts.** The small-signal front end gave 38.4 to
 56.6 % (last whole CI run before the steady stream). The steady stream gave
