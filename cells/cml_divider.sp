@@ -102,7 +102,7 @@ Xrfc vcc fc vss rsil w=4u l=39u
 * cap_cmim 26u x 26u: 1 pF, 53 ohm at 3 GHz against the 70 ohm drop
 Xcfc fc vss cap_cmim w=26u l=26u
 * Nx=2: each follower sources its tail and the charge of the clock spine,
-* which peaked at 5.0 mA at fast on a rising edge with Nx=1
+* 5.3 mA at fast on a rising edge in the second divider, 2.7 mA per unit
 Xqfp fc qbp qp vss npn13G2 Nx=2
 Xqfn fc qbn qn vss npn13G2 Nx=2
 * w=10u l=1u m=30: 1.5 mA each, slews 21 clock inputs and the spine by
