@@ -56,6 +56,11 @@ Xbuf   inp inn bufp bufn vcc 0 ib input_buffer
 Clp    outp 0 {load}
 Cln    outn 0 {load}
 
+* The bias cell's operating point at the fast corner fails from a cold
+* start, on a NaN in an HBT temperature, unless every node has a path to
+* ground. 1 Tohm moves no threshold or gain.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set filetype=binary

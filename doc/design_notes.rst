@@ -170,6 +170,12 @@ earlier stage as well. The fast collector currents came from the ``tstage``
 deck, the buffer driving the stage to +-609 mV. The stress rows are at slow
 and cold, where it converges.
 
+**Stage bench's operating point at fast.** With the bandgap's new start-up
+the ``tstage`` deck's DC sweeps at fast lost their operating point in the
+bias cell on a NaN in an HBT temperature (CI run of 1de2386, schematic). A
+1 Tohm shunt on every node gives each node a path to ground, and the fast
+corner's flatness and code spread then read 0.477 and 0.103 dB.
+
 **Collector currents not found.** ngspice writes a saved ``@q...[ic]`` as
 ``i(@q...[ic])``, so the first read found none. The stress bench saves one
 name and reads the other.
@@ -204,6 +210,11 @@ lane's groups of eight reached the logic reversed within the half-word (a
 short latency run, ``signoff sim``, typical and slow). The tree bench matched
 outputs in any order and fed the converters in natural order. Each demux now
 drives the lower-numbered net from q1, and the bench counts in the logic's order.
+
+**Tree bench stopped at fast in the lane's order.** Fed in the lane's order,
+the tree bench at fast stopped 31 ns in on a time step too small in a
+converter's HBT (CI run of 1de2386, schematic). The run had no largest
+step. A 20 ps largest step carries it through, 0 of 288 bits in error.
 
 6. Lane bench
 -------------

@@ -27,7 +27,10 @@ START = 1e-9
 RESET_BITS = 3               # rst falls this many bits after START
 SETTLE = 6.4e-9              # from reset release to the first output word used
 TRAIN = 8                    # words that fix the offset
-STEP = 50e-12                # largest time step; edges set the real ones
+STEP = 50e-12                # output step
+# At fast, with the converters fed in the lane's order, a run without a
+# largest step stopped 31 ns in on a time step too small in a converter's HBT.
+MAX_STEP = 20e-12
 
 # Converter j feeds tree outputs 4 j to 4 j + 3, which carry its bit of each
 # group of eight.
@@ -157,7 +160,7 @@ def deck(env, words, seed):
               ".control",
               "set num_threads=1",
               "save " + " ".join(saved_vectors()),
-              f"tran {STEP:.0e} {times['stop']:.4e}",
+              f"tran {STEP:.0e} {times['stop']:.4e} 0 {MAX_STEP:.0e}",
               "write cmos_tree.raw",
               ".endc",
               ".end"]
