@@ -20,9 +20,9 @@ bypasses. A 7-bit current DAC with a sign switch steers the split. The DC
 drop across the resistor follows the code, while the follower's current, and
 with it the stage's bandwidth, stays the same at every code.
 
-Every measured figure names its run. "CI run of 96d36f8" means the
-``signoff run`` of that commit on the schematic (transistor blocks with
-estimated wire loads, seed 1). Nothing is drawn or extracted yet, so no
+Every measured figure names its run. "CI run of db7006b" (or of 96d36f8,
+an earlier version) means the ``signoff run`` of that commit on the
+schematic (transistor blocks with estimated wire loads, seed 1). Nothing is drawn or extracted yet, so no
 figure here comes from an extracted layout. Sizes and design values are
 taken from the netlists and are not measurements.
 
@@ -129,21 +129,21 @@ The figures below were measured on the schematic in the runs named.
    * - V_ref
      - 1.2133 V slow, 1.2058 V cold
      - start-up bench, ``signoff sim``
-   * - V_ref within 1 % after the supplies start to rise
-     - 1.07 us slow, 1.34 us cold
+   * - V_ref within 1 % after the supplies start to rise, cell and copies
+     - 0.82 to 1.13 us over the corners
      - start-up bench, ``signoff sim``
-   * - V_ref within 1 % after ``iref`` arriving 1 us late
-     - 0.41 us slow, 0.15 us cold
+   * - V_ref within 1 % after ``iref`` arriving 1 us late, cell and copies
+     - 0.37 to 0.64 us over the corners
      - start-up bench, ``signoff sim``
-   * - V_ref error at the end of the start-up runs
-     - 1.1e-7 % slow, 2.1e-7 % cold
-     - CI run of 96d36f8
+   * - V_ref error at the end of the start-up runs, worst of cell and copies
+     - 8.6e-8 % typical, 1.3e-7 % slow, 2.1e-7 % fast, 9.5e-8 % cold
+     - CI run of db7006b
    * - Pad step with ``iref`` at 45 and 55 uA
      - -0.25 % and +0.24 % at typical
      - ``make step_vs_iref``, outside CI
    * - Pads below ``vcc``
      - 1.296, 1.243, 1.321, 1.335 V (typical, slow, fast, cold)
-     - CI run of 96d36f8, threshold bench
+     - CI run of db7006b, threshold bench
    * - Supply current of the cell
      - 4.15 mA at typical
      - block bench of the cell, outside CI
@@ -231,62 +231,68 @@ is largest at slow (1.3 dB), where the band is narrowest, and least at fast
    * - Gain, stage input to output, by design
      - 1.45, 2 x 133 / (120 + 2 (17 + 14))
 
-The figures below come from ``signoff sim`` runs of the named benches on the
-schematic, one corner a run, with the stage above. The threshold bench sweeps
-all 255 codes from the pads. The ``tstage`` bench drives the stage from the
-input buffer, over all 255 codes at slow and over codes 0, +-64 and +-127 at
-fast, and gives the least -3 dB bandwidth, its spread, the largest departure
-of the gain from its 100 MHz value over 0.1 to 5 GHz (flatness) and the
-largest spread between those codes at one frequency. The code-step bench
-times a 63 to 64 and a -1 to 0 step to within half a step, and the stress
-bench puts +-500 mV on the input at codes 0 and +-127.
+The figures below come from the CI run of db7006b (schematic, seed 1). The
+threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
+drives the stage from the input buffer, over all 255 codes at slow and over
+codes 0, +-64 and +-127 at fast, and gives the least -3 dB bandwidth, its
+spread, the largest departure of the gain from its 100 MHz value over 0.1
+to 5 GHz (flatness) and the largest spread between those codes at one
+frequency. The code-step bench times a 63 to 64 and a -1 to 0 step to within
+half a step, and the stress bench puts +-500 mV on the input at codes 0 and
++-127.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 32 14 14 14 14 12
 
    * - Figure
+     - Typical
      - Slow
      - Fast
      - Cold
      - Bench
    * - Step at the pads
-     - 1.347 mV
-     -
+     - 1.318 mV
+     - 1.346 mV
+     - 1.307 mV
      - 1.286 mV
      - threshold
    * - Range at the pads
+     - +-169.2 mV
      - +-173.2 mV
-     -
+     - +-167.4 mV
      - +-164.6 mV
      - threshold
    * - Code steps whose threshold does not rise
      - 0
-     -
+     - 0
+     - 0
      - 0
      - threshold
    * - -3 dB bandwidth, least over all codes / spread
+     -
      - 23.72 GHz / 0.93 %
      -
      -
      - tstage
    * - Flatness / spread between codes, 0.1 to 5 GHz
+     -
      - 1.303 / 0.105 dB
      - 0.477 / 0.103 dB
      -
      - tstage
    * - Settling after a code change
+     -
      - 4.75 ns
      -
      - 3.53 ns
      - codestep
    * - Largest HBT collector-emitter voltage
+     -
      - 1.176 V
      -
      - 1.329 V
      - stress
-
-The README's results give every corner from the last whole CI run.
 
 3. Training sequence
 --------------------
@@ -324,9 +330,11 @@ that is unknown in simulation counts as an error.
 Every window starts with the counters cleared and ``SKIP_WORDS`` words
 skipped, counted from the code change to the counter. The skip must cover
 the DAC's settling and the latency from a code change to the counter,
-rounded up, plus one word. That latency is 3.5 words by the lane's structure
-(12.4 ns through the 1:2 tree, then the word register and the counter
-register). The PRBS7 checker is self-synchronising. A word counts as errored
+rounded up, plus one word. The latency is measured on transistors at each
+corner, from a decision at a comparator's flip-flop through the CML and CMOS
+1:2 stages, with the logic's word and counter registers added as two whole
+words. It came to 2.93 to 3.08 words in the CI run of db7006b, so the skip
+is 5 words. The PRBS7 checker is self-synchronising. A word counts as errored
 when any bit breaks x^7 + x^6 + 1 against the seven before it, or when the
 word holds a run of more than seven equal bits, which PRBS7 never holds, so
 an all-zero or stuck stream never passes.
@@ -459,11 +467,11 @@ windows when the scan starts inside it.
      - 32768
      - 209.7 us
 
-In the CI run of 96d36f8 the model bench trained the RTL on the model built
-from each corner's schematic block runs. Training took 42.5, 36.9, 44.8 and
-38.9 us from reset release to ``done`` at typical, slow, fast and cold, and
-the mark densities after training were 24.39 to 24.51 % (upper) and 74.80 to
-74.90 % (lower).
+In the CI run of db7006b the model bench trained the RTL on the model built
+from each corner's schematic block runs. Training took 52.4, 51.5, 51.0 and
+48.3 us from reset release to ``done`` at typical, slow, fast and cold, and
+the mark densities after training were 24.34 to 24.41 % (upper) and 74.71 to
+74.83 % (lower).
 
 The logic bench runs the RTL in Icarus under cocotb against the link model
 built from block runs at the typical corner, one model word each word-clock
@@ -502,7 +510,7 @@ centre. Its cases are listed below.
 
 The reset bench holds every input unknown, the clock included, until
 ``rst_n`` falls, then drives them, runs 200 words after release and counts
-output bits that are not 0 or 1. In the CI run of 96d36f8 the logic bench
+output bits that are not 0 or 1. In the CI run of db7006b the logic bench
 gave no failed check and the reset bench no unknown output.
 
 4. Link model
@@ -576,5 +584,5 @@ beyond half the worst sub-eye at the pad-referred noise, without jitter.
 The lane bench's clock phase is the model's eye middle at the limiting-
 amplifier input, the mean of the middles of the instants at which each
 sub-eye is open at its code, plus the limiting amplifier's delay less the
-clock path's delay. Decoded bits reach the logic 96 bits after their
-decision, the 3.5 words to the counter less the logic's own two registers.
+clock path's delay. Decoded bits reach the logic after their decision by
+the measured latency less the logic's own two registers.

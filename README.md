@@ -36,68 +36,74 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of 96d36f8 (seed 1), whose circuits, benches and model this version keeps,
-on the transistor blocks with estimated wire loads
-(the schematic), except where the bench column says model. Nothing is drawn
-or extracted yet. The lane's bit counts are bits compared in one transient
-run, which proves no error rate. A rate or width from the model is an
-estimate with the noise and jitter in its row.
+of db7006b (seed 1), on the transistor blocks with estimated wire loads (the
+schematic), except where the bench column says model. Nothing is drawn or
+extracted yet, so the rows that the specification judges on the extracted
+threshold stage are met on the schematic only. The lane's bit counts are
+bits compared in one transient run, which proves no error rate. A rate or
+width from the model is an estimate with the noise and jitter stated below.
+The status column says whether each row is met, missed or pending in that
+run.
 
-| Figure | Limit | Typical | Slow | Fast | Cold | Bench |
-|---|---|---|---|---|---|---|
-| Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB | | | | `channel` (model) |
-| Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB | | | | `channel` (model) |
-| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 40.3 mV | 24.9 mV | 51.2 mV | 26.1 mV | `lane` |
-| Model's sub-eyes at the limiting-amplifier input, same codes and aggressor (upper, lower) | | 48.1, 42.7 mV | 30.5, 24.1 mV | 59.8, 55.5 mV | 32.8, 27.3 mV | `lane` (model) |
-| Model against transistors, worst sub-eye height | 20 % or less | 8.8 % | 22.7 % | 8.5 % | 20.5 % | `lane` |
-| Codes trained on the model, worst aggressor (upper, lower) | | 22, -24 | 24, -31 | 18, -19 | 20, -22 | `lane` (model and logic) |
-| Model's sub-eye centres at the lane's aggressor (upper, lower) | | 23.9, -23.0 | 26.1, -25.3 | 19.7, -19.3 | 21.5, -20.6 | `lane` (model) |
-| Transistors' sub-eye centres (upper, lower) | | 24.1, -24.0 | 25.9, -26.2 | 20.7, -20.5 | 22.0, -21.6 | `lane` |
-| Codes used, moved onto the measured sub-eye centres | | 24, -24 | 26, -26 | 21, -21 | 22, -22 | `lane` |
-| Latch clock at the model's eye middle, from each eye centre (upper, lower) | within 0.05 UI | 0.017, 0.047 UI | 0.027, 0.037 UI | 0.002, 0.032 UI | 0.019, 0.039 UI | `lane` |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.269 V | 1.203 V | 1.358 V | 1.338 V | `lane` |
-| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical | 38.95 pJ/bit | 25.24 pJ/bit | 59.29 pJ/bit | 39.60 pJ/bit | `lane` |
-| Sub-eye width at 1e-12 | 0.25 UI or more | 0.144 UI | 0 UI | 0.255 UI | 0.075 UI | `model` (estimate) |
-| Training time, reset release to done | 300 us or less | 42.5 us | 36.9 us | 44.8 us | 38.9 us | `model` (model and logic) |
-| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.80 % | 24.41, 74.80 % | 24.51, 74.90 % | 24.51, 74.80 % | `model` (model and logic) |
-| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.03 | -0.02 | -0.70 | 0.00 | `model` (estimate) |
-| Threshold step in a data stream / limiting amplifier's thermal shift | | 1.401 mV / -6.5 mV | 1.388 mV / -4.0 mV | 1.447 mV / -9.9 mV | 1.383 mV / -7.5 mV | `model` |
-| Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` |
-| Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` |
-| Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` |
-| Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` |
-| Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` |
-| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow | | 29.4 GHz / 1.9 % | | | `tstage` |
-| Threshold settling after a code change (own row) | 6.4 ns or less | | 3.81 ns | | 3.03 ns | `codestep` |
-| V_ref from zero supplies, error after start-up (own row) | 1 % or less | | 1.1e-7 % | | 2.1e-7 % | `startup` |
-| Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less | | 1.211 V | | 1.359 V | `stress` |
-| CMOS tree bits in error / bits compared | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` |
-| CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less | | | | 1.036 V / 1.241 V | `latch_cold` |
-| Logic bench failed checks | 0 | 0 | | | | `logic` (RTL on the typical model) |
-| Logic outputs unknown after reset | 0 | 0 | | | | `reset` (RTL) |
+| Figure | Limit | Typical | Slow | Fast | Cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB |  |  |  | `channel` (model) | met |
+| Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB |  |  |  | `channel` (model) | met |
+| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` | met on the schematic |
+| Codes trained on the model at the lane's aggressor, and used (upper, lower) | equal | 27, -28 (used 27, -28) | 32, -33 (used 32, -33) | 23, -22 (used 23, -22) | 25, -26 (used 25, -26) | `lane` (model and logic) | equal at every corner |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 114.0 mV | 99.7 mV | 100.8 mV | 79.6 mV | `lane` | met on the schematic; extraction pending |
+| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 122.3, 120.8 mV | 104.9, 105.7 mV | 107.0, 104.0 mV | 84.4, 84.5 mV | `lane` (model) |  |
+| Model against transistors, worst sub-eye height | 20 % or less | 7.05 % | 6.01 % | 6.14 % | 6.17 % | `lane` | met |
+| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0154, 0.0254 UI | 0.0146, 0.0346 UI | -0.0149, -0.0049 UI | -0.0086, 0.0114 UI | `lane` | met |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.268 V | 1.190 V | 1.371 V | 1.352 V | `lane` | met |
+| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.91 mA | 3.39 mA | 2.60 mA | `lane` | met |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.09 pJ/bit | 25.33 pJ/bit | 59.49 pJ/bit | 39.83 pJ/bit | `lane` | met; stretch missed |
+| Deserialiser latency, decision to counter |  | 2.99 words | 3.08 words | 2.93 words | 3.06 words | `model` (transistor block runs) |  |
+| Sub-eye width at 1e-12 | 0.25 UI or more | 0.294 UI | 0.260 UI | 0.265 UI | 0.254 UI | `model` (estimate) | met |
+| Codes trained at the worst aggressor setting (upper, lower) |  | 28, -26 | 32, -31 | 22, -21 | 25, -24 | `model` (model and logic) |  |
+| Training time, reset release to done | 300 us or less | 52.4 us | 51.5 us | 51.0 us | 48.3 us | `model` (model and logic) | met |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.83 % | 24.41, 74.80 % | 24.34, 74.71 % | 24.37, 74.80 % | `model` (model and logic) | met |
+| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.14 | -0.00 | -7.30 | -0.00 | `model` (estimate) | missed (stretch) |
+| Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` | met |
+| Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` | met |
+| Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` | met |
+| Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` | met |
+| Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` | met |
+| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 23.7 GHz / 0.93 % |  |  | `tstage` | met on the schematic; extraction pending |
+| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.30 / 0.10 dB | 0.48 / 0.10 dB |  | `tstage` | met |
+| Threshold settling after a code change (own row) | 6.4 ns or less |  | 4.75 ns |  | 3.53 ns | `codestep` | met |
+| V_ref after start-up, worst of the cell and its offset copies (own row) | 1 % or less | 8.6e-08 % | 1.3e-07 % | 2.1e-07 % | 9.5e-08 % | `startup` | met |
+| Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less |  | 1.176 V |  | 1.329 V | `stress` | met |
+| CMOS tree bits in error / bits compared, in the logic's order | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` | met |
+| CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less |  |  |  | 1.114 V / 1.166 V | `latch_cold` | met |
+| Logic bench failed checks | 0 | 0 |  |  |  | `logic` (RTL on the typical model) | met |
+| Logic outputs unknown after reset | 0 | 0 |  |  |  | `reset` (RTL) | met |
+| Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` | pending, bench not built |
+| Logic through the stock flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5 % |  |  |  |  | `flow` | pending, flow not built |
 
 At every corner the lane's eight outputs came in the order that the logic
-takes (section 3). The model's noise at the limiting-amplifier input was
-0.53 to 0.67 mV rms and its jitter 0.11 to 0.14 ps rms, of which 0.1 ps is
-the stated jitter of the bench's clock source. The lane's power follows the
-`ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
-typical at slow and 1.5 times typical at fast. The lane bench took 653 to
-982 CPU seconds for its own transient and operating point (3.2 to 4.9 a bit
-time), 206 to 294 more for its front-end run, and about 5 minutes for the
-model's block runs and the training. The whole CI run took 191.0 CPU
-minutes and 36 minutes on 8 cores, against the budget of 200, and two
-earlier runs of the benches before this version took 199.8 and 205.9, so
-runs of the same benches differ by a few minutes. Rows not met, and rows and parts not built
-yet, stand in `signoff/pending` with their reasons. `doc/channel_loss.png`
-shows the channel's loss and crosstalk, and `doc/lane_eye.png` and
-`doc/lane_eye_unfiltered.png` the eyes at the limiting-amplifier inputs of
-the lane at typical in the CI run of the first low-pass version and of the
-first cut without the low-pass (a `signoff sim` run of the first cut).
-`doc/model_bathtub.png` is the model's estimated error rate of both sub-eyes
-against the sampling instant at typical, from the block figures of the CI
-run of 96d36f8, with the aggressor at its worst setting and the noise but not the
-jitter (`tools/plot_bathtub.py`, run outside CI), and
+takes (section 3), and the lane ran on exactly the codes that the logic
+trained on the model at the lane run's own aggressor setting. The model's
+noise at the limiting-amplifier input was 0.69 to 0.85 mV rms and its
+jitter 0.106 to 0.141 ps rms, of which 0.1 ps is the stated jitter of the
+bench's clock source. The lane's power follows the `ib` line, which carries
+a fixed share of V_ref over rsil, so it is 0.65 of typical at slow and 1.5
+times typical at fast. The lane's own transient and operating point took 476
+to 676 CPU seconds a corner (2.4 to 3.4 a bit time) with every core busy.
+The whole CI run took 179.8 CPU minutes and 26 minutes on 8 cores, against
+the budget of 200. The two stretch rows are printed and gate nothing. Rows
+not met, and rows and parts not built yet, stand in `signoff/pending` with
+their reasons.
+
+`doc/channel_loss.png` shows the channel's loss and crosstalk.
+`doc/lane_eye.png` shows the eyes at the limiting-amplifier inputs of the
+lane at slow in the CI run of db7006b (`tools/plot_lane_eye.py`, run outside
+CI on that run's waveforms), and `doc/lane_eye_unfiltered.png` those of the
+first cut without the low-pass at typical (a `signoff sim` run of the first
+cut). `doc/model_bathtub.png` is the model's estimated error rate of both
+sub-eyes against the sampling instant at typical, from the block figures of
+the CI run of db7006b, with the aggressor at its worst setting and the noise
+but not the jitter (`tools/plot_bathtub.py`, run outside CI), and
 `doc/training_trace.png` both codes while the logic trains on that model
 (seed 1, `tools/plot_training.py`, run outside CI).
 
