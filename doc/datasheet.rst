@@ -553,6 +553,11 @@ from an earlier run. The runs and what each gives are listed below.
    * - Code step
      - the threshold path at a 63 to 64 and a -1 to 0 step
      - DAC settling, the longer of the two
+   * - Latency
+     - ideal decisions into the lane's own flip-flops, XORs and CML 1:2
+       stages, then the converters and the CMOS 1:2 tree
+     - delay from a decision to the tree's 312.5 Mb/s outputs, and the
+       order of those outputs
 
 The upper comparator decides bit n as::
 
@@ -560,7 +565,9 @@ The upper comparator decides bit n as::
 
 where v is the pad-referred sample of the victim's precoded PRBS7 through the
 FFE taps, the channel, the measured termination, pad capacitance and front
-end, plus the aggressor at a fixed shift, polarity and phase. tau_n and e_n
+end, plus the aggressor at a fixed shift, polarity and phase. Each pulse is
+kept from 4 UI ahead of its cursor on, and the victim's PRBS7 starts in the
+lane run's own state, whose inverse would swap the two sub-eyes. tau_n and e_n
 are Gaussian with the jitter and noise below. theta_0 and Delta are the
 measured threshold at code 0 and step of the code c, theta_A the amplifier's
 thermal shift, G the front end's gain at 100 MHz and D the comparator's share
