@@ -781,18 +781,7 @@ def model(env, cells, folder):
     worst = Blocks.from_json((folder / "blocks.json").read_text())
     training = logic_bench.train(folder / "blocks.json", folder / "training", seed)
 
-    # A training that fails prints its flags and no figure, so its rows fail
-    # as unmeasured while the model's own figures above still count.
-    for flag in TRAINING_FLAGS:
-        print(f"training_{flag} = {int(training[flag])}")
-    if training["done"] and not training["fail"]:
-        print(f"code_upper = {training['code_upper']}")
-        print(f"code_lower = {training['code_lower']}")
-        print(f"training_words = {training['training_words']}")
-        print(f"training_us = {training['training_us']:.2f}")
-        print(f"upper_density_pct = {training['upper_density_pct']:.2f}")
-        print(f"lower_density_pct = {training['lower_density_pct']:.2f}")
-        print(f"window_errors = {training['window_errors']}")
+    print_training(training)
 
     # at the lane run's own aggressor setting
     own = lane_blocks(worst, seed)
@@ -803,13 +792,25 @@ def model(env, cells, folder):
           f"{own.aggressor_polarity}, {own.aggressor_phase_ui:.2f})")
     print(f"lane_centre_code_upper = {centres['upper']:.4f}")
     print(f"lane_centre_code_lower = {centres['lower']:.4f}")
-    lane_training = logic_bench.train(path, folder / "lane_training", seed)
+    print_training(logic_bench.train(path, folder / "lane_training", seed), "lane_")
+
+
+def print_training(training, prefix=""):
+    """Flags, codes and figures of one training, each name behind prefix.
+
+    A training that fails prints its flags and no figure, so its rows fail as
+    unmeasured while the model's own figures still count.
+    """
     for flag in TRAINING_FLAGS:
-        print(f"lane_training_{flag} = {int(lane_training[flag])}")
-    if lane_training["done"] and not lane_training["fail"]:
-        print(f"lane_code_upper = {lane_training['code_upper']}")
-        print(f"lane_code_lower = {lane_training['code_lower']}")
-        print(f"lane_training_us = {lane_training['training_us']:.2f}")
+        print(f"{prefix}training_{flag} = {int(training[flag])}")
+    if training["done"] and not training["fail"]:
+        print(f"{prefix}code_upper = {training['code_upper']}")
+        print(f"{prefix}code_lower = {training['code_lower']}")
+        print(f"{prefix}training_words = {training['training_words']}")
+        print(f"{prefix}training_us = {training['training_us']:.2f}")
+        print(f"{prefix}upper_density_pct = {training['upper_density_pct']:.2f}")
+        print(f"{prefix}lower_density_pct = {training['lower_density_pct']:.2f}")
+        print(f"{prefix}window_errors = {training['window_errors']}")
 
 
 def finite(named):

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import headroom, spice, threshold  # noqa: E402
+from homshift import headroom, netlist, spice, threshold  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
 CODES       = [0, 127, -127]
@@ -83,15 +83,11 @@ def power_up(env, folder):
 
 def emitter_units(text):
     """Nx of each npn13G2 of the stage, by device name; Nx=1 where none is given."""
-    _, body = headroom.subckt_body(text, "threshold_stage")
-    units = {}
-    for words in body:
-        if words[0][0].lower() == "x" and len(words) > 5 and words[5].lower() == "npn13g2":
-            given = [word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("nx=")]
-            units[words[0].lower()] = int(float(given[0])) if given else 1
-    if not units:
+    library = netlist.subcircuits(text)
+    found = netlist.units(library, "threshold_stage", threshold.STAGE, "npn13g2")
+    if not found:
         raise BenchError("threshold_stage holds no npn13G2")
-    return units
+    return {path.split(".")[-1]: count for path, count in found.items()}
 
 
 def collector_vector(device):

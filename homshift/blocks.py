@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from homshift import latency, spice, threshold
+from homshift import latency, sources, spice, threshold
 from homshift.measure import crossings
+from homshift.sources import CLOCK_EDGE, CLOCK_REST, CLOCK_START, pwl
 from homshift.spice import BenchError
 from model import eye, taps
 from model.link import LOGIC_REGISTER_WORDS, BlockError, Blocks
@@ -24,11 +25,7 @@ ISO_CODES     = (-32, 0, 32)   # near the trained codes, where the stage is line
 FLIP_FLOP_PIN = "30f"          # two flip-flop data inputs, 15 fF a side each
 LOW_BAND      = 1e8            # self-heating moves the gain below 100 MHz
 PAD_BAND      = (2e9, 5e9)     # where the pads' capacitance is read
-CLOCK_SWING   = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 ohm
-CLOCK_EDGE    = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
-CLOCK_START   = 0.4e-9         # first rising source crossing
 RESET_END     = 0.3e-9
-CLOCK_REST    = 0.02           # V open circuit a side before the first edge
 TIMING_STOP   = 2.0e-9
 SETTLED       = 0.8e-9         # crossings before this are not measured
 PATTERN_SWING = 0.2            # V open circuit a side at the pads
@@ -103,23 +100,8 @@ def vectors_of(path, names):
 # ---------------------------------------------------------------------------
 
 def clock_points(sign, common_mode=0.0):
-    """Open-circuit clock of one side; the positive side rises at CLOCK_START + k 200 ps.
-
-    It rests CLOCK_REST above its common mode (the positive side) until the
-    first edge, so every latch has one operating point.
-    """
-    period = 2 * UNIT_INTERVAL
-    high, low = sign * CLOCK_SWING, -sign * CLOCK_SWING
-    rest = sign * CLOCK_REST
-    points = [(0.0, rest), (CLOCK_START - period / 2 - CLOCK_EDGE / 4, rest),
-              (CLOCK_START - period / 2 + CLOCK_EDGE / 4, low)]
-    rise = CLOCK_START
-    while rise < TIMING_STOP + period:
-        fall = rise + period / 2
-        points += [(rise - CLOCK_EDGE / 2, low), (rise + CLOCK_EDGE / 2, high),
-                   (fall - CLOCK_EDGE / 2, high), (fall + CLOCK_EDGE / 2, low)]
-        rise += period
-    return [(time, common_mode + value) for time, value in points]
+    """Open-circuit clock of one side, through the end of the timing run."""
+    return sources.clock_points(sign, common_mode, TIMING_STOP + 3.5 * UNIT_INTERVAL)
 
 
 def pattern_points(sign):
@@ -138,10 +120,6 @@ def pattern_points(sign):
         level = -level
         change += length
     return points
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
 
 
 def delays(time, cause, effect, after, limit):

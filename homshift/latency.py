@@ -9,6 +9,7 @@ import numpy as np
 from homshift import netlist, spice
 from homshift.logic_words import POSITION
 from homshift.measure import crossings
+from homshift.sources import CLOCK_START, clock_points, pwl
 from homshift.spice import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,10 +23,6 @@ WORD           = 64 * UNIT
 SEED           = 5              # fixed pattern of both comparators' decisions
 
 # CML run
-CLOCK_SWING    = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 ohm
-CLOCK_EDGE     = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
-CLOCK_REST     = 0.02           # V open circuit a side before the first edge
-CLOCK_START    = 0.4e-9         # first source crossing, a rising one
 DATA_SWING     = 0.3            # V below vcc on the low side of a CML input
 DATA_EDGE      = 20e-12
 RESET_AFTER    = 0.5e-9         # earliest release of the CML dividers' reset
@@ -54,24 +51,6 @@ CML_PORTS = "clkp clkn lup lun llp lln rst ib vcc vdd vss"
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
-
-
-def clock_points(sign, common_mode, stop):
-    """One side of the 5 GHz source; crossing j lies at CLOCK_START + j UI, the first rising."""
-    high, low = common_mode + sign * CLOCK_SWING, common_mode - sign * CLOCK_SWING
-    rest = common_mode + sign * CLOCK_REST
-    points = [(0.0, rest), (CLOCK_START - UNIT - CLOCK_EDGE / 4, rest),
-              (CLOCK_START - UNIT + CLOCK_EDGE / 4, low)]
-    level, crossing = low, CLOCK_START
-    while crossing < stop:
-        other = high if level == low else low
-        points += [(crossing - CLOCK_EDGE / 2, level), (crossing + CLOCK_EDGE / 2, other)]
-        level, crossing = other, crossing + UNIT
-    return points
-
 
 def stream_points(bits, first, unit, edge, high, low):
     """NRZ levels whose bit k is centred on first + k unit, changing midway between."""

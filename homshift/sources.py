@@ -1,9 +1,38 @@
 # ===========================================================================
-# sources.py               Transmitter sources of the bench decks
+# sources.py               Clock and transmitter sources of bench decks
 # ===========================================================================
 
 from model.transmitter import (COMMON_MODE, SOURCE_RESISTANCE, SWING_OPEN, UNIT_INTERVAL, ffe,
                                lane_bits, precode, setting, waveform_points)
+
+
+# bench clock source
+CLOCK_SWING = 0.4            # V open circuit a side, 400 mVppd into 2 x 50 ohm
+CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
+CLOCK_REST  = 0.02           # V open circuit a side before the first edge
+CLOCK_START = 0.4e-9         # first source crossing, a rising one
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+
+
+def clock_points(sign, common_mode, stop, unit=UNIT_INTERVAL):
+    """One side of the 5 GHz source; crossing j lies at CLOCK_START + j UI, the first rising.
+
+    It rests CLOCK_REST beside its common mode until half a period before the
+    first crossing, so every latch has one operating point.
+    """
+    high, low = common_mode + sign * CLOCK_SWING, common_mode - sign * CLOCK_SWING
+    rest = common_mode + sign * CLOCK_REST
+    points = [(0.0, rest), (CLOCK_START - unit - CLOCK_EDGE / 4, rest),
+              (CLOCK_START - unit + CLOCK_EDGE / 4, low)]
+    level, crossing = low, CLOCK_START
+    while crossing < stop:
+        other = high if level == low else low
+        points += [(crossing - CLOCK_EDGE / 2, level), (crossing + CLOCK_EDGE / 2, other)]
+        level, crossing = other, crossing + unit
+    return points
 
 
 def pwl_text(times, values):
