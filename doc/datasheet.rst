@@ -151,7 +151,8 @@ The figures below were measured on the schematic in the runs named.
 A comparator holds the amplifier's second stage on, with 40 uA taken from
 the ``iref`` mirror, until the core's own node passes the base-emitter
 voltage of a diode fed with 0.5 uA. At that point the core's own drive is 19
-to 30 mV, well above the amplifier's offset, and without ``iref`` there is no
+to 30 mV over the corners (a deck of the core alone, schematic, outside CI),
+well above the amplifier's offset, and without ``iref`` there is no
 start current. Copies of the cell with +-10 mV on the amplifier's input or
 +-2 % on either of its mirrors start at every corner (start-up bench,
 ``signoff sim``, schematic).
@@ -208,11 +209,12 @@ The shift bypass, the degeneration and a series network across it set the
 stage's in-band response, and the values that set it are listed below. The
 bypass is 3 pF because the capacitance at F moves from 53 to 181 fF with the
 code, and a 1 pF bypass let the stage droop 10 % near 3 GHz as that load
-changed. The network across the degeneration lifts the pair's gain above
+changed (``tstage``, ``signoff sim``, schematic). The network across the degeneration lifts the pair's gain above
 about 1.5 GHz against the front end's low-pass. It is rppd, whose value
 barely moves over the corners while the rsil degeneration does, so the lift
 is largest at slow (1.3 dB), where the band is narrowest, and least at fast
-(0.5 dB), where more lift would pass the aggressor's crosstalk.
+(0.5 dB), where more lift would pass the aggressor's crosstalk (flatness of
+the ``tstage`` bench, CI run of db7006b, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -295,7 +295,8 @@ each case with the test or run that covers it.
        trimmed pole of the plan was not built.
      - blocks subeye_width and subeye_height at slow
      - The threshold stage's droop first (case 21). With the flat stage the
-       model's slow width is 0.261 UI, over the 0.25 UI row but under the
+       model's slow width is 0.260 UI (model bench, CI run of db7006b),
+       over the 0.25 UI row but under the
        0.28 UI that leaves room for the extraction, so a cap_cmim bank on
        the ladder whose code is set after reset is still needed. It is not
        built yet and stands in the pending list.
@@ -353,8 +354,9 @@ each case with the test or run that covers it.
      - reliability at fast
      - Nx = 2 for the pair and the cascode, with their base capacitance
        counted at F. The new row found the clock buffer's followers at
-       6.05 mA a unit at typical, and its pair and followers went to Nx = 4
-       and the divider's followers to Nx = 2.
+       6.05 mA a unit at typical (lane bench, ``signoff sim``, schematic),
+       and its pair and followers went to Nx = 4 and the divider's
+       followers to Nx = 2.
      - An own row on the lane's largest collector current per emitter unit
        at every corner.
    * - 24
@@ -396,7 +398,8 @@ each case with the test or run that covers it.
      - degrades residual_threshold
      - Round to the nearest code (a tie away from zero), count an unknown
        as an error, a bench case for each time-out, and the latency
-       measured on transistors at every corner (about 3 words).
+       measured on transistors at every corner (2.93 to 3.08 words in the
+       CI run of db7006b, schematic).
      - Logic bench cases for rounding to the nearest code, an unknown error
        count and the centring time-out, and the latency measured on the
        transistors.
