@@ -15,6 +15,7 @@ from model.transmitter import PRBS_PERIOD, SWING_OPEN
 WORD_BITS = 64
 CODE_LIMIT = 127
 SIDES = ("upper", "lower")
+FILTER_CODES = 32           # five-bit cap_cmim bank on the input buffer's ladder
 
 # Share of decisions that are 1 at each comparator, from the duobinary levels'
 # probabilities of 1/4, 1/2 and 1/4, which sets how far its limiting
@@ -63,6 +64,8 @@ class Blocks:
     data_delay_s:        float     # pads to latch input
     settle_s:            float     # code change to threshold within half a step
     latency_words:       float     # flip-flop decision to the logic's counter
+    filter_code:         int       # ladder bank code that the front-end figures were measured at
+    filter_decisions:    tuple     # replica comparator at each bank code, 1 while the RC is short
     aggressor_shift:     int = 0
     aggressor_polarity:  int = 1
     aggressor_phase_ui:  float = 0.0
@@ -71,7 +74,7 @@ class Blocks:
     def __post_init__(self):
         scalars = [item.name for item in fields(self)
                    if item.name not in ("corner", "taps", "frequency_hz", "response_real",
-                                        "response_imag")]
+                                        "response_imag", "filter_decisions")]
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -106,6 +109,12 @@ class Blocks:
             raise BlockError(f"the aggressor shift must lie in 0 to {PRBS_PERIOD - 1}")
         if int(self.victim_state) != self.victim_state or not 0 < self.victim_state < 128:
             raise BlockError(f"the victim state {self.victim_state!r} is no nonzero 7-bit value")
+        if len(self.filter_decisions) != FILTER_CODES or any(
+                isinstance(value, bool) or value not in (0, 1) for value in self.filter_decisions):
+            raise BlockError(f"the filter replica needs {FILTER_CODES} decisions of 0 or 1")
+        if int(self.filter_code) != self.filter_code or not 0 <= self.filter_code < FILTER_CODES:
+            raise BlockError(f"the filter code {self.filter_code!r} lies outside 0 to "
+                             f"{FILTER_CODES - 1}")
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=1)
@@ -126,7 +135,7 @@ class Blocks:
         unknown = sorted(set(data) - names)
         if unknown:
             raise BlockError("block figures hold unknown names " + ", ".join(unknown))
-        for name in ("taps", "frequency_hz", "response_real", "response_imag"):
+        for name in ("taps", "frequency_hz", "response_real", "response_imag", "filter_decisions"):
             if not isinstance(data[name], list):
                 raise BlockError(f"block figure {name} must be a list")
             data[name] = tuple(data[name])

@@ -18,6 +18,9 @@ from model import eye, link  # noqa: E402
 
 TAPS = (0.03, 0.61, -0.36)
 
+# replica short of its RC up to code 14, so a search settles on 14
+FILTER_DECISIONS = tuple([1] * 15 + [0] * 17)
+
 
 def two_pole_blocks(**changes):
     frequency = np.geomspace(1e8, 1e11, 301)
@@ -31,7 +34,8 @@ def two_pole_blocks(**changes):
         step_upper_v=1.32e-3, offset_upper_v=0.5e-3, step_lower_v=1.32e-3, offset_lower_v=-0.3e-3,
         amplifier_gain=10.0, amplifier_delay_s=20e-12, amplifier_thermal_v=0.0, noise_v_rms=1e-3,
         clock_jitter_s_rms=0.2e-12, source_jitter_s_rms=0.1e-12, clock_delay_s=18e-12,
-        data_delay_s=60e-12, settle_s=5e-9, latency_words=3.5,
+        data_delay_s=60e-12, settle_s=5e-9, latency_words=3.5, filter_code=14,
+        filter_decisions=FILTER_DECISIONS,
         aggressor_shift=30, aggressor_polarity=-1, aggressor_phase_ui=0.3)
     figures.update(changes)
     return link.Blocks(**figures)
