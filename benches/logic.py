@@ -45,6 +45,20 @@ WINDOW         = 4096       # the logic's free-running window after training
 LIMIT          = 60000      # words the bench waits for done or fail
 TOLERANCE      = 1          # codes from the model's sub-eye centre
 
+FILTER_CHARGE_WORDS    = 2
+FILTER_DISCHARGE_WORDS = 2
+FILTER_TIMEOUT         = 256
+FILTER_HOLD            = 600    # words watched after a failed trim, past a bracketing step
+FILTER_WATCH           = 40     # words watched after a start, past a whole trim
+FILTER_MANUAL_CODE     = 5
+MANUAL_FILTER          = 0x20   # FILTER bit 5
+PHASE_SLACK            = 4      # words from release to a phase's count, as the bench sees them
+
+FILTER_PARAMETERS = {"FILTER_CHARGE_WORDS": FILTER_CHARGE_WORDS,
+                     "FILTER_DISCHARGE_WORDS": FILTER_DISCHARGE_WORDS,
+                     "FILTER_TIMEOUT": FILTER_TIMEOUT}
+FILTER_TIMING = {"charge_words": FILTER_CHARGE_WORDS, "discharge_words": FILTER_DISCHARGE_WORDS}
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -88,7 +102,10 @@ def narrow_swing(blocks_path, codes=NARROW_CODES):
 
 
 def simulate(blocks_path, folder, jobs, name, parameters):
-    """Runs jobs in one Icarus simulation of the logic and returns their results."""
+    """Runs jobs in one Icarus simulation of the logic and returns their results.
+
+    blocks_path may be None when no job trains on the model.
+    """
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
@@ -99,12 +116,15 @@ def simulate(blocks_path, folder, jobs, name, parameters):
     jobs_file = folder / f"{name}_jobs.json"
     results_file = folder / f"{name}_results.json"
     folder.mkdir(parents=True, exist_ok=True)
+    jobs = [dict(job, filter=FILTER_TIMING) for job in jobs]
     jobs_file.write_text(json.dumps(jobs, indent=1))
     results_file.unlink(missing_ok=True)
+    parameters = dict(FILTER_PARAMETERS, **parameters)
 
     runner = get_runner("icarus")
-    environment = {"LOGIC_JOBS": str(jobs_file), "LOGIC_RESULTS": str(results_file),
-                   "LOGIC_BLOCKS": str(Path(blocks_path).resolve())}
+    environment = {"LOGIC_JOBS": str(jobs_file), "LOGIC_RESULTS": str(results_file)}
+    if blocks_path is not None:
+        environment["LOGIC_BLOCKS"] = str(Path(blocks_path).resolve())
     try:
         runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build, always=True,
                      parameters=parameters, timescale=("1ps", "1ps"),
@@ -126,11 +146,17 @@ def simulate(blocks_path, folder, jobs, name, parameters):
 
 
 def training_job(name, seed=1, swing=1.0, stuck=None, monitor_phase=0, reset_at=None,
-                 density=False, skip=None, check_order=False):
-    """One training run; check_order compares word[63:0] with the bits sent, every word."""
+                 density=False, skip=None, check_order=False, filter_decisions=None,
+                 filter_stuck=None, hold=None):
+    """One training run; check_order compares word[63:0] with the bits sent, every word.
+
+    The replica follows the blocks' table unless filter_decisions is given,
+    and hold keeps the bench watching the codes that many words after the end.
+    """
     return {"kind": "training", "name": name, "seed": seed, "swing": swing, "stuck": stuck,
             "monitor_phase": monitor_phase, "reset_at": reset_at, "density": density,
-            "window": WINDOW, "skip": skip, "limit": LIMIT, "check_order": check_order}
+            "window": WINDOW, "skip": skip, "limit": LIMIT, "check_order": check_order,
+            "filter_decisions": filter_decisions, "filter_stuck": filter_stuck, "hold": hold}
 
 
 def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase=0):
@@ -140,8 +166,9 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
     training_us from the logic's own count, the mark densities and errored
     words that the logic counts over its free-running window after training,
     the words whose word[63:0] differed from the bits sent, the model's
-    sub-eye centres, and the trace of both codes as [word, upper, lower] at
-    each change, words counted from reset release.
+    sub-eye centres, the trace of both codes as [word, upper, lower] at each
+    change, words counted from reset release, and the filter bank's code and
+    flags from the replica's table in the blocks.
     """
     figures = link_figures(blocks_json_path)
     job = training_job("train", seed, swing, stuck, monitor_phase, density=True,
@@ -164,7 +191,30 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
         "minus_zero": result["minus_zero"],
         "skip_words": figures["skip"],
         "trace": result["trace"],
+        "filter_code": result["filter"]["register"]["code"],
+        "filter_rail": result["filter"]["register"]["rail"],
+        "filter_timeout": result["filter"]["register"]["timeout"],
     }
+
+
+def train_filter(decisions, folder):
+    """Runs the filter trim from reset release on a replica with these 32 decisions.
+
+    Returns the code in use and the rail and time-out flags from the FILTER
+    register, and the words from release to the edge that ends the trim.
+    """
+    try:
+        table = words.filter_table(decisions)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    job = {"kind": "filter", "name": "filter", "filter_decisions": list(table),
+           "limit": 2 * FILTER_TIMEOUT}
+    result = simulate(None, folder, [job], "filter", {})[0]
+    if result["words"] is None:
+        raise BenchError(f"the filter trim did not end within {job['limit']} words")
+    register = result["filter"]["register"]
+    return {"code": register["code"], "rail": register["rail"], "timeout": register["timeout"],
+            "words": result["words"]}
 
 
 # ---------------------------------------------------------------------------
@@ -242,6 +292,97 @@ def centre_timeout_misses(result):
     return misses
 
 
+def trim_end(result):
+    """Word after release that took the last decision of the job's first trim, or None."""
+    trials = result["filter"]["trials"]
+    if len(trials) < words.FILTER_BITS:
+        return None
+    return trials[words.FILTER_BITS - 1][0] + 1
+
+
+def filter_misses(result, trims=1):
+    """Reasons a job's trims did not search its table as the search does, trims times over."""
+    found = result["filter"]
+    table = found["table"]
+    expected = words.filter_search(table)
+    register = found["register"]
+    misses = list(found["misses"])
+    trials = [tuple(trial[1:]) for trial in found["trials"]]
+    if trials != words.filter_trials(table) * trims:
+        misses.append(f"trials (code, decision) {trials} differ from the search's "
+                      f"{words.filter_trials(table)}, {trims} times")
+    if register["code"] != expected:
+        misses.append(f"filter code {register['code']}, not the search's {expected}")
+    if found["pin"] != register["code"]:
+        misses.append(f"filter_code pins {found['pin']} differ from the register's "
+                      f"{register['code']}")
+    if register["rail"] != words.filter_rail(expected):
+        misses.append(f"rail flag {int(register['rail'])} at code {expected}")
+    if register["timeout"] or result["status"].get("timeout_filter"):
+        misses.append("filter time-out flag set")
+    if register["manual"]:
+        misses.append("manual filter code enabled")
+    return misses
+
+
+def filter_stuck_misses(result):
+    """Reasons the stuck comparator's case did not fail on the trim's time-out alone."""
+    misses = failed_misses(result, timeout="filter")
+    status = result["status"]
+    register = result["filter"]["register"]
+    flags = [name for name in ("rail_upper", "rail_lower", "timeout_bracket", "timeout_centre")
+             if status[name]]
+    if flags:
+        misses.append(f"flags {', '.join(flags)} set as well")
+    if not register["timeout"]:
+        misses.append("no time-out flag in FILTER")
+    if result["filter"]["trials"]:
+        misses.append(f"{len(result['filter']['trials'])} charges with the comparator high")
+    misses += result["filter"]["misses"]
+    if len(result["trace"]) != 1:
+        misses.append(f"the threshold codes changed {len(result['trace']) - 1} times, "
+                      "so bracketing ran")
+    words_after = result["bench_words"]
+    if words_after is not None and abs(words_after - FILTER_TIMEOUT) > PHASE_SLACK:
+        misses.append(f"failed {result['bench_words']} words after release, not at the "
+                      f"time-out of {FILTER_TIMEOUT}")
+    return misses
+
+
+def filter_register_misses(result):
+    """Reasons the manual bank code did not behave through FILTER."""
+    table = result["filter"]["table"]
+    expected = words.filter_search(table)
+    rail = 0x40 if words.filter_rail(expected) else 0
+    manual = MANUAL_FILTER | FILTER_MANUAL_CODE
+    misses = list(result["filter"]["misses"])
+    if result["trim_words"] is None:
+        misses.append("the trim after reset did not end")
+    if result["trimmed"]["value"] != expected | rail:
+        misses.append(f"FILTER read {result['trimmed']['value']:#x} after the trim, "
+                      f"not {expected | rail:#x}")
+    if result["manual_pin"] != FILTER_MANUAL_CODE:
+        misses.append(f"manual code {FILTER_MANUAL_CODE} drove {result['manual_pin']}")
+    if result["manual"]["value"] != manual | rail:
+        misses.append(f"FILTER read {result['manual']['value']:#x} in manual, "
+                      f"not {manual | rail:#x}")
+    if result["skipped_trials"] or result["skipped_pin"] != FILTER_MANUAL_CODE:
+        misses.append(f"a start in manual ran {result['skipped_trials']} trials and left code "
+                      f"{result['skipped_pin']}")
+    status = result["skipped_status"]
+    if not status["busy"] or status["fail"] or status["timeout_filter"]:
+        misses.append(f"a start in manual left busy {int(status['busy'])}, fail "
+                      f"{int(status['fail'])}, filter time-out {int(status['timeout_filter'])}")
+    if result["released_pin"] != expected or result["released"]["value"] != expected:
+        misses.append(f"clearing the manual enable left code {result['released_pin']}, FILTER "
+                      f"{result['released']['value']:#x}, not {expected:#x}")
+    if result["restarted_trials"] != words.FILTER_BITS \
+            or result["restarted"]["value"] != expected | rail:
+        misses.append(f"a start after manual ran {result['restarted_trials']} trials to FILTER "
+                      f"{result['restarted']['value']:#x}")
+    return misses
+
+
 def register_misses(result):
     misses = []
     if not result["busy_after_reset"]:
@@ -294,6 +435,7 @@ def main():
     figures = link_figures(blocks_path)
     skip = figures["skip"]
     swing, narrow_codes = narrow_swing(blocks_path)
+    table = list(json.loads(Path(blocks_path).read_text())["filter_decisions"])
 
     cases = {}
     jobs = [training_job("typical", seed, density=(seed == 1), skip=skip, check_order=(seed == 1))
@@ -305,9 +447,16 @@ def main():
     jobs += [training_job(f"monitor_phase_{phase}", seed=4, monitor_phase=phase, skip=skip)
              for phase in MONITOR_PHASES]
     jobs += [training_job("narrow", seed=5, swing=swing, skip=skip)]
-    jobs += [{"kind": "registers", "name": "registers", "window": WINDOW, "skip": skip}]
+    jobs += [training_job("filter_stuck", seed=6, filter_stuck=1, skip=skip, hold=FILTER_HOLD)]
+    jobs += [training_job("filter_rail", seed=7, filter_decisions=[0] * words.FILTER_CODES,
+                          skip=skip)]
+    jobs += [{"kind": "registers", "name": "registers", "window": WINDOW, "skip": skip,
+              "filter_decisions": table}]
+    jobs += [{"kind": "filter_registers", "name": "filter_registers", "filter_decisions": table,
+              "manual_code": FILTER_MANUAL_CODE, "watch": FILTER_WATCH, "limit": LIMIT}]
     results = simulate(blocks_path, folder, jobs, "cases", {"SKIP_WORDS": skip})
-    timeout = simulate(blocks_path, folder, [{"kind": "timeout", "name": "timeout", "limit": LIMIT}],
+    timeout = simulate(blocks_path, folder, [{"kind": "timeout", "name": "timeout", "limit": LIMIT,
+                                              "filter_decisions": table}],
                        "timeout", {"SKIP_WORDS": skip, "BRACKET_TIMEOUT": TIMEOUT_WORDS})[0]
     centre_timeout = simulate(blocks_path, folder, [training_job("timeout_centre", skip=skip)],
                               "timeout_centre", {"SKIP_WORDS": skip,
@@ -342,12 +491,38 @@ def main():
     cases["monitor_phase"] = misses
 
     cases["narrow_subeye"] = trained_misses(by_name["narrow"])
+    # bracketing's time-out counts from the end of the trim
     cases["timeout"] = failed_misses(timeout, timeout="bracket")
-    if timeout["bench_words"] is not None and abs(timeout["bench_words"] - TIMEOUT_WORDS) > 4:
-        cases["timeout"].append(f"failed {timeout['bench_words']} words after release, "
-                                f"not at the time-out of {TIMEOUT_WORDS}")
+    trimmed = trim_end(timeout)
+    if trimmed is None:
+        cases["timeout"].append("the trim before bracketing did not end")
+    elif timeout["bench_words"] is not None \
+            and abs(timeout["bench_words"] - trimmed - TIMEOUT_WORDS) > PHASE_SLACK:
+        cases["timeout"].append(f"failed {timeout['bench_words'] - trimmed} words after the "
+                                f"trim, not at the time-out of {TIMEOUT_WORDS}")
     cases["timeout_centre"] = centre_timeout_misses(centre_timeout)
     cases["registers"] = register_misses(by_name["registers"])
+
+    # filter trim: every job that trains, the stuck comparator, the rail, FILTER
+    misses = []
+    trimmed_jobs = [result for result in results + [timeout, centre_timeout]
+                    if result["name"] not in ("filter_stuck", "filter_registers", "registers")]
+    for result in trimmed_jobs:
+        trims = 2 if result["name"] == "reset" else 1
+        misses += [f"{result['name']}: {miss}" for miss in filter_misses(result, trims)]
+    misses += [f"filter_stuck: {miss}" for miss in filter_stuck_misses(by_name["filter_stuck"])]
+    rail = by_name["filter_rail"]
+    misses += [f"filter_rail: {miss}" for miss in trained_misses(rail)]
+    misses += [f"filter_registers: {miss}"
+               for miss in filter_register_misses(by_name["filter_registers"])]
+    alone = train_filter(table, folder / "filter")
+    if alone["code"] != words.filter_search(table) or alone["timeout"]:
+        misses.append(f"train_filter: code {alone['code']}, time-out {int(alone['timeout'])} "
+                      f"on the blocks' table")
+    if alone["words"] != by_name["filter_registers"]["trim_words"]:
+        misses.append(f"train_filter: {alone['words']} words against "
+                      f"{by_name['filter_registers']['trim_words']} in the register case")
+    cases["filter"] = misses
 
     # report
     failures = sum(len(misses) for misses in cases.values())
@@ -365,6 +540,8 @@ def main():
     print(f"narrow_subeye_codes = {narrow_codes:.2f}")
     print(f"off_words = {by_name['transmitter_off']['training_words']}")
     print(f"skip_words = {skip}")
+    print(f"filter_code = {alone['code']}")
+    print(f"filter_words = {alone['words']}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime

@@ -5,9 +5,12 @@
 `timescale 1ps/1ps
 
 module logic_harness #(
-    parameter int SKIP_WORDS      = 6,
-    parameter int BRACKET_TIMEOUT = 8192,
-    parameter int CENTRE_TIMEOUT  = 32768
+    parameter int SKIP_WORDS             = 6,
+    parameter int BRACKET_TIMEOUT        = 8192,
+    parameter int CENTRE_TIMEOUT         = 32768,
+    parameter int FILTER_CHARGE_WORDS    = 2,
+    parameter int FILTER_DISCHARGE_WORDS = 2,
+    parameter int FILTER_TIMEOUT         = 256
 );
 
     localparam int HALF_PERIOD = 3200;   // 156.25 MHz word clock
@@ -20,6 +23,7 @@ module logic_harness #(
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic        write;
+    logic        filter_high;
 
     // read by the bench, one handle a word
     logic [31:0] d;
@@ -29,9 +33,11 @@ module logic_harness #(
     logic        done;
     logic        fail;
     logic [15:0] rdata;
-    logic [17:0] pins;
+    logic        filter_run;
+    logic [4:0]  filter_code;
+    logic [23:0] pins;
 
-    assign pins = {done, fail, code_upper, code_lower};
+    assign pins = {filter_run, filter_code, done, fail, code_upper, code_lower};
 
     always #HALF_PERIOD clk = ~clk;
 
@@ -43,9 +49,12 @@ module logic_harness #(
     assign d = launched ? drive[31:0] : drive[63:32];
 
     homshift_logic #(
-        .SKIP_WORDS      (SKIP_WORDS),
-        .BRACKET_TIMEOUT (BRACKET_TIMEOUT),
-        .CENTRE_TIMEOUT  (CENTRE_TIMEOUT)
+        .SKIP_WORDS             (SKIP_WORDS),
+        .BRACKET_TIMEOUT        (BRACKET_TIMEOUT),
+        .CENTRE_TIMEOUT         (CENTRE_TIMEOUT),
+        .FILTER_CHARGE_WORDS    (FILTER_CHARGE_WORDS),
+        .FILTER_DISCHARGE_WORDS (FILTER_DISCHARGE_WORDS),
+        .FILTER_TIMEOUT         (FILTER_TIMEOUT)
     ) dut (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -57,6 +66,9 @@ module logic_harness #(
         .word          (word),
         .done          (done),
         .fail          (fail),
+        .filter_high   (filter_high),
+        .filter_run    (filter_run),
+        .filter_code   (filter_code),
         .addr          (addr),
         .wdata         (wdata),
         .write         (write),

@@ -18,12 +18,15 @@ module reset_tb;
     logic [3:0]  addr;
     logic [15:0] wdata;
     logic        write;
+    logic        filter_high;
     logic [7:0]  code_upper;
     logic [7:0]  code_lower;
     logic [63:0] word;
     logic        done;
     logic        fail;
     logic [15:0] rdata;
+    logic        filter_run;
+    logic [4:0]  filter_code;
 
     logic        running = 1'b0;
     int          during_reset = 0;
@@ -32,9 +35,9 @@ module reset_tb;
     homshift_logic dut (.*);
 
     function automatic int unknown_bits();
-        logic [113:0] outputs;
+        logic [119:0] outputs;
         int count;
-        outputs = {code_upper, code_lower, word, done, fail, rdata};
+        outputs = {code_upper, code_lower, word, done, fail, rdata, filter_run, filter_code};
         count = 0;
         foreach (outputs[index])
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
@@ -49,7 +52,8 @@ module reset_tb;
     end
 
     // Every input is unknown until reset is asserted, the clock included.
-    // From then on the lane sends a count, so the word changes every word.
+    // From then on the lane sends a count, so the word changes every word,
+    // and the replica's comparator follows one bit of it.
     initial begin
         clk           = 1'bx;
         rst_n         = 1'bx;
@@ -59,6 +63,7 @@ module reset_tb;
         addr          = 'x;
         wdata         = 'x;
         write         = 1'bx;
+        filter_high   = 1'bx;
         #20000;
 
         rst_n = 1'b0;
@@ -71,6 +76,7 @@ module reset_tb;
         addr          = 4'h3;
         wdata         = '0;
         write         = 1'b0;
+        filter_high   = 1'b0;
         clk           = 1'b0;
         running       = 1'b1;
         repeat (RESET_WORDS) begin
@@ -83,6 +89,7 @@ module reset_tb;
             @(posedge clk);
             #1000 d = d + 32'h9e3779b9;
             addr = addr + 4'h1;
+            filter_high = d[29];
             @(negedge clk);
             #1000 d = ~d;
             if (unknown_bits() > after_release) after_release = unknown_bits();

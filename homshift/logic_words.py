@@ -1,5 +1,5 @@
 # ===========================================================================
-# logic_words.py           Lane order, DAC codes and logic bench figures
+# logic_words.py           Lane order, DAC and bank codes, bench figures
 # ===========================================================================
 
 import math
@@ -82,6 +82,48 @@ def skip_words(settle_words, latency_words):
 
 def training_us(words):
     return words * WORD_NS / 1000
+
+
+# ---------------------------------------------------------------------------
+# Filter trim
+# ---------------------------------------------------------------------------
+
+FILTER_CODES = 32
+FILTER_BITS = 5
+
+
+def filter_table(decisions):
+    """The replica's 32 decisions as a tuple of ints, one per bank code."""
+    try:
+        table = tuple(decisions)
+    except TypeError:
+        raise ValueError(f"filter decisions {decisions!r} are not a sequence") from None
+    if len(table) != FILTER_CODES or any(isinstance(value, bool) or value not in (0, 1)
+                                         for value in table):
+        raise ValueError(f"the filter replica needs {FILTER_CODES} decisions of 0 or 1")
+    return tuple(int(value) for value in table)
+
+
+def filter_trials(decisions):
+    """(code, decision) of each trial of the logic's search, MSB first from code 16."""
+    table = filter_table(decisions)
+    code, trials = 0, []
+    for bit in reversed(range(FILTER_BITS)):
+        trial = code | 1 << bit
+        trials.append((trial, table[trial]))
+        if table[trial]:
+            code = trial
+    return trials
+
+
+def filter_search(decisions):
+    """Bank code that the search ends on: the largest code decided 1 on a monotonic table."""
+    code, decision = filter_trials(decisions)[-1]
+    return code if decision else code & ~1
+
+
+def filter_rail(code):
+    return code in (0, FILTER_CODES - 1)
 
 
 # ---------------------------------------------------------------------------

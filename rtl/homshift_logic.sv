@@ -6,12 +6,15 @@
 // plus latency, rounded up, plus one word. The centring time-out applies to
 // each threshold and lies above a walk and a scan from rail to rail.
 module homshift_logic #(
-    parameter int SKIP_WORDS      = 6,
-    parameter int BRACKET_WORDS   = 256,
-    parameter int CENTRE_WORDS    = 64,
-    parameter int MONITOR_WORDS   = 4096,
-    parameter int BRACKET_TIMEOUT = 8192,
-    parameter int CENTRE_TIMEOUT  = 32768
+    parameter int SKIP_WORDS             = 6,
+    parameter int BRACKET_WORDS          = 256,
+    parameter int CENTRE_WORDS           = 64,
+    parameter int MONITOR_WORDS          = 4096,
+    parameter int BRACKET_TIMEOUT        = 8192,
+    parameter int CENTRE_TIMEOUT         = 32768,
+    parameter int FILTER_CHARGE_WORDS    = 2,
+    parameter int FILTER_DISCHARGE_WORDS = 2,
+    parameter int FILTER_TIMEOUT         = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -25,6 +28,11 @@ module homshift_logic #(
     output logic [63:0] word,
     output logic        done,
     output logic        fail,
+
+    // filter replica
+    input  logic        filter_high,
+    output logic        filter_run,
+    output logic [4:0]  filter_code,
 
     // registers
     input  logic [3:0]  addr,
@@ -122,6 +130,32 @@ module homshift_logic #(
     logic              timeout_bracket;
     logic              timeout_centre;
     logic [15:0]       training_words;
+    logic              trim_start;
+    logic              trim_ended;
+    logic              trim_failed;
+    logic              manual_filter;
+    logic [4:0]        manual_filter_code;
+    logic              rail_filter;
+    logic              timeout_filter;
+
+    filter_trim #(
+        .CHARGE_WORDS    (FILTER_CHARGE_WORDS),
+        .DISCHARGE_WORDS (FILTER_DISCHARGE_WORDS),
+        .TIMEOUT         (FILTER_TIMEOUT)
+    ) trim (
+        .clk         (clk),
+        .rst_n       (reset_n),
+        .start       (trim_start),
+        .ended       (trim_ended),
+        .failed      (trim_failed),
+        .manual      (manual_filter),
+        .manual_code (manual_filter_code),
+        .filter_high (filter_high),
+        .filter_run  (filter_run),
+        .filter_code (filter_code),
+        .rail        (rail_filter),
+        .timeout     (timeout_filter)
+    );
 
     word_counters #(
         .SKIP_WORDS (SKIP_WORDS)
@@ -152,6 +186,9 @@ module homshift_logic #(
         .manual          (manual),
         .manual_upper    (to_signed(manual_upper)),
         .manual_lower    (to_signed(manual_lower)),
+        .trim_start      (trim_start),
+        .trim_ended      (trim_ended),
+        .trim_failed     (trim_failed),
         .measure         (measure),
         .window          (window),
         .finished        (finished),
@@ -178,30 +215,35 @@ module homshift_logic #(
     assign code_lower = to_sign_magnitude(trained_lower);
 
     register_block registers (
-        .clk             (clk),
-        .rst_n           (reset_n),
-        .addr            (addr),
-        .wdata           (wdata),
-        .write           (write),
-        .rdata           (rdata),
-        .start           (start),
-        .manual          (manual),
-        .loopback        (loopback),
-        .manual_upper    (manual_upper),
-        .manual_lower    (manual_lower),
-        .done            (done),
-        .busy            (busy),
-        .fail            (fail),
-        .rail_upper      (rail_upper),
-        .rail_lower      (rail_lower),
-        .timeout_bracket (timeout_bracket),
-        .timeout_centre  (timeout_centre),
-        .code_upper      (code_upper),
-        .code_lower      (code_lower),
-        .errors          (errors),
-        .marks_upper     (marks_upper),
-        .marks_lower     (marks_lower),
-        .training_words  (training_words)
+        .clk                (clk),
+        .rst_n              (reset_n),
+        .addr               (addr),
+        .wdata              (wdata),
+        .write              (write),
+        .rdata              (rdata),
+        .start              (start),
+        .manual             (manual),
+        .loopback           (loopback),
+        .manual_upper       (manual_upper),
+        .manual_lower       (manual_lower),
+        .manual_filter      (manual_filter),
+        .manual_filter_code (manual_filter_code),
+        .done               (done),
+        .busy               (busy),
+        .fail               (fail),
+        .rail_upper         (rail_upper),
+        .rail_lower         (rail_lower),
+        .rail_filter        (rail_filter),
+        .timeout_bracket    (timeout_bracket),
+        .timeout_centre     (timeout_centre),
+        .timeout_filter     (timeout_filter),
+        .code_upper         (code_upper),
+        .code_lower         (code_lower),
+        .filter_code        (filter_code),
+        .errors             (errors),
+        .marks_upper        (marks_upper),
+        .marks_lower        (marks_lower),
+        .training_words     (training_words)
     );
 
 endmodule

@@ -18,6 +18,8 @@ module register_block (
     output logic        loopback,
     output logic [7:0]  manual_upper,
     output logic [7:0]  manual_lower,
+    output logic        manual_filter,
+    output logic [4:0]  manual_filter_code,
 
     // status
     input  logic        done,
@@ -25,10 +27,13 @@ module register_block (
     input  logic        fail,
     input  logic        rail_upper,
     input  logic        rail_lower,
+    input  logic        rail_filter,
     input  logic        timeout_bracket,
     input  logic        timeout_centre,
+    input  logic        timeout_filter,
     input  logic [7:0]  code_upper,
     input  logic [7:0]  code_lower,
+    input  logic [4:0]  filter_code,
     input  logic [15:0] errors,
     input  logic [15:0] marks_upper,
     input  logic [15:0] marks_lower,
@@ -49,6 +54,7 @@ module register_block (
     localparam logic [3:0] MARKS_UPPER    = 4'h7;
     localparam logic [3:0] MARKS_LOWER    = 4'h8;
     localparam logic [3:0] TRAINING_WORDS = 4'h9;
+    localparam logic [3:0] FILTER         = 4'hA;
 
     // -----------------------------------------------------------------------
     // Writes
@@ -56,11 +62,13 @@ module register_block (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            start        <= 1'b0;
-            manual       <= 1'b0;
-            loopback     <= 1'b0;
-            manual_upper <= '0;
-            manual_lower <= '0;
+            start              <= 1'b0;
+            manual             <= 1'b0;
+            loopback           <= 1'b0;
+            manual_upper       <= '0;
+            manual_lower       <= '0;
+            manual_filter      <= 1'b0;
+            manual_filter_code <= '0;
         end else begin
             start <= write && addr == CONTROL && wdata[0];
             if (write)
@@ -71,6 +79,10 @@ module register_block (
                     end
                     MANUAL_UPPER: manual_upper <= wdata[7:0];
                     MANUAL_LOWER: manual_lower <= wdata[7:0];
+                    FILTER: begin
+                        manual_filter      <= wdata[5];
+                        manual_filter_code <= wdata[4:0];
+                    end
                     default: ;
                 endcase
         end
@@ -86,14 +98,16 @@ module register_block (
             CONTROL:        selected = {13'd0, loopback, manual, 1'b0};
             MANUAL_UPPER:   selected = {8'd0, manual_upper};
             MANUAL_LOWER:   selected = {8'd0, manual_lower};
-            STATUS:         selected = {9'd0, timeout_centre, timeout_bracket, rail_lower,
-                                        rail_upper, fail, busy, done};
+            STATUS:         selected = {8'd0, timeout_filter, timeout_centre, timeout_bracket,
+                                        rail_lower, rail_upper, fail, busy, done};
             CODE_UPPER:     selected = {8'd0, code_upper};
             CODE_LOWER:     selected = {8'd0, code_lower};
             ERRORS:         selected = errors;
             MARKS_UPPER:    selected = marks_upper;
             MARKS_LOWER:    selected = marks_lower;
             TRAINING_WORDS: selected = training_words;
+            FILTER:         selected = {8'd0, timeout_filter, rail_filter, manual_filter,
+                                        filter_code};
             default:        selected = '0;
         endcase
 

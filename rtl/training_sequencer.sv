@@ -1,5 +1,5 @@
 // ===========================================================================
-// training_sequencer.sv    Bracketing and centring of both thresholds
+// training_sequencer.sv    Filter trim, bracketing and centring
 // ===========================================================================
 
 module training_sequencer #(
@@ -17,6 +17,11 @@ module training_sequencer #(
     input  logic              manual,
     input  logic signed [7:0] manual_upper,
     input  logic signed [7:0] manual_lower,
+
+    // filter trim
+    output logic              trim_start,
+    input  logic              trim_ended,
+    input  logic              trim_failed,
 
     // counters
     output logic              measure,
@@ -52,7 +57,7 @@ module training_sequencer #(
     localparam logic signed [9:0] TOP    = 10'sd127;
     localparam logic signed [9:0] BOTTOM = -10'sd127;
 
-    typedef enum logic [2:0] {IDLE, BRACKET, CENTRE, DONE, FAILED, MANUAL} state_t;
+    typedef enum logic [2:0] {IDLE, TRIM, BRACKET, CENTRE, DONE, FAILED, MANUAL} state_t;
     typedef enum logic [1:0] {FIRST, WALK, UP, DOWN} scan_t;
 
     state_t            state;
@@ -243,6 +248,10 @@ module training_sequencer #(
     // the start cut short.
     assign measured = finished && waiting && !measure;
 
+    // The trim starts on the edge that leaves IDLE, the same edge that clears
+    // its flags, so a pulse from an earlier trim never reaches TRIM.
+    assign trim_start = state == IDLE && !manual && !start;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state           <= IDLE;
@@ -302,15 +311,10 @@ module training_sequencer #(
 
                     // reset release and start both enter here
                     IDLE: begin
-                        state           <= BRACKET;
-                        phase_words     <= '0;
-                        side            <= 1'b0;
-                        step            <= '0;
+                        state           <= TRIM;
                         code_upper      <= '0;
                         code_lower      <= '0;
-                        measure         <= 1'b1;
-                        waiting         <= 1'b1;
-                        window          <= 16'(BRACKET_WORDS);
+                        waiting         <= 1'b0;
                         busy            <= 1'b1;
                         done            <= 1'b0;
                         fail            <= 1'b0;
@@ -320,6 +324,22 @@ module training_sequencer #(
                         timeout_centre  <= 1'b0;
                         training_words  <= '0;
                     end
+
+                    // the filter first, because the sub-eyes follow its band
+                    TRIM:
+                        if (trim_failed) begin
+                            state <= FAILED;
+                            fail  <= 1'b1;
+                            busy  <= 1'b0;
+                        end else if (trim_ended) begin
+                            state       <= BRACKET;
+                            phase_words <= '0;
+                            side        <= 1'b0;
+                            step        <= '0;
+                            measure     <= 1'b1;
+                            waiting     <= 1'b1;
+                            window      <= 16'(BRACKET_WORDS);
+                        end
 
                     // both comparators side by side, one step a window
                     BRACKET:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+import logic_lane  # noqa: E402
 from homshift import logic_words as words  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
@@ -120,6 +121,160 @@ def test_skip_is_settling_and_latency_rounded_up_plus_one():
 
 def test_training_time_in_microseconds():
     assert words.training_us(10000) == pytest.approx(64.0)
+
+
+# ---------------------------------------------------------------------------
+# Filter search
+# ---------------------------------------------------------------------------
+
+SHORT_TO_14 = [1] * 15 + [0] * 17
+
+
+def test_filter_search_known_answer():
+    assert words.filter_trials(SHORT_TO_14) == [(16, 0), (8, 1), (12, 1), (14, 1), (15, 0)]
+    assert words.filter_search(SHORT_TO_14) == 14
+    assert words.filter_search([1] * 16 + [0] * 16) == 15
+    assert words.filter_search([1] * 17 + [0] * 15) == 16
+
+
+def test_filter_search_rails():
+    assert words.filter_search([0] * 32) == 0
+    assert words.filter_search([1] + [0] * 31) == 0
+    assert words.filter_search([1] * 32) == 31
+    assert [words.filter_rail(code) for code in (0, 1, 30, 31)] == [True, False, False, True]
+
+
+def test_filter_search_on_a_non_monotonic_table():
+    # short at 0 to 5 and again at 20 alone: the search never sees 20
+    table = [1] * 6 + [0] * 26
+    table[20] = 1
+    assert words.filter_trials(table) == [(16, 0), (8, 0), (4, 1), (6, 0), (5, 1)]
+    assert words.filter_search(table) == 5
+    # a 0 at 16 inside a run of ones hides everything above it
+    table = [1] * 32
+    table[16] = 0
+    assert words.filter_search(table) == 15
+
+
+@pytest.mark.parametrize("decisions", [[1] * 31, [1] * 33, [2] + [0] * 31, [True] + [0] * 31,
+                                       [0.5] * 32, ["1"] * 32, None, 14])
+def test_garbled_filter_tables_are_refused(decisions):
+    with pytest.raises(ValueError):
+        words.filter_table(decisions)
+    with pytest.raises(ValueError):
+        words.filter_search(decisions)
+
+
+@pytest.mark.parametrize("decisions", [[1] * 31, [0, 1, 2] + [0] * 29, None])
+def test_train_filter_refuses_a_garbled_table(tmp_path, decisions):
+    with pytest.raises(BenchError):
+        logic.train_filter(decisions, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Filter replica of the bench
+# ---------------------------------------------------------------------------
+
+def replica_outputs(levels, decisions=SHORT_TO_14, stuck=None):
+    """Comparator outputs for (filter_run, filter_code) after each edge."""
+    replica = logic_lane.Replica(decisions, 2, 2, stuck)
+    outputs = [replica.strobe(word, run, code) for word, (run, code) in enumerate(levels)]
+    return outputs, replica
+
+
+# two trials by the contract: rise, two words high, decide, code change while low
+TWO_TRIALS = [(0, 16), (0, 16), (1, 16), (1, 16), (0, 16), (0, 8), (1, 8), (1, 8), (0, 8), (0, 12)]
+
+
+def test_replica_decides_at_the_strobe_two_words_after_the_rise():
+    outputs, replica = replica_outputs(TWO_TRIALS)
+    assert outputs == [0, 0, 0, 0, 0, 0, 0, 0, 1, 0]
+    assert replica.trials == [[4, 16, 0], [8, 8, 1]]
+    assert replica.misses == []
+
+
+def test_replica_reads_an_early_or_late_strobe_as_the_wrong_decision():
+    long_charge = [(0, 8), (0, 8), (1, 8), (1, 8), (1, 8), (0, 8)]
+    outputs, replica = replica_outputs(long_charge, decisions=[0] * 32)
+    assert outputs == [0, 0, 0, 0, 0, 1]
+    assert replica.misses == ["word 5: filter_run high for 3 words"]
+    short_charge = [(0, 8), (0, 8), (1, 8), (0, 8), (0, 8)]
+    outputs, replica = replica_outputs(short_charge, decisions=[1] * 32)
+    assert outputs == [0, 0, 0, 0, 0]
+    assert replica.misses == ["word 3: filter_run high for 1 words"]
+
+
+def test_replica_flags_a_breach_of_the_contract():
+    _, replica = replica_outputs([(0, 16), (0, 16), (1, 16), (1, 16), (0, 16), (1, 16)])
+    assert replica.misses == ["word 5: charge after 1 low words"]
+    _, replica = replica_outputs([(0, 16), (0, 16), (1, 16), (1, 8)])
+    assert replica.misses == ["word 3: code 16 to 8 with filter_run high"]
+    # a rise on the edge that reads the decision of 1
+    _, replica = replica_outputs([(0, 8), (0, 8), (1, 8), (1, 8), (0, 8), (1, 8)])
+    assert replica.misses == ["word 5: charge after 1 low words",
+                              "word 5: charge with the comparator still high"]
+
+
+def test_stuck_replica_holds_its_level():
+    outputs, replica = replica_outputs([(0, 16)] * 4, stuck=1)
+    assert outputs == [1, 1, 1, 1]
+    assert replica.trials == []
+
+
+def test_replica_refuses_a_garbled_table():
+    with pytest.raises(ValueError):
+        logic_lane.Replica([1] * 31, 2, 2)
+
+
+def trimmed(decisions=SHORT_TO_14, code=None, trials=None, pin=None, rail=None, **flags):
+    code = words.filter_search(decisions) if code is None else code
+    trials = words.filter_trials(decisions) if trials is None else trials
+    register = {"code": code, "manual": False, "timeout": False,
+                "rail": words.filter_rail(code) if rail is None else rail}
+    register.update(flags)
+    return {"status": {"timeout_filter": register["timeout"]},
+            "filter": {"table": list(decisions), "register": register, "misses": [],
+                       "pin": code if pin is None else pin,
+                       "trials": [[7 + 4 * index, trial, decision]
+                                  for index, (trial, decision) in enumerate(trials)]}}
+
+
+def test_filter_code_of_a_job_known_answer():
+    assert logic.filter_misses(trimmed()) == []
+    assert logic.filter_misses(trimmed([0] * 32)) == []
+    assert logic.trim_end(trimmed()) == 24
+    assert logic.filter_misses(trimmed(code=15)) == ["filter code 15, not the search's 14"]
+    assert logic.filter_misses(trimmed(pin=15)) == \
+        ["filter_code pins 15 differ from the register's 14"]
+    assert logic.filter_misses(trimmed(rail=True)) == ["rail flag 1 at code 14"]
+    assert logic.filter_misses(trimmed([0] * 32, rail=False)) == ["rail flag 0 at code 0"]
+    assert logic.filter_misses(trimmed(timeout=True)) == ["filter time-out flag set"]
+    assert logic.filter_misses(trimmed(manual=True)) == ["manual filter code enabled"]
+
+
+def test_filter_trials_must_follow_the_search():
+    # LSB first reaches 14 as well, but by other trials
+    lsb_first = [(1, 1), (3, 1), (7, 1), (15, 0), (31, 0)]
+    assert len(logic.filter_misses(trimmed(trials=lsb_first))) == 1
+    result = trimmed()
+    assert len(logic.filter_misses(result, trims=2)) == 1
+    result["filter"]["trials"] *= 2
+    assert logic.filter_misses(result, trims=2) == []
+    assert logic.trim_end(trimmed(trials=[])) is None
+
+
+def test_filter_time_out_case_checks_its_word():
+    result = trained(done=False, fail=True, bench_words=logic.FILTER_TIMEOUT + 4,
+                     trace=[[0, 0, 0]], filter={"register": {"timeout": True}, "trials": [],
+                                                "misses": []})
+    result["status"]["timeout_filter"] = True
+    assert logic.filter_stuck_misses(result) == []
+    for words_after in (logic.FILTER_TIMEOUT + 5, logic.FILTER_TIMEOUT - 5):
+        assert len(logic.filter_stuck_misses(dict(result, bench_words=words_after))) == 1
+    assert logic.filter_stuck_misses(dict(result, trace=[[0, 0, 0], [300, 64, -64]])) == \
+        ["the threshold codes changed 1 times, so bracketing ran"]
+    result["status"]["timeout_filter"] = False
+    assert logic.filter_stuck_misses(result) == ["no filter time-out flag"]
 
 
 # ---------------------------------------------------------------------------

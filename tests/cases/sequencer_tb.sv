@@ -44,6 +44,9 @@ module sequencer_tb #(
         .manual          (1'b0),
         .manual_upper    (8'sd0),
         .manual_lower    (8'sd0),
+        .trim_start      (),
+        .trim_ended      (1'b1),      // the trim ends at once
+        .trim_failed     (1'b0),
         .measure         (measure),
         .window          (window),
         .finished        (finished),

@@ -1,0 +1,146 @@
+// ===========================================================================
+// filter_trim.sv           Ladder bank code from the RC replica
+// ===========================================================================
+
+module filter_trim #(
+    parameter int CHARGE_WORDS    = 2,
+    parameter int DISCHARGE_WORDS = 2,
+    parameter int TIMEOUT         = 256
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // sequencer
+    input  logic       start,
+    output logic       ended,
+    output logic       failed,
+
+    // manual code
+    input  logic       manual,
+    input  logic [4:0] manual_code,
+
+    // replica
+    input  logic       filter_high,
+    output logic       filter_run,
+    output logic [4:0] filter_code,
+
+    // status
+    output logic       rail,
+    output logic       timeout
+);
+
+    // The decision edge is the first low word, so the comparator output read
+    // at the earliest next rise comes from a strobe with the replica already
+    // low for a whole word, whatever DISCHARGE_WORDS is.
+    localparam int LOW_WORDS = DISCHARGE_WORDS > 2 ? DISCHARGE_WORDS : 2;
+    localparam int HELD_MAX  = (LOW_WORDS > CHARGE_WORDS ? LOW_WORDS : CHARGE_WORDS) + 1;
+
+    typedef enum logic [2:0] {IDLE, LOAD, DISCHARGE, CHARGE, DECIDE} state_t;
+
+    state_t      state;
+    logic [4:0]  search;
+    logic [4:0]  trial_bit;
+    logic [7:0]  held;
+    logic [15:0] phase_words;
+    logic        run_next;
+    logic [4:0]  kept;
+
+    assign filter_code = manual ? manual_code : search;
+
+    // -----------------------------------------------------------------------
+    // Words filter_run has held its level, counted at each edge
+    // -----------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                      held <= '0;
+        else if (run_next != filter_run) held <= 8'd1;
+        else if (held != 8'(HELD_MAX))   held <= held + 8'd1;
+
+    // -----------------------------------------------------------------------
+    // Successive approximation, MSB first
+    // -----------------------------------------------------------------------
+
+    assign kept = filter_high ? search : search & ~trial_bit;
+
+    always_comb begin
+        run_next = filter_run;
+        if (start || state == IDLE || state == LOAD || state == DECIDE)
+            run_next = 1'b0;
+        else if (manual || phase_words == 16'(TIMEOUT))
+            run_next = 1'b0;
+        else if (state == DISCHARGE)
+            run_next = held >= 8'(LOW_WORDS) && !filter_high;
+        else if (state == CHARGE)
+            run_next = held != 8'(CHARGE_WORDS);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state       <= IDLE;
+            search      <= 5'b10000;
+            trial_bit   <= 5'b10000;
+            phase_words <= '0;
+            filter_run  <= 1'b0;
+            ended       <= 1'b0;
+            failed      <= 1'b0;
+            rail        <= 1'b0;
+            timeout     <= 1'b0;
+        end else begin
+            filter_run <= run_next;
+            ended      <= 1'b0;
+            failed     <= 1'b0;
+
+            if (state != IDLE && phase_words != 16'hffff)
+                phase_words <= phase_words + 16'd1;
+
+            if (start) begin
+                phase_words <= 16'd1;
+                rail        <= 1'b0;
+                timeout     <= 1'b0;
+                if (manual) begin
+                    state <= IDLE;
+                    ended <= 1'b1;
+                end else
+                    state <= LOAD;
+            end else if (state != IDLE && manual) begin
+                state <= IDLE;
+                ended <= 1'b1;
+            end else if (state != IDLE && phase_words == 16'(TIMEOUT)) begin
+                state   <= IDLE;
+                timeout <= 1'b1;
+                failed  <= 1'b1;
+            end else
+                case (state)
+                    IDLE: ;
+
+                    // filter_run is low here, so the bank may switch
+                    LOAD: begin
+                        search    <= 5'b10000;
+                        trial_bit <= 5'b10000;
+                        state     <= DISCHARGE;
+                    end
+
+                    DISCHARGE:
+                        if (run_next) state <= CHARGE;
+
+                    CHARGE:
+                        if (!run_next) state <= DECIDE;
+
+                    // holds the strobe taken CHARGE_WORDS after the rise
+                    DECIDE:
+                        if (trial_bit == 5'b00001) begin
+                            search <= kept;
+                            rail   <= kept == 5'd0 || kept == 5'd31;
+                            state  <= IDLE;
+                            ended  <= 1'b1;
+                        end else begin
+                            search    <= kept | (trial_bit >> 1);
+                            trial_bit <= trial_bit >> 1;
+                            state     <= DISCHARGE;
+                        end
+
+                    default: state <= IDLE;
+                endcase
+        end
+
+endmodule
