@@ -306,8 +306,24 @@ flip-flops, because the word clock comes from dividers that are themselves
 held in reset. The last 1:2 stage takes the first half-word on the falling
 edge and loads the word on the rising edge, bit 0 the earliest.
 
-Training starts at reset release or on a write of ``start``, and brackets
-both comparators side by side. Each comparator makes two successive-
+Training starts at reset release or on a write of ``start`` with the trim
+of the input buffer's ladder bank, because the sub-eyes follow the band it
+sets. The bank code ``filter_code[4:0]`` is found by successive
+approximation, MSB first from code 16, on an RC replica of the ladder that
+carries a copy of the bank. Each trial raises ``filter_run`` for exactly
+``FILTER_CHARGE_WORDS`` words and reads ``filter_high`` on the next edge,
+where it holds the comparator's decision from the strobe at which
+``filter_run`` fell. A decision of 1 (replica above its threshold, so the RC
+is short) keeps the bit. The code changes only while ``filter_run`` is low,
+and the next charge waits at least ``FILTER_DISCHARGE_WORDS`` words and for
+``filter_high`` to read 0. On a monotonic table of decisions the search ends
+on the largest code decided 1. A result of 0 or 31 sets the filter rail
+flag, and training goes on, because the lane can still work with its band
+off target. A trim that lasts ``FILTER_TIMEOUT`` words stops with the filter
+time-out flag and ``fail``, and no bracketing follows. A manual bank code in
+FILTER drives ``filter_code`` at once and skips the search.
+
+Bracketing then takes both comparators side by side. Each comparator makes two successive-
 approximation searches, sign first and then magnitude bits 6 to 0, one step
 a window of 256 words, for the codes at which its mark density leaves its
 plateau on the high and on the low side. The targets are 12.5 and 37.5 %
@@ -376,10 +392,19 @@ The parameters of ``homshift_logic`` are listed below.
    * - CENTRE_TIMEOUT
      - 32768
      - words allowed for each threshold's centring
+   * - FILTER_CHARGE_WORDS
+     - 2
+     - words ``filter_run`` is high in a trial
+   * - FILTER_DISCHARGE_WORDS
+     - 2
+     - least words ``filter_run`` is low between trials
+   * - FILTER_TIMEOUT
+     - 256
+     - words allowed for the filter trim
 
 The register port is synchronous. A write takes effect on the rising edge of
 ``clk``, and ``rdata`` holds the addressed register one word after ``addr``.
-Addresses 0xA to 0xF read zero and ignore writes. Codes are in sign and
+Addresses 0xB to 0xF read zero and ignore writes. Codes are in sign and
 magnitude, sign in bit 7, and a manual minus zero is driven as plus zero.
 The registers are listed below.
 
@@ -408,7 +433,7 @@ The registers are listed below.
      - STATUS
      - read
      - bit 0 done, 1 busy, 2 fail, 3 upper rail, 4 lower rail, 5 bracketing
-       time-out, 6 centring time-out
+       time-out, 6 centring time-out, 7 filter time-out
    * - 0x4
      - CODE_UPPER
      - read
@@ -434,6 +459,12 @@ The registers are listed below.
      - read
      - words from reset release or start to ``done`` or ``fail``, held at
        65535 if longer
+   * - 0xA
+     - FILTER
+     - read, write
+     - write: bits 4:0 manual bank code, bit 5 manual enable. Read: bits
+       4:0 the code on ``filter_code``, 5 manual enable, 6 filter rail, 7
+       filter time-out
 
 A window of W words takes W + 7 words from one code change to the next at
 the default skip. The time budget below is calculated from the default
@@ -447,6 +478,9 @@ windows when the scan starts inside it.
    * - Phase
      - Words
      - Time
+   * - Filter trim, 5 trials of 4 words and 2 words to start and end
+     - 22
+     - 0.14 us
    * - Bracketing, 16 steps of 263 words
      - 4208
      - 26.9 us
@@ -457,11 +491,14 @@ windows when the scan starts inside it.
      - 3337
      - 21.4 us
    * - Training with two 45-code sub-eyes
-     - 10882
-     - 69.6 us
+     - 10904
+     - 69.8 us
    * - Training whose scans cover all 255 codes of each threshold
-     - 40418
-     - 258.7 us
+     - 40440
+     - 258.8 us
+   * - Filter time-out
+     - 256
+     - 1.6 us
    * - Bracketing time-out
      - 8192
      - 52.4 us
@@ -502,13 +539,21 @@ centre. Its cases are listed below.
      - swing cut until the smaller sub-eye is 8 codes high, trained within
        one code
    * - timeout
-     - a bracketing time-out of 1000 words fails with its flag at 1000 words
+     - a bracketing time-out of 1000 words fails with its flag 1000 words
+       after the trim
    * - timeout_centre
      - a centring time-out of 400 words fails with its flag and no other,
        400 +- 4 words after centring began
    * - registers
      - manual codes, minus zero, unused addresses, all-zero words counted as
        errors, loopback without errors, start
+   * - filter
+     - Every job's trim makes the search's trials on the replica's table,
+       keeps the timing above and ends on the search's code. A comparator
+       stuck at 1 fails on the filter time-out with no bracketing. A table
+       of zeros gives code 0 with the rail flag, and both thresholds still
+       train. A manual code in FILTER drives ``filter_code``, a start then
+       skips the search, and clearing it gives the trimmed code back.
 
 The reset bench holds every input unknown, the clock included, until
 ``rst_n`` falls, then drives them, runs 200 words after release and counts
