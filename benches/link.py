@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
+from homshift import cmos_tree, filter_trim, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -161,6 +161,9 @@ def bench_sources(env, wave, clock_delay, codes, start):
         names = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
         for name, level in zip(names, code_levels(code, vdd)):
             text += [f"v{name} {name}s 0 {level}", f"r{name} {name}s {name} {CODE_SOURCE:g}"]
+    text += ["", "* ladder trim code"]
+    for pin, level in zip(filter_trim.code_pins().split(), filter_trim.code_bits(codes["filter"])):
+        text += [f"v{pin} {pin}s 0 {vdd * level}", f"r{pin} {pin}s {pin} {CODE_SOURCE:g}"]
     out = "\n".join(text) + "\n\n* 5 GHz clock through 50 ohm at the buffer's common mode\n"
     out += pwl("vckp", "ckps", "0", clock_points(clock_delay, start["stop"], +1, start["clock_cm"]))
     out += pwl("vckn", "ckns", "0", clock_points(clock_delay, start["stop"], -1, start["clock_cm"]))
@@ -179,7 +182,8 @@ def bench_sources(env, wave, clock_delay, codes, start):
 
 
 CODE_PORTS = " ".join(["usign", "ub6", "ub5", "ub4", "ub3", "ub2", "ub1", "ub0",
-                       "lsign", "lb6", "lb5", "lb4", "lb3", "lb2", "lb1", "lb0"])
+                       "lsign", "lb6", "lb5", "lb4", "lb3", "lb2", "lb1", "lb0",
+                       filter_trim.code_pins()])
 TOPS = {
     "lane":  {"line": f"xrx padp padn clkp clkn iref rst {CODE_PORTS} "
                       "q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd 0 lane",
@@ -249,7 +253,8 @@ def start_values(env, cells, folder, codes, top):
              f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}",
              f"iref vcc iref {IREF}", "rref vcc iref 1g",
              "xbias iref ib idac vcm vcc 0 bias",
-             "xbuf vcm vcm bufp bufn vcc 0 ib input_buffer",
+             filter_trim.code_sources(codes["filter"], vdd).rstrip(),
+             f"xbuf vcm vcm bufp bufn {filter_trim.code_pins()} vcc 0 ib input_buffer",
              "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
              f"vsp sp 0 {vcc}", f"vsn sn 0 {vcc - 0.3}",
              "xcon sp sn 0 q out vcc vdd 0 ib cml_to_cmos"]
@@ -436,17 +441,30 @@ def vector(vectors, name):
     return values
 
 
-def applied_code(vectors, prefix, vdd):
-    """Code on one comparator's sign and b6..b0 pins, read from the run."""
+def pin_levels(vectors, pins, vdd):
+    """Logic levels of code pins, each held through the whole run."""
     levels = []
-    for pin in [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]:
+    for pin in pins:
         values = vector(vectors, f"v({pin})")
         high, low = values.max() > vdd / 2, values.min() > vdd / 2
         if high != low:
             raise BenchError(f"code pin {pin} changed during the run")
         levels.append(int(high))
+    return levels
+
+
+def applied_code(vectors, prefix, vdd):
+    """Code on one comparator's sign and b6..b0 pins, read from the run."""
+    pins = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
+    levels = pin_levels(vectors, pins, vdd)
     magnitude = int("".join(str(level) for level in levels[1:]), 2)
     return -magnitude if levels[0] else magnitude
+
+
+def applied_filter_code(vectors, vdd):
+    """Ladder code on f4..f0, read from the run."""
+    levels = pin_levels(vectors, filter_trim.code_pins().split(), vdd)
+    return int("".join(str(level) for level in levels), 2)
 
 
 def differential(vectors, first, second):
@@ -592,7 +610,8 @@ def figures(vectors, wave, env, hbts, units, nodes, start_time):
         "decisions": decided, "vce_max_v": vce, "vce_device": device, "power_w": power,
         "ic_max_a_per_unit": current, "ic_device": carrier,
         "codes": {"upper": applied_code(vectors, "u", env["vdd"]),
-                  "lower": applied_code(vectors, "l", env["vdd"])},
+                  "lower": applied_code(vectors, "l", env["vdd"]),
+                  "filter": applied_filter_code(vectors, env["vdd"])},
     }
 
 
@@ -655,11 +674,15 @@ def source_offset(link, blocks, fit, codes):
 
 
 TRAINING_FLAGS = ("done", "fail", "rail_upper", "rail_lower", "timeout_bracket",
-                  "timeout_centre")
+                  "timeout_centre", "filter_rail", "filter_timeout")
 
 
 def trained_codes(blocks, folder, seed):
-    """Codes that the logic trains on the model of this corner's blocks."""
+    """Codes that the logic trains on the model of this corner's blocks.
+
+    The model's front end was measured at blocks.filter_code, so a training
+    that trims the ladder to another code stops the bench.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "blocks.json"
@@ -668,13 +691,17 @@ def trained_codes(blocks, folder, seed):
     if not result["done"] or result["fail"]:
         flags = ", ".join(f"{flag} {int(result[flag])}" for flag in TRAINING_FLAGS)
         raise BenchError(f"training on the model ended with {flags}, so the lane has no codes")
-    return {"upper": result["code_upper"], "lower": result["code_lower"]}, result
+    if result["filter_code"] != blocks.filter_code:
+        raise BenchError(f"training trimmed the ladder to code {result['filter_code']}, but the "
+                         f"model's front end was measured at {blocks.filter_code}")
+    return {"upper": result["code_upper"], "lower": result["code_lower"],
+            "filter": result["filter_code"]}, result
 
 
 def lane(env, cells, folder):
     seed = int(env["seed"])
     folder = Path(folder)
-    blocks = model_blocks.measure(env, cells, folder / "blocks")
+    blocks = model_blocks.measure(env, cells, folder / "blocks", logic_bench.train_filter)
     wave = transmission(seed, BITS, folder, blocks)
     arrival = wave["times"][FIRST_BIT]
 
@@ -729,8 +756,10 @@ def lane(env, cells, folder):
     print(f"trained_code_lower = {trained['lower']}")
     print(f"model_centre_upper = {training['centre_upper']:.2f}")
     print(f"model_centre_lower = {training['centre_lower']:.2f}")
+    print(f"trained_filter_code = {trained['filter']}")
     print(f"code_upper = {used['upper']}")
     print(f"code_lower = {used['lower']}")
+    print(f"filter_code = {used['filter']}")
     print(f"codes_as_trained = {int(used == trained)}")
     print(f"training_us = {training['training_us']:.2f}")
     print(f"skip_words = {training['skip_words']}")
@@ -777,7 +806,7 @@ def model(env, cells, folder):
     """
     folder = Path(folder)
     seed = int(env["seed"])
-    model_bench.run(env, cells, folder)
+    model_bench.run(env, cells, folder, logic_bench.train_filter)
     worst = Blocks.from_json((folder / "blocks.json").read_text())
     training = logic_bench.train(folder / "blocks.json", folder / "training", seed)
 
@@ -806,6 +835,7 @@ def print_training(training, prefix=""):
     if training["done"] and not training["fail"]:
         print(f"{prefix}code_upper = {training['code_upper']}")
         print(f"{prefix}code_lower = {training['code_lower']}")
+        print(f"{prefix}trained_filter_code = {training['filter_code']}")
         print(f"{prefix}training_words = {training['training_words']}")
         print(f"{prefix}training_us = {training['training_us']:.2f}")
         print(f"{prefix}upper_density_pct = {training['upper_density_pct']:.2f}")

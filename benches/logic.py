@@ -419,7 +419,7 @@ def blocks_file(folder, blocks_path):
     else:
         from homshift.blocks import measure
         env = spice.corner()
-        text = measure(env, env["netlist"], folder / "blocks").to_json()
+        text = measure(env, env["netlist"], folder / "blocks", train_filter).to_json()
     target.write_text(text)
     return target
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from homshift import latency, sources, spice, threshold
+from homshift import filter_trim, latency, sources, spice, threshold
 from homshift.measure import crossings
 from homshift.sources import CLOCK_EDGE, CLOCK_REST, CLOCK_START, pwl
 from homshift.spice import BenchError
@@ -61,17 +61,24 @@ def code_pins(prefix):
     return " ".join(f"{prefix}{name}" for name in CODE_NAMES)
 
 
-def front_chain(codes, vdd):
-    """Pads, termination, bias, buffer, both threshold stages and limiting amplifiers."""
+def stage_chain(codes, vdd, filter_code):
+    """Pads, termination, bias, buffer and both threshold stages."""
     return "\n".join([
-        code_sources("u", codes[0], vdd) + code_sources("l", codes[1], vdd),
+        code_sources("u", codes[0], vdd) + code_sources("l", codes[1], vdd)
+        + filter_trim.code_sources(filter_code, vdd),
         "xpadp padp vcc 0 rx_pad",
         "xpadn padn vcc 0 rx_pad",
         "xterm padp padn vcm termination",
         "xbias iref ib idac vcm vcc 0 bias",
-        "xbuf  padp padn bufp bufn vcc 0 ib input_buffer",
+        f"xbuf  padp padn bufp bufn {filter_trim.code_pins()} vcc 0 ib input_buffer",
         f"xtsu  bufp bufn tup tun {code_pins('u')} vcc vdd 0 ib idac threshold_stage",
         f"xtsl  bufp bufn tlp tln {code_pins('l')} vcc vdd 0 ib idac threshold_stage",
+    ]) + "\n"
+
+
+def front_chain(codes, vdd, filter_code):
+    """Pads, termination, bias, buffer, both threshold stages and limiting amplifiers."""
+    return stage_chain(codes, vdd, filter_code) + "\n".join([
         "xlau  tup tun lup lun vcc 0 ib limiting_amp",
         "xlal  tlp tln llp lln vcc 0 ib limiting_amp",
     ]) + "\n"
@@ -157,7 +164,7 @@ def differential(vectors, plus, minus):
 # Front end: AC, noise and data-path delay
 # ---------------------------------------------------------------------------
 
-def front_deck(env, cells, pattern=False):
+def front_deck(env, cells, filter_code, pattern=False):
     """The front end from 50 ohm sources, for AC and noise or for the pad pattern in time.
 
     The AC and noise deck also holds the clock buffer on its own input
@@ -174,7 +181,7 @@ def front_deck(env, cells, pattern=False):
         "rsn srcn sn 50",
         "csp sp padp 100n",
         "csn sn padn 100n",
-    ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"]) + pin_loads()
+    ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"], filter_code) + pin_loads()
     if pattern:
         return head + body + control([
             f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
@@ -223,8 +230,8 @@ def pad_figures(frequency, pads):
     return float(termination), float(2.0 * differential)
 
 
-def front_end(env, cells, folder):
-    log = spice.run(front_deck(env, cells), folder, "front")
+def front_end(env, cells, folder, filter_code):
+    log = spice.run(front_deck(env, cells, filter_code), folder, "front")
     noise, clock_noise = spice.measures(log, ["front_noise", "clock_noise"]).values()
     vectors = vectors_of(Path(folder) / "front_ac.raw",
                          ["frequency", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)",
@@ -247,7 +254,7 @@ def front_end(env, cells, folder):
             raise BenchError(f"the {name} output noise {value!r} is not a noise figure")
 
     # data path in time: pads to latch input, and through the limiting amplifier
-    spice.run(front_deck(env, cells, pattern=True), folder, "pattern")
+    spice.run(front_deck(env, cells, filter_code, pattern=True), folder, "pattern")
     vectors = vectors_of(Path(folder) / "front_tran.raw",
                          ["time", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)", "v(lun)"])
     time = np.real(vectors["time"])
@@ -267,7 +274,7 @@ def front_end(env, cells, folder):
 # Thresholds in a data stream
 # ---------------------------------------------------------------------------
 
-def threshold_deck(env, cells):
+def threshold_deck(env, cells, filter_code):
     """Operating point at the pads' mean and gain above the thermal corner, at each ISO_CODE.
 
     Every HBT's temperature follows its dissipation with about 5 ns, so in a
@@ -277,7 +284,7 @@ def threshold_deck(env, cells):
     """
     head = spice.deck_head("homshift model thresholds", dict(env, netlist=cells))
     body = supplies(env) + "* pad difference, its common mode set by the termination\n"
-    body += "vd padp padn dc 0 ac 1\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
+    body += "vd padp padn dc 0 ac 1\n" + front_chain((0, 0), env["vdd"], filter_code) + pin_loads()
     lines = []
     for index, code in enumerate(ISO_CODES):
         for prefix in ("u", "l"):
@@ -311,8 +318,8 @@ def line_fit(codes, thresholds):
     return step, float(thresholds[list(codes).index(0)])
 
 
-def thresholds(env, cells, folder):
-    spice.run(threshold_deck(env, cells), folder, "threshold")
+def thresholds(env, cells, folder, filter_code):
+    spice.run(threshold_deck(env, cells, filter_code), folder, "threshold")
     found = {"upper": [], "lower": []}
     for index, _ in enumerate(ISO_CODES):
         mean = vectors_of(Path(folder) / f"mean{index}.raw", ["v(tup)", "v(tun)", "v(tlp)", "v(tln)"])
@@ -339,13 +346,14 @@ RAMP_START  = 50e-12
 RAMP_TIME   = 1e-9             # a fifth of the thermal time constant, far above the delays
 
 
-def amplifier_thermal_deck(env, cells, held):
+def amplifier_thermal_deck(env, cells, held, filter_code):
     """The pads ramped down through code 0's threshold, from held high or from balanced."""
     head = spice.deck_head("homshift model amplifier offset", dict(env, netlist=cells))
     start = HELD_PAD if held else 0.0
     ramp = pwl([(0.0, start), (RAMP_START, RAMP_PAD), (RAMP_START + RAMP_TIME, -RAMP_PAD)])
     body = supplies(env) + "* pad difference, its common mode set by the termination\n"
-    body += f"vd padp padn dc {start} {ramp}\n" + front_chain((0, 0), env["vdd"]) + pin_loads()
+    body += f"vd padp padn dc {start} {ramp}\n" + front_chain((0, 0), env["vdd"], filter_code)
+    body += pin_loads()
     return head + body + control([
         f"tran 1p {RAMP_START + RAMP_TIME:.4e} 0 2p",
         "write ramp.raw v(tup) v(tun) v(tlp) v(tln) v(lup) v(lun) v(llp) v(lln)",
@@ -360,7 +368,7 @@ def input_at_switch(time, amplifier_in, amplifier_out):
     return float(np.interp(falls[0], time, amplifier_in))
 
 
-def amplifier_thermal(env, cells, folder):
+def amplifier_thermal(env, cells, folder, filter_code):
     """Shift of the limiting amplifier's threshold after its output has been held high.
 
     Its input pair switches fully, so the side that conducts runs hotter and
@@ -372,7 +380,7 @@ def amplifier_thermal(env, cells, folder):
     switched = {}
     for held in (True, False):
         name = "held" if held else "balanced"
-        spice.run(amplifier_thermal_deck(env, cells, held), folder, name)
+        spice.run(amplifier_thermal_deck(env, cells, held, filter_code), folder, name)
         switched[name] = ramp_switches(vectors_of(
             Path(folder) / "ramp.raw",
             ["time", "v(tup)", "v(tun)", "v(tlp)", "v(tln)", "v(lup)", "v(lun)", "v(llp)",
@@ -499,13 +507,31 @@ def settling(env, cells, folder):
 # All figures of one corner
 # ---------------------------------------------------------------------------
 
-def measure_parts(env, cells, folder):
-    """Every block figure of the corner except the DAC settling."""
+def filter_trim_code(env, cells, folder, train):
+    """Replica decisions on transistors and the ladder code that the logic's trim finds on them.
+
+    train runs the logic's trim phase on 32 decisions and returns its code and
+    flags. A trim that times out stops the block runs, because the ladder would
+    then sit at whatever code reset left.
+    """
+    folder = Path(folder)
+    decided = filter_trim.decisions(env, cells, spice.prepare(folder / "filter"))
+    trim = train(decided, folder / "filter_logic")
+    if trim["timeout"]:
+        raise BlockError("the logic's filter trim timed out on the replica's decisions "
+                         + "".join(str(value) for value in decided))
+    return {"code": int(trim["code"]), "rail": bool(trim["rail"]), "decisions": tuple(decided)}
+
+
+def measure_parts(env, cells, folder, train):
+    """Every block figure of the corner except the DAC settling, at the trimmed ladder code."""
     folder = spice.prepare(folder)
-    front = front_end(env, cells, folder)
+    trim = filter_trim_code(env, cells, folder, train)
+    code = trim["code"]
+    front = front_end(env, cells, folder, code)
     clock = clock_path(env, cells, folder, front["clock_noise"])
-    return {"front": front, "threshold": thresholds(env, cells, folder),
-            "amplifier_thermal": amplifier_thermal(env, cells, folder), "clock": clock,
+    return {"filter": trim, "front": front, "threshold": thresholds(env, cells, folder, code),
+            "amplifier_thermal": amplifier_thermal(env, cells, folder, code), "clock": clock,
             "latency": latency.measure(dict(env, netlist=cells), bias_guide(folder),
                                        clock["clock_delay"], folder)}
 
@@ -547,10 +573,12 @@ def assemble(env, parts, settle, setting):
         noise_v_rms=front["noise"], clock_jitter_s_rms=clock["clock_jitter"],
         source_jitter_s_rms=SOURCE_JITTER, clock_delay_s=clock["clock_delay"],
         data_delay_s=front["data_delay"], settle_s=settle, latency_words=latency_words(parts),
+        filter_code=parts["filter"]["code"], filter_decisions=parts["filter"]["decisions"],
         aggressor_shift=shift, aggressor_polarity=polarity, aggressor_phase_ui=phase)
 
 
-def measure(env, cells, folder) -> Blocks:
-    parts = measure_parts(env, cells, folder)
+def measure(env, cells, folder, train) -> Blocks:
+    """Block figures of the corner; train runs the logic's filter trim on the replica."""
+    parts = measure_parts(env, cells, folder, train)
     settle, _ = settling(env, cells, folder)
     return assemble(env, parts, settle, aggressor_setting(parts))

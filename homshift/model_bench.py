@@ -94,10 +94,11 @@ def emit(name, value, form=".4f"):
 # Bench
 # ---------------------------------------------------------------------------
 
-def run(env, cells, folder) -> dict:
+def run(env, cells, folder, train) -> dict:
+    """Model figures of the corner; train runs the logic's filter trim on the replica."""
     start = cpu_seconds()
     folder = Path(folder)
-    parts = blocks.measure_parts(env, cells, folder / "blocks")
+    parts = blocks.measure_parts(env, cells, folder / "blocks", train)
     front, levels, clock = parts["front"], parts["threshold"], parts["clock"]
     q = q_factor(eye.TARGET_BER)
 
@@ -164,9 +165,12 @@ def run(env, cells, folder) -> dict:
         "latency_cml_ns":           1e9 * parts["latency"]["cml"],
         "latency_tree_ns":          1e9 * parts["latency"]["tree"],
         "tree_order_as_logic":      float(parts["latency"]["tree_order_as_logic"]),
+        "filter_code":              float(parts["filter"]["code"]),
+        "filter_rail":              float(parts["filter"]["rail"]),
     }
     for name, value in figures.items():
-        emit(name, value, ".0f" if name == "tree_order_as_logic" else ".4f")
+        whole = name in ("tree_order_as_logic", "filter_code", "filter_rail")
+        emit(name, value, ".0f" if whole else ".4f")
     print(f"# aggressor of the narrowest sub-eye: shift, polarity, phase = "
           f"{eye.worst_setting(inside)}; channel FEXT {fext:.2f} dB at 5 GHz; "
           f"stretch taps {stretch_taps}", flush=True)

@@ -242,12 +242,15 @@ def test_bias_guide_needs_the_front_run(tmp_path):
 def test_threshold_deck_takes_the_mean_and_the_gain_at_each_code():
     env = {"header": Path("/tmp/header.spice"), "netlist": Path("/tmp/cells.spice"),
            "vcc": 3.3, "vdd": 1.2}
-    deck = blocks.threshold_deck(env, env["netlist"])
+    deck = blocks.threshold_deck(env, env["netlist"], 21)
     lines = deck.splitlines()
     assert lines.count("op") == len(blocks.ISO_CODES)
     assert sum(line.startswith("ac lin 1 1.0000e+08") for line in lines) == len(blocks.ISO_CODES)
     assert "vd padp padn dc 0 ac 1" in lines
     assert "alter vusign dc=1.2" in deck and "alter vlb6 dc=0.0" in deck
+    # ladder code 21 is 10101 on f4..f0
+    assert [line for line in lines if line.startswith("vf")] == [
+        "vf4 f4 0 dc 1.2", "vf3 f3 0 dc 0", "vf2 f2 0 dc 1.2", "vf1 f1 0 dc 0", "vf0 f0 0 dc 1.2"]
 
 
 def test_stream_threshold_known_answer_and_signs():
