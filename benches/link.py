@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import cmos_tree, measure, netlist, spice  # noqa: E402
+from homshift import cmos_tree, filter_trim, measure, netlist, spice  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -161,6 +161,10 @@ def bench_sources(env, wave, clock_delay, codes, start):
         names = [f"{prefix}sign"] + [f"{prefix}b{bit}" for bit in range(6, -1, -1)]
         for name, level in zip(names, code_levels(code, vdd)):
             text += [f"v{name} {name}s 0 {level}", f"r{name} {name}s {name} {CODE_SOURCE:g}"]
+    text += ["", "* ladder trim code"]
+    for pin, level in zip(filter_trim.code_pins().split(),
+                          filter_trim.code_bits(filter_trim.NOMINAL_CODE)):
+        text += [f"v{pin} {pin}s 0 {vdd * level}", f"r{pin} {pin}s {pin} {CODE_SOURCE:g}"]
     out = "\n".join(text) + "\n\n* 5 GHz clock through 50 ohm at the buffer's common mode\n"
     out += pwl("vckp", "ckps", "0", clock_points(clock_delay, start["stop"], +1, start["clock_cm"]))
     out += pwl("vckn", "ckns", "0", clock_points(clock_delay, start["stop"], -1, start["clock_cm"]))
@@ -179,7 +183,8 @@ def bench_sources(env, wave, clock_delay, codes, start):
 
 
 CODE_PORTS = " ".join(["usign", "ub6", "ub5", "ub4", "ub3", "ub2", "ub1", "ub0",
-                       "lsign", "lb6", "lb5", "lb4", "lb3", "lb2", "lb1", "lb0"])
+                       "lsign", "lb6", "lb5", "lb4", "lb3", "lb2", "lb1", "lb0",
+                       filter_trim.code_pins()])
 TOPS = {
     "lane":  {"line": f"xrx padp padn clkp clkn iref rst {CODE_PORTS} "
                       "q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd 0 lane",
@@ -249,7 +254,8 @@ def start_values(env, cells, folder, codes, top):
              f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}",
              f"iref vcc iref {IREF}", "rref vcc iref 1g",
              "xbias iref ib idac vcm vcc 0 bias",
-             "xbuf vcm vcm bufp bufn vcc 0 ib input_buffer",
+             filter_trim.code_sources(filter_trim.NOMINAL_CODE, vdd).rstrip(),
+             f"xbuf vcm vcm bufp bufn {filter_trim.code_pins()} vcc 0 ib input_buffer",
              "xclk clkp clkn c5p c5n vcc 0 ib clock_buffer",
              f"vsp sp 0 {vcc}", f"vsn sn 0 {vcc - 0.3}",
              "xcon sp sn 0 q out vcc vdd 0 ib cml_to_cmos"]

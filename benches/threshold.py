@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import spice, threshold  # noqa: E402
+from homshift import filter_trim, spice, threshold  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
 DELTA_STEP  = 1.0 / 12       # inner sweep of -1 to 1 in 25 points
@@ -42,8 +42,10 @@ Bd     padp padn V = {scale} * {step}m * v(code) + v(delta) * ({floor} + {span} 
 Xpadp  padp vcc 0 rx_pad
 Xpadn  padn vcc 0 rx_pad
 Xterm  padp padn vcm termination
-Xbuf   padp padn bufp bufn vcc 0 ib input_buffer
+Xbuf   padp padn bufp bufn {filter_pins} vcc 0 ib input_buffer
 
+* ladder trim at its nominal code
+{filter_code}
 * stage under test
 {stage}
 
@@ -83,6 +85,8 @@ def main():
                        iref=threshold.IREF, bits=bit_sources(), step=threshold.STEP_MV,
                        scale=SCALE, floor=FLOOR, span=SPAN, stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
                        low=-1, high=1, increment=f"{DELTA_STEP:.8f}", raw=raw,
+                       filter_pins=filter_trim.code_pins(),
+                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE, env["vdd"]),
                        vectors=" ".join(saved()))
     spice.run(deck, folder, name="threshold")
 

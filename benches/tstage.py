@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from homshift import spice, threshold  # noqa: E402
+from homshift import filter_trim, spice, threshold  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
 # Thresholds are swept at every eighth code and both ends, and interpolated
@@ -48,8 +48,10 @@ Xbias  iref ib idac vcm vcc 0 bias
 Vd     vd 0 dc 0 ac 1
 Ep     inp vcm vd 0 0.5
 En     inn vcm vd 0 -0.5
-Xbuf   inp inn bufp bufn vcc 0 ib input_buffer
+Xbuf   inp inn bufp bufn {filter_pins} vcc 0 ib input_buffer
 
+* ladder trim at its nominal code
+{filter_code}
 * stage under test and its load
 {stage}
 {sources}
@@ -74,7 +76,9 @@ def deck(env, runs):
     return DECK.format(head=spice.deck_head("threshold stage AC over the codes", env),
                        iref=threshold.IREF,
                        stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
-                       sources=threshold.code_sources(), load=LOAD, runs=runs)
+                       sources=threshold.code_sources(), load=LOAD, runs=runs,
+                       filter_pins=filter_trim.code_pins(),
+                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE, env["vdd"]))
 
 
 def window(code):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from homshift import latency, sources, spice, threshold
+from homshift import filter_trim, latency, sources, spice, threshold
 from homshift.measure import crossings
 from homshift.sources import CLOCK_EDGE, CLOCK_REST, CLOCK_START, pwl
 from homshift.spice import BenchError
@@ -61,17 +61,24 @@ def code_pins(prefix):
     return " ".join(f"{prefix}{name}" for name in CODE_NAMES)
 
 
-def front_chain(codes, vdd):
-    """Pads, termination, bias, buffer, both threshold stages and limiting amplifiers."""
+def stage_chain(codes, vdd, filter_code=filter_trim.NOMINAL_CODE):
+    """Pads, termination, bias, buffer and both threshold stages."""
     return "\n".join([
-        code_sources("u", codes[0], vdd) + code_sources("l", codes[1], vdd),
+        code_sources("u", codes[0], vdd) + code_sources("l", codes[1], vdd)
+        + filter_trim.code_sources(filter_code, vdd),
         "xpadp padp vcc 0 rx_pad",
         "xpadn padn vcc 0 rx_pad",
         "xterm padp padn vcm termination",
         "xbias iref ib idac vcm vcc 0 bias",
-        "xbuf  padp padn bufp bufn vcc 0 ib input_buffer",
+        f"xbuf  padp padn bufp bufn {filter_trim.code_pins()} vcc 0 ib input_buffer",
         f"xtsu  bufp bufn tup tun {code_pins('u')} vcc vdd 0 ib idac threshold_stage",
         f"xtsl  bufp bufn tlp tln {code_pins('l')} vcc vdd 0 ib idac threshold_stage",
+    ]) + "\n"
+
+
+def front_chain(codes, vdd, filter_code=filter_trim.NOMINAL_CODE):
+    """Pads, termination, bias, buffer, both threshold stages and limiting amplifiers."""
+    return stage_chain(codes, vdd, filter_code) + "\n".join([
         "xlau  tup tun lup lun vcc 0 ib limiting_amp",
         "xlal  tlp tln llp lln vcc 0 ib limiting_amp",
     ]) + "\n"

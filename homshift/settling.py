@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from homshift import spice, threshold
+from homshift import filter_trim, spice, threshold
 from homshift.spice import BenchError
 
 # Code changes measured, each (name, old code, new code)
@@ -38,8 +38,10 @@ Vpad   padp padn dc {pad}
 Xpadp  padp vcc 0 rx_pad
 Xpadn  padn vcc 0 rx_pad
 Xterm  padp padn vcm termination
-Xbuf   padp padn bufp bufn vcc 0 ib input_buffer
+Xbuf   padp padn bufp bufn {filter_pins} vcc 0 ib input_buffer
 
+* ladder trim at its nominal code
+{filter_code}
 * code bits from lv buffers, as the logic's output drivers
 .subckt logic_driver a y vdd vss
 Xn1    m  a  vss vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -105,6 +107,8 @@ def deck(env, cells, old, new, raw, held=False):
                        pad=f"{pad_difference(old, new):.6g}",
                        drivers=bit_waves(old, new, env["vdd"], held),
                        stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
+                       filter_pins=filter_trim.code_pins(),
+                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE, env["vdd"]),
                        load=LOAD, analysis=analysis, raw=raw, vectors=" ".join(vectors))
 
 

@@ -8,7 +8,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt lane_front padp padn clkp clkn iref
-+ usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0
++ usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
 + evp evn odp odn c5p c5n ib vcc vdd vss
 
 * ---------------------------------------------------------------------------
@@ -24,7 +24,7 @@ xbias   iref ib idac vcm vcc vss          bias
 * Front end: buffer, thresholds, limiting amplifiers
 * ---------------------------------------------------------------------------
 
-xbuf    padp padn bufp bufn vcc vss ib    input_buffer
+xbuf    padp padn bufp bufn f4 f3 f2 f1 f0 vcc vss ib  input_buffer
 xtsu    bufp bufn tup tun usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 vcc vdd vss ib idac threshold_stage
 xtsl    bufp bufn tlp tln lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 vcc vdd vss ib idac threshold_stage
 xlau    tup tun lup lun vcc vss ib        limiting_amp
@@ -60,11 +60,12 @@ xxoro   uop uon lop lon odp odn vcc vss ib    cml_xor
 * ---------------------------------------------------------------------------
 
 .subckt lane padp padn clkp clkn iref rst
-+ usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0
++ usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
 + q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd vss
 
 xfe     padp padn clkp clkn iref usign ub6 ub5 ub4 ub3 ub2 ub1 ub0
-+       lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 evp evn odp odn c5p c5n ib vcc vdd vss  lane_front
++       lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
++       evp evn odp odn c5p c5n ib vcc vdd vss  lane_front
 
 * ---------------------------------------------------------------------------
 * CML 1:2 stages

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from homshift import spice
+from homshift import filter_trim, spice
 from homshift.spice import BenchError
 from model import eye, transmitter
 
@@ -74,10 +74,12 @@ Ckn    sn padn 100n
 Xpadp  padp vcc 0 rx_pad
 Xpadn  padn vcc 0 rx_pad
 Xterm  padp padn vcm termination
-Xbuf   padp padn outp outn vcc 0 ib input_buffer
+Xbuf   padp padn outp outn {filter_pins} vcc 0 ib input_buffer
 Xtsu   outp outn tup tun 0 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib idac threshold_stage
 Xtsl   outp outn tlp tln vdd 0 vdd 0 vdd vdd 0 vdd vcc vdd 0 ib idac threshold_stage
 
+* ladder trim at its nominal code
+{filter_code}
 .control
 set num_threads=1
 set filetype=binary
@@ -114,7 +116,9 @@ def response(corner):
     setting = CORNERS[corner]
     cells = ["bias", "rx_pad", "termination", "input_buffer", "threshold_stage"]
     deck = DECK.format(header=header(corner, cells), vcc=setting["vcc"],
-                       vdd=setting["vdd"])
+                       vdd=setting["vdd"], filter_pins=filter_trim.code_pins(),
+                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE,
+                                                            setting["vdd"]))
     folder = RUN_FOLDER / corner
     spice.run(deck, folder, "ac")
     vectors = spice.read_raw(folder / "ac.raw")
