@@ -575,6 +575,10 @@ from an earlier run. The runs and what each gives are listed below.
    * - Run
      - Deck
      - Figures
+   * - Filter trim
+     - the ladder's replica stepped through all 32 codes on the logic's
+       timing, then the logic's trim in Icarus on its decisions
+     - the ladder code at which every run below is made
    * - Front end
      - pads, termination, bias, buffer, both stages at code 0 and both
        limiting amplifiers, each loaded with 30 fF a side, in AC and noise
@@ -640,3 +644,97 @@ amplifier input, the mean of the middles of the instants at which each
 sub-eye is open at its code, plus the limiting amplifier's delay less the
 clock path's delay. Decoded bits reach the logic after their decision by
 the measured latency less the logic's own two registers.
+
+5. Front-end filter and trim
+----------------------------
+
+The input buffer ends in a two-section rppd and cap_cmim ladder that sets the
+front end's band, 1.95 GHz at -3 dB at typical. Its passives alone would move
+that band from 0.75 (slow) to 1.27 (fast) times typical, so each section
+carries a five-bit bank of cap_cmim units whose code the logic sets after
+reset. Each unit is a cap_cmim from one side of the ladder to an sg13_lv_nmos
+switch to ``vss``. The cap keeps the ladder's DC level near ``vcc`` off the
+switch, and two diode-connected 0.15u devices in series give an open switch's
+node its DC path. The second section's units are 0.64 of the first's, so
+both sections scale together and the response keeps its shape. Code 0 gives
+0.61 and code 31 1.42 times the capacitance of the untrimmed ladder, and one
+code moves the band by 2.2 % at typical and 3.0 % at slow.
+
+``filter_replica`` is a 1.2 V cell with a 9.34 kohm resistor, a quarter rsil
+and three quarters rppd in short segments, so its resistance follows the
+ladder's over the corners, and a copy of ten times one side of the first
+section's bank on 542 fF. While ``run`` is low the ramp is held at ``vss``.
+When ``run`` rises it charges from ``vdd``, and a StrongARM latch compares it
+with 2 vdd / 3 from three equal rppd on every rising edge of ``clk``. An SR
+latch behind equal inverters holds the decision on ``high``, which is 1 when
+the RC is short and a higher code is needed. The 12.5 ns charge of two word
+periods reaches the threshold at about 1.1 RC, so the code that the search
+finds puts the ladder's RC, and with it the band, at one value at every
+corner. The search and its timing are described in section 3.
+
+The cell's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Meaning
+   * - run
+     - in
+     - 1.2 V CMOS, high while the replica charges
+   * - clk
+     - in
+     - word clock, the comparator strobes on its rising edge
+   * - f4..f0
+     - in
+     - bank code, the same bits as on the input buffer
+   * - high
+     - out
+     - the decision of the last strobe, 1 when the ramp was above 2 vdd / 3
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+The trimmed codes and bands are given below, from the filter bench
+(``signoff sim`` of each corner on the schematic, before the merge into the
+lane). The bench steps the replica through all 32 codes on transistors, runs
+the logic's trim on its decisions and measures the band from the pads to the
+buffer's output with both threshold stages on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 12 14 14
+
+   * - Corner
+     - Decisions from code 0
+     - Code
+     - Band, GHz
+     - Against typical
+   * - typical
+     - 11111111111111100000000000000000
+     - 14
+     - 1.950
+     -
+   * - slow
+     - 11111100000000000000000000000000
+     - 5
+     - 1.927
+     - -1.2 %
+   * - fast
+     - 11111111111111111111111111000000
+     - 25
+     - 1.963
+     - +0.6 %
+   * - cold
+     - 11111111110000000000000000000000
+     - 9
+     - 1.974
+     - +1.2 %
+
+At slow the trim leaves five codes below its own, and at fast six above, as
+room for the capacitance that an extraction adds. The comparator's random
+offset is not in these figures. By estimate 10 mV of it moves the band by
+about 2 %. The transmitter's taps were fitted on the untrimmed ladder at the
+fast corner (code 14, 2.45 GHz) and were not refitted after the trim.

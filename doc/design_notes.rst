@@ -322,6 +322,32 @@ the model kept the pulse ahead of the cursor (section 10) it gave 0.294,
 0.261, 0.265 and 0.255 UI (``signoff sim``, schematic), under the 0.28 UI
 at slow that leaves room for the extraction. The ladder's trim is not built.
 
+**Ladder trim.** Both ladder sections now carry a five-bit cap_cmim bank, and
+the logic sets its code after reset from an rppd, rsil and cap_cmim replica
+timed on the word clock (datasheet, section 5). The filter bench gave 1.950,
+1.927, 1.963 and 1.974 GHz at codes 14, 5, 25 and 9 (typical, slow, fast,
+cold), and the model bench 0.300 UI at slow and 0.294 UI at cold
+(``signoff sim``, schematic).
+
+**Bank switch across the pair floated.** A switch between the two sides of
+a unit had no DC path when on, so its nodes drifted to 0.32 V at cold on
+gate leakage and the bank's step came out 9 % larger than the replica's. Each
+unit now switches its lower plate to vss, as the replica's unit does.
+
+**Replica comparator late at cold.** With its threshold at vdd / 2 and a 2u
+pair, the StrongARM latch had not resolved when run fell 0.3 ns after the
+strobe, and read codes 6 to 8 as 0 with the ramp above the threshold. The
+threshold is now 2 vdd / 3 and the pair and tail 4u.
+
+**Replica comparator skewed by its SR latch.** Driven directly, the held SR
+gates loaded one latch output about 2 fF more, and a ramp 10 to 13 mV above
+the threshold still decided 0. Equal inverters now sit between the latch and
+a NOR SR latch.
+
+**Bank switches cost the aggressor's band.** 0.4u switches a unit cost the
+ladder 0.9 dB of loss at 14 GHz, where the aggressor sits, against the
+ladder without a bank (typical, code 14). 0.8u switches cost 0.4 dB.
+
 **A large pre tap lost in the lane.** Taps fitted without a bound, (0.18,
 0.48, -0.34), ranked better in the model at every corner (35.0 and 38.4 mV at
 typical). The lane at typical (seed 1, 136 bits) made no error, but its

@@ -1,5 +1,5 @@
 # ===========================================================================
-# filter_trim.py           Ladder trim: replica decisions, search and band
+# filter_trim.py           Ladder trim: replica decisions and band
 # ===========================================================================
 
 import math
@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from homshift import spice
+from homshift.logic_words import FILTER_BITS as BITS
+from homshift.logic_words import FILTER_CODES as CODES
 from homshift.measure import sample
 from homshift.spice import BenchError
 
-CODES           = 32
-BITS            = 5
 CHARGE_WORDS    = 2
 DISCHARGE_WORDS = 2
 WORD_PERIOD     = 6.4e-9
@@ -54,25 +54,6 @@ def code_sources(code, vdd, prefix="f"):
     pins = code_pins(prefix).split()
     return "".join(f"v{pin} {pin} 0 dc {vdd * level:g}\n"
                    for pin, level in zip(pins, code_bits(code)))
-
-
-# ---------------------------------------------------------------------------
-# Search
-# ---------------------------------------------------------------------------
-
-def search(decisions):
-    """Successive approximation, MSB first: keep each bit whose trial code decides 1."""
-    decisions = list(decisions)
-    if len(decisions) != CODES:
-        raise BenchError(f"the search needs {CODES} decisions, not {len(decisions)}")
-    if any(isinstance(value, bool) or value not in (0, 1) for value in decisions):
-        raise BenchError("every decision must be 0 or 1")
-    code = 0
-    for bit in range(BITS - 1, -1, -1):
-        trial = code | (1 << bit)
-        if decisions[trial] == 1:
-            code = trial
-    return code
 
 
 # ---------------------------------------------------------------------------

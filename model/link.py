@@ -8,6 +8,7 @@ from dataclasses import MISSING, asdict, dataclass, fields
 
 import numpy as np
 
+from homshift.logic_words import FILTER_CODES
 from homshift.spice import BenchError
 from model import eye, transmitter
 from model.transmitter import PRBS_PERIOD, SWING_OPEN
@@ -15,7 +16,6 @@ from model.transmitter import PRBS_PERIOD, SWING_OPEN
 WORD_BITS = 64
 CODE_LIMIT = 127
 SIDES = ("upper", "lower")
-FILTER_CODES = 32           # five-bit cap_cmim bank on the input buffer's ladder
 
 # Share of decisions that are 1 at each comparator, from the duobinary levels'
 # probabilities of 1/4, 1/2 and 1/4, which sets how far its limiting

@@ -1,5 +1,5 @@
 # ===========================================================================
-# test_filter_trim.py      Ladder trim search, decisions and band
+# test_filter_trim.py      Ladder trim decisions and band
 # ===========================================================================
 
 import sys
@@ -38,50 +38,12 @@ def test_sources_refuse_a_code_outside_the_bank(code):
 
 
 # ---------------------------------------------------------------------------
-# Search
+# Decisions from waveforms
 # ---------------------------------------------------------------------------
 
 def table(ones):
     return [1 if code in ones else 0 for code in range(trim.CODES)]
 
-
-def test_search_finds_the_last_short_code():
-    assert trim.search(table(range(0, 14))) == 13
-
-
-def test_search_rails():
-    assert trim.search([1] * trim.CODES) == 31
-    assert trim.search([0] * trim.CODES) == 0
-    assert trim.search(table([0])) == 0
-
-
-def test_search_known_answers_over_every_edge():
-    for last in range(trim.CODES):
-        assert trim.search(table(range(0, last + 1))) == last
-
-
-def test_search_reads_only_its_trial_codes():
-    # a stray 1 at code 20 is never tried once code 16 decides 0
-    assert trim.search(table(list(range(0, 11)) + [20])) == 10
-    # code 16 decides 1 but 8 to 15 do not, so the search keeps 16
-    assert trim.search(table([0, 1, 2, 3, 16])) == 16
-
-
-def test_search_of_a_reversed_table():
-    # a replica with its decision inverted runs to the top rail
-    assert trim.search(table(range(14, 32))) == 31
-
-
-@pytest.mark.parametrize("decisions", [[1] * 31, [1] * 33, [1, 2] + [0] * 30,
-                                       [True] + [0] * 31, [0.5] * 32])
-def test_search_refuses_a_garbled_table(decisions):
-    with pytest.raises(BenchError):
-        trim.search(decisions)
-
-
-# ---------------------------------------------------------------------------
-# Decisions from waveforms
-# ---------------------------------------------------------------------------
 
 def waves(decided, charge_tau=8e-9, hold_high=None, ramp_left=0.0, high_level=VDD):
     """High, ramp and threshold of a replica that decides as given.

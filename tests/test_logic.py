@@ -137,6 +137,13 @@ def test_filter_search_known_answer():
     assert words.filter_search([1] * 17 + [0] * 15) == 16
 
 
+def test_filter_search_over_every_edge_and_reversed():
+    for last in range(words.FILTER_CODES):
+        assert words.filter_search([1] * (last + 1) + [0] * (31 - last)) == last
+    # a replica with its decision inverted runs to the top rail
+    assert words.filter_search([0] * 14 + [1] * 18) == 31
+
+
 def test_filter_search_rails():
     assert words.filter_search([0] * 32) == 0
     assert words.filter_search([1] + [0] * 31) == 0

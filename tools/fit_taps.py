@@ -112,7 +112,11 @@ def header(corner, cells):
 
 
 def response(corner):
-    """Pads to buffer output of the transistor front end at one corner."""
+    """Pads to buffer output of the transistor front end at one corner.
+
+    The ladder sits at NOMINAL_CODE at every corner, the untrimmed ladder on
+    which the committed taps were fitted, and not at each corner's trimmed code.
+    """
     setting = CORNERS[corner]
     cells = ["bias", "rx_pad", "termination", "input_buffer", "threshold_stage"]
     deck = DECK.format(header=header(corner, cells), vcc=setting["vcc"],

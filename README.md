@@ -125,6 +125,7 @@ The lane's ports are listed below.
 | rst | in | divider reset, 1.2 V CMOS, active high, with the clock running |
 | usign, ub6..ub0 | in | upper threshold code, 1.2 V CMOS, sign and magnitude |
 | lsign, lb6..lb0 | in | lower threshold code, 1.2 V CMOS, sign and magnitude |
+| f4..f0 | in | ladder bank code from the logic's filter trim, 1.2 V CMOS |
 | q0..q7 | out | eight retimed 1.25 Gb/s CMOS streams |
 | ckout | out | converted 1.25 GHz CMOS clock; q0..q7 change after its rising edge |
 | vcc, vdd, vss | supply | 3.3 V, 1.2 V, ground |
@@ -154,19 +155,24 @@ trimmed into the upper sub-eye and the lower one into the lower sub-eye.
 The input buffer ends in a two-section rppd and cap_cmim low-pass, 1.95 GHz at
 -3 dB at typical, because the aggressor's far-end crosstalk rises above the
 through path past 13 GHz while the duobinary target needs little above
-5 GHz. The bench transmitter's taps are fixed at (0.03, 0.61, -0.36). They
-were fitted once by `tools/fit_taps.py`, behind the transistor front end's AC
-response at the fast corner, where its band is widest, for the widest
-worst-case sub-eye with the aggressor, and they serve every corner.
+5 GHz. Each section carries a five-bit cap_cmim bank, and after reset the
+logic sets its code by a successive-approximation search on an RC replica
+of the ladder (`filter_replica`), so the band stays within a few percent of
+typical at every corner (datasheet, section 5). The bench transmitter's taps
+are fixed at (0.03, 0.61, -0.36). They were fitted once by
+`tools/fit_taps.py`, behind the transistor front end's AC response at the
+fast corner on the untrimmed ladder (code 14), for the widest worst-case
+sub-eye with the aggressor, and they serve every corner.
 
 The lane bench takes its codes and clock phase from the model and the logic
-(`benches/link.py`). Short block runs at the corner being judged give the
-model's figures, the deserialiser's latency among them, and the logic trains
-both codes on that model in Icarus, with the aggressor at the shift,
-polarity and phase that the lane run sends, as a lane in the field trains
-with its neighbour running. The transistors then run on exactly those codes,
-and the lane prints the trained codes beside the codes read back from its
-code pins. The channel run sends two PRBS7 periods ahead of the lane's bits
+(`benches/link.py`). The logic first trims the ladder on the replica's
+decisions, measured on transistors at the corner, and short block runs at
+that code give the model's figures, the deserialiser's latency among them.
+The logic then trains both threshold codes on that model in Icarus, with
+the aggressor at the shift, polarity and phase that the lane run sends, as a
+lane in the field trains with its neighbour running. The transistors then
+run on exactly those codes and that ladder code, and the lane prints the
+trained codes beside the codes read back from its code pins. The channel run sends two PRBS7 periods ahead of the lane's bits
 into the pads' measured load, so the lane sees the channel's tail in its
 steady state, and the pads start balanced, so every HBT starts near the
 temperature of the stream's mean. The clock source's phase comes from the
@@ -194,6 +200,9 @@ sequence are described in section 3 of the datasheet (`doc/datasheet.rst`).
 | clk, rst_n | in | word clock, reset asserted low and released on the clock |
 | d[31:0] | in | 32 streams at 312.5 Mb/s; d[i] carries word positions r(i) and r(i) + 32, r the five-bit reversal |
 | monitor_upper, monitor_lower | in | each comparator's held half-rate decision, sampled once a word |
+| filter_high | in | the ladder replica's comparator, 1 while its RC is short |
+| filter_run | out | charges the ladder replica during a trim trial |
+| filter_code[4:0] | out | ladder bank code, to the input buffer and the replica |
 | code_upper[7:0], code_lower[7:0] | out | threshold codes, sign in bit 7 and magnitude in bits 6:0 |
 | word[63:0] | out | decoded word, bit 0 the earliest |
 | done, fail | out | training ended well, or reached a rail or a time-out |
