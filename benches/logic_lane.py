@@ -70,8 +70,9 @@ class Replica:
     decision at the code in use, and one with filter_run low for a whole word
     gives 0. A strobe earlier in the charge gives 0 and a later one 1, as an
     RC still charging would, so a logic that reads the wrong strobe ends on
-    the wrong code. The bench calls strobe a little after each edge, which is
-    when the comparator's output changes.
+    the wrong code. filter_run must stay high through the edge that reads the
+    decision, one word more. The bench calls strobe a little after each edge,
+    which is when the comparator's output changes.
     """
 
     def __init__(self, decisions, charge_words, discharge_words, stuck=None):
@@ -110,7 +111,7 @@ class Replica:
                 self.misses.append(f"word {word}: charge after {self.low} low words")
             if self.output:
                 self.misses.append(f"word {word}: charge with the comparator still high")
-        if self.run and not run and self.high != self.charge_words:
+        if self.run and not run and self.high != self.charge_words + 1:
             self.misses.append(f"word {word}: filter_run high for {self.high} words")
         if self.code is not None and code != self.code and (run or self.run):
             self.misses.append(f"word {word}: code {self.code} to {code} with filter_run high")

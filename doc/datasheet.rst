@@ -310,13 +310,14 @@ Training starts at reset release or on a write of ``start`` with the trim
 of the input buffer's ladder bank, because the sub-eyes follow the band it
 sets. The bank code ``filter_code[4:0]`` is found by successive
 approximation, MSB first from code 16, on an RC replica of the ladder that
-carries a copy of the bank. Each trial raises ``filter_run`` for exactly
-``FILTER_CHARGE_WORDS`` words and reads ``filter_high`` on the next edge,
-where it holds the comparator's decision from the strobe at which
-``filter_run`` fell. A decision of 1 (replica above its threshold, so the RC
-is short) keeps the bit. The code changes only while ``filter_run`` is low,
-and the next charge waits at least ``FILTER_DISCHARGE_WORDS`` words and for
-``filter_high`` to read 0. On a monotonic table of decisions the search ends
+carries a copy of the bank. Each trial raises ``filter_run`` and reads
+``filter_high`` ``FILTER_CHARGE_WORDS`` + 1 edges later, where it holds the
+comparator's decision from the strobe ``FILTER_CHARGE_WORDS`` words after
+the rise. ``filter_run`` stays high through that reading edge, so the replica
+is never discharged while its comparator resolves. A decision of 1 (replica
+above its threshold, so the RC is short) keeps the bit. The code moves one
+word after ``filter_run`` falls, and the next charge waits at least
+``FILTER_DISCHARGE_WORDS`` words and for ``filter_high`` to read 0. On a monotonic table of decisions the search ends
 on the largest code decided 1. A result of 0 or 31 sets the filter rail
 flag, and training goes on, because the lane can still work with its band
 off target. A trim that lasts ``FILTER_TIMEOUT`` words stops with the filter
@@ -394,7 +395,7 @@ The parameters of ``homshift_logic`` are listed below.
      - words allowed for each threshold's centring
    * - FILTER_CHARGE_WORDS
      - 2
-     - words ``filter_run`` is high in a trial
+     - words of charge to the strobe that decides a trial
    * - FILTER_DISCHARGE_WORDS
      - 2
      - least words ``filter_run`` is low between trials
@@ -478,9 +479,9 @@ windows when the scan starts inside it.
    * - Phase
      - Words
      - Time
-   * - Filter trim, 5 trials of 4 words and 2 words to start and end
-     - 22
-     - 0.14 us
+   * - Filter trim, 5 trials of 5 words and 1 word to start
+     - 26
+     - 0.17 us
    * - Bracketing, 16 steps of 263 words
      - 4208
      - 26.9 us
@@ -491,10 +492,10 @@ windows when the scan starts inside it.
      - 3337
      - 21.4 us
    * - Training with two 45-code sub-eyes
-     - 10904
+     - 10908
      - 69.8 us
    * - Training whose scans cover all 255 codes of each threshold
-     - 40440
+     - 40444
      - 258.8 us
    * - Filter time-out
      - 256

@@ -25,7 +25,7 @@ SOURCE      = 300              # ohm behind each logic source
 FIRST_EDGE  = 2e-9             # first rising edge of the word clock
 LEAD_WORDS  = 2                # discharged words ahead of the first charge
 CLEAN       = 0.2              # share of vdd from a rail that still reads as a level
-TIME_STEP   = 20e-12           # largest time step of the decision run
+TIME_STEP   = 100e-12          # largest time step; 20 ps moved the ramp at the strobes by 0.04 mV
 LOAD_NMOS   = "0.5u"           # logic input on high
 LOAD_PMOS   = "1u"
 REPLICA     = "xrep"
@@ -66,7 +66,8 @@ def edge(index):
 
 
 def charge_edge(code_index):
-    return LEAD_WORDS + code_index * (CHARGE_WORDS + DISCHARGE_WORDS)
+    """Edge that starts a code's charge: run stays high through the read, one word more."""
+    return LEAD_WORDS + code_index * (CHARGE_WORDS + 1 + DISCHARGE_WORDS)
 
 
 def schedule():
@@ -82,7 +83,7 @@ def schedule():
         rows.append({
             "code": index,
             "rise": edge(start) + LOGIC_DELAY,
-            "fall": edge(start + CHARGE_WORDS) + LOGIC_DELAY,
+            "fall": edge(start + CHARGE_WORDS + 1) + LOGIC_DELAY,
             "read": edge(start + CHARGE_WORDS + 1),
             "discharged": edge(start - 1),
             "low_before": edge(start),

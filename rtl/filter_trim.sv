@@ -29,13 +29,15 @@ module filter_trim #(
     output logic       timeout
 );
 
-    // The decision edge is the first low word, so the comparator output read
-    // at the earliest next rise comes from a strobe with the replica already
-    // low for a whole word, whatever DISCHARGE_WORDS is.
+    // filter_run stays high through the edge that reads the decision, so the
+    // replica is never discharged while the comparator resolves. The strobe
+    // of that edge sees one word more of charge, so the next charge waits at
+    // least two low words, and the read before it comes from a strobe with
+    // the replica low for a whole word, whatever DISCHARGE_WORDS is.
     localparam int LOW_WORDS = DISCHARGE_WORDS > 2 ? DISCHARGE_WORDS : 2;
     localparam int HELD_MAX  = (LOW_WORDS > CHARGE_WORDS ? LOW_WORDS : CHARGE_WORDS) + 1;
 
-    typedef enum logic [2:0] {IDLE, LOAD, DISCHARGE, CHARGE, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, LOAD, DISCHARGE, CHARGE, DECIDE, NEXT} state_t;
 
     state_t      state;
     logic [4:0]  search;
@@ -43,6 +45,7 @@ module filter_trim #(
     logic [7:0]  held;
     logic [15:0] phase_words;
     logic        run_next;
+    logic        decided;
     logic [4:0]  kept;
 
     assign filter_code = manual ? manual_code : search;
@@ -60,18 +63,18 @@ module filter_trim #(
     // Successive approximation, MSB first
     // -----------------------------------------------------------------------
 
-    assign kept = filter_high ? search : search & ~trial_bit;
+    assign kept = decided ? search : search & ~trial_bit;
 
     always_comb begin
         run_next = filter_run;
-        if (start || state == IDLE || state == LOAD || state == DECIDE)
+        if (start || state == IDLE || state == LOAD || state == DECIDE || state == NEXT)
             run_next = 1'b0;
         else if (manual || phase_words == 16'(TIMEOUT))
             run_next = 1'b0;
         else if (state == DISCHARGE)
             run_next = held >= 8'(LOW_WORDS) && !filter_high;
         else if (state == CHARGE)
-            run_next = held != 8'(CHARGE_WORDS);
+            run_next = 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -85,6 +88,7 @@ module filter_trim #(
             failed      <= 1'b0;
             rail        <= 1'b0;
             timeout     <= 1'b0;
+            decided     <= 1'b0;
         end else begin
             filter_run <= run_next;
             ended      <= 1'b0;
@@ -124,10 +128,16 @@ module filter_trim #(
                         if (run_next) state <= CHARGE;
 
                     CHARGE:
-                        if (!run_next) state <= DECIDE;
+                        if (held == 8'(CHARGE_WORDS)) state <= DECIDE;
 
                     // holds the strobe taken CHARGE_WORDS after the rise
-                    DECIDE:
+                    DECIDE: begin
+                        decided <= filter_high;
+                        state   <= NEXT;
+                    end
+
+                    // the code moves a word after filter_run fell
+                    NEXT:
                         if (trial_bit == 5'b00001) begin
                             search <= kept;
                             rail   <= kept == 5'd0 || kept == 5'd31;

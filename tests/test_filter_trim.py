@@ -103,10 +103,12 @@ def test_schedule_follows_the_word_clock():
     rows = trim.schedule()
     assert len(rows) == trim.CODES
     first, second = rows[0], rows[1]
-    assert first["fall"] - first["rise"] == pytest.approx(trim.CHARGE_WORDS * trim.WORD_PERIOD)
-    assert first["read"] - first["fall"] == pytest.approx(trim.WORD_PERIOD - trim.LOGIC_DELAY)
+    # run stays high through the edge that reads the decision
+    assert first["fall"] - first["rise"] == pytest.approx(
+        (trim.CHARGE_WORDS + 1) * trim.WORD_PERIOD)
+    assert first["fall"] - first["read"] == pytest.approx(trim.LOGIC_DELAY)
     assert second["rise"] - first["rise"] == pytest.approx(
-        (trim.CHARGE_WORDS + trim.DISCHARGE_WORDS) * trim.WORD_PERIOD)
+        (trim.CHARGE_WORDS + 1 + trim.DISCHARGE_WORDS) * trim.WORD_PERIOD)
     assert first["fall"] < second["code_change"] < second["rise"]
 
 

@@ -189,37 +189,46 @@ def replica_outputs(levels, decisions=SHORT_TO_14, stuck=None):
     return outputs, replica
 
 
-# two trials by the contract: rise, two words high, decide, code change while low
-TWO_TRIALS = [(0, 16), (0, 16), (1, 16), (1, 16), (0, 16), (0, 8), (1, 8), (1, 8), (0, 8), (0, 12)]
+# two trials by the contract: rise, high through the edge that reads the
+# decision, code change a word after the fall
+TWO_TRIALS = [(0, 16), (0, 16), (1, 16), (1, 16), (1, 16), (0, 16), (0, 8), (1, 8), (1, 8), (1, 8),
+              (0, 8), (0, 12)]
 
 
 def test_replica_decides_at_the_strobe_two_words_after_the_rise():
     outputs, replica = replica_outputs(TWO_TRIALS)
-    assert outputs == [0, 0, 0, 0, 0, 0, 0, 0, 1, 0]
-    assert replica.trials == [[4, 16, 0], [8, 8, 1]]
+    assert outputs == [0, 0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0]
+    assert replica.trials == [[4, 16, 0], [9, 8, 1]]
     assert replica.misses == []
 
 
 def test_replica_reads_an_early_or_late_strobe_as_the_wrong_decision():
-    long_charge = [(0, 8), (0, 8), (1, 8), (1, 8), (1, 8), (0, 8)]
+    long_charge = [(0, 8), (0, 8), (1, 8), (1, 8), (1, 8), (1, 8), (0, 8)]
     outputs, replica = replica_outputs(long_charge, decisions=[0] * 32)
-    assert outputs == [0, 0, 0, 0, 0, 1]
-    assert replica.misses == ["word 5: filter_run high for 3 words"]
+    assert outputs == [0, 0, 0, 0, 0, 1, 1]
+    assert replica.misses == ["word 6: filter_run high for 4 words"]
     short_charge = [(0, 8), (0, 8), (1, 8), (0, 8), (0, 8)]
     outputs, replica = replica_outputs(short_charge, decisions=[1] * 32)
     assert outputs == [0, 0, 0, 0, 0]
     assert replica.misses == ["word 3: filter_run high for 1 words"]
+    # the fall on the reading edge, as the contract had it before
+    early_fall = [(0, 8), (0, 8), (1, 8), (1, 8), (0, 8), (0, 8)]
+    outputs, replica = replica_outputs(early_fall, decisions=[1] * 32)
+    assert outputs == [0, 0, 0, 0, 1, 0]
+    assert replica.misses == ["word 4: filter_run high for 2 words"]
 
 
 def test_replica_flags_a_breach_of_the_contract():
-    _, replica = replica_outputs([(0, 16), (0, 16), (1, 16), (1, 16), (0, 16), (1, 16)])
-    assert replica.misses == ["word 5: charge after 1 low words"]
+    # the strobe on the reading edge saw three words of charge, so it still reads 1
+    _, replica = replica_outputs([(0, 16), (0, 16), (1, 16), (1, 16), (1, 16), (0, 16), (1, 16)])
+    assert replica.misses == ["word 6: charge after 1 low words",
+                              "word 6: charge with the comparator still high"]
     _, replica = replica_outputs([(0, 16), (0, 16), (1, 16), (1, 8)])
     assert replica.misses == ["word 3: code 16 to 8 with filter_run high"]
     # a rise on the edge that reads the decision of 1
-    _, replica = replica_outputs([(0, 8), (0, 8), (1, 8), (1, 8), (0, 8), (1, 8)])
-    assert replica.misses == ["word 5: charge after 1 low words",
-                              "word 5: charge with the comparator still high"]
+    _, replica = replica_outputs([(0, 8), (0, 8), (1, 8), (1, 8), (1, 8), (0, 8), (1, 8)])
+    assert replica.misses == ["word 6: charge after 1 low words",
+                              "word 6: charge with the comparator still high"]
 
 
 def test_stuck_replica_holds_its_level():
@@ -242,14 +251,14 @@ def trimmed(decisions=SHORT_TO_14, code=None, trials=None, pin=None, rail=None, 
     return {"status": {"timeout_filter": register["timeout"]},
             "filter": {"table": list(decisions), "register": register, "misses": [],
                        "pin": code if pin is None else pin,
-                       "trials": [[7 + 4 * index, trial, decision]
+                       "trials": [[7 + 5 * index, trial, decision]
                                   for index, (trial, decision) in enumerate(trials)]}}
 
 
 def test_filter_code_of_a_job_known_answer():
     assert logic.filter_misses(trimmed()) == []
     assert logic.filter_misses(trimmed([0] * 32)) == []
-    assert logic.trim_end(trimmed()) == 24
+    assert logic.trim_end(trimmed()) == 28
     assert logic.filter_misses(trimmed(code=15)) == ["filter code 15, not the search's 14"]
     assert logic.filter_misses(trimmed(pin=15)) == \
         ["filter_code pins 15 differ from the register's 14"]
