@@ -16,6 +16,7 @@ from homshift.spice import BenchError  # noqa: E402
 
 CODES       = [0, 127, -127]
 SWING       = 0.5            # largest differential input, volts
+STEP        = 1e-3           # sweep step, volts
 IN_BELOW    = 0.3            # input common mode below vcc, the buffer's output
 LOAD        = "40f"          # limiting_amp input estimate per side
 RAMP        = 1e-6           # power-up of the supplies and input common mode
@@ -24,14 +25,14 @@ STEP_TIME   = 10e-9          # largest time step of the power-up run
 
 DECK = """\
 {head}
-Vcc    vcc  0 dc {{vcc}} pwl(0 0 {ramp} {{vcc}})
-Vdd    vdd  0 dc {{vdd}} pwl(0 0 {ramp} {{vdd}})
-Vref   vref 0 dc {{vcc}} pwl(0 0 {ramp} {{vcc}})
+Vcc    vcc  0 dc {{vcc}}{ramp_vcc}
+Vdd    vdd  0 dc {{vdd}}{ramp_vdd}
+Vref   vref 0 dc {{vcc}}{ramp_vcc}
 Iref   vref iref 50u
 {bias}
 
 * differential drive at the buffer's output common mode
-Vcm    incm 0 dc {incm} pwl(0 0 {ramp} {incm})
+Vcm    incm 0 dc {incm}{ramp_incm}
 Vd     vd 0 dc 0
 Ep     inp incm vd 0 0.5
 En     inn incm vd 0 -0.5
@@ -54,12 +55,44 @@ def raw_name(code, sign):
     return f"stress_{code + 127:03d}_{'up' if sign > 0 else 'down'}.raw"
 
 
-def deck(env, runs, nodesets="", save=""):
+def deck(env, runs, nodesets="", save="", ramp=False):
+    """The stage deck; with ramp, the supplies and input common mode rise from zero.
+
+    Only the power-up run ramps. When a sweep point fails, ngspice's last
+    fallback is a transient from time zero, which took a ramped deck's
+    sources at their zero start and returned the unpowered circuit as a
+    converged point.
+    """
+    incm = env["vcc"] - IN_BELOW
+    rise = (lambda level: f" pwl(0 0 {RAMP:.3g} {level})") if ramp else (lambda level: "")
     return DECK.format(head=spice.deck_head("threshold stage at full input", env),
-                       bias=threshold.bias_call(), incm=env["vcc"] - IN_BELOW, ramp=f"{RAMP:.3g}",
+                       bias=threshold.bias_call(), incm=incm, ramp_vcc=rise("{vcc}"),
+                       ramp_vdd=rise("{vdd}"), ramp_incm=rise(incm),
                        stage=threshold.stage_call("inp", "inn", "outp", "outn"),
                        sources=threshold.code_sources(), load=LOAD, nodesets=nodesets, save=save,
                        runs="\n".join(runs))
+
+
+def powered(vectors, vcc, tolerance=1e-3):
+    """Stops the bench unless every sweep point holds vcc and the swept input difference."""
+    for name in ("v(vcc)", "v(inp)", "v(inn)"):
+        if name not in vectors:
+            raise BenchError(f"the sweep lacks {name}")
+    sweep = vectors.get("v(v-sweep)", vectors.get("v-sweep"))
+    if sweep is None:
+        raise BenchError("the sweep lacks its sweep vector")
+    supply = np.real(np.asarray(vectors["v(vcc)"]))
+    difference = np.real(np.asarray(vectors["v(inp)"]) - np.asarray(vectors["v(inn)"]))
+    sweep = np.real(np.asarray(sweep))
+    if not supply.size or supply.size != sweep.size or difference.size != sweep.size:
+        raise BenchError("the sweep's vectors are empty or of unequal length")
+    off = (np.abs(supply - vcc) > tolerance) | (np.abs(difference - sweep) > tolerance)
+    wrong = np.nonzero(off)[0]
+    if wrong.size:
+        at = wrong[0]
+        raise BenchError(f"{wrong.size} sweep points are off their supply or input, the first at "
+                         f"{sweep[at]:+.4f} V with vcc {supply[at]:.4f} V and an input of "
+                         f"{difference[at]:+.4f} V")
 
 
 def power_up(env, folder):
@@ -73,7 +106,7 @@ def power_up(env, folder):
     runs = [f"tran {STEP_TIME:.3g} {SETTLE:.3g} 0 {STEP_TIME:.3g} uic",
             f"write {folder / 'stress_power_up.raw'} all"]
     try:
-        spice.run(deck(env, runs), folder, "stress_power_up")
+        spice.run(deck(env, runs, ramp=True), folder, "stress_power_up")
     except spice.BenchError as error:
         print(f"power-up run failed, sweeps start cold: {str(error).splitlines()[0]}")
         return ""
@@ -117,12 +150,15 @@ def main():
     currents = {device: collector_vector(device) for device, *_ in devices}
     save = "save all " + " ".join(name for name, _ in currents.values())
 
-    # each sweep starts at zero input, where the operating point converges
+    # Each sweep starts at zero input, where the operating point converges.
+    # At ff, -40 C, high supplies and wcs passives a 10 mV step lost the
+    # second point, and the fallback from junction guesses failed, while
+    # 1 mV steps converge throughout.
     runs = []
     for code in CODES:
         runs += threshold.code_alters(code, env["vdd"])
         for sign in (1, -1):
-            runs.append(f"dc vd 0 {sign * SWING} {sign * 0.01}")
+            runs.append(f"dc vd 0 {sign * SWING} {sign * STEP}")
             runs.append(f"write {folder / raw_name(code, sign)}")
             runs.append("destroy all")
     spice.run(deck(env, runs, power_up(env, folder), save), folder, "stress")
@@ -132,6 +168,7 @@ def main():
         for sign in (1, -1):
             vectors = spice.read_named(folder / raw_name(code, sign),
                                        [written for _, written in currents.values()])
+            powered(vectors, env["vcc"])
             for device, (vce, vcb) in headroom.headroom(vectors, devices).items():
                 worst_vce[device] = max(vce, worst_vce.get(device, -np.inf))
                 worst_vcb[device] = max(vcb, worst_vcb.get(device, -np.inf))

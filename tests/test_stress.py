@@ -56,3 +56,40 @@ def test_per_unit_missing_data_fails():
 def test_collector_vector_name():
     assert stress.collector_vector("xqip") == ("@q.xstage.xqip.qnpn13g2[ic]",
                                                "i(@q.xstage.xqip.qnpn13g2[ic])")
+
+
+# sweep points held at their supply and input
+
+def sweep(vcc, drives, sign=1.0):
+    drives = np.asarray(drives, dtype=float)
+    return {"v-sweep": drives, "v(vcc)": np.full(drives.size, vcc),
+            "v(inp)": 3.0 + sign * drives / 2, "v(inn)": 3.0 - sign * drives / 2}
+
+
+def test_powered_sweep_passes():
+    stress.powered(sweep(3.465, [0.0, -0.001, -0.002]), 3.465)
+
+
+def test_unpowered_or_swapped_point_fails():
+    # one point of the unpowered circuit that a transient fallback returned
+    lost = sweep(3.465, [0.0, -0.001, -0.002])
+    lost["v(vcc)"][1] = 0.0
+    with pytest.raises(BenchError, match="1 sweep points"):
+        stress.powered(lost, 3.465)
+    # the input applied with its sign swapped
+    with pytest.raises(BenchError):
+        stress.powered(sweep(3.465, [0.0, 0.01, 0.02], sign=-1.0), 3.465)
+
+
+def test_sweep_missing_or_garbled_fails():
+    missing = sweep(3.3, [0.0, 0.001])
+    del missing["v(inn)"]
+    with pytest.raises(BenchError, match="v\\(inn\\)"):
+        stress.powered(missing, 3.3)
+    short = sweep(3.3, [0.0, 0.001])
+    short["v(vcc)"] = short["v(vcc)"][:1]
+    with pytest.raises(BenchError):
+        stress.powered(short, 3.3)
+    with pytest.raises(BenchError):
+        stress.powered({key: value for key, value in sweep(3.3, [0.0]).items()
+                        if key != "v-sweep"}, 3.3)
