@@ -600,3 +600,29 @@ which gave 1.201 and 1.196 V of largest VCE at hot_fast and slow_bcs.
 slow_bcs fails its operating point on singular matrices in the lane's HBTs.
 A 1 Tohm shunt on every node cleared fast_wcs but moved the cold figure by
 8 mV, so it was not kept.
+
+**Crossed corners, the stress sweep.** At fast_wcs the 10 mV DC sweep lost
+its 20 mV point although each point alone converges, and ngspice's last
+fallback, a transient from time zero, took the ramped supplies at zero and
+returned the unpowered circuit as converged. The sweeps now step 1 mV from
+supplies that do not ramp, and a point off vcc or off its input stops the
+bench. fast_wcs gives 1.347 V, slow and cold 1.176 and 1.329 V as before.
+
+**Crossed corners, the lane.** On the cells before the ladder trim the lane
+at slow_bcs converged by true gmin stepping after dynamic gmin stepping met
+singular matrices in the dividers and demultiplexers, and at all three
+crossings it decoded 136 bits without error (``signoff sim``, private
+configuration, schematic, seed 1). On the untrimmed ladder the model's
+width at fast_wcs was 0.2445 UI against 0.25 UI, with the front end 0.3 dB
+lower at 2.5 GHz and 0.6 dB lower at 5 GHz than at cold.
+
+**Crossed corners with the ladder trim.** The trim set codes 19, 19 and 10
+and bands of 1.956, 1.950 and 1.933 GHz at hot_fast, slow_bcs and fast_wcs
+(filter bench), and the model's width became 0.2822 UI at slow_bcs and
+0.2845 UI at fast_wcs (model bench, ``signoff sim``, private configuration,
+schematic, seed 1).
+
+**Converter pair near its VCE rating at fast_wcs.** Every converter pair
+peaked at 1.397 to 1.3997 V on data edges (1.371 V at fast), with the off
+collector one ff hv PMOS diode drop below vcc and the wcs rppd shift lowering
+the emitters. The row is met and the cell is not changed.

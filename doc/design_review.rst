@@ -295,13 +295,14 @@ each case with the test or run that covers it.
        trimmed pole of the plan was not built.
      - blocks subeye_width and subeye_height at slow
      - The threshold stage's droop first (case 21). With the flat stage the
-       model's slow width is 0.260 UI (model bench, CI run of db7006b),
-       over the 0.25 UI row but under the
-       0.28 UI that leaves room for the extraction, so a cap_cmim bank on
-       the ladder whose code is set after reset is still needed. It is not
-       built yet and stands in the pending list.
-     - The model bench's ``subeye_width_ui`` at every corner, with the
-       decision on a trim recorded in the design notes (section 7).
+       model's slow width was 0.260 UI (model bench, CI run of db7006b),
+       under the 0.28 UI that leaves room for the extraction, so both
+       ladder sections got a five-bit cap_cmim bank whose code the logic
+       sets after reset from an RC replica timed on the word clock
+       (datasheet, section 5).
+     - The filter bench's band at the trimmed code (own row, within 5 % of
+       typical at every corner) and the model bench's ``subeye_width_ui``
+       at every corner.
    * - 20
      - The gain from the pads to the limiting-amplifier input is 1.78 at
        slow, where the pad sub-eye is 14.0 mV, so 40 mV needs 2.86. The
