@@ -320,14 +320,10 @@ the passives (0.75 of typical at slow). With the flat stage the model bench
 gave 0.334, 0.311, 0.305 and 0.295 UI (typical, slow, fast, cold), but once
 the model kept the pulse ahead of the cursor (section 10) it gave 0.294,
 0.261, 0.265 and 0.255 UI (``signoff sim``, schematic), under the 0.28 UI
-at slow that leaves room for the extraction. The ladder's trim is not built.
-
-**Ladder trim.** Both ladder sections now carry a five-bit cap_cmim bank, and
-the logic sets its code after reset from an rppd, rsil and cap_cmim replica
-timed on the word clock (datasheet, section 5). The filter bench gave 1.950,
-1.927, 1.963 and 1.974 GHz at codes 14, 5, 25 and 9 (typical, slow, fast,
-cold), and the model bench 0.300 UI at slow and 0.294 UI at cold
-(``signoff sim``, schematic).
+at slow that leaves room for the extraction. Both sections now carry a
+five-bit cap_cmim bank whose code the logic sets after reset from an RC
+replica (datasheet, section 5), which gave 0.300, 0.285 and 0.294 UI at
+slow, fast and cold (model bench, ``signoff sim``, schematic).
 
 **Bank switch across the pair floated.** A switch between the two sides of
 a unit had no DC path when on, so its nodes drifted to 0.32 V at cold on
@@ -612,15 +608,15 @@ bench. fast_wcs gives 1.347 V, slow and cold 1.176 and 1.329 V as before.
 at slow_bcs converged by true gmin stepping after dynamic gmin stepping met
 singular matrices in the dividers and demultiplexers, and at all three
 crossings it decoded 136 bits without error (``signoff sim``, private
-configuration, schematic, seed 1). On the untrimmed ladder the model's
-width at fast_wcs was 0.2445 UI against 0.25 UI, with the front end 0.3 dB
-lower at 2.5 GHz and 0.6 dB lower at 5 GHz than at cold.
+configuration, schematic, seed 1).
 
-**Crossed corners with the ladder trim.** The trim set codes 19, 19 and 10
-and bands of 1.956, 1.950 and 1.933 GHz at hot_fast, slow_bcs and fast_wcs
-(filter bench), and the model's width became 0.2822 UI at slow_bcs and
-0.2845 UI at fast_wcs (model bench, ``signoff sim``, private configuration,
-schematic, seed 1).
+**Width at fast_wcs.** On the untrimmed ladder the model gave 0.2445 UI
+against 0.25 UI at fast_wcs, with the front end 0.3 dB lower at 2.5 GHz and
+0.6 dB lower at 5 GHz than at cold. The ladder's trim set code 10 and
+1.933 GHz there and gave 0.2845 UI, with 0.2822 and 0.2923 UI at slow_bcs
+and hot_fast. The lane at fast_wcs then decoded 136 bits without error with
+a 90.5 mV sub-eye (filter, model and lane benches, ``signoff sim``, private
+configuration, schematic, seed 1).
 
 **Converter pair near its VCE rating at fast_wcs.** Every converter pair
 peaked at 1.397 to 1.3997 V on data edges (1.371 V at fast), with the off
