@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup stress step_vs_iref bathtub training clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -69,7 +69,7 @@ lane model: setup
 codestep stress:
 	signoff sim signoff/homshift.toml $@ --corner slow,cold
 
-startup:
+startup filter:
 	signoff sim signoff/homshift.toml $@ --corner typical,slow,fast,cold
 
 channel-bench:

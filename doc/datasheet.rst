@@ -20,8 +20,8 @@ bypasses. A 7-bit current DAC with a sign switch steers the split. The DC
 drop across the resistor follows the code, while the follower's current, and
 with it the stage's bandwidth, stays the same at every code.
 
-Every measured figure names its run. "CI run of db7006b" (or of 96d36f8,
-an earlier version) means the ``signoff run`` of that commit on the
+Every measured figure names its run. "CI run of 154df9d" (or of db7006b
+or 96d36f8, earlier versions) means the ``signoff run`` of that commit on the
 schematic (transistor blocks with estimated wire loads, seed 1). Nothing is drawn or extracted yet, so no
 figure here comes from an extracted layout. Sizes and design values are
 taken from the netlists and are not measurements.
@@ -233,8 +233,9 @@ the ``tstage`` bench, CI run of db7006b, schematic).
    * - Gain, stage input to output, by design
      - 1.45, 2 x 133 / (120 + 2 (17 + 14))
 
-The figures below come from the CI run of db7006b (schematic, seed 1). The
-threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
+The figures below come from the CI run of 154df9d (schematic, seed 1), with
+the input buffer's ladder at the code that its trim finds at each corner.
+The threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
 drives the stage from the input buffer, over all 255 codes at slow and over
 codes 0, +-64 and +-127 at fast, and gives the least -3 dB bandwidth, its
 spread, the largest departure of the gain from its 100 MHz value over 0.1
@@ -273,14 +274,14 @@ half a step, and the stress bench puts +-500 mV on the input at codes 0 and
      - threshold
    * - -3 dB bandwidth, least over all codes / spread
      -
-     - 23.72 GHz / 0.93 %
+     - 23.41 GHz / 2.22 %
      -
      -
      - tstage
    * - Flatness / spread between codes, 0.1 to 5 GHz
      -
-     - 1.303 / 0.105 dB
-     - 0.477 / 0.103 dB
+     - 1.303 / 0.108 dB
+     - 0.477 / 0.094 dB
      -
      - tstage
    * - Settling after a code change
@@ -507,10 +508,10 @@ windows when the scan starts inside it.
      - 32768
      - 209.7 us
 
-In the CI run of db7006b the model bench trained the RTL on the model built
-from each corner's schematic block runs. Training took 52.4, 51.5, 51.0 and
-48.3 us from reset release to ``done`` at typical, slow, fast and cold, and
-the mark densities after training were 24.34 to 24.41 % (upper) and 74.71 to
+In the CI run of 154df9d the model bench trained the RTL on the model built
+from each corner's schematic block runs. Training took 52.5, 59.7, 45.4 and
+50.8 us from reset release to ``done`` at typical, slow, fast and cold, and
+the mark densities after training were 24.29 to 24.41 % (upper) and 74.73 to
 74.83 % (lower).
 
 The logic bench runs the RTL in Icarus under cocotb against the link model
@@ -698,9 +699,8 @@ The cell's ports are listed below.
      - supply
      - 1.2 V and ground
 
-The trimmed codes and bands are given below, from the filter bench
-(``signoff sim`` of each corner on the schematic, before the merge into the
-lane). The bench steps the replica through all 32 codes on transistors, runs
+The trimmed codes and bands are given below, from the filter bench in the
+CI run of 154df9d (schematic). The bench steps the replica through all 32 codes on transistors, runs
 the logic's trim on its decisions and measures the band from the pads to the
 buffer's output with both threshold stages on it.
 

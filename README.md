@@ -36,7 +36,7 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of db7006b (seed 1), on the transistor blocks with estimated wire loads (the
+of 154df9d (seed 1), on the transistor blocks with estimated wire loads (the
 schematic), except where the bench column says model. Nothing is drawn or
 extracted yet, so the rows that the specification judges on the extracted
 threshold stage are met on the schematic only. The lane's bit counts are
@@ -50,27 +50,28 @@ run.
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB |  |  |  | `channel` (model) | met |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB |  |  |  | `channel` (model) | met |
 | Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` | met on the schematic |
-| Codes trained on the model at the lane's aggressor, and used (upper, lower) | equal | 27, -28 (used 27, -28) | 32, -33 (used 32, -33) | 23, -22 (used 23, -22) | 25, -26 (used 25, -26) | `lane` (model and logic) | equal at every corner |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 114.0 mV | 99.7 mV | 100.8 mV | 79.6 mV | `lane` | met on the schematic; extraction pending |
-| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 122.3, 120.8 mV | 104.9, 105.7 mV | 107.0, 104.0 mV | 84.4, 84.5 mV | `lane` (model) |  |
-| Model against transistors, worst sub-eye height | 20 % or less | 7.05 % | 6.01 % | 6.14 % | 6.17 % | `lane` | met |
-| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0154, 0.0254 UI | 0.0146, 0.0346 UI | -0.0149, -0.0049 UI | -0.0086, 0.0114 UI | `lane` | met |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.268 V | 1.190 V | 1.371 V | 1.352 V | `lane` | met |
-| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.91 mA | 3.39 mA | 2.60 mA | `lane` | met |
+| Codes trained on the model at the lane's aggressor, and used (upper, lower, ladder) | equal | 27, -28, 14 (used 27, -28, 14) | 35, -36, 5 (used 35, -36, 5) | 21, -21, 25 (used 21, -21, 25) | 26, -27, 9 (used 26, -27, 9) | `lane` (model and logic) | equal at every corner |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 114.4 mV | 139.0 mV | 88.9 mV | 96.1 mV | `lane` | met on the schematic; extraction pending |
+| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 122.7, 121.1 mV | 149.0, 143.8 mV | 93.7, 93.4 mV | 103.4, 102.8 mV | `lane` (model) |  |
+| Model against transistors, worst sub-eye height | 20 % or less | 7.24 % | 7.23 % | 5.02 % | 6.99 % | `lane` | met |
+| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0152, 0.0252 UI | 0.0305, 0.0405 UI | -0.0154, 0.0046 UI | 0.0017, 0.0117 UI | `lane` | met |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.268 V | 1.193 V | 1.371 V | 1.352 V | `lane` | met |
+| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.93 mA | 3.40 mA | 2.59 mA | `lane` | met |
 | Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.09 pJ/bit | 25.33 pJ/bit | 59.49 pJ/bit | 39.83 pJ/bit | `lane` | met; stretch missed |
+| Ladder band after the trim, pads to buffer output (own row) | 1.8525 to 2.0475 GHz | 1.950 GHz (code 14) | 1.927 GHz (code 5) | 1.963 GHz (code 25) | 1.974 GHz (code 9) | `filter` (replica and logic) | met |
 | Deserialiser latency, decision to counter |  | 2.99 words | 3.08 words | 2.93 words | 3.06 words | `model` (transistor block runs) |  |
-| Sub-eye width at 1e-12 | 0.25 UI or more | 0.294 UI | 0.260 UI | 0.265 UI | 0.254 UI | `model` (estimate) | met |
-| Codes trained at the worst aggressor setting (upper, lower) |  | 28, -26 | 32, -31 | 22, -21 | 25, -24 | `model` (model and logic) |  |
-| Training time, reset release to done | 300 us or less | 52.4 us | 51.5 us | 51.0 us | 48.3 us | `model` (model and logic) | met |
-| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.39, 74.83 % | 24.41, 74.80 % | 24.34, 74.71 % | 24.37, 74.80 % | `model` (model and logic) | met |
-| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.14 | -0.00 | -7.30 | -0.00 | `model` (estimate) | missed (stretch) |
+| Sub-eye width at 1e-12 | 0.25 UI or more | 0.294 UI | 0.300 UI | 0.285 UI | 0.294 UI | `model` (estimate) | met |
+| Codes trained at the worst aggressor setting (upper, lower) |  | 28, -27 | 36, -35 | 21, -20 | 26, -26 | `model` (model and logic) |  |
+| Training time, reset release to done | 300 us or less | 52.5 us | 59.7 us | 45.4 us | 50.8 us | `model` (model and logic) | met |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.29, 74.76 % | 24.37, 74.80 % | 24.41, 74.73 % | 24.39, 74.83 % | `model` (model and logic) | met |
+| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.12 | -0.00 | -0.27 | -0.07 | `model` (estimate) | missed (stretch) |
 | Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` | met |
 | Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` | met |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` | met |
 | Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` | met |
 | Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` | met |
-| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 23.7 GHz / 0.93 % |  |  | `tstage` | met on the schematic; extraction pending |
-| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.30 / 0.10 dB | 0.48 / 0.10 dB |  | `tstage` | met |
+| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 23.4 GHz / 2.22 % |  |  | `tstage` | met on the schematic; extraction pending |
+| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.30 / 0.11 dB | 0.48 / 0.09 dB |  | `tstage` | met |
 | Threshold settling after a code change (own row) | 6.4 ns or less |  | 4.75 ns |  | 3.53 ns | `codestep` | met |
 | V_ref after start-up, worst of the cell and its offset copies (own row) | 1 % or less | 8.6e-08 % | 1.3e-07 % | 2.1e-07 % | 9.5e-08 % | `startup` | met |
 | Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less |  | 1.176 V |  | 1.329 V | `stress` | met |
@@ -82,27 +83,27 @@ run.
 | Logic through the stock flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5 % |  |  |  |  | `flow` | pending, flow not built |
 
 At every corner the lane's eight outputs came in the order that the logic
-takes (section 3), and the lane ran on exactly the codes that the logic
-trained on the model at the lane run's own aggressor setting. The model's
-noise at the limiting-amplifier input was 0.69 to 0.85 mV rms and its
-jitter 0.106 to 0.141 ps rms, of which 0.1 ps is the stated jitter of the
-bench's clock source. The lane's power follows the `ib` line, which carries
-a fixed share of V_ref over rsil, so it is 0.65 of typical at slow and 1.5
-times typical at fast. The lane's own transient and operating point took 476
-to 676 CPU seconds a corner (2.4 to 3.4 a bit time) with every core busy.
-The whole CI run took 179.8 CPU minutes and 26 minutes on 8 cores, against
-the budget of 200. The two stretch rows are printed and gate nothing. Rows
-not met, and rows and parts not built yet, stand in `signoff/pending` with
-their reasons.
+takes (section 3), and the lane ran on exactly the threshold and ladder
+codes that the logic trained on the model at the lane run's own aggressor
+setting. The model's noise at the limiting-amplifier input was 0.69 to
+0.89 mV rms and its jitter 0.106 to 0.141 ps rms, of which 0.1 ps is the
+stated jitter of the bench's clock source. The lane's power follows the
+`ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
+typical at slow and 1.5 times typical at fast. The lane's own transient and
+operating point took 420 to 568 CPU seconds a corner (2.1 to 2.8 a bit
+time) with every core busy. The whole CI run took 164.0 CPU minutes and
+24 minutes on 8 cores, against the budget of 200. The two stretch rows are
+printed and gate nothing. Rows not met, and rows and parts not built yet,
+stand in `signoff/pending` with their reasons.
 
 `doc/channel_loss.png` shows the channel's loss and crosstalk.
 `doc/lane_eye.png` shows the eyes at the limiting-amplifier inputs of the
-lane at slow in the CI run of db7006b (`tools/plot_lane_eye.py`, run outside
+lane at slow in the CI run of 154df9d (`tools/plot_lane_eye.py`, run outside
 CI on that run's waveforms), and `doc/lane_eye_unfiltered.png` those of the
 first cut without the low-pass at typical (a `signoff sim` run of the first
 cut). `doc/model_bathtub.png` is the model's estimated error rate of both
 sub-eyes against the sampling instant at typical, from the block figures of
-the CI run of db7006b, with the aggressor at its worst setting and the noise
+the CI run of 154df9d, with the aggressor at its worst setting and the noise
 but not the jitter (`tools/plot_bathtub.py`, run outside CI), and
 `doc/training_trace.png` both codes while the logic trains on that model
 (seed 1, `tools/plot_training.py`, run outside CI).
