@@ -348,14 +348,19 @@ async def registers(lane, job):
     return result
 
 
-async def timeout(lane, job):
-    """Training with no lane behind d and a bracketing time-out shorter than bracketing."""
+async def without_lane(lane, job, check_order):
+    """Reset with no lane behind d and a fresh replica on the job's table."""
     lane.link = None
     lane.attach(job)
-    lane.check_order = True
-    lane.order_errors = lane.minus_zero = 0
-    result = {"name": job["name"]}
+    lane.check_order = check_order
     await lane.reset()
+
+
+async def timeout(lane, job):
+    """Training with no lane behind d and a bracketing time-out shorter than bracketing."""
+    lane.order_errors = lane.minus_zero = 0
+    await without_lane(lane, job, check_order=True)
+    result = {"name": job["name"]}
     result["bench_words"] = await lane.finish(job["limit"])
     result["status"] = status_flags(await lane.read(STATUS))
     result["filter"] = dict(lane.filter_result(), register=filter_register(await lane.read(FILTER)))
@@ -366,11 +371,8 @@ async def timeout(lane, job):
 
 async def filter_trim(lane, job):
     """The trim alone from reset release, with no lane behind d."""
-    lane.link = None
-    lane.attach(job)
-    lane.check_order = False
+    await without_lane(lane, job, check_order=False)
     result = {"name": job["name"]}
-    await lane.reset()
     result["words"] = await lane.trimmed(job["limit"])
     result["fail_pin"] = int(lane.fail)
     if result["words"] is None and lane.fail:
@@ -382,11 +384,8 @@ async def filter_trim(lane, job):
 
 async def filter_registers(lane, job):
     """Manual bank code through FILTER, and the search it skips."""
-    lane.link = None
-    lane.attach(job)
-    lane.check_order = False
+    await without_lane(lane, job, check_order=False)
     result = {"name": job["name"]}
-    await lane.reset()
     result["trim_words"] = await lane.trimmed(job["limit"])
     result["trimmed"] = filter_register(await lane.read(FILTER))
 

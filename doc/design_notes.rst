@@ -333,7 +333,9 @@ unit now switches its lower plate to vss, as the replica's unit does.
 **Replica comparator late at cold.** With its threshold at vdd / 2 and a 2u
 pair, the StrongARM latch had not resolved when run fell 0.3 ns after the
 strobe, and read codes 6 to 8 as 0 with the ramp above the threshold. The
-threshold is now 2 vdd / 3 and the pair and tail 4u.
+threshold is now 2 vdd / 3 and the pair and tail 4u, and the logic holds
+run high through the edge that reads the decision, so the discharge never
+races the latch.
 
 **Replica comparator skewed by its SR latch.** Driven directly, the held SR
 gates loaded one latch output about 2 fF more, and a ramp 10 to 13 mV above
