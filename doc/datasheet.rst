@@ -659,8 +659,9 @@ switch to ``vss``. The cap keeps the ladder's DC level near ``vcc`` off the
 switch, and two diode-connected 0.15u devices in series give an open switch's
 node its DC path. The second section's units are 0.64 of the first's, so
 both sections scale together and the response keeps its shape. Code 0 gives
-0.61 and code 31 1.42 times the capacitance of the untrimmed ladder, and one
-code moves the band by 2.2 % at typical and 3.0 % at slow.
+0.61 and code 31 1.42 times the capacitance of the untrimmed ladder (design
+values), and one code moves the band by 2.2 % at typical and 3.0 % at slow
+(AC runs of the front end at codes 0, 14 and 31, schematic, outside CI).
 
 ``filter_replica`` is a 1.2 V cell with a 9.34 kohm resistor, a quarter rsil
 and three quarters rppd in short segments, so its resistance follows the
