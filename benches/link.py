@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from homshift import cmos_tree, filter_trim, measure, netlist, spice  # noqa: E402
+from homshift import offsets as comparator_offsets  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -824,6 +825,56 @@ def model(env, cells, folder):
     print_training(logic_bench.train(path, folder / "lane_training", seed), "lane_")
 
 
+def mismatch(env, cells, folder):
+    """One mismatch sample: raw offsets at code zero, then the codes trained on them.
+
+    The block runs of this sample carry its mismatch in the buffer and both
+    threshold stages, and the offset run adds what the limiting amplifiers
+    and the flip-flops' master latches add, referred to the pads. The model
+    carries the sum, the logic trains on it, and the residual is the trained
+    threshold's distance from the sub-eye centre at the model's instant.
+    """
+    start = model_bench.cpu_seconds()
+    folder = Path(folder)
+    seed = int(env["seed"])
+    trim = model_blocks.filter_trim_code(env, cells, spice.prepare(folder / "blocks"),
+                                         logic_bench.train_filter)
+    paths = comparator_offsets.measure(env, cells, folder / "offsets", trim["code"])
+
+    # The block runs that switch the limiting amplifiers need them at balance,
+    # so each stage sits at the code nearest its own offset's.
+    codes = comparator_offsets.balance_codes(paths)
+    measured = model_blocks.measure(env, cells, folder / "blocks", logic_bench.train_filter,
+                                    (codes["upper"], codes["lower"]), trim)
+    carried = dataclasses.replace(measured, **{
+        f"offset_{side}_v": getattr(measured, f"offset_{side}_v")
+        + paths[side]["latch"] - paths[side]["stage"] for side in paths})
+    path = folder / "blocks.json"
+    path.write_text(carried.to_json() + "\n")
+    training = logic_bench.train(path, folder / "training", seed)
+    print_training(training)
+    if not training["done"] or training["fail"]:
+        raise BenchError("training on this sample's model failed, so it has no trained codes")
+
+    model = Link(carried)
+    levels = model.sub_eye_levels()
+    residuals = {}
+    for side in ("upper", "lower"):
+        top, bottom = levels[side]
+        trained = carried.threshold(side, training[f"code_{side}"])
+        residuals[side] = abs(float(trained) - (top + bottom) / 2)
+        for stage, value in paths[side].items():
+            print(f"offset_{side}_{stage}_mv = {value * 1e3:.3f}")
+        print(f"raw_offset_{side}_mv = {paths[side]['latch'] * 1e3:.3f}")
+        print(f"residual_{side}_mv = {residuals[side] * 1e3:.3f}")
+    print(f"balance_code_upper = {codes['upper']}")
+    print(f"balance_code_lower = {codes['lower']}")
+    raw = max((paths[side]["latch"] for side in paths), key=abs)
+    print(f"raw_offset_mv = {abs(raw) * 1e3:.3f}")
+    print(f"residual_mv = {max(residuals.values()) * 1e3:.3f}")
+    print(f"cpu_s = {model_bench.cpu_seconds() - start:.1f}")
+
+
 def print_training(training, prefix=""):
     """Flags, codes and figures of one training, each name behind prefix.
 
@@ -860,11 +911,13 @@ def write_decisions(path, decided):
 
 def main():
     parser = argparse.ArgumentParser(description="homshift lane bench")
-    parser.add_argument("bench", choices=["lane", "model"])
+    parser.add_argument("bench", choices=["lane", "model", "mismatch"])
     options = parser.parse_args()
     env = spice.corner()
     if options.bench == "model":
         model(env, env["netlist"], env["dir"])
+    elif options.bench == "mismatch":
+        mismatch(env, env["netlist"], env["dir"])
     else:
         lane(env, env["netlist"], env["dir"])
 

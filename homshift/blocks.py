@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [ROOT / "lane" / "cml_flipflop.sp"]
 
 IREF          = 50e-6
-AC_CODE       = 0              # both stages at code 0, so the limiting amplifiers sit at balance
+BALANCED      = (0, 0)         # stage codes that leave both limiting amplifiers at balance
 ISO_CODES     = (-32, 0, 32)   # near the trained codes, where the stage is linear from the mean
 FLIP_FLOP_PIN = "30f"          # two flip-flop data inputs, 15 fF a side each
 LOW_BAND      = 1e8            # self-heating moves the gain below 100 MHz
@@ -164,7 +164,7 @@ def differential(vectors, plus, minus):
 # Front end: AC, noise and data-path delay
 # ---------------------------------------------------------------------------
 
-def front_deck(env, cells, filter_code, pattern=False):
+def front_deck(env, cells, filter_code, pattern=False, codes=BALANCED):
     """The front end from 50 ohm sources, for AC and noise or for the pad pattern in time.
 
     The AC and noise deck also holds the clock buffer on its own input
@@ -181,7 +181,7 @@ def front_deck(env, cells, filter_code, pattern=False):
         "rsn srcn sn 50",
         "csp sp padp 100n",
         "csn sn padn 100n",
-    ]) + "\n" + front_chain((AC_CODE, -AC_CODE), env["vdd"], filter_code) + pin_loads()
+    ]) + "\n" + front_chain(codes, env["vdd"], filter_code) + pin_loads()
     if pattern:
         return head + body + control([
             f"tran 0.5p {TIMING_STOP:.4e} 0 2p",
@@ -230,8 +230,8 @@ def pad_figures(frequency, pads):
     return float(termination), float(2.0 * differential)
 
 
-def front_end(env, cells, folder, filter_code):
-    log = spice.run(front_deck(env, cells, filter_code), folder, "front")
+def front_end(env, cells, folder, filter_code, codes=BALANCED):
+    log = spice.run(front_deck(env, cells, filter_code, codes=codes), folder, "front")
     noise, clock_noise = spice.measures(log, ["front_noise", "clock_noise"]).values()
     vectors = vectors_of(Path(folder) / "front_ac.raw",
                          ["frequency", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(tlp)", "v(tln)",
@@ -254,7 +254,7 @@ def front_end(env, cells, folder, filter_code):
             raise BenchError(f"the {name} output noise {value!r} is not a noise figure")
 
     # data path in time: pads to latch input, and through the limiting amplifier
-    spice.run(front_deck(env, cells, filter_code, pattern=True), folder, "pattern")
+    spice.run(front_deck(env, cells, filter_code, pattern=True, codes=codes), folder, "pattern")
     vectors = vectors_of(Path(folder) / "front_tran.raw",
                          ["time", "v(padp)", "v(padn)", "v(tup)", "v(tun)", "v(lup)", "v(lun)"])
     time = np.real(vectors["time"])
@@ -346,13 +346,13 @@ RAMP_START  = 50e-12
 RAMP_TIME   = 1e-9             # a fifth of the thermal time constant, far above the delays
 
 
-def amplifier_thermal_deck(env, cells, held, filter_code):
+def amplifier_thermal_deck(env, cells, held, filter_code, codes=BALANCED):
     """The pads ramped down through code 0's threshold, from held high or from balanced."""
     head = spice.deck_head("homshift model amplifier offset", dict(env, netlist=cells))
     start = HELD_PAD if held else 0.0
     ramp = pwl([(0.0, start), (RAMP_START, RAMP_PAD), (RAMP_START + RAMP_TIME, -RAMP_PAD)])
     body = supplies(env) + "* pad difference, its common mode set by the termination\n"
-    body += f"vd padp padn dc {start} {ramp}\n" + front_chain((0, 0), env["vdd"], filter_code)
+    body += f"vd padp padn dc {start} {ramp}\n" + front_chain(codes, env["vdd"], filter_code)
     body += pin_loads()
     return head + body + control([
         f"tran 1p {RAMP_START + RAMP_TIME:.4e} 0 2p",
@@ -368,7 +368,7 @@ def input_at_switch(time, amplifier_in, amplifier_out):
     return float(np.interp(falls[0], time, amplifier_in))
 
 
-def amplifier_thermal(env, cells, folder, filter_code):
+def amplifier_thermal(env, cells, folder, filter_code, codes=BALANCED):
     """Shift of the limiting amplifier's threshold after its output has been held high.
 
     Its input pair switches fully, so the side that conducts runs hotter and
@@ -380,7 +380,7 @@ def amplifier_thermal(env, cells, folder, filter_code):
     switched = {}
     for held in (True, False):
         name = "held" if held else "balanced"
-        spice.run(amplifier_thermal_deck(env, cells, held, filter_code), folder, name)
+        spice.run(amplifier_thermal_deck(env, cells, held, filter_code, codes), folder, name)
         switched[name] = ramp_switches(vectors_of(
             Path(folder) / "ramp.raw",
             ["time", "v(tup)", "v(tun)", "v(tlp)", "v(tln)", "v(lup)", "v(lun)", "v(llp)",
@@ -523,15 +523,22 @@ def filter_trim_code(env, cells, folder, train):
     return {"code": int(trim["code"]), "rail": bool(trim["rail"]), "decisions": tuple(decided)}
 
 
-def measure_parts(env, cells, folder, train):
-    """Every block figure of the corner except the DAC settling, at the trimmed ladder code."""
+def measure_parts(env, cells, folder, train, codes=BALANCED, trim=None):
+    """Every block figure of the corner except the DAC settling, at the trimmed ladder code.
+
+    codes are the stage codes at which the limiting amplifiers sit at
+    balance, for the runs that need them there. A trim already found on this
+    corner's replica may be passed in, and is then not run again.
+    """
     folder = spice.prepare(folder)
-    trim = filter_trim_code(env, cells, folder, train)
+    if trim is None:
+        trim = filter_trim_code(env, cells, folder, train)
     code = trim["code"]
-    front = front_end(env, cells, folder, code)
+    front = front_end(env, cells, folder, code, codes)
     clock = clock_path(env, cells, folder, front["clock_noise"])
     return {"filter": trim, "front": front, "threshold": thresholds(env, cells, folder, code),
-            "amplifier_thermal": amplifier_thermal(env, cells, folder, code), "clock": clock,
+            "amplifier_thermal": amplifier_thermal(env, cells, folder, code, codes),
+            "clock": clock,
             "latency": latency.measure(dict(env, netlist=cells), bias_guide(folder),
                                        clock["clock_delay"], folder)}
 
@@ -577,8 +584,8 @@ def assemble(env, parts, settle, setting):
         aggressor_shift=shift, aggressor_polarity=polarity, aggressor_phase_ui=phase)
 
 
-def measure(env, cells, folder, train) -> Blocks:
+def measure(env, cells, folder, train, codes=BALANCED, trim=None) -> Blocks:
     """Block figures of the corner; train runs the logic's filter trim on the replica."""
-    parts = measure_parts(env, cells, folder, train)
+    parts = measure_parts(env, cells, folder, train, codes, trim)
     settle, _ = settling(env, cells, folder)
     return assemble(env, parts, settle, aggressor_setting(parts))

@@ -408,7 +408,15 @@ def measure(env, guide, clock_delay, folder):
         raise BenchError("the front run gave no " + " or ".join(missing))
     folder = Path(folder)
     text, decoded = cml_deck(env, guide, clock_delay)
-    spice.run(text, folder, "latency_cml")
+    try:
+        spice.run(text, folder, "latency_cml")
+    except BenchError as error:
+        # KLU can fail an HBT operating point that the sparse solver finds
+        # (seen on a mismatch sample), so the run is repeated without it.
+        print(f"# latency CML run: KLU gave no operating point, repeated without KLU ({error})"
+              .splitlines()[0], flush=True)
+        spice.run(text.replace(".option klu rshunt=1e12", ".option rshunt=1e12"), folder,
+                  "latency_cml")
     vectors = finite_vectors(spice.read_raw(folder / "latency_cml.raw"), cml_nets())
     cml, launch = cml_timing(vectors, decoded, clock_delay)
 
