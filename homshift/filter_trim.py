@@ -239,7 +239,7 @@ def band_deck(env, cells, code):
     head = spice.deck_head("homshift ladder band", dict(env, netlist=cells))
     body = blocks.supplies(env) + "* pad difference, its common mode set by the termination\n"
     body += "vd padp padn dc 0 ac 1\n"
-    body += blocks.stage_chain((blocks.AC_CODE, -blocks.AC_CODE), env["vdd"], code)
+    body += blocks.stage_chain(blocks.BALANCED, env["vdd"], code)
     body += "".join(f"c{net} {net} 0 {AMPLIFIER_INPUT}\n" for net in ("tup", "tun", "tlp", "tln"))
     return head + body + blocks.control([
         "op", "ac dec 50 10meg 100g", "write band.raw v(padp) v(padn) v(bufp) v(bufn)"])
