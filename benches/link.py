@@ -825,6 +825,20 @@ def model(env, cells, folder):
     print_training(logic_bench.train(path, folder / "lane_training", seed), "lane_")
 
 
+def residual_thresholds(blocks, codes):
+    """Distance of each comparator's threshold at its code from its sub-eye centre, pads referred.
+
+    The centre is midway between the sub-eye's nearest levels at the model's
+    sampling instant, aggressor on.
+    """
+    levels = Link(blocks).sub_eye_levels()
+    residuals = {}
+    for side, code in codes.items():
+        top, bottom = levels[side]
+        residuals[side] = abs(float(blocks.threshold(side, code)) - (top + bottom) / 2)
+    return residuals
+
+
 def mismatch(env, cells, folder):
     """One mismatch sample: raw offsets at code zero, then the codes trained on them.
 
@@ -856,13 +870,8 @@ def mismatch(env, cells, folder):
     if not training["done"] or training["fail"]:
         raise BenchError("training on this sample's model failed, so it has no trained codes")
 
-    model = Link(carried)
-    levels = model.sub_eye_levels()
-    residuals = {}
+    residuals = residual_thresholds(carried, {side: training[f"code_{side}"] for side in paths})
     for side in ("upper", "lower"):
-        top, bottom = levels[side]
-        trained = carried.threshold(side, training[f"code_{side}"])
-        residuals[side] = abs(float(trained) - (top + bottom) / 2)
         for stage, value in paths[side].items():
             print(f"offset_{side}_{stage}_mv = {value * 1e3:.3f}")
         print(f"raw_offset_{side}_mv = {paths[side]['latch'] * 1e3:.3f}")

@@ -2,6 +2,8 @@
 # test_link.py             Tests of the lane bench's own calculations
 # ===========================================================================
 
+import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import link  # noqa: E402
 from homshift import measure  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
+from model.link import Blocks, Link  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_code_levels_sign_and_magnitude():
@@ -234,3 +239,27 @@ def test_reset_release_falls_midway_between_clock_crossings():
         assert release >= link.RESET_AFTER
         assert release < link.RESET_AFTER + link.UNIT
         assert nearest == pytest.approx(link.UNIT / 2, abs=1e-15)
+
+
+def test_residual_is_zero_at_the_centre_and_grows_by_the_step():
+    blocks = Blocks.from_json((CASES / "model_blocks.json").read_text())
+    centres = Link(blocks).centre_codes()
+    near = {side: round(centre) for side, centre in centres.items()}
+    found = link.residual_thresholds(blocks, near)
+    for side, code in near.items():
+        step = getattr(blocks, f"step_{side}_v")
+        assert found[side] == pytest.approx(abs(code - centres[side]) * step, abs=1e-9)
+        moved = link.residual_thresholds(blocks, {side: code + 3})[side]
+        assert moved == pytest.approx(abs(code + 3 - centres[side]) * step, abs=1e-9)
+
+
+def test_residual_follows_the_offset_sign():
+    blocks = Blocks.from_json((CASES / "model_blocks.json").read_text())
+    centre = Link(blocks).centre_codes()["upper"]
+    below = math.floor(centre) - 2
+    signed = (below - centre) * blocks.step_upper_v
+    assert signed < 0
+    for shift in (0.01, -0.01):
+        moved = dataclasses.replace(blocks, offset_upper_v=blocks.offset_upper_v + shift)
+        found = link.residual_thresholds(moved, {"upper": below})["upper"]
+        assert found == pytest.approx(abs(signed + shift), abs=1e-9)
