@@ -402,8 +402,8 @@ Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * gate drive (about 20 uA per micron at l=0.45u).
 
 * sign: 40u of switch a rail, 480 uA
-Xnhsa  hsb  ns   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
-Xnhsb  hs   nsb  vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
+Xnhsa  hsb  nl   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
+Xnhsb  hs   nlb  vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
 Xphsa  hsb  nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
 Xphsb  hs   nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
 
