@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [ROOT / "lane" / "cml_flipflop.sp"]
 
 SWEEP = 0.08                   # V either side of zero at the pads
-SWEEP_STEP = 0.25e-3           # V a point, a fifth of a code step
+SWEEP_STEP = 0.5e-3            # V a point, under half a code step
 CLOCK_HELD = 0.4               # V across the clock buffer's inputs, masters transparent
 
 # Stage outputs along each comparator path, in path order. The master

@@ -8,7 +8,7 @@ import pytest
 from homshift import offsets
 from homshift.spice import BenchError
 
-PADS = np.arange(-0.08, 0.08 + 1e-9, 0.25e-3)
+PADS = np.arange(-0.08, 0.08 + 1e-9, 0.5e-3)
 
 
 def limiting(pads, offset, gain, swing=0.3):
