@@ -875,6 +875,7 @@ def mismatch(env, cells, folder):
         for stage, value in paths[side].items():
             print(f"offset_{side}_{stage}_mv = {value * 1e3:.3f}")
         print(f"raw_offset_{side}_mv = {paths[side]['latch'] * 1e3:.3f}")
+        print(f"step_{side}_mv = {getattr(carried, f'step_{side}_v') * 1e3:.4f}")
         print(f"residual_{side}_mv = {residuals[side] * 1e3:.3f}")
     print(f"balance_code_upper = {codes['upper']}")
     print(f"balance_code_lower = {codes['lower']}")
