@@ -3,10 +3,12 @@
 # ===========================================================================
 
 PYTHON  ?= python3
+# the kit's PCells need the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
+.PHONY: setup check test signoff layout tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -20,7 +22,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -30,6 +32,9 @@ signoff:
 # ---------------------------------------------------------------------------
 # Generated files
 # ---------------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT_PYTHON) layout/threshold_stage.py
 
 tables:
 	$(PYTHON) tools/device_tables.py

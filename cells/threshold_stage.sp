@@ -62,11 +62,6 @@ Xrsn   en   fn   vss  rsil w=6u l=67.5u
 Xcsp   fp   ep        cap_cmim w=44.7u l=44.7u
 Xcsn   fn   en        cap_cmim w=44.7u l=44.7u
 
-* pair input wires
-* about 50 um of Metal3 from each shift resistor to the pair
-Cwfp   fp   vss  5f
-Cwfn   fn   vss  5f
-
 * ---------------------------------------------------------------------------
 * Output driver
 * ---------------------------------------------------------------------------
@@ -110,11 +105,6 @@ Xqcn   outp ncas cin  vss  npn13G2 Nx=2
 * 133 ohm: 0.2 V common-mode drop at 1.5 mA, w=3u for 1 mA/um at full switch
 Xrlp   vcc  outp vss  rsil w=3u l=56u
 Xrln   vcc  outn vss  rsil w=3u l=56u
-
-* output wires
-* about 100 um of Metal3 each side to the limiting amplifier at 0.1 fF/um
-Cwoutp outp vss  10f
-Cwoutn outn vss  10f
 
 * cascode base bias
 * 250 uA and the cascodes' base currents through 1.8 kohm rsil put the

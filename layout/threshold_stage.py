@@ -411,3 +411,100 @@ def centre(canvas):
 BIAS_Y      = 30.0           # cascode base resistor, bottom head
 CCB_Y       = 120.0
 RAIL_HALF   = 104.0
+
+
+# ---------------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------------
+
+DAC_GAP     = 10.0           # routing channel between the DAC part and the core
+CODE_PORTS  = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "idac", "vdd"]
+
+
+def pin_of(pins, name):
+    """(x, y, metal) of one of the DAC part's pins."""
+    pin = pins[name]
+    if isinstance(pin, dict):
+        return pin["x"], pin["y"], pin.get("layer", "Metal3")
+    if len(pin) == 3:
+        return pin
+    return pin[0], pin[1], "Metal3"
+
+
+def dac_links(canvas, pins, dx, dy):
+    """E and F wires, rails and port labels between the DAC part and the core.
+
+    E and F each carry up to 2 I0 = 4.2 mA at full code, on 3 um of Metal4
+    and Metal3: 1.4 mA/um against 2."""
+    top = -DAC_GAP
+    for side_sign, e_name, f_name in ((-1, "ep", "fp"), (1, "en", "fn")):
+        hub = side_sign * (SHIFT_U + 3.0)
+
+        # F: Metal3 up from the pin, across, and into the F hub
+        x, y, metal = pin_of(pins, f_name)
+        x, y = x + dx, y + dy
+        canvas.via(x, y, metal, "Metal3", 4, 2) if metal != "Metal3" else None
+        canvas.vwire("Metal3", x, y, top + 7.0 + 1.5, 3.0)
+        canvas.hwire("Metal3", x - 1.5, hub + 1.5 * side_sign, top + 7.0, 3.0)
+        canvas.vwire("Metal3", hub, top + 5.5, SHIFT_Y - 0.5, 3.0)
+
+        # E: Metal4 up from the pin, across, and into the shift capacitor's
+        # bottom plate, which is E; 4 x 4 Via4 at 0.26 mA each
+        x, y, metal = pin_of(pins, e_name)
+        x, y = x + dx, y + dy
+        plate_x = side_sign * (SHIFT_U + 10.0)
+        canvas.via(x, y, metal, "Metal4", 4, 2) if metal != "Metal4" else None
+        canvas.vwire("Metal4", x, y, top + 3.5 + 1.5, 3.0)
+        canvas.hwire("Metal4", min(x, plate_x) - 1.5, max(x, plate_x) + 1.5, top + 3.5, 3.0)
+        canvas.vwire("Metal4", plate_x, top + 2.0, SHIFT_Y + 11.0, 3.0)
+        canvas.via(plate_x, SHIFT_Y + 10.0, "Metal4", "Metal5", 4, 4)
+
+    # port labels on the DAC part's own pins
+    for name in CODE_PORTS:
+        x, y, metal = pin_of(pins, name)
+        canvas.label(metal, name, x + dx, y + dy)
+
+
+def placeholder_dac(layout):
+    """Empty stand-in with the DAC part's pins, until the part is merged."""
+    cell = layout.create_cell("dac_part")
+    pins = {"fp": (-40.0, 0.0), "ep": (-30.0, 0.0), "en": (30.0, 0.0), "fn": (40.0, 0.0)}
+    for index, name in enumerate(CODE_PORTS):
+        pins[name] = (-90.0 + 20.0 * index, -120.0)
+    pins.update(vcc=(-100.0, -60.0), vss=(100.0, -60.0))
+    return cell, pins
+
+
+def draw(layout):
+    canvas = Canvas(layout, "threshold_stage")
+
+    # The followers and shift resistors are mirrored about the centre line,
+    # and the input pair and cascodes stand side by side on it, so both
+    # sides see the same wiring and gradients.
+    for sign in (-1, 1):
+        half(Side(canvas, sign))
+    centre(canvas)
+
+    # DAC part below, signal pins up, code pins and vdd at the far edge
+    try:
+        sys.path.insert(0, str(Path(__file__).parent))
+        from dac_part import draw_dac_part
+        dac, pins = draw_dac_part(layout)
+    except ImportError:
+        dac, pins = placeholder_dac(layout)
+    box = dac.dbbox()
+    dx = -box.center().x if not box.empty() else 0.0
+    dy = -DAC_GAP - (box.top if not box.empty() else 0.0)
+    canvas.place(dac, dx, dy)
+    dac_links(canvas, pins, dx, dy)
+    return canvas.cell
+
+
+def main():
+    layout = new_layout()
+    draw(layout)
+    write(layout, OUTPUT)
+
+
+if __name__ == "__main__":
+    main()
