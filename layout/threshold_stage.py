@@ -40,6 +40,10 @@ LAYERS = {
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
 }
+# DC current limits from the SG13G2 Process Specification, Rev. 1.2, section
+# 2.15 (Maximum Current Densities), used for every wide wire below:
+#   Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,
+#   TopMetal2 16 mA/um, Via1 to Via4 0.4 mA and TopVia1 1.4 mA a via.
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 TEXT = 25
 
@@ -422,56 +426,58 @@ CODE_PORTS  = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "idac", "vdd"]
 
 
 def pin_of(pins, name):
-    """(x, y, metal) of one of the DAC part's pins."""
-    pin = pins[name]
-    if isinstance(pin, dict):
-        return pin["x"], pin["y"], pin.get("layer", "Metal3")
-    if len(pin) == 3:
-        return pin
-    return pin[0], pin[1], "Metal3"
+    """(x, y, metal, width) of one of the DAC part's pins, from its
+    (metal, box) entry."""
+    metal, box = pins[name]
+    if not isinstance(box, pya.DBox):
+        box = pya.DBox(*box)
+    return box.center().x, box.center().y, metal, box.width()
 
 
 def dac_links(canvas, pins, dx, dy):
     """E and F wires, rails and port labels between the DAC part and the core.
 
-    E and F each carry up to 2 I0 = 4.2 mA at full code, on 3 um of Metal4
-    and Metal3: 1.4 mA/um against 2."""
+    E and F each carry up to 2 I0 = 4.2 mA at full code, on 4 um of Metal4
+    and Metal3: 1.05 mA/um against 2."""
     top = -DAC_GAP
     for side_sign, e_name, f_name in ((-1, "ep", "fp"), (1, "en", "fn")):
         hub = side_sign * (SHIFT_U + 3.0)
 
         # F: Metal3 up from the pin, across, and into the F hub
-        x, y, metal = pin_of(pins, f_name)
+        x, y, metal, _ = pin_of(pins, f_name)
         x, y = x + dx, y + dy
-        canvas.via(x, y, metal, "Metal3", 4, 2) if metal != "Metal3" else None
-        canvas.vwire("Metal3", x, y, top + 7.0 + 1.5, 3.0)
-        canvas.hwire("Metal3", x - 1.5, hub + 1.5 * side_sign, top + 7.0, 3.0)
-        canvas.vwire("Metal3", hub, top + 5.5, SHIFT_Y - 0.5, 3.0)
+        if metal != "Metal3":
+            canvas.via(x, y, "Metal3", metal, 8, 4)
+        canvas.vwire("Metal3", x, y, top + 7.0 + 2.0, 4.0)
+        canvas.hwire("Metal3", min(x, hub) - 2.0, max(x, hub) + 2.0, top + 7.0, 4.0)
+        canvas.vwire("Metal3", hub, top + 5.0, SHIFT_Y - 0.5, 4.0)
 
         # E: Metal4 up from the pin, across, and into the shift capacitor's
         # bottom plate, which is E; 4 x 4 Via4 at 0.26 mA each
-        x, y, metal = pin_of(pins, e_name)
+        x, y, metal, _ = pin_of(pins, e_name)
         x, y = x + dx, y + dy
-        plate_x = side_sign * (SHIFT_U + 10.0)
-        canvas.via(x, y, metal, "Metal4", 4, 2) if metal != "Metal4" else None
-        canvas.vwire("Metal4", x, y, top + 3.5 + 1.5, 3.0)
-        canvas.hwire("Metal4", min(x, plate_x) - 1.5, max(x, plate_x) + 1.5, top + 3.5, 3.0)
-        canvas.vwire("Metal4", plate_x, top + 2.0, SHIFT_Y + 11.0, 3.0)
+        plate_x = side_sign * (SHIFT_U - 10.0)
+        if metal != "Metal4":
+            canvas.via(x, y, metal, "Metal4", 8, 4)
+        canvas.vwire("Metal4", x, y, top + 3.0 + 2.0, 4.0)
+        canvas.hwire("Metal4", min(x, plate_x) - 2.0, max(x, plate_x) + 2.0, top + 3.0, 4.0)
+        canvas.vwire("Metal4", plate_x, top + 1.0, SHIFT_Y + 11.0, 4.0)
         canvas.via(plate_x, SHIFT_Y + 10.0, "Metal4", "Metal5", 4, 4)
 
     # port labels on the DAC part's own pins
-    for name in CODE_PORTS:
-        x, y, metal = pin_of(pins, name)
+    for name in [name for name in CODE_PORTS if name in pins]:
+        x, y, metal, _ = pin_of(pins, name)
         canvas.label(metal, name, x + dx, y + dy)
 
 
 def placeholder_dac(layout):
     """Empty stand-in with the DAC part's pins, until the part is merged."""
     cell = layout.create_cell("dac_part")
-    pins = {"fp": (-40.0, 0.0), "ep": (-30.0, 0.0), "en": (30.0, 0.0), "fn": (40.0, 0.0)}
+    pin = lambda x, y: ("Metal3", (x - 1.5, y - 1.0, x + 1.5, y))
+    pins = {"fp": pin(-40.0, 0.0), "ep": pin(-30.0, 0.0), "en": pin(30.0, 0.0), "fn": pin(40.0, 0.0)}
     for index, name in enumerate(CODE_PORTS):
-        pins[name] = (-90.0 + 20.0 * index, -120.0)
-    pins.update(vcc=(-100.0, -60.0), vss=(100.0, -60.0))
+        pins[name] = pin(-90.0 + 20.0 * index, -119.0)
+    pins.update(vcc=pin(-100.0, -60.0), vss=pin(100.0, -60.0))
     return cell, pins
 
 
@@ -488,8 +494,8 @@ def draw(layout):
     # DAC part below, signal pins up, code pins and vdd at the far edge
     try:
         sys.path.insert(0, str(Path(__file__).parent))
-        from dac_part import draw_dac_part
-        dac, pins = draw_dac_part(layout)
+        from dac_part import draw_dac
+        dac, pins = draw_dac(layout)
     except ImportError:
         dac, pins = placeholder_dac(layout)
     box = dac.dbbox()
