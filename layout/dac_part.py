@@ -382,11 +382,311 @@ class SinkArray:
                     canvas.box("Metal1", gx - 0.145, cy - 0.12, gx + 0.145, cy + 0.12)
                     canvas.via(1, gx, cy)
 
-    def draw_straps(self, bottom, top):
-        """Column straps from the s-channel (bottom) to the k-channel (top)."""
-        for (net, kind), xs in self.straps.items():
-            if kind == "gap":
-                continue
-            for x in set(xs):
-                self.canvas.box("Metal2", x - STRAP_W / 2, bottom if kind == "s" else self.y0,
-                                x + STRAP_W / 2, top if kind == "k" else self.y0 + self.height)
+
+
+# ---------------------------------------------------------------------------
+# Column order
+# ---------------------------------------------------------------------------
+
+# Left half of the 32 sink columns, as (group, side). The right half is its
+# mirror image with the sides swapped, so every group's P and N units share
+# one centroid along the rows, within 0.02 of a column for the fixed units
+# and exactly for bit 6. Bits 5 to 1 sit 0.5 to 1.5 columns off the array's
+# centre line and bit 0 2.5. Every full column covers all 16 rows, so a
+# gradient along the columns moves every group alike. The order was found by
+# a search that weighted the offsets by each group's share of the current.
+LEFT_HALF = [("6", "p"), ("f", "n"), ("6", "n"), ("f", "n"),
+             ("f", "p"), ("6", "n"), ("f", "p"), ("6", "p"),
+             ("f", "p"), ("5", "p"), ("5", "n"), ("f", "p"),
+             ("f", "n"), ("x", "n"), ("4", "p"), ("y", "p")]
+
+# Mixed column x holds the last 15 fixed units and bit 0; column y holds
+# bits 3, 2 and 1 in rows that share the column's centre, and two empty
+# sites that an active row's gate lines cross.
+MIXED_ROWS = {
+    "x": ["f"] * 7 + ["0"] + ["f"] * 8,
+    "y": ["3"] * 4 + ["2"] * 2 + ["1", None, None, "1"] + ["2"] * 2 + ["3"] * 4,
+}
+SIDES = {"p": "n", "n": "p"}
+
+
+def dac_columns():
+    order = LEFT_HALF + [(group, SIDES[side]) for group, side in reversed(LEFT_HALF)]
+    columns = [{"kind": "dummy"}]
+    for group, side in order:
+        rows = MIXED_ROWS.get(group, [group] * 16)
+        rows = [None if g is None else g + side for g in rows]
+        nets = [n for n in dict.fromkeys(rows) if n is not None]
+        if len(nets) == 1:
+            slots = {nets[0]: {"s": 1, "k": 4}}
+        else:
+            slots = {net: {"s": 2 * i, "k": 2 * i + 1} for i, net in enumerate(nets)}
+        columns.append({"kind": "active", "rows": rows, "slots": slots})
+    columns.append({"kind": "dummy"})
+    return columns
+
+
+# gates are fed at two gaps each, placed alike about the centre; other gaps carry vss
+DAC_GAPS = {gap: "vss" for gap in range(-1, 34)}
+DAC_GAPS.update({8: "idac", 24: "idac", 9: "ncd", 23: "ncd"})
+
+
+# ---------------------------------------------------------------------------
+# Switches
+# ---------------------------------------------------------------------------
+
+# (group, w, ng, F gate net, E gate net) of the P side; the N side swaps the gates
+SWITCHES = [("f", 20.0, 4, "hsb", "hs"), ("6", 10.0, 2, "hx6", "hxb6"),
+            ("5", 5.0, 1, "hx5", "hxb5"), ("4", 2.5, 1, "hx4", "hxb4"),
+            ("3", 1.3, 1, "hx3", "hxb3"), ("2", 1.0, 1, "hx2", "hxb2"),
+            ("1", 1.0, 1, "hx1", "hxb1"), ("0", 1.0, 1, "hx0", "hxb0")]
+UNIT_CURRENT = 16.5e-3   # mA at typical
+GROUP_UNITS = {"f": 127, "6": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+
+GATE_SWAP = {"hs": "hsb", "hsb": "hs"}
+GATE_SWAP.update({f"hx{bit}": f"hxb{bit}" for bit in range(7)})
+GATE_SWAP.update({f"hxb{bit}": f"hx{bit}" for bit in range(7)})
+H_NETS = ["hs", "hsb"] + [f"h{kind}{bit}" for bit in range(6, -1, -1) for kind in ("x", "xb")]
+
+
+def strip_width(current):
+    """Metal2 to Metal4 width for a strip current in mA, 2 mA/um above 0.3 um."""
+    if current <= 0.5:
+        return 0.30
+    return 0.40 if current <= 0.78 else 0.58
+
+
+class Track:
+    """Horizontal Metal3 tracks stacked from a start level, upwards or downwards."""
+
+    def __init__(self, canvas, start, upwards, space=0.30):
+        self.canvas = canvas
+        self.level = start
+        self.upwards = upwards
+        self.space = space
+        self.y = {}
+        self.width = {}
+
+    def add(self, net, width=0.30):
+        if self.upwards:
+            centre = self.level + width / 2
+            self.level += width + self.space
+        else:
+            centre = self.level - width / 2
+            self.level -= width + self.space
+        self.y[net] = snap(centre)
+        self.width[net] = width
+        return self.y[net]
+
+    def draw(self, net, x0, x1, layer="Metal3"):
+        half = self.width[net] / 2
+        self.canvas.box(layer, x0, self.y[net] - half, x1, self.y[net] + half)
+
+    def span(self, net):
+        half = self.width[net] / 2
+        return self.y[net] - half, self.y[net] + half
+
+
+# ---------------------------------------------------------------------------
+# The DAC cell
+# ---------------------------------------------------------------------------
+
+BIAS_W     = 18.0       # bias stack on the left of the array
+SIDE_W     = 11.0       # gate lines to the switches on its right
+BUS_W      = 4.0        # F and E buses: 4.2 mA at 1.05 mA/um of Metal3
+RAIL_W     = 6.0        # main vss rail: 8.4 mA at 1.4 mA/um of Metal3
+K_WIDTH    = {"f": 1.6, "6": 0.8, "5": 0.8}   # k buses: 1.31, 1.33 and 0.66 mA/um
+
+
+class DacPart:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("threshold_dac")
+        self.c = Canvas(layout, self.cell)
+        self.pins = {}
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.c.box(layer, x0, y0, x1, y1)
+        self.c.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.pins[net] = (layer, tuple(round(snap(v), 3) for v in (x0, y0, x1, y1)))
+
+    def draw(self, base=0.0):
+        c = self.c
+        self.x0 = BIAS_W
+        self.array = SinkArray(c, self.x0, 0.0, dac_columns(), DAC_GAPS)
+        self.right = self.x0 + self.array.width
+        self.width = self.right + SIDE_W
+
+        # main vss rail under the sink channel
+        self.rail = (base, base + RAIL_W)
+        c.box("Metal3", 0.0, base, self.width, base + RAIL_W)
+
+        # s channel: one track for each sink's mirror drain, then the gate lines
+        self.s_tracks = Track(c, base + RAIL_W + 0.6, upwards=True)
+        for side in "pn":
+            for group in "f6543210":
+                self.s_tracks.add("s" + group + side)
+        self.s_tracks.add("ncd")
+        self.s_tracks.add("idac")
+        self.array.y0 = snap(self.s_tracks.level + 1.0)
+        self.array.draw()
+        self.top = self.array.y0 + self.array.height
+
+        # k channel and gate channel above the array
+        self.k_tracks = Track(c, self.top + 1.0, upwards=True)
+        for side in "pn":
+            for group in "f6543210":
+                self.k_tracks.add("k" + group + side, K_WIDTH.get(group, 0.30))
+        self.h_tracks = Track(c, self.k_tracks.level + 0.6, upwards=True)
+        for net in H_NETS:
+            self.h_tracks.add(net)
+
+        self._sink_wiring()
+        self._switches(snap(self.h_tracks.level + 1.6))
+        self._tracks()
+        return self
+
+    def _tracks(self):
+        for name, xs in self.track_ends.items():
+            for tracks in (self.s_tracks, self.k_tracks, self.h_tracks):
+                if name in tracks.y:
+                    half = max(tracks.width[name] / 2 + 0.05, 0.3)
+                    tracks.draw(name, min(xs) - half, max(xs) + half)
+
+    def _sink_wiring(self):
+        c, array = self.c, self.array
+        ends = {}
+        for (net, kind), xs in array.straps.items():
+            name = {"s": "s" + net, "k": "k" + net, "gap": net}[kind]
+            for x in sorted(set(xs)):
+                if kind == "s":
+                    y = self.s_tracks.y[name]
+                    c.box("Metal2", x - STRAP_W / 2, y - 0.15, x + STRAP_W / 2, self.top)
+                elif kind == "k":
+                    y = self.k_tracks.y[name]
+                    c.box("Metal2", x - STRAP_W / 2, array.y0, x + STRAP_W / 2, y + 0.15)
+                elif net == "vss":
+                    y = self.rail[0] + 0.5
+                    c.box("Metal2", x - GAP_LINE_W / 2, y, x + GAP_LINE_W / 2, array.y0)
+                    c.vias(2, x - GAP_LINE_W / 2, self.rail[0] + 0.3, x + GAP_LINE_W / 2, self.rail[1] - 0.3)
+                    continue
+                else:
+                    y = self.s_tracks.y[name]
+                    c.box("Metal2", x - GAP_LINE_W / 2, y - 0.15, x + GAP_LINE_W / 2, array.y0)
+                c.via(2, x, y)
+                ends.setdefault(name, []).append(x)
+        self.track_ends = ends
+
+        # vss mesh: a Metal4 strap over every column, down to the main rail
+        for index in range(len(array.columns)):
+            x = array.column_x(index)
+            c.box("Metal4", x + 0.3, self.rail[0] + 0.3, x + UNIT_W - 0.3, self.top)
+            c.vias(3, x + 0.3, self.rail[0] + 0.3, x + UNIT_W - 0.3, self.rail[1] - 0.3)
+            for pair in range(array.pairs):
+                centre = array.pair_y(pair)
+                c.vias(3, x + 0.3, centre - 0.59, x + UNIT_W - 0.3, centre + 0.59)
+
+    def _switches(self, y):
+        c = self.c
+        tallest = max(w / ng for _, w, ng, _, _ in SWITCHES)
+        tie = snap(y + tallest + 0.8)
+        self.e_bus = (snap(tie + 1.3), snap(tie + 1.3 + BUS_W))
+        self.f_bus = (snap(self.e_bus[1] + 0.6), snap(self.e_bus[1] + 0.6 + BUS_W))
+        self.height = snap(self.f_bus[1] + 1.0)
+
+        # P switches from the left end of the array, N ones mirrored on the right
+        plan, x = [], self.x0 + 1.4
+        for group, w, ng, f_gate, e_gate in SWITCHES:
+            size = ng * (0.45 + 0.38) + 0.30
+            plan.append((group, w, ng, "f", f_gate, x, size))
+            x += size + 1.4
+            plan.append((group, w, ng, "e", e_gate, x, size))
+            x += size + 2.0
+        spans = {}
+        for group, w, ng, target, gate, x, size in plan:
+            for side in "pn":
+                if side == "p":
+                    px = x
+                else:
+                    px = self.x0 + self.right - x - size
+                    gate = GATE_SWAP[gate]
+                spans.setdefault(side, []).append((px, px + size))
+                self._switch(group, w, ng, target, gate, side, px, y)
+        left = min(a for a, _ in spans["p"]) - 0.6
+        right = max(b for _, b in spans["n"]) + 0.6
+        c.box("ThickGateOx", left - 0.3, y - 0.9, right + 0.3, tie + 0.6)
+        c.ptap(left, tie, right, tie + 0.3)
+
+        # switch ties to the vss lines at the array's outer gaps
+        for gap in (-1, len(self.array.columns) - 1):
+            gx = self.array.gap_x(gap)
+            c.box("Metal1", gx - 0.15, tie, gx + 0.15, tie + 0.3)
+            c.box("Metal1", min(gx - 0.15, left), tie + 0.02, max(gx + 0.15, right), tie + 0.28)
+            c.box("Metal2", gx - 0.15, self.top, gx + 0.15, tie + 0.3)
+            c.vias(1, gx - 0.15, tie - 0.05, gx + 0.15, tie + 0.35)
+
+        # F and E buses, pins at the outer ends
+        for side in "pn":
+            x0 = min(a for a, _ in spans[side]) - 0.5
+            x1 = max(b for _, b in spans[side]) + 0.5
+            c.box("Metal3", x0, self.e_bus[0], x1, self.e_bus[1])
+            c.box("Metal3", x0, self.f_bus[0], x1, self.f_bus[1])
+            if side == "p":
+                places = (("f", self.f_bus, x0), ("e", self.e_bus, x0 + BUS_W + 1.0))
+            else:
+                places = (("f", self.f_bus, x1 - BUS_W), ("e", self.e_bus, x1 - 2 * BUS_W - 1.0))
+            for net, bus, px in places:
+                # 20 Via3 for 4.2 mA at 0.4 mA a via
+                c.vias(3, px, bus[0], px + BUS_W, bus[1])
+                self.pin(net + side, "Metal4", px, bus[0], px + BUS_W, self.height)
+
+    def _switch(self, group, w, ng, target, gate, side, x, y):
+        c = self.c
+        device = c.mos("nmosHV", w, 0.45, ng, x, y)
+        current = GROUP_UNITS[group] * UNIT_CURRENT
+        gx, gy = c.gate_via(device)
+        h = self.h_tracks.y[gate]
+        c.box("Metal2", gx - 0.15, h - 0.15, gx + 0.15, gy + 0.145)
+        c.via(2, gx, h)
+        self.track_ends.setdefault(gate, []).append(gx)
+        bus = self.f_bus if target == "f" else self.e_bus
+        k = "k" + group + side
+        for index, strip in enumerate(device.strips):
+            share = (1 if index in (0, ng) else 2) / (2 * ng)
+            width = strip_width(current * 2 * share)
+            if index % 2:
+                cx = c.strip_metal(device, index, top=2, width=width, y1=bus[1] - 0.1)
+                c.vias(2, cx - width / 2, bus[0] + 0.1, cx + width / 2, bus[1] - 0.1)
+            else:
+                cx = c.strip_metal(device, index, top=4, width=width)
+                lo, hi = self.k_tracks.span(k)
+                c.box("Metal4", cx - width / 2, lo, cx + width / 2, strip.top)
+                c.vias(3, cx - width / 2, lo, cx + width / 2, hi)
+                self.track_ends.setdefault(k, []).append(cx)
+
+
+def draw_dac(layout):
+    part = DacPart(layout).draw()
+    return part.cell, part.pins
+
+
+# ---------------------------------------------------------------------------
+# The cell alone
+# ---------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    cell, pins = draw_dac(layout)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/threshold_dac.gds", options)
+    box = cell.dbbox()
+    print(f"threshold_dac: {box.width():.2f} x {box.height():.2f} um")
+    for net, (layer, rect) in sorted(pins.items()):
+        print(f"  {net:5s} {layer:7s} {rect}")
