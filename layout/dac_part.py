@@ -543,6 +543,7 @@ class DacPart:
 
         self._sink_wiring()
         self._switches(snap(self.h_tracks.level + 1.6))
+        self._bias_stack()
         self._tracks()
         return self
 
@@ -639,6 +640,97 @@ class DacPart:
                 # 20 Via3 for 4.2 mA at 0.4 mA a via
                 c.vias(3, px, bus[0], px + BUS_W, bus[1])
                 self.pin(net + side, "Metal4", px, bus[0], px + BUS_W, self.height)
+
+    def _bias_stack(self):
+        """Reference mirror, pmos mirror and cascode bias on the array's left."""
+        c, array = self.c, self.array
+        tie = array.pair_y(0)
+        ya = snap(tie + 0.6)
+        mbs = c.mos("nmosHV", 9.42, 1.0, 3, 1.2, ya)
+        mbd = c.mos("nmosHV", 9.42, 1.0, 3, 6.6, ya)
+        mbc = c.mos("nmosHV", 10.0, 0.5, 1, 12.4, ya)
+        c.ptap(0.6, tie - 0.15, 16.4, tie + 0.15)
+        c.box("Metal1", 0.6, tie - 0.13, self.x0, tie + 0.13)
+        for device in (mbs, mbd):
+            for index in (0, 2):
+                strip = device.strips[index]
+                c.box("Metal1", strip.left, tie, strip.right, strip.bottom)
+
+        # diodes joined in Metal1: the drain strips run into the gate bar
+        for device, drains in ((mbd, (1, 3)), (mbc, (1,))):
+            bar = device.gate_contacts("top")
+            for index in drains:
+                strip = device.strips[index]
+                c.box("Metal1", strip.left, strip.top, strip.right, bar.top)
+                c.box("Metal1", min(bar.left, strip.left), bar.bottom, max(bar.right, strip.right), bar.top)
+
+        # pmos mirror in its own vcc well
+        well = snap(ya + 11.2)
+        yp = snap(well + 1.8)
+        mbp = c.mos("pmosHV", 10.0, 1.0, 1, 1.2, yp)
+        mbq = c.mos("pmosHV", 10.0, 1.0, 1, 6.6, yp)
+        top = snap(yp + 10.0 + 1.0)
+        c.box("NWell", 0.2, well, 16.8, top + 1.0)
+        c.box("ThickGateOx", 0.1, tie - 0.5, 17.0, top + 1.1)
+        c.ntap(0.9, top - 0.15, 16.1, top + 0.15)
+        for device in (mbp, mbq):
+            strip = device.strips[0]
+            c.box("Metal1", strip.left, strip.top, strip.right, top)
+        pbar = mbp.gate_contacts("bottom")
+        strip = mbp.strips[1]
+        c.box("Metal1", strip.left, pbar.bottom, strip.right, strip.bottom)
+        other = mbq.gate_contacts("bottom")
+        c.box("Metal1", 0.3, pbar.bottom, other.right, pbar.top)
+
+        # idac down from the reference mirror's gate
+        gx, gy = c.gate_via(mbs, "top")
+        idac = self.s_tracks.y["idac"]
+        c.box("Metal2", gx - 0.15, idac - 0.15, gx + 0.15, gy + 0.145)
+        c.via(2, gx, idac)
+        self.track_ends["idac"].append(gx)
+
+        # nbm: the cascode's source strap on the diode's gate bar
+        strip = mbc.strips[0]
+        cx = c.strip_metal(mbc, 0, top=2, width=0.30, y0=ya + 3.0, y1=ya + 10.0)
+        bar = mbd.gate_contacts("top")
+        hy = snap(bar.top + 1.0)
+        c.box("Metal3", (bar.left + bar.right) / 2 - 0.3, hy - 0.15, cx + 0.15, hy + 0.15)
+        c.via(2, cx, hy)
+        bx = (bar.left + bar.right) / 2
+        c.box("Metal2", bx - 0.15, bar.bottom, bx + 0.15, hy + 0.15)
+        c.box("Metal1", bx - 0.145, bar.bottom, bx + 0.145, bar.top + 0.3)
+        c.via(1, bx, bar.top + 0.15)
+        c.via(2, bx, hy)
+
+        # ncd: cascode diode down to its track and up to the pmos drain
+        cx = c.strip_metal(mbc, 1, top=2, width=0.30)
+        ncd = self.s_tracks.y["ncd"]
+        nh = snap(yp - 1.3)
+        c.box("Metal2", cx - 0.15, ncd - 0.15, cx + 0.15, nh + 0.15)
+        c.via(2, cx, ncd)
+        c.via(2, cx, nh)
+        self.track_ends["ncd"].append(cx)
+        qx = c.strip_metal(mbq, 1, top=2, width=0.30, y0=nh - 0.15)
+        c.via(2, qx, nh)
+        c.box("Metal3", qx - 0.15, nh - 0.15, cx + 0.15, nh + 0.15)
+
+        # nbp: reference drains and the pmos gates, down the left edge
+        self.nbp_x = 0.55
+        c.box("Metal1", 0.3, pbar.bottom - 0.4, 0.8, pbar.top)
+        c.via(1, self.nbp_x, pbar.bottom - 0.15)
+        ph = snap(ya + 5.6)
+        for index in (1, 3):
+            dx = c.strip_metal(mbs, index, top=2, width=0.30, y1=ph + 0.15)
+            c.via(2, dx, ph)
+        c.box("Metal3", self.nbp_x - 0.15, ph - 0.15, dx + 0.15, ph + 0.15)
+        c.via(2, self.nbp_x, ph)
+        c.box("Metal2", self.nbp_x - 0.15, self.rail[0] - 0.5, self.nbp_x + 0.15, pbar.top)
+
+        # vcc down the right edge of the stack
+        self.vcc_x = 16.3
+        c.box("Metal1", 15.9, top - 0.15, 16.6, top + 0.15)
+        c.via(1, self.vcc_x, top)
+        c.box("Metal2", self.vcc_x - 0.15, self.rail[0] - 0.5, self.vcc_x + 0.15, top + 0.15)
 
     def _switch(self, group, w, ng, target, gate, side, x, y):
         c = self.c
