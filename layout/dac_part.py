@@ -47,11 +47,15 @@ class Device:
         boxes = lambda index: sorted({s.dbbox() for s in master.each_shape(index)
                                       if not s.is_text()}, key=lambda b: (b.left, b.bottom))
         self.local_active = max(boxes(active), key=lambda b: b.area())
+        self.local_extent = pya.DBox()
+        for box in boxes(active):
+            self.local_extent += box
         self.local_strips = boxes(metal1)
         self.local_gates = boxes(poly)
         self.strips = [trans * b for b in self.local_strips]
         self.gates = [trans * b for b in self.local_gates]
         self.active = trans * self.local_active
+        self.extent = trans * self.local_extent
 
     def local(self, layer, x0, y0, x1, y1):
         box = self.trans * pya.DBox(x0, y0, x1, y1)
@@ -121,6 +125,13 @@ class Canvas:
     def mos(self, kind, w, l, ng, x, y, rotation=0, mirror=False):
         return self.device(kind, x, y, rotation, mirror,
                            w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+
+    def mos_at(self, kind, w, l, ng, gate_x, y, align="bottom"):
+        """A device whose first gate starts at gate_x, its diffusion ending at y."""
+        probe = Device(self, self.master(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), pya.DTrans())
+        dx = gate_x - probe.local_gates[0].left
+        dy = y - (probe.local_extent.bottom if align == "bottom" else probe.local_extent.top)
+        return self.mos(kind, w, l, ng, snap(dx), snap(dy))
 
     def ptap(self, x0, y0, x1, y1):
         """Substrate tie strip, drawn as the kit's ptap1 PCell."""
@@ -488,6 +499,42 @@ class Track:
 
 
 # ---------------------------------------------------------------------------
+# Level shifters and code logic
+# ---------------------------------------------------------------------------
+
+# (group, nmos w, ng, pmos w, ng); rail a has its pull-down gate on the
+# logic's true output (nx, or ns for the sign) and rail b on the complement
+SHIFTERS = [("s", 72.0, 9, 96.0, 12), ("6", 36.0, 4, 48.0, 6), ("5", 18.0, 2, 24.0, 3),
+            ("4", 9.0, 1, 12.0, 1), ("3", 4.7, 1, 6.2, 1), ("2", 3.6, 1, 4.8, 1),
+            ("1", 3.6, 1, 4.8, 1), ("0", 3.6, 1, 4.8, 1)]
+SHIFTER_NETS = {"s": {"a": ("ns", "hsb"), "b": ("nsb", "hs")}}
+SHIFTER_NETS.update({g: {"a": (f"nx{g}", f"hxb{g}"), "b": (f"nxb{g}", f"hx{g}")} for g in "6543210"})
+
+# bit drivers (nmos w, pmos w) of the nxb and nx outputs
+DRIVERS = {"6": (2.0, 0.75), "5": (1.0, 0.4), "4": (0.5, 0.2), "3": (0.3, 0.15),
+           "2": (0.3, 0.15), "1": (0.3, 0.15), "0": (0.3, 0.15)}
+
+# logic cells of a group: (kind, x of the diffusion in the group, nmos w, pmos w, nets)
+# inverter nets (gate, output); gate pair nets (n gate, p gate, left, right)
+def logic_cells(group):
+    if group == "s":
+        return [("inv", 0.9, 4.0, 1.5, ("sign", "nlb")), ("inv", 2.5, 4.0, 1.5, ("nsb", "nl")),
+                ("inv", 7.9, 0.5, 1.0, ("sign", "nsb")), ("inv", 9.5, 0.5, 1.0, ("nsb", "ns"))]
+    n, p = DRIVERS[group]
+    return [("inv", 0.9, 0.5, 1.0, ("b" + group, "nab")),
+            ("tg", 3.0, 0.5, 1.0, ("nsb", "ns", "b" + group, "nt")),
+            ("tg", 5.1, 0.5, 1.0, ("ns", "nsb", "nab", "nt")),
+            ("inv", 6.7, 0.5, 1.0, ("nt", "nc")),
+            ("inv", 8.3, n, p, ("nt", "nxb" + group)),
+            ("inv", 9.9, n, p, ("nc", "nx" + group))]
+
+
+# middle tracks of the logic, above the pmos row's top
+LOGIC_TRACKS = {"ns": 0.9, "nsb": 1.45, "a": 2.0, "b": 2.55, "c": 3.1, "d": 3.65}
+LOGIC_MIDDLE = 4.4
+
+
+# ---------------------------------------------------------------------------
 # The DAC cell
 # ---------------------------------------------------------------------------
 
@@ -510,12 +557,15 @@ class DacPart:
         self.c.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
         self.pins[net] = (layer, tuple(round(snap(v), 3) for v in (x0, y0, x1, y1)))
 
-    def draw(self, base=0.0):
+    def draw(self):
         c = self.c
         self.x0 = BIAS_W
         self.array = SinkArray(c, self.x0, 0.0, dac_columns(), DAC_GAPS)
         self.right = self.x0 + self.array.width
         self.width = self.right + SIDE_W
+        self.track_ends = {}
+        self.side_x = {net: snap(self.right + 1.0 + 0.6 * i) for i, net in enumerate(H_NETS)}
+        base = self._bottom()
 
         # main vss rail under the sink channel
         self.rail = (base, base + RAIL_W)
@@ -544,8 +594,110 @@ class DacPart:
         self._sink_wiring()
         self._switches(snap(self.h_tracks.level + 1.6))
         self._bias_stack()
+        self._side_channel()
+
+        # idac down the left edge to its pin
+        y = self.s_tracks.y["idac"]
+        self.track_ends["idac"].append(0.5)
+        c.box("Metal4", 0.2, 0.0, 0.8, y + 0.15)
+        c.via(3, 0.5, y)
+        self.pin("idac", "Metal4", 0.2, 0.0, 0.8, 1.0)
+
+        # vss of the bottom up to the main rail
+        x0, x1 = self.vss_riser
+        c.box("Metal4", x0, self.vss_low[0], x1, self.rail[1])
+        self.pin("vss", "Metal3", 0.0, self.rail[0], self.width, self.rail[1])
         self._tracks()
         return self
+
+    def _side_channel(self):
+        for net, x in self.side_x.items():
+            low, high = self.ls_tracks.y[net], self.h_tracks.y[net]
+            self.c.box("Metal2", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+            self.c.via(2, x, low)
+            self.c.via(2, x, high)
+            self.track_ends[net].append(x)
+            self.ls_ends[net].append(x)
+        for net, xs in self.ls_ends.items():
+            self.ls_tracks.draw(net, min(xs) - 0.3, max(xs) + 0.3)
+
+    # -----------------------------------------------------------------------
+    # bottom: code logic on vdd, level shifters to vcc, the vcc rail
+    # -----------------------------------------------------------------------
+
+    def _bottom(self):
+        c = self.c
+        starts, x = {}, 1.5
+        for group, nw, nng, pw, png in SHIFTERS:
+            starts[group] = x
+            pmos = 2 * (png * 1.38 + 0.30) + 1.0
+            x += max(pmos + 1.0, 13.0 if group != "6" and group != "5" else 13.8)
+        self.bottom_right = x
+
+        # vdd rail and the logic's well
+        c.box("Metal2", 0.9, 0.0, x, 0.6)
+        c.box("Metal1", 0.9, 0.05, x, 0.75)
+        c.vias(1, 0.9, 0.05, x, 0.6)
+        self.pin("vdd", "Metal2", 0.9, 0.0, x, 0.6)
+        c.box("NWell", 0.5, 0.05, x + 0.4, 3.2 + 0.45)
+        c.ntap(0.9, 0.3, x, 0.6)
+        self.y_pt = 3.2
+        self.y_nb = self.y_pt + LOGIC_MIDDLE
+        rail = snap(self.y_nb + 4.0 + 0.6)
+        c.ptap(0.9, rail, x, rail + 0.3)
+        c.box("Metal1", 0.9, rail - 0.2, x + 4.0, rail + 0.5)
+        self.vss_low = (rail - 0.2, rail + 0.5)
+
+        self.y_ln = snap(rail + 0.3 + 0.9)
+        tallest = max(w / ng for _, w, ng, _, _ in SHIFTERS)
+        self.ls_tracks = Track(c, self.y_ln + tallest + 0.8, upwards=True)
+        for net in H_NETS:
+            self.ls_tracks.add(net)
+        self.ls_ends = {net: [] for net in H_NETS}
+        self.y_lp = snap(self.ls_tracks.level + 1.2)
+        tallest_p = max(w / ng for _, _, _, w, ng in SHIFTERS)
+        tie = snap(self.y_lp + tallest_p + 0.8)
+        well = (snap(self.y_lp - 1.2), snap(tie + 0.3 + 0.62))
+        c.box("NWell", 0.25, well[0], x + 0.65, well[1])
+        c.box("ThickGateOx", 0.15, self.y_ln - 0.55, x + 0.75, well[1] + 0.1)
+        c.ntap(0.9, tie, x, tie + 0.3)
+        c.box("Metal1", 0.9, tie - 0.1, x, tie + 0.4)
+        self.vcc_tie = tie
+
+        # vcc rail on Metal3, joined to the tie away from the Metal2 spines
+        vcc = (snap(well[1] + 0.3), snap(well[1] + 2.3))
+        c.box("Metal3", 0.0, vcc[0], self.width, vcc[1])
+        self.pin("vcc", "Metal3", 0.0, vcc[0], self.width, vcc[1])
+        for vx in range(3, int(x) - 1, 8):
+            c.box("Metal1", vx, tie - 0.1, vx + 1.0, vcc[1])
+            c.box("Metal2", vx, tie - 0.1, vx + 1.0, vcc[1])
+            c.vias(1, vx, tie - 0.1, vx + 1.0, tie + 0.4)
+            c.vias(2, vx, vcc[0], vx + 1.0, vcc[1])
+        self.vcc_rail = vcc
+        self.nbp_line = None
+
+        for group, nw, nng, pw, png in SHIFTERS:
+            self._logic_group(group, starts[group])
+            self._shifter(group, starts[group], nw, nng, pw, png)
+        for net, xs in self.logic_global.items():
+            y = self.y_pt + LOGIC_TRACKS[net]
+            c.box("Metal2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+
+        # nbp to every source's gate, from the bias stack's spine
+        y = (self.nbp_line[0] + self.nbp_line[1]) / 2
+        c.box("Metal1", 0.3, y - 0.145, 0.8, y + 0.145)
+        c.via(1, 0.55, y)
+        self.nbp_y = y
+
+        # vss of the bottom to the main rail, under the Metal4 strap of the last column
+        vx = self.array.column_x(len(self.array.columns) - 2) + 0.3
+        c.box("Metal1", x, self.vss_low[0], vx + UNIT_W - 0.6, self.vss_low[1])
+        for level in (2, 3):
+            c.box(f"Metal{level}", vx, self.vss_low[0], vx + UNIT_W - 0.6, self.vss_low[1])
+        for level in (1, 2, 3):
+            c.vias(level, vx, self.vss_low[0], vx + UNIT_W - 0.6, self.vss_low[1])
+        self.vss_riser = (vx, vx + UNIT_W - 0.6)
+        return snap(vcc[1] + 0.6)
 
     def _tracks(self):
         for name, xs in self.track_ends.items():
@@ -576,7 +728,8 @@ class DacPart:
                     c.box("Metal2", x - GAP_LINE_W / 2, y - 0.15, x + GAP_LINE_W / 2, array.y0)
                 c.via(2, x, y)
                 ends.setdefault(name, []).append(x)
-        self.track_ends = ends
+        for name, xs in ends.items():
+            self.track_ends.setdefault(name, []).extend(xs)
 
         # vss mesh: a Metal4 strap over every column, down to the main rail
         for index in range(len(array.columns)):
@@ -724,13 +877,144 @@ class DacPart:
             c.via(2, dx, ph)
         c.box("Metal3", self.nbp_x - 0.15, ph - 0.15, dx + 0.15, ph + 0.15)
         c.via(2, self.nbp_x, ph)
-        c.box("Metal2", self.nbp_x - 0.15, self.rail[0] - 0.5, self.nbp_x + 0.15, pbar.top)
+        c.box("Metal2", self.nbp_x - 0.15, self.nbp_y - 0.15, self.nbp_x + 0.15, pbar.top)
 
         # vcc down the right edge of the stack
         self.vcc_x = 16.3
         c.box("Metal1", 15.9, top - 0.15, 16.6, top + 0.15)
         c.via(1, self.vcc_x, top)
-        c.box("Metal2", self.vcc_x - 0.15, self.rail[0] - 0.5, self.vcc_x + 0.15, top + 0.15)
+        c.box("Metal2", self.vcc_x - 0.15, self.vcc_rail[0], self.vcc_x + 0.15, top + 0.15)
+        c.vias(2, self.vcc_x - 0.15, self.vcc_rail[0], self.vcc_x + 0.15, self.vcc_rail[1])
+
+    def _logic_group(self, group, gx0):
+        c = self.c
+        tracks = {"ns": "ns", "nsb": "nsb"}
+        if group == "s":
+            tracks["sign"] = "a"
+        else:
+            tracks.update({"b" + group: "a", "nab": "b", "nt": "c", "nc": "d"})
+        points = {}
+        self.logic_out = getattr(self, "logic_out", {})
+        y_pt, y_nb = self.y_pt, self.y_nb
+
+        def bar(x, net, contact_y):
+            c.box("Metal1", x - 0.13, y_pt + 0.25, x + 0.13, y_nb - 0.25)
+            c.box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
+            points.setdefault(net, []).append(x)
+
+        def jog(x, gate, y):
+            c.box("GatPoly", x - 0.15, y - 0.15, gate.right, y + 0.15)
+
+        for kind, dx, nw, pw, nets in logic_cells(group):
+            xa = gx0 + dx
+            nmos = c.mos_at("nmos", nw, 0.13, 1, xa + 0.34, y_nb, "bottom")
+            pmos = c.mos_at("pmos", pw, 0.13, 1, xa + 0.34, y_pt, "top")
+            ngate, pgate = nmos.gates[0], pmos.gates[0]
+            (ns_, nd), (ps_, pd) = nmos.strips, pmos.strips
+            right = (min(nd.left, pd.left), max(nd.right, pd.right))
+            if kind == "inv":
+                gate, out = nets
+                c.box("GatPoly", ngate.left, pgate.top, ngate.right, ngate.bottom)
+                mid = y_pt + LOGIC_MIDDLE / 2
+                jog(xa - 0.45, ngate, mid)
+                bar(xa - 0.45, gate, mid)
+                c.box("Metal1", ns_.left, ns_.top, ns_.right, self.vss_low[0] + 0.1)
+                c.box("Metal1", ps_.left, 0.6, ps_.right, ps_.bottom)
+                centre = (right[0] + right[1]) / 2
+                c.box("Metal1", right[0], pd.bottom, right[1], nd.top)
+                c.box("Metal1", centre - 0.13, pd.top, centre + 0.13, nd.bottom)
+                points.setdefault(out, []).append(centre)
+                if out in ("ns", "nsb") or out.startswith("nx"):
+                    ox = (right[0] + right[1]) / 2
+                    oy = snap(y_nb + min(nw, 0.6) / 2)
+                    c.box("Metal1", ox - 0.13, min(oy - 0.15, nd.bottom), ox + 0.13, max(oy + 0.15, nd.top))
+                    c.via(1, ox, oy)
+                    c.box("Metal2", ox - 0.15, oy - 0.25, ox + 0.15, oy + 0.25)
+                    c.via(2, ox, oy)
+                    self.logic_out[out] = (ox, oy)
+            else:
+                ngate_net, pgate_net, left_net, right_net = nets
+                c.box("GatPoly", ngate.left, y_nb - 0.7, ngate.right, ngate.bottom)
+                c.box("GatPoly", pgate.left, pgate.top, pgate.right, y_pt + 0.7)
+                jog(xa - 0.45, ngate, y_nb - 0.55)
+                jog(xa - 0.95, pgate, y_pt + 0.55)
+                bar(xa - 0.45, ngate_net, y_nb - 0.55)
+                bar(xa - 0.95, pgate_net, y_pt + 0.55)
+                left = (ps_.left + ps_.right) / 2
+                centre = (right[0] + right[1]) / 2
+                c.box("Metal1", ps_.left, ps_.bottom, ps_.right, ns_.top)
+                c.box("Metal1", right[0], pd.bottom, right[1], nd.top)
+                c.box("Metal1", left - 0.13, pd.top, left + 0.13, nd.bottom)
+                c.box("Metal1", centre - 0.13, pd.top, centre + 0.13, nd.bottom)
+                points.setdefault(left_net, []).append(left)
+                points.setdefault(right_net, []).append(centre)
+
+        # middle tracks: local ones within the group, ns and nsb across all groups
+        for net, xs in points.items():
+            if net not in tracks:
+                continue
+            y = y_pt + LOGIC_TRACKS[tracks[net]]
+            for x in xs:
+                c.via(1, x, y)
+            if net in ("ns", "nsb"):
+                self.logic_global = getattr(self, "logic_global", {})
+                self.logic_global.setdefault(net, []).extend(xs)
+            else:
+                c.box("Metal2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+
+        # input from the bottom edge to its track
+        net = "sign" if group == "s" else "b" + group
+        x = points[net][0]
+        y = y_pt + LOGIC_TRACKS["a"]
+        c.box("Metal3", x - 0.2, 0.0, x + 0.2, y + 0.15)
+        c.via(2, x, y)
+        self.pin(net, "Metal3", x - 0.2, 0.0, x + 0.2, 1.0)
+
+    def _shifter(self, group, gx0, nw, nng, pw, png):
+        c = self.c
+        nets = SHIFTER_NETS[group]
+        (vb, yb), (va, ya) = self.logic_out[nets["b"][0]], self.logic_out[nets["a"][0]]
+        nwidth = nng * 0.83 + 0.30
+        pwidth = png * 1.38 + 0.30
+        pulls = ((c.mos("nmosHV", nw, 0.45, nng, snap(vb - 0.55 - nwidth), self.y_ln), vb, yb, nets["b"]),
+                 (c.mos("nmosHV", nw, 0.45, nng, snap(va + 0.55), self.y_ln), va, ya, nets["a"]))
+        for device, vx, vy, (gate, drain) in pulls:
+            bar = device.gate_contacts("bottom")
+            cy = (bar.bottom + bar.top) / 2
+            c.box("Metal1", min(bar.left, vx - 0.145), bar.bottom, max(bar.right, vx + 0.145), bar.top)
+            c.box("Metal1", vx - 0.145, cy - 0.145, vx + 0.145, cy + 0.145)
+            c.via(1, vx, cy)
+            c.box("Metal2", vx - 0.15, cy - 0.25, vx + 0.15, cy + 0.25)
+            c.via(2, vx, cy)
+            c.box("Metal3", vx - 0.15, vy - 0.15, vx + 0.15, cy + 0.15)
+            track = self.ls_tracks.y[drain]
+            for index, strip in enumerate(device.strips):
+                if index % 2 == 0:
+                    cx = c.strip_metal(device, index, top=2, width=0.30,
+                                       y0=self.vss_low[0], y1=strip.bottom + 1.5)
+                    c.vias(1, cx - 0.15, self.vss_low[0], cx + 0.15, self.vss_low[1])
+                else:
+                    cx = c.strip_metal(device, index, top=2, width=0.30,
+                                       y0=strip.top - 1.5, y1=track + 0.15)
+                    c.via(2, cx, track)
+                    self.ls_ends[drain].append(cx)
+
+        sources = ((c.mos("pmosHV", pw, 1.0, png, snap(gx0 + 0.5), self.y_lp), nets["b"]),
+                   (c.mos("pmosHV", pw, 1.0, png, snap(gx0 + 1.5 + pwidth), self.y_lp), nets["a"]))
+        tie = self.vcc_tie
+        for device, (gate, drain) in sources:
+            bar = device.gate_contacts("bottom")
+            c.box("Metal1", 0.3, bar.bottom, bar.right, bar.top)
+            self.nbp_line = (bar.bottom, bar.top)
+            lo, hi = self.ls_tracks.span(drain)
+            for index, strip in enumerate(device.strips):
+                if index % 2 == 0:
+                    c.box("Metal1", strip.left, strip.top, strip.right, tie)
+                else:
+                    cx = c.strip_metal(device, index, top=4, width=0.30, y1=strip.bottom + 1.5)
+                    c.box("Metal4", cx - 0.15, lo, cx + 0.15, strip.bottom + 1.5)
+                    c.vias(3, cx - 0.15, lo, cx + 0.15, hi)
+                    self.ls_ends[drain].append(cx)
 
     def _switch(self, group, w, ng, target, gate, side, x, y):
         c = self.c
