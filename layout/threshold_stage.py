@@ -422,6 +422,7 @@ RAIL_HALF   = 104.0
 # ---------------------------------------------------------------------------
 
 DAC_GAP     = 10.0           # routing channel between the DAC part and the core
+VSS_LINK_Y  = 6.0            # core vss link, under the tails' ties
 CODE_PORTS  = ["sign", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "idac", "vdd"]
 
 
@@ -443,42 +444,49 @@ def dac_links(canvas, pins, dx, dy):
     for side_sign, e_name, f_name in ((-1, "ep", "fp"), (1, "en", "fn")):
         hub = side_sign * (SHIFT_U + 3.0)
 
-        # F: Metal3 up from the pin, across, and into the F hub
+        # F: a Metal4 stub off the pin, then Metal3 across and into the F hub
         x, y, metal, _ = pin_of(pins, f_name)
         x, y = x + dx, y + dy
-        if metal != "Metal3":
-            canvas.via(x, y, "Metal3", metal, 8, 4)
-        canvas.vwire("Metal3", x, y, top + 7.0 + 2.0, 4.0)
-        canvas.hwire("Metal3", min(x, hub) - 2.0, max(x, hub) + 2.0, top + 7.0, 4.0)
-        canvas.vwire("Metal3", hub, top + 5.0, SHIFT_Y - 0.5, 4.0)
+        canvas.vwire("Metal4", x, y, top + 2.5, 4.0)
+        canvas.via(x, top + 1.3, "Metal3", "Metal4", 8, 3)
+        canvas.vwire("Metal3", x, top + 0.4, top + 5.0, 4.0)
+        canvas.hwire("Metal3", min(x, hub) - 2.0, max(x, hub) + 2.0, top + 3.0, 4.0)
+        canvas.vwire("Metal3", hub, top + 1.0, SHIFT_Y - 0.5, 4.0)
 
         # E: Metal4 up from the pin, across, and into the shift capacitor's
         # bottom plate, which is E; 4 x 4 Via4 at 0.26 mA each
         x, y, metal, _ = pin_of(pins, e_name)
         x, y = x + dx, y + dy
         plate_x = side_sign * (SHIFT_U - 10.0)
-        if metal != "Metal4":
-            canvas.via(x, y, metal, "Metal4", 8, 4)
-        canvas.vwire("Metal4", x, y, top + 3.0 + 2.0, 4.0)
-        canvas.hwire("Metal4", min(x, plate_x) - 2.0, max(x, plate_x) + 2.0, top + 3.0, 4.0)
-        canvas.vwire("Metal4", plate_x, top + 1.0, SHIFT_Y + 11.0, 4.0)
+        canvas.vwire("Metal4", x, y, top + 10.0, 4.0)
+        canvas.hwire("Metal4", min(x, plate_x) - 2.0, max(x, plate_x) + 2.0, top + 8.0, 4.0)
+        canvas.vwire("Metal4", plate_x, top + 6.0, SHIFT_Y + 11.0, 4.0)
         canvas.via(plate_x, SHIFT_Y + 10.0, "Metal4", "Metal5", 4, 4)
 
+    # vss: the DAC part's Metal3 rail, out at its left edge and up on Metal2
+    # to the tails' source rail; the core's 3.25 mA on 4 um, 0.81 mA/um
+    metal, (x1, y1, x2, y2) = pins["vss"]
+    left, rail_y = x1 + dx, (y1 + y2) / 2 + dy
+    canvas.rect("Metal3", left - 8.0, y1 + dy, left, y2 + dy)
+    canvas.via(left - 5.0, rail_y, "Metal2", "Metal3", 6, 6)
+    canvas.rect("Metal2", left - 7.0, rail_y - 2.0, left - 3.0, VSS_LINK_Y + 1.0)
+    canvas.rect("Metal2", left - 7.0, VSS_LINK_Y - 1.0, -TAIL_U - 41.0, VSS_LINK_Y + 1.0)
+    canvas.rect("Metal2", -TAIL_U - 43.0, VSS_LINK_Y - 1.0, -TAIL_U - 41.0, TAIL_Y - 2.0)
+    canvas.label("Metal3", "vss", left + 3.0, rail_y)
+
+    # vcc: the DAC part's Metal3 rail, out at its right edge and up on
+    # TopMetal2 to the top rail
+    metal, (x1, y1, x2, y2) = pins["vcc"]
+    right, rail_y = x2 + dx, (y1 + y2) / 2 + dy
+    canvas.rect("Metal3", right, y1 + dy, right + 8.0, y2 + dy)
+    canvas.rect("Metal3", right + 3.0, rail_y - 2.0, right + 7.0, rail_y + 2.0)
+    canvas.via(right + 5.0, rail_y, "Metal3", "TopMetal2", 6, 6)
+    canvas.rect("TopMetal2", right + 3.0, rail_y - 2.0, right + 7.0, RAIL_Y + 1.0)
+
     # port labels on the DAC part's own pins
-    for name in [name for name in CODE_PORTS if name in pins]:
+    for name in CODE_PORTS:
         x, y, metal, _ = pin_of(pins, name)
         canvas.label(metal, name, x + dx, y + dy)
-
-
-def placeholder_dac(layout):
-    """Empty stand-in with the DAC part's pins, until the part is merged."""
-    cell = layout.create_cell("dac_part")
-    pin = lambda x, y: ("Metal3", (x - 1.5, y - 1.0, x + 1.5, y))
-    pins = {"fp": pin(-40.0, 0.0), "ep": pin(-30.0, 0.0), "en": pin(30.0, 0.0), "fn": pin(40.0, 0.0)}
-    for index, name in enumerate(CODE_PORTS):
-        pins[name] = pin(-90.0 + 20.0 * index, -119.0)
-    pins.update(vcc=pin(-100.0, -60.0), vss=pin(100.0, -60.0))
-    return cell, pins
 
 
 def draw(layout):
@@ -492,15 +500,11 @@ def draw(layout):
     centre(canvas)
 
     # DAC part below, signal pins up, code pins and vdd at the far edge
-    try:
-        sys.path.insert(0, str(Path(__file__).parent))
-        from dac_part import draw_dac
-        dac, pins = draw_dac(layout)
-    except ImportError:
-        dac, pins = placeholder_dac(layout)
+    sys.path.insert(0, str(Path(__file__).parent))
+    from dac_part import draw_dac
+    dac, pins = draw_dac(layout)
     box = dac.dbbox()
-    dx = -box.center().x if not box.empty() else 0.0
-    dy = -DAC_GAP - (box.top if not box.empty() else 0.0)
+    dx, dy = -box.center().x, -DAC_GAP - box.top
     canvas.place(dac, dx, dy)
     dac_links(canvas, pins, dx, dy)
     return canvas.cell
