@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff layout tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
+.PHONY: setup check test signoff layout layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -35,6 +35,12 @@ signoff: layout
 
 layout:
 	$(KLAYOUT_PYTHON) layout/threshold_stage.py
+
+# after `make layout`
+layout_png:
+	$(PYTHON) doc/plot_layout.py build/gds/threshold_stage.gds doc/threshold_stage_layout.png \
+		--width 700 --height 820 \
+		--title "Threshold stage, drawn from build/gds/threshold_stage.gds made by layout/threshold_stage.py"
 
 tables:
 	$(PYTHON) tools/device_tables.py

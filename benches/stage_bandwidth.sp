@@ -21,16 +21,15 @@ En     sn    cm vd 0 -0.5
 Rsp    sp    inp 638
 Rsn    sn    inn 638
 
-* code levels from vdd, one parameter a bit
-.param ks=0 k6=0 k5=0 k4=0 k3=0 k2=0 k1=0 k0=0
-Vsign  sign  0  {ks * vdd}
-Vb6    b6    0  {k6 * vdd}
-Vb5    b5    0  {k5 * vdd}
-Vb4    b4    0  {k4 * vdd}
-Vb3    b3    0  {k3 * vdd}
-Vb2    b2    0  {k2 * vdd}
-Vb1    b1    0  {k1 * vdd}
-Vb0    b0    0  {k0 * vdd}
+* code levels, set from the vdd node's level in the control block
+Vsign  sign  0  dc 0
+Vb6    b6    0  dc 0
+Vb5    b5    0  dc 0
+Vb4    b4    0  dc 0
+Vb3    b3    0  dc 0
+Vb2    b2    0  dc 0
+Vb1    b1    0  dc 0
+Vb0    b0    0  dc 0
 
 * stage and the limiting amplifier's input as its load
 Xstage inp inn outp outn sign b6 b5 b4 b3 b2 b1 b0 vcc vdd 0 ib idac threshold_stage
@@ -47,70 +46,70 @@ set num_threads=1
 * Each code is balanced first: a DC sweep of the input finds the level at
 * which the outputs cross, and the AC run is made there, because at +-127
 * the threshold lies 0.34 V off zero, far outside the pair's linear range.
+* The windows hold 2.64 mV a code within +-25 %. The extraction carries
+* capacitance only, so the balance is the schematic's, and a threshold
+* outside its window fails the measure and voids the run.
 * code 0
-reset
-dc vd -0.5 0.5 0.01
+dc vd -0.04 0.04 0.02
+let level = v(vdd)[0]
+set high = "$&level"
 let vo = v(outp) - v(outn)
 meas dc balance when vo=0
 alter vd dc = $&balance
-ac dec 40 100meg 100g
+ac dec 10 100meg 100g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let limit = gain[0] - 3
 meas ac band when gain=$&limit fall=1
 set bw_0 = "$&band"
 
 * code +64
-alterparam k6=1
-reset
-dc vd -0.5 0.5 0.01
+alter vb6 dc = $high
+dc vd 0.12 0.22 0.02
 let vo = v(outp) - v(outn)
 meas dc balance when vo=0
 alter vd dc = $&balance
-ac dec 40 100meg 100g
+ac dec 10 100meg 100g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let limit = gain[0] - 3
 meas ac band when gain=$&limit fall=1
 set bw_p64 = "$&band"
 
 * code -64
-alterparam ks=1
-reset
-dc vd -0.5 0.5 0.01
+alter vsign dc = $high
+dc vd -0.22 -0.12 0.02
 let vo = v(outp) - v(outn)
 meas dc balance when vo=0
 alter vd dc = $&balance
-ac dec 40 100meg 100g
+ac dec 10 100meg 100g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let limit = gain[0] - 3
 meas ac band when gain=$&limit fall=1
 set bw_m64 = "$&band"
 
 * code -127
-alterparam k5=1
-alterparam k4=1
-alterparam k3=1
-alterparam k2=1
-alterparam k1=1
-alterparam k0=1
-reset
-dc vd -0.5 0.5 0.01
+alter vb5 dc = $high
+alter vb4 dc = $high
+alter vb3 dc = $high
+alter vb2 dc = $high
+alter vb1 dc = $high
+alter vb0 dc = $high
+dc vd -0.42 -0.26 0.02
 let vo = v(outp) - v(outn)
 meas dc balance when vo=0
 alter vd dc = $&balance
-ac dec 40 100meg 100g
+ac dec 10 100meg 100g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let limit = gain[0] - 3
 meas ac band when gain=$&limit fall=1
 set bw_m127 = "$&band"
 
 * code +127
-alterparam ks=0
-reset
-dc vd -0.5 0.5 0.01
+alter vsign dc = 0
+dc vd 0.26 0.42 0.02
 let vo = v(outp) - v(outn)
 meas dc balance when vo=0
 alter vd dc = $&balance
-ac dec 40 100meg 100g
+ac dec 10 100meg 100g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let limit = gain[0] - 3
 meas ac band when gain=$&limit fall=1

@@ -7,7 +7,7 @@ import argparse
 import os
 from pathlib import Path
 
-import pya
+from klayout import db, lay
 
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
@@ -21,7 +21,7 @@ def main():
     parser.add_argument("--height", type=int, default=900)
     args = parser.parse_args()
 
-    view = pya.LayoutView()
+    view = lay.LayoutView()
     view.load_layout(args.gds)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
@@ -30,7 +30,7 @@ def main():
     view.set_config("text-visible", "true")
     view.zoom_fit()
     view.save_image_with_options(args.png, args.width, args.height, 0, 0, 0,
-                                 pya.DBox(), False)
+                                 db.DBox(), False)
     if args.title:
         title(args.png, args.title)
 
