@@ -237,17 +237,17 @@ NPN_CENTRE  = 0.925          # emitter centre of an Nx=2 cell over its origin
 
 
 def npn(side, u, y):
-    """Nx=2 npn13G2 with Metal1 grown below its base strip and above its
-    collector strip for via arrays; returns the emitter centre."""
+    """Nx=2 npn13G2 at (u, y); returns its emitter centre. Collector strip on
+    top, base strip below, emitter on Metal2 between them."""
     side.place(side.device("npn13G2", Nx=2), u, y)
     return u + NPN_CENTRE, y
 
 
 def half(side):
     """One side of the signal path; the other side is its mirror."""
-    p = side.sign < 0
+    p_side = side.sign < 0
 
-    # ----- follower, Nx=2, with its collector feed above and shift below
+    # follower, Nx=2, with its collector feed above and shift below
     fu, fy = npn(side, FOLLOWER_U, FOLLOWER_Y)
     side.place(side.device("rsil", w="6u", l="67.5u"), SHIFT_U, SHIFT_Y)
     side.place(side.device("rsil", w="6u", l="60u"), SHIFT_U, FEED_Y)
@@ -264,7 +264,7 @@ def half(side):
     side.rect("Metal1", fu - 1.9, fy - 1.26, fu + 6.0, fy - 1.02)
     side.rect("Metal1", fu + 4.5, fy - 2.3, fu + 6.0, fy - 1.02)
     side.via(fu + 5.25, fy - 1.7, "Metal1", "Metal3", 2, 2)
-    side.label("Metal3", "inp" if p else "inn", fu + 5.25, fy - 1.7)
+    side.label("Metal3", "inp" if p_side else "inn", fu + 5.25, fy - 1.7)
 
     # collector up to the feed resistor, 6 um of Metal1: 0.70 mA/um against 1
     side.rect("Metal1", SHIFT_U, fy + 1.02, SHIFT_U + 6.0, FEED_Y - 0.07)
@@ -280,7 +280,7 @@ def half(side):
     side.via(centre, top + 0.9, "Metal1", "TopMetal2", 12, 2)
     side.rect("TopMetal2", SHIFT_U, top - 0.5, SHIFT_U + 6.0, RAIL_Y)
 
-    # ----- shift bypass over the shift resistor, bottom plate on E
+    # shift bypass over the shift resistor, bottom plate on E
     # Both plates sit over their own resistor's nets, so the overlap adds
     # nothing between unrelated nodes.
     cap_u, cap_y = SHIFT_U - 14.0, SHIFT_Y + 8.0
@@ -290,19 +290,19 @@ def half(side):
     side.rect("TopMetal2", centre - 1.0, SHIFT_Y - 1.8, centre + 1.0, cap_y + 2.5)
     side.via(centre, SHIFT_Y - 0.9, "Metal3", "TopMetal2", 2, 2)
 
-    # ----- collector bypass over the feed resistor, bottom plate on the collector
+    # collector bypass over the feed resistor, bottom plate on the collector
     bypass_y = FEED_Y + 6.0
     side.place(side.device("cmim", w="25.8u", l="25.8u"), SHIFT_U - 10.0, bypass_y)
     side.rect("Metal5", SHIFT_U, fy + 2.5, SHIFT_U + 6.0, bypass_y + 1.0)
     side.via(SHIFT_U - 10.0 + 12.9, bypass_y + 24.0, "TopMetal1", "TopMetal2", 1, 1)
     side.rect("TopMetal2", SHIFT_U - 1.0, bypass_y + 22.5, SHIFT_U + 6.0, top)
 
-    # ----- F to the pair base, Metal3
+    # F to the pair base, Metal3
     side.vwire("Metal3", centre, SHIFT_Y - 1.6, DEGEN_Y + 3.5, 2.0)
     bu = PAIR_U + NPN_CENTRE
     side.hwire("Metal3", bu + 2.5, centre + 1.0, DEGEN_Y + 3.5, 2.0)
 
-    # ----- input pair and cascode, one over the other
+    # input pair and cascode, one over the other
     npn(side, PAIR_U, PAIR_Y)
     npn(side, PAIR_U, CASCODE_Y)
 
@@ -326,14 +326,14 @@ def half(side):
     side.place(side.device("rsil", w="3u", l="56u"), load_u, LOAD_Y)
     side.rect("Metal1", bu - 1.85, CASCODE_Y + 1.02, bu + 1.85, LOAD_Y - 0.07)
     side.via(bu, LOAD_Y - 1.8, "Metal1", "Metal3", 6, 2)
-    side.label("Metal3", "outn" if p else "outp", bu, LOAD_Y - 1.8)
+    side.label("Metal3", "outn" if p_side else "outp", bu, LOAD_Y - 1.8)
 
     # load to the vcc rail through a TopMetal2 strap
     side.rect("Metal1", load_u + 0.02, LOAD_Y + 56.07, load_u + 2.98, LOAD_Y + 57.4)
     side.via(bu, LOAD_Y + 56.8, "Metal1", "TopMetal2", 6, 2)
     side.rect("TopMetal2", bu - 2.0, LOAD_Y + 55.5, bu + 2.0, RAIL_Y)
 
-    # ----- tail, 30 fingers of 10 um; drain bus 2 um: 0.75 mA/um at the tap
+    # tail, 30 fingers of 10 um; drain bus 2 um: 0.75 mA/um at the tap
     drain, source, gate = mos(side, TAIL_U, TAIL_Y, 300, 1, 30, bus=2.0)
     side.rect("Metal2", bu - 1.85, drain[1], bu + 1.85, PAIR_Y - 0.785)
     side.via(bu, (drain[1] + drain[3]) / 2, "Metal1", "Metal2", 8, 3)
@@ -341,7 +341,6 @@ def half(side):
     side.via((source[0] + source[2]) / 2, (source[1] + source[3]) / 2, "Metal1", "Metal2", 40, 2)
     ptap(side, source[0], source[1] - 1.8, source[2], source[1] - 0.6)
     side.rect("Metal1", source[0], source[1] - 1.0, source[2], source[1])
-    return drain, source, gate
 
 
 def degeneration_end(side):
