@@ -936,11 +936,11 @@ class DacTrack:
 # ---------------------------------------------------------------------------
 
 # (group, nmos w, ng, pmos w, ng); rail a has its pull-down gate on the
-# logic's true output (nx, or ns for the sign) and rail b on the complement
+# logic's true output (nx, or the staggered nl for the sign) and rail b on the complement
 DAC_SHIFTERS = [("s", 72.0, 9, 96.0, 12), ("6", 36.0, 4, 48.0, 6), ("5", 18.0, 2, 24.0, 3),
                 ("4", 9.0, 1, 12.0, 1), ("3", 4.7, 1, 6.2, 1), ("2", 3.6, 1, 4.8, 1),
                 ("1", 3.6, 1, 4.8, 1), ("0", 3.6, 1, 4.8, 1)]
-DAC_SHIFTER_NETS = {"s": {"a": ("ns", "hsb"), "b": ("nsb", "hs")}}
+DAC_SHIFTER_NETS = {"s": {"a": ("nl", "hsb"), "b": ("nlb", "hs")}}
 DAC_SHIFTER_NETS.update({g: {"a": (f"nx{g}", f"hxb{g}"), "b": (f"nxb{g}", f"hx{g}")} for g in "6543210"})
 
 # bit drivers (nmos w, pmos w) of the nxb and nx outputs
@@ -951,8 +951,8 @@ DAC_DRIVERS = {"6": (2.0, 0.75), "5": (1.0, 0.4), "4": (0.5, 0.2), "3": (0.3, 0.
 # inverter nets (gate, output); gate pair nets (n gate, p gate, left, right)
 def dac_logic_cells(group):
     if group == "s":
-        return [("inv", 0.9, 4.0, 1.5, ("sign", "nlb")), ("inv", 2.5, 4.0, 1.5, ("nsb", "nl")),
-                ("inv", 7.9, 0.5, 1.0, ("sign", "nsb")), ("inv", 9.5, 0.5, 1.0, ("nsb", "ns"))]
+        return [("inv", 0.9, 0.5, 1.0, ("sign", "nsb")), ("inv", 2.5, 0.5, 1.0, ("nsb", "ns")),
+                ("inv", 7.9, 4.0, 1.5, ("sign", "nlb")), ("inv", 9.5, 4.0, 1.5, ("nsb", "nl"))]
     n, p = DAC_DRIVERS[group]
     return [("inv", 0.9, 0.5, 1.0, ("b" + group, "nab")),
             ("tg", 3.0, 0.5, 1.0, ("nsb", "ns", "b" + group, "nt")),
@@ -1369,7 +1369,7 @@ class DacPart:
                 c.box("Metal1", right[0], pd.bottom, right[1], nd.top)
                 c.box("Metal1", centre - 0.13, pd.top, centre + 0.13, nd.bottom)
                 points.setdefault(out, []).append(centre)
-                if out in ("ns", "nsb") or out.startswith("nx"):
+                if out in ("nl", "nlb") or out.startswith("nx"):
                     ox = (right[0] + right[1]) / 2
                     oy = dac_snap(y_nb + min(nw, 0.6) / 2)
                     c.box("Metal1", ox - 0.13, min(oy - 0.15, nd.bottom), ox + 0.13, max(oy + 0.15, nd.top))
