@@ -4,11 +4,11 @@
 
 PYTHON  ?= python3
 # the kit's PCells need the klayout module
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff layout layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
+.PHONY: setup check test signoff layout extract layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -22,7 +22,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -35,6 +35,14 @@ signoff: layout
 
 layout:
 	$(KLAYOUT_PYTHON) layout/threshold_stage.py
+
+# Magic's extraction, with the DAC's parallel units merged so that ngspice
+# sees devices of m units as on the schematic
+extract: layout
+	signoff extract -D extracted= --to build/magic signoff/threshold_stage.toml threshold_stage
+	mkdir -p build/extracted
+	$(PYTHON) tools/merge_parallel.py build/magic/threshold_stage.spice \
+		build/extracted/threshold_stage_merged.spice
 
 # after `make layout`
 layout_png:
