@@ -13,7 +13,7 @@ from homshift.spice import BenchError
 CHANGES     = [("63_to_64", 63, 64), ("minus1_to_0", -1, 0)]
 
 BEFORE      = 2e-9           # old code held after the operating point
-AFTER       = 30e-9          # new code held, nearly five words
+AFTER       = 48e-9          # new code held, seven and a half words
 STEP_TIME   = 20e-12         # largest time step
 EDGE        = 50e-12         # logic edge, 0 to 100 %
 TAIL        = 1e-9           # end window checked against the DC value

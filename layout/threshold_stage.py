@@ -422,12 +422,13 @@ RAIL_HALF   = 104.0
 
 # Cell origin at the lower left corner, boxes in um as (x0, y0, x1, y1).
 # draw_dac() refuses to return a drawing that has moved from these.
-DAC_SIZE = (156.76, 170.08)
+DAC_SIZE = (169.56, 198.88)
+DAC_CENTRE_X = 78.38
 DAC_PINS = {
-    "fp":   ("Metal4", (18.9, 165.08, 22.9, 170.08)),
-    "ep":   ("Metal4", (23.9, 160.48, 27.9, 170.08)),
-    "en":   ("Metal4", (135.86, 160.48, 139.86, 170.08)),
-    "fn":   ("Metal4", (140.86, 165.08, 144.86, 170.08)),
+    "fp":   ("Metal4", (18.9, 193.88, 22.9, 198.88)),
+    "ep":   ("Metal4", (23.9, 189.28, 27.9, 198.88)),
+    "en":   ("Metal4", (135.86, 189.28, 139.86, 198.88)),
+    "fn":   ("Metal4", (140.86, 193.88, 144.86, 198.88)),
     "idac": ("Metal4", (0.2, 0.0, 0.8, 1.0)),
     "sign": ("Metal3", (1.75, 0.0, 2.15, 1.0)),
     "b6":   ("Metal3", (37.47, 0.0, 37.87, 1.0)),
@@ -438,8 +439,8 @@ DAC_PINS = {
     "b1":   ("Metal3", (109.43, 0.0, 109.83, 1.0)),
     "b0":   ("Metal3", (122.43, 0.0, 122.83, 1.0)),
     "vdd":  ("Metal2", (0.9, 0.0, 135.18, 0.6)),
-    "vcc":  ("Metal3", (0.0, 48.02, 156.76, 50.02)),
-    "vss":  ("Metal3", (0.0, 50.62, 156.76, 56.62)),
+    "vcc":  ("Metal3", (0.0, 62.42, 156.76, 64.42)),
+    "vss":  ("Metal3", (0.0, 65.02, 156.76, 71.02)),
 }
 
 # ---------------------------------------------------------------------------
@@ -887,6 +888,12 @@ DAC_GATE_SWAP.update({f"hx{bit}": f"hxb{bit}" for bit in range(7)})
 DAC_GATE_SWAP.update({f"hxb{bit}": f"hx{bit}" for bit in range(7)})
 DAC_H_NETS = ["hs", "hsb"] + [f"h{kind}{bit}" for bit in range(6, -1, -1) for kind in ("x", "xb")]
 
+# Complementary rails swing together in opposite directions, and 50 fF
+# between neighbours at 0.3 um held both switches of bit 6 off for 2 ns at
+# slow, so the cascode node collapsed and the threshold took 30 ns to settle.
+# The rails keep 1.2 um apart.
+DAC_RAIL_SPACE = 1.2
+
 
 def dac_strip_width(current):
     """Metal2 to Metal4 width over a switch's strip for its current in mA.
@@ -1003,7 +1010,8 @@ class DacPart:
         self.right = self.x0 + self.array.width
         self.width = self.right + DAC_SIDE_W
         self.track_ends = {}
-        self.side_x = {net: dac_snap(self.right + 1.0 + 0.6 * i) for i, net in enumerate(DAC_H_NETS)}
+        self.side_x = {net: dac_snap(self.right + 1.0 + (0.3 + DAC_RAIL_SPACE) * i)
+                       for i, net in enumerate(DAC_H_NETS)}
 
         # code logic and level shifters at the bottom edge, away from E and F
         base = self._bottom()
@@ -1028,7 +1036,7 @@ class DacPart:
         for side in "pn":
             for group in "f6543210":
                 self.k_tracks.add("k" + group + side, DAC_K_WIDTH.get(group, 0.30))
-        self.h_tracks = DacTrack(c, self.k_tracks.level + 0.6, upwards=True)
+        self.h_tracks = DacTrack(c, self.k_tracks.level + 0.6, upwards=True, space=DAC_RAIL_SPACE)
         for net in DAC_H_NETS:
             self.h_tracks.add(net)
 
@@ -1095,7 +1103,7 @@ class DacPart:
 
         self.y_ln = dac_snap(rail + 0.3 + 0.9)
         tallest = max(w / ng for _, w, ng, _, _ in DAC_SHIFTERS)
-        self.ls_tracks = DacTrack(c, self.y_ln + tallest + 0.8, upwards=True)
+        self.ls_tracks = DacTrack(c, self.y_ln + tallest + 0.8, upwards=True, space=DAC_RAIL_SPACE)
         for net in DAC_H_NETS:
             self.ls_tracks.add(net)
         self.ls_ends = {net: [] for net in DAC_H_NETS}
@@ -1580,7 +1588,8 @@ def draw(layout):
     # DAC part below, signal pins up, code pins and vdd at the far edge
     dac, pins = draw_dac(layout)
     box = dac.dbbox()
-    dx, dy = -box.center().x, -DAC_GAP - box.top
+    # centred on the sink array; the rail channel on its right widens the part
+    dx, dy = -DAC_CENTRE_X, -DAC_GAP - box.top
     canvas.place(dac, dx, dy)
     dac_links(canvas, pins, dx, dy)
     return canvas.cell
