@@ -624,3 +624,58 @@ configuration, schematic, seed 1).
 peaked at 1.397 to 1.3997 V on data edges (1.371 V at fast), with the off
 collector one ff hv PMOS diode drop below vcc and the wcs rppd shift lowering
 the emitters. The row is met and the cell is not changed.
+
+12. Drawn threshold stage and mismatch
+--------------------------------------
+
+**Sign drivers that drove nothing.** Drawing the DAC showed that the sign's
+staggered drivers (nl and nlb) were connected to nothing, and its level
+shifters took ns and nsb, so a sign change turned one switch off as the
+other turned on. The pull-downs now take nl and nlb, as the schematic's
+comment says. Code settling on the schematic fell from 4.75 to 2.64 ns at
+slow and from 3.53 to 1.97 ns at cold (``codestep``, ``signoff sim``).
+
+**Extraction too slow to simulate.** Magic writes each DAC unit as a device,
+1,522 of them, and the stage bench's DC sweep took 15 s a code against 2 s on
+the schematic. Parallel units with equal terminals and sizes are merged into
+one device of m units with their mean junctions (``tools/merge_parallel.py``),
+every capacitor is kept, and signoff checks the merged netlist against the
+schematic and against its own extraction's capacitance.
+
+**Level-shifter rails coupled.** On the extracted stage the threshold did not
+settle within 30 ns of a 63 to 64 step at slow. Each drawn rail carries about
+100 fF of wire, 2.5 times the switch gates that its source was sized for, and
+neighbouring rails at 0.3 um shared 50 fF, so a falling rail pulled its
+rising partner down and both bit-6 switches were off for 2 ns. The cascode
+node collapsed to 0.07 V and kicked the cascode bias by 0.6 V. Removing the
+rail-to-rail capacitance from a copy of the netlist settled in 3.8 ns, and
+the rails now lie 1.2 um apart (13 fF). The drawn stage then settles in
+26.7 ns at slow and 17.3 ns at cold (``codestep``, ``signoff sim``,
+extracted) against the 6.4 ns row, which stands in the pending list. Edited
+copies of the netlist gave 12 ns with level-shifter sources 2.5 times
+stronger and 10 ns with a cascode bias stack eight times stronger as well.
+The remaining tail decays with about 5 ns, as the input pair's temperatures
+do after the output's 40 mV glitch. The settling run now lasts 48 ns, so the
+model carries the real time.
+
+**Limiting amplifiers saturated under mismatch.** The first mismatch sample
+stopped on a limiting-amplifier gain of 0.117, because the stages' offsets
+at code 0 (58 and 26 mV at the stage outputs) held both amplifiers at a
+rail. The mismatch bench now finds each path's offset first and runs the
+block benches that need the amplifiers at balance at the code nearest it.
+
+**Latency run without an operating point.** On one mismatch sample the CML
+latency run found no operating point under KLU, and the sparse solver found
+it by gmin stepping. The run is repeated without KLU when KLU fails.
+
+**DAC reference spread under mismatch.** The step moved to 0.88 and 2.06 mV in
+the first two mismatch samples. The bias cell alone gave idac a spread of 15
+to 17 % (one sigma, 16 and 32 seeds of the typical mismatch models,
+``tools/idac_spread.py``). The kit draws each HBT instance's area factor with
+10 % sigma whatever its Nx, which offsets each replica device's VBE by about
+5 mV against the 38.6 mV dV, and the replica pair alone gives 19.8 %. The
+PMOS mirror (5.9 %) and the bandgap and ib loop amplifiers (5.7 and 2.9 %)
+follow. A larger Nx leaves the pair's share as it is, and separate instances
+help only as one over the square root of their number, so about 3 % would
+need a 6 mA replica at an imbalance of 0.5. The cell is not changed, and the
+step rows are judged without mismatch.
