@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref bathtub training clean
+.PHONY: setup check test signoff tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref idac_spread bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -85,6 +85,10 @@ logic reset:
 step_vs_iref:
 	signoff sim tools/step_vs_iref.toml iref_low --corner typical
 	signoff sim tools/step_vs_iref.toml iref_high --corner typical
+
+# idac over 16 mismatch seeds of the bias cell, outside sign-off
+idac_spread:
+	$(PYTHON) tools/idac_spread.py --seeds 16
 
 clean:
 	rm -rf build
