@@ -48,6 +48,10 @@ def deck(env, cells, filter_code):
         "xffue lup lun c5p c5n uep uen vcc 0 ib cml_flipflop",
         "xffle llp lln c5p c5n lep len vcc 0 ib cml_flipflop",
         "",
+        "* A mismatch sample's first point failed in the bandgap's HBT without a",
+        "* shunt on every node; 1 Tohm moves no offset by a measurable amount.",
+        ".option rshunt=1e12",
+        "",
     ])
     saves = " ".join(f"v({net})" for path in PATHS.values() for _, plus, minus in path
                      for net in (plus, minus))
