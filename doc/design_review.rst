@@ -33,7 +33,7 @@ the bench and row that will cover it once its part is built.
      - Lane ``vce_max_v`` (row hbt_vce) at every corner, and bench
        ``stress`` at slow and cold with codes 0 and +-127 and +-500 mV at
        the input, which prints every HBT's VCE and VBC (the project's own
-       row stage_hbt_vce).
+       row stage_hbt_vce), both on the extracted stage in CI.
    * - 2
      - A range of +-140 mV over 127 codes needs a 1.10 mV step, below the
        1.15 mV bound, and the rail then sits inside the upper sub-eye.
@@ -49,7 +49,9 @@ the bench and row that will cover it once its part is built.
      - blocks threshold_step at cold
      - The DAC reference follows the buffer's emitter branch (changed again
        by case B below).
-     - Bench ``threshold`` at every corner, step with 5 % margin to each bound.
+     - Bench ``threshold`` at every corner, step with 5 % margin to each bound,
+       on the extracted stage in CI (a capacitance-only extraction leaves
+       every DC figure as on the schematic).
    * - 4
      - Pad levels were overestimated. Taps summing to 1 leave a DC gain of
        0.3 to 0.4, so the sub-eye with the aggressor is 36 to 61 mV.
@@ -234,8 +236,11 @@ each case with what covers it now or the bench and row that will.
      - A replica of the buffer's half-circuit driven by a fraction of V_ref
        sets the DAC unit, so the step is that voltage times R_shift / R_L.
        This replaces the fix of case B.
-     - Bench ``threshold`` at every corner, and the step with ``iref`` at
-       +-10 % (``make step_vs_iref``, outside CI).
+     - Bench ``threshold`` at every corner on the extracted stage in CI, and
+       the step with ``iref`` at +-10 % (``make step_vs_iref``, outside CI,
+       schematic). The step under mismatch is printed by bench
+       ``mismatch`` for each sample, and spreads with the DAC reference
+       (design notes, section 12).
    * - 16
      - Level shifters that pull each DAC switch up with 5 uA settle bit 6 in
        about 30 ns, so a 5-word skip counts words at the old threshold.
