@@ -25,7 +25,7 @@ XRlp     vcc   lp    vss   rsil  w=0.5u l=171u
 XRln     vcc   ln    vss   rsil  w=0.5u l=171u
 
 * sampling pair
-* Nx=1 at 100 uA: fT 96 GHz, and 3 to 4 fF on each flip-flop output
+* Nx=1 at 100 uA: fT 96 GHz, and 2 to 5 fF on each flip-flop output
 XQsp     ln    dp    es    vss   npn13G2  Nx=1
 XQsn     lp    dn    es    vss   npn13G2  Nx=1
 
@@ -44,17 +44,19 @@ XMst     ts    ib    vss   vss   sg13_hv_nmos w=10u l=1u ng=1 m=2
 * hold current
 * l=0.45u: fT 4 GHz against 1.4 GHz for l=1u at the reference density. A
 * 1u hold sink let the latch's state decay for 100 ps before it regenerated.
-* w=6u: about 100 uA on ib, though the ratio to the 1u reference moves
-* with the corner
+* w=6u: 0.23 V held at typical and 0.16 V at slow, because its ratio to the
+* 1u reference moves with the corner
 XMht     eh    ib    th    vss   sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-* lv: th sits a threshold below ib, 0.7 V at most
+* lv: th sits a VGS below ib, 0.3 V at most
 XMh      th    ck    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1
 
 * idle-pair bleeds
 * An idle pair's emitter floated 0.4 V above its active level, and the hold
 * pair then took 150 ps to pull it down and regenerate. 5 uA keeps it near.
+* The hold pair's bleed runs through XMht, so th has a set point while XMh
+* is off.
 XMbs     es    ib    vss   vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
-XMbh     eh    ib    vss   vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMbh     th    ib    vss   vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * switch driver, also the flip-flop's inverted clock
 * w=4u: ckb falls across the 20u switch gate in 30 ps; with XMh and the
@@ -65,17 +67,17 @@ XMkp     ckb   ck    vdd   vdd   sg13_lv_pmos w=8u l=0.13u ng=4
 * ---------------------------------------------------------------------------
 * Crossing to vdd
 * ---------------------------------------------------------------------------
-* The held state is read while ck is high, so these branches run at a few
-* uA and only then. Their mirrors land in lv NMOS diodes, which hold sp and
-* sn below 0.8 V, so no lv device sees vcc.
+* The held state is read while ck is high, so the pair's tail is let through
+* only then. Its mirrors land in lv NMOS diodes, which hold sp and sn below
+* 0.8 V, so no lv device sees vcc.
 
 * followers
 * Nx=1 at 5 uA; collectors on vcc give VCE = VBE + swing, 1.1 V at cold
 XQfp     vcc   lp    fp    vss   npn13G2  Nx=1
 XQfn     vcc   ln    fn    vss   npn13G2  Nx=1
 * w=1u: a tenth of a reference unit, 5 uA
-XMfp     fp    ib    tc    vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
-XMfn     fn    ib    tc    vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMfp     fp    ib    vss   vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMfn     fn    ib    vss   vss   sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * pair into hv PMOS mirrors
 * Nx=1: the held swing of 0.2 V or more steers all of the 10 uA tail
@@ -83,8 +85,12 @@ XQcp     cp    fp    ct    vss   npn13G2  Nx=1
 XQcn     cn    fn    ct    vss   npn13G2  Nx=1
 * w=2u: 10 uA
 XMct     ct    ib    tc    vss   sg13_hv_nmos w=2u l=1u ng=1 m=1
-* lv: tc sits a threshold below ib, 0.65 V at most
+* lv: tc sits below ib by the tail's VGS at the bleed
 XMc      tc    ck    vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+* w=0.5u: 2.5 uA through the tail while XMc is off, so that every node of
+* the crossing has a set point; with x and ct floating the sampler's
+* operating point needed source stepping
+XMbc     tc    ib    vss   vss   sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 * w=4u l=0.45u: 2.5 uA/um, VSG 0.86 V, which keeps the pair's collector at
 * or above its base without a level shift behind the followers
 XMdp     cp    cp    vcc   vcc   sg13_hv_pmos w=4u l=0.45u ng=1
@@ -93,7 +99,7 @@ XMdn     cn    cn    vcc   vcc   sg13_hv_pmos w=4u l=0.45u ng=1
 XMon     sn    cn    vcc   vcc   sg13_hv_pmos w=4u l=0.45u ng=1
 
 * current comparator
-* w=0.3u: 33 uA/um at most, VGS 0.6 V
+* w=0.3u: 40 uA/um at most, VGS 0.63 V
 XMsp     sp    sp    vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMsp2    pg    sp    vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * w=0.6u: the PMOS diode at half the NMOS density

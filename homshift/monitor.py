@@ -22,7 +22,7 @@ EDGES        = 2                   # sampling edges of each copy, a word apart
 PER_BUFFER   = 4                   # flip-flops on each clock buffer, 12 latch clocks as in the lane
 
 # sampling instant and its window
-SAMPLER_DELAY = 25e-12             # from the ck pin's crossing to the end of tracking
+SAMPLER_DELAY = 35e-12             # from the ck pin's crossing to the end of tracking
 AMBIGUITY     = 20e-12             # held-output crossings this close to the instant
 READ_AFTER    = 0.6e-9             # q is read this long after the falling edge that launches it
 PARK_AFTER    = 0.3e-9             # clock and streams stop this long after the last sampling edge
@@ -38,7 +38,7 @@ STREAM_SOURCE = 100.0              # ohm a side, the threshold stage's output
 STREAM_BELOW  = 0.2                # common mode below vcc, as the threshold stage's output
 LOGIC_LOAD    = "5f"               # logic input and wire on q
 STEP          = 1e-12
-MAX_STEP      = 20e-12
+MAX_STEP      = 10e-12             # at 20 ps a fast-corner run stopped on a time step too small
 IREF          = 50e-6
 AC_FREQUENCY  = 5e9
 
@@ -95,7 +95,7 @@ def stream_points(bits, common_mode, sign, stop):
 
 
 def plan():
-    """Rising and falling word-clock edges of every copy, when the sources stop and the run's end."""
+    """Every copy's rising and falling word-clock edges, when the sources stop, and the end."""
     copies = []
     for copy in range(PHASES):
         first = FIRST_EDGE + phase(copy)["edge"]
@@ -216,7 +216,7 @@ def deck(env, held, clock_common_mode, group, probes=(), seed=1):
     lines += [""] + held_lines(held)
     lines += [".control", "set num_threads=1", "set filetype=binary",
               f"save {' '.join(saves)}",
-              f"tran {STEP:.0e} {times['stop']:.4e} 0 {MAX_STEP:.0e}",
+              f"tran {STEP:.3g} {times['stop']:.4e} 0 {MAX_STEP:.3g}",
               "write monitor.raw", "rusage totiter traniter tranpoints trantime",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -409,7 +409,8 @@ def average_current(time, current, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise BenchError("too few points to average a supply current")
-    return -float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    span = time[inside][-1] - time[inside][0]
+    return -float(np.trapezoid(current[inside], time[inside]) / span)
 
 
 # ---------------------------------------------------------------------------
