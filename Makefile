@@ -5,10 +5,13 @@
 PYTHON  ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# Four simulations at once: at eight the same runs took up to 1.7 times the
+# CPU time, which the CI's CPU budget cannot carry.
+SIGNOFF_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff layout extract layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref idac_spread bathtub training clean
+.PHONY: setup check test signoff layout extract layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref mismatch idac_spread bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -26,7 +29,7 @@ signoff: extract
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------
@@ -104,6 +107,10 @@ logic reset:
 step_vs_iref:
 	signoff sim tools/step_vs_iref.toml iref_low --corner typical
 	signoff sim tools/step_vs_iref.toml iref_high --corner typical
+
+# the mismatch bench's eight samples at typical, outside CI
+mismatch: extract
+	signoff sim tools/mismatch.toml mismatch --out build/signoff/mismatch
 
 # idac over 16 mismatch seeds of the bias cell, outside sign-off
 idac_spread:

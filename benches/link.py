@@ -51,6 +51,7 @@ WAVE_STEP   = 5e-12          # resampling step of the pad sources
 PAD_SOURCE  = 50.0           # ohm behind each pad source, the channel's port impedance
 IREF        = 50e-6
 CODE_SOURCE = 1e3            # ohms behind each static code level
+ENERGY_CORNER = "typical"    # the energy row's only corner
 
 # Output q carries bit LANE_POSITION[q] of each group of eight, earliest first,
 # as the logic's last 1:2 stage takes them. The CML 1:2 stages split even and
@@ -736,16 +737,21 @@ def lane(env, cells, folder):
     predicted = model.sub_eye_heights()
     agreement = measure.agreement_pct(predicted, {name: eyes[name]["height"] for name in eyes})
 
-    # The tree's own run holds the ten converters again, so their 1.2 V share
-    # is counted twice and the energy errs high.
-    tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
-    energy = measure.energy_per_bit_pj([result["power_w"], tree_vdd_mw * 1e-3], UNIT)
+    # The energy row is judged at typical alone, so the tree's own run for its
+    # 1.2 V power is made there alone. That run holds the ten converters
+    # again, so their 1.2 V share is counted twice and the energy errs high.
+    energy = None
+    if env["name"] == ENERGY_CORNER:
+        tree_vdd_mw, _ = cmos_tree.tree_power(env, folder)
+        energy = measure.energy_per_bit_pj([result["power_w"], tree_vdd_mw * 1e-3], UNIT)
     decided = result["decisions"]
     write_decisions(folder / "decisions.txt", decided)
 
     checked = {"agreement": agreement, "largest VCE": result["vce_max_v"],
                "largest collector current": result["ic_max_a_per_unit"],
-               "lane power": result["power_w"], "tree power": tree_vdd_mw, "energy": energy}
+               "lane power": result["power_w"]}
+    if energy is not None:
+        checked.update({"tree power": tree_vdd_mw, "energy": energy})
     for index, name in enumerate(("upper", "lower")):
         checked.update({f"model's {name} sub-eye": predicted[name],
                         f"{name} sub-eye": eyes[name]["height"],
@@ -791,8 +797,9 @@ def lane(env, cells, folder):
           f"unit in {result['ic_device']} (Nx = {units[result['ic_device']]:g})")
     print(f"ic_max_ma_per_unit = {result['ic_max_a_per_unit'] * 1e3:.4f}")
     print(f"lane_power_mw = {result['power_w'] * 1e3:.2f}")
-    print(f"tree_vdd_power_mw = {tree_vdd_mw:.2f}")
-    print(f"energy_pj_per_bit = {energy:.2f}")
+    if energy is not None:
+        print(f"tree_vdd_power_mw = {tree_vdd_mw:.2f}")
+        print(f"energy_pj_per_bit = {energy:.2f}")
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return result

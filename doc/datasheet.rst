@@ -297,6 +297,49 @@ half a step, and the stress bench puts +-500 mV on the input at codes 0 and
      - 1.329 V
      - stress
 
+Layout
+~~~~~~
+
+The stage is drawn by ``layout/threshold_stage.py`` from the kit's own
+devices, and ``make extract`` takes Magic's capacitance-only extraction of
+it through signoff. The followers with their collector feeds, the shift
+resistors and the bypass capacitors are mirrored about the centre line, each
+bypass capacitor over its own resistor, and the input pair and its cascodes
+stand side by side on that line. The DAC lies below them. Both sides' sinks
+share one array of 32 columns of 16 units, each mirror unit under its
+cascode unit, interleaved so that the two sides share one centroid, with
+dummy columns and rows on vss at its edges. The cascode bias stack sits
+beside the array, the switches between the array and the E and F links, and
+the level shifters and the 1.2 V code logic at the far edge. The wide links
+carry at most 1.05 mA/um on Metal2 to Metal5 against the 2 mA/um of the
+SG13G2 process specification (section 2.15, maximum current densities), and
+the level-shifter rails lie 1.2 um apart because a falling rail coupled into
+its rising partner (design notes, section 12). The picture below is drawn
+from the built GDS by ``doc/plot_layout.py``.
+
+.. image:: threshold_stage_layout.png
+   :width: 60 %
+
+Every bench simulates the extracted stage with its parallel DAC units merged
+into devices of m units (``tools/merge_parallel.py``), which keeps every
+extracted capacitor. The DC figures above do not move with a
+capacitance-only extraction. The configuration ``signoff/threshold_stage.toml``
+checks DRC, LVS and the extracted stage's least bandwidth over codes 0,
++-64 and +-127 at typical, slow and fast on the block alone.
+
+Mismatch
+~~~~~~~~
+
+The ``mismatch`` bench (``make mismatch``, outside CI) draws eight samples
+of the kit's mismatch models at typical. Each sample sweeps the pads at code 0 to find where the stage and
+the limiting amplifier outputs cross zero, and the even flip-flops' master
+latches on their own, referred to the pads through the amplifier's gain.
+It then runs every block bench with the stages at the codes that balance the
+amplifiers, trains the logic on the model that carries the summed offsets,
+and prints the raw offset and the residual, the trained threshold's distance
+from the sub-eye centre at the model's sampling instant, referred to the
+pads.
+
 3. Training sequence
 --------------------
 
