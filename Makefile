@@ -11,7 +11,7 @@ SIGNOFF_JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test signoff layout extract layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter stress step_vs_iref mismatch idac_spread bathtub training clean
+.PHONY: setup check test signoff layout extract layout_png tables channel taps eye lane channel-bench cmos_tree threshold tstage latch_cold logic reset model codestep startup filter monitor stress step_vs_iref mismatch idac_spread bathtub training clean
 
 # ---------------------------------------------------------------------------
 # Set-up and the main job
@@ -88,10 +88,13 @@ lane cmos_tree threshold tstage model:
 # the main job on a fresh machine
 lane model: setup
 
+# every bench simulates the drawn stage's extraction
+lane cmos_tree threshold tstage model codestep stress startup filter monitor latch_cold logic reset channel-bench: extract
+
 codestep stress:
 	signoff sim signoff/homshift.toml $@ --corner slow,cold
 
-startup filter:
+startup filter monitor:
 	signoff sim signoff/homshift.toml $@ --corner typical,slow,fast,cold
 
 channel-bench:

@@ -221,10 +221,17 @@ make lane
 make test
 ```
 
-`make check` runs the tests and then `signoff run` whole on every
-configuration in `signoff/`, as CI does. `make model`, `make threshold` and
-`make tstage` run those benches alone at the typical corner, and `make logic`
-and `make reset` the logic's benches.
+Every bench first builds the threshold stage's layout into `build/gds/`
+with the kit's `klayout` module (`make layout`, run by `$PYTHON_EXE`) and
+takes Magic's extraction of it through `signoff extract`, with the DAC's
+parallel units merged into devices of m units (`make extract`). `make check`
+runs the tests and then `signoff run` whole on every configuration in
+`signoff/`, four simulations at once, as CI does. `make model`,
+`make threshold` and `make tstage` run those benches alone at the typical
+corner, `make monitor` the monitor sampler's bench at every corner, and
+`make logic` and `make reset` the logic's benches. `make mismatch` runs the
+mismatch bench's eight samples, which CI leaves out (`signoff/pending`), and
+`make layout_png` redraws the layout picture from the built GDS.
 
 `signoff` is a tool that the project needs. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. A last line of
