@@ -658,6 +658,21 @@ The remaining tail decays with about 5 ns, as the input pair's temperatures
 do after the output's 40 mV glitch. The settling run now lasts 48 ns, so the
 model carries the real time.
 
+**What the extraction moved.** Against the schematic with its estimated wire
+loads, the extracted stage's least bandwidth at slow fell from 23.41 to
+19.17 GHz, its spread over the codes from 2.22 to 2.12 %, its flatness from
+1.30 to 1.12 dB, and its code spread rose from 0.11 to 0.12 dB (``tstage``).
+The DAC's k nodes carry 120 to 240 fF of wire each and the F and E nodes
+about 65 fF, against the 53 to 181 fF that the 3 pF bypass was sized for,
+and the bypass still holds F to E within the flatness row. The step and the
+offset do not move, because the extraction holds capacitance alone
+(``threshold`` at typical, 1.3181 mV and -0.0018 mV on both). The lane's
+smaller sub-eye at slow fell from 139.0 to 130.2 mV and the model's width at
+typical from 0.294 to 0.284 UI (``signoff sim``, seed 1), with no wrong bit
+of 136. The route from the stage to the limiting amplifier lies outside the
+drawn cell, so the schematic's 10 fF a side for it is gone and no bench
+carries it.
+
 **Limiting amplifiers saturated under mismatch.** The first mismatch sample
 stopped on a limiting-amplifier gain of 0.117, because the stages' offsets
 at code 0 (58 and 26 mV at the stage outputs) held both amplifiers at a
@@ -679,3 +694,16 @@ follow. A larger Nx leaves the pair's share as it is, and separate instances
 help only as one over the square root of their number, so about 3 % would
 need a 6 mA replica at an imbalance of 0.5. The cell is not changed, and the
 step rows are judged without mismatch.
+
+**Monitor sampler, hold and crossing.** In the first cut an idle pair's
+emitter floated 0.4 V above its active level, so at the rising edge the hold
+pair took 150 ps to regenerate and an input change after the edge flipped
+it. 5 uA bleeds keep both pairs near their active level. A 1u hold sink let
+the latch's state decay for about 100 ps, and an l = 0.45u sink holds it. An
+hv cascode above lv clock switches let the sampling pair conduct for over
+100 ps after its switch opened, so the switch sits at the emitters.
+
+**Monitor bench cost.** One deck of sixteen copies spent 87 s on its
+operating point at slow, and four decks of four copies on one clock buffer
+each take about 6 s apiece. A 20 ps largest step stopped the fast corner on a
+time step too small at a clock edge, so the bench runs at 10 ps.
