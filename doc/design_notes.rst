@@ -661,15 +661,16 @@ model carries the real time.
 **What the extraction moved.** Against the schematic with its estimated wire
 loads, the extracted stage's least bandwidth at slow fell from 23.41 to
 19.17 GHz, its spread over the codes from 2.22 to 2.12 %, its flatness from
-1.30 to 1.12 dB, and its code spread rose from 0.11 to 0.12 dB (``tstage``).
+1.30 to 1.12 dB, and its code spread rose from 0.11 to 0.12 dB (``tstage``,
+CI run of 154df9d against a ``signoff sim`` run of the extracted stage).
 The DAC's k nodes carry 120 to 240 fF of wire each and the F and E nodes
 about 65 fF, against the 53 to 181 fF that the 3 pF bypass was sized for,
 and the bypass still holds F to E within the flatness row. The step and the
 offset do not move, because the extraction holds capacitance alone
 (``threshold`` at typical, 1.3181 mV and -0.0018 mV on both). The lane's
-smaller sub-eye at slow fell from 139.0 to 130.2 mV and the model's width at
-typical from 0.294 to 0.284 UI (``signoff sim``, seed 1), with no wrong bit
-of 136. The route from the stage to the limiting amplifier lies outside the
+smaller sub-eye at slow fell from 139.0 mV (CI run of 154df9d, schematic) to
+130.2 mV (``signoff sim``, extracted, seed 1), with no wrong bit of 136, and
+the model's width at typical from 0.294 to 0.284 UI in the same two runs. The route from the stage to the limiting amplifier lies outside the
 drawn cell, so the schematic's 10 fF a side for it is gone and no bench
 carries it.
 
