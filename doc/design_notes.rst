@@ -638,41 +638,22 @@ slow and from 3.53 to 1.97 ns at cold (``codestep``, ``signoff sim``).
 **Extraction too slow to simulate.** Magic writes each DAC unit as a device,
 1,522 of them, and the stage bench's DC sweep took 15 s a code against 2 s on
 the schematic. Parallel units with equal terminals and sizes are merged into
-one device of m units with their mean junctions (``tools/merge_parallel.py``),
-every capacitor is kept, and signoff checks the merged netlist against the
-schematic and against its own extraction's capacitance.
+one device of m units (``tools/merge_parallel.py``), every capacitor kept, and
+signoff checks the merged netlist against the schematic and its own extraction.
 
-**Level-shifter rails coupled.** On the extracted stage the threshold did not
-settle within 30 ns of a 63 to 64 step at slow. Each drawn rail carries about
-100 fF of wire, 2.5 times the switch gates that its source was sized for, and
-neighbouring rails at 0.3 um shared 50 fF, so a falling rail pulled its
-rising partner down and both bit-6 switches were off for 2 ns. The cascode
-node collapsed to 0.07 V and kicked the cascode bias by 0.6 V. Removing the
-rail-to-rail capacitance from a copy of the netlist settled in 3.8 ns, and
-the rails now lie 1.2 um apart (13 fF). The drawn stage then settles in
-26.7 ns at slow and 17.3 ns at cold (``codestep``, ``signoff sim``,
-extracted) against the 6.4 ns row, which stands in the pending list. Edited
-copies of the netlist gave 12 ns with level-shifter sources 2.5 times
-stronger and 10 ns with a cascode bias stack eight times stronger as well.
-The remaining tail decays with about 5 ns, as the input pair's temperatures
-do after the output's 40 mV glitch. The settling run now lasts 48 ns, so the
-model carries the real time.
+**Level-shifter rails coupled.** On the extracted stage a 63 to 64 step did
+not settle in 30 ns at slow. Each drawn rail carries 2.5 times the load its
+source was sized for, and neighbours at 0.3 um shared 50 fF, so both bit-6
+switches were off for 2 ns and kicked the cascode bias. The rails now lie
+1.2 um apart (13 fF), which gives 26.7 ns at slow and 17.3 ns at cold
+(``codestep``, extracted), still over 6.4 ns and in the pending list.
 
-**What the extraction moved.** Against the schematic with its estimated wire
-loads, the extracted stage's least bandwidth at slow fell from 23.41 to
-19.17 GHz, its spread over the codes from 2.22 to 2.12 %, its flatness from
-1.30 to 1.12 dB, and its code spread rose from 0.11 to 0.12 dB (``tstage``,
-CI run of 154df9d against a ``signoff sim`` run of the extracted stage).
-The DAC's k nodes carry 120 to 240 fF of wire each and the F and E nodes
-about 65 fF, against the 53 to 181 fF that the 3 pF bypass was sized for,
-and the bypass still holds F to E within the flatness row. The step and the
-offset do not move, because the extraction holds capacitance alone
-(``threshold`` at typical, 1.3181 mV and -0.0018 mV on both). The lane's
-smaller sub-eye at slow fell from 139.0 mV (CI run of 154df9d, schematic) to
-130.2 mV (``signoff sim``, extracted, seed 1), with no wrong bit of 136, and
-the model's width at typical from 0.294 to 0.284 UI in the same two runs. The route from the stage to the limiting amplifier lies outside the
-drawn cell, so the schematic's 10 fF a side for it is gone and no bench
-carries it.
+**What the extraction moved.** At slow the least bandwidth fell from 23.41 to
+19.17 GHz and the flatness from 1.30 to 1.12 dB (``tstage``, CI run of
+154df9d on the schematic against ``signoff sim`` on the extracted stage),
+because the DAC's k, F and E nodes carry 65 to 240 fF of wire. The lane's
+smaller sub-eye at slow fell from 139.0 to 130.2 mV in the same two runs. The
+step and offset do not move, since the extraction holds capacitance alone.
 
 **Limiting amplifiers saturated under mismatch.** The first mismatch sample
 stopped on a limiting-amplifier gain of 0.117, because the stages' offsets
@@ -684,25 +665,19 @@ block benches that need the amplifiers at balance at the code nearest it.
 latency run found no operating point under KLU, and the sparse solver found
 it by gmin stepping. The run is repeated without KLU when KLU fails.
 
-**DAC reference spread under mismatch.** The step moved to 0.88 and 2.06 mV in
-the first two mismatch samples. The bias cell alone gave idac a spread of 15
-to 17 % (one sigma, 16 and 32 seeds of the typical mismatch models,
-``tools/idac_spread.py``). The kit draws each HBT instance's area factor with
-10 % sigma whatever its Nx, which offsets each replica device's VBE by about
-5 mV against the 38.6 mV dV, and the replica pair alone gives 19.8 %. The
-PMOS mirror (5.9 %) and the bandgap and ib loop amplifiers (5.7 and 2.9 %)
-follow. A larger Nx leaves the pair's share as it is, and separate instances
-help only as one over the square root of their number, so about 3 % would
-need a 6 mA replica at an imbalance of 0.5. The cell is not changed, and the
-step rows are judged without mismatch.
+**DAC reference spread under mismatch.** The step moved to 0.88 and 2.06 mV
+in two mismatch samples, because idac spreads 15 to 17 % (``tools/idac_spread.py``,
+16 and 32 seeds). The kit gives each HBT a 10 % area spread whatever its Nx,
+so the replica pair's VBE offsets about 5 mV against its 38.6 mV dV. About
+3 % would need a 6 mA replica, so the cell is not changed, and the step rows
+are judged without mismatch.
 
 **Monitor sampler, hold and crossing.** In the first cut an idle pair's
-emitter floated 0.4 V above its active level, so at the rising edge the hold
-pair took 150 ps to regenerate and an input change after the edge flipped
-it. 5 uA bleeds keep both pairs near their active level. A 1u hold sink let
-the latch's state decay for about 100 ps, and an l = 0.45u sink holds it. An
-hv cascode above lv clock switches let the sampling pair conduct for over
-100 ps after its switch opened, so the switch sits at the emitters.
+emitter floated 0.4 V high, so the hold pair took 150 ps to regenerate; 5 uA
+bleeds keep both pairs near their level. A 1u hold sink let the state decay
+for 100 ps, and an l = 0.45u sink holds it. An hv cascode above lv clock
+switches kept the sampling pair on for 100 ps, so the switch sits at the
+emitters.
 
 **Monitor bench cost.** One deck of sixteen copies spent 87 s on its
 operating point at slow, and four decks of four copies on one clock buffer
