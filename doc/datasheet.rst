@@ -233,8 +233,11 @@ the ``tstage`` bench, CI run of db7006b, schematic).
    * - Gain, stage input to output, by design
      - 1.45, 2 x 133 / (120 + 2 (17 + 14))
 
-The figures below come from the CI run of 154df9d (schematic, seed 1), with
-the input buffer's ladder at the code that its trim finds at each corner.
+The figures below come from the CI run of ffe59e5 (extracted stage, seed 1),
+with the input buffer's ladder at the code that its trim finds at each
+corner. The schematic gave the same DC figures, 23.41 GHz and 2.22 % of
+bandwidth, 1.303 / 0.108 dB at slow, 0.477 / 0.094 dB at fast and 4.75 and
+3.53 ns of settling before the sign drivers were mended (CI run of 154df9d).
 The threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
 drives the stage from the input buffer, over all 255 codes at slow and over
 codes 0, +-64 and +-127 at fast, and gives the least -3 dB bandwidth, its
@@ -274,21 +277,21 @@ half a step, and the stress bench puts +-500 mV on the input at codes 0 and
      - threshold
    * - -3 dB bandwidth, least over all codes / spread
      -
-     - 23.41 GHz / 2.22 %
+     - 19.18 GHz / 2.12 %
      -
      -
      - tstage
    * - Flatness / spread between codes, 0.1 to 5 GHz
      -
-     - 1.303 / 0.108 dB
-     - 0.477 / 0.094 dB
+     - 1.122 / 0.118 dB
+     - 0.221 / 0.129 dB
      -
      - tstage
-   * - Settling after a code change
+   * - Settling after a code change (6.4 ns row, missed)
      -
-     - 4.75 ns
+     - 26.7 ns
      -
-     - 3.53 ns
+     - 17.3 ns
      - codestep
    * - Largest HBT collector-emitter voltage
      -

@@ -36,50 +36,51 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of 154df9d (seed 1), on the transistor blocks with estimated wire loads (the
-schematic), except where the bench column says model. Nothing is drawn or
-extracted yet, so the rows that the specification judges on the extracted
-threshold stage are met on the schematic only. The lane's bit counts are
-bits compared in one transient run, which proves no error rate. A rate or
-width from the model is an estimate with the noise and jitter stated below.
-The status column says whether each row is met, missed or pending in that
-run.
+of ffe59e5 (seed 1). The threshold stage is its drawn layout, extracted
+(capacitance only), in every bench; the other blocks are transistor
+schematics with estimated wire loads; the bench column says where a figure
+comes from the model. The lane's bit counts are bits compared in one
+transient run, which proves no error rate. A rate or width from the model is
+an estimate with the noise and jitter stated below. The status column says
+whether each row is met, missed or pending in that run.
 
 | Figure | Limit | Typical | Slow | Fast | Cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB |  |  |  | `channel` (model) | met |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB |  |  |  | `channel` (model) | met |
-| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` | met on the schematic |
-| Codes trained on the model at the lane's aggressor, and used (upper, lower, ladder) | equal | 27, -28, 14 (used 27, -28, 14) | 35, -36, 5 (used 35, -36, 5) | 21, -21, 25 (used 21, -21, 25) | 26, -27, 9 (used 26, -27, 9) | `lane` (model and logic) | equal at every corner |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 114.4 mV | 139.0 mV | 88.9 mV | 96.1 mV | `lane` | met on the schematic; extraction pending |
-| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 122.7, 121.1 mV | 149.0, 143.8 mV | 93.7, 93.4 mV | 103.4, 102.8 mV | `lane` (model) |  |
-| Model against transistors, worst sub-eye height | 20 % or less | 7.24 % | 7.23 % | 5.02 % | 6.99 % | `lane` | met |
-| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0152, 0.0252 UI | 0.0305, 0.0405 UI | -0.0154, 0.0046 UI | 0.0017, 0.0117 UI | `lane` | met |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.268 V | 1.193 V | 1.371 V | 1.352 V | `lane` | met |
-| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.93 mA | 3.40 mA | 2.59 mA | `lane` | met |
-| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.09 pJ/bit | 25.33 pJ/bit | 59.49 pJ/bit | 39.83 pJ/bit | `lane` | met; stretch missed |
-| Ladder band after the trim, pads to buffer output (own row) | 1.8525 to 2.0475 GHz | 1.950 GHz (code 14) | 1.927 GHz (code 5) | 1.963 GHz (code 25) | 1.974 GHz (code 9) | `filter` (replica and logic) | met |
+| Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` | met, extracted stage |
+| Codes trained on the model at the lane's aggressor, and used (upper, lower, ladder) | equal | 27, -27, 14 (used 27, -27, 14) | 34, -35, 5 (used 34, -35, 5) | 20, -21, 25 (used 20, -21, 25) | 25, -26, 9 (used 25, -26, 9) | `lane` (model and logic) | equal at every corner |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 104.3 mV | 130.2 mV | 79.2 mV | 88.0 mV | `lane` | met, extracted stage |
+| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 111.5, 111.0 mV | 140.0, 139.4 mV | 84.2, 85.2 mV | 93.4, 93.8 mV | `lane` (model) |  |
+| Model against transistors, worst sub-eye height | 20 % or less | 6.39 % | 7.51 % | 7.59 % | 6.56 % | `lane` | met, extracted stage |
+| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0050, 0.0250 UI | 0.0305, 0.0405 UI | -0.0163, 0.0137 UI | -0.0165, 0.0135 UI | `lane` | met |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.267 V | 1.192 V | 1.371 V | 1.352 V | `lane` | met |
+| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.93 mA | 3.39 mA | 2.59 mA | `lane` | met |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.10 pJ/bit |  |  |  | `lane` | met; stretch missed |
+| Ladder band after the trim, pads to buffer output (own row) | 1.8525 to 2.0475 GHz | 1.917 GHz (code 14) | 1.884 GHz (code 5) | 1.938 GHz (code 25) | 1.939 GHz (code 9) | `filter` (replica and logic) | met, extracted stage |
 | Deserialiser latency, decision to counter |  | 2.99 words | 3.08 words | 2.93 words | 3.06 words | `model` (transistor block runs) |  |
-| Sub-eye width at 1e-12 | 0.25 UI or more | 0.294 UI | 0.300 UI | 0.285 UI | 0.294 UI | `model` (estimate) | met |
-| Codes trained at the worst aggressor setting (upper, lower) |  | 28, -27 | 36, -35 | 21, -20 | 26, -26 | `model` (model and logic) |  |
-| Training time, reset release to done | 300 us or less | 52.5 us | 59.7 us | 45.4 us | 50.8 us | `model` (model and logic) | met |
-| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.29, 74.76 % | 24.37, 74.80 % | 24.41, 74.73 % | 24.39, 74.83 % | `model` (model and logic) | met |
-| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.12 | -0.00 | -0.27 | -0.07 | `model` (estimate) | missed (stretch) |
+| Sub-eye width at 1e-12 | 0.25 UI or more | 0.284 UI | 0.300 UI | 0.265 UI | 0.274 UI | `model` (estimate) | met |
+| Codes trained at the worst aggressor setting (upper, lower) |  | 27, -27 | 35, -33 | 20, -20 | 25, -25 | `model` (model and logic) |  |
+| Training time, reset release to done | 300 us or less | 52.1 us | 61.0 us | 44.8 us | 50.3 us | `model` (model and logic) | met |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.41, 74.88 % | 24.44, 74.83 % | 24.41, 74.83 % | 24.44, 74.76 % | `model` (model and logic) | met |
+| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.15 | -0.00 | -0.24 | -0.15 | `model` (estimate) | missed (stretch) |
 | Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` | met |
 | Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` | met |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` | met |
 | Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` | met |
 | Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` | met |
-| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 23.4 GHz / 2.22 % |  |  | `tstage` | met on the schematic; extraction pending |
-| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.30 / 0.11 dB | 0.48 / 0.09 dB |  | `tstage` | met |
-| Threshold settling after a code change (own row) | 6.4 ns or less |  | 4.75 ns |  | 3.53 ns | `codestep` | met |
+| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 19.18 GHz / 2.12 % |  |  | `tstage` | met, extracted stage |
+| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.12 / 0.12 dB | 0.22 / 0.13 dB |  | `tstage` | met, extracted stage |
+| Threshold settling after a code change (own row) | 6.4 ns or less |  | 26.7 ns |  | 17.3 ns | `codestep` | missed, extracted stage (pending) |
 | V_ref after start-up, worst of the cell and its offset copies (own row) | 1 % or less | 8.6e-08 % | 1.3e-07 % | 2.1e-07 % | 9.5e-08 % | `startup` | met |
 | Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less |  | 1.176 V |  | 1.329 V | `stress` | met |
 | CMOS tree bits in error / bits compared, in the logic's order | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` | met |
 | CML latch tail VDS / largest HBT VCE, clock parked (own rows) | 0.45 V or more / 1.4 V or less |  |  |  | 1.114 V / 1.166 V | `latch_cold` | met |
 | Logic bench failed checks | 0 | 0 |  |  |  | `logic` (RTL on the typical model) | met |
 | Logic outputs unknown after reset | 0 | 0 |  |  |  | `reset` (RTL) | met |
-| Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` | pending, bench not built |
+| Monitor-sampler decisions differing from the held bit / compared, 16 word-clock phases (own rows) | 0 / 16 or more | 0 / 29 | 0 / 30 | 0 / 29 | 0 / 28 | `monitor` | met |
+| Drawn stage alone: DRC, LVS, least bandwidth over codes 0, +-64, +-127 (own row, `signoff/threshold_stage.toml`) | 0 errors, match, 10 GHz or more | 27.8 GHz | 19.2 GHz | 40.1 GHz |  | `stage_bandwidth` | SIGNOFF PASS, extracted |
+| Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` (outside CI) | pending; samples 1 to 7 of a `signoff sim` run gave 0.14 to 1.24 mV, sample 8 stalled |
 | Logic through the stock flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5 % |  |  |  |  | `flow` | pending, flow not built |
 
 At every corner the lane's eight outputs came in the order that the logic
@@ -90,9 +91,9 @@ setting. The model's noise at the limiting-amplifier input was 0.69 to
 stated jitter of the bench's clock source. The lane's power follows the
 `ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
 typical at slow and 1.5 times typical at fast. The lane's own transient and
-operating point took 420 to 568 CPU seconds a corner (2.1 to 2.8 a bit
-time) with every core busy. The whole CI run took 164.0 CPU minutes and
-24 minutes on 8 cores, against the budget of 200. The two stretch rows are
+operating point took 487 to 645 CPU seconds a corner (2.4 to 3.2 a bit
+time) with four simulations at once. The whole CI run took 200.1 CPU
+minutes, 0.1 over the budget of 200, and 52 minutes of wall time on 8 cores. The two stretch rows are
 printed and gate nothing. Rows not met, and rows and parts not built yet,
 stand in `signoff/pending` with their reasons.
 
