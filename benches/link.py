@@ -433,14 +433,7 @@ def collector_current(path):
     return f"@q.{path}.qnpn13g2[ic]"
 
 
-def vector(vectors, name):
-    """One vector of a run, which must be there and finite."""
-    if name not in vectors:
-        raise BenchError(f"the run saved no vector {name}")
-    values = np.real(vectors[name])
-    if not np.all(np.isfinite(values)):
-        raise BenchError(f"vector {name} holds a NaN or an infinity")
-    return values
+vector = spice.finite_vector
 
 
 def pin_levels(vectors, pins, vdd):

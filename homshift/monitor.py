@@ -417,13 +417,7 @@ def average_current(time, current, start, stop):
 # Run
 # ---------------------------------------------------------------------------
 
-def vector(vectors, name):
-    if name not in vectors:
-        raise BenchError(f"the run saved no vector {name}")
-    values = np.real(vectors[name])
-    if not np.all(np.isfinite(values)):
-        raise BenchError(f"vector {name} holds a NaN or an infinity")
-    return values
+vector = spice.finite_vector
 
 
 def run(env, folder, seed=1):

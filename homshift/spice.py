@@ -155,6 +155,16 @@ def read_named(path, names):
     return vectors
 
 
+def finite_vector(vectors, name):
+    """One vector of a run, which must be there and finite."""
+    if name not in vectors:
+        raise BenchError(f"the run saved no vector {name}")
+    values = np.real(vectors[name])
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"vector {name} holds a NaN or an infinity")
+    return values
+
+
 def nodesets(vectors, skip=()):
     """.nodeset lines that hold every node at its value at the end of a transient.
 
