@@ -762,7 +762,7 @@ def lane(env, cells, folder):
     print(f"filter_code = {used['filter']}")
     print(f"codes_as_trained = {int(used == trained)}")
     print(f"training_us = {training['training_us']:.2f}")
-    print(f"skip_words = {training['skip_words']}")
+    print_skip(training)
     print(f"latency_words = {blocks.latency_words:.4f}")
     print(f"source_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_phase_ps = {clock_delay * 1e12:.2f}")
@@ -812,6 +812,7 @@ def model(env, cells, folder):
     training = logic_bench.train(folder / "blocks.json", folder / "training", seed)
 
     print_training(training)
+    print_skip(training)
 
     # at the lane run's own aggressor setting
     own = lane_blocks(worst, seed)
@@ -902,6 +903,12 @@ def print_training(training, prefix=""):
         print(f"{prefix}upper_density_pct = {training['upper_density_pct']:.2f}")
         print(f"{prefix}lower_density_pct = {training['lower_density_pct']:.2f}")
         print(f"{prefix}window_errors = {training['window_errors']}")
+
+
+def print_skip(training):
+    """The RTL's skip, the skip that this corner's settling and latency need, and the spare."""
+    for name in ("skip_words", "skip_needed_words", "skip_spare_words"):
+        print(f"{name} = {training[name]}")
 
 
 def finite(named):

@@ -70,12 +70,16 @@ def run_folder():
 # ---------------------------------------------------------------------------
 
 def link_figures(blocks_path):
-    """Sub-eye centres and the skip of a Link built from the block figures."""
+    """Settling and latency of a Link built from the block figures, and the skip they need.
+
+    Every simulation builds the logic with the RTL's own SKIP_WORDS, and the
+    skip that the corner needs stands beside it.
+    """
     from model.link import Blocks, Link
 
     link = Link(Blocks.from_json(Path(blocks_path).read_text()))
-    return {"skip": words.skip_words(link.settle_words, link.latency_words),
-            "settle_words": link.settle_words, "latency_words": link.latency_words}
+    figures = words.skip_figures(link.settle_words, link.latency_words, words.rtl_skip_words())
+    return dict(figures, settle_words=link.settle_words, latency_words=link.latency_words)
 
 
 def narrow_swing(blocks_path, codes=NARROW_CODES):
@@ -142,11 +146,20 @@ def simulate(blocks_path, folder, jobs, name, parameters):
     results = json.loads(results_file.read_text())
     if len(results) != len(jobs):
         raise BenchError(f"the {name} simulation finished {len(results)} of {len(jobs)} jobs")
+    check_built_skip(results, name)
     return results
 
 
-def training_job(name, seed=1, swing=1.0, stuck=None, monitor_phase=0, reset_at=None,
-                 density=False, skip=None, check_order=False, filter_decisions=None,
+def check_built_skip(results, name):
+    """Stops the bench unless every job ran on the SKIP_WORDS read from the RTL."""
+    built = {result.get("skip_words") for result in results}
+    if built != {words.rtl_skip_words()}:
+        raise BenchError(f"the {name} simulation built SKIP_WORDS {sorted(built, key=str)}, "
+                         f"not the {words.rtl_skip_words()} read from the RTL")
+
+
+def training_job(name, skip, seed=1, swing=1.0, stuck=None, monitor_phase=0, reset_at=None,
+                 density=False, check_order=False, filter_decisions=None,
                  filter_stuck=None, hold=None):
     """One training run; check_order compares word[63:0] with the bits sent, every word.
 
@@ -171,10 +184,9 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
     flags from the replica's table in the blocks.
     """
     figures = link_figures(blocks_json_path)
-    job = training_job("train", seed, swing, stuck, monitor_phase, density=True,
-                       skip=figures["skip"], check_order=True)
-    result = simulate(blocks_json_path, folder, [job], "train",
-                      {"SKIP_WORDS": figures["skip"]})[0]
+    job = training_job("train", figures["skip_words"], seed, swing, stuck, monitor_phase,
+                       density=True, check_order=True)
+    result = simulate(blocks_json_path, folder, [job], "train", {})[0]
     status = result["status"]
     return {
         "done": status["done"], "fail": status["fail"],
@@ -189,7 +201,9 @@ def train(blocks_json_path, folder, seed=1, swing=1.0, stuck=None, monitor_phase
         "window_errors": result["errors"],
         "order_errors": result["order_errors"],
         "minus_zero": result["minus_zero"],
-        "skip_words": figures["skip"],
+        "skip_words": figures["skip_words"],
+        "skip_needed_words": figures["skip_needed_words"],
+        "skip_spare_words": figures["skip_spare_words"],
         "trace": result["trace"],
         "filter_code": result["filter"]["register"]["code"],
         "filter_rail": result["filter"]["register"]["rail"],
@@ -433,34 +447,32 @@ def main():
     folder = run_folder()
     blocks_path = blocks_file(folder, arguments.blocks)
     figures = link_figures(blocks_path)
-    skip = figures["skip"]
+    skip = figures["skip_words"]
     swing, narrow_codes = narrow_swing(blocks_path)
     table = list(json.loads(Path(blocks_path).read_text())["filter_decisions"])
 
     cases = {}
-    jobs = [training_job("typical", seed, density=(seed == 1), skip=skip, check_order=(seed == 1))
+    jobs = [training_job("typical", skip, seed, density=(seed == 1), check_order=(seed == 1))
             for seed in SEEDS]
-    jobs += [training_job("transmitter_off", swing=0.0, skip=skip)]
-    jobs += [training_job(f"stuck_{side}_{value}", stuck={side: value}, skip=skip)
+    jobs += [training_job("transmitter_off", skip, swing=0.0)]
+    jobs += [training_job(f"stuck_{side}_{value}", skip, stuck={side: value})
              for stuck in STUCK for side, value in stuck.items()]
-    jobs += [training_job("reset", seed=3, reset_at=RESET_AT, skip=skip, check_order=True)]
-    jobs += [training_job(f"monitor_phase_{phase}", seed=4, monitor_phase=phase, skip=skip)
+    jobs += [training_job("reset", skip, seed=3, reset_at=RESET_AT, check_order=True)]
+    jobs += [training_job(f"monitor_phase_{phase}", skip, seed=4, monitor_phase=phase)
              for phase in MONITOR_PHASES]
-    jobs += [training_job("narrow", seed=5, swing=swing, skip=skip)]
-    jobs += [training_job("filter_stuck", seed=6, filter_stuck=1, skip=skip, hold=FILTER_HOLD)]
-    jobs += [training_job("filter_rail", seed=7, filter_decisions=[0] * words.FILTER_CODES,
-                          skip=skip)]
+    jobs += [training_job("narrow", skip, seed=5, swing=swing)]
+    jobs += [training_job("filter_stuck", skip, seed=6, filter_stuck=1, hold=FILTER_HOLD)]
+    jobs += [training_job("filter_rail", skip, seed=7, filter_decisions=[0] * words.FILTER_CODES)]
     jobs += [{"kind": "registers", "name": "registers", "window": WINDOW, "skip": skip,
               "filter_decisions": table}]
     jobs += [{"kind": "filter_registers", "name": "filter_registers", "filter_decisions": table,
               "manual_code": FILTER_MANUAL_CODE, "watch": FILTER_WATCH, "limit": LIMIT}]
-    results = simulate(blocks_path, folder, jobs, "cases", {"SKIP_WORDS": skip})
+    results = simulate(blocks_path, folder, jobs, "cases", {})
     timeout = simulate(blocks_path, folder, [{"kind": "timeout", "name": "timeout", "limit": LIMIT,
                                               "filter_decisions": table}],
-                       "timeout", {"SKIP_WORDS": skip, "BRACKET_TIMEOUT": TIMEOUT_WORDS})[0]
-    centre_timeout = simulate(blocks_path, folder, [training_job("timeout_centre", skip=skip)],
-                              "timeout_centre", {"SKIP_WORDS": skip,
-                                                 "CENTRE_TIMEOUT": CENTRE_TIMEOUT})[0]
+                       "timeout", {"BRACKET_TIMEOUT": TIMEOUT_WORDS})[0]
+    centre_timeout = simulate(blocks_path, folder, [training_job("timeout_centre", skip)],
+                              "timeout_centre", {"CENTRE_TIMEOUT": CENTRE_TIMEOUT})[0]
     by_name = {result["name"]: result for result in results}
 
     # training over the noise seeds
@@ -539,7 +551,11 @@ def main():
     print(f"narrow_swing = {swing:.4f}")
     print(f"narrow_subeye_codes = {narrow_codes:.2f}")
     print(f"off_words = {by_name['transmitter_off']['training_words']}")
+    print(f"settle_words = {figures['settle_words']:.4f}")
+    print(f"latency_words = {figures['latency_words']:.4f}")
     print(f"skip_words = {skip}")
+    print(f"skip_needed_words = {figures['skip_needed_words']}")
+    print(f"skip_spare_words = {figures['skip_spare_words']}")
     print(f"filter_code = {alone['code']}")
     print(f"filter_words = {alone['words']}")
     usage = resource.getrusage(resource.RUSAGE_SELF)

@@ -4,8 +4,8 @@
 
 `timescale 1ps/1ps
 
+// SKIP_WORDS is left at the logic's own default, the value that the chip is built with.
 module logic_harness #(
-    parameter int SKIP_WORDS             = 6,
     parameter int BRACKET_TIMEOUT        = 8192,
     parameter int CENTRE_TIMEOUT         = 32768,
     parameter int FILTER_CHARGE_WORDS    = 2,
@@ -49,7 +49,6 @@ module logic_harness #(
     assign d = launched ? drive[31:0] : drive[63:32];
 
     homshift_logic #(
-        .SKIP_WORDS             (SKIP_WORDS),
         .BRACKET_TIMEOUT        (BRACKET_TIMEOUT),
         .CENTRE_TIMEOUT         (CENTRE_TIMEOUT),
         .FILTER_CHARGE_WORDS    (FILTER_CHARGE_WORDS),

@@ -389,10 +389,11 @@ async def filter_registers(lane, job):
     result["trim_words"] = await lane.trimmed(job["limit"])
     result["trimmed"] = filter_register(await lane.read(FILTER))
 
-    # bits above the manual enable are not stored
+    # Bits above the manual enable are not stored. The bank code's register
+    # puts a manual code on the pins one word after its write.
     code = job["manual_code"]
     await lane.write(FILTER, 0xFFC0 | MANUAL_FILTER | code)
-    await lane.step()
+    await lane.steps(2)
     result["manual_pin"] = lane.filter_code
     result["manual"] = filter_register(await lane.read(FILTER))
 
@@ -406,7 +407,7 @@ async def filter_registers(lane, job):
 
     # the trained code returns once the manual enable is cleared
     await lane.write(FILTER, code)
-    await lane.step()
+    await lane.steps(2)
     result["released_pin"] = lane.filter_code
     result["released"] = filter_register(await lane.read(FILTER))
 
@@ -439,6 +440,7 @@ async def logic_jobs(dut):
     await Timer(ALIGN_PS, unit="ps")
 
     lane = Lane(dut)
+    built = int(dut.dut.SKIP_WORDS.value)
     kinds = {"timeout": timeout, "registers": registers, "filter": filter_trim,
              "filter_registers": filter_registers}
     results = []
@@ -447,4 +449,5 @@ async def logic_jobs(dut):
             results.append(await training(lane, blocks, job))
         else:
             results.append(await kinds[job["kind"]](lane, job))
+        results[-1]["skip_words"] = built
         results_file.write_text(json.dumps(results, indent=1))

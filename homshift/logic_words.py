@@ -4,8 +4,12 @@
 
 import math
 import re
+from pathlib import Path
 
 from homshift.spice import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC_RTL = ROOT / "rtl" / "homshift_logic.sv"
 
 WORD_BITS = 64
 LINES = 32
@@ -82,6 +86,42 @@ def skip_words(settle_words, latency_words):
 
 def training_us(words):
     return words * WORD_NS / 1000
+
+
+# ---------------------------------------------------------------------------
+# Skip after a code change
+# ---------------------------------------------------------------------------
+
+SKIP_PARAMETER = re.compile(r"\bparameter\s+(?:int\s+)?SKIP_WORDS\b\s*(=\s*([^,;)\s]*))?")
+
+
+def declared_skip_words(text):
+    """SKIP_WORDS of homshift_logic's source text: one declaration with a whole default."""
+    found = SKIP_PARAMETER.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the logic declares SKIP_WORDS {len(found)} times, not once")
+    value = found[0][1]
+    if not re.fullmatch(r"[1-9][0-9]*", value):
+        raise BenchError(f"the logic's SKIP_WORDS default {value!r} is not a whole number of words")
+    return int(value)
+
+
+def rtl_skip_words(path=LOGIC_RTL):
+    """Words that the chip skips after a code change, read from the logic's RTL."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"the logic's RTL cannot be read for SKIP_WORDS ({error})") from None
+    return declared_skip_words(text)
+
+
+def skip_figures(settle_words, latency_words, default):
+    """The corner's needed skip against the RTL's default; a negative spare is a shortfall."""
+    if isinstance(default, bool) or not isinstance(default, int) or default < 1:
+        raise ValueError(f"the default skip {default!r} is not a whole number of words")
+    needed = skip_words(settle_words, latency_words)
+    return {"skip_words": default, "skip_needed_words": needed,
+            "skip_spare_words": default - needed}
 
 
 # ---------------------------------------------------------------------------

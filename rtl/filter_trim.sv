@@ -41,14 +41,13 @@ module filter_trim #(
 
     state_t      state;
     logic [4:0]  search;
+    logic [4:0]  search_next;
     logic [4:0]  trial_bit;
     logic [7:0]  held;
     logic [15:0] phase_words;
     logic        run_next;
     logic        decided;
     logic [4:0]  kept;
-
-    assign filter_code = manual ? manual_code : search;
 
     // -----------------------------------------------------------------------
     // Words filter_run has held its level, counted at each edge
@@ -64,6 +63,28 @@ module filter_trim #(
     // -----------------------------------------------------------------------
 
     assign kept = decided ? search : search & ~trial_bit;
+
+    // next trial, or the result after the last
+    always_comb begin
+        search_next = search;
+        if (!start && !(state != IDLE && (manual || phase_words == 16'(TIMEOUT))))
+            case (state)
+                LOAD:    search_next = 5'b10000;
+                NEXT:    search_next = trial_bit == 5'b00001 ? kept : kept | (trial_bit >> 1);
+                default: ;
+            endcase
+    end
+
+    // -----------------------------------------------------------------------
+    // Bank code
+    // -----------------------------------------------------------------------
+    // The pins come straight from a register loaded with the next search
+    // code, so a trial's code reaches the bank on the edge that sets it and
+    // without a glitch. A manual code follows its write one word later.
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) filter_code <= 5'b10000;
+        else        filter_code <= manual ? manual_code : search_next;
 
     always_comb begin
         run_next = filter_run;
@@ -91,6 +112,7 @@ module filter_trim #(
             decided     <= 1'b0;
         end else begin
             filter_run <= run_next;
+            search     <= search_next;
             ended      <= 1'b0;
             failed     <= 1'b0;
 
@@ -119,7 +141,6 @@ module filter_trim #(
 
                     // filter_run is low here, so the bank may switch
                     LOAD: begin
-                        search    <= 5'b10000;
                         trial_bit <= 5'b10000;
                         state     <= DISCHARGE;
                     end
@@ -139,12 +160,10 @@ module filter_trim #(
                     // the code moves a word after filter_run fell
                     NEXT:
                         if (trial_bit == 5'b00001) begin
-                            search <= kept;
-                            rail   <= kept == 5'd0 || kept == 5'd31;
-                            state  <= IDLE;
-                            ended  <= 1'b1;
+                            rail  <= kept == 5'd0 || kept == 5'd31;
+                            state <= IDLE;
+                            ended <= 1'b1;
                         end else begin
-                            search    <= kept | (trial_bit >> 1);
                             trial_bit <= trial_bit >> 1;
                             state     <= DISCHARGE;
                         end

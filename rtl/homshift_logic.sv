@@ -2,9 +2,11 @@
 // homshift_logic.sv        Training logic of the receiver slice
 // ===========================================================================
 
-// SKIP_WORDS is counted from the code change to the counter: DAC settling
-// plus latency, rounded up, plus one word. The centring time-out applies to
-// each threshold and lies above a walk and a scan from rail to rail.
+// SKIP_WORDS is counted from the code change to the counter, and covers the
+// DAC's settling plus the latency, rounded up, plus one word. The benches
+// read its default from this line, so it stays a plain number. The centring
+// time-out applies to each threshold and lies above a walk and a scan from
+// rail to rail.
 module homshift_logic #(
     parameter int SKIP_WORDS             = 6,
     parameter int BRACKET_WORDS          = 256,
@@ -93,22 +95,6 @@ module homshift_logic #(
         else          marks <= {monitor_lower, monitor_upper};
 
     // -----------------------------------------------------------------------
-    // Code conversion
-    // -----------------------------------------------------------------------
-    // DAC codes are sign and magnitude. The sequencer never leaves -127..127,
-    // and a manual minus zero is taken as plus zero.
-
-    function automatic logic [7:0] to_sign_magnitude(input logic signed [7:0] code);
-        logic [7:0] magnitude;
-        magnitude = code[7] ? 8'(-code) : 8'(code);
-        return {code[7], magnitude[6:0]};
-    endfunction
-
-    function automatic logic signed [7:0] to_signed(input logic [7:0] code);
-        return code[7] ? -$signed({1'b0, code[6:0]}) : $signed({1'b0, code[6:0]});
-    endfunction
-
-    // -----------------------------------------------------------------------
     // Counters and sequencer
     // -----------------------------------------------------------------------
 
@@ -122,8 +108,6 @@ module homshift_logic #(
     logic              manual;
     logic [7:0]        manual_upper;
     logic [7:0]        manual_lower;
-    logic signed [7:0] trained_upper;
-    logic signed [7:0] trained_lower;
     logic              busy;
     logic              rail_upper;
     logic              rail_lower;
@@ -184,8 +168,8 @@ module homshift_logic #(
         .rst_n           (reset_n),
         .start           (start),
         .manual          (manual),
-        .manual_upper    (to_signed(manual_upper)),
-        .manual_lower    (to_signed(manual_lower)),
+        .manual_upper    (manual_upper),
+        .manual_lower    (manual_lower),
         .trim_start      (trim_start),
         .trim_ended      (trim_ended),
         .trim_failed     (trim_failed),
@@ -195,8 +179,8 @@ module homshift_logic #(
         .errors          (errors),
         .marks_upper     (marks_upper),
         .marks_lower     (marks_lower),
-        .code_upper      (trained_upper),
-        .code_lower      (trained_lower),
+        .code_upper      (code_upper),
+        .code_lower      (code_lower),
         .busy            (busy),
         .done            (done),
         .fail            (fail),
@@ -208,11 +192,8 @@ module homshift_logic #(
     );
 
     // -----------------------------------------------------------------------
-    // Codes and registers
+    // Registers
     // -----------------------------------------------------------------------
-
-    assign code_upper = to_sign_magnitude(trained_upper);
-    assign code_lower = to_sign_magnitude(trained_lower);
 
     register_block registers (
         .clk                (clk),

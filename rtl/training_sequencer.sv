@@ -15,8 +15,8 @@ module training_sequencer #(
     // control
     input  logic              start,
     input  logic              manual,
-    input  logic signed [7:0] manual_upper,
-    input  logic signed [7:0] manual_lower,
+    input  logic [7:0]        manual_upper,
+    input  logic [7:0]        manual_lower,
 
     // filter trim
     output logic              trim_start,
@@ -31,9 +31,9 @@ module training_sequencer #(
     input  logic [15:0]       marks_upper,
     input  logic [15:0]       marks_lower,
 
-    // codes and status
-    output logic signed [7:0] code_upper,
-    output logic signed [7:0] code_lower,
+    // DAC codes, sign and magnitude, and status
+    output logic [7:0]        code_upper,
+    output logic [7:0]        code_lower,
     output logic              busy,
     output logic              done,
     output logic              fail,
@@ -106,6 +106,35 @@ module training_sequencer #(
         return code <= TOP && code >= BOTTOM;
     endfunction
 
+    function automatic logic [7:0] to_sign_magnitude(input logic signed [7:0] code);
+        logic [7:0] magnitude;
+        magnitude = code[7] ? 8'(-code) : 8'(code);
+        return {code[7], magnitude[6:0]};
+    endfunction
+
+    function automatic logic signed [7:0] to_signed(input logic [7:0] code);
+        return code[7] ? -$signed({1'b0, code[6:0]}) : $signed({1'b0, code[6:0]});
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Codes
+    // -----------------------------------------------------------------------
+    // The code registers drive the DAC pins, so each code is converted to
+    // sign and magnitude ahead of its register and reaches the DAC without a
+    // glitch or an extra word. The sequence works on the signed values read
+    // back. It never leaves -127..127, and a manual minus zero is taken as
+    // plus zero.
+
+    logic signed [7:0] signed_upper;
+    logic signed [7:0] signed_lower;
+    logic [7:0]        manual_code_upper;
+    logic [7:0]        manual_code_lower;
+
+    assign signed_upper      = to_signed(code_upper);
+    assign signed_lower      = to_signed(code_lower);
+    assign manual_code_upper = {manual_upper[7] && manual_upper[6:0] != '0, manual_upper[6:0]};
+    assign manual_code_lower = {manual_lower[7] && manual_lower[6:0] != '0, manual_lower[6:0]};
+
     // -----------------------------------------------------------------------
     // Successive approximation, one comparator
     // -----------------------------------------------------------------------
@@ -165,7 +194,7 @@ module training_sequencer #(
     logic clean;
     assign clean = errors === 16'd0;
 
-    assign scanned     = lower_turn ? code_lower  : code_upper;
+    assign scanned     = lower_turn ? signed_lower : signed_upper;
     assign scan_start  = lower_turn ? start_lower : start_upper;
     assign plus_next   = 10'(scan_start) + $signed({2'b00, offset});
     assign minus_next  = 10'(scan_start) - $signed({2'b00, offset});
@@ -351,8 +380,8 @@ module training_sequencer #(
 
                             if (step != 3'd7) begin
                                 step       <= step + 3'd1;
-                                code_upper <= signed_code(negative_upper_next, magnitude_upper_next | bit_next);
-                                code_lower <= signed_code(negative_lower_next, magnitude_lower_next | bit_next);
+                                code_upper <= to_sign_magnitude(signed_code(negative_upper_next, magnitude_upper_next | bit_next));
+                                code_lower <= to_sign_magnitude(signed_code(negative_lower_next, magnitude_lower_next | bit_next));
                                 measure    <= 1'b1;
                             end else if (magnitude_upper_next == 7'h7f || magnitude_lower_next == 7'h7f) begin
                                 rail_upper <= magnitude_upper_next == 7'h7f;
@@ -372,8 +401,8 @@ module training_sequencer #(
                             end else begin
                                 start_upper <= mean(high_upper, signed_code(negative_upper_next, magnitude_upper_next));
                                 start_lower <= mean(high_lower, signed_code(negative_lower_next, magnitude_lower_next));
-                                code_upper  <= mean(high_upper, signed_code(negative_upper_next, magnitude_upper_next));
-                                code_lower  <= mean(high_lower, signed_code(negative_lower_next, magnitude_lower_next));
+                                code_upper  <= to_sign_magnitude(mean(high_upper, signed_code(negative_upper_next, magnitude_upper_next)));
+                                code_lower  <= to_sign_magnitude(mean(high_lower, signed_code(negative_lower_next, magnitude_lower_next)));
                                 state       <= CENTRE;
                                 scan        <= FIRST;
                                 lower_turn  <= 1'b0;
@@ -394,13 +423,13 @@ module training_sequencer #(
                                 busy    <= 1'b0;
                                 waiting <= 1'b0;
                             end else if (centred && lower_turn) begin
-                                code_lower <= centre;
+                                code_lower <= to_sign_magnitude(centre);
                                 state      <= DONE;
                                 done       <= 1'b1;
                                 busy       <= 1'b0;
                                 waiting    <= 1'b0;
                             end else if (centred) begin
-                                code_upper  <= centre;
+                                code_upper  <= to_sign_magnitude(centre);
                                 lower_turn  <= 1'b1;
                                 scan        <= FIRST;
                                 phase_words <= '0;
@@ -412,8 +441,8 @@ module training_sequencer #(
                                 measure <= 1'b1;
                                 if (origin_load) origin    <= scanned;
                                 if (edge_load)   edge_high <= 8'(10'(scanned) - 10'sd1);
-                                if (lower_turn)  code_lower <= 8'(code_next);
-                                else             code_upper <= 8'(code_next);
+                                if (lower_turn)  code_lower <= to_sign_magnitude(8'(code_next));
+                                else             code_upper <= to_sign_magnitude(8'(code_next));
                             end
                         end
 
@@ -428,9 +457,9 @@ module training_sequencer #(
                     MANUAL:
                         if (!manual)
                             state <= IDLE;
-                        else if (code_upper != manual_upper || code_lower != manual_lower || measured || !waiting) begin
-                            code_upper <= manual_upper;
-                            code_lower <= manual_lower;
+                        else if (code_upper != manual_code_upper || code_lower != manual_code_lower || measured || !waiting) begin
+                            code_upper <= manual_code_upper;
+                            code_lower <= manual_code_lower;
                             window     <= 16'(MONITOR_WORDS);
                             measure    <= 1'b1;
                             waiting    <= 1'b1;

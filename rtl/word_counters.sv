@@ -2,8 +2,9 @@
 // word_counters.sv         Error and mark counts over a window of words
 // ===========================================================================
 
+// SKIP_WORDS has no default here, so the one in homshift_logic is the only one.
 module word_counters #(
-    parameter int SKIP_WORDS = 6
+    parameter int SKIP_WORDS
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -51,6 +51,21 @@ def test_logic_synthesises_without_latches(tmp_path):
     assert "sg13g2_dl" not in cells
 
 
+@pytest.mark.parametrize("port, width", [("code_upper", 8), ("code_lower", 8),
+                                         ("filter_code", 5)])
+def test_dac_pins_come_straight_from_flip_flops(tmp_path, port, width):
+    # a gate between the register and a DAC pin can glitch the pin when a code changes
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    sources = " ".join(str(path) for path in RTL)
+    drivers = f"o:{port} %ci2 w:* %d"
+    script = (f"read_slang {sources} --top homshift_logic; synth -top homshift_logic -flatten; "
+              f"select -assert-count {width} {drivers}; "
+              f"select -assert-none {drivers} t:$_DFF* %d")
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+
+
 # ---------------------------------------------------------------------------
 # Lane order
 # ---------------------------------------------------------------------------
@@ -121,6 +136,79 @@ def test_skip_is_settling_and_latency_rounded_up_plus_one():
 
 def test_training_time_in_microseconds():
     assert words.training_us(10000) == pytest.approx(64.0)
+
+
+# ---------------------------------------------------------------------------
+# The RTL's skip
+# ---------------------------------------------------------------------------
+
+def test_skip_default_is_read_from_a_declaration():
+    assert words.declared_skip_words("module m #(\n    parameter int SKIP_WORDS = 6,\n") == 6
+    assert words.declared_skip_words("parameter SKIP_WORDS=12) (") == 12
+    assert words.declared_skip_words("// SKIP_WORDS is counted\nparameter int SKIP_WORDS = 9;") == 9
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "parameter int BRACKET_WORDS = 256,",
+    "parameter int SKIP_WORDS,",
+    "parameter int SKIP_WORDS = 6.5,",
+    "parameter int SKIP_WORDS = 0,",
+    "parameter int SKIP_WORDS = -1,",
+    "parameter int SKIP_WORDS = 4'd6,",
+    "parameter int SKIP_WORDS = SETTLE + 2,",
+    "parameter int SKIP_WORDS = 6,\n// parameter int SKIP_WORDS = 9,",
+])
+def test_garbled_skip_declarations_fail(text):
+    with pytest.raises(BenchError):
+        words.declared_skip_words(text)
+
+
+def test_skip_default_of_the_logic_rtl(tmp_path):
+    assert words.rtl_skip_words() >= 1
+    with pytest.raises(BenchError):
+        words.rtl_skip_words(tmp_path / "missing.sv")
+
+
+def test_no_bench_sets_skip_words():
+    # the chip is built with the RTL's default, so every bench must be as well
+    for path in sorted((ROOT / "benches").glob("*.sv")) + [SEQUENCER_TB]:
+        text = path.read_text()
+        assert "parameter int SKIP_WORDS" not in text and ".SKIP_WORDS" not in text, path.name
+    for path in sorted((ROOT / "benches").glob("*.py")) + sorted((ROOT / "homshift").glob("*.py")):
+        assert "\"SKIP_WORDS\"" not in path.read_text(), path.name
+
+
+def test_a_build_with_another_skip_fails():
+    default = words.rtl_skip_words()
+    logic.check_built_skip([{"skip_words": default}] * 2, "cases")
+    for built in ([default + 1], [default, default - 1], [None], [default, None]):
+        with pytest.raises(BenchError, match="SKIP_WORDS"):
+            logic.check_built_skip([{"skip_words": value} for value in built], "cases")
+    with pytest.raises(BenchError):
+        logic.check_built_skip([{}], "cases")
+
+
+def test_skip_spare_known_answers():
+    assert words.skip_figures(0.78125, 3.5, 6) == {"skip_words": 6, "skip_needed_words": 6,
+                                                  "skip_spare_words": 0}
+    assert words.skip_figures(0.5, 2.0, 6)["skip_spare_words"] == 2
+    # 26.7 ns of settling and 3.08 words of latency at slow
+    assert words.skip_figures(26.7 / 6.4, 3.08, 6)["skip_needed_words"] == 9
+    assert words.skip_figures(26.7 / 6.4, 3.08, 6)["skip_spare_words"] == -3
+    assert words.skip_figures(17.3 / 6.4, 3.06, 7)["skip_spare_words"] == 0
+
+
+@pytest.mark.parametrize("default", [0, -6, 6.0, "6", True, None])
+def test_garbled_default_skip_fails(default):
+    with pytest.raises(ValueError):
+        words.skip_figures(0.78125, 3.5, default)
+
+
+def test_garbled_settling_fails_the_spare():
+    for figures in ((float("nan"), 3.5), (0.5, -1.0), (None, 3.5)):
+        with pytest.raises(ValueError):
+            words.skip_figures(*figures, 6)
 
 
 # ---------------------------------------------------------------------------

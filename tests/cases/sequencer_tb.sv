@@ -27,6 +27,8 @@ module sequencer_tb #(
     logic [15:0]       errors = '0;
     logic [15:0]       marks_upper = '0;
     logic [15:0]       marks_lower = '0;
+    logic [7:0]        dac_upper;
+    logic [7:0]        dac_lower;
     logic signed [7:0] code_upper;
     logic signed [7:0] code_lower;
     logic              busy, done, fail;
@@ -35,6 +37,10 @@ module sequencer_tb #(
 
     always #1 clk = ~clk;
 
+    // the sequencer's codes leave it in sign and magnitude
+    assign code_upper = dac_upper[7] ? -$signed({1'b0, dac_upper[6:0]}) : $signed({1'b0, dac_upper[6:0]});
+    assign code_lower = dac_lower[7] ? -$signed({1'b0, dac_lower[6:0]}) : $signed({1'b0, dac_lower[6:0]});
+
     training_sequencer #(
         .CENTRE_TIMEOUT (CENTRE_TIMEOUT)
     ) dut (
@@ -42,8 +48,8 @@ module sequencer_tb #(
         .rst_n           (rst_n),
         .start           (1'b0),
         .manual          (1'b0),
-        .manual_upper    (8'sd0),
-        .manual_lower    (8'sd0),
+        .manual_upper    (8'd0),
+        .manual_lower    (8'd0),
         .trim_start      (),
         .trim_ended      (1'b1),      // the trim ends at once
         .trim_failed     (1'b0),
@@ -53,8 +59,8 @@ module sequencer_tb #(
         .errors          (errors),
         .marks_upper     (marks_upper),
         .marks_lower     (marks_lower),
-        .code_upper      (code_upper),
-        .code_lower      (code_lower),
+        .code_upper      (dac_upper),
+        .code_lower      (dac_lower),
         .busy            (busy),
         .done            (done),
         .fail            (fail),
