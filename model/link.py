@@ -28,7 +28,9 @@ DUTY = {"upper": 0.25, "lower": 0.75}
 MONITOR_LATENCY_WORDS = 1
 
 # The logic's word register (word_deserialiser) and counter register
-# (word_counters), one word each, which the RTL adds itself
+# (word_counters), one word each, which the RTL adds itself. The DAC code
+# registers add none, because the sequencer loads each new code on the edge
+# that starts its window.
 LOGIC_REGISTER_WORDS = 2
 
 
