@@ -34,9 +34,11 @@ def code_levels(code, vdd):
     return levels
 
 
-def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib", idac="idac"):
-    """Instance line of the stage with its code nets named after the bits."""
-    return (f"X{STAGE[1:]} {inp} {inn} {outp} {outn} " + " ".join(BITS)
+def stage_call(inp, inn, outp, outn, vcc="vcc", vdd="vdd", vss="0", ib="ib", idac="idac",
+               instance=STAGE, prefix=""):
+    """Instance line of the stage with its code nets named after the bits, behind prefix."""
+    return (f"X{instance[1:]} {inp} {inn} {outp} {outn} "
+            + " ".join(prefix + name for name in BITS)
             + f" {vcc} {vdd} {vss} {ib} {idac} threshold_stage")
 
 
