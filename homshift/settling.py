@@ -16,7 +16,7 @@ CHANGES     = [("63_to_64", 63, 64), ("minus1_to_0", -1, 0)]
 # training finds at typical, so its DAC carries the split it has in the lane.
 # Its operating point is taken at -26, which flips b0 alone, so the one op
 # analysis gives the held stage's step at its own input level. Each stage's
-# code moves the other's DC output by under 1 uV.
+# code moves the other's DC output by a few uV, against a step of about 3 mV.
 HELD_CODE   = -27
 HELD_STEP   = -26
 HELD        = "xheld"
@@ -25,7 +25,7 @@ HELD_PREFIX = "held_"
 BEFORE      = 2e-9           # old code held after the operating point
 AFTER       = 48e-9          # new code held, seven and a half words
 # 20 ps moved the settling by 40 ps at most and the held excursion by 1.2 %,
-# at five times the CPU time
+# and took 2.5 times the CPU time
 STEP_TIME   = 100e-12        # largest time step
 EDGE        = 50e-12         # logic edge, 0 to 100 %
 TAIL        = 1e-9           # end window checked against the DC value
