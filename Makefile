@@ -37,7 +37,7 @@ signoff: extract
 # ---------------------------------------------------------------------------
 
 layout:
-	$(KLAYOUT_PYTHON) layout/threshold_stage.py
+	$(PYTHON) layout/threshold_stage.py
 
 # Magic's extraction, with the DAC's parallel units merged so that ngspice
 # sees devices of m units as on the schematic

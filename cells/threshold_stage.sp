@@ -389,25 +389,26 @@ Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * Each source gives 12 uA per micron of switch gate on its rail, so every
 * rail rises within about 1 ns at slow. The first cut's 5 uA took 30 ns on
 * bit 6. The hv nmos pull-down sinks three times the source at 1.14 V of
-* gate drive (about 20 uA per micron at l=0.45u).
+* gate drive (about 20 uA per micron at l=0.45u). Fingers of at most 12u
+* (9u for the pull-downs) fit the switch row's height.
 
 * sign: 40u of switch a rail, 480 uA
-Xnhsa  hsb  nl   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
-Xnhsb  hs   nlb  vss  vss  sg13_hv_nmos w=72u l=0.45u ng=9 m=1
-Xphsa  hsb  nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
-Xphsb  hs   nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=12 m=1
+Xnhsa  hsb  nl   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=8 m=1
+Xnhsb  hs   nlb  vss  vss  sg13_hv_nmos w=72u l=0.45u ng=8 m=1
+Xphsa  hsb  nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=8 m=1
+Xphsb  hs   nbp  vcc  vcc  sg13_hv_pmos w=96u l=1u ng=8 m=1
 
 * bit 6: 20u of switch a rail, 240 uA
 Xnh6a  hxb6 nx6  vss  vss  sg13_hv_nmos w=36u l=0.45u ng=4 m=1
 Xnh6b  hx6  nxb6 vss  vss  sg13_hv_nmos w=36u l=0.45u ng=4 m=1
-Xph6a  hxb6 nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
-Xph6b  hx6  nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=6 m=1
+Xph6a  hxb6 nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=4 m=1
+Xph6b  hx6  nbp  vcc  vcc  sg13_hv_pmos w=48u l=1u ng=4 m=1
 
 * bit 5: 10u of switch a rail, 120 uA
 Xnh5a  hxb5 nx5  vss  vss  sg13_hv_nmos w=18u l=0.45u ng=2 m=1
 Xnh5b  hx5  nxb5 vss  vss  sg13_hv_nmos w=18u l=0.45u ng=2 m=1
-Xph5a  hxb5 nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=3 m=1
-Xph5b  hx5  nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=3 m=1
+Xph5a  hxb5 nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=2 m=1
+Xph5b  hx5  nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=2 m=1
 
 * bit 4: 5u of switch a rail, 60 uA
 Xnh4a  hxb4 nx4  vss  vss  sg13_hv_nmos w=9u l=0.45u ng=1 m=1
