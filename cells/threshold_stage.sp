@@ -275,11 +275,15 @@ Xpso   ns   nsb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * rail starts to fall about 1 ns after its partner starts to rise. The new
 * switch is then on before the old one turns off, because with both off the
 * cascode node collapses and kicks idac, which held the threshold off by
-* 5 mV for 10 ns at slow. The nmos is sized to the hv pull-down gate.
+* 5 mV for 10 ns at slow. Each pair drives 35 to 100 fF of line, because
+* the lines run the long way from the logic to the shifters beside the
+* switches. The nmos (2u to 4u) takes its pull-down off within 0.3 ns, and
+* the pmos (0.25u to 1u) turns the other on 0.2 to 0.5 ns after the new
+* rail has risen, at slow on the drawn stage.
 Xnsr   nlb  sign vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpsr   nlb  sign vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+Xpsr   nlb  sign vdd  vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 Xnsl   nl   nsb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpsl   nl   nsb  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+Xpsl   nl   nsb  vdd  vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 
 * bit 6 xor sign
 Xnb6i  nab6 b6   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -290,10 +294,10 @@ Xnb6b  nt6  ns   nab6 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6b  nt6  nsb  nab6 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb6c  nc6  nt6  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6c  nc6  nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb6r  nxb6 nt6  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb6r  nxb6 nt6  vdd  vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-Xnb6o  nx6  nc6  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb6o  nx6  nc6  vdd  vdd  sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+Xnb6r  nxb6 nt6  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpb6r  nxb6 nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6o  nx6  nc6  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpb6o  nx6  nc6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * bit 5 xor sign
 Xnb5i  nab5 b5   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -304,10 +308,10 @@ Xnb5b  nt5  ns   nab5 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5b  nt5  nsb  nab5 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb5c  nc5  nt5  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5c  nc5  nt5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb5r  nxb5 nt5  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-Xpb5r  nxb5 nt5  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-Xnb5o  nx5  nc5  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-Xpb5o  nx5  nc5  vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+Xnb5r  nxb5 nt5  vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+Xpb5r  nxb5 nt5  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+Xnb5o  nx5  nc5  vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+Xpb5o  nx5  nc5  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 
 * bit 4 xor sign
 Xnb4i  nab4 b4   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -318,10 +322,10 @@ Xnb4b  nt4  ns   nab4 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4b  nt4  nsb  nab4 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb4c  nc4  nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4c  nc4  nt4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb4r  nxb4 nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb4r  nxb4 nt4  vdd  vdd  sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-Xnb4o  nx4  nc4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xpb4o  nx4  nc4  vdd  vdd  sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
+Xnb4r  nxb4 nt4  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb4r  nxb4 nt4  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+Xnb4o  nx4  nc4  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb4o  nx4  nc4  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * bit 3 xor sign
 Xnb3i  nab3 b3   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -332,10 +336,10 @@ Xnb3b  nt3  ns   nab3 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3b  nt3  nsb  nab3 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb3c  nc3  nt3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3c  nc3  nt3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb3r  nxb3 nt3  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb3r  nxb3 nt3  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-Xnb3o  nx3  nc3  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb3o  nx3  nc3  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb3r  nxb3 nt3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb3r  nxb3 nt3  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb3o  nx3  nc3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb3o  nx3  nc3  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
 
 * bit 2 xor sign
 Xnb2i  nab2 b2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -346,10 +350,10 @@ Xnb2b  nt2  ns   nab2 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2b  nt2  nsb  nab2 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb2c  nc2  nt2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2c  nc2  nt2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb2r  nxb2 nt2  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb2r  nxb2 nt2  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-Xnb2o  nx2  nc2  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb2o  nx2  nc2  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb2r  nxb2 nt2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb2r  nxb2 nt2  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb2o  nx2  nc2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb2o  nx2  nc2  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
 
 * bit 1 xor sign
 Xnb1i  nab1 b1   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -360,10 +364,10 @@ Xnb1b  nt1  ns   nab1 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1b  nt1  nsb  nab1 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb1c  nc1  nt1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1c  nc1  nt1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb1r  nxb1 nt1  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb1r  nxb1 nt1  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-Xnb1o  nx1  nc1  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb1o  nx1  nc1  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb1r  nxb1 nt1  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb1r  nxb1 nt1  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb1o  nx1  nc1  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb1o  nx1  nc1  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
 
 * bit 0 xor sign
 Xnb0i  nab0 b0   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -374,10 +378,10 @@ Xnb0b  nt0  ns   nab0 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0b  nt0  nsb  nab0 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb0c  nc0  nt0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0c  nc0  nt0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb0r  nxb0 nt0  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb0r  nxb0 nt0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-Xnb0o  nx0  nc0  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+Xnb0r  nxb0 nt0  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb0r  nxb0 nt0  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb0o  nx0  nc0  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Level shifters to vcc
@@ -390,7 +394,10 @@ Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * rail rises within about 1 ns at slow. The first cut's 5 uA took 30 ns on
 * bit 6. The hv nmos pull-down sinks three times the source at 1.14 V of
 * gate drive (about 20 uA per micron at l=0.45u). Fingers of at most 12u
-* (9u for the pull-downs) fit the switch row's height.
+* (9u for the pull-downs) fit the switch row's height. Bits 0 to 4 have
+* twice (bit 4 1.5 times) that source, because their own junctions and the
+* drawn rail, 10 to 15 fF, outweigh their switch gates; with 12 uA per
+* micron both switches of bits 0 to 3 were off for 0.2 to 0.4 ns at slow.
 
 * sign: 40u of switch a rail, 480 uA
 Xnhsa  hsb  nl   vss  vss  sg13_hv_nmos w=72u l=0.45u ng=8 m=1
@@ -410,33 +417,33 @@ Xnh5b  hx5  nxb5 vss  vss  sg13_hv_nmos w=18u l=0.45u ng=2 m=1
 Xph5a  hxb5 nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=2 m=1
 Xph5b  hx5  nbp  vcc  vcc  sg13_hv_pmos w=24u l=1u ng=2 m=1
 
-* bit 4: 5u of switch a rail, 60 uA
-Xnh4a  hxb4 nx4  vss  vss  sg13_hv_nmos w=9u l=0.45u ng=1 m=1
-Xnh4b  hx4  nxb4 vss  vss  sg13_hv_nmos w=9u l=0.45u ng=1 m=1
-Xph4a  hxb4 nbp  vcc  vcc  sg13_hv_pmos w=12u l=1u ng=1 m=1
-Xph4b  hx4  nbp  vcc  vcc  sg13_hv_pmos w=12u l=1u ng=1 m=1
+* bit 4: 5u of switch a rail, 90 uA
+Xnh4a  hxb4 nx4  vss  vss  sg13_hv_nmos w=13.5u l=0.45u ng=2 m=1
+Xnh4b  hx4  nxb4 vss  vss  sg13_hv_nmos w=13.5u l=0.45u ng=2 m=1
+Xph4a  hxb4 nbp  vcc  vcc  sg13_hv_pmos w=18u l=1u ng=2 m=1
+Xph4b  hx4  nbp  vcc  vcc  sg13_hv_pmos w=18u l=1u ng=2 m=1
 
-* bit 3: 2.6u of switch a rail, 31 uA
-Xnh3a  hxb3 nx3  vss  vss  sg13_hv_nmos w=4.7u l=0.45u ng=1 m=1
-Xnh3b  hx3  nxb3 vss  vss  sg13_hv_nmos w=4.7u l=0.45u ng=1 m=1
-Xph3a  hxb3 nbp  vcc  vcc  sg13_hv_pmos w=6.2u l=1u ng=1 m=1
-Xph3b  hx3  nbp  vcc  vcc  sg13_hv_pmos w=6.2u l=1u ng=1 m=1
+* bit 3: 2.6u of switch a rail, 62 uA
+Xnh3a  hxb3 nx3  vss  vss  sg13_hv_nmos w=9.4u l=0.45u ng=2 m=1
+Xnh3b  hx3  nxb3 vss  vss  sg13_hv_nmos w=9.4u l=0.45u ng=2 m=1
+Xph3a  hxb3 nbp  vcc  vcc  sg13_hv_pmos w=12.4u l=1u ng=2 m=1
+Xph3b  hx3  nbp  vcc  vcc  sg13_hv_pmos w=12.4u l=1u ng=2 m=1
 
-* bit 2: 2u of switch a rail, 24 uA
-Xnh2a  hxb2 nx2  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xnh2b  hx2  nxb2 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xph2a  hxb2 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
-Xph2b  hx2  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+* bit 2: 2u of switch a rail, 48 uA
+Xnh2a  hxb2 nx2  vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xnh2b  hx2  nxb2 vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xph2a  hxb2 nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
+Xph2b  hx2  nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
 
-* bit 1: 2u of switch a rail, 24 uA
-Xnh1a  hxb1 nx1  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xnh1b  hx1  nxb1 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xph1a  hxb1 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
-Xph1b  hx1  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+* bit 1: 2u of switch a rail, 48 uA
+Xnh1a  hxb1 nx1  vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xnh1b  hx1  nxb1 vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xph1a  hxb1 nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
+Xph1b  hx1  nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
 
-* bit 0: 2u of switch a rail, 24 uA
-Xnh0a  hxb0 nx0  vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xnh0b  hx0  nxb0 vss  vss  sg13_hv_nmos w=3.6u l=0.45u ng=1 m=1
-Xph0a  hxb0 nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
-Xph0b  hx0  nbp  vcc  vcc  sg13_hv_pmos w=4.8u l=1u ng=1 m=1
+* bit 0: 2u of switch a rail, 48 uA
+Xnh0a  hxb0 nx0  vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xnh0b  hx0  nxb0 vss  vss  sg13_hv_nmos w=7.2u l=0.45u ng=1 m=1
+Xph0a  hxb0 nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
+Xph0b  hx0  nbp  vcc  vcc  sg13_hv_pmos w=9.6u l=1u ng=1 m=1
 .ends threshold_stage

@@ -729,13 +729,13 @@ def bias_stack(straps):
 SHIFTERS = [("f", 20, 4, 72, 8, 96, 8, ("nl", "nlb"), ("hsb", "hs"),
              (("fp", "kfp"), ("en", "kfn")), (("ep", "kfp"), ("fn", "kfn")))]
 for bit, switch, pull, source in (("6", (10, 2), (36, 4), (48, 4)), ("5", (5, 1), (18, 2), (24, 2)),
-                                  ("4", (2.5, 1), (9, 1), (12, 1)), ("3", (1.3, 1), (4.7, 1), (6.2, 1)),
-                                  ("2", (1, 1), (3.6, 1), (4.8, 1)), ("1", (1, 1), (3.6, 1), (4.8, 1)),
-                                  ("0", (1, 1), (3.6, 1), (4.8, 1))):
+                                  ("4", (2.5, 1), (13.5, 2), (18, 2)), ("3", (1.3, 1), (9.4, 2), (12.4, 2)),
+                                  ("2", (1, 1), (7.2, 1), (9.6, 1)), ("1", (1, 1), (7.2, 1), (9.6, 1)),
+                                  ("0", (1, 1), (7.2, 1), (9.6, 1))):
     SHIFTERS.append((bit, *switch, *pull, *source, (f"nx{bit}", f"nxb{bit}"), (f"hxb{bit}", f"hx{bit}"),
                      (("ep", f"k{bit}p"), ("fn", f"k{bit}n")), (("fp", f"k{bit}p"), ("en", f"k{bit}n"))))
 UNITS = {"f": 127, "6": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
-NX_NETS = [net for entry in SHIFTERS for net in entry[7]]
+NX_NETS = [entry[7][0] for entry in SHIFTERS] + [entry[7][1] for entry in SHIFTERS]
 
 
 def strip_width(current):
@@ -865,13 +865,13 @@ def switch_row():
 # Code logic on vdd
 # ---------------------------------------------------------------------------
 
-LOGIC_X = X0                 # at the bottom edge, away from E and F
+LOGIC_X = X0 + 35.0          # bottom edge, away from E and F, near the side channel
 Y_PT = BASE + 3.2            # pmos tops
 Y_NB = BASE + 7.6            # nmos bottoms
 VSS_LOW = (BASE + 12.0, BASE + 12.7)
 LOGIC_TRACKS = {"ns": 0.9, "nsb": 1.45, "a": 2.0, "b": 2.55, "c": 3.1, "d": 3.65}
-DRIVERS = {"6": (2.0, 0.75), "5": (1.0, 0.4), "4": (0.5, 0.2), "3": (0.3, 0.15),
-           "2": (0.3, 0.15), "1": (0.3, 0.15), "0": (0.3, 0.15)}
+DRIVERS = {"6": (4.0, 1.0), "5": (3.0, 0.6), "4": (2.0, 0.3), "3": (2.0, 0.25),
+           "2": (2.0, 0.25), "1": (2.0, 0.25), "0": (2.0, 0.25)}
 
 
 def lv_mos(name, w, x, y, top):
@@ -887,7 +887,7 @@ def logic_cells(group):
     (nmos gate, pmos gate, left, right)."""
     if group == "s":
         return [("inv", 0.9, 0.5, 1.0, ("sign", "nsb")), ("inv", 2.5, 0.5, 1.0, ("nsb", "ns")),
-                ("inv", 7.9, 4.0, 1.5, ("sign", "nlb")), ("inv", 9.5, 4.0, 1.5, ("nsb", "nl"))]
+                ("inv", 7.9, 4.0, 0.9, ("sign", "nlb")), ("inv", 9.5, 4.0, 0.9, ("nsb", "nl"))]
     n, p = DRIVERS[group]
     return [("inv", 0.9, 0.5, 1.0, ("b" + group, "nab")), ("tg", 3.0, 0.5, 1.0, ("nsb", "ns", "b" + group, "nt")),
             ("tg", 5.1, 0.5, 1.0, ("ns", "nsb", "nab", "nt")), ("inv", 6.7, 0.5, 1.0, ("nt", "nc")),
