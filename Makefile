@@ -36,8 +36,11 @@ signoff: extract
 # Generated files
 # ---------------------------------------------------------------------------
 
+# LVS joins every net that taps the substrate, so a ground broken in metal
+# still matches. The metal alone must hold vss and vcc each in one piece.
 layout:
 	$(KLAYOUT_PYTHON) layout/threshold_stage.py
+	$(PYTHON) tools/metal_connectivity.py build/gds/threshold_stage.gds
 
 # Magic's extraction, with the DAC's parallel units merged so that ngspice
 # sees devices of m units as on the schematic
