@@ -3,8 +3,6 @@
 # ===========================================================================
 
 PYTHON  ?= python3
-# the kit's PCells need the klayout module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # Four simulations at once: at eight the same runs took up to 1.7 times the
 # CPU time, which the CI's CPU budget cannot carry.
 SIGNOFF_JOBS ?= 4
@@ -36,8 +34,11 @@ signoff: extract
 # Generated files
 # ---------------------------------------------------------------------------
 
+# LVS joins every net that taps the substrate, so a ground broken in metal
+# still matches. The metal alone must hold vss and vcc each in one piece.
 layout:
 	$(PYTHON) layout/threshold_stage.py
+	$(PYTHON) tools/metal_connectivity.py build/gds/threshold_stage.gds
 
 # Magic's extraction, with the DAC's parallel units merged so that ngspice
 # sees devices of m units as on the schematic
