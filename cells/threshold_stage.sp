@@ -149,16 +149,17 @@ Xmbd   nbm  nbm  vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=3
 * m=127: I0 = 2.1 mA
 Xmfp   sfp  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
 Xkfp   kfp  ncd  sfp  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=127
-* 20u: 2.1 mA at 100 uA/um
-Xwfpf  fp   hsb  kfp  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
-Xwfpe  ep   hs   kfp  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
+* 21u: 2.1 mA at 100 uA/um; six fingers of 3.5u keep each strip's metal
+* under 2 mA/um with the fast corner's 3.1 mA
+Xwfpf  fp   hsb  kfp  vss  sg13_hv_nmos w=21u l=0.45u ng=6 m=1
+Xwfpe  ep   hs   kfp  vss  sg13_hv_nmos w=21u l=0.45u ng=6 m=1
 
 * bit 6, 64 units
 Xms6p  s6p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
 Xmk6p  k6p  ncd  s6p  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=64
-* 10u: 1.06 mA at 100 uA/um
-Xwf6p  fp   hx6  k6p  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
-Xwe6p  ep   hxb6 k6p  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+* 10.5u: 1.06 mA at 100 uA/um; three fingers of 3.5u, as the fixed sinks'
+Xwf6p  fp   hx6  k6p  vss  sg13_hv_nmos w=10.5u l=0.45u ng=3 m=1
+Xwe6p  ep   hxb6 k6p  vss  sg13_hv_nmos w=10.5u l=0.45u ng=3 m=1
 
 * bit 5, 32 units
 Xms5p  s5p  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32
@@ -211,14 +212,14 @@ Xwe0p  ep   hxb0 k0p  vss  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * fixed 127 units, to F for negative codes
 Xmfn   sfn  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=127
 Xkfn   kfn  ncd  sfn  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=127
-Xwfnf  fn   hs   kfn  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
-Xwfne  en   hsb  kfn  vss  sg13_hv_nmos w=20u l=0.45u ng=4 m=1
+Xwfnf  fn   hs   kfn  vss  sg13_hv_nmos w=21u l=0.45u ng=6 m=1
+Xwfne  en   hsb  kfn  vss  sg13_hv_nmos w=21u l=0.45u ng=6 m=1
 
 * bit 6
 Xms6n  s6n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=64
 Xmk6n  k6n  ncd  s6n  vss  sg13_hv_nmos w=3.14u l=0.5u ng=1 m=64
-Xwf6n  fn   hxb6 k6n  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
-Xwe6n  en   hx6  k6n  vss  sg13_hv_nmos w=10u l=0.45u ng=2 m=1
+Xwf6n  fn   hxb6 k6n  vss  sg13_hv_nmos w=10.5u l=0.45u ng=3 m=1
+Xwe6n  en   hx6  k6n  vss  sg13_hv_nmos w=10.5u l=0.45u ng=3 m=1
 
 * bit 5
 Xms5n  s5n  idac vss  vss  sg13_hv_nmos w=3.14u l=1u ng=1 m=32

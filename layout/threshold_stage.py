@@ -29,7 +29,10 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 # DC limits of the SG13G2 process specification, section 2.15 (maximum
 # current densities): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal2
 # 16 mA/um, 0.4 mA a Via1 to Via4. Currents beside the wide wires are the
-# fast corner's: core 4.8 mA, each follower 5.0 mA, a side's DAC 2 I0 5.0 mA.
+# fast corner's (-40 C, ff, bcs): core 4.8 mA, a follower 6.3 mA, a far-level
+# symbol's load 4.4 mA, a side's DAC 2 I0 6.3 mA, the DAC's sinks 12.5 mA.
+# Every ground and vcc wire carries its share with the supply taken at either
+# of its texts.
 
 TOP = gdstk.Cell("threshold_stage")
 LAYOUT = db.Layout()
@@ -209,7 +212,8 @@ SIDE_SHAPES = [
     ("Metal2",      70.0,    79.57,   76.0,    86.77),
     ("Metal1",      71.1,    84.74,   79.0,    84.98),    # follower base
     ("Metal1",      77.5,    83.7,    79.0,    84.98),
-    ("Metal1",      70.0,    87.02,   76.0,    93.93),    # collector, 6 um: 0.83 mA/um
+    ("Metal1",      70.0,    87.02,   76.0,    93.93),    # collector, Metal1 and Metal2 6 um: 0.52 mA/um
+    ("Metal2",      70.0,    87.02,   76.0,    93.93),
     ("Metal1",      70.02,   10.4,    75.98,   11.93),    # F hub
     ("Metal1",      70.02,  154.07,   75.98,  155.6),     # feed to the rail, TopMetal2 6 um
     ("TopMetal2",   70.0,   153.5,    76.0,   160.0),
@@ -225,7 +229,8 @@ SIDE_SHAPES = [
     ("Metal1",      16.525,  40.74,   22.825,  40.98),    # cascode base to ncas
     ("Metal1",      16.525,  39.9,    18.325,  40.98),
     ("Metal3",       0.0,    40.04,   17.925,  40.84),
-    ("Metal1",      19.075,  43.02,   22.775,  47.93),    # cascode collector, 3.7 um: 0.5 mA/um
+    ("Metal1",      19.075,  43.02,   22.775,  47.93),    # cascode collector, Metal1 and Metal2 3.7 um: 0.6 mA/um
+    ("Metal2",      19.075,  43.02,   22.775,  47.93),
     ("Metal1",      19.445, 104.07,   22.405, 105.4),     # load to the rail
     ("TopMetal2",   18.925, 103.5,    22.925, 160.0),
     ("Metal2",      19.075,  22.9,    22.775,  32.215),   # tail drain to the pair emitter
@@ -236,7 +241,8 @@ SIDE_SHAPES = [
 ]
 #            bottom       top           u        y     columns rows
 SIDE_STACKS = [
-    ("Metal1",    "Metal5",     73.0,    80.4,   13, 2),   # 4.8 mA, 0.19 mA a via
+    ("Metal1",    "Metal5",     73.0,    80.4,   13, 2),   # 6.3 mA, 0.24 mA a via
+    ("Metal1",    "Metal2",     73.0,    93.3,   13, 1),
     ("Metal1",    "Metal3",     78.25,   84.3,    2, 2),
     ("Metal1",    "Metal5",     73.0,    89.6,   12, 2),
     ("Metal1",    "Metal3",     73.0,    11.1,   13, 2),
@@ -248,6 +254,8 @@ SIDE_STACKS = [
     ("Metal1",    "Metal2",     20.925,  34.24,   8, 1),
     ("Metal1",    "Metal3",     17.425,  40.44,   2, 2),
     ("Metal1",    "Metal3",     20.925,  46.2,    6, 2),
+    ("Metal1",    "Metal2",     20.925,  43.24,   8, 1),
+    ("Metal1",    "Metal2",     20.925,  47.5,    6, 1),
     ("Metal1",    "TopMetal2",  20.925, 104.8,    6, 2),
     ("Metal1",    "Metal2",     20.925,  23.9,    8, 3),
     ("Metal1",    "Metal2",     19.625,  27.0,    1, 4),
@@ -355,31 +363,34 @@ def core():
 # stack on its left, sink tracks, the main vss rail and the 1.2 V code logic
 # at the bottom edge, away from the signal path.
 X0          = -63.88         # array's left edge, its columns centred on x = 0
-KL          = -71.8          # k tracks' top
-ARRAY_TOP   = KL - 15.2
+KL          = -73.2          # k tracks' top
+K_SPAN      = 16 * 0.3 + 2 * (2.0 + 1.0 + 0.8 + 5 * 0.3)
+ARRAY_TOP   = KL - K_SPAN - 1.0
 Y0          = ARRAY_TOP - 57.36
-MAIN_VSS    = (Y0 - 18.4, Y0 - 12.4)     # Metal3 6 um: 10.5 mA from one end, 1.8 mA/um
+MAIN_VSS    = (Y0 - 18.4, Y0 - 12.4)     # Metal3 and Metal4 6 um: 17.3 mA from one end, 1.4 mA/um
 BASE        = MAIN_VSS[0] - 23.7         # vdd rail of the code logic
-VCC_LINE    = (KL + 0.6, KL + 4.6)       # Metal1 4 um: 2.5 mA, 0.63 mA/um
+VCC_LINE    = (KL + 0.6, KL + 4.6)       # Metal1 4 um: 1.7 mA, 0.43 mA/um
 P_TOP       = KL + 17.3                  # hv sources' diffusion tops
 RAIL_LEVEL  = P_TOP + 11.7               # hv rails
 S_BOTTOM    = P_TOP + 13.1               # switch row's diffusion bottoms
 TIE         = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
-TIE_STRAP   = (S_BOTTOM + 9.4, S_BOTTOM + 12.4)   # Metal4 3 um: core and pull-downs, 0.9 mA/um
-LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 10.5 mA, 1.3 mA/um
-RIGHT_STRAP = (83.0, 91.0)
+TIE_STRAP   = (S_BOTTOM + 6.0, S_BOTTOM + 12.4)   # Metal4 6.4 um: 6.3 mA a side at most, 1.0 mA/um
+LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 12.5 mA, 1.6 mA/um
+RIGHT_STRAP = (88.0, 96.0)
 BX          = X0 - 18.0                  # bias stack, beside the array's first pair
 NBP_X       = BX + 0.55
 LOGIC_X     = X0 + 35.0                  # near the side channel
 SINK_NETS   = [f"s{g}{side}" for side in "pn" for g in "f6543210"] + ["ncd", "idac"]
 K_NETS      = [f"k{g}{side}" for side in "pn" for g in "f6543210"]
-K_WIDTH     = {"f": 1.6, "6": 0.8, "5": 0.8}   # Metal3: 2.5 mA on 1.6 um, 1.3 mA on 0.8
+K_WIDTH     = {"f": 2.0, "6": 1.0, "5": 0.8}   # Metal3: 3.1 mA on 2 um, 1.6 on 1, 0.8 on 0.8
 S_Y         = {net: Y0 - 11.65 + 0.6 * i for i, net in enumerate(SINK_NETS)}
 K_Y         = {}
 for net in K_NETS:
-    K_Y[net] = KL - 14.2 + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
+    K_Y[net] = KL - K_SPAN + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
         + K_WIDTH.get(net[1], 0.3) / 2
-BUS_Y       = {net: S_BOTTOM + 13.0 + 4.6 * i for i, net in enumerate(["ep", "en", "fp", "fn"])}
+# E and F of one side side by side, the two sides 2 um apart, because the
+# sides swing in opposite directions and their coupling counts twice
+BUS_Y       = {"ep": S_BOTTOM + 13.0, "fp": S_BOTTOM + 17.6, "fn": S_BOTTOM + 23.6, "en": S_BOTTOM + 28.2}
 OUT_Y       = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
 NX_Y        = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
 
@@ -617,8 +628,8 @@ def bias_stack(straps):
 # by the pull-down on the first 1.2 V line, rail b by the other; each rail
 # drives one switch of each side.
 #        group  switch w ng  pull-down w ng  source w ng   units
-SIZES = [("f",  20,   4,     72,   8,        96,   8,      127),
-         ("6",  10,   2,     36,   4,        48,   4,       64),
+SIZES = [("f",  21,   6,     72,   8,        96,   8,      127),
+         ("6",  10.5, 3,     36,   4,        48,   4,       64),
          ("5",   5,   1,     18,   2,        24,   2,       32),
          ("4",   2.5, 1,     13.5, 2,        18,   2,       16),
          ("3",   1.3, 1,      9.4, 2,        12.4, 2,        8),
@@ -646,7 +657,7 @@ def switch(size, x, drain, k_net, rail, points):
     points[rail].append(gx)
     bus, half = BUS_Y[drain], K_WIDTH.get(group, 0.3) / 2
     for index, strip in enumerate(device.strips):
-        current = 0.0195 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
+        current = 0.0246 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
         width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
         if index % 2:
             cx = strip_metal(device, index, 2, width, None, bus + 3.9)
@@ -875,9 +886,9 @@ def dac():
         xs, half = sorted(straps[net] + points[net]), K_WIDTH.get(net[1], 0.3) / 2
         box("Metal3", xs[0] - max(half, 0.3), K_Y[net] - half, xs[-1] + max(half, 0.3), K_Y[net] + half)
         label("Metal3", net, xs[0], K_Y[net])
-    box("Metal4", BX + 0.2, BASE, BX + 0.8, S_Y["idac"] + 0.15)
-    via(3, BX + 0.5, S_Y["idac"])
-    label("Metal4", "idac", BX + 0.5, BASE + 0.5)
+    box("Metal2", BX + 0.35, BASE, BX + 0.65, S_Y["idac"] + 0.15)
+    via(2, BX + 0.5, S_Y["idac"])
+    label("Metal2", "idac", BX + 0.5, BASE + 0.5)
 
     # 1.2 V lines the long way: up from the logic, along its edge, up the
     # side channel and back along the row to each pull-down gate
@@ -891,7 +902,8 @@ def dac():
             via(2, x, level)
 
     # vss: main rail, edge straps, the switch row's tie strap
-    box("Metal3", LEFT_STRAP[0], MAIN_VSS[0], RIGHT_STRAP[1], MAIN_VSS[1])
+    for layer in ("Metal3", "Metal4"):
+        box(layer, LEFT_STRAP[0], MAIN_VSS[0], RIGHT_STRAP[1], MAIN_VSS[1])
     box("Metal4", LEFT_STRAP[0], TIE_STRAP[0], RIGHT_STRAP[1], TIE_STRAP[1])
     label("Metal3", "vss", 0.0, MAIN_VSS[0] + 0.3)
     for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
@@ -901,7 +913,7 @@ def dac():
     # vcc: the sources' line and the bias stack's tie, up to the core's rail
     box("Metal1", -105.5, VCC_LINE[0], ends[1] + 0.5, VCC_LINE[1])
     box("Metal1", -105.5, stack_top - 0.4, BX + 1.0, stack_top + 0.4)
-    label("Metal1", "vcc", ends[0], (VCC_LINE[0] + VCC_LINE[1]) / 2)
+    label("TopMetal2", "vcc", -104.0, (VCC_LINE[0] + VCC_LINE[1]) / 2)
     stack(-104.0, (VCC_LINE[0] + VCC_LINE[1]) / 2, "Metal1", "TopMetal2", 6, 6)
     stack(-104.0, stack_top, "Metal1", "TopMetal2", 2, 2)
     box("TopMetal2", -106.0, stack_top - 1.0, -102.0, RAIL_Y + 6.0)
@@ -914,7 +926,7 @@ def dac():
         vias(3, x - 2.0, bus, x + 2.0, bus + 4.0)
         label("Metal3", net, x, bus + 2.0)
         if kind == "E":
-            stack(x, 22.0, "Metal4", "Metal5", 4, 4)
+            stack(x, 22.0, "Metal4", "Metal5", 6, 6)
         else:
             vias(3, x - 2.0, -6.0, x + 2.0, -4.0)
             box("Metal3", x - 2.0, -6.0, x + 2.0, 11.5)
