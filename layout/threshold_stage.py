@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "threshold_stage.gds"
 
 # ---------------------------------------------------------------------------
-# Layers, limits and drawing helpers
+# Layers, limits and shapes
 # ---------------------------------------------------------------------------
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44,
@@ -268,11 +268,11 @@ SIDE_LABELS = [
     ("Metal2",   "dp",    "dn",     20.925,  31.0),
 ]
 
-RAIL_Y      = 160.0          # vcc, TopMetal2 6 um: 10 mA, 1.7 mA/um
+RAIL_Y      = 160.0          # vcc, TopMetal2 6 um: 19 mA, 3.2 mA/um
 HUB         = 73.0           # F hub
 PLATE       = 60.0           # E tap on the shift bypass's bottom plate
-CORE_VSS    = (5.0, 11.2)    # Metal2 and Metal3 6.2 um under the tails: 2.4 mA a side, 0.39 mA/um
-VSS_DROP    = 45.0           # Metal4 6 um down to the DAC's tie strap: 0.4 mA/um
+CORE_VSS    = (5.0, 11.2)    # Metal2 and Metal3 6.2 um under the tails: 8.7 mA a side at most, 0.7 mA/um
+VSS_DROP    = 45.0           # Metal4 6 um down to the DAC's tie strap: 8.7 mA at most, 1.45 mA/um
 
 
 def tail(sign, u, y, w, ng, columns):
@@ -309,7 +309,7 @@ def core():
         for layer, p_name, n_name, u, y in SIDE_LABELS:
             label(layer, p_name if sign < 0 else n_name, sign * u, y)
 
-        # tail, 30 fingers of 10 um, drain bus 2 um: 1.1 mA/um at the tap
+        # tail, 30 fingers of 10 um, drain bus Metal1 2 um: 1.6 mA into the tap, 0.8 mA/um
         drain, gate = tail(sign, 8.0, 12.0, 300, 30, 40)
         stack(gate[0], gate[1], "Metal1", "Metal2")
         Device("rppd", sign * 12.0 - (2.0 if sign < 0 else 0.0), 30.0, w="2u", l="1u")
@@ -374,8 +374,8 @@ P_TOP       = KL + 17.3                  # hv sources' diffusion tops
 RAIL_LEVEL  = P_TOP + 11.7               # hv rails
 S_BOTTOM    = P_TOP + 13.1               # switch row's diffusion bottoms
 TIE         = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
-TIE_STRAP   = (S_BOTTOM + 6.0, S_BOTTOM + 12.4)   # Metal4 6.4 um: 6.3 mA a side at most, 1.0 mA/um
-LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 12.5 mA, 1.6 mA/um
+TIE_STRAP   = (S_BOTTOM + 6.0, S_BOTTOM + 12.4)   # Metal4 6.4 um: 7 mA a side at most, 1.1 mA/um
+LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 6.3 mA at most, 0.8 mA/um
 RIGHT_STRAP = (88.0, 96.0)
 BX          = X0 - 18.0                  # bias stack, beside the array's first pair
 NBP_X       = BX + 0.55
@@ -867,8 +867,8 @@ def code_logic():
 # DAC wiring and links to the core
 # ---------------------------------------------------------------------------
 
-# E and F carry up to 2 I0, 5.0 mA at fast: 4 um buses and stubs, 1.25 mA/um,
-# 64 Via3 where a stub leaves its bus
+# E and F carry up to 2 I0, 6.3 mA at fast: 4 um buses and stubs, 1.6 mA/um,
+# 64 Via3 where a stub leaves its bus and 36 Via4 onto the plate
 LINKS = [("ep", -PLATE, "E"), ("fp", -HUB, "F"), ("en", PLATE, "E"), ("fn", HUB, "F")]
 
 
