@@ -3,6 +3,7 @@
 # threshold.py             Pad-referred thresholds over every code
 # ===========================================================================
 
+import resource
 import sys
 from pathlib import Path
 
@@ -14,12 +15,34 @@ sys.path.insert(0, str(ROOT))
 from homshift import filter_trim, spice, threshold  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 
+# ---------------------------------------------------------------------------
+# Survey
+# ---------------------------------------------------------------------------
+
+# Five codes on wide windows, for the cubic that centres every code's window
+# and for the tail and DAC drains at full code. Each window spans 0.5 to 1.7
+# times the design threshold, well past the step row's 1.15 to 1.5 mV.
+SURVEY      = [-127, -64, 0, 64, 127]
 DELTA_STEP  = 1.0 / 12       # inner sweep of -1 to 1 in 25 points
 FLOOR       = 12e-3          # half window at code 0, pad volts
-# Each window spans 0.5 to 1.7 times the design threshold, well past the
-# step row's 1.15 to 1.5 mV.
 SCALE       = 1.1
 SPAN        = 0.6
+
+# ---------------------------------------------------------------------------
+# Every code
+# ---------------------------------------------------------------------------
+
+# Three points 1 mV apart about the survey cubic, which misses by 0.12 mV at
+# most. The output bends by under 1 uV over the window.
+WINDOW      = 1e-3           # point spacing, pad volts
+STRAIGHT    = 2e-6           # fitted-line departure allowed, pad volts
+
+# Each code change is a new operating point that plain Newton steps from the
+# last code's solution do not reach, so ngspice goes to gmin stepping, which
+# starts from zero. Skipping its first 100 iterations from the old solution
+# and giving up on a sweep point after 12 cut 27 % of the iterations over
+# eleven codes at cold.
+OPTIONS     = ".option noopiter itl2=12"
 
 DECK = """\
 {head}
@@ -30,15 +53,16 @@ Iref   vref iref {iref}
 Xbias  iref ib idac vcm vcc 0 bias
 
 * code and window
-* One nested DC sweep runs every code, because each separate analysis pays
+* One nested DC sweep runs the codes, because each separate analysis pays
 * for a full operating point. The bits are decoded from the outer source.
-Vcode  code  0 dc 0
+Vindex index 0 dc 0
 Vdelta delta 0 dc 0
+Bcode  code  0 V = {code}
 {bits}
 
 * pads, termination and buffer
 * The floating source sets the pad difference and the termination centres it on vcm.
-Bd     padp padn V = {scale} * {step}m * v(code) + v(delta) * ({floor} + {span} * {step}m * abs(v(code)))
+Bd     padp padn V = {pad}
 Xpadp  padp vcc 0 rx_pad
 Xpadn  padn vcc 0 rx_pad
 Xterm  padp padn vcm termination
@@ -49,10 +73,11 @@ Xbuf   padp padn bufp bufn {filter_pins} vcc 0 ib input_buffer
 * stage under test
 {stage}
 
+{options}
 .control
 set num_threads=1
 set filetype=binary
-dc vdelta {low} {high} {increment} vcode -127 127 1
+dc vdelta {low} {high} {increment} vindex 0 {last} 1
 write {raw} {vectors}
 .endc
 .end
@@ -69,40 +94,77 @@ def bit_sources():
     return "\n".join(lines)
 
 
-def saved():
+def saved(extra=()):
     """Vectors written for every point."""
     nets = ["v(code)", "v(padp)", "v(padn)", "v(outp)", "v(outn)"]
     nets += [threshold.inner(net) for net in threshold.COLLECTORS.values()]
-    nets += [threshold.inner(net) for net in threshold.TAILS + threshold.SINKS]
-    return nets
+    return nets + list(extra)
+
+
+def cubic(coefficients):
+    """Horner form of a polynomial in v(code), highest power first."""
+    text = f"{coefficients[0]:.9g}"
+    for term in coefficients[1:]:
+        text = f"({text}) * v(code) + {term:.9g}"
+    return text
+
+
+def sweep(env, folder, name, code, pad, low, high, increment, codes, vectors):
+    """One nested sweep, window inside and code outside; a table per code."""
+    raw = folder / f"{name}.raw"
+    deck = DECK.format(head=spice.deck_head(f"threshold {name}", env), iref=threshold.IREF,
+                       code=code, bits=bit_sources(), pad=pad,
+                       stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
+                       filter_pins=filter_trim.code_pins(),
+                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE, env["vdd"]),
+                       options=OPTIONS, low=low, high=high, increment=increment,
+                       last=len(codes) - 1, raw=raw, vectors=" ".join(vectors))
+    spice.run(deck, folder, name=name)
+    _, found = threshold.sweep_vectors(raw, vectors)
+    return threshold.by_code(found, codes, round((high - low) / float(increment)) + 1)
+
+
+def pad_difference(rows):
+    return rows["v(padp)"] - rows["v(padn)"]
+
+
+def output(rows):
+    return rows["v(outp)"] - rows["v(outn)"]
 
 
 def main():
     env = spice.corner()
     folder = spice.prepare(env["dir"] / "threshold")
-    raw = folder / "threshold.raw"
-    deck = DECK.format(head=spice.deck_head("threshold over every code", env),
-                       iref=threshold.IREF, bits=bit_sources(), step=threshold.STEP_MV,
-                       scale=SCALE, floor=FLOOR, span=SPAN, stage=threshold.stage_call("bufp", "bufn", "outp", "outn"),
-                       low=-1, high=1, increment=f"{DELTA_STEP:.8f}", raw=raw,
-                       filter_pins=filter_trim.code_pins(),
-                       filter_code=filter_trim.code_sources(filter_trim.NOMINAL_CODE, env["vdd"]),
-                       vectors=" ".join(saved()))
-    spice.run(deck, folder, name="threshold")
 
-    _, vectors = threshold.sweep_vectors(raw, saved())
+    # survey, with the tail and DAC drains at full code
+    heads = [threshold.inner(net) for net in threshold.TAILS + threshold.SINKS]
+    step = threshold.STEP_MV * 1e-3
+    table = sweep(env, folder, "survey",
+                  code="pwl(v(index), " + ", ".join(f"{i},{c}" for i, c in enumerate(SURVEY)) + ")",
+                  pad=f"{SCALE * step:.9g} * v(code) + v(delta) * ({FLOOR} + {SPAN * step:.9g} * abs(v(code)))",
+                  low=-1, high=1, increment=f"{DELTA_STEP:.8f}", codes=SURVEY, vectors=saved(heads))
+    found = [1e3 * threshold.zero_crossing(pad_difference(table[code]), output(table[code]))
+             for code in SURVEY]
+    coefficients = 1e-3 * np.polyfit(SURVEY, found, 3)
+    tail_vds = min(table[code][net].min() for code in (-127, 127)
+                   for net in heads[:len(threshold.TAILS)])
+    sink_vds = min(table[code][net].min() for code in (-127, 127)
+                   for net in heads[len(threshold.TAILS):])
+
+    # every code about its expected threshold
     codes = list(threshold.CODES)
-    points = round(2 / DELTA_STEP) + 1
-    table = threshold.by_code(vectors, codes, points)
+    table = sweep(env, folder, "codes", code="v(index) - 127",
+                  pad=f"{cubic(coefficients)} + {WINDOW:.9g} * v(delta)",
+                  low=-1, high=1, increment=1,
+                  codes=codes, vectors=saved())
 
     thresholds = []
     common_mode = None
     followers = {side: [] for side in threshold.COLLECTORS}
-    tail_vds, sink_vds = [], []
     for code in codes:
         rows = table[code]
-        pad = rows["v(padp)"] - rows["v(padn)"]
-        crossing = threshold.zero_crossing(pad, rows["v(outp)"] - rows["v(outn)"])
+        pad = pad_difference(rows)
+        crossing = threshold.linear_crossing(pad, output(rows), STRAIGHT)
         thresholds.append(1e3 * crossing)
         if code == 0:
             middle = (rows["v(padp)"] + rows["v(padn)"]) / 2
@@ -113,10 +175,6 @@ def main():
             drop = env["vcc"] - rows[threshold.inner(net)]
             followers[side].append(threshold.value_at(pad, drop, crossing))
 
-        if abs(code) == 127:
-            tail_vds.append(min(rows[threshold.inner(net)].min() for net in threshold.TAILS))
-            sink_vds.append(min(rows[threshold.inner(net)].min() for net in threshold.SINKS))
-
     thresholds = np.array(thresholds)
     threshold.emit("range_pos_mv", float(thresholds.max()))
     threshold.emit("range_neg_mv", float(-thresholds.min()))
@@ -126,8 +184,11 @@ def main():
     threshold.emit("pad_cm_below_vcc_v", env["vcc"] - common_mode)
     _, spread = threshold.worst_spread_pct(followers)
     threshold.emit("ef_current_spread_pct", spread)
-    threshold.emit("tail_vds_min_v", min(tail_vds))
-    threshold.emit("dac_vds_min_v", min(sink_vds))
+    threshold.emit("tail_vds_min_v", tail_vds)
+    threshold.emit("dac_vds_min_v", sink_vds)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    threshold.emit("cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

@@ -122,6 +122,26 @@ def value_at(x, y, point):
     return float(np.interp(point, x[order], y[order]))
 
 
+def linear_crossing(x, y, tolerance):
+    """Zero crossing of a short window whose points must lie on one line.
+
+    The crossing between the two points that bracket it is compared with
+    that of a least-squares line through every point of the window."""
+    crossing = zero_crossing(x, y)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3:
+        raise BenchError("a straightness check needs three points or more")
+    slope, offset = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise BenchError("the output does not move over the window")
+    departure = -offset / slope - crossing
+    if abs(departure) > tolerance:
+        raise BenchError(f"the window about {1e3 * crossing:.4f} mV is not straight: its fitted"
+                         f" line crosses {1e6 * departure:.2f} uV away")
+    return crossing
+
+
 # ---------------------------------------------------------------------------
 # Figures over the codes
 # ---------------------------------------------------------------------------

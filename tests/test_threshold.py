@@ -65,6 +65,37 @@ def test_crossing_not_finite_fails():
         threshold.zero_crossing(x, np.array([-1.0, -0.5, np.nan, 0.5, 1.0]))
 
 
+def test_straight_crossing_known_answer():
+    x = 0.1342 + np.array([-1e-3, 0.0, 1e-3])
+    assert threshold.linear_crossing(x, 2.8 * (x - 0.13443), 2e-6) == pytest.approx(0.13443, abs=1e-12)
+    assert threshold.linear_crossing(x, -2.8 * (x - 0.13395), 2e-6) == pytest.approx(0.13395, abs=1e-12)
+
+
+def test_straight_crossing_bend_fails():
+    # a bend of 20 uV at the middle point puts the fitted line's crossing
+    # 9.7 uV past the bracketed one at 0.1837 mV
+    x = np.array([-1e-3, 0.0, 1e-3])
+    y = 2.8 * (x - 0.2e-3) + np.array([0.0, 2.8 * 20e-6, 0.0])
+    with pytest.raises(BenchError, match="not straight"):
+        threshold.linear_crossing(x, y, 2e-6)
+    assert threshold.linear_crossing(x, y, 10e-6) == pytest.approx(1e-3 * 0.504 / 2.744, abs=1e-12)
+
+
+def test_straight_crossing_not_bracketed_fails():
+    x = np.array([-1e-3, 0.0, 1e-3])
+    with pytest.raises(BenchError, match="does not cross"):
+        threshold.linear_crossing(x, 2.8 * (x - 1.5e-3), 2e-6)
+    with pytest.raises(BenchError, match="does not cross"):
+        threshold.linear_crossing(x, 2.8 * (x + 1.5e-3), 2e-6)
+
+
+def test_straight_crossing_short_or_garbled_fails():
+    with pytest.raises(BenchError, match="three points"):
+        threshold.linear_crossing(np.array([-1e-3, 1e-3]), np.array([-1.0, 1.0]), 2e-6)
+    with pytest.raises(BenchError, match="not finite"):
+        threshold.linear_crossing(np.array([-1e-3, 0.0, 1e-3]), np.array([-1.0, np.nan, 1.0]), 2e-6)
+
+
 # ---------------------------------------------------------------------------
 # Figures over the codes
 # ---------------------------------------------------------------------------
