@@ -46,9 +46,11 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(layer, x1, y1, x2, y2):
-    TOP.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))),
-                            (snap(max(x1, x2)), snap(max(y1, y2))), layer=LAYERS[layer]))
+def box(layers, x1, y1, x2, y2):
+    """One rectangle on each of the space-separated layers."""
+    for layer in layers.split():
+        TOP.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))),
+                                (snap(max(x1, x2)), snap(max(y1, y2))), layer=LAYERS[layer]))
 
 
 def label(layer, name, x, y):
@@ -145,8 +147,7 @@ def stack(x, y, bottom, top, columns=1, rows=1):
         params.update(vt2_columns=max(1, columns // 3), vt2_rows=max(1, rows // 3))
     Device("via_stack", x, y, **params)
     half_x, half_y = max(0.21, columns * 0.205), max(0.21, rows * 0.205)
-    for name in METALS[lower:min(upper, 4) + 1]:
-        box(name, x - half_x, y - half_y, x + half_x, y + half_y)
+    box(" ".join(METALS[lower:min(upper, 4) + 1]), x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def gate_heads(device, side):
@@ -206,38 +207,36 @@ SIDE_DEVICES = [
     ("npn13G2",   20.0,    42.0,  {"Nx": 2}),                       # cascode
     ("rsil",      19.425,  48.0,  {"w": "3u", "l": "56u"}),         # load
 ]
-#            layer          u1       y1       u2       y2
+#            layers               u1       y1       u2       y2
 SIDE_SHAPES = [
-    ("Metal1",      70.02,   79.57,   75.98,   81.1),     # emitter hub
-    ("Metal2",      70.0,    79.57,   76.0,    86.77),
-    ("Metal1",      71.1,    84.74,   79.0,    84.98),    # follower base
-    ("Metal1",      77.5,    83.7,    79.0,    84.98),
-    ("Metal1",      70.0,    87.02,   76.0,    93.93),    # collector, Metal1 and Metal2 6 um: 0.52 mA/um
-    ("Metal2",      70.0,    87.02,   76.0,    93.93),
-    ("Metal1",      70.02,   10.4,    75.98,   11.93),    # F hub
-    ("Metal1",      70.02,  154.07,   75.98,  155.6),     # feed to the rail, TopMetal2 6 um
-    ("TopMetal2",   70.0,   153.5,    76.0,   160.0),
-    ("Metal5",      70.0,    64.0,    76.0,    81.1),     # E to the shift bypass's bottom plate
-    ("TopMetal2",   72.0,    10.2,    74.0,    22.5),     # F to its top plate
-    ("Metal5",      70.0,    88.5,    76.0,   101.0),     # collector bypass
-    ("TopMetal2",   69.0,   122.5,    76.0,   154.0),
-    ("Metal3",      72.0,    10.4,    74.0,    31.5),     # F to the pair base
-    ("Metal3",      23.425,  29.5,    74.0,    31.5),
-    ("Metal1",      19.025,  31.74,   25.425,  31.98),    # pair base
-    ("Metal1",      23.525,  30.6,    25.425,  31.98),
-    ("Metal2",      19.075,  34.02,   22.775,  42.77),    # pair collector to cascode emitter
-    ("Metal1",      16.525,  40.74,   22.825,  40.98),    # cascode base to ncas
-    ("Metal1",      16.525,  39.9,    18.325,  40.98),
-    ("Metal3",       0.0,    40.04,   17.925,  40.84),
-    ("Metal1",      19.075,  43.02,   22.775,  47.93),    # cascode collector, Metal1 and Metal2 3.7 um: 0.6 mA/um
-    ("Metal2",      19.075,  43.02,   22.775,  47.93),
-    ("Metal1",      19.445, 104.07,   22.405, 105.4),     # load to the rail
-    ("TopMetal2",   18.925, 103.5,    22.925, 160.0),
-    ("Metal2",      19.075,  22.9,    22.775,  32.215),   # tail drain to the pair emitter
-    ("Metal1",      16.67,   26.02,   20.125,  27.98),    # degeneration head and peaking
-    ("Metal1",      12.02,   28.4,    20.125,  29.0),
-    ("Metal1",      19.125,  26.02,   20.125,  29.0),
-    ("Metal1",      12.02,   28.4,    13.98,   29.87),
+    ("Metal1",             70.02,   79.57,   75.98,   81.1),     # emitter hub
+    ("Metal2",             70.0,    79.57,   76.0,    86.77),
+    ("Metal1",             71.1,    84.74,   79.0,    84.98),    # follower base
+    ("Metal1",             77.5,    83.7,    79.0,    84.98),
+    ("Metal1 Metal2",      70.0,    87.02,   76.0,    93.93),    # collector, Metal1 and Metal2 6 um: 0.52 mA/um
+    ("Metal1",             70.02,   10.4,    75.98,   11.93),    # F hub
+    ("Metal1",             70.02,  154.07,   75.98,  155.6),     # feed to the rail, TopMetal2 6 um
+    ("TopMetal2",          70.0,   153.5,    76.0,   160.0),
+    ("Metal5",             70.0,    64.0,    76.0,    81.1),     # E to the shift bypass's bottom plate
+    ("TopMetal2",          72.0,    10.2,    74.0,    22.5),     # F to its top plate
+    ("Metal5",             70.0,    88.5,    76.0,   101.0),     # collector bypass
+    ("TopMetal2",          69.0,   122.5,    76.0,   154.0),
+    ("Metal3",             72.0,    10.4,    74.0,    31.5),     # F to the pair base
+    ("Metal3",             23.425,  29.5,    74.0,    31.5),
+    ("Metal1",             19.025,  31.74,   25.425,  31.98),    # pair base
+    ("Metal1",             23.525,  30.6,    25.425,  31.98),
+    ("Metal2",             19.075,  34.02,   22.775,  42.77),    # pair collector to cascode emitter
+    ("Metal1",             16.525,  40.74,   22.825,  40.98),    # cascode base to ncas
+    ("Metal1",             16.525,  39.9,    18.325,  40.98),
+    ("Metal3",              0.0,    40.04,   17.925,  40.84),
+    ("Metal1 Metal2",      19.075,  43.02,   22.775,  47.93),    # cascode collector, Metal1 and Metal2 3.7 um: 0.6 mA/um
+    ("Metal1",             19.445, 104.07,   22.405, 105.4),     # load to the rail
+    ("TopMetal2",          18.925, 103.5,    22.925, 160.0),
+    ("Metal2",             19.075,  22.9,    22.775,  32.215),   # tail drain to the pair emitter
+    ("Metal1",             16.67,   26.02,   20.125,  27.98),    # degeneration head and peaking
+    ("Metal1",             12.02,   28.4,    20.125,  29.0),
+    ("Metal1",             19.125,  26.02,   20.125,  29.0),
+    ("Metal1",             12.02,   28.4,    13.98,   29.87),
 ]
 #            bottom       top           u        y     columns rows
 SIDE_STACKS = [
@@ -295,23 +294,23 @@ def tail(sign, u, y, w, ng, columns):
     tap(min(sign * source[0], sign * source[2]), source[1] - 1.8,
         max(sign * source[0], sign * source[2]), source[1] - 0.6)
     stack(sign * (source[0] + source[2]) / 2, (source[1] + source[3]) / 2, "Metal1", "Metal2", columns, 2)
-    return drain, (sign * pad, top + 0.3)
+    stack(sign * pad, top + 0.3, "Metal1", "Metal2")
+    return drain, top + 0.3
 
 
 def core():
     for sign in (-1, 1):
         for name, u, y, params in SIDE_DEVICES:
             Device(name, sign * u, y, 0 if sign > 0 else 2, sign < 0, **params)
-        for layer, u1, y1, u2, y2 in SIDE_SHAPES:
-            box(layer, sign * u1, y1, sign * u2, y2)
+        for layers, u1, y1, u2, y2 in SIDE_SHAPES:
+            box(layers, sign * u1, y1, sign * u2, y2)
         for bottom, top, u, y, columns, rows in SIDE_STACKS:
             stack(sign * u, y, bottom, top, columns, rows)
         for layer, p_name, n_name, u, y in SIDE_LABELS:
             label(layer, p_name if sign < 0 else n_name, sign * u, y)
 
         # tail, 30 fingers of 10 um, drain bus Metal1 2 um: 1.6 mA into the tap, 0.8 mA/um
-        drain, gate = tail(sign, 8.0, 12.0, 300, 30, 40)
-        stack(gate[0], gate[1], "Metal1", "Metal2")
+        tail(sign, 8.0, 12.0, 300, 30, 40)
         Device("rppd", sign * 12.0 - (2.0 if sign < 0 else 0.0), 30.0, w="2u", l="1u")
     Device("rsil", 16.6, 26.0, 1, w="2u", l="33.2u")
 
@@ -325,10 +324,9 @@ def core():
     box("Metal5", 8.1, 18.0, 14.0, 31.78)
 
     # cascode-bias sink, its drain to ncas up the centre line
-    drain, gate = tail(1, -3.6, 12.0, 50, 5, 8)
-    stack(gate[0], gate[1], "Metal1", "Metal2")
-    box("Metal2", -7.6, gate[1] - 0.2, 7.6, gate[1] + 0.2)
-    label("Metal2", "ib", 0.0, gate[1])
+    drain, gate_y = tail(1, -3.6, 12.0, 50, 5, 8)
+    box("Metal2", -7.6, gate_y - 0.2, 7.6, gate_y + 0.2)
+    label("Metal2", "ib", 0.0, gate_y)
     stack((drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2, "Metal1", "Metal3", 3, 2)
     box("Metal3", -0.4, (drain[1] + drain[3]) / 2, 0.4, 118.5)
 
@@ -345,11 +343,10 @@ def core():
     # rails: vcc over the top, the ground return under the tails
     box("TopMetal2", -106.0, RAIL_Y, 106.0, RAIL_Y + 6.0)
     label("TopMetal2", "vcc", 0.0, RAIL_Y + 3.0)
-    for layer in ("Metal2", "Metal3"):
-        box(layer, -51.0, CORE_VSS[0], 51.0, CORE_VSS[1])
+    box("Metal2 Metal3", -51.0, CORE_VSS[0], 51.0, CORE_VSS[1])
     for u in (-VSS_DROP, VSS_DROP):
-        for level in (2, 3):
-            vias(level, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
+        vias(2, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
+        vias(3, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
         box("Metal4", u - 3.0, TIE_STRAP[0], u + 3.0, CORE_VSS[1])
     label("Metal2", "vss", 0.0, 6.0)
 
@@ -402,6 +399,10 @@ NX_Y        = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
 # one diffusion, turned so that the gates run along the row. Offsets are
 # from the unit's diffusion edge on its tie's side.
 COLUMNS       = 34
+COLUMN_X      = [X0 + 0.6 + index * 3.74 for index in range(COLUMNS + 1)]
+GAP_X         = {index: X0 + 0.6 + index * 3.74 + 3.44 for index in range(-1, COLUMNS)}
+PAIR_Y        = [Y0 + 2.92 + pair * 6.44 for pair in range(9)]
+RIGHT         = COLUMN_X[COLUMNS]
 MIRROR_GATE   = (0.34, 1.34)
 CASCODE_GATE  = (1.72, 2.22)
 IDAC_STRAP    = (0.72, 0.96)
@@ -423,23 +424,16 @@ MIXED_ROWS = {"x": ["f"] * 7 + ["0"] + ["f"] * 8,
               "y": ["3"] * 4 + ["2"] * 2 + ["1", None, None, "1"] + ["2"] * 2 + ["3"] * 4}
 
 
-def column_x(index):
-    return X0 + 0.6 + index * 3.74
-
-
-def gap_x(index):
-    return column_x(index) + 3.44
-
-
-def pair_y(pair):
-    return Y0 + 2.92 + pair * 6.44
-
-
 def span(row, offsets):
-    centre = pair_y(row // 2)
+    centre = PAIR_Y[row // 2]
     if row % 2:
         return centre + 0.36 + offsets[0], centre + 0.36 + offsets[1]
     return centre - 0.36 - offsets[1], centre - 0.36 - offsets[0]
+
+
+def row_box(layer, row, offsets, x1, x2):
+    y1, y2 = span(row, offsets)
+    box(layer, x1, y1, x2, y2)
 
 
 def columns():
@@ -463,60 +457,56 @@ def gap_contacts(row, gx):
 
 
 def sink_array():
-    table, right, straps = columns(), X0 + 0.6 + COLUMNS * 3.74, {}
-    box("ThickGateOx", X0 - 0.1, Y0 - 0.27, right + 0.1, ARRAY_TOP + 0.27)
-    for pair in range(9):
-        tap(X0 + 0.2, pair_y(pair) - 0.15, right - 0.2, pair_y(pair) + 0.15)
-        for layer in ("Metal1", "Metal3"):
-            box(layer, X0, pair_y(pair) - 0.59, right, pair_y(pair) + 0.59)
+    table, straps = columns(), {}
+    box("ThickGateOx", X0 - 0.1, Y0 - 0.27, RIGHT + 0.1, ARRAY_TOP + 0.27)
+    for y in PAIR_Y:
+        tap(X0 + 0.2, y - 0.15, RIGHT - 0.2, y + 0.15)
+        box("Metal1 Metal3", X0, y - 0.59, RIGHT, y + 0.59)
 
     # rows 0 and 17 and the end columns are dummies with every terminal on vss
     for row in range(18):
         dummy = row in (0, 17)
         for index, column in enumerate(table):
             if column is None or dummy or column[0][row - 1] is not None:
-                x, y, sign = column_x(index) + 3.14, pair_y(row // 2), 1 if row % 2 else -1
+                x, y, sign = COLUMN_X[index] + 3.14, PAIR_Y[row // 2], 1 if row % 2 else -1
                 mos("nmosHV", 3.14, 1, 1, x, y + sign * 0.36, 1 if sign > 0 else 3, sign < 0)
                 mos("nmosHV", 3.14, 0.5, 1, x, y + sign * 1.74, 1 if sign > 0 else 3, sign < 0)
         if dummy:
             for gate in (MIRROR_GATE, CASCODE_GATE):
-                box("GatPoly", X0 + 0.07, span(row, gate)[0], right - 0.07, span(row, gate)[1])
-            for index in range(-1, COLUMNS):
-                gap_contacts(row, gap_x(index))
-            box("Metal1", X0, span(row, DUMMY)[0], right, span(row, DUMMY)[1])
+                row_box("GatPoly", row, gate, X0 + 0.07, RIGHT - 0.07)
+            for gx in GAP_X.values():
+                gap_contacts(row, gx)
+            row_box("Metal1", row, DUMMY, X0, RIGHT)
             continue
 
         # gate lines, gate contacts in the gaps, idac and ncd straps
-        for layer, rows in (("GatPoly", MIRROR_GATE), ("GatPoly", CASCODE_GATE),
-                            ("Metal1", IDAC_STRAP), ("Metal1", NCD_STRAP)):
-            box(layer, column_x(1), span(row, rows)[0], column_x(COLUMNS - 2) + 3.14, span(row, rows)[1])
+        for layer, offsets in (("GatPoly", MIRROR_GATE), ("GatPoly", CASCODE_GATE),
+                               ("Metal1", IDAC_STRAP), ("Metal1", NCD_STRAP)):
+            row_box(layer, row, offsets, COLUMN_X[1], COLUMN_X[COLUMNS - 2] + 3.14)
         for index in range(1, COLUMNS - 2):
-            gap_contacts(row, gap_x(index))
-        for index, outer in ((0, gap_x(-1)), (COLUMNS - 1, gap_x(COLUMNS - 1))):
-            x = column_x(index)
+            gap_contacts(row, GAP_X[index])
+        for x, outer in ((COLUMN_X[0], GAP_X[-1]), (COLUMN_X[COLUMNS - 1], GAP_X[COLUMNS - 1])):
             gap_contacts(row, outer)
             for gate in (MIRROR_GATE, CASCODE_GATE):
-                box("GatPoly", min(x, outer), span(row, gate)[0], max(x + 3.14, outer), span(row, gate)[1])
-            box("Metal1", min(x, outer - 0.2), span(row, DUMMY)[0], max(x + 3.14, outer + 0.2), span(row, DUMMY)[1])
+                row_box("GatPoly", row, gate, min(x, outer), max(x + 3.14, outer))
+            row_box("Metal1", row, DUMMY, min(x, outer - 0.2), max(x + 3.14, outer + 0.2))
         for index, (rows, slots) in enumerate(table[1:-1], 1):
-            if rows[row - 1] is None:
-                continue
-            for pad, kind in ((S_PAD, 0), (K_PAD, 1)):
+            for pad, kind in ((S_PAD, 0), (K_PAD, 1)) if rows[row - 1] else ():
                 y1, y2 = span(row, pad)
-                slot = column_x(index) + 0.32 + 0.5 * slots[rows[row - 1]][kind]
-                box("Metal1", column_x(index), y1, column_x(index) + 3.14, y2)
+                slot = COLUMN_X[index] + 0.32 + 0.5 * slots[rows[row - 1]][kind]
+                box("Metal1", COLUMN_X[index], y1, COLUMN_X[index] + 3.14, y2)
                 via(1, slot, (y1 + y2) / 2)
                 straps.setdefault("sk"[kind] + rows[row - 1], set()).add(slot)
 
     # gap lines: vss to the ties and the main rail, or the idac and ncd gate feeds
-    for gap in range(-1, COLUMNS):
-        gx, net = gap_x(gap), GATE_GAPS.get(gap, "vss")
+    for gap, gx in GAP_X.items():
+        net = GATE_GAPS.get(gap, "vss")
         if net == "vss":
             box("Metal2", gx - 0.15, MAIN_VSS[0] + 0.3, gx + 0.15, ARRAY_TOP + 0.3)
             vias(2, gx - 0.15, MAIN_VSS[0] + 0.3, gx + 0.15, MAIN_VSS[1] - 0.3)
-            for pair in range(9):
-                for level in (1, 2):
-                    vias(level, gx - 0.15, pair_y(pair) - 0.59, gx + 0.15, pair_y(pair) + 0.59)
+            for y in PAIR_Y:
+                vias(1, gx - 0.15, y - 0.59, gx + 0.15, y + 0.59)
+                vias(2, gx - 0.15, y - 0.59, gx + 0.15, y + 0.59)
             continue
         box("Metal2", gx - 0.15, S_Y[net] - 0.15, gx + 0.15, ARRAY_TOP + 0.3)
         via(2, gx, S_Y[net])
@@ -534,12 +524,11 @@ def sink_array():
             via(2, x, S_Y[net] if net[0] == "s" else K_Y[net])
 
     # vss mesh: Metal4 over every column, down to the main rail
-    for index in range(COLUMNS):
-        x = column_x(index)
+    for x in COLUMN_X[:COLUMNS]:
         box("Metal4", x + 0.3, MAIN_VSS[0] + 0.3, x + 2.84, ARRAY_TOP)
         vias(3, x + 0.3, MAIN_VSS[0] + 0.3, x + 2.84, MAIN_VSS[1] - 0.3)
-        for pair in range(9):
-            vias(3, x + 0.3, pair_y(pair) - 0.59, x + 2.84, pair_y(pair) + 0.59)
+        for y in PAIR_Y:
+            vias(3, x + 0.3, y - 0.59, x + 2.84, y + 0.59)
     return {net: sorted(xs) for net, xs in straps.items()}
 
 
@@ -548,7 +537,7 @@ def sink_array():
 # ---------------------------------------------------------------------------
 
 def bias_stack(straps):
-    tie = pair_y(0)
+    tie = PAIR_Y[0]
     ya = tie + 0.6
     mbs = mos("nmosHV", 9.42, 1, 3, BX + 1.2, ya)
     mbd = mos("nmosHV", 9.42, 1, 3, BX + 6.6, ya)
@@ -731,8 +720,7 @@ def switch_row():
     # hv rails, Metal2 and Metal3 along their taps
     for rail in (n for g in WIRING for n in WIRING[g][1]):
         xs = sorted(points[rail])
-        for layer in ("Metal2", "Metal3"):
-            box(layer, xs[0] - 0.3, RAIL_LEVEL - 0.2, xs[-1] + 0.3, RAIL_LEVEL + 0.2)
+        box("Metal2 Metal3", xs[0] - 0.3, RAIL_LEVEL - 0.2, xs[-1] + 0.3, RAIL_LEVEL + 0.2)
         for x in [x for i, x in enumerate(xs) if i == 0 or x - xs[0] > 0.45 and x - xs[i - 1] > 0.45]:
             via(2, x, RAIL_LEVEL)
         label("Metal3", rail, xs[0], RAIL_LEVEL)
@@ -902,8 +890,7 @@ def dac():
             via(2, x, level)
 
     # vss: main rail, edge straps, the switch row's tie strap
-    for layer in ("Metal3", "Metal4"):
-        box(layer, LEFT_STRAP[0], MAIN_VSS[0], RIGHT_STRAP[1], MAIN_VSS[1])
+    box("Metal3 Metal4", LEFT_STRAP[0], MAIN_VSS[0], RIGHT_STRAP[1], MAIN_VSS[1])
     box("Metal4", LEFT_STRAP[0], TIE_STRAP[0], RIGHT_STRAP[1], TIE_STRAP[1])
     label("Metal3", "vss", 0.0, MAIN_VSS[0] + 0.3)
     for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
