@@ -109,27 +109,17 @@ class Device:
 
     def __init__(self, name, x, y, turns=0, mirror=False, **params):
         self.cell = kit_cell(name, **params)
-        self.turns, self.mirror, self.origin = turns, mirror, (snap(x), snap(y))
-        PLACED.append((self.cell.name, self.origin, turns, mirror))
+        self.trans = db.DTrans(turns, mirror, snap(x), snap(y))
+        PLACED.append((self.cell.name, (snap(x), snap(y)), turns, mirror))
         self.strips, self.gates = self.boxes("Metal1"), self.boxes("GatPoly")
         self.active = max(self.boxes("Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]), default=None)
 
-    def point(self, x, y):
-        y = -y if self.mirror else y
-        for _ in range(self.turns):
-            x, y = -y, x
-        return x + self.origin[0], y + self.origin[1]
-
     def boxes(self, layer):
         found = set()
-        shapes = self.cell.begin_shapes_rec(LAYOUT.layer(LAYERS[layer], 0))
-        while not shapes.at_end():
-            if not shapes.shape().is_text():
-                b = shapes.shape().dbbox().transformed(shapes.dtrans())
-                (x1, y1), (x2, y2) = self.point(b.left, b.bottom), self.point(b.right, b.top)
-                found.add((round(min(x1, x2), 3), round(min(y1, y2), 3),
-                           round(max(x1, x2), 3), round(max(y1, y2), 3)))
-            shapes.next()
+        for item in self.cell.begin_shapes_rec(LAYOUT.layer(LAYERS[layer], 0)).each():
+            if not item.shape().is_text():
+                b = item.shape().dbbox().transformed(item.dtrans()).transformed(self.trans)
+                found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
         return sorted(found)
 
 
@@ -196,7 +186,7 @@ def strip_metal(device, index, top, width, y1=None, y2=None):
 # the pair and cascodes stand side by side on it, so both sides see one
 # wiring and one gradient. Tables hold the N side at u = x; the P side is
 # drawn at x = -u. Heights are above the DAC's top edge at y = -10.
-#            device      u        y       parameters
+#    device       u        y      parameters
 SIDE_DEVICES = [
     ("npn13G2",   72.075,  86.0,  {"Nx": 2}),                       # follower
     ("rsil",      70.0,    12.0,  {"w": "6u", "l": "67.5u"}),       # shift, F at the bottom
@@ -207,7 +197,7 @@ SIDE_DEVICES = [
     ("npn13G2",   20.0,    42.0,  {"Nx": 2}),                       # cascode
     ("rsil",      19.425,  48.0,  {"w": "3u", "l": "56u"}),         # load
 ]
-#            layers               u1       y1       u2       y2
+#    layers                u1       y1       u2       y2
 SIDE_SHAPES = [
     ("Metal1",             70.02,   79.57,   75.98,   81.1),     # emitter hub
     ("Metal2",             70.0,    79.57,   76.0,    86.77),
@@ -238,7 +228,7 @@ SIDE_SHAPES = [
     ("Metal1",             19.125,  26.02,   20.125,  29.0),
     ("Metal1",             12.02,   28.4,    13.98,   29.87),
 ]
-#            bottom       top           u        y     columns rows
+#    bottom       top           u        y       columns and rows
 SIDE_STACKS = [
     ("Metal1",    "Metal5",     73.0,    80.4,   13, 2),   # 6.3 mA, 0.24 mA a via
     ("Metal1",    "Metal2",     73.0,    93.3,   13, 1),
@@ -259,7 +249,7 @@ SIDE_STACKS = [
     ("Metal1",    "Metal2",     20.925,  23.9,    8, 3),
     ("Metal1",    "Metal2",     19.625,  27.0,    1, 4),
 ]
-#            layer      P name   N name     u        y
+#    layer       P name   N name    u        y
 SIDE_LABELS = [
     ("Metal3",   "inp",   "inn",    78.25,   84.3),
     ("Metal1",   "cfp",   "cfn",    73.0,    87.5),
@@ -633,18 +623,16 @@ NX_NETS = [WIRING[g][0][0] for g in WIRING] + [WIRING[g][0][1] for g in WIRING]
 
 
 def switch(size, x, drain, k_net, rail, points):
-    """Switch with its gate down to its rail, drains up to a bus, sources down to a k track.
-
-    0.58 um is the widest strip metal that keeps M2.e at the 0.83 um finger
-    pitch, so a drain of 1 mA or more widens to 1.2 um once clear of its
-    neighbours; vias run along the whole strip, ten on a 5 um finger.
-    """
+    """Switch with its gate down to its rail, drains up to a bus, sources down to a k track."""
     group, w, ng = size[:3]
     device = mos("nmosHV", w, 0.45, ng, x, S_BOTTOM)
     gx, gy = gate_via(device, "bottom")
     box("Metal2", gx - 0.15, RAIL_LEVEL - 0.2, gx + 0.15, gy + 0.145)
     points[rail].append(gx)
     bus, half = BUS_Y[drain], K_WIDTH.get(group, 0.3) / 2
+
+    # 0.58 um is the widest strip metal that keeps M2.e at the 0.83 um finger
+    # pitch, so a drain of 1 mA or more widens to 1.2 um once clear of its neighbours.
     for index, strip in enumerate(device.strips):
         current = 0.0246 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
         width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
