@@ -481,7 +481,9 @@ def sink_array():
                 row_box("GatPoly", row, gate, min(x, outer), max(x + 3.14, outer))
             row_box("Metal1", row, DUMMY, min(x, outer - 0.2), max(x + 3.14, outer + 0.2))
         for index, (rows, slots) in enumerate(table[1:-1], 1):
-            for pad, kind in ((S_PAD, 0), (K_PAD, 1)) if rows[row - 1] else ():
+            if rows[row - 1] is None:
+                continue
+            for pad, kind in ((S_PAD, 0), (K_PAD, 1)):
                 y1, y2 = span(row, pad)
                 slot = COLUMN_X[index] + 0.32 + 0.5 * slots[rows[row - 1]][kind]
                 box("Metal1", COLUMN_X[index], y1, COLUMN_X[index] + 3.14, y2)
