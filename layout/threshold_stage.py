@@ -18,19 +18,18 @@ ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "threshold_stage.gds"
 
 # ---------------------------------------------------------------------------
-# Layers and limits
+# Layers, limits and drawing helpers
 # ---------------------------------------------------------------------------
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "ThickGateOx": 44,
           "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49,
           "Metal4": 50, "Via4": 66, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-TEXT = 25
 
 # DC limits of the SG13G2 process specification, section 2.15 (maximum
 # current densities): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal2
-# 16 mA/um, 0.4 mA a Via1 to Via4. Currents beside the wide wires are at the
-# fast corner, about 1.15 times the typical ones.
+# 16 mA/um, 0.4 mA a Via1 to Via4. Currents beside the wide wires are the
+# fast corner's: core 4.8 mA, each follower 5.0 mA, a side's DAC 2 I0 5.0 mA.
 
 TOP = gdstk.Cell("threshold_stage")
 LAYOUT = db.Layout()
@@ -50,13 +49,13 @@ def box(layer, x1, y1, x2, y2):
 
 
 def label(layer, name, x, y):
-    TOP.add(gdstk.Label(name, (snap(x), snap(y)), layer=LAYERS[layer], texttype=TEXT))
+    TOP.add(gdstk.Label(name, (snap(x), snap(y)), layer=LAYERS[layer], texttype=25))
 
 
 def fill(start, stop, size, pitch):
-    count = int((stop - start - size) / pitch + 1e-6) + 1
     if stop - start < size - 1e-6:
         return []
+    count = int((stop - start - size) / pitch + 1e-6) + 1
     first = start + (stop - start - size - (count - 1) * pitch) / 2
     return [snap(first + i * pitch) for i in range(count)]
 
@@ -75,23 +74,17 @@ def via(level, x, y):
     box(f"Via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def contacts(x1, y1, x2, y2, margin=0.07):
-    for cx in fill(x1 + margin, x2 - margin, 0.16, 0.36):
-        for cy in fill(y1 + margin, y2 - margin, 0.16, 0.36):
+def tap(x1, y1, x2, y2, well=False):
+    """Substrate tie, or with well set a tie inside an NWell drawn apart."""
+    box("Activ", x1, y1, x2, y2)
+    if well:
+        box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+    else:
+        box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+        box("Metal1", x1, y1, x2, y2)
+    for cx in fill(x1 + 0.07, x2 - 0.07, 0.16, 0.36):
+        for cy in fill(y1 + 0.07, y2 - 0.07, 0.16, 0.36):
             box("Cont", cx, cy, cx + 0.16, cy + 0.16)
-
-
-def ptap(x1, y1, x2, y2):
-    box("Activ", x1, y1, x2, y2)
-    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    box("Metal1", x1, y1, x2, y2)
-    contacts(x1, y1, x2, y2)
-
-
-def ntap(x1, y1, x2, y2):
-    box("Activ", x1, y1, x2, y2)
-    contacts(x1, y1, x2, y2)
-    box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
 
 
 # ---------------------------------------------------------------------------
@@ -101,28 +94,24 @@ def ntap(x1, y1, x2, y2):
 def kit_cell(name, **params):
     key = (name + "".join(f"_{k}{v}" for k, v in sorted(params.items()))).replace(".", "p")
     if key not in DEVICES:
-        variant = LAYOUT.create_cell(name, "SG13_dev", params)
         DEVICES[key] = LAYOUT.create_cell(key)
-        DEVICES[key].copy_tree(variant)
+        DEVICES[key].copy_tree(LAYOUT.create_cell(name, "SG13_dev", params))
     return DEVICES[key]
 
 
 class Device:
-    """A kit PCell placed in the top cell, its shapes in top-cell um."""
+    """A kit PCell placed by reference, its shapes in top-cell um."""
 
     def __init__(self, name, x, y, turns=0, mirror=False, **params):
         self.cell = kit_cell(name, **params)
         self.turns, self.mirror, self.origin = turns, mirror, (snap(x), snap(y))
         PLACED.append((self.cell.name, self.origin, turns, mirror))
-        self.strips = self.boxes("Metal1")
-        self.gates = self.boxes("GatPoly")
-        active = self.boxes("Activ")
-        self.active = max(active, key=lambda b: (b[2] - b[0]) * (b[3] - b[1])) if active else None
+        self.strips, self.gates = self.boxes("Metal1"), self.boxes("GatPoly")
+        self.active = max(self.boxes("Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]), default=None)
 
     def point(self, x, y):
-        if self.mirror:
-            y = -y
-        for _ in range(self.turns % 4):
+        y = -y if self.mirror else y
+        for _ in range(self.turns):
             x, y = -y, x
         return x + self.origin[0], y + self.origin[1]
 
@@ -159,8 +148,7 @@ def stack(x, y, bottom, top, columns=1, rows=1):
 
 def gate_heads(device, side):
     """Poly heads with contacts beyond one active edge, joined in Metal1."""
-    edge = device.active[1] if side == "bottom" else device.active[3]
-    sign = -1 if side == "bottom" else 1
+    edge, sign = (device.active[1], -1) if side == "bottom" else (device.active[3], 1)
     near, far = sorted((edge + sign * 0.14, edge + sign * 0.41))
     c0, c1 = sorted((edge + sign * 0.18, edge + sign * 0.34))
     for gate in device.gates:
@@ -168,8 +156,8 @@ def gate_heads(device, side):
         box("GatPoly", centre - half, near, centre + half, far)
         box("GatPoly", gate[0], min(edge, far), gate[2], max(edge, far))
         box("Cont", centre - 0.08, c0, centre + 0.08, c1)
-    first, last = device.gates[0], device.gates[-1]
-    bar = ((first[0] + first[2]) / 2 - 0.13, c0, (last[0] + last[2]) / 2 + 0.13, c1)
+    bar = ((device.gates[0][0] + device.gates[0][2]) / 2 - 0.13, c0,
+           (device.gates[-1][0] + device.gates[-1][2]) / 2 + 0.13, c1)
     box("Metal1", *bar)
     return bar
 
@@ -200,232 +188,200 @@ def strip_metal(device, index, top, width, y1=None, y2=None):
 # Core: followers, output driver, cascode bias
 # ---------------------------------------------------------------------------
 
-# Heights in um above the DAC's top edge at y = -10
-TAIL_Y      = 12.0
-DEGEN_Y     = 27.0
-PAIR_Y      = 33.0
-CASCODE_Y   = 42.0
-LOAD_Y      = 48.0
-SHIFT_Y     = 12.0
-FOLLOWER_Y  = 86.0
-FEED_Y      = 94.0
-RAIL_Y      = 160.0
-BIAS_Y      = 30.0
-CCB_Y       = 120.0
-PEAK_Y      = 30.0
+# The followers and shift resistors are mirrored about the centre line, and
+# the pair and cascodes stand side by side on it, so both sides see one
+# wiring and one gradient. Tables hold the N side at u = x; the P side is
+# drawn at x = -u. Heights are above the DAC's top edge at y = -10.
+#            device      u        y       parameters
+SIDE_DEVICES = [
+    ("npn13G2",   72.075,  86.0,  {"Nx": 2}),                       # follower
+    ("rsil",      70.0,    12.0,  {"w": "6u", "l": "67.5u"}),       # shift, F at the bottom
+    ("rsil",      70.0,    94.0,  {"w": "6u", "l": "60u"}),         # collector feed
+    ("cmim",      56.0,    20.0,  {"w": "44.7u", "l": "44.7u"}),    # shift bypass, bottom plate on E
+    ("cmim",      60.0,   100.0,  {"w": "25.8u", "l": "25.8u"}),    # collector bypass
+    ("npn13G2",   20.0,    33.0,  {"Nx": 2}),                       # input pair
+    ("npn13G2",   20.0,    42.0,  {"Nx": 2}),                       # cascode
+    ("rsil",      19.425,  48.0,  {"w": "3u", "l": "56u"}),         # load
+]
+#            layer          u1       y1       u2       y2
+SIDE_SHAPES = [
+    ("Metal1",      70.02,   79.57,   75.98,   81.1),     # emitter hub
+    ("Metal2",      70.0,    79.57,   76.0,    86.77),
+    ("Metal1",      71.1,    84.74,   79.0,    84.98),    # follower base
+    ("Metal1",      77.5,    83.7,    79.0,    84.98),
+    ("Metal1",      70.0,    87.02,   76.0,    93.93),    # collector, 6 um: 0.83 mA/um
+    ("Metal1",      70.02,   10.4,    75.98,   11.93),    # F hub
+    ("Metal1",      70.02,  154.07,   75.98,  155.6),     # feed to the rail, TopMetal2 6 um
+    ("TopMetal2",   70.0,   153.5,    76.0,   160.0),
+    ("Metal5",      70.0,    64.0,    76.0,    81.1),     # E to the shift bypass's bottom plate
+    ("TopMetal2",   72.0,    10.2,    74.0,    22.5),     # F to its top plate
+    ("Metal5",      70.0,    88.5,    76.0,   101.0),     # collector bypass
+    ("TopMetal2",   69.0,   122.5,    76.0,   154.0),
+    ("Metal3",      72.0,    10.4,    74.0,    31.5),     # F to the pair base
+    ("Metal3",      23.425,  29.5,    74.0,    31.5),
+    ("Metal1",      19.025,  31.74,   25.425,  31.98),    # pair base
+    ("Metal1",      23.525,  30.6,    25.425,  31.98),
+    ("Metal2",      19.075,  34.02,   22.775,  42.77),    # pair collector to cascode emitter
+    ("Metal1",      16.525,  40.74,   22.825,  40.98),    # cascode base to ncas
+    ("Metal1",      16.525,  39.9,    18.325,  40.98),
+    ("Metal3",       0.0,    40.04,   17.925,  40.84),
+    ("Metal1",      19.075,  43.02,   22.775,  47.93),    # cascode collector, 3.7 um: 0.5 mA/um
+    ("Metal1",      19.445, 104.07,   22.405, 105.4),     # load to the rail
+    ("TopMetal2",   18.925, 103.5,    22.925, 160.0),
+    ("Metal2",      19.075,  22.9,    22.775,  32.215),   # tail drain to the pair emitter
+    ("Metal1",      16.67,   26.02,   20.125,  27.98),    # degeneration head and peaking
+    ("Metal1",      12.02,   28.4,    20.125,  29.0),
+    ("Metal1",      19.125,  26.02,   20.125,  29.0),
+    ("Metal1",      12.02,   28.4,    13.98,   29.87),
+]
+#            bottom       top           u        y     columns rows
+SIDE_STACKS = [
+    ("Metal1",    "Metal5",     73.0,    80.4,   13, 2),   # 4.8 mA, 0.19 mA a via
+    ("Metal1",    "Metal3",     78.25,   84.3,    2, 2),
+    ("Metal1",    "Metal5",     73.0,    89.6,   12, 2),
+    ("Metal1",    "Metal3",     73.0,    11.1,   13, 2),
+    ("Metal1",    "TopMetal2",  73.0,   154.9,   12, 2),
+    ("TopMetal1", "TopMetal2",  73.0,    21.5,    1, 1),
+    ("Metal3",    "TopMetal2",  73.0,    11.1,    2, 2),
+    ("TopMetal1", "TopMetal2",  72.9,   124.0,    1, 1),
+    ("Metal1",    "Metal3",     24.475,  31.25,   2, 2),
+    ("Metal1",    "Metal2",     20.925,  34.24,   8, 1),
+    ("Metal1",    "Metal3",     17.425,  40.44,   2, 2),
+    ("Metal1",    "Metal3",     20.925,  46.2,    6, 2),
+    ("Metal1",    "TopMetal2",  20.925, 104.8,    6, 2),
+    ("Metal1",    "Metal2",     20.925,  23.9,    8, 3),
+    ("Metal1",    "Metal2",     19.625,  27.0,    1, 4),
+]
+#            layer      P name   N name     u        y
+SIDE_LABELS = [
+    ("Metal3",   "inp",   "inn",    78.25,   84.3),
+    ("Metal1",   "cfp",   "cfn",    73.0,    87.5),
+    ("Metal3",   "outn",  "outp",   20.925,  46.2),
+    ("Metal2",   "dp",    "dn",     20.925,  31.0),
+]
 
-# distances from the centre line
-PAIR_U      = 20.0
-FOLLOWER_U  = 72.075
-TAIL_U      = 8.0
-SHIFT_U     = 70.0
-PEAK_U      = 12.0
-RDG_HALF    = 16.6
-RAIL_HALF   = 106.0
-NPN_CENTRE  = 0.925          # emitter centre of an Nx=2 cell over its origin
-HUB         = SHIFT_U + 3.0  # F hub
-PLATE       = SHIFT_U - 10.0  # E plate tap
-
-# core ground return: tails and cascode-bias sink, 5.5 mA at fast
-CORE_VSS    = (5.0, 11.2)    # Metal2 and Metal3 6.2 um: 2.8 mA a side, 0.45 mA/um
-VSS_DROP_U  = 45.0           # Metal4 6 um down to the DAC: 0.46 mA/um
+RAIL_Y      = 160.0          # vcc, TopMetal2 6 um: 10 mA, 1.7 mA/um
+HUB         = 73.0           # F hub
+PLATE       = 60.0           # E tap on the shift bypass's bottom plate
+CORE_VSS    = (5.0, 11.2)    # Metal2 and Metal3 6.2 um under the tails: 2.4 mA a side, 0.39 mA/um
+VSS_DROP    = 45.0           # Metal4 6 um down to the DAC's tie strap: 0.4 mA/um
 
 
-class Side:
-    """The P side (sign -1) is the mirror of the N side about x = 0."""
-
-    def __init__(self, sign):
-        self.sign = sign
-
-    def rect(self, layer, u1, y1, u2, y2):
-        box(layer, self.sign * u1, y1, self.sign * u2, y2)
-
-    def via(self, u, y, bottom, top, columns=1, rows=1):
-        stack(self.sign * u, y, bottom, top, columns, rows)
-
-    def place(self, name, u, y, **params):
-        if self.sign > 0:
-            return Device(name, u, y, **params)
-        return Device(name, -u, y, 2, True, **params)
-
-    def npn(self, u, y):
-        self.place("npn13G2", u, y, Nx=2)
-        return u + NPN_CENTRE
-
-
-def tail(side, u, y, w, ng, columns):
-    """hv nmos with a gate bar above, drains up over it, sources down."""
-    device = side.place("nmosHV", u, y, w=f"{w:g}u", l="1u", ng=str(ng))
-    xs = sorted(side.sign * (s[0] + s[2]) / 2 for s in device.strips)
-    top = y + w / ng
-    pad = xs[0] - 0.9
-    side.rect("GatPoly", pad - 0.25, top + 0.1, xs[-1] - 0.11, top + 0.5)
-    side.rect("Cont", pad - 0.08, top + 0.22, pad + 0.08, top + 0.38)
-    side.rect("Metal1", pad - 0.15, top + 0.12, pad + 0.15, top + 0.48)
-    side.rect("ThickGateOx", pad - 0.6, y - 0.52, xs[-1] + 0.6, top + 0.85)
+def tail(sign, u, y, w, ng, columns):
+    """hv nmos with a gate bar above, drains up over it, sources down to a tie."""
+    device = Device("nmosHV", sign * u, y, 0 if sign > 0 else 2, sign < 0, w=f"{w:g}u", l="1u", ng=str(ng))
+    xs = sorted(sign * (s[0] + s[2]) / 2 for s in device.strips)
+    top, pad = y + w / ng, xs[0] - 0.9
     drain = (xs[1] - 0.08, top + 0.9, xs[-2 if ng % 2 == 0 else -1] + 0.08, top + 2.9)
     source = (xs[0] - 0.08, y - 2.6, xs[-1 if ng % 2 == 0 else -2] + 0.08, y - 0.6)
-    for index, centre in enumerate(xs):
-        if index % 2:
-            side.rect("Metal1", centre - 0.08, top, centre + 0.08, drain[1])
-        else:
-            side.rect("Metal1", centre - 0.08, source[3], centre + 0.08, y)
-    side.rect("Metal1", *drain)
-    side.rect("Metal1", *source)
-    side.rect("Activ", source[0], source[1] - 1.8, source[2], source[1] - 0.6)
-    side.rect("pSD", source[0] - 0.03, source[1] - 1.83, source[2] + 0.03, source[1] - 0.57)
-    side.rect("Metal1", source[0], source[1] - 1.8, source[2], source[1])
-    for cx in fill(source[0] + 0.07, source[2] - 0.07, 0.16, 0.36):
-        side.rect("Cont", cx, source[1] - 1.28, cx + 0.16, source[1] - 1.12)
-    side.via((source[0] + source[2]) / 2, (source[1] + source[3]) / 2, "Metal1", "Metal2", columns, 2)
-    return drain, (side.sign * pad, top + 0.3)
-
-
-def half(side):
-    p_side = side.sign < 0
-    centre = SHIFT_U + 3.0
-
-    # follower over its collector feed, shift resistor below
-    fu = side.npn(FOLLOWER_U, FOLLOWER_Y)
-    fy = FOLLOWER_Y
-    side.place("rsil", SHIFT_U, SHIFT_Y, w="6u", l="67.5u")
-    side.place("rsil", SHIFT_U, FEED_Y, w="6u", l="60u")
-
-    # emitter hub, 4.8 mA: 13 x 2 vias a level, 0.19 mA a via
-    head = SHIFT_Y + 67.5
-    side.rect("Metal1", SHIFT_U + 0.02, head + 0.07, SHIFT_U + 5.98, head + 1.6)
-    side.rect("Metal2", SHIFT_U, head + 0.07, SHIFT_U + 6.0, fy + 0.77)
-    side.via(centre, head + 0.9, "Metal1", "Metal5", 13, 2)
-
-    # base from the outer end, input port on Metal3
-    side.rect("Metal1", fu - 1.9, fy - 1.26, fu + 6.0, fy - 1.02)
-    side.rect("Metal1", fu + 4.5, fy - 2.3, fu + 6.0, fy - 1.02)
-    side.via(fu + 5.25, fy - 1.7, "Metal1", "Metal3", 2, 2)
-    label("Metal3", "inp" if p_side else "inn", side.sign * (fu + 5.25), fy - 1.7)
-
-    # collector to the feed, Metal1 6 um: 0.8 mA/um
-    side.rect("Metal1", SHIFT_U, fy + 1.02, SHIFT_U + 6.0, FEED_Y - 0.07)
-    side.via(centre, fy + 3.6, "Metal1", "Metal5", 12, 2)
-    label("Metal1", "cfp" if p_side else "cfn", side.sign * centre, fy + 1.5)
-
-    # F hub
-    side.rect("Metal1", SHIFT_U + 0.02, SHIFT_Y - 1.6, SHIFT_U + 5.98, SHIFT_Y - 0.07)
-    side.via(centre, SHIFT_Y - 0.9, "Metal1", "Metal3", 13, 2)
-
-    # feed to the vcc rail, TopMetal2 6 um
-    top = FEED_Y + 60.0
-    side.rect("Metal1", SHIFT_U + 0.02, top + 0.07, SHIFT_U + 5.98, top + 1.6)
-    side.via(centre, top + 0.9, "Metal1", "TopMetal2", 12, 2)
-    side.rect("TopMetal2", SHIFT_U, top - 0.5, SHIFT_U + 6.0, RAIL_Y)
-
-    # Both bypass capacitors sit over their own resistor's nets, so the
-    # plates add nothing between unrelated nodes.
-    cap_u, cap_y = SHIFT_U - 14.0, SHIFT_Y + 8.0
-    side.place("cmim", cap_u, cap_y, w="44.7u", l="44.7u")
-    side.rect("Metal5", SHIFT_U, cap_y + 44.0, SHIFT_U + 6.0, head + 1.6)
-    side.via(centre, cap_y + 1.5, "TopMetal1", "TopMetal2")
-    side.rect("TopMetal2", centre - 1.0, SHIFT_Y - 1.8, centre + 1.0, cap_y + 2.5)
-    side.via(centre, SHIFT_Y - 0.9, "Metal3", "TopMetal2", 2, 2)
-    bypass_y = FEED_Y + 6.0
-    side.place("cmim", SHIFT_U - 10.0, bypass_y, w="25.8u", l="25.8u")
-    side.rect("Metal5", SHIFT_U, fy + 2.5, SHIFT_U + 6.0, bypass_y + 1.0)
-    side.via(SHIFT_U + 2.9, bypass_y + 24.0, "TopMetal1", "TopMetal2")
-    side.rect("TopMetal2", SHIFT_U - 1.0, bypass_y + 22.5, SHIFT_U + 6.0, top)
-
-    # F to the pair base, Metal3
-    bu = PAIR_U + NPN_CENTRE
-    side.rect("Metal3", centre - 1.0, SHIFT_Y - 1.6, centre + 1.0, DEGEN_Y + 4.5)
-    side.rect("Metal3", bu + 2.5, DEGEN_Y + 2.5, centre + 1.0, DEGEN_Y + 4.5)
-
-    # input pair under its cascode
-    side.npn(PAIR_U, PAIR_Y)
-    side.npn(PAIR_U, CASCODE_Y)
-    side.rect("Metal1", bu - 1.9, PAIR_Y - 1.26, bu + 4.5, PAIR_Y - 1.02)
-    side.rect("Metal1", bu + 2.6, PAIR_Y - 2.4, bu + 4.5, PAIR_Y - 1.02)
-    side.via(bu + 3.55, PAIR_Y - 1.75, "Metal1", "Metal3", 2, 2)
-    side.rect("Metal2", bu - 1.85, PAIR_Y + 1.02, bu + 1.85, CASCODE_Y + 0.77)
-    side.via(bu, PAIR_Y + 1.24, "Metal1", "Metal2", 8, 1)
-
-    # cascode base to the ncas line
-    side.rect("Metal1", bu - 4.4, CASCODE_Y - 1.26, bu + 1.9, CASCODE_Y - 1.02)
-    side.rect("Metal1", bu - 4.4, CASCODE_Y - 2.1, bu - 2.6, CASCODE_Y - 1.02)
-    side.via(bu - 3.5, CASCODE_Y - 1.56, "Metal1", "Metal3", 2, 2)
-    side.rect("Metal3", 0.0, CASCODE_Y - 1.96, bu - 3.0, CASCODE_Y - 1.16)
-
-    # cascode collector to the load, Metal1 3.7 um: 0.5 mA/um
-    load_u = bu - 1.5
-    side.place("rsil", load_u, LOAD_Y, w="3u", l="56u")
-    side.rect("Metal1", bu - 1.85, CASCODE_Y + 1.02, bu + 1.85, LOAD_Y - 0.07)
-    side.via(bu, LOAD_Y - 1.8, "Metal1", "Metal3", 6, 2)
-    label("Metal3", "outn" if p_side else "outp", side.sign * bu, LOAD_Y - 1.8)
-    side.rect("Metal1", load_u + 0.02, LOAD_Y + 56.07, load_u + 2.98, LOAD_Y + 57.4)
-    side.via(bu, LOAD_Y + 56.8, "Metal1", "TopMetal2", 6, 2)
-    side.rect("TopMetal2", bu - 2.0, LOAD_Y + 55.5, bu + 2.0, RAIL_Y)
-
-    # tail, 30 fingers of 10 um, drain bus 2 um: 0.9 mA/um at the tap
-    drain, gate = tail(side, TAIL_U, TAIL_Y, 300, 30, 40)
-    side.rect("Metal2", bu - 1.85, drain[1], bu + 1.85, PAIR_Y - 0.785)
-    side.via(bu, (drain[1] + drain[3]) / 2, "Metal1", "Metal2", 8, 3)
-    stack(gate[0], gate[1], "Metal1", "Metal2")
-    label("Metal2", "dp" if p_side else "dn", side.sign * bu, PAIR_Y - 2.0)
-
-    # degeneration head and peaking resistor
-    side.rect("Metal1", RDG_HALF + 0.07, DEGEN_Y - 0.98, bu - 0.8, DEGEN_Y + 0.98)
-    side.rect("Metal1", PEAK_U + 0.02, DEGEN_Y + 1.4, bu - 0.8, DEGEN_Y + 2.0)
-    side.rect("Metal1", bu - 1.8, DEGEN_Y - 0.98, bu - 0.8, DEGEN_Y + 2.0)
-    side.via(bu - 1.3, DEGEN_Y, "Metal1", "Metal2", 1, 4)
-    Device("rppd", side.sign * PEAK_U - (2.0 if p_side else 0.0), PEAK_Y, w="2u", l="1u")
-    side.rect("Metal1", PEAK_U + 0.02, DEGEN_Y + 1.4, PEAK_U + 1.98, PEAK_Y - 0.13)
+    shapes = [("GatPoly", pad - 0.25, top + 0.1, xs[-1] - 0.11, top + 0.5),
+              ("Cont", pad - 0.08, top + 0.22, pad + 0.08, top + 0.38),
+              ("Metal1", pad - 0.15, top + 0.12, pad + 0.15, top + 0.48),
+              ("ThickGateOx", pad - 0.6, y - 0.52, xs[-1] + 0.6, top + 0.85),
+              ("Metal1", *drain), ("Metal1", *source),
+              ("Metal1", source[0], source[1] - 1.8, source[2], source[1])]
+    shapes += [("Metal1", x - 0.08, top, x + 0.08, drain[1]) for x in xs[1::2]]
+    shapes += [("Metal1", x - 0.08, source[3], x + 0.08, y) for x in xs[::2]]
+    for layer, u1, y1, u2, y2 in shapes:
+        box(layer, sign * u1, y1, sign * u2, y2)
+    tap(min(sign * source[0], sign * source[2]), source[1] - 1.8,
+        max(sign * source[0], sign * source[2]), source[1] - 0.6)
+    stack(sign * (source[0] + source[2]) / 2, (source[1] + source[3]) / 2, "Metal1", "Metal2", columns, 2)
+    return drain, (sign * pad, top + 0.3)
 
 
 def core():
-    # Followers and shift resistors mirrored about the centre line, the
-    # pair and cascodes side by side on it, so both sides see one wiring.
     for sign in (-1, 1):
-        half(Side(sign))
-    Device("rsil", RDG_HALF, DEGEN_Y - 1.0, 1, w="2u", l="33.2u")
+        for name, u, y, params in SIDE_DEVICES:
+            Device(name, sign * u, y, 0 if sign > 0 else 2, sign < 0, **params)
+        for layer, u1, y1, u2, y2 in SIDE_SHAPES:
+            box(layer, sign * u1, y1, sign * u2, y2)
+        for bottom, top, u, y, columns, rows in SIDE_STACKS:
+            stack(sign * u, y, bottom, top, columns, rows)
+        for layer, p_name, n_name, u, y in SIDE_LABELS:
+            label(layer, p_name if sign < 0 else n_name, sign * u, y)
+
+        # tail, 30 fingers of 10 um, drain bus 2 um: 1.1 mA/um at the tap
+        drain, gate = tail(sign, 8.0, 12.0, 300, 30, 40)
+        stack(gate[0], gate[1], "Metal1", "Metal2")
+        Device("rppd", sign * 12.0 - (2.0 if sign < 0 else 0.0), 30.0, w="2u", l="1u")
+    Device("rsil", 16.6, 26.0, 1, w="2u", l="33.2u")
 
     # peaking capacitor over the tails, top plate to pkp
     Device("cmim", -9.1, 4.0, w="18.2u", l="18.2u")
-    top_head = PEAK_Y + 1.28
-    stack(-PEAK_U - 1.0, top_head, "Metal1", "TopMetal2", 3, 1)
-    box("TopMetal2", -PEAK_U - 2.0, 16.0, -PEAK_U, top_head + 1.0)
-    box("TopMetal2", -PEAK_U - 2.0, 16.0, -4.0, 18.0)
+    stack(-13.0, 31.28, "Metal1", "TopMetal2", 3, 1)
+    box("TopMetal2", -14.0, 16.0, -12.0, 32.28)
+    box("TopMetal2", -14.0, 16.0, -4.0, 18.0)
     stack(-5.0, 17.0, "TopMetal1", "TopMetal2")
-    stack(PEAK_U + 1.0, top_head, "Metal1", "Metal5", 3, 1)
-    box("Metal5", 8.1, 18.0, PEAK_U + 2.0, top_head + 0.5)
+    stack(13.0, 31.28, "Metal1", "Metal5", 3, 1)
+    box("Metal5", 8.1, 18.0, 14.0, 31.78)
 
-    # cascode-bias sink and its drain to ncas
-    drain, gate = tail(Side(1), -3.6, TAIL_Y, 50, 5, 8)
+    # cascode-bias sink, its drain to ncas up the centre line
+    drain, gate = tail(1, -3.6, 12.0, 50, 5, 8)
     stack(gate[0], gate[1], "Metal1", "Metal2")
-    box("Metal2", -TAIL_U + 0.4, gate[1] - 0.2, TAIL_U - 0.4, gate[1] + 0.2)
-    stack((drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2, "Metal1", "Metal3", 3, 2)
+    box("Metal2", -7.6, gate[1] - 0.2, 7.6, gate[1] + 0.2)
     label("Metal2", "ib", 0.0, gate[1])
+    stack((drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2, "Metal1", "Metal3", 3, 2)
+    box("Metal3", -0.4, (drain[1] + drain[3]) / 2, 0.4, 118.5)
 
-    # cascode base resistor up the centre line, its capacitor to vcc
-    Device("rsil", -0.25, BIAS_Y, w="0.5u", l="129.6u")
-    stack(0.0, BIAS_Y - 0.2, "Metal1", "Metal3")
-    box("Metal3", -0.4, (drain[1] + drain[3]) / 2, 0.4, CCB_Y - 1.5)
-    stack(0.0, BIAS_Y + 129.8, "Metal1", "TopMetal2")
-    Device("cmim", -12.9, CCB_Y, w="25.8u", l="25.8u")
-    stack(0.0, CCB_Y - 2.0, "Metal3", "Metal5", 2, 2)
-    box("Metal5", -0.5, CCB_Y - 2.5, 0.5, CCB_Y + 1.0)
-    stack(0.0, CCB_Y + 24.0, "TopMetal1", "TopMetal2")
-    box("TopMetal2", -1.0, CCB_Y + 23.0, 1.0, RAIL_Y)
+    # cascode base resistor and its capacitor to vcc
+    Device("rsil", -0.25, 30.0, w="0.5u", l="129.6u")
+    stack(0.0, 29.8, "Metal1", "Metal3")
+    stack(0.0, 159.8, "Metal1", "TopMetal2")
+    Device("cmim", -12.9, 120.0, w="25.8u", l="25.8u")
+    stack(0.0, 118.0, "Metal3", "Metal5", 2, 2)
+    box("Metal5", -0.5, 117.5, 0.5, 121.0)
+    stack(0.0, 144.0, "TopMetal1", "TopMetal2")
+    box("TopMetal2", -1.0, 143.0, 1.0, RAIL_Y)
 
-    # vcc rail, TopMetal2 6 um: 9.6 mA at 1.6 mA/um
-    box("TopMetal2", -RAIL_HALF, RAIL_Y, RAIL_HALF, RAIL_Y + 6.0)
+    # rails: vcc over the top, the ground return under the tails
+    box("TopMetal2", -106.0, RAIL_Y, 106.0, RAIL_Y + 6.0)
     label("TopMetal2", "vcc", 0.0, RAIL_Y + 3.0)
-
-    # ground return under the tails' source buses, down to the DAC's tie strap
-    box("Metal2", -51.0, CORE_VSS[0], 51.0, CORE_VSS[1])
-    box("Metal3", -51.0, CORE_VSS[0], 51.0, CORE_VSS[1])
-    for u in (-VSS_DROP_U, VSS_DROP_U):
-        vias(2, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
-        vias(3, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
+    for layer in ("Metal2", "Metal3"):
+        box(layer, -51.0, CORE_VSS[0], 51.0, CORE_VSS[1])
+    for u in (-VSS_DROP, VSS_DROP):
+        for level in (2, 3):
+            vias(level, u - 3.0, CORE_VSS[0], u + 3.0, CORE_VSS[1])
         box("Metal4", u - 3.0, TIE_STRAP[0], u + 3.0, CORE_VSS[1])
     label("Metal2", "vss", 0.0, 6.0)
 
+
+# ---------------------------------------------------------------------------
+# DAC floor plan
+# ---------------------------------------------------------------------------
+
+# From the core down: E and F buses, the switch row with each bit's level
+# shifter, the hv sources' row, cascode tracks, the sink array with the bias
+# stack on its left, sink tracks, the main vss rail and the 1.2 V code logic
+# at the bottom edge, away from the signal path.
+X0          = -63.88         # array's left edge, its columns centred on x = 0
+KL          = -71.8          # k tracks' top
+ARRAY_TOP   = KL - 15.2
+Y0          = ARRAY_TOP - 57.36
+MAIN_VSS    = (Y0 - 18.4, Y0 - 12.4)     # Metal3 6 um: 10.5 mA from one end, 1.8 mA/um
+BASE        = MAIN_VSS[0] - 23.7         # vdd rail of the code logic
+VCC_LINE    = (KL + 0.6, KL + 4.6)       # Metal1 4 um: 2.5 mA, 0.63 mA/um
+P_TOP       = KL + 17.3                  # hv sources' diffusion tops
+RAIL_LEVEL  = P_TOP + 11.7               # hv rails
+S_BOTTOM    = P_TOP + 13.1               # switch row's diffusion bottoms
+TIE         = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
+TIE_STRAP   = (S_BOTTOM + 9.4, S_BOTTOM + 12.4)   # Metal4 3 um: core and pull-downs, 0.9 mA/um
+LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 10.5 mA, 1.3 mA/um
+RIGHT_STRAP = (83.0, 91.0)
+BX          = X0 - 18.0                  # bias stack, beside the array's first pair
+NBP_X       = BX + 0.55
+LOGIC_X     = X0 + 35.0                  # near the side channel
+SINK_NETS   = [f"s{g}{side}" for side in "pn" for g in "f6543210"] + ["ncd", "idac"]
+K_NETS      = [f"k{g}{side}" for side in "pn" for g in "f6543210"]
+K_WIDTH     = {"f": 1.6, "6": 0.8, "5": 0.8}   # Metal3: 2.5 mA on 1.6 um, 1.3 mA on 0.8
+S_Y         = {net: Y0 - 11.65 + 0.6 * i for i, net in enumerate(SINK_NETS)}
+K_Y         = {}
+for net in K_NETS:
+    K_Y[net] = KL - 14.2 + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
+        + K_WIDTH.get(net[1], 0.3) / 2
+BUS_Y       = {net: S_BOTTOM + 13.0 + 4.6 * i for i, net in enumerate(["ep", "en", "fp", "fn"])}
+OUT_Y       = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
+NX_Y        = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
 
 # ---------------------------------------------------------------------------
 # DAC sink array
@@ -434,17 +390,15 @@ def core():
 # A unit is the mirror device (3.14u/1u) under its cascode (3.14u/0.5u) on
 # one diffusion, turned so that the gates run along the row. Offsets are
 # from the unit's diffusion edge on its tie's side.
-UNIT_W        = 3.14
-COLUMN        = 3.74
-PAIR          = 6.44         # two rows about one tie
-TIE_BASE      = 0.36         # tie centre to a unit's diffusion
+COLUMNS       = 34
 MIRROR_GATE   = (0.34, 1.34)
 CASCODE_GATE  = (1.72, 2.22)
-VSS_STRIP     = (0.07, 0.23)
 IDAC_STRAP    = (0.72, 0.96)
 NCD_STRAP     = (1.89, 2.05)
 S_PAD         = (1.40, 1.66)
 K_PAD         = (2.28, 2.54)
+DUMMY         = (0.07, 2.54)
+GATE_GAPS     = {8: "idac", 24: "idac", 9: "ncd", 23: "ncd"}
 
 # Left half of the 32 sink columns as (group, side); the right half is its
 # mirror with the sides swapped, so every group's P and N units share one
@@ -456,60 +410,31 @@ LEFT_HALF = [("6", "p"), ("f", "n"), ("6", "n"), ("f", "n"), ("f", "p"), ("6", "
              ("f", "n"), ("x", "n"), ("4", "p"), ("y", "p")]
 MIXED_ROWS = {"x": ["f"] * 7 + ["0"] + ["f"] * 8,
               "y": ["3"] * 4 + ["2"] * 2 + ["1", None, None, "1"] + ["2"] * 2 + ["3"] * 4}
-GATE_GAPS = {8: "idac", 24: "idac", 9: "ncd", 23: "ncd"}
-SINK_NETS = [f"s{g}{side}" for side in "pn" for g in "f6543210"] + ["ncd", "idac"]
-K_NETS = [f"k{g}{side}" for side in "pn" for g in "f6543210"]
-K_WIDTH = {"f": 1.6, "6": 0.8, "5": 0.8}   # 2.4 mA on 1.6 um, 1.2 on 0.8, then 0.3 um
-
-X0 = -63.88                  # array's left edge, columns centred on x = 0
-COLUMNS = 34
-
-# DAC rows, bottom to top, tied to the k level KL
-KL = -71.8
-K_Y = {}
-for index, net in enumerate(K_NETS):
-    K_Y[net] = KL - 14.2 + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:index]) \
-        + K_WIDTH.get(net[1], 0.3) / 2
-ARRAY_TOP = KL - 15.2
-Y0 = ARRAY_TOP - (9 * PAIR - 0.6)
-S_Y = {net: Y0 - 1.0 - 10.8 + 0.15 + 0.6 * i for i, net in enumerate(SINK_NETS)}
-MAIN_VSS = (Y0 - 12.4 - 6.0, Y0 - 12.4)   # Metal3 6 um: 11 mA at fast from one end, 1.8 mA/um
-OUT_Y = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
-BASE = MAIN_VSS[0] - 23.7    # vdd rail of the code logic
-VCC_LINE = (KL + 0.6, KL + 4.6)   # Metal1 4 um: 2.9 mA at fast, 0.73 mA/um
-P_TOP = KL + 17.3
-NX_Y = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
-RAIL_LEVEL = P_TOP + 11.7
-S_BOTTOM = P_TOP + 13.1
-TIE = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
-TIE_STRAP = (S_BOTTOM + 9.4, S_BOTTOM + 12.4)   # Metal4 3 um: 3.4 mA, 1.1 mA/um
-BUS_Y = {net: S_BOTTOM + 13.0 + 4.6 * i for i, net in enumerate(["ep", "en", "fp", "fn"])}
-LEFT_STRAP, RIGHT_STRAP = (-90.0, -82.0), (83.0, 91.0)   # Metal4 8 um: 11 mA, 1.4 mA/um
 
 
 def column_x(index):
-    return X0 + 0.6 + index * COLUMN
+    return X0 + 0.6 + index * 3.74
 
 
 def gap_x(index):
-    return column_x(index) + UNIT_W + 0.3
+    return column_x(index) + 3.44
 
 
 def pair_y(pair):
-    return Y0 + 2.56 + 0.21 + 0.15 + pair * PAIR
+    return Y0 + 2.92 + pair * 6.44
 
 
 def span(row, offsets):
     centre = pair_y(row // 2)
     if row % 2:
-        return centre + TIE_BASE + offsets[0], centre + TIE_BASE + offsets[1]
-    return centre - TIE_BASE - offsets[1], centre - TIE_BASE - offsets[0]
+        return centre + 0.36 + offsets[0], centre + 0.36 + offsets[1]
+    return centre - 0.36 - offsets[1], centre - 0.36 - offsets[0]
 
 
 def columns():
-    order = LEFT_HALF + [(g, "n" if s == "p" else "p") for g, s in reversed(LEFT_HALF)]
+    """Each active column's net by row and its strap slots, dummies at both ends."""
     table = [None]
-    for group, side in order:
+    for group, side in LEFT_HALF + [(g, "n" if s == "p" else "p") for g, s in reversed(LEFT_HALF)]:
         rows = [None if g is None else g + side for g in MIXED_ROWS.get(group, [group] * 16)]
         nets = [n for n in dict.fromkeys(rows) if n is not None]
         slots = {nets[0]: (1, 4)} if len(nets) == 1 else {n: (2 * i, 2 * i + 1) for i, n in enumerate(nets)}
@@ -520,78 +445,59 @@ def columns():
 def gap_contacts(row, gx):
     for gate in (MIRROR_GATE, CASCODE_GATE):
         y1, y2 = span(row, gate)
-        box("GatPoly", gx - 0.3, y1, gx + 0.3, y2)
         cy = (y1 + y2) / 2
+        box("GatPoly", gx - 0.3, y1, gx + 0.3, y2)
         box("Cont", gx - 0.08, cy - 0.08, gx + 0.08, cy + 0.08)
         box("Metal1", gx - 0.13, cy - 0.08, gx + 0.13, cy + 0.08)
 
 
 def sink_array():
-    table = columns()
-    right = X0 + 0.6 + COLUMNS * COLUMN
-    straps = {}
+    table, right, straps = columns(), X0 + 0.6 + COLUMNS * 3.74, {}
     box("ThickGateOx", X0 - 0.1, Y0 - 0.27, right + 0.1, ARRAY_TOP + 0.27)
-
-    # ties, each between two rows
     for pair in range(9):
-        centre = pair_y(pair)
-        ptap(X0 + 0.2, centre - 0.15, right - 0.2, centre + 0.15)
-        box("Metal1", X0, centre - 0.59, right, centre + 0.59)
-        box("Metal3", X0, centre - 0.59, right, centre + 0.59)
+        tap(X0 + 0.2, pair_y(pair) - 0.15, right - 0.2, pair_y(pair) + 0.15)
+        for layer in ("Metal1", "Metal3"):
+            box(layer, X0, pair_y(pair) - 0.59, right, pair_y(pair) + 0.59)
 
+    # rows 0 and 17 and the end columns are dummies with every terminal on vss
     for row in range(18):
-        dummy_row = row in (0, 17)
+        dummy = row in (0, 17)
         for index, column in enumerate(table):
-            x = column_x(index) + UNIT_W
-            if column is not None and not dummy_row and column[0][row - 1] is None:
-                continue
-            centre = pair_y(row // 2)
-            if row % 2:
-                mos("nmosHV", UNIT_W, 1, 1, x, centre + TIE_BASE, 1)
-                mos("nmosHV", UNIT_W, 0.5, 1, x, centre + TIE_BASE + 1.38, 1)
-            else:
-                mos("nmosHV", UNIT_W, 1, 1, x, centre - TIE_BASE, 3, True)
-                mos("nmosHV", UNIT_W, 0.5, 1, x, centre - TIE_BASE - 1.38, 3, True)
-
-        # dummy rows: every terminal on vss
-        if dummy_row:
+            if column is None or dummy or column[0][row - 1] is not None:
+                x, y, sign = column_x(index) + 3.14, pair_y(row // 2), 1 if row % 2 else -1
+                mos("nmosHV", 3.14, 1, 1, x, y + sign * 0.36, 1 if sign > 0 else 3, sign < 0)
+                mos("nmosHV", 3.14, 0.5, 1, x, y + sign * 1.74, 1 if sign > 0 else 3, sign < 0)
+        if dummy:
             for gate in (MIRROR_GATE, CASCODE_GATE):
-                y1, y2 = span(row, gate)
-                box("GatPoly", X0 + 0.07, y1, right - 0.07, y2)
+                box("GatPoly", X0 + 0.07, span(row, gate)[0], right - 0.07, span(row, gate)[1])
             for index in range(-1, COLUMNS):
                 gap_contacts(row, gap_x(index))
-            y1, y2 = span(row, (VSS_STRIP[0], K_PAD[1]))
-            box("Metal1", X0, y1, right, y2)
+            box("Metal1", X0, span(row, DUMMY)[0], right, span(row, DUMMY)[1])
             continue
 
-        # active rows: gate lines, gate contacts in the gaps, idac and ncd straps
-        for gate in (MIRROR_GATE, CASCODE_GATE, IDAC_STRAP, NCD_STRAP):
-            y1, y2 = span(row, gate)
-            box("GatPoly" if gate in (MIRROR_GATE, CASCODE_GATE) else "Metal1",
-                column_x(1), y1, column_x(COLUMNS - 2) + UNIT_W, y2)
+        # gate lines, gate contacts in the gaps, idac and ncd straps
+        for layer, rows in (("GatPoly", MIRROR_GATE), ("GatPoly", CASCODE_GATE),
+                            ("Metal1", IDAC_STRAP), ("Metal1", NCD_STRAP)):
+            box(layer, column_x(1), span(row, rows)[0], column_x(COLUMNS - 2) + 3.14, span(row, rows)[1])
         for index in range(1, COLUMNS - 2):
             gap_contacts(row, gap_x(index))
         for index, outer in ((0, gap_x(-1)), (COLUMNS - 1, gap_x(COLUMNS - 1))):
             x = column_x(index)
             gap_contacts(row, outer)
             for gate in (MIRROR_GATE, CASCODE_GATE):
-                y1, y2 = span(row, gate)
-                box("GatPoly", min(x, outer), y1, max(x + UNIT_W, outer), y2)
-            y1, y2 = span(row, (VSS_STRIP[0], K_PAD[1]))
-            box("Metal1", min(x, outer - 0.2), y1, max(x + UNIT_W, outer + 0.2), y2)
-        for index, column in enumerate(table[1:-1], 1):
-            net = column[0][row - 1]
-            if net is None:
+                box("GatPoly", min(x, outer), span(row, gate)[0], max(x + 3.14, outer), span(row, gate)[1])
+            box("Metal1", min(x, outer - 0.2), span(row, DUMMY)[0], max(x + 3.14, outer + 0.2), span(row, DUMMY)[1])
+        for index, (rows, slots) in enumerate(table[1:-1], 1):
+            if rows[row - 1] is None:
                 continue
-            x = column_x(index)
             for pad, kind in ((S_PAD, 0), (K_PAD, 1)):
                 y1, y2 = span(row, pad)
-                box("Metal1", x, y1, x + UNIT_W, y2)
-                slot = x + 0.32 + 0.5 * column[1][net][kind]
+                slot = column_x(index) + 0.32 + 0.5 * slots[rows[row - 1]][kind]
+                box("Metal1", column_x(index), y1, column_x(index) + 3.14, y2)
                 via(1, slot, (y1 + y2) / 2)
-                straps.setdefault(("sk"[kind] + net), set()).add(slot)
+                straps.setdefault("sk"[kind] + rows[row - 1], set()).add(slot)
 
-    # gap lines: vss, or the idac and ncd gate feeds
+    # gap lines: vss to the ties and the main rail, or the idac and ncd gate feeds
     for gap in range(-1, COLUMNS):
         gx, net = gap_x(gap), GATE_GAPS.get(gap, "vss")
         if net == "vss":
@@ -611,21 +517,18 @@ def sink_array():
 
     # s straps down to their tracks, k straps up to theirs
     for net, xs in straps.items():
-        for x in xs:
-            if net[0] == "s":
-                box("Metal2", x - 0.14, S_Y[net] - 0.15, x + 0.14, ARRAY_TOP)
-                via(2, x, S_Y[net])
-            elif net[0] == "k":
-                box("Metal2", x - 0.14, Y0, x + 0.14, K_Y[net] + 0.15)
-                via(2, x, K_Y[net])
+        for x in xs if net[0] in "sk" else ():
+            low, high = (S_Y[net] - 0.15, ARRAY_TOP) if net[0] == "s" else (Y0, K_Y[net] + 0.15)
+            box("Metal2", x - 0.14, low, x + 0.14, high)
+            via(2, x, S_Y[net] if net[0] == "s" else K_Y[net])
 
     # vss mesh: Metal4 over every column, down to the main rail
     for index in range(COLUMNS):
         x = column_x(index)
-        box("Metal4", x + 0.3, MAIN_VSS[0] + 0.3, x + UNIT_W - 0.3, ARRAY_TOP)
-        vias(3, x + 0.3, MAIN_VSS[0] + 0.3, x + UNIT_W - 0.3, MAIN_VSS[1] - 0.3)
+        box("Metal4", x + 0.3, MAIN_VSS[0] + 0.3, x + 2.84, ARRAY_TOP)
+        vias(3, x + 0.3, MAIN_VSS[0] + 0.3, x + 2.84, MAIN_VSS[1] - 0.3)
         for pair in range(9):
-            vias(3, x + 0.3, pair_y(pair) - 0.59, x + UNIT_W - 0.3, pair_y(pair) + 0.59)
+            vias(3, x + 0.3, pair_y(pair) - 0.59, x + 2.84, pair_y(pair) + 0.59)
     return {net: sorted(xs) for net, xs in straps.items()}
 
 
@@ -633,59 +536,48 @@ def sink_array():
 # DAC bias stack
 # ---------------------------------------------------------------------------
 
-BX = X0 - 18.0               # stack's left edge, beside the array's first pair
-NBP_X = BX + 0.55
-
-
 def bias_stack(straps):
     tie = pair_y(0)
     ya = tie + 0.6
     mbs = mos("nmosHV", 9.42, 1, 3, BX + 1.2, ya)
     mbd = mos("nmosHV", 9.42, 1, 3, BX + 6.6, ya)
     mbc = mos("nmosHV", 10, 0.5, 1, BX + 12.4, ya)
-    ptap(BX + 0.6, tie - 0.15, BX + 16.4, tie + 0.15)
+    tap(BX + 0.6, tie - 0.15, BX + 16.4, tie + 0.15)
     box("Metal1", BX + 0.6, tie - 0.13, X0, tie + 0.13)
-    for device in (mbs, mbd):
-        for strip in (device.strips[0], device.strips[2]):
-            box("Metal1", strip[0], tie, strip[2], strip[1])
+    for strip in (mbs.strips[0], mbs.strips[2], mbd.strips[0], mbd.strips[2]):
+        box("Metal1", strip[0], tie, strip[2], strip[1])
 
     # diodes joined in Metal1, drain strips into the gate bar
     for device, drains in ((mbd, (1, 3)), (mbc, (1,))):
         bar = gate_heads(device, "top")
-        for index in drains:
-            strip = device.strips[index]
+        for strip in (device.strips[index] for index in drains):
             box("Metal1", strip[0], strip[3], strip[2], bar[3])
             box("Metal1", min(bar[0], strip[0]), bar[1], max(bar[2], strip[2]), bar[3])
 
     # pmos mirror in its own well
     well = ya + 11.2
-    yp = well + 1.8
+    yp, top = well + 1.8, well + 12.8
     mbp = mos("pmosHV", 10, 1, 1, BX + 1.2, yp)
     mbq = mos("pmosHV", 10, 1, 1, BX + 6.6, yp)
-    top = yp + 11.0
     box("NWell", BX + 0.2, well, BX + 16.8, top + 1.0)
     box("ThickGateOx", BX + 0.1, tie - 0.5, BX + 17.0, top + 1.1)
-    ntap(BX + 0.9, top - 0.15, BX + 16.1, top + 0.15)
-    for device in (mbp, mbq):
-        strip = device.strips[0]
+    tap(BX + 0.9, top - 0.15, BX + 16.1, top + 0.15, well=True)
+    for strip in (mbp.strips[0], mbq.strips[0]):
         box("Metal1", strip[0], strip[3], strip[2], top)
     pbar = gate_heads(mbp, "bottom")
-    strip = mbp.strips[1]
-    box("Metal1", strip[0], pbar[1], strip[2], strip[1])
-    other = gate_heads(mbq, "bottom")
-    box("Metal1", BX + 0.3, pbar[1], other[2], pbar[3])
+    box("Metal1", mbp.strips[1][0], pbar[1], mbp.strips[1][2], mbp.strips[1][1])
+    box("Metal1", BX + 0.3, pbar[1], gate_heads(mbq, "bottom")[2], pbar[3])
 
     # idac from the reference mirror's gate down to its track
     gx, gy = gate_via(mbs, "top")
     box("Metal2", gx - 0.15, S_Y["idac"] - 0.15, gx + 0.15, gy + 0.145)
     via(2, gx, S_Y["idac"])
-    straps["idac"].append(gx)
+    straps["idac"] += [gx, BX + 0.5]
 
     # nbm: the cascode's source on the diode's gate bar
     cx = strip_metal(mbc, 0, 2, 0.30, ya + 3.0, ya + 10.0)
     bar = gate_heads(mbd, "top")
-    hy = bar[3] + 1.0
-    bx = (bar[0] + bar[2]) / 2
+    hy, bx = bar[3] + 1.0, (bar[0] + bar[2]) / 2
     box("Metal3", bx - 0.3, hy - 0.15, cx + 0.15, hy + 0.15)
     box("Metal2", bx - 0.15, bar[1], bx + 0.15, hy + 0.15)
     box("Metal1", bx - 0.145, bar[1], bx + 0.145, bar[3] + 0.3)
@@ -708,9 +600,8 @@ def bias_stack(straps):
     via(1, NBP_X, pbar[1] - 0.15)
     ph = ya + 5.6
     for index in (1, 3):
-        dx = strip_metal(mbs, index, 2, 0.30, None, ph + 0.15)
-        via(2, dx, ph)
-    box("Metal3", NBP_X - 0.15, ph - 0.15, dx + 0.15, ph + 0.15)
+        via(2, strip_metal(mbs, index, 2, 0.30, None, ph + 0.15), ph)
+    box("Metal3", NBP_X - 0.15, ph - 0.15, mbs.strips[3][2] + 0.07, ph + 0.15)
     via(2, NBP_X, ph)
     box("Metal2", NBP_X - 0.15, ph - 0.15, NBP_X + 0.15, P_TOP + 0.405)
     label("Metal2", "nbp", NBP_X, ph)
@@ -722,68 +613,63 @@ def bias_stack(straps):
 # ---------------------------------------------------------------------------
 
 # Each bit's hv pull-downs and pmos sources sit beside its four switches, so
-# every hv rail stays inside its own block, about 10 to 30 um. Rail a is
-# drained by the pull-down on the first 1.2 V line, rail b by the other.
-# (group, switch w ng, pull-down w ng, source w ng, 1.2 V lines, rails,
-#  switches on rail a and on rail b as (drain, k net))
-SHIFTERS = [("f", 20, 4, 72, 8, 96, 8, ("nl", "nlb"), ("hsb", "hs"),
-             (("fp", "kfp"), ("en", "kfn")), (("ep", "kfp"), ("fn", "kfn")))]
-for bit, switch, pull, source in (("6", (10, 2), (36, 4), (48, 4)), ("5", (5, 1), (18, 2), (24, 2)),
-                                  ("4", (2.5, 1), (13.5, 2), (18, 2)), ("3", (1.3, 1), (9.4, 2), (12.4, 2)),
-                                  ("2", (1, 1), (7.2, 1), (9.6, 1)), ("1", (1, 1), (7.2, 1), (9.6, 1)),
-                                  ("0", (1, 1), (7.2, 1), (9.6, 1))):
-    SHIFTERS.append((bit, *switch, *pull, *source, (f"nx{bit}", f"nxb{bit}"), (f"hxb{bit}", f"hx{bit}"),
-                     (("ep", f"k{bit}p"), ("fn", f"k{bit}n")), (("fp", f"k{bit}p"), ("en", f"k{bit}n"))))
-UNITS = {"f": 127, "6": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
-NX_NETS = [entry[7][0] for entry in SHIFTERS] + [entry[7][1] for entry in SHIFTERS]
+# every hv rail stays inside its own block, 10 to 40 um. Rail a is drained
+# by the pull-down on the first 1.2 V line, rail b by the other; each rail
+# drives one switch of each side.
+#        group  switch w ng  pull-down w ng  source w ng   units
+SIZES = [("f",  20,   4,     72,   8,        96,   8,      127),
+         ("6",  10,   2,     36,   4,        48,   4,       64),
+         ("5",   5,   1,     18,   2,        24,   2,       32),
+         ("4",   2.5, 1,     13.5, 2,        18,   2,       16),
+         ("3",   1.3, 1,      9.4, 2,        12.4, 2,        8),
+         ("2",   1,   1,      7.2, 1,         9.6, 1,        4),
+         ("1",   1,   1,      7.2, 1,         9.6, 1,        2),
+         ("0",   1,   1,      7.2, 1,         9.6, 1,        1)]
+# 1.2 V lines, rails, and (drain, k net) of the switches on rail a, then rail b
+WIRING = {"f": (("nl", "nlb"), ("hsb", "hs"), (("fp", "kfp"), ("en", "kfn")), (("ep", "kfp"), ("fn", "kfn")))}
+WIRING.update({b: ((f"nx{b}", f"nxb{b}"), (f"hxb{b}", f"hx{b}"), (("ep", f"k{b}p"), ("fn", f"k{b}n")),
+                   (("fp", f"k{b}p"), ("en", f"k{b}n"))) for b in "6543210"})
+NX_NETS = [WIRING[g][0][0] for g in WIRING] + [WIRING[g][0][1] for g in WIRING]
 
 
-def strip_width(current):
-    """Metal2 to Metal4 over a switch strip for its current in mA at fast.
+def switch(size, x, drain, k_net, rail, points):
+    """Switch with its gate down to its rail, drains up to a bus, sources down to a k track.
 
-    0.58 um is the widest that keeps M2.e at the 0.83 um finger pitch, so a
-    drain above 1 mA widens to 1.2 um once clear of its neighbours. Via1 to
-    Via3 run along the whole strip, ten on a 5 um finger.
+    0.58 um is the widest strip metal that keeps M2.e at the 0.83 um finger
+    pitch, so a drain of 1 mA or more widens to 1.2 um once clear of its
+    neighbours; vias run along the whole strip, ten on a 5 um finger.
     """
-    if current <= 0.5:
-        return 0.30
-    return 0.40 if current <= 0.78 else 0.58
-
-
-def switch(entry, x, drain, k_net, rail, points):
-    group, w, ng = entry[:3]
+    group, w, ng = size[:3]
     device = mos("nmosHV", w, 0.45, ng, x, S_BOTTOM)
     gx, gy = gate_via(device, "bottom")
     box("Metal2", gx - 0.15, RAIL_LEVEL - 0.2, gx + 0.15, gy + 0.145)
     points[rail].append(gx)
-    current = UNITS[group] * 0.019
-    bus = BUS_Y[drain]
-    k_low, k_high = K_Y[k_net] - K_WIDTH.get(group, 0.3) / 2, K_Y[k_net] + K_WIDTH.get(group, 0.3) / 2
-    for index in range(ng + 1):
-        width = strip_width(current * (1 if index in (0, ng) else 2) / ng)
+    bus, half = BUS_Y[drain], K_WIDTH.get(group, 0.3) / 2
+    for index, strip in enumerate(device.strips):
+        current = 0.0195 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
+        width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
         if index % 2:
             cx = strip_metal(device, index, 2, width, None, bus + 3.9)
             vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 3.9)
             if width > 0.5:
-                top = device.strips[index][3]
-                box("Metal2", cx - 0.6, top + 0.25, cx + 0.6, bus + 3.9)
+                box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 3.9)
         else:
             cx = strip_metal(device, index, 4, width)
-            box("Metal4", cx - width / 2, k_low, cx + width / 2, device.strips[index][3])
-            vias(3, cx - width / 2, k_low, cx + width / 2, k_high)
+            box("Metal4", cx - width / 2, K_Y[k_net] - half, cx + width / 2, strip[3])
+            vias(3, cx - width / 2, K_Y[k_net] - half, cx + width / 2, K_Y[k_net] + half)
             points[k_net].append(cx)
 
 
-def pull_down(entry, x, line, rail, outer, points):
-    device = mos("nmosHV", entry[3], 0.45, entry[4], x, S_BOTTOM)
+def pull_down(size, x, line, rail, outer, points):
+    """Pull-down with its gate taken out beyond the outer finger to its 1.2 V line."""
+    device = mos("nmosHV", size[3], 0.45, size[4], x, S_BOTTOM)
     bar = gate_heads(device, "bottom")
     strip = device.strips[0 if outer < 0 else -1]
-    ox, cy = (strip[0] + strip[2]) / 2 + 0.7 * outer, (bar[1] + bar[3]) / 2
+    ox, cy, track = (strip[0] + strip[2]) / 2 + 0.7 * outer, (bar[1] + bar[3]) / 2, NX_Y[NX_NETS.index(line)]
     box("Metal1", min(ox - 0.145, bar[0]), bar[1], max(ox + 0.145, bar[2]), bar[3])
     box("Metal1", ox - 0.145, cy - 0.145, ox + 0.145, cy + 0.145)
-    via(1, ox, cy)
-    track = NX_Y[NX_NETS.index(line)]
     box("Metal2", ox - 0.15, track - 0.15, ox + 0.15, cy + 0.145)
+    via(1, ox, cy)
     via(2, ox, track)
     points[line].append(ox)
     for index, strip in enumerate(device.strips):
@@ -793,9 +679,8 @@ def pull_down(entry, x, line, rail, outer, points):
             box("Metal1", strip[0], strip[3], strip[2], TIE[0])
 
 
-def source(entry, x, rail, points):
-    w, ng = entry[5], entry[6]
-    device = mos("pmosHV", w, 1, ng, x, P_TOP - w / ng)
+def source(size, x, rail, points):
+    device = mos("pmosHV", size[5], 1, size[6], x, P_TOP - size[5] / size[6])
     gate_heads(device, "top")
     for index, strip in enumerate(device.strips):
         if index % 2:
@@ -805,56 +690,50 @@ def source(entry, x, rail, points):
 
 
 def switch_row():
-    """Blocks of pull-down, two switches | two switches, pull-down, with the
-    sources under each half; returns the row's ends and the wire points."""
+    """Blocks of pull-down, two switches | two switches, pull-down, each
+    half's source under it; returns the row's ends and the wire points."""
     plan, x = [], 0.0
-    for entry in SHIFTERS:
-        sw, pd, pm = entry[2] * 0.83 + 0.3, entry[4] * 0.83 + 0.3, entry[6] * 1.38 + 0.3
+    for size in SIZES:
+        sw, pd, pm = size[2] * 0.83 + 0.3, size[4] * 0.83 + 0.3, size[6] * 1.38 + 0.3
         left = x + 1.0
         middle = max(left + pd + 2 * sw + 2.0, left + pm) + 1.0
         right = max(middle + 2 * sw + 2.0, middle + pm - pd)
-        plan.append((entry, left, [left + pd + 1.0, left + pd + sw + 2.0], [middle, middle + sw + 1.0],
-                     right, middle))
         x = max(right + pd, middle + pm) + 1.0
+        plan.append((size, left, (left + pd + 1.0, left + pd + sw + 2.0), (middle, middle + sw + 1.0), right, x))
     shift = -x / 2
-    points = {net: [] for net in NX_NETS + K_NETS + [n for e in SHIFTERS for n in e[8]]}
-    for entry, left, a, b, right, middle in plan:
-        rail_a, rail_b = entry[8]
-        pull_down(entry, left + shift, entry[7][0], rail_a, -1, points)
-        pull_down(entry, right + shift, entry[7][1], rail_b, 1, points)
-        for position, (drain, k_net) in zip(a, entry[9]):
-            switch(entry, position + shift, drain, k_net, rail_a, points)
-        for position, (drain, k_net) in zip(b, entry[10]):
-            switch(entry, position + shift, drain, k_net, rail_b, points)
-        source(entry, left + shift, rail_a, points)
-        source(entry, middle + shift, rail_b, points)
+    points = {net: [] for net in NX_NETS + K_NETS + [n for g in WIRING for n in WIRING[g][1]]}
+    for size, left, a, b, right, gap in plan:
+        lines, rails, on_a, on_b = WIRING[size[0]]
+        pull_down(size, left + shift, lines[0], rails[0], -1, points)
+        pull_down(size, right + shift, lines[1], rails[1], 1, points)
+        for positions, switches, rail in ((a, on_a, rails[0]), (b, on_b, rails[1])):
+            for position, (drain, k_net) in zip(positions, switches):
+                switch(size, position + shift, drain, k_net, rail, points)
+        source(size, left + shift, rails[0], points)
+        source(size, b[0] + shift, rails[1], points)
 
         # block gap: tie up to the Metal4 strap
-        gx = max(right + entry[4] * 0.83 + 0.3, middle + entry[6] * 1.38 + 0.3) + 1.0 + shift
         for level in (1, 2, 3):
-            vias(level, gx - 0.5, TIE[0] - 0.1, gx + 0.5, TIE[1] + 0.1)
-        for level in ("Metal2", "Metal3"):
-            box(level, gx - 0.5, TIE[0] - 0.1, gx + 0.5, TIE[1] + 0.1)
+            vias(level, gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
+            box(f"Metal{level + 1}", gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
 
-    # hv rails, Metal2 and Metal3 along the taps
-    for entry in SHIFTERS:
-        for rail in entry[8]:
-            xs = sorted(points[rail])
-            for layer in ("Metal2", "Metal3"):
-                box(layer, xs[0] - 0.3, RAIL_LEVEL - 0.2, xs[-1] + 0.3, RAIL_LEVEL + 0.2)
-            placed = [xs[0]] + [x for x in xs[1:] if x - xs[0] > 0.45]
-            for x in [x for i, x in enumerate(placed) if i == 0 or x - placed[i - 1] > 0.45]:
-                via(2, x, RAIL_LEVEL)
-            label("Metal3", rail, xs[0], RAIL_LEVEL)
+    # hv rails, Metal2 and Metal3 along their taps
+    for rail in (n for g in WIRING for n in WIRING[g][1]):
+        xs = sorted(points[rail])
+        for layer in ("Metal2", "Metal3"):
+            box(layer, xs[0] - 0.3, RAIL_LEVEL - 0.2, xs[-1] + 0.3, RAIL_LEVEL + 0.2)
+        for x in [x for i, x in enumerate(xs) if i == 0 or x - xs[0] > 0.45 and x - xs[i - 1] > 0.45]:
+            via(2, x, RAIL_LEVEL)
+        label("Metal3", rail, xs[0], RAIL_LEVEL)
 
-    # shared tie, wells and lines along the row
+    # shared tie, well and nbp line along the row
     ends = (shift, -shift)
-    ptap(ends[0], TIE[0], ends[1], TIE[1])
+    tap(ends[0], TIE[0], ends[1], TIE[1])
     box("Metal1", ends[0] - 1.6, TIE[0] - 0.1, ends[1] + 1.6, TIE[1] + 0.1)
     box("ThickGateOx", ends[0] - 1.5, S_BOTTOM - 0.9, ends[1] + 1.5, TIE[1] + 0.6)
     box("NWell", ends[0] - 1.2, VCC_LINE[1] - 1.3, ends[1] + 1.2, P_TOP + 1.0)
     box("ThickGateOx", ends[0] - 1.3, VCC_LINE[1] - 1.4, ends[1] + 1.3, P_TOP + 1.1)
-    ntap(ends[0] - 0.5, VCC_LINE[1] - 0.6, ends[1] + 0.5, VCC_LINE[1] - 0.3)
+    tap(ends[0] - 0.5, VCC_LINE[1] - 0.6, ends[1] + 0.5, VCC_LINE[1] - 0.3, well=True)
     box("Metal1", NBP_X - 0.25, P_TOP + 0.18, ends[1], P_TOP + 0.34)
     box("Metal1", NBP_X - 0.145, P_TOP + 0.115, NBP_X + 0.145, P_TOP + 0.405)
     via(1, NBP_X, P_TOP + 0.26)
@@ -865,11 +744,10 @@ def switch_row():
 # Code logic on vdd
 # ---------------------------------------------------------------------------
 
-LOGIC_X = X0 + 35.0          # bottom edge, away from E and F, near the side channel
-Y_PT = BASE + 3.2            # pmos tops
-Y_NB = BASE + 7.6            # nmos bottoms
+Y_PT    = BASE + 3.2         # pmos tops
+Y_NB    = BASE + 7.6         # nmos bottoms
 VSS_LOW = (BASE + 12.0, BASE + 12.7)
-LOGIC_TRACKS = {"ns": 0.9, "nsb": 1.45, "a": 2.0, "b": 2.55, "c": 3.1, "d": 3.65}
+TRACKS  = {"ns": 0.9, "nsb": 1.45, "a": 2.0, "b": 2.55, "c": 3.1, "d": 3.65}
 DRIVERS = {"6": (4.0, 1.0), "5": (3.0, 0.6), "4": (2.0, 0.3), "3": (2.0, 0.25),
            "2": (2.0, 0.25), "1": (2.0, 0.25), "0": (2.0, 0.25)}
 
@@ -897,57 +775,46 @@ def logic_cells(group):
 def logic_group(group, x0, shared, outputs):
     points = {}
 
-    def bar(x, net, contact_y):
-        box("Metal1", x - 0.13, Y_PT + 0.25, x + 0.13, Y_NB - 0.25)
-        box("Cont", x - 0.08, contact_y - 0.08, x + 0.08, contact_y + 0.08)
-        points.setdefault(net, []).append(x)
-
-    def jog(x, gate, y):
+    def gate_bar(x, gate, net, y):
         box("GatPoly", x - 0.15, y - 0.15, gate[2], y + 0.15)
+        box("Metal1", x - 0.13, Y_PT + 0.25, x + 0.13, Y_NB - 0.25)
+        box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        points.setdefault(net, []).append(x)
 
     for kind, dx, nw, pw, nets in logic_cells(group):
         xa = x0 + dx
-        nmos = lv_mos("nmos", nw, xa, Y_NB, False)
-        pmos = lv_mos("pmos", pw, xa, Y_PT, True)
+        nmos, pmos = lv_mos("nmos", nw, xa, Y_NB, False), lv_mos("pmos", pw, xa, Y_PT, True)
         ngate, pgate = nmos.gates[0], pmos.gates[0]
         (ns, nd), (ps, pd) = nmos.strips, pmos.strips
         right = (min(nd[0], pd[0]), max(nd[2], pd[2]))
         centre = (right[0] + right[1]) / 2
         box("Metal1", right[0], pd[1], right[1], nd[3])
         box("Metal1", centre - 0.13, pd[3], centre + 0.13, nd[1])
+        points.setdefault(nets[-1], []).append(centre)
         if kind == "inv":
-            gate, out = nets
             box("GatPoly", ngate[0], pgate[3], ngate[2], ngate[1])
-            jog(xa - 0.45, ngate, Y_PT + 2.2)
-            bar(xa - 0.45, gate, Y_PT + 2.2)
+            gate_bar(xa - 0.45, ngate, nets[0], Y_PT + 2.2)
             box("Metal1", ns[0], ns[3], ns[2], VSS_LOW[0] + 0.1)
             box("Metal1", ps[0], BASE + 0.6, ps[2], ps[1])
-            points.setdefault(out, []).append(centre)
-            if out in NX_NETS:
+            if nets[1] in NX_NETS:
                 oy = Y_NB + min(nw, 0.6) / 2
                 box("Metal1", centre - 0.13, min(oy - 0.15, nd[1]), centre + 0.13, max(oy + 0.15, nd[3]))
                 via(1, centre, oy)
-                outputs[out] = (centre, oy)
+                outputs[nets[1]] = (centre, oy)
         else:
-            ngate_net, pgate_net, left_net, right_net = nets
             box("GatPoly", ngate[0], Y_NB - 0.7, ngate[2], ngate[1])
             box("GatPoly", pgate[0], pgate[3], pgate[2], Y_PT + 0.7)
-            jog(xa - 0.45, ngate, Y_NB - 0.55)
-            jog(xa - 0.95, pgate, Y_PT + 0.55)
-            bar(xa - 0.45, ngate_net, Y_NB - 0.55)
-            bar(xa - 0.95, pgate_net, Y_PT + 0.55)
+            gate_bar(xa - 0.45, ngate, nets[0], Y_NB - 0.55)
+            gate_bar(xa - 0.95, pgate, nets[1], Y_PT + 0.55)
             left = (ps[0] + ps[2]) / 2
             box("Metal1", ps[0], ps[1], ps[2], ns[3])
             box("Metal1", left - 0.13, pd[3], left + 0.13, nd[1])
-            points.setdefault(left_net, []).append(left)
-            points.setdefault(right_net, []).append(centre)
+            points.setdefault(nets[2], []).append(left)
 
     # middle tracks: local ones in Metal2, ns and nsb across every group
     names = {"ns": "ns", "nsb": "nsb", "sign": "a", "b" + group: "a", "nab": "b", "nt": "c", "nc": "d"}
-    for net, xs in points.items():
-        if net not in names:
-            continue
-        y = Y_PT + LOGIC_TRACKS[names[net]]
+    for net, xs in ((n, xs) for n, xs in points.items() if n in names):
+        y = Y_PT + TRACKS[names[net]]
         for x in xs:
             via(1, x, y)
         if net in ("ns", "nsb"):
@@ -957,20 +824,18 @@ def logic_group(group, x0, shared, outputs):
 
     # input from the bottom edge
     net = "sign" if group == "s" else "b" + group
-    x, y = points[net][0], Y_PT + LOGIC_TRACKS["a"]
+    x, y = points[net][0], Y_PT + TRACKS["a"]
     box("Metal3", x - 0.2, BASE, x + 0.2, y + 0.15)
     via(2, x, y)
     label("Metal3", net, x, BASE + 0.5)
 
 
 def code_logic():
-    right = LOGIC_X + 8 * 12.5
-    shared, outputs = {}, {}
+    right, shared, outputs = LOGIC_X + 100.0, {}, {}
     for index, group in enumerate("s6543210"):
         logic_group(group, LOGIC_X + 12.5 * index, shared, outputs)
     for net, xs in shared.items():
-        y = Y_PT + LOGIC_TRACKS[net]
-        box("Metal2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+        box("Metal2", min(xs) - 0.3, Y_PT + TRACKS[net] - 0.15, max(xs) + 0.3, Y_PT + TRACKS[net] + 0.15)
 
     # vdd rail and well, vss tie up to the main rail
     box("Metal2", LOGIC_X - 0.6, BASE, right, BASE + 0.6)
@@ -978,8 +843,8 @@ def code_logic():
     vias(1, LOGIC_X - 0.6, BASE + 0.05, right, BASE + 0.6)
     label("Metal2", "vdd", LOGIC_X, BASE + 0.3)
     box("NWell", LOGIC_X - 1.0, BASE + 0.05, right + 0.4, Y_PT + 0.45)
-    ntap(LOGIC_X - 0.6, BASE + 0.3, right, BASE + 0.6)
-    ptap(LOGIC_X - 0.6, VSS_LOW[0] + 0.2, right, VSS_LOW[0] + 0.5)
+    tap(LOGIC_X - 0.6, BASE + 0.3, right, BASE + 0.6, well=True)
+    tap(LOGIC_X - 0.6, VSS_LOW[0] + 0.2, right, VSS_LOW[0] + 0.5)
     box("Metal1", LOGIC_X - 2.6, VSS_LOW[0], right, VSS_LOW[1])
     box("Metal2", LOGIC_X - 2.6, VSS_LOW[0], LOGIC_X - 1.0, MAIN_VSS[1])
     vias(1, LOGIC_X - 2.6, VSS_LOW[0], LOGIC_X - 1.0, VSS_LOW[1])
@@ -991,7 +856,7 @@ def code_logic():
 # DAC wiring and links to the core
 # ---------------------------------------------------------------------------
 
-# E and F carry up to 2 I0, 4.8 mA at fast: 4 um buses and stubs, 1.2 mA/um,
+# E and F carry up to 2 I0, 5.0 mA at fast: 4 um buses and stubs, 1.25 mA/um,
 # 64 Via3 where a stub leaves its bus
 LINKS = [("ep", -PLATE, "E"), ("fp", -HUB, "F"), ("en", PLATE, "E"), ("fn", HUB, "F")]
 
@@ -1002,18 +867,14 @@ def dac():
     ends, points = switch_row()
     outputs = code_logic()
 
-    # sink tracks below the array, cascode tracks above
-    straps["idac"].append(BX + 0.5)
+    # sink tracks below the array, cascode tracks above, idac up the left edge
     for net in SINK_NETS:
-        xs = straps[net]
-        box("Metal3", min(xs) - 0.3, S_Y[net] - 0.15, max(xs) + 0.3, S_Y[net] + 0.15)
-        label("Metal3", net, xs[0], S_Y[net])
+        box("Metal3", min(straps[net]) - 0.3, S_Y[net] - 0.15, max(straps[net]) + 0.3, S_Y[net] + 0.15)
+        label("Metal3", net, straps[net][0], S_Y[net])
     for net in K_NETS:
-        xs, half = straps[net] + points[net], K_WIDTH.get(net[1], 0.3) / 2
-        box("Metal3", min(xs) - max(half, 0.3), K_Y[net] - half, max(xs) + max(half, 0.3), K_Y[net] + half)
+        xs, half = sorted(straps[net] + points[net]), K_WIDTH.get(net[1], 0.3) / 2
+        box("Metal3", xs[0] - max(half, 0.3), K_Y[net] - half, xs[-1] + max(half, 0.3), K_Y[net] + half)
         label("Metal3", net, xs[0], K_Y[net])
-
-    # idac up the left edge
     box("Metal4", BX + 0.2, BASE, BX + 0.8, S_Y["idac"] + 0.15)
     via(3, BX + 0.5, S_Y["idac"])
     label("Metal4", "idac", BX + 0.5, BASE + 0.5)
@@ -1026,13 +887,13 @@ def dac():
         box("Metal3", ox - 0.15, y - 0.15, side + 0.15, y + 0.15)
         box("Metal2", side - 0.15, y - 0.15, side + 0.15, NX_Y[index] + 0.15)
         box("Metal3", min(points[net]) - 0.15, NX_Y[index] - 0.15, side + 0.15, NX_Y[index] + 0.15)
-        for x, level_y in ((ox, y), (side, y), (side, NX_Y[index])):
-            via(2, x, level_y)
+        for x, level in ((ox, y), (side, y), (side, NX_Y[index])):
+            via(2, x, level)
 
     # vss: main rail, edge straps, the switch row's tie strap
     box("Metal3", LEFT_STRAP[0], MAIN_VSS[0], RIGHT_STRAP[1], MAIN_VSS[1])
-    label("Metal3", "vss", 0.0, MAIN_VSS[0] + 0.3)
     box("Metal4", LEFT_STRAP[0], TIE_STRAP[0], RIGHT_STRAP[1], TIE_STRAP[1])
+    label("Metal3", "vss", 0.0, MAIN_VSS[0] + 0.3)
     for x1, x2 in (LEFT_STRAP, RIGHT_STRAP):
         box("Metal4", x1, MAIN_VSS[0], x2, TIE_STRAP[1])
         vias(3, x1, MAIN_VSS[0], x2, MAIN_VSS[1])
@@ -1045,19 +906,18 @@ def dac():
     stack(-104.0, stack_top, "Metal1", "TopMetal2", 2, 2)
     box("TopMetal2", -106.0, stack_top - 1.0, -102.0, RAIL_Y + 6.0)
 
-    # E and F buses, and their stubs up to the core's hubs and plates
+    # E and F buses, stubs up to the shift bypass's bottom plate and the F hub
     for net, x, kind in LINKS:
         bus = BUS_Y[net]
         box("Metal3", -75.5, bus, 75.5, bus + 4.0)
-        label("Metal3", net, x, bus + 2.0)
+        box("Metal4", x - 2.0, bus, x + 2.0, 23.0 if kind == "E" else -4.0)
         vias(3, x - 2.0, bus, x + 2.0, bus + 4.0)
+        label("Metal3", net, x, bus + 2.0)
         if kind == "E":
-            box("Metal4", x - 2.0, bus, x + 2.0, SHIFT_Y + 11.0)
-            stack(x, SHIFT_Y + 10.0, "Metal4", "Metal5", 4, 4)
+            stack(x, 22.0, "Metal4", "Metal5", 4, 4)
         else:
-            box("Metal4", x - 2.0, bus, x + 2.0, -4.0)
             vias(3, x - 2.0, -6.0, x + 2.0, -4.0)
-            box("Metal3", x - 2.0, -6.0, x + 2.0, SHIFT_Y - 0.5)
+            box("Metal3", x - 2.0, -6.0, x + 2.0, 11.5)
 
 
 def main():
@@ -1072,8 +932,7 @@ def main():
     LAYOUT.write(str(devices), options)
     cells = {cell.name: cell for cell in gdstk.read_gds(str(devices)).cells}
     for key, origin, turns, mirror in PLACED:
-        TOP.add(gdstk.Reference(cells[key], origin, rotation=turns * 1.5707963267948966,
-                                x_reflection=mirror))
+        TOP.add(gdstk.Reference(cells[key], origin, rotation=turns * 1.5707963267948966, x_reflection=mirror))
     library = gdstk.Library("threshold_stage")
     library.add(TOP, *TOP.dependencies(True))
     library.write_gds(str(OUTPUT))
