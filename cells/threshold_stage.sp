@@ -270,20 +270,31 @@ Xnsi   nsb  sign vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpsi   nsb  sign vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnso   ns   nsb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpso   ns   nsb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-* level-shifter drivers of the sign
-* Each pull-down gate is driven by its own inverter with a weak pmos, so a
-* rail starts to fall about 1 ns after its partner starts to rise. The new
-* switch is then on before the old one turns off, because with both off the
-* cascode node collapses and kicks idac, which held the threshold off by
-* 5 mV for 10 ns at slow. Each pair drives 35 to 100 fF of line, because
-* the lines run the long way from the logic to the shifters beside the
-* switches. The nmos (2u to 4u) takes its pull-down off within 0.3 ns, and
-* the pmos (0.25u to 1u) turns the other on 0.2 to 0.5 ns after the new
-* rail has risen, at slow on the drawn stage.
-Xnsr   nlb  sign vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpsr   nlb  sign vdd  vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-Xnsl   nl   nsb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpsl   nl   nsb  vdd  vdd  sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+* Each rail's pull-down turns on only after its partner rail has risen, so
+* the new switch of a pair is on before the old one turns off. With both
+* rails low the cascode node collapses and kicks ncd, and through the
+* sinks' gate-drain capacitance idac, which moves the other stage on the
+* same idac by more than half a step. A delay stage with a weak long nmos
+* slows the rising edge of each line ahead of a strong line driver, so the
+* delay does not depend on the line's 35 to 100 fF, and a falling line
+* takes its pull-down off at once. The delay nmos grows toward bit 0,
+* whose rail has the least source current for its junctions and wire.
+* With 35 fF on each line and 15 fF on each rail, the higher rail of every
+* pair stays above 82 % of vcc through a code change at fast and above 92 %
+* at slow and cold. A longer overlap raises the cascode node instead and
+* kicks idac the other way.
+
+* sign line drivers
+* 0.15u/0.7u delay nmos: the sign's rails, 480 uA into the largest switches, rise fastest
+Xnsd   nqs  sign vss  vss  sg13_lv_nmos w=0.15u l=0.7u ng=1 m=1
+Xpsd   nqs  sign vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnse   nws  nsb  vss  vss  sg13_lv_nmos w=0.15u l=0.7u ng=1 m=1
+Xpse   nws  nsb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* 4u/2u drivers for the 72u pull-down gate and the line
+Xnsr   nlb  nws  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpsr   nlb  nws  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+Xnsl   nl   nqs  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpsl   nl   nqs  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * bit 6 xor sign
 Xnb6i  nab6 b6   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -292,12 +303,17 @@ Xnb6a  nt6  nsb  b6   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6a  nt6  ns   b6   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb6b  nt6  ns   nab6 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb6b  nt6  nsb  nab6 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb6c  nc6  nt6  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/1u delay nmos, 2u line pmos for the 36u pull-down
+Xnb6c  nc6  nt6  vss  vss  sg13_lv_nmos w=0.15u l=1u ng=1 m=1
 Xpb6c  nc6  nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb6r  nxb6 nt6  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpb6r  nxb6 nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6d  nd6  nt6  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb6d  nd6  nt6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6e  ne6  nd6  vss  vss  sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+Xpb6e  ne6  nd6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb6r  nxb6 ne6  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+Xpb6r  nxb6 ne6  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xnb6o  nx6  nc6  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-Xpb6o  nx6  nc6  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xpb6o  nx6  nc6  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * bit 5 xor sign
 Xnb5i  nab5 b5   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -306,12 +322,17 @@ Xnb5a  nt5  nsb  b5   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5a  nt5  ns   b5   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb5b  nt5  ns   nab5 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb5b  nt5  nsb  nab5 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb5c  nc5  nt5  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/1.5u delay nmos, 1.5u line pmos for the 18u pull-down
+Xnb5c  nc5  nt5  vss  vss  sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
 Xpb5c  nc5  nt5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb5r  nxb5 nt5  vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-Xpb5r  nxb5 nt5  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+Xnb5d  nd5  nt5  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb5d  nd5  nt5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb5e  ne5  nd5  vss  vss  sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1
+Xpb5e  ne5  nd5  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb5r  nxb5 ne5  vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+Xpb5r  nxb5 ne5  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 Xnb5o  nx5  nc5  vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-Xpb5o  nx5  nc5  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+Xpb5o  nx5  nc5  vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 
 * bit 4 xor sign
 Xnb4i  nab4 b4   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -320,12 +341,17 @@ Xnb4a  nt4  nsb  b4   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4a  nt4  ns   b4   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb4b  nt4  ns   nab4 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb4b  nt4  nsb  nab4 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb4c  nc4  nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/2u delay nmos, 1u line pmos
+Xnb4c  nc4  nt4  vss  vss  sg13_lv_nmos w=0.15u l=2u ng=1 m=1
 Xpb4c  nc4  nt4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb4r  nxb4 nt4  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb4r  nxb4 nt4  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+Xnb4d  nd4  nt4  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb4d  nd4  nt4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb4e  ne4  nd4  vss  vss  sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+Xpb4e  ne4  nd4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb4r  nxb4 ne4  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb4r  nxb4 ne4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb4o  nx4  nc4  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb4o  nx4  nc4  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+Xpb4o  nx4  nc4  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * bit 3 xor sign
 Xnb3i  nab3 b3   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -334,12 +360,17 @@ Xnb3a  nt3  nsb  b3   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3a  nt3  ns   b3   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb3b  nt3  ns   nab3 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb3b  nt3  nsb  nab3 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb3c  nc3  nt3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/2.5u delay nmos, 1u line pmos
+Xnb3c  nc3  nt3  vss  vss  sg13_lv_nmos w=0.15u l=2.5u ng=1 m=1
 Xpb3c  nc3  nt3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb3r  nxb3 nt3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb3r  nxb3 nt3  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb3d  nd3  nt3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb3d  nd3  nt3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb3e  ne3  nd3  vss  vss  sg13_lv_nmos w=0.15u l=2.5u ng=1 m=1
+Xpb3e  ne3  nd3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb3r  nxb3 ne3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb3r  nxb3 ne3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb3o  nx3  nc3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb3o  nx3  nc3  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xpb3o  nx3  nc3  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * bit 2 xor sign
 Xnb2i  nab2 b2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -348,12 +379,17 @@ Xnb2a  nt2  nsb  b2   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2a  nt2  ns   b2   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb2b  nt2  ns   nab2 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb2b  nt2  nsb  nab2 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb2c  nc2  nt2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/3u delay nmos, 1u line pmos
+Xnb2c  nc2  nt2  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
 Xpb2c  nc2  nt2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb2r  nxb2 nt2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb2r  nxb2 nt2  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb2d  nd2  nt2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb2d  nd2  nt2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb2e  ne2  nd2  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
+Xpb2e  ne2  nd2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb2r  nxb2 ne2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb2r  nxb2 ne2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb2o  nx2  nc2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb2o  nx2  nc2  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xpb2o  nx2  nc2  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * bit 1 xor sign
 Xnb1i  nab1 b1   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -362,12 +398,17 @@ Xnb1a  nt1  nsb  b1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1a  nt1  ns   b1   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb1b  nt1  ns   nab1 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb1b  nt1  nsb  nab1 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb1c  nc1  nt1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/3u delay nmos, 1u line pmos
+Xnb1c  nc1  nt1  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
 Xpb1c  nc1  nt1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb1r  nxb1 nt1  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb1r  nxb1 nt1  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb1d  nd1  nt1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb1d  nd1  nt1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb1e  ne1  nd1  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
+Xpb1e  ne1  nd1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb1r  nxb1 ne1  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb1r  nxb1 ne1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb1o  nx1  nc1  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb1o  nx1  nc1  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xpb1o  nx1  nc1  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * bit 0 xor sign
 Xnb0i  nab0 b0   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -376,12 +417,17 @@ Xnb0a  nt0  nsb  b0   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0a  nt0  ns   b0   vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb0b  nt0  ns   nab0 vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xpb0b  nt0  nsb  nab0 vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb0c  nc0  nt0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.15u/3u delay nmos, 1u line pmos
+Xnb0c  nc0  nt0  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
 Xpb0c  nc0  nt0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xnb0r  nxb0 nt0  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb0r  nxb0 nt0  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xnb0d  nd0  nt0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Xpb0d  nd0  nt0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb0e  ne0  nd0  vss  vss  sg13_lv_nmos w=0.15u l=3u ng=1 m=1
+Xpb0e  ne0  nd0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xnb0r  nxb0 ne0  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xpb0r  nxb0 ne0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xnb0o  nx0  nc0  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
+Xpb0o  nx0  nc0  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Level shifters to vcc
