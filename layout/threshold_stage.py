@@ -366,7 +366,7 @@ LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 6.3 mA at most, 0.8 mA/u
 RIGHT_STRAP = (88.0, 96.0)
 BX          = X0 - 18.0                  # bias stack, beside the array's first pair
 NBP_X       = BX + 0.55
-LOGIC_X     = X0 + 35.0                  # near the side channel
+LOGIC_X     = X0 - 8.0                   # its right end near the side channel
 SINK_NETS   = [f"s{g}{side}" for side in "pn" for g in "f6543210"] + ["ncd", "idac"]
 K_NETS      = [f"k{g}{side}" for side in "pn" for g in "f6543210"]
 K_WIDTH     = {"f": 2.0, "6": 1.0, "5": 0.8}   # Metal3: 3.1 mA on 2 um, 1.6 on 1, 0.8 on 0.8
@@ -737,32 +737,36 @@ Y_PT    = BASE + 3.2         # pmos tops
 Y_NB    = BASE + 7.6         # nmos bottoms
 VSS_LOW = (BASE + 12.0, BASE + 12.7)
 TRACKS  = {"ns": 0.9, "nsb": 1.45, "a": 2.0, "b": 2.55, "c": 3.1, "d": 3.65}
-DRIVERS = {"6": (4.0, 1.0), "5": (3.0, 0.6), "4": (2.0, 0.3), "3": (2.0, 0.25),
-           "2": (2.0, 0.25), "1": (2.0, 0.25), "0": (2.0, 0.25)}
+# line driver nmos and pmos w, delay nmos l
+DRIVERS = {"6": (4.0, 2.0, 1.0), "5": (3.0, 1.5, 1.5), "4": (2.0, 1.0, 2.0), "3": (2.0, 1.0, 2.5),
+           "2": (2.0, 1.0, 3.0), "1": (2.0, 1.0, 3.0), "0": (2.0, 1.0, 3.0)}
 
 
-def lv_mos(name, w, x, y, top):
+def lv_mos(name, w, l, x, y, top):
     """lv device with its gate at x + 0.34 and its diffusion's bottom or top at y."""
-    cell = kit_cell(name, w=f"{w:g}u", l="0.13u", ng="1")
+    cell = kit_cell(name, w=f"{w:g}u", l=f"{l:g}u", ng="1")
     gate = cell.dbbox_per_layer(LAYOUT.layer(LAYERS["GatPoly"], 0))
     active = cell.dbbox_per_layer(LAYOUT.layer(LAYERS["Activ"], 0))
-    return mos(name, w, 0.13, 1, x + 0.34 - gate.left, y - (active.top if top else active.bottom))
+    return mos(name, w, l, 1, x + 0.34 - gate.left, y - (active.top if top else active.bottom))
 
 
 def logic_cells(group):
-    """(kind, x, nmos w, pmos w, nets): inverter (gate, output), gate pair
-    (nmos gate, pmos gate, left, right)."""
+    """(kind, nmos w, nmos l, pmos w, nets): inverter (gate, output), gate
+    pair (nmos gate, pmos gate, left, right)."""
     if group == "s":
-        return [("inv", 0.9, 0.5, 1.0, ("sign", "nsb")), ("inv", 2.5, 0.5, 1.0, ("nsb", "ns")),
-                ("inv", 7.9, 4.0, 0.9, ("sign", "nlb")), ("inv", 9.5, 4.0, 0.9, ("nsb", "nl"))]
-    n, p = DRIVERS[group]
-    return [("inv", 0.9, 0.5, 1.0, ("b" + group, "nab")), ("tg", 3.0, 0.5, 1.0, ("nsb", "ns", "b" + group, "nt")),
-            ("tg", 5.1, 0.5, 1.0, ("ns", "nsb", "nab", "nt")), ("inv", 6.7, 0.5, 1.0, ("nt", "nc")),
-            ("inv", 8.3, n, p, ("nt", "nxb" + group)), ("inv", 9.9, n, p, ("nc", "nx" + group))]
+        return [("inv", 0.5, 0.13, 1.0, ("sign", "nsb")), ("inv", 0.5, 0.13, 1.0, ("nsb", "ns")),
+                ("inv", 0.15, 0.7, 1.0, ("sign", "nqs")), ("inv", 0.15, 0.7, 1.0, ("nsb", "nws")),
+                ("inv", 4.0, 0.13, 2.0, ("nws", "nlb")), ("inv", 4.0, 0.13, 2.0, ("nqs", "nl"))]
+    n, p, l = DRIVERS[group]
+    return [("inv", 0.5, 0.13, 1.0, ("b" + group, "nab")), ("tg", 0.5, 0.13, 1.0, ("nsb", "ns", "b" + group, "nt")),
+            ("tg", 0.5, 0.13, 1.0, ("ns", "nsb", "nab", "nt")), ("inv", 0.15, l, 1.0, ("nt", "nc")),
+            ("inv", 0.5, 0.13, 1.0, ("nt", "nd")), ("inv", 0.15, l, 1.0, ("nd", "ne")),
+            ("inv", n, 0.13, p, ("ne", "nxb" + group)), ("inv", n, 0.13, p, ("nc", "nx" + group))]
 
 
 def logic_group(group, x0, shared, outputs):
-    points = {}
+    """Cells side by side from x0; returns the group's right edge."""
+    points, edge = {}, x0
 
     def gate_bar(x, gate, net, y):
         box("GatPoly", x - 0.15, y - 0.15, gate[2], y + 0.15)
@@ -770,9 +774,10 @@ def logic_group(group, x0, shared, outputs):
         box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
         points.setdefault(net, []).append(x)
 
-    for kind, dx, nw, pw, nets in logic_cells(group):
-        xa = x0 + dx
-        nmos, pmos = lv_mos("nmos", nw, xa, Y_NB, False), lv_mos("pmos", pw, xa, Y_PT, True)
+    for kind, nw, nl, pw, nets in logic_cells(group):
+        xa = edge + (1.1 if kind == "tg" else 0.6)
+        nmos, pmos = lv_mos("nmos", nw, nl, xa, Y_NB, False), lv_mos("pmos", pw, 0.13, xa, Y_PT, True)
+        edge = nmos.active[2] + 0.22
         ngate, pgate = nmos.gates[0], pmos.gates[0]
         (ns, nd), (ps, pd) = nmos.strips, pmos.strips
         right = (min(nd[0], pd[0]), max(nd[2], pd[2]))
@@ -781,8 +786,8 @@ def logic_group(group, x0, shared, outputs):
         box("Metal1", centre - 0.13, pd[3], centre + 0.13, nd[1])
         points.setdefault(nets[-1], []).append(centre)
         if kind == "inv":
-            box("GatPoly", ngate[0], pgate[3], ngate[2], ngate[1])
-            gate_bar(xa - 0.45, ngate, nets[0], Y_PT + 2.2)
+            box("GatPoly", ngate[0], pgate[3], pgate[2], ngate[1])
+            gate_bar(xa - 0.45, pgate, nets[0], Y_PT + 2.2)
             box("Metal1", ns[0], ns[3], ns[2], VSS_LOW[0] + 0.1)
             box("Metal1", ps[0], BASE + 0.6, ps[2], ps[1])
             if nets[1] in NX_NETS:
@@ -801,7 +806,8 @@ def logic_group(group, x0, shared, outputs):
             points.setdefault(nets[2], []).append(left)
 
     # middle tracks: local ones in Metal2, ns and nsb across every group
-    names = {"ns": "ns", "nsb": "nsb", "sign": "a", "b" + group: "a", "nab": "b", "nt": "c", "nc": "d"}
+    names = {"ns": "ns", "nsb": "nsb", "sign": "a", "b" + group: "a", "nab": "b", "nt": "c", "nc": "d",
+             "nd": "a", "ne": "b", "nqs": "c", "nws": "d"}
     for net, xs in ((n, xs) for n, xs in points.items() if n in names):
         y = Y_PT + TRACKS[names[net]]
         for x in xs:
@@ -817,12 +823,13 @@ def logic_group(group, x0, shared, outputs):
     box("Metal3", x - 0.2, BASE, x + 0.2, y + 0.15)
     via(2, x, y)
     label("Metal3", net, x, BASE + 0.5)
+    return edge
 
 
 def code_logic():
-    right, shared, outputs = LOGIC_X + 100.0, {}, {}
-    for index, group in enumerate("s6543210"):
-        logic_group(group, LOGIC_X + 12.5 * index, shared, outputs)
+    right, shared, outputs = LOGIC_X + 0.3, {}, {}
+    for group in "s6543210":
+        right = logic_group(group, right, shared, outputs) + 0.6
     for net, xs in shared.items():
         box("Metal2", min(xs) - 0.3, Y_PT + TRACKS[net] - 0.15, max(xs) + 0.3, Y_PT + TRACKS[net] + 0.15)
 
