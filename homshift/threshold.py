@@ -143,6 +143,117 @@ def linear_crossing(x, y, tolerance):
 
 
 # ---------------------------------------------------------------------------
+# Code walk in one transient
+# ---------------------------------------------------------------------------
+
+def settles(codes, vdd, waits):
+    """Settle before each code's first read, the longest wait of the bits that change."""
+    missing = [name for name in BITS if name not in waits]
+    if missing:
+        raise BenchError(f"no settle for {', '.join(missing)}")
+    if len(codes) < 1:
+        raise BenchError("a walk needs a code")
+    levels = [code_levels(code, vdd) for code in codes]
+    found = [max(waits.values())]
+    for before, after in zip(levels, levels[1:]):
+        changed = [waits[name] for name in BITS if before[name] != after[name]]
+        if not changed:
+            raise BenchError("a code repeats in the walk")
+        found.append(max(changed))
+    return np.array(found)
+
+
+def walk_starts(settle, hold):
+    """Start time of each code in a walk."""
+    settle = np.asarray(settle, dtype=float)
+    if settle.size < 1 or not np.all(settle > 0) or not hold > 0:
+        raise BenchError("a walk needs a code, a settle and a hold")
+    return np.concatenate(([0.0], np.cumsum(settle + 2 * hold)[:-1]))
+
+
+def edge_fits(edge, settle, hold):
+    if not 0 < edge < min(np.min(settle), hold):
+        raise BenchError(f"an edge of {edge:.4g} s does not fit inside every settle and hold")
+
+
+def walk_times(settle, hold):
+    """Read times of a walk, three a code: after the settle and after each hold."""
+    starts = walk_starts(settle, hold) + np.asarray(settle, dtype=float)
+    return np.column_stack([starts, starts + hold, starts + 2 * hold])
+
+
+def bit_waves(codes, vdd, settle, hold, edge):
+    """PWL points of sign and b6..b0, by source name, changing at each code's start."""
+    starts = walk_starts(settle, hold)
+    if len(codes) != starts.size:
+        raise BenchError("a walk needs one settle a code")
+    edge_fits(edge, settle, hold)
+    levels = [code_levels(code, vdd) for code in codes]
+    waves = {name: [(0.0, levels[0][name])] for name in BITS}
+    for index in range(1, len(codes)):
+        for name in BITS:
+            if levels[index][name] != levels[index - 1][name]:
+                waves[name] += [(starts[index], levels[index - 1][name]),
+                                (starts[index] + edge, levels[index][name])]
+    return waves
+
+
+def pad_wave(centres, window, settle, hold, edge):
+    """PWL points of the pad difference, three points a code about its centre."""
+    starts = walk_starts(settle, hold)
+    if len(centres) != starts.size:
+        raise BenchError("a walk needs one settle a code")
+    edge_fits(edge, settle, hold)
+    points = []
+    for index, (start, wait) in enumerate(zip(starts, settle)):
+        offsets = [(start, -window, wait), (start + wait, 0.0, hold),
+                   (start + wait + hold, window, hold)]
+        for at, (time, offset, length) in enumerate(offsets):
+            level = centres[index] + offset
+            points.append((time + edge if index or at else 0.0, level))
+            points.append((time + length, level))
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {value:.12g}" for time, value in points) + ")"
+
+
+def tran_vectors(path, names):
+    """Time and the named vectors of one transient raw file."""
+    try:
+        vectors = spice.read_raw(path)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from error
+    missing = [name for name in ["time"] + list(names) if name not in vectors]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    time = np.real(vectors["time"])
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise BenchError(f"{path} has a time vector that does not rise")
+    return time, {name: np.real(vectors[name]) for name in names}
+
+
+def samples(time, values, reads, tolerance=1e-15):
+    """Values at the read times, each of which must be a simulated time point."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    reads = np.asarray(reads, dtype=float)
+    if time.size != values.size:
+        raise BenchError("a transient vector does not match its time vector")
+    at = np.searchsorted(time, reads.ravel() - tolerance)
+    if np.any(at >= time.size):
+        raise BenchError(f"the run ends at {time[-1]:.4g} s, before the last read")
+    missed = np.abs(time[at] - reads.ravel()) > tolerance
+    if np.any(missed):
+        raise BenchError(f"no time point at {reads.ravel()[missed][0]:.6g} s")
+    found = values[at]
+    if not np.all(np.isfinite(found)):
+        raise BenchError("a read value is not finite")
+    return found.reshape(reads.shape)
+
+
+# ---------------------------------------------------------------------------
 # Figures over the codes
 # ---------------------------------------------------------------------------
 

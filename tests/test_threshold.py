@@ -97,6 +97,132 @@ def test_straight_crossing_short_or_garbled_fails():
 
 
 # ---------------------------------------------------------------------------
+# Code walk
+# ---------------------------------------------------------------------------
+
+WAITS = {"b0": 70e-9, "b1": 70e-9, "b2": 120e-9, "b3": 120e-9,
+         "b4": 200e-9, "b5": 200e-9, "b6": 200e-9, "sign": 200e-9}
+
+
+def test_settles_longest_changed_bit():
+    found = threshold.settles([-2, -1, 0, 1, 2, 3, 4, 15, 16], 1.2, WAITS)
+    assert list(1e9 * found) == pytest.approx([200, 70, 200, 70, 70, 70, 120, 120, 200])
+    found = threshold.settles([16, 15, 4, 3], 1.2, WAITS)
+    assert list(1e9 * found) == pytest.approx([200, 200, 120, 120])
+
+
+def test_settles_garbled_fails():
+    with pytest.raises(BenchError, match="no settle for b6"):
+        threshold.settles([0, 1], 1.2, {name: 1e-9 for name in WAITS if name != "b6"})
+    with pytest.raises(BenchError, match="repeats"):
+        threshold.settles([3, 3], 1.2, WAITS)
+    with pytest.raises(BenchError, match="outside"):
+        threshold.settles([127, 128], 1.2, WAITS)
+    with pytest.raises(BenchError, match="needs a code"):
+        threshold.settles([], 1.2, WAITS)
+
+
+def test_walk_times_known_answer():
+    reads = threshold.walk_times([100e-9, 60e-9, 60e-9], 25e-9)
+    assert 1e9 * reads == pytest.approx(np.array([[100, 125, 150], [210, 235, 260], [320, 345, 370]]))
+
+
+def test_walk_times_garbled_fails():
+    with pytest.raises(BenchError, match="settle"):
+        threshold.walk_times([100e-9, 0.0], 25e-9)
+    with pytest.raises(BenchError, match="hold"):
+        threshold.walk_times([100e-9], -25e-9)
+    with pytest.raises(BenchError, match="code"):
+        threshold.walk_times([], 25e-9)
+
+
+def test_bit_waves_known_answer():
+    waves = threshold.bit_waves([1, 2, -2], 1.2, [100e-9, 60e-9, 100e-9], 25e-9, 0.1e-9)
+    assert np.ravel(waves["b0"]) == pytest.approx([0.0, 1.2, 150e-9, 1.2, 150.1e-9, 0.0])
+    assert np.ravel(waves["b1"]) == pytest.approx([0.0, 0.0, 150e-9, 0.0, 150.1e-9, 1.2])
+    assert np.ravel(waves["sign"]) == pytest.approx([0.0, 0.0, 260e-9, 0.0, 260.1e-9, 1.2])
+    assert waves["b6"] == [(0.0, 0.0)]
+
+
+def test_bit_waves_mismatch_fails():
+    with pytest.raises(BenchError, match="one settle a code"):
+        threshold.bit_waves([1, 2], 1.2, [100e-9], 25e-9, 0.1e-9)
+    with pytest.raises(BenchError, match="outside"):
+        threshold.bit_waves([1, 128], 1.2, [100e-9, 60e-9], 25e-9, 0.1e-9)
+
+
+def test_pad_wave_known_answer():
+    points = threshold.pad_wave([0.5e-3, -0.8e-3], 1e-3, [100e-9, 60e-9], 25e-9, 0.1e-9)
+    times, levels = np.array(points).T
+    assert 1e9 * times == pytest.approx([0, 100, 100.1, 125, 125.1, 150,
+                                          150.1, 210, 210.1, 235, 235.1, 260])
+    assert 1e3 * levels == pytest.approx([-0.5, -0.5, 0.5, 0.5, 1.5, 1.5,
+                                          -1.8, -1.8, -0.8, -0.8, 0.2, 0.2])
+    assert np.all(np.diff(times) > 0)
+
+
+def test_pad_wave_mismatch_fails():
+    with pytest.raises(BenchError, match="one settle a code"):
+        threshold.pad_wave([0.0, 1e-3, 2e-3], 1e-3, [100e-9, 60e-9], 25e-9, 0.1e-9)
+
+
+def test_edge_longer_than_hold_fails():
+    with pytest.raises(BenchError, match="does not fit"):
+        threshold.pad_wave([0.0, 1e-3], 1e-3, [100e-9, 60e-9], 25e-9, 30e-9)
+    with pytest.raises(BenchError, match="does not fit"):
+        threshold.bit_waves([1, 2], 1.2, [100e-9, 20e-9], 25e-9, 20e-9)
+    with pytest.raises(BenchError, match="does not fit"):
+        threshold.bit_waves([1, 2], 1.2, [100e-9, 60e-9], 25e-9, 0.0)
+
+
+def test_samples_known_answer():
+    time = np.array([0.0, 1e-9, 2.5e-9, 4e-9, 6e-9])
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    found = threshold.samples(time, values, np.array([[2.5e-9, 6e-9], [1e-9, 4e-9]]))
+    assert found.tolist() == [[3.0, 5.0], [2.0, 4.0]]
+
+
+def test_samples_between_points_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError, match="no time point"):
+        threshold.samples(time, np.zeros(3), np.array([1.5e-9]))
+    with pytest.raises(BenchError, match="before the last read"):
+        threshold.samples(time, np.zeros(3), np.array([3e-9]))
+
+
+def test_samples_garbled_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError, match="does not match"):
+        threshold.samples(time, np.zeros(2), np.array([1e-9]))
+    with pytest.raises(BenchError, match="not finite"):
+        threshold.samples(time, np.array([0.0, np.nan, 1.0]), np.array([1e-9]))
+
+
+def test_transient_raw_read(tmp_path):
+    path = tmp_path / "walk.raw"
+    time = np.array([0.0, 1e-9, 2e-9])
+    write_raw(path, ["time", "v(outp)"], [time, np.array([1.0, 2.0, 3.0])])
+    found_time, found = threshold.tran_vectors(path, ["v(outp)"])
+    assert found_time.tolist() == time.tolist()
+    assert found["v(outp)"].tolist() == [1.0, 2.0, 3.0]
+
+
+def test_transient_raw_garbled_fails(tmp_path):
+    path = tmp_path / "walk.raw"
+    write_raw(path, ["time", "v(outp)"], [np.array([0.0, 2e-9, 1e-9]), np.zeros(3)])
+    with pytest.raises(BenchError, match="does not rise"):
+        threshold.tran_vectors(path, ["v(outp)"])
+    with pytest.raises(BenchError, match="lacks v\\(outn\\)"):
+        threshold.tran_vectors(path, ["v(outn)"])
+    write_raw(path, ["v(v-sweep)", "v(outp)"], [np.zeros(3), np.zeros(3)])
+    with pytest.raises(BenchError, match="lacks time"):
+        threshold.tran_vectors(path, ["v(outp)"])
+    path.write_bytes(b"Title: test\nNo. Variables: two\nBinary:\n" + b"\0" * 64)
+    with pytest.raises(BenchError, match="garbled"):
+        threshold.tran_vectors(path, ["v(outp)"])
+
+
+# ---------------------------------------------------------------------------
 # Figures over the codes
 # ---------------------------------------------------------------------------
 
