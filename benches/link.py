@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic as logic_bench  # noqa: E402
 from homshift import blocks as model_blocks  # noqa: E402
-from homshift import model_bench, sources  # noqa: E402
+from homshift import model_bench, monitor, sources  # noqa: E402
 from model import taps, transmitter  # noqa: E402
 from model.link import Blocks, Link  # noqa: E402
 
@@ -47,6 +47,8 @@ CLOCK_SWING = 0.8            # open-circuit volts peak to peak per side
 CLOCK_EDGE  = 25e-12 / 0.6   # linear edge whose 20 to 80 % time is 25 ps
 TX_START    = 0.2e-9
 FIRST_ARRIVAL = 1e-9         # bit 0 at the pads
+WORD_FIRST  = FIRST_ARRIVAL  # earliest rise of the word clock
+MONITOR_BELOW = 0.15         # sampler inputs below vcc in its start values, mid-swing
 WAVE_STEP   = 5e-12          # resampling step of the pad sources
 PAD_SOURCE  = 50.0           # ohm behind each pad source, the channel's port impedance
 IREF        = 50e-6
@@ -141,6 +143,19 @@ def reset_release(clock_delay):
     return crossing + (UNIT - RESET_EDGE) / 2
 
 
+def word_clock_rise(clock_delay, path_delay):
+    """First rise of the word clock at or after WORD_FIRST, in a fixed phase to the 5 GHz source.
+
+    The even flip-flops decide on the source's rising crossings (clock_delay
+    plus whole periods) moved on by the clock path's delay. The word clock
+    rises so that each sampler stops tracking half a decision later, in the
+    middle of the held bit.
+    """
+    period = 2 * UNIT
+    rise = clock_delay + path_delay + UNIT - monitor.SAMPLER_DELAY
+    return rise + math.ceil((WORD_FIRST - rise) / period) * period
+
+
 def bench_sources(env, wave, clock_delay, codes, start):
     vcc, vdd = env["vcc"], env["vdd"]
     release = reset_release(clock_delay)
@@ -170,6 +185,15 @@ def bench_sources(env, wave, clock_delay, codes, start):
     out += pwl("vckp", "ckps", "0", clock_points(clock_delay, start["stop"], +1, start["clock_cm"]))
     out += pwl("vckn", "ckns", "0", clock_points(clock_delay, start["stop"], -1, start["clock_cm"]))
     out += "rckp ckps clkp 50\nrckn ckns clkn 50\n"
+
+    # The chip divides its word clock from the 5 GHz clock, so the phase between
+    # the two is fixed. Here that phase puts every sample mid-decision (see
+    # word_clock_rise), and the monitor bench covers sixteen phases of the word.
+    out += "\n* word clock, 32 periods of the 5 GHz source\n"
+    out += pwl("vwk", "wks", "0", monitor.word_clock_points(start["word_rise"], vdd, start["stop"]))
+    out += f"rwk wks wk {monitor.WORD_SOURCE:g}\n"
+    out += "\n* logic input and wire on each monitor output\n"
+    out += f"cmonu mu 0 {monitor.LOGIC_LOAD}\ncmonl ml 0 {monitor.LOGIC_LOAD}\n"
     out += "\n* channel output behind its 50 ohm port impedance, at the pads' common mode\n"
     for side in ("p", "n"):
         out += f"apad{side} %vd([pads{side} 0]) pad{side}wave\n"
@@ -188,15 +212,17 @@ CODE_PORTS = " ".join(["usign", "ub6", "ub5", "ub4", "ub3", "ub2", "ub1", "ub0",
                        filter_trim.code_pins()])
 TOPS = {
     "lane":  {"line": f"xrx padp padn clkp clkn iref rst {CODE_PORTS} "
-                      "q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd 0 lane",
+                      "q0 q1 q2 q3 q4 q5 q6 q7 ckout wk mu ml vcc vdd 0 lane",
               "front": "xrx.xfe", "clock": "xrx", "ib": "xrx.ib",
               "ports": ["padp", "padn", "clkp", "clkn", "iref", "rst"] + CODE_PORTS.split()
-              + [f"q{lane}" for lane in range(LANES)] + ["ckout", "vcc", "vdd", "0"]},
+              + [f"q{lane}" for lane in range(LANES)] + ["ckout", "wk", "mu", "ml", "vcc", "vdd",
+                                                         "0"]},
     "lane_front": {"line": f"xrx padp padn clkp clkn iref {CODE_PORTS} "
-                           "evp evn odp odn c5p c5n ib vcc vdd 0 lane_front",
+                           "evp evn odp odn c5p c5n ib wk mu ml vcc vdd 0 lane_front",
                    "front": "xrx", "clock": None, "ib": "ib",
                    "ports": ["padp", "padn", "clkp", "clkn", "iref"] + CODE_PORTS.split()
-                   + ["evp", "evn", "odp", "odn", "c5p", "c5n", "ib", "vcc", "vdd", "0"]},
+                   + ["evp", "evn", "odp", "odn", "c5p", "c5n", "ib", "wk", "mu", "ml", "vcc",
+                      "vdd", "0"]},
 }
 
 
@@ -217,7 +243,7 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="
         [f".include {ROOT / level}" for level in LEVELS]
     probes = {nodes[net] for net in ("tup", "tun", "tlp", "tln", "lup", "lun", "llp", "lln",
                                      "uep", "uen", "uop", "uon", "lep", "len", "lop", "lon",
-                                     "c5p", "c5n")} | {"padp", "padn"}
+                                     "c5p", "c5n")} | {"padp", "padn", "wk", "mu", "ml"}
     if top == "lane":
         probes |= {"ckout"} | {f"q{lane}" for lane in range(LANES)}
     probes |= {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
@@ -244,10 +270,10 @@ def lane_deck(env, cells, wave, clock_delay, codes, start, hbts, top, analysis="
 def start_values(env, cells, folder, codes, top):
     """Operating-point guesses for the lane from its analog blocks alone.
 
-    The bias cell's follower, the threshold stages and the converters each
-    start their operating point with a NaN in the HBT temperature at the first
-    iteration, which stops the whole lane's operating point. Their node
-    voltages, solved alone, guide it.
+    The bias cell's follower, the threshold stages, the converters and the
+    monitor samplers each start their operating point with a NaN in the HBT
+    temperature at the first iteration, which stops the whole lane's
+    operating point. Their node voltages, solved alone, guide it.
     """
     vcc, vdd = env["vcc"], env["vdd"]
     lines = ["* homshift lane start values",
@@ -289,8 +315,36 @@ def start_values(env, cells, folder, codes, top):
         block, _, inner = name.partition(".")
         for path in targets.get(block, []) if inner else []:
             nodesets[f"{path}.{inner}"] = value
+    for inner, value in sampler_start(env, cells, folder, values["ib"]).items():
+        for path in (f"{front}.xmonu", f"{front}.xmonl"):
+            nodesets[f"{path}.{inner}"] = value
     return {"ib": values["ib"], "vcm": values["vcm"], "clock_cm": values["clkp"],
             "nodesets": nodesets}
+
+
+def sampler_start(env, cells, folder, ib):
+    """Inner node voltages of a monitor sampler alone, which guide both samplers in the lane.
+
+    Its bias line is a source at the bias cell's own value, because with the
+    sampler on it the bias cell's operating point fails. Both inputs sit at
+    the middle of a flip-flop's swing with the word clock low. With one input
+    high, the sampler alone found no operating point from zero.
+    """
+    vcc, vdd = env["vcc"], env["vdd"]
+    lines = ["* homshift lane start values of a monitor sampler",
+             f".include {env['header']}", f".include {cells}",
+             f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}", f"vib ib 0 {ib:.5f}",
+             f"vmd md 0 {vcc - MONITOR_BELOW}", "vwk wk 0 0",
+             "xmon md md wk q vcc vdd 0 ib monitor_sampler",
+             ".control", "set num_threads=1", "op", "set filetype=binary",
+             "write sampler_start.raw all", "quit", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, "sampler_start")
+    values = {name[7:-1]: float(vector[0]) for name, vector in
+              spice.read_raw(Path(folder) / "sampler_start.raw").items()
+              if name.startswith("v(xmon.") and "#" not in name}
+    if not values:
+        raise BenchError("the sampler's start run gave no inner node")
+    return values
 
 
 def front_operating_point(env, cells, wave, codes, folder):
@@ -305,7 +359,8 @@ def front_operating_point(env, cells, wave, codes, folder):
     then guides both the clock-phase run and the whole lane.
     """
     start = start_values(env, cells, folder, codes, "lane_front")
-    deck = lane_deck(env, cells, wave, 0.0, codes, dict(start, stop=0.0), {}, "lane_front", "op")
+    deck = lane_deck(env, cells, wave, 0.0, codes, dict(start, stop=0.0, word_rise=WORD_FIRST),
+                     {}, "lane_front", "op")
     spice.run(deck, folder, "front_op")
     raw = Path(folder) / "front_op.raw"
     (Path(folder) / "lane.raw").rename(raw)
@@ -318,6 +373,44 @@ def front_operating_point(env, cells, wave, codes, folder):
 
 
 FRONT_PORTS = {"evp", "evn", "odp", "odn", "c5p", "c5n", "ib"}
+BACK_PORTS = ["evp", "evn", "odp", "odn", "c5p", "c5n", "ib", "rst"] + \
+    [f"q{lane}" for lane in range(LANES)] + ["ckout", "vcc", "vdd", "vss"]
+
+
+def back_operating_point(env, cells, guesses, folder):
+    """Node voltages of the lane behind its front end, under their names in the whole lane.
+
+    The CML 1:2 stages and the converters run alone, their inputs, clock and
+    bias line held by sources at the front end's solution in guesses, and the
+    reset low. Without their guesses the whole lane's operating point,
+    samplers in, failed under gmin and source stepping.
+    """
+    text = (ROOT / "lane" / "lane.sp").read_text()
+    stages = [line for name, line in netlist.instance_lines(text, "lane").items() if name != "xfe"]
+    vcc, vdd = env["vcc"], env["vdd"]
+    held = {"evp": "xrx.evp", "evn": "xrx.evn", "odp": "xrx.odp", "odn": "xrx.odn",
+            "c5p": "xrx.c5p", "c5n": "xrx.c5n", "ib": "xrx.ib"}
+    for name in held.values():
+        if name not in guesses:
+            raise BenchError(f"the front end's operating point gave no value for {name}")
+    lines = ["* homshift lane behind its front end", f".include {env['header']}",
+             f".include {cells}"] + [f".include {ROOT / level}" for level in LEVELS
+                                     if level != "lane/lane.sp"]
+    lines += [f".subckt lane_back {' '.join(BACK_PORTS)}"] + stages + [".ends lane_back"]
+    lines += [f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}", "vrst rst 0 0"]
+    lines += [f"v{port} {port} 0 {guesses[name]:.5f}" for port, name in held.items()]
+    lines.append(f"xrx {' '.join(BACK_PORTS[:-1])} 0 lane_back")
+    lines += [f".nodeset v({node})={value:.5f}" for node, value in sorted(guesses.items())
+              if node.startswith("xrx.xcon")]
+    lines += [".options klu rshunt=1e12", ".control", "set num_threads=1", "op",
+              "set filetype=binary", "write back_op.raw all", "quit", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, "back_op")
+    values = {name[2:-1]: float(np.real(vector[0])) for name, vector in
+              spice.read_raw(Path(folder) / "back_op.raw").items()
+              if name.startswith("v(xrx.") and "#" not in name}
+    if not values:
+        raise BenchError("the operating point behind the front end gave no inner node")
+    return values
 
 
 def lane_nodesets(front):
@@ -566,12 +659,34 @@ def decisions(vectors, nodes, wave, start, latch_centres, input_eyes):
     return result
 
 
+def monitor_samples(vectors, nodes, vdd):
+    """Each monitor sample beside the bit that its flip-flop held at that instant, with counts.
+
+    Each sampler reads its comparator's even flip-flop. A sample within the
+    ambiguity window of a crossing of the held output is listed but not
+    compared.
+    """
+    time = vector(vectors, "time")
+    clock = vector(vectors, "v(wk)")
+    found = {}
+    for name, output, (plus, minus) in (("upper", "mu", ("uep", "uen")),
+                                        ("lower", "ml", ("lep", "len"))):
+        held = differential(vectors, nodes[plus], nodes[minus])
+        decided = monitor.sampler_decisions(time, clock, vector(vectors, f"v({output})"), vdd)
+        bits, ambiguous = monitor.held_bits(time, held, [item["instant"] for item in decided])
+        samples = [dict(item, held_bit=int(bit), ambiguous=bool(unclear))
+                   for item, bit, unclear in zip(decided, bits, ambiguous)]
+        found[name] = dict(monitor.compare(time, held, decided), samples=samples)
+    return found
+
+
 def figures(vectors, wave, env, hbts, units, nodes, start_time):
     """Every figure of the lane run; a missing vector or one that is not finite stops it."""
     time = vector(vectors, "time")
     terminals = {node for pins in hbts.values() for node in (pins[0], pins[2]) if node != "0"}
     currents = {path: f"i({collector_current(path)})" for path in hbts}
-    for name in ([f"v(q{lane})" for lane in range(LANES)] + ["v(ckout)", "i(vvcc)", "i(vvdd)"]
+    for name in ([f"v(q{lane})" for lane in range(LANES)]
+                 + ["v(ckout)", "v(wk)", "v(mu)", "v(ml)", "i(vvcc)", "i(vvdd)"]
                  + [f"v({node})" for node in sorted(terminals)] + sorted(currents.values())):
         vector(vectors, name)
 
@@ -588,6 +703,7 @@ def figures(vectors, wave, env, hbts, units, nodes, start_time):
     centres = eye_centres(vectors, nodes, wave)
     offsets = clock_offsets(vectors, nodes, centres, start_time)
     decided = decisions(vectors, nodes, wave, start_time, centres, eyes)
+    sampled = monitor_samples(vectors, nodes, env["vdd"])
 
     # HBT stress and supply power
     pairs = {name: (f"v({pins[0]})", f"v({pins[2]})" if pins[2] != "0" else "0")
@@ -602,7 +718,8 @@ def figures(vectors, wave, env, hbts, units, nodes, start_time):
         "errors": comparison["errors"], "bits": comparison["bits"],
         "lane_order": comparison["offsets"], "consistent": comparison["consistent"],
         "in_order": comparison["in_order"], "eyes": eyes, "clock_offsets_ui": offsets,
-        "decisions": decided, "vce_max_v": vce, "vce_device": device, "power_w": power,
+        "decisions": decided, "monitor": sampled, "vce_max_v": vce, "vce_device": device,
+        "power_w": power,
         "ic_max_a_per_unit": current, "ic_device": carrier,
         "codes": {"upper": applied_code(vectors, "u", env["vdd"]),
                   "lower": applied_code(vectors, "l", env["vdd"]),
@@ -711,16 +828,20 @@ def lane(env, cells, folder):
     codes = dict(trained)
     offset = source_offset(model, blocks, wave["fit"], codes)
     clock_delay = (arrival + offset) % (2 * UNIT)
+    word_rise = word_clock_rise(clock_delay, blocks.clock_delay_s)
 
-    # The whole lane's operating point starts from the front end's own.
+    # The whole lane's operating point starts from the front end's own and from the
+    # stages behind it, each solved alone.
     front = front_operating_point(env, cells, wave, codes, folder)
     hbts = hbt_terminals(cells, "lane")
     units = hbt_units(cells, "lane")
     start = start_values(env, cells, folder, codes, "lane")
     start["nodesets"].update(lane_nodesets(front))
+    start["nodesets"].update(back_operating_point(env, cells, start["nodesets"], folder))
     stop = arrival + PIPELINE + (WORDS + 1.5) * LANES * UNIT
-    vectors, cpu = simulate(env, cells, wave, clock_delay, codes, dict(start, stop=stop), hbts,
-                            folder, "lane", "lane")
+    vectors, cpu = simulate(env, cells, wave, clock_delay, codes,
+                            dict(start, stop=stop, word_rise=word_rise), hbts, folder, "lane",
+                            "lane")
     result = figures(vectors, wave, env, hbts, units, node_names("lane"), arrival)
     used = result["codes"]
 
@@ -776,6 +897,7 @@ def lane(env, cells, folder):
         for cause in ("threshold", "phase", "latch"):
             print(f"{name}_errors_{cause} = {decided[name][cause]}")
         print(f"{name}_decisions = {decided[name]['decisions']}")
+    print_monitor(result["monitor"])
     print(f"subeye_mv = {measure.smaller_sub_eye(eyes) * 1e3:.2f}")
     for name in ("upper", "lower"):
         print(f"subeye_{name}_mv = {eyes[name]['height'] * 1e3:.2f}")
@@ -796,6 +918,22 @@ def lane(env, cells, folder):
     print(f"cpu_s_per_bit = {cpu / (stop / UNIT):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return result
+
+
+def print_monitor(sampled):
+    """Every monitor sample with the held bit at its instant, then the counts of both samplers."""
+    for name in ("upper", "lower"):
+        for item in sampled[name]["samples"]:
+            notes = [note for note, present in (("ambiguous", item["ambiguous"]),
+                                                ("unresolved", not item["resolved"]),
+                                                ("not held", not item["held"])) if present]
+            print(f"# monitor {name} sample at {item['instant'] * 1e9:.4f} ns reads {item['bit']}, "
+                  f"flip-flop held {item['held_bit']}" + "".join(f", {note}" for note in notes))
+        print(f"monitor_{name}_differing = {sampled[name]['differing']}")
+        print(f"monitor_{name}_samples = {sampled[name]['decisions']}")
+    for key, label in (("differing", "differing"), ("decisions", "samples"),
+                       ("ambiguous", "ambiguous")):
+        print(f"monitor_{label} = {sum(sampled[name][key] for name in ('upper', 'lower'))}")
 
 
 def model(env, cells, folder):

@@ -9,7 +9,7 @@
 
 .subckt lane_front padp padn clkp clkn iref
 + usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
-+ evp evn odp odn c5p c5n ib vcc vdd vss
++ evp evn odp odn c5p c5n ib wk mu ml vcc vdd vss
 
 * ---------------------------------------------------------------------------
 * Pads, termination and bias
@@ -53,6 +53,14 @@ xall    lep len c5n c5p lap lan vcc vss ib    cml_latch
 xxore   uap uan lap lan evp evn vcc vss ib    cml_xor
 xxoro   uop uon lop lon odp odn vcc vss ib    cml_xor
 
+* ---------------------------------------------------------------------------
+* Monitor samplers on the word clock
+* ---------------------------------------------------------------------------
+
+* each reads its comparator's even flip-flop beside the alignment latch
+xmonu   uep uen wk mu vcc vdd vss ib  monitor_sampler
+xmonl   lep len wk ml vcc vdd vss ib  monitor_sampler
+
 .ends lane_front
 
 * ---------------------------------------------------------------------------
@@ -61,11 +69,11 @@ xxoro   uop uon lop lon odp odn vcc vss ib    cml_xor
 
 .subckt lane padp padn clkp clkn iref rst
 + usign ub6 ub5 ub4 ub3 ub2 ub1 ub0 lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
-+ q0 q1 q2 q3 q4 q5 q6 q7 ckout vcc vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 ckout wk mu ml vcc vdd vss
 
 xfe     padp padn clkp clkn iref usign ub6 ub5 ub4 ub3 ub2 ub1 ub0
 +       lsign lb6 lb5 lb4 lb3 lb2 lb1 lb0 f4 f3 f2 f1 f0
-+       evp evn odp odn c5p c5n ib vcc vdd vss  lane_front
++       evp evn odp odn c5p c5n ib wk mu ml vcc vdd vss  lane_front
 
 * ---------------------------------------------------------------------------
 * CML 1:2 stages

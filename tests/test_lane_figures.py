@@ -179,14 +179,15 @@ def lane_run():
                "v(ckout)": np.zeros(TIME.size), "v(c1)": np.full(TIME.size, 2.0),
                "v(e1)": np.full(TIME.size, 1.0), f"i({link.collector_current('xrx.xq1')})":
                np.full(TIME.size, 1e-3)}
-    vectors.update({f"v(q{lane})": np.zeros(TIME.size) for lane in range(link.LANES)})
+    vectors.update({f"v({name})": np.zeros(TIME.size)
+                    for name in [f"q{lane}" for lane in range(link.LANES)] + ["wk", "mu", "ml"]})
     return vectors, hbts
 
 
 def test_figures_stop_on_a_missing_vector():
     vectors, hbts = lane_run()
     env = {"vcc": 3.3, "vdd": 1.2}
-    for name in ("v(q3)", "i(vvdd)", "v(e1)", f"i({link.collector_current('xrx.xq1')})"):
+    for name in ("v(q3)", "i(vvdd)", "v(e1)", f"i({link.collector_current('xrx.xq1')})", "v(mu)"):
         partial = {key: value for key, value in vectors.items() if key != name}
         with pytest.raises(BenchError, match="saved no vector"):
             link.figures(partial, {}, env, hbts, {"xrx.xq1": 1}, {}, 0.0)

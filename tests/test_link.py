@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import link  # noqa: E402
-from homshift import measure  # noqa: E402
+from homshift import measure, monitor, netlist  # noqa: E402
 from homshift.spice import BenchError  # noqa: E402
 from model.link import Blocks, Link  # noqa: E402
 
@@ -220,6 +220,99 @@ def test_lane_nodesets_rename_the_front_end_inside_the_lane():
     assert named == {"xrx.xfe.bufp": 3.2, "xrx.xfe.xbias.xqf.t": 7.4, "xrx.evp": 3.1,
                      "xrx.ib": 0.9, "padp": 2.0, "usign": 0.0, "vcc": 3.3}
     assert set(link.FRONT_PORTS) <= set(link.TOPS["lane_front"]["ports"])
+
+
+# ---------------------------------------------------------------------------
+# Monitor samplers in the lane
+# ---------------------------------------------------------------------------
+
+MONITOR_NODES = link.node_names("lane")
+MONITOR_STEP = 1e-12
+
+
+def test_word_clock_rise_falls_mid_decision():
+    for clock_delay, path_delay in ((30e-12, 50e-12), (190e-12, 80e-12), (0.0, 0.0)):
+        rise = link.word_clock_rise(clock_delay, path_delay)
+        edge = rise + monitor.SAMPLER_DELAY - link.UNIT - clock_delay - path_delay
+        assert edge / (2 * link.UNIT) == pytest.approx(round(edge / (2 * link.UNIT)), abs=1e-9)
+        assert link.WORD_FIRST <= rise < link.WORD_FIRST + 2 * link.UNIT
+    assert link.word_clock_rise(30e-12, 50e-12) == pytest.approx(1.145e-9, abs=1e-15)
+
+
+def monitor_run(rise, upper_q, lower_q, upper_held, lower_held, stop=20e-9):
+    """Word clock from rise, each q at its bits after each falling edge, held outputs of +-0.3 V.
+
+    A held list gives the flip-flop's bit in each word, changing 1 ns before
+    the word clock's rise.
+    """
+    time = np.arange(0.0, stop, MONITOR_STEP)
+    clock_time, clock_value = np.array(monitor.word_clock_points(rise, 1.2, stop)).T
+    vectors = {"time": time, "v(wk)": np.interp(time, clock_time, clock_value)}
+    for output, bits in (("mu", upper_q), ("ml", lower_q)):
+        q = np.zeros_like(time)
+        for index, bit in enumerate(bits):
+            q = np.where(time >= rise + index * monitor.WORD + monitor.WORD / 2 + 0.2e-9,
+                         1.2 * bit, q)
+        vectors[f"v({output})"] = q
+    for (plus, minus), bits in (((MONITOR_NODES["uep"], MONITOR_NODES["uen"]), upper_held),
+                                ((MONITOR_NODES["lep"], MONITOR_NODES["len"]), lower_held)):
+        held = np.full(time.size, 0.3 if bits[0] else -0.3)
+        for index, bit in enumerate(bits[1:], start=1):
+            held = np.where(time >= rise + index * monitor.WORD - 1e-9, 0.3 if bit else -0.3, held)
+        vectors[f"v({plus})"] = 1.0 + held / 2
+        vectors[f"v({minus})"] = 1.0 - held / 2
+    return vectors
+
+
+def test_monitor_samples_known_answer():
+    vectors = monitor_run(1.145e-9, [1, 0, 1], [0, 0, 1], [1, 0, 1], [0, 0, 1])
+    found = link.monitor_samples(vectors, MONITOR_NODES, 1.2)
+    for name, bits in (("upper", [1, 0, 1]), ("lower", [0, 0, 1])):
+        assert found[name]["differing"] == 0 and found[name]["decisions"] == 3
+        samples = found[name]["samples"]
+        assert [item["bit"] for item in samples] == bits
+        assert [item["held_bit"] for item in samples] == bits
+        assert [item["instant"] for item in samples] == pytest.approx(
+            [1.145e-9 + monitor.SAMPLER_DELAY + index * monitor.WORD for index in range(3)],
+            abs=2e-12)
+        assert not any(item["ambiguous"] for item in samples)
+
+
+def test_monitor_samples_count_each_sampler_in_both_orders():
+    vectors = monitor_run(1.145e-9, [1, 1, 1], [0, 0, 1], [1, 0, 1], [0, 0, 1])
+    found = link.monitor_samples(vectors, MONITOR_NODES, 1.2)
+    assert (found["upper"]["differing"], found["lower"]["differing"]) == (1, 0)
+    assert [item["held_bit"] for item in found["upper"]["samples"]] == [1, 0, 1]
+    vectors = monitor_run(1.145e-9, [1, 0, 1], [1, 0, 0], [1, 0, 1], [0, 0, 1])
+    found = link.monitor_samples(vectors, MONITOR_NODES, 1.2)
+    assert (found["upper"]["differing"], found["lower"]["differing"]) == (0, 2)
+
+
+def test_monitor_samples_of_a_missing_or_garbled_run_fail():
+    vectors = monitor_run(1.145e-9, [1, 0, 1], [0, 0, 1], [1, 0, 1], [0, 0, 1])
+    for broken in ({key: value for key, value in vectors.items() if key != "v(ml)"},
+                   dict(vectors, **{"v(wk)": np.zeros_like(vectors["time"])}),
+                   dict(vectors, **{f"v({MONITOR_NODES['uep']})": np.full_like(vectors["time"],
+                                                                              np.nan)})):
+        with pytest.raises(BenchError):
+            link.monitor_samples(broken, MONITOR_NODES, 1.2)
+
+
+def test_back_operating_point_needs_the_front_ends_values(tmp_path):
+    guesses = {name: 3.0 for name in ("xrx.evp", "xrx.evn", "xrx.odp", "xrx.odn", "xrx.c5p",
+                                      "xrx.c5n")}
+    env = {"header": tmp_path / "header.spice", "vcc": 3.3, "vdd": 1.2}
+    with pytest.raises(BenchError, match="xrx.ib"):
+        link.back_operating_point(env, tmp_path / "cells.spice", guesses, tmp_path)
+
+
+def test_back_ports_carry_every_net_that_the_front_end_shares():
+    text = (link.ROOT / "lane" / "lane.sp").read_text()
+    front = netlist.instance_lines(text, "lane")["xfe"].split()[1:-1]
+    lane_ports = set(link.TOPS["lane"]["ports"]) | {"vss"}
+    shared = {net for net in front if net not in lane_ports or net in link.BACK_PORTS}
+    assert shared - {"vcc", "vdd", "vss"} == set(link.FRONT_PORTS)
+    assert {"rst", "ckout", "q7"} <= set(link.BACK_PORTS)
 
 
 def test_held_nodes_are_the_bias_cell_and_its_lines():
