@@ -20,11 +20,9 @@ from homshift.spice import BenchError  # noqa: E402
 # ---------------------------------------------------------------------------
 
 # Five codes on wide windows, for the cubic that centres every code's window,
-# for the tail and DAC drains at full code and for the follower currents.
-# Each window spans 0.5 to 1.7 times the design threshold, well past the step
-# row's 1.15 to 1.5 mV. In the transient the follower's collector drop sat
-# 1 to 3 uV off its DC value 25 to 50 ns after a pad step, so the follower
-# spread comes from these DC points.
+# for the tail and DAC drains at full code, and for a DC check of the
+# follower currents. Each window spans 0.5 to 1.7 times the design threshold,
+# well past the step row's 1.15 to 1.5 mV.
 SURVEY      = [-127, -64, 0, 64, 127]
 DELTA_STEP  = 1.0 / 12       # inner sweep of -1 to 1 in 25 points
 FLOOR       = 12e-3          # half window at code 0, pad volts
@@ -244,13 +242,20 @@ def main():
     centres = np.polyval(coefficients, codes)
     table = walk(env, folder, "codes", codes, centres, walked())
 
+    # The follower's collector drop creeps 1 to 3 uV for about 50 ns after a
+    # pad step, so the spread over every code reads up to 0.001 % above the
+    # DC points; the larger of the two is printed.
     thresholds = []
     common_mode = None
+    walked_followers = {side: [] for side in threshold.COLLECTORS}
     for code in codes:
         rows = table[code]
         pad = pad_difference(rows)
         crossing = threshold.linear_crossing(pad, output(rows), STRAIGHT)
         thresholds.append(1e3 * crossing)
+        for side, net in threshold.COLLECTORS.items():
+            drop = env["vcc"] - rows[threshold.inner(net)]
+            walked_followers[side].append(threshold.value_at(pad, drop, crossing))
         if code == 0:
             middle = (rows["v(padp)"] + rows["v(padn)"]) / 2
             common_mode = threshold.value_at(pad, middle, crossing)
@@ -262,8 +267,11 @@ def main():
     threshold.emit("nonmonotonic_steps", threshold.nonmonotonic_steps(codes, thresholds))
     threshold.emit("offset_code0_mv", float(thresholds[codes.index(0)]))
     threshold.emit("pad_cm_below_vcc_v", env["vcc"] - common_mode)
-    _, spread = threshold.worst_spread_pct(followers)
-    threshold.emit("ef_current_spread_pct", spread)
+    _, spread_dc = threshold.worst_spread_pct(followers)
+    _, spread_walked = threshold.worst_spread_pct(walked_followers)
+    threshold.emit("ef_current_spread_dc_pct", spread_dc)
+    threshold.emit("ef_current_spread_walked_pct", spread_walked)
+    threshold.emit("ef_current_spread_pct", max(spread_dc, spread_walked))
     threshold.emit("tail_vds_min_v", tail_vds)
     threshold.emit("dac_vds_min_v", sink_vds)
 
