@@ -22,9 +22,12 @@ with it the stage's bandwidth, stays the same at every code.
 
 Every measured figure names its run. "CI run of 154df9d" (or of db7006b
 or 96d36f8, earlier versions) means the ``signoff run`` of that commit on the
-schematic (transistor blocks with estimated wire loads, seed 1). Nothing is drawn or extracted yet, so no
-figure here comes from an extracted layout. Sizes and design values are
-taken from the netlists and are not measurements.
+schematic (transistor blocks with estimated wire loads, seed 1). From the CI
+run of ffe59e5 on, the threshold stage is its drawn layout, extracted with
+capacitance only, in every bench, and each figure says whether it is
+schematic or extracted. A ``signoff sim`` run is one bench at one corner,
+made while designing. Sizes and design values are taken from the netlists
+and are not measurements.
 
 1. Bias
 -------
@@ -369,7 +372,7 @@ on the largest code decided 1. A result of 0 or 31 sets the filter rail
 flag, and training goes on, because the lane can still work with its band
 off target. A trim that lasts ``FILTER_TIMEOUT`` words stops with the filter
 time-out flag and ``fail``, and no bracketing follows. A manual bank code in
-FILTER drives ``filter_code`` at once and skips the search.
+FILTER reaches ``filter_code`` one word after its write and skips the search.
 
 Bracketing then takes both comparators side by side. Each comparator makes two successive-
 approximation searches, sign first and then magnitude bits 6 to 0, one step
@@ -394,13 +397,21 @@ from zero, so mirrored sub-eyes train to mirrored codes. An error count
 that is unknown in simulation counts as an error.
 
 Every window starts with the counters cleared and ``SKIP_WORDS`` words
-skipped, counted from the code change to the counter. The skip must cover
-the DAC's settling and the latency from a code change to the counter,
-rounded up, plus one word. The latency is measured on transistors at each
-corner, from a decision at a comparator's flip-flop through the CML and CMOS
-1:2 stages, with the logic's word and counter registers added as two whole
-words. It came to 2.93 to 3.08 words in the CI run of db7006b, so the skip
-is 5 words. The PRBS7 checker is self-synchronising. A word counts as errored
+skipped, 6 by default, counted from the code change to the counter. The skip
+must cover the DAC's settling and the latency from a code change to the
+counter, rounded up, plus one word. The latency is measured on transistors at
+each corner, from a decision at a comparator's flip-flop through the CML and
+CMOS 1:2 stages, with the logic's word and counter registers added as two
+whole words, and the code registers add none. Every bench builds the logic
+with the default, and the model bench prints the skip that its corner needs
+beside it (row ``skip_spare``). With the latency at 2.93 to 3.08 words and
+the drawn stage settling within one word, a corner needs 5.
+
+``code_upper``, ``code_lower`` and ``filter_code`` come straight from
+flip-flops. Each threshold code is converted to sign and magnitude ahead of
+its register, and the bank code's register is loaded with the next search
+code, so a code reaches the pins on the edge that makes it, without a
+glitch. The PRBS7 checker is self-synchronising. A word counts as errored
 when any bit breaks x^7 + x^6 + 1 against the seven before it, or when the
 word holds a run of more than seven equal bits, which PRBS7 never holds, so
 an all-zero or stuck stream never passes.
@@ -600,8 +611,8 @@ centre. Its cases are listed below.
        keeps the timing above and ends on the search's code. A comparator
        stuck at 1 fails on the filter time-out with no bracketing. A table
        of zeros gives code 0 with the rail flag, and both thresholds still
-       train. A manual code in FILTER drives ``filter_code``, a start then
-       skips the search, and clearing it gives the trimmed code back.
+       train. A manual code in FILTER reaches ``filter_code`` a word after
+       its write, a start then skips the search, and clearing it gives the trimmed code back.
 
 The reset bench holds every input unknown, the clock included, until
 ``rst_n`` falls, then drives them, runs 200 words after release and counts
@@ -650,7 +661,8 @@ from an earlier run. The runs and what each gives are listed below.
        buffer, loaded by the lane's latches and first divider
      - delay to the latch clock's crossing and the clock's slope there
    * - Code step
-     - the threshold path at a 63 to 64 and a -1 to 0 step
+     - both threshold paths on one idac, one at a 63 to 64 and a -1 to 0
+       step, the other held at -27
      - DAC settling, the longer of the two
    * - Latency
      - ideal decisions into the lane's own flip-flops, XORs and CML 1:2

@@ -432,6 +432,21 @@ time-out fired 1911 words into centring, in the lower threshold's scan,
 because the upper one centres in about 910 words at typical. The logic
 bench's case uses 400 words.
 
+**Skip built per corner.** The benches built the logic with a skip computed
+from each corner's settling and latency, 9 words at slow, while the chip
+carries the RTL's 6, so the lane ran on codes trained by a logic that is
+never made. Every bench now builds the RTL's default, read from its source,
+and the model bench prints the skip that its corner needs in a row of its
+own. The codes at typical stayed 27 and -27 (``model``, ``signoff sim``,
+extracted stage).
+
+**DAC codes through gates.** The sign-magnitude conversion and the bank-code
+multiplexer sat between the registers and the DAC pins, so a code change
+could turn a DAC bit off for a whole settling. The conversion now sits ahead
+of the sequencer's code registers and the bank code is registered from the
+next search code, so every pin comes from a flip-flop and no word is added.
+A synthesis test checks each pin's driver.
+
 10. Link model
 --------------
 
@@ -683,3 +698,58 @@ emitters.
 operating point at slow, and four decks of four copies on one clock buffer
 each take about 6 s apiece. A 20 ps largest step stopped the fast corner on a
 time step too small at a clock edge, so the bench runs at 10 ps.
+
+**Level shifters at the far edge.** The drawn stage settled in 26.7 ns at
+slow, because the level shifters sat at the DAC's far edge and each hv rail
+ran 280 to 400 um, 30 to 66 fF, from a source sized for its switch gates. A
+slow rising rail left both switches of a bit off, which collapsed the
+cascode node and kicked idac. Each bit's pull-downs and sources now sit
+beside its switches, so the rails carry 5 to 30 fF, and the 1.2 V lines run
+the long way with drivers sized for their 37 to 101 fF. The sources of bits
+0 to 4 were doubled for their own junctions, 133 uA more from vcc at
+typical.
+
+**Second stage on the same idac.** The code-step bench carried one stage,
+while the lane puts two on one idac. With the second held at -27, a 63 to
+64 step on the old drawing held both switches of bits 0 to 5 off for up to
+3.6 ns at slow and moved the held stage 2.34 of its own steps (``codestep``,
+``signoff sim``, extracted). Even the schematic moved it 1.29 steps at slow,
+because every rail fell as soon as its partner began to rise, so the rails
+crossed near half of vcc and each cascode node dipped up to 1 V. The dips
+reached the held stage through ncd and idac (up to 13 mV) and through the
+buffer outputs. Each line to a pull-down now rises through a delay stage, a
+weak long nmos ahead of a strong driver, and falls at once, so a rail falls
+only after its partner has risen whatever the line's load. The held stage
+moves at most 0.32 steps and no pair is ever off together (``codestep``,
+``signoff sim``, schematic, all four corners).
+
+**Ground return over the limit.** The core's tails and cascode-bias sink
+returned on a 1.6 um Metal2 rail and a 2 um link, about 3 mA/um at fast
+against 2 mA/um, while its comment gave 0.81. With that link and the core's
+vss label deleted, LVS still matched, because it joins every net that taps
+the substrate. The return is now two 6.2 um rails with 6 um Metal4 drops,
+and ``make layout`` runs a metal-only connectivity check that counts every
+substrate tie as vss. On a copy with the link cut and the label deleted it
+fails on the core's three tie islands.
+
+**Threshold bench passed its guard.** The bench's nested DC sweep took 311
+to 1686 CPU s a corner, and at cold under load it passed its 40-minute
+guard. Most of the time went on code changes, each a new operating point
+that ngspice reached only by gmin stepping from zero, because the bits drive
+the code logic and level shifters through their switching point. Five codes
+are now swept in DC for the cubic that centres every code's window and for
+the drains at full code, and one transient walks all 255 codes, the pad
+difference stepping twice by 1 mV after each code has settled. The walk
+matches the DC sweep within 3 uV of threshold and takes 150 to 218 CPU s a
+corner (``threshold``, ``signoff sim``, extracted stage), still above three
+minutes at fast and cold.
+
+**Monitor samplers in the lane.** With a sampler on each even flip-flop, the
+front end's operating point failed under gmin and source stepping. A lone
+sampler with its word clock low found no operating point from zero when its
+inputs were 10 mV or more apart. The bench now solves one sampler alone with
+its inputs together, and its node voltages guide both samplers, as the
+converters and stages were already guided. The CML 1:2 stages and
+converters are also solved alone on the front end's solution, after which
+the whole lane converges in 10 s at typical instead of 4 minutes of gmin
+stepping (``lane``, ``signoff sim``).

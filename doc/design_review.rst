@@ -409,3 +409,82 @@ each case with the test or run that covers it.
      - Logic bench cases for rounding to the nearest code, an unknown error
        count and the centring time-out, and the latency measured on the
        transistors.
+
+5. Review of the drawn stage
+----------------------------
+
+The lane with the threshold stage drawn and extracted was read in the same
+way: the cells, the layout script and its GDS, the extraction and its merge,
+the logic taken through the stock flow up to global route, the benches and
+tests with eight planted errors, and a clean CI run. The table gives cases
+27 to 30 and 36 with the test or run that now covers each. Cases 31 to 35
+(the DAC reference's and the filter replica's matching, the mismatch bench in
+CI, the logic's timing and writes during training, one model arithmetic)
+are open, and the benches and rows named for them are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The drawn stage settles in 26.7 ns at slow and 17.3 ns at cold after
+       a 63 to 64 step. The level shifters sit at the far edge, so each hv
+       rail carries 30 to 66 fF from a source sized for its switch gates,
+       both switches of a bit are off for several ns, and the cascode node
+       collapses and kicks idac. The second stage on the same idac, which
+       the bench leaves out, moves about two steps.
+     - blocks code_settling, degrades residual_threshold
+     - Each bit's pull-downs and sources beside its switches, the 1.2 V
+       lines run the long way, and a delay stage on each line so that a
+       rail falls only after its partner has risen (design notes, section
+       12).
+     - The codestep bench on the extracted stage at every corner, with both
+       stages on one idac: rows code_settling, held_threshold (the held
+       stage within half a step) and switch_both_off (no pair off
+       together).
+   * - 28
+     - Every bench trains with a skip computed per corner (9 at slow), not
+       the RTL's 6, and the codes reach the DAC through a combinational
+       conversion, so a glitch can turn a bit off for a whole settling.
+     - degrades residual_threshold, the PRBS rows do not show what they
+       claim
+     - Every bench builds the RTL's default, read from its source, and the
+       codes leave the logic from flip-flops.
+     - The model bench's skip_spare row at every corner, the logic and lane
+       benches on the default, and a synthesis test of the DAC pins'
+       drivers.
+   * - 29
+     - The core's ground return carries about 3 mA/um at fast against
+       2 mA/um, and with its link and label deleted LVS still matches,
+       because the substrate ties join the grounds.
+     - reliability, a broken ground would pass sign-off
+     - The return widened and strapped on Metal2 to Metal4, with each wide
+       wire's current at fast and density beside it, and a metal-only
+       connectivity check of vss and vcc in ``make layout``. The
+       substrate join stands in ``signoff/pending`` as a tool row.
+     - ``tools/metal_connectivity.py`` in every layout build, its own tests,
+       and a test that cuts the core's ground drops in a copy of the built
+       GDS.
+   * - 30
+     - The layout script is 1605 lines, with a second helper set, an array
+       generator and a channel router, drawn through KLayout's API.
+     - against the specification's short script
+     - One helper set, the kit's PCells for the devices and gdstk for the
+       wiring, the array and its wiring from coordinate tables in plain
+       loops. The script is 938 lines, not yet the few hundred asked for.
+     - DRC and LVS in the analog configuration, and the layout fault.
+   * - 36
+     - The threshold bench's nested DC sweep took 8 to 19 minutes of wall
+       time a corner on a shared machine and passed its 40-minute guard at
+       cold.
+     - CI red under load
+     - Five codes in DC, then one transient that walks all 255 codes on
+       three pad points each.
+     - The bench's own printed CPU time (150 to 218 s a corner in
+       ``signoff sim`` runs, above the three minutes asked for at fast and
+       cold) and the CI's printed total.
