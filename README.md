@@ -223,9 +223,14 @@ make test
 ```
 
 Every bench first builds the threshold stage's layout into `build/gds/`
-with the kit's `klayout` module (`make layout`, run by `$PYTHON_EXE`) and
-takes Magic's extraction of it through `signoff extract`, with the DAC's
-parallel units merged into devices of m units (`make extract`). `make check`
+(`make layout`: the kit's PCells through its `klayout` module, the wiring
+with gdstk) and takes Magic's extraction of it through `signoff extract`,
+with the DAC's parallel units merged into devices of m units
+(`make extract`). `make layout` then runs `tools/metal_connectivity.py` on
+the GDS, which stops the build when vss or vcc lies on more than one piece of
+metal, with the Metal1 of every substrate tie counted as vss. LVS cannot see
+such a break, because it joins every net that taps the substrate, and
+`signoff/pending` says so in a `tool:` row. `make check`
 runs the tests and then `signoff run` whole on every configuration in
 `signoff/`, four simulations at once, as CI does. `make model`,
 `make threshold` and `make tstage` run those benches alone at the typical
