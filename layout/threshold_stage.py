@@ -3,6 +3,7 @@
 # threshold_stage.py       Layout of the threshold stage
 # ===========================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -635,6 +636,7 @@ def switch(size, x, drain, k_net, rail, points):
 
     # 0.58 um is the widest strip metal that keeps M2.e at the 0.83 um finger
     # pitch, so a drain of 1 mA or more widens to 1.2 um once clear of its neighbours.
+    drains = []
     for index, strip in enumerate(device.strips):
         current = 0.0246 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
         width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
@@ -643,11 +645,29 @@ def switch(size, x, drain, k_net, rail, points):
             vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 3.9)
             if width > 0.5:
                 box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 3.9)
+            drains += [cx - width / 2, cx + width / 2]
         else:
             cx = strip_metal(device, index, 4, width)
             box("Metal4", cx - width / 2, K_Y[k_net] - half, cx + width / 2, strip[3])
             vias(3, cx - width / 2, K_Y[k_net] - half, cx + width / 2, K_Y[k_net] + half)
             points[k_net].append(cx)
+
+    # drain pad, then a stack up to the bus: 1.4 mA a TopVia1, 0.4 mA a Via3 and Via4
+    columns = 2 * math.ceil(0.0246 * size[7] / 1.4)
+    x = bus_tap(drain, (drains[0] + drains[-1]) / 2, columns * 0.205)
+    box("Metal3", min(drains[0], x - 0.41), bus, max(drains[-1], x + 0.41), bus + 4.0)
+    stack(x, bus + 2.0, "Metal3", "TopMetal1", columns, 2)
+    points[drain].append(x)
+
+
+def bus_tap(drain, x, half):
+    """Stack position clear of the Metal4 vss drops and of the Metal5 links on or across its bus."""
+    blocked = [(u - 3.0, u + 3.0) for u in (-VSS_DROP, VSS_DROP)]
+    blocked += [(u - 2.0, u + 2.0) for net, u, kind in LINKS if BUS_Y[net] <= BUS_Y[drain]]
+    for x1, x2 in blocked:
+        if x1 - 0.21 - half < x < x2 + 0.21 + half:
+            return x1 - 0.21 - half if x - x1 < x2 - x else x2 + 0.21 + half
+    return x
 
 
 def pull_down(size, x, line, rail, outer, points):
@@ -691,7 +711,7 @@ def switch_row():
         x = max(right + pd, middle + pm) + 1.0
         plan.append((size, left, (left + pd + 1.0, left + pd + sw + 2.0), (middle, middle + sw + 1.0), right, x))
     shift = -x / 2
-    points = {net: [] for net in NX_NETS + K_NETS + [n for g in WIRING for n in WIRING[g][1]]}
+    points = {net: [] for net in NX_NETS + K_NETS + list(BUS_Y) + [n for g in WIRING for n in WIRING[g][1]]}
     for size, left, a, b, right, gap in plan:
         lines, rails, on_a, on_b = WIRING[size[0]]
         pull_down(size, left + shift, lines[0], rails[0], -1, points)
@@ -852,8 +872,8 @@ def code_logic():
 # DAC wiring and links to the core
 # ---------------------------------------------------------------------------
 
-# E and F carry up to 2 I0, 6.3 mA at fast: 4 um buses and stubs, 1.6 mA/um,
-# 64 Via3 where a stub leaves its bus and 36 Via4 onto the plate
+# E and F carry up to 2 I0, 6.3 mA at fast: TopMetal1 buses 1.64 um, 3.8 mA/um
+# against 15, six TopVia1 where a link leaves its bus, Metal5 links 4 um, 1.6 mA/um
 LINKS = [("ep", -PLATE, "E"), ("fp", -HUB, "F"), ("en", PLATE, "E"), ("fn", HUB, "F")]
 
 
@@ -902,17 +922,17 @@ def dac():
     stack(-104.0, stack_top, "Metal1", "TopMetal2", 2, 2)
     box("TopMetal2", -106.0, stack_top - 1.0, -102.0, RAIL_Y + 6.0)
 
-    # E and F buses, stubs up to the shift bypass's bottom plate and the F hub
+    # E and F buses, links up to the shift bypass's bottom plate and the F hub
     for net, x, kind in LINKS:
-        bus = BUS_Y[net]
-        box("Metal3", -75.5, bus, 75.5, bus + 4.0)
-        box("Metal4", x - 2.0, bus, x + 2.0, 23.0 if kind == "E" else -4.0)
-        vias(3, x - 2.0, bus, x + 2.0, bus + 4.0)
-        label("Metal3", net, x, bus + 2.0)
-        if kind == "E":
-            stack(x, 22.0, "Metal4", "Metal5", 6, 6)
-        else:
-            vias(3, x - 2.0, -6.0, x + 2.0, -4.0)
+        bus, xs = BUS_Y[net], sorted(points[net] + [x])
+        box("TopMetal1", xs[0] - 0.82, bus + 1.18, xs[-1] + 0.82, bus + 2.82)
+        box("Metal5", x - 2.0, bus, x + 2.0, 23.0 if kind == "E" else -4.0)
+        stack(x, bus + 2.0, "Metal5", "TopMetal1", 6, 4)
+        label("TopMetal1", net, x, bus + 2.0)
+        if kind == "F":
+            for level in (3, 4):
+                vias(level, x - 2.0, -6.0, x + 2.0, -4.0)
+            box("Metal4", x - 2.0, -6.0, x + 2.0, -4.0)
             box("Metal3", x - 2.0, -6.0, x + 2.0, 11.5)
 
 
