@@ -346,10 +346,10 @@ def core():
 # DAC floor plan
 # ---------------------------------------------------------------------------
 
-# From the core down: E and F buses, the switch row with each bit's level
-# shifter, the hv sources' row, cascode tracks, the sink array with the bias
-# stack on its left, sink tracks, the main vss rail and the 1.2 V code logic
-# at the bottom edge, away from the signal path.
+# From the core down: the tie strap, E and F buses, the switch row with each
+# bit's level shifter, the hv sources' row, cascode tracks, the sink array
+# with the bias stack on its left, sink tracks, the main vss rail and the
+# 1.2 V code logic at the bottom edge, away from the signal path.
 X0          = -63.88         # array's left edge, its columns centred on x = 0
 KL          = -73.2          # k tracks' top
 K_SPAN      = 16 * 0.3 + 2 * (2.0 + 1.0 + 0.8 + 5 * 0.3)
@@ -362,7 +362,7 @@ P_TOP       = KL + 17.3                  # hv sources' diffusion tops
 RAIL_LEVEL  = P_TOP + 11.7               # hv rails
 S_BOTTOM    = P_TOP + 13.1               # switch row's diffusion bottoms
 TIE         = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
-TIE_STRAP   = (S_BOTTOM + 6.0, S_BOTTOM + 12.4)   # Metal4 6.4 um: 7 mA a side at most, 1.1 mA/um
+TIE_STRAP   = (S_BOTTOM + 26.0, S_BOTTOM + 32.4)  # Metal4 6.4 um: 7 mA a side at most, 1.1 mA/um
 LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 6.3 mA at most, 0.8 mA/um
 RIGHT_STRAP = (88.0, 96.0)
 BX          = X0 - 18.0                  # bias stack, beside the array's first pair
@@ -376,9 +376,9 @@ K_Y         = {}
 for net in K_NETS:
     K_Y[net] = KL - K_SPAN + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
         + K_WIDTH.get(net[1], 0.3) / 2
-# E and F of one side side by side, the two sides 2 um apart, because the
-# sides swing in opposite directions and their coupling counts twice
-BUS_Y       = {"ep": S_BOTTOM + 13.0, "fp": S_BOTTOM + 17.6, "fn": S_BOTTOM + 23.6, "en": S_BOTTOM + 28.2}
+# E and F of one side side by side and the two sides kept apart, because
+# the sides swing in opposite directions and their coupling counts twice
+BUS_Y       = {"ep": S_BOTTOM + 5.4, "fp": S_BOTTOM + 10.9, "fn": S_BOTTOM + 16.4, "en": S_BOTTOM + 21.9}
 OUT_Y       = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
 NX_Y        = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
 
@@ -641,10 +641,10 @@ def switch(size, x, drain, k_net, rail, points):
         current = 0.0246 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
         width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
         if index % 2:
-            cx = strip_metal(device, index, 2, width, None, bus + 3.9)
-            vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 3.9)
+            cx = strip_metal(device, index, 2, width, None, bus + 1.8)
+            vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 1.7)
             if width > 0.5:
-                box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 3.9)
+                box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 1.8)
             drains += [cx - width / 2, cx + width / 2]
         else:
             cx = strip_metal(device, index, 4, width)
@@ -652,18 +652,18 @@ def switch(size, x, drain, k_net, rail, points):
             vias(3, cx - width / 2, K_Y[k_net] - half, cx + width / 2, K_Y[k_net] + half)
             points[k_net].append(cx)
 
-    # drain pad, then a stack up to the bus: 1.4 mA a TopVia1, 0.4 mA a Via3 and Via4
+    # Metal3 drain pad 1.8 um, 3.1 mA at most, 1.7 mA/um, then a stack up to
+    # the bus: 1.4 mA a TopVia1, 0.4 mA a Via3 and Via4
     columns = 2 * math.ceil(0.0246 * size[7] / 1.4)
     x = bus_tap(drain, (drains[0] + drains[-1]) / 2, columns * 0.205)
-    box("Metal3", min(drains[0], x - 0.41), bus, max(drains[-1], x + 0.41), bus + 4.0)
-    stack(x, bus + 2.0, "Metal3", "TopMetal1", columns, 2)
+    box("Metal3", min(drains[0], x - 0.41), bus, max(drains[-1], x + 0.41), bus + 1.8)
+    stack(x, bus + 0.9, "Metal3", "TopMetal1", columns, 2)
     points[drain].append(x)
 
 
 def bus_tap(drain, x, half):
-    """Stack position clear of the Metal4 vss drops and of the Metal5 links on or across its bus."""
-    blocked = [(u - 3.0, u + 3.0) for u in (-VSS_DROP, VSS_DROP)]
-    blocked += [(u - 2.0, u + 2.0) for net, u, kind in LINKS if BUS_Y[net] <= BUS_Y[drain]]
+    """Stack position clear of the Metal5 links on or across its bus."""
+    blocked = [(u - 2.0, u + 2.0) for net, u, kind in LINKS if BUS_Y[net] <= BUS_Y[drain]]
     for x1, x2 in blocked:
         if x1 - 0.21 - half < x < x2 + 0.21 + half:
             return x1 - 0.21 - half if x - x1 < x2 - x else x2 + 0.21 + half
@@ -726,6 +726,7 @@ def switch_row():
         for level in (1, 2, 3):
             vias(level, gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
             box(f"Metal{level + 1}", gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
+        box("Metal4", gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE_STRAP[0])
 
     # hv rails, Metal2 and Metal3 along their taps
     for rail in (n for g in WIRING for n in WIRING[g][1]):
@@ -925,10 +926,10 @@ def dac():
     # E and F buses, links up to the shift bypass's bottom plate and the F hub
     for net, x, kind in LINKS:
         bus, xs = BUS_Y[net], sorted(points[net] + [x])
-        box("TopMetal1", xs[0] - 0.82, bus + 1.18, xs[-1] + 0.82, bus + 2.82)
-        box("Metal5", x - 2.0, bus, x + 2.0, 23.0 if kind == "E" else -4.0)
-        stack(x, bus + 2.0, "Metal5", "TopMetal1", 6, 4)
-        label("TopMetal1", net, x, bus + 2.0)
+        box("TopMetal1", xs[0] - 0.82, bus + 0.08, xs[-1] + 0.82, bus + 1.72)
+        box("Metal5", x - 2.0, bus + 0.08, x + 2.0, 23.0 if kind == "E" else -4.0)
+        stack(x, bus + 0.9, "Metal5", "TopMetal1", 6, 4)
+        label("TopMetal1", net, x, bus + 0.9)
         if kind == "F":
             for level in (3, 4):
                 vias(level, x - 2.0, -6.0, x + 2.0, -4.0)
