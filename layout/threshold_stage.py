@@ -29,7 +29,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 
 # DC limits of the SG13G2 process specification, section 2.15 (maximum
 # current densities): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal2
-# 16 mA/um, 0.4 mA a Via1 to Via4. Currents beside the wide wires are the
+# 16 mA/um, 0.4 mA a Via1 to Via4. The kit's technology LEF gives TopMetal1
+# 15 mA/um and 1.4 mA a TopVia1. Currents beside the wide wires are the
 # fast corner's (-40 C, ff, bcs): core 4.8 mA, a follower 6.3 mA, a far-level
 # symbol's load 4.4 mA, a side's DAC 2 I0 6.3 mA, the DAC's sinks 12.5 mA.
 # Every ground and vcc wire carries its share with the supply taken at either
@@ -376,7 +377,7 @@ K_Y         = {}
 for net in K_NETS:
     K_Y[net] = KL - K_SPAN + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
         + K_WIDTH.get(net[1], 0.3) / 2
-# E and F of one side side by side and the two sides kept apart, because
+# E and F of one side side by side, the P pair under the N pair, because
 # the sides swing in opposite directions and their coupling counts twice
 BUS_Y       = {"ep": S_BOTTOM + 5.4, "fp": S_BOTTOM + 10.9, "fn": S_BOTTOM + 16.4, "en": S_BOTTOM + 21.9}
 OUT_Y       = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
