@@ -3,6 +3,7 @@
 # threshold_stage.py       Layout of the threshold stage
 # ===========================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,7 +29,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 
 # DC limits of the SG13G2 process specification, section 2.15 (maximum
 # current densities): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal2
-# 16 mA/um, 0.4 mA a Via1 to Via4. Currents beside the wide wires are the
+# 16 mA/um, 0.4 mA a Via1 to Via4. The kit's technology LEF gives TopMetal1
+# 15 mA/um and 1.4 mA a TopVia1. Currents beside the wide wires are the
 # fast corner's (-40 C, ff, bcs): core 4.8 mA, a follower 6.3 mA, a far-level
 # symbol's load 4.4 mA, a side's DAC 2 I0 6.3 mA, the DAC's sinks 12.5 mA.
 # Every ground and vcc wire carries its share with the supply taken at either
@@ -345,10 +347,10 @@ def core():
 # DAC floor plan
 # ---------------------------------------------------------------------------
 
-# From the core down: E and F buses, the switch row with each bit's level
-# shifter, the hv sources' row, cascode tracks, the sink array with the bias
-# stack on its left, sink tracks, the main vss rail and the 1.2 V code logic
-# at the bottom edge, away from the signal path.
+# From the core down: the tie strap, E and F buses, the switch row with each
+# bit's level shifter, the hv sources' row, cascode tracks, the sink array
+# with the bias stack on its left, sink tracks, the main vss rail and the
+# 1.2 V code logic at the bottom edge, away from the signal path.
 X0          = -63.88         # array's left edge, its columns centred on x = 0
 KL          = -73.2          # k tracks' top
 K_SPAN      = 16 * 0.3 + 2 * (2.0 + 1.0 + 0.8 + 5 * 0.3)
@@ -361,7 +363,7 @@ P_TOP       = KL + 17.3                  # hv sources' diffusion tops
 RAIL_LEVEL  = P_TOP + 11.7               # hv rails
 S_BOTTOM    = P_TOP + 13.1               # switch row's diffusion bottoms
 TIE         = (S_BOTTOM + 9.8, S_BOTTOM + 10.1)
-TIE_STRAP   = (S_BOTTOM + 6.0, S_BOTTOM + 12.4)   # Metal4 6.4 um: 7 mA a side at most, 1.1 mA/um
+TIE_STRAP   = (S_BOTTOM + 26.0, S_BOTTOM + 32.4)  # Metal4 6.4 um: 7 mA a side at most, 1.1 mA/um
 LEFT_STRAP  = (-90.0, -82.0)             # Metal4 8 um: 6.3 mA at most, 0.8 mA/um
 RIGHT_STRAP = (88.0, 96.0)
 BX          = X0 - 18.0                  # bias stack, beside the array's first pair
@@ -375,9 +377,9 @@ K_Y         = {}
 for net in K_NETS:
     K_Y[net] = KL - K_SPAN + sum(K_WIDTH.get(n[1], 0.3) + 0.3 for n in K_NETS[:K_NETS.index(net)]) \
         + K_WIDTH.get(net[1], 0.3) / 2
-# E and F of one side side by side, the two sides 2 um apart, because the
-# sides swing in opposite directions and their coupling counts twice
-BUS_Y       = {"ep": S_BOTTOM + 13.0, "fp": S_BOTTOM + 17.6, "fn": S_BOTTOM + 23.6, "en": S_BOTTOM + 28.2}
+# E and F of one side side by side, the P pair under the N pair, because
+# the sides swing in opposite directions and their coupling counts twice
+BUS_Y       = {"ep": S_BOTTOM + 5.4, "fp": S_BOTTOM + 10.9, "fn": S_BOTTOM + 16.4, "en": S_BOTTOM + 21.9}
 OUT_Y       = [MAIN_VSS[0] - 0.75 - 0.6 * i for i in range(16)]
 NX_Y        = [P_TOP + 1.75 + 0.6 * i for i in range(16)]
 
@@ -635,19 +637,38 @@ def switch(size, x, drain, k_net, rail, points):
 
     # 0.58 um is the widest strip metal that keeps M2.e at the 0.83 um finger
     # pitch, so a drain of 1 mA or more widens to 1.2 um once clear of its neighbours.
+    drains = []
     for index, strip in enumerate(device.strips):
         current = 0.0246 * size[7] * (1 if index in (0, ng) else 2) / ng   # mA at fast
         width = 0.30 if current <= 0.5 else 0.40 if current <= 0.78 else 0.58
         if index % 2:
-            cx = strip_metal(device, index, 2, width, None, bus + 3.9)
-            vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 3.9)
+            cx = strip_metal(device, index, 2, width, None, bus + 1.8)
+            vias(2, cx - width / 2, bus + 0.1, cx + width / 2, bus + 1.7)
             if width > 0.5:
-                box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 3.9)
+                box("Metal2", cx - 0.6, strip[3] + 0.25, cx + 0.6, bus + 1.8)
+            drains += [cx - width / 2, cx + width / 2]
         else:
             cx = strip_metal(device, index, 4, width)
             box("Metal4", cx - width / 2, K_Y[k_net] - half, cx + width / 2, strip[3])
             vias(3, cx - width / 2, K_Y[k_net] - half, cx + width / 2, K_Y[k_net] + half)
             points[k_net].append(cx)
+
+    # Metal3 drain pad 1.8 um, 3.1 mA at most, 1.7 mA/um, then a stack up to
+    # the bus: 1.4 mA a TopVia1, 0.4 mA a Via3 and Via4
+    columns = 2 * math.ceil(0.0246 * size[7] / 1.4)
+    x = bus_tap(drain, (drains[0] + drains[-1]) / 2, columns * 0.205)
+    box("Metal3", min(drains[0], x - 0.41), bus, max(drains[-1], x + 0.41), bus + 1.8)
+    stack(x, bus + 0.9, "Metal3", "TopMetal1", columns, 2)
+    points[drain].append(x)
+
+
+def bus_tap(drain, x, half):
+    """Stack position clear of the Metal5 links on or across its bus."""
+    blocked = [(u - 2.0, u + 2.0) for net, u, kind in LINKS if BUS_Y[net] <= BUS_Y[drain]]
+    for x1, x2 in blocked:
+        if x1 - 0.21 - half < x < x2 + 0.21 + half:
+            return x1 - 0.21 - half if x - x1 < x2 - x else x2 + 0.21 + half
+    return x
 
 
 def pull_down(size, x, line, rail, outer, points):
@@ -691,7 +712,7 @@ def switch_row():
         x = max(right + pd, middle + pm) + 1.0
         plan.append((size, left, (left + pd + 1.0, left + pd + sw + 2.0), (middle, middle + sw + 1.0), right, x))
     shift = -x / 2
-    points = {net: [] for net in NX_NETS + K_NETS + [n for g in WIRING for n in WIRING[g][1]]}
+    points = {net: [] for net in NX_NETS + K_NETS + list(BUS_Y) + [n for g in WIRING for n in WIRING[g][1]]}
     for size, left, a, b, right, gap in plan:
         lines, rails, on_a, on_b = WIRING[size[0]]
         pull_down(size, left + shift, lines[0], rails[0], -1, points)
@@ -706,6 +727,7 @@ def switch_row():
         for level in (1, 2, 3):
             vias(level, gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
             box(f"Metal{level + 1}", gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE[1] + 0.1)
+        box("Metal4", gap + shift - 0.5, TIE[0] - 0.1, gap + shift + 0.5, TIE_STRAP[0])
 
     # hv rails, Metal2 and Metal3 along their taps
     for rail in (n for g in WIRING for n in WIRING[g][1]):
@@ -852,8 +874,8 @@ def code_logic():
 # DAC wiring and links to the core
 # ---------------------------------------------------------------------------
 
-# E and F carry up to 2 I0, 6.3 mA at fast: 4 um buses and stubs, 1.6 mA/um,
-# 64 Via3 where a stub leaves its bus and 36 Via4 onto the plate
+# E and F carry up to 2 I0, 6.3 mA at fast: TopMetal1 buses 1.64 um, 3.8 mA/um
+# against 15, six TopVia1 where a link leaves its bus, Metal5 links 4 um, 1.6 mA/um
 LINKS = [("ep", -PLATE, "E"), ("fp", -HUB, "F"), ("en", PLATE, "E"), ("fn", HUB, "F")]
 
 
@@ -902,17 +924,17 @@ def dac():
     stack(-104.0, stack_top, "Metal1", "TopMetal2", 2, 2)
     box("TopMetal2", -106.0, stack_top - 1.0, -102.0, RAIL_Y + 6.0)
 
-    # E and F buses, stubs up to the shift bypass's bottom plate and the F hub
+    # E and F buses, links up to the shift bypass's bottom plate and the F hub
     for net, x, kind in LINKS:
-        bus = BUS_Y[net]
-        box("Metal3", -75.5, bus, 75.5, bus + 4.0)
-        box("Metal4", x - 2.0, bus, x + 2.0, 23.0 if kind == "E" else -4.0)
-        vias(3, x - 2.0, bus, x + 2.0, bus + 4.0)
-        label("Metal3", net, x, bus + 2.0)
-        if kind == "E":
-            stack(x, 22.0, "Metal4", "Metal5", 6, 6)
-        else:
-            vias(3, x - 2.0, -6.0, x + 2.0, -4.0)
+        bus, xs = BUS_Y[net], sorted(points[net] + [x])
+        box("TopMetal1", xs[0] - 0.82, bus + 0.08, xs[-1] + 0.82, bus + 1.72)
+        box("Metal5", x - 2.0, bus + 0.08, x + 2.0, 23.0 if kind == "E" else -4.0)
+        stack(x, bus + 0.9, "Metal5", "TopMetal1", 6, 4)
+        label("TopMetal1", net, x, bus + 0.9)
+        if kind == "F":
+            for level in (3, 4):
+                vias(level, x - 2.0, -6.0, x + 2.0, -4.0)
+            box("Metal4", x - 2.0, -6.0, x + 2.0, -4.0)
             box("Metal3", x - 2.0, -6.0, x + 2.0, 11.5)
 
 
