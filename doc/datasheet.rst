@@ -306,22 +306,95 @@ half a step, and the stress bench puts +-500 mV on the input at codes 0 and
 Layout
 ~~~~~~
 
-The stage is drawn by ``layout/threshold_stage.py`` from the kit's own
-devices, and ``make extract`` takes Magic's capacitance-only extraction of
-it through signoff. The followers with their collector feeds, the shift
-resistors and the bypass capacitors are mirrored about the centre line, each
-bypass capacitor over its own resistor, and the input pair and its cascodes
-stand side by side on that line. The DAC lies below them. Both sides' sinks
-share one array of 32 columns of 16 units, each mirror unit under its
-cascode unit, interleaved so that the two sides share one centroid, with
-dummy columns and rows on vss at its edges. The cascode bias stack sits
-beside the array, the switches between the array and the E and F links, and
-the level shifters and the 1.2 V code logic at the far edge. The wide links
-carry at most 1.05 mA/um on Metal2 to Metal5 against the 2 mA/um of the
-SG13G2 process specification (section 2.15, maximum current densities), and
-the level-shifter rails lie 1.2 um apart because a falling rail coupled into
-its rising partner (design notes, section 12). The picture below is drawn
-from the built GDS by ``doc/plot_layout.py``.
+The stage is drawn by ``layout/threshold_stage.py``. The kit's devices come
+from its PCells through the ``klayout`` module, and the wiring, placement and
+port texts are drawn with gdstk. ``make extract`` takes Magic's
+capacitance-only extraction of it through signoff. The stage occupies
+212 x 355 um (75,273 um2) and passes DRC in the kit's deck and LVS
+(``signoff run`` of the analog configuration).
+
+The two followers with their collector feeds, shift resistors and bypass
+capacitors are mirrored about the centre line, and the input pair and its
+cascodes stand side by side on it. The DAC lies below. Its 508 sink units are
+interleaved in one array of 32 columns and 16 rows, each mirror unit under
+its cascode unit, with dummy columns and rows on vss at its edges and the
+cascode bias stack beside the first row pair. The array is not one common
+centroid. The fixed sinks of the two sides have their centroids within 0.02
+of a column of the centre line, and bit 6's P and N units share one centroid.
+Bits 5, 3, 2 and 1 are mirrored 0.5 column either side of the centre, bit 4
+1.5 columns, and bit 0 2.5 columns and half a row off.
+
+Each bit's two pairs of switches sit in one row between the array and the E
+and F buses, with that bit's hv pull-downs at either end and its hv pmos
+sources directly below, so each hv rail runs 4 to 18 um and carries 5 to
+30 fF of wiring. The 1.2 V code logic lies along the bottom edge, away from E
+and F, and its lines run the long way to the shifters (37 to 112 fF each),
+each behind a delay stage and a driver sized for it. The E and F buses run
+on TopMetal1 along the 155 um switch row, and each switch's drains rise to
+its bus from a pad beside it.
+
+The table below gives the wide wires with their largest current at the fast
+corner (-40 C, ff, bcs), from an operating point of the schematic, against
+the 1 mA/um of Metal1, the 2 mA/um of Metal2 to Metal5 and the 15 mA/um of
+TopMetal1 and TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 16 24
+
+   * - Wire
+     - Drawn
+     - Current at fast
+     - Density
+   * - Core ground return under the tails
+     - Metal2 and Metal3, 6.2 um each
+     - 8.7 mA
+     - 0.7 mA/um
+   * - Ground drops, core to DAC
+     - Metal4, two of 6 um
+     - 8.7 mA
+     - 1.45 mA/um
+   * - Switch-row tie strap
+     - Metal4, 6.4 um
+     - 7 mA
+     - 1.1 mA/um
+   * - Edge straps
+     - Metal4, 8 um
+     - 6.3 mA
+     - 0.8 mA/um
+   * - DAC main ground rail
+     - Metal3 and Metal4, 6 um
+     - 17.3 mA
+     - 1.4 mA/um
+   * - Follower collector
+     - Metal1 and Metal2, 6 um
+     - 6.3 mA
+     - 0.52 mA/um on Metal1
+   * - Output collector to load
+     - Metal1 and Metal2, 3.7 um
+     - 4.4 mA
+     - 0.6 mA/um
+   * - E and F buses
+     - TopMetal1, 1.64 um
+     - 6.3 mA
+     - 3.8 mA/um
+   * - E and F links to the core
+     - Metal5, 4 um
+     - 6.3 mA
+     - 1.6 mA/um
+   * - Switch drain pads
+     - Metal3, 1.8 um
+     - 3.1 mA
+     - 1.7 mA/um
+   * - vcc rail
+     - TopMetal2, 6 um
+     - 19 mA
+     - 3.2 mA/um
+
+``make layout`` runs a metal-only connectivity check of vss and vcc on every
+build, because LVS joins every net that taps the substrate and would match a
+ground broken in metal. The picture below is drawn from the built GDS by
+``doc/plot_layout.py``.
 
 .. image:: threshold_stage_layout.png
    :width: 60 %

@@ -753,3 +753,21 @@ converters and stages were already guided. The CML 1:2 stages and
 converters are also solved alone on the front end's solution, after which
 the whole lane converges in 10 s at typical instead of 4 minutes of gmin
 stepping (``lane``, ``signoff sim``).
+
+**E and F buses lengthened.** With the shifters beside their switches the
+switch row grew to 155 um, and the E and F buses along it, on Metal3 with
+every drain rising 13 to 28 um, carried 108 to 126 fF of wiring against 62 to
+68 fF before. The follower's output impedance is inductive, so the stage's
+least bandwidth fell from 19.18 to 14.08 GHz at slow. The buses now run on
+TopMetal1 with the switch-row tie strap above them, so each drain rises a
+few um to a pad and stacks straight up. The wiring is 78 to 94 fF and the
+bandwidth 23.6, 16.5 and 33.5 GHz at typical, slow and fast
+(``stage_bandwidth``, ``signoff run`` of the analog configuration).
+
+**Sub-eye width at fast after the redraw.** The model's sub-eye width at
+fast fell from 0.265 UI on the previous drawing to 0.235 UI, against 0.25,
+and the schematic stage gives 0.275 UI (``model`` at fast, ``signoff sim``).
+The cause is not found. The same extraction with E and F scaled back to the
+old drawing's totals gave 0.235 UI, and with every capacitor on the signal
+path, the hv rails or the 1.2 V lines removed 0.255, 0.245 and 0.245 UI
+(edited netlists, ``model`` at fast). The row stands in the pending list.

@@ -476,7 +476,7 @@ are open, and the benches and rows named for them are not built yet.
      - against the specification's short script
      - One helper set, the kit's PCells for the devices and gdstk for the
        wiring, the array and its wiring from coordinate tables in plain
-       loops. The script is 938 lines, not yet the few hundred asked for.
+       loops. The script is 960 lines, not yet the few hundred asked for.
      - DRC and LVS in the analog configuration, and the layout fault.
    * - 36
      - The threshold bench's nested DC sweep took 8 to 19 minutes of wall
