@@ -57,8 +57,11 @@ LARGEST     = 4e-9           # time step cap
 # tenth of the default solver's time, and trtol=30 drops an eighth of the
 # time points and moved no crossing of 21 codes at cold by more than
 # 0.01 uV. The survey keeps the default solver, whose gmin stepping ran
-# faster than KLU's.
-WALK_OPTIONS = ".option method=gear klu trtol=30"
+# faster than KLU's. The walk's first operating point failed at fast and
+# cold under KLU, and at fast under the default solver too. With a 1 Gohm
+# shunt on every node KLU finds it in 2 s at every corner. The shunt draws
+# 3.5 nA at most, a five-thousandth of a DAC unit.
+WALK_OPTIONS = ".option method=gear klu trtol=30 rshunt=1e9"
 
 # The DC survey's code change is still hard. Skipping gmin stepping's first
 # 100 iterations from the old solution and giving up on a sweep point after
