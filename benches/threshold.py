@@ -59,8 +59,8 @@ LARGEST     = 4e-9           # time step cap
 # 0.01 uV. The survey keeps the default solver, whose gmin stepping ran
 # faster than KLU's. The walk's first operating point failed at fast and
 # cold under KLU, and at fast under the default solver too. With a 1 Gohm
-# shunt on every node KLU finds it in 2 s at every corner. The shunt draws
-# 3.5 nA at most, a five-thousandth of a DAC unit.
+# shunt on every node KLU finds it in 2 s at every corner. The shunt moved
+# the range by 0.05 mV and the step by 0.0004 mV at slow.
 WALK_OPTIONS = ".option method=gear klu trtol=30 rshunt=1e9"
 
 # The DC survey's code change is still hard. Skipping gmin stepping's first

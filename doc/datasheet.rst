@@ -236,18 +236,21 @@ the ``tstage`` bench, CI run of db7006b, schematic).
    * - Gain, stage input to output, by design
      - 1.45, 2 x 133 / (120 + 2 (17 + 14))
 
-The figures below come from the CI run of ffe59e5 (extracted stage, seed 1),
+The figures below come from the CI run of 2b7d9a3 (extracted stage, seed 1),
 with the input buffer's ladder at the code that its trim finds at each
 corner. The schematic gave the same DC figures, 23.41 GHz and 2.22 % of
-bandwidth, 1.303 / 0.108 dB at slow, 0.477 / 0.094 dB at fast and 4.75 and
-3.53 ns of settling before the sign drivers were mended (CI run of 154df9d).
+bandwidth, 1.303 / 0.108 dB at slow and 0.477 / 0.094 dB at fast (CI run of
+154df9d), and 3.78 ns of settling at slow with the line delay stages
+(``codestep``, ``signoff sim``).
 The threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
 drives the stage from the input buffer, over all 255 codes at slow and over
 codes 0, +-64 and +-127 at fast, and gives the least -3 dB bandwidth, its
 spread, the largest departure of the gain from its 100 MHz value over 0.1
 to 5 GHz (flatness) and the largest spread between those codes at one
-frequency. The code-step bench times a 63 to 64 and a -1 to 0 step to within
-half a step, and the stress bench puts +-500 mV on the input at codes 0 and
+frequency. The code-step bench carries both stages on one idac, times a 63
+to 64 and a -1 to 0 step of one to within half a step, and gives the other
+stage's largest departure at code -27 and the longest time that both
+switches of any DAC bit sit below the hv nmos threshold. The stress bench puts +-500 mV on the input at codes 0 and
 +-127.
 
 .. list-table::
@@ -280,21 +283,33 @@ half a step, and the stress bench puts +-500 mV on the input at codes 0 and
      - threshold
    * - -3 dB bandwidth, least over all codes / spread
      -
-     - 19.18 GHz / 2.12 %
+     - 16.46 GHz / 2.51 %
      -
      -
      - tstage
    * - Flatness / spread between codes, 0.1 to 5 GHz
      -
-     - 1.122 / 0.118 dB
-     - 0.221 / 0.129 dB
+     - 1.001 / 0.133 dB
+     - 0.114 / 0.146 dB
      -
      - tstage
-   * - Settling after a code change (6.4 ns row, missed)
-     -
-     - 26.7 ns
-     -
-     - 17.3 ns
+   * - Settling after a code change (6.4 ns row)
+     - 3.14 ns
+     - 4.98 ns
+     - 2.00 ns
+     - 3.68 ns
+     - codestep
+   * - Held stage's departure, in its own steps (0.5 row)
+     - 0.22
+     - 0.28
+     - 0.20
+     - 0.30
+     - codestep
+   * - Longest time both switches of a bit are off (0 ns row)
+     - 0 ns
+     - 0 ns
+     - 0 ns
+     - 0 ns
      - codestep
    * - Largest HBT collector-emitter voltage
      -
@@ -478,7 +493,8 @@ CMOS 1:2 stages, with the logic's word and counter registers added as two
 whole words, and the code registers add none. Every bench builds the logic
 with the default, and the model bench prints the skip that its corner needs
 beside it (row ``skip_spare``). With the latency at 2.93 to 3.08 words and
-the drawn stage settling within one word, a corner needs 5.
+the drawn stage settling within one word, every corner needed 5 in the CI run
+of 2b7d9a3 (extracted stage).
 
 ``code_upper``, ``code_lower`` and ``filter_code`` come straight from
 flip-flops. Each threshold code is converted to sign and magnitude ahead of

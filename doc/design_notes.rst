@@ -740,9 +740,10 @@ the code logic and level shifters through their switching point. Five codes
 are now swept in DC for the cubic that centres every code's window and for
 the drains at full code, and one transient walks all 255 codes, the pad
 difference stepping twice by 1 mV after each code has settled. The walk
-matches the DC sweep within 3 uV of threshold and takes 150 to 218 CPU s a
-corner (``threshold``, ``signoff sim``, extracted stage), still above three
-minutes at fast and cold.
+matched the DC sweep within 3 uV of threshold. Its first operating point
+failed at fast and cold under KLU until a 1 Gohm shunt went on every node,
+which moved the range by 0.05 mV. The bench now takes 121 to 181 CPU s a
+corner (CI run of 2b7d9a3, extracted stage).
 
 **Monitor samplers in the lane.** With a sampler on each even flip-flop, the
 front end's operating point failed under gmin and source stepping. A lone

@@ -485,6 +485,6 @@ are open, and the benches and rows named for them are not built yet.
      - CI red under load
      - Five codes in DC, then one transient that walks all 255 codes on
        three pad points each.
-     - The bench's own printed CPU time (150 to 218 s a corner in
-       ``signoff sim`` runs, above the three minutes asked for at fast and
-       cold) and the CI's printed total.
+     - The bench's own printed CPU time (121 to 181 s a corner in the CI
+       run of 2b7d9a3, 1 s over three minutes at cold) and the CI's
+       printed total.

@@ -36,7 +36,7 @@ CMOS tree and the lane are levels above the leaves, under `lane/`.
 ## 2. Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone
-of ffe59e5 (seed 1). The threshold stage is its drawn layout, extracted
+of 2b7d9a3 (seed 1). The threshold stage is its drawn layout, extracted
 (capacitance only), in every bench; the other blocks are transistor
 schematics with estimated wire loads; the bench column says where a figure
 comes from the model. The lane's bit counts are bits compared in one
@@ -49,29 +49,33 @@ whether each row is met, missed or pending in that run.
 | Channel insertion loss at 5 GHz | 15 to 15.5 dB | 15.205 dB |  |  |  | `channel` (model) | met |
 | Far-end crosstalk at 5 GHz | -26 to -25.5 dB | -25.752 dB |  |  |  | `channel` (model) | met |
 | Lane bits in error / bits compared | 0 / 127 or more | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 | `lane` | met, extracted stage |
-| Codes trained on the model at the lane's aggressor, and used (upper, lower, ladder) | equal | 27, -27, 14 (used 27, -27, 14) | 34, -35, 5 (used 34, -35, 5) | 20, -21, 25 (used 20, -21, 25) | 25, -26, 9 (used 25, -26, 9) | `lane` (model and logic) | equal at every corner |
-| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 104.3 mV | 130.2 mV | 79.2 mV | 88.0 mV | `lane` | met, extracted stage |
-| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 111.5, 111.0 mV | 140.0, 139.4 mV | 84.2, 85.2 mV | 93.4, 93.8 mV | `lane` (model) |  |
-| Model against transistors, worst sub-eye height | 20 % or less | 6.39 % | 7.51 % | 7.59 % | 6.56 % | `lane` | met, extracted stage |
-| Latch clock from each eye centre (upper, lower) | within 0.05 UI | 0.0050, 0.0250 UI | 0.0305, 0.0405 UI | -0.0163, 0.0137 UI | -0.0165, 0.0135 UI | `lane` | met |
-| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.267 V | 1.192 V | 1.371 V | 1.352 V | `lane` | met |
-| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.93 mA | 3.39 mA | 2.59 mA | `lane` | met |
-| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.10 pJ/bit |  |  |  | `lane` | met; stretch missed |
-| Ladder band after the trim, pads to buffer output (own row) | 1.8525 to 2.0475 GHz | 1.917 GHz (code 14) | 1.884 GHz (code 5) | 1.938 GHz (code 25) | 1.939 GHz (code 9) | `filter` (replica and logic) | met, extracted stage |
+| Codes trained on the model at the lane's aggressor, and used (upper, lower, ladder) | equal | 26, -27, 14 (used 26, -27, 14) | 34, -35, 5 (used 34, -35, 5) | 20, -20, 25 (used 20, -20, 25) | 25, -25, 9 (used 25, -25, 9) | `lane` (model and logic) | equal at every corner |
+| Smaller sub-eye at the limiting-amplifier input | 40 mV or more at slow | 98.4 mV | 125.2 mV | 75.4 mV | 83.2 mV | `lane` | met, extracted stage |
+| Model's sub-eyes at the limiting-amplifier input (upper, lower) |  | 106.4, 106.8 mV | 134.9, 134.9 mV | 79.3, 80.4 mV | 88.4, 89.0 mV | `lane` (model) |  |
+| Model against transistors, worst sub-eye height | 20 % or less | 8.54 % | 7.77 % | 6.63 % | 6.91 % | `lane` | met, extracted stage |
+| Latch clock from each eye centre (upper, lower) | within 0.05 UI | -0.0090, 0.0210 UI | 0.0292, 0.0392 UI | -0.0115, 0.0085 UI | -0.0166, 0.0134 UI | `lane` | met |
+| Largest HBT collector-emitter voltage in the lane | 1.4 V or less | 1.266 V | 1.191 V | 1.371 V | 1.351 V | `lane` | met |
+| Largest collector current per emitter unit in the lane (own row) | 3.5 mA or less | 2.54 mA | 1.91 mA | 3.41 mA | 2.60 mA | `lane` | met |
+| Monitor samples in the lane differing from the held bit / compared, both samplers on the word clock (own rows) | 0 / 6 or more | 0 / 6 | 0 / 6 | 0 / 6 | 0 / 6 | `lane` | met, extracted stage |
+| Energy, lane and CMOS 1:2 tree | 45 pJ/bit or less at typical (30 stretch) | 39.24 pJ/bit |  |  |  | `lane` | met; stretch missed |
+| Ladder band after the trim, pads to buffer output (own row) | 1.8525 to 2.0475 GHz | 1.912 GHz (code 14) | 1.873 GHz (code 5) | 1.937 GHz (code 25) | 1.932 GHz (code 9) | `filter` (replica and logic) | met, extracted stage |
 | Deserialiser latency, decision to counter |  | 2.99 words | 3.08 words | 2.93 words | 3.06 words | `model` (transistor block runs) |  |
-| Sub-eye width at 1e-12 | 0.25 UI or more | 0.284 UI | 0.300 UI | 0.265 UI | 0.274 UI | `model` (estimate) | met |
-| Codes trained at the worst aggressor setting (upper, lower) |  | 27, -27 | 35, -33 | 20, -20 | 25, -25 | `model` (model and logic) |  |
-| Training time, reset release to done | 300 us or less | 52.1 us | 61.0 us | 44.8 us | 50.3 us | `model` (model and logic) | met |
-| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.41, 74.88 % | 24.44, 74.83 % | 24.41, 74.83 % | 24.44, 74.76 % | `model` (model and logic) | met |
-| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.15 | -0.00 | -0.24 | -0.15 | `model` (estimate) | missed (stretch) |
+| Skip to spare after a code change, SKIP_WORDS (6) less settling plus latency rounded up plus one word (own row) | 0 words or more | 1 (needs 5) | 1 (needs 5) | 1 (needs 5) | 1 (needs 5) | `model` (block runs and RTL) | met, extracted stage |
+| Sub-eye width at 1e-12 | 0.25 UI or more | 0.274 UI | 0.300 UI | 0.235 UI | 0.254 UI | `model` (estimate) | missed at fast (pending) |
+| Codes trained at the worst aggressor setting (upper, lower) |  | 27, -26 | 33, -33 | 20, -19 | 25, -24 | `model` (model and logic) |  |
+| Training time, reset release to done | 300 us or less | 49.4 us | 57.5 us | 45.3 us | 49.8 us | `model` (model and logic) | met |
+| Mark density after training (upper, lower) | 24 to 26 %, 74 to 76 % | 24.34, 74.71 % | 24.39, 74.73 % | 24.37, 74.80 % | 24.39, 74.80 % | `model` (model and logic) | met |
+| log10 BER at 12.5 Gb/s with -20 dB crosstalk (stretch) | -12 or less | -0.34 | -0.01 | -0.25 | -0.22 | `model` (estimate) | missed (stretch) |
 | Threshold step at the pads | 1.15 to 1.5 mV | 1.318 mV | 1.346 mV | 1.307 mV | 1.286 mV | `threshold` | met |
-| Threshold range at the pads | +-140 mV or more | +-169.2 mV | +-173.2 mV | +-167.4 mV | +-164.6 mV | `threshold` | met |
+| Threshold range at the pads | +-140 mV or more | +169.2 / -169.2 mV | +173.2 / -173.2 mV | +167.4 / -167.4 mV | +164.6 / -164.6 mV | `threshold` | met |
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` | met |
-| Follower current spread over all codes | 1 % or less | 0.013 % | 0.015 % | 0.010 % | 0.018 % | `threshold` | met |
+| Follower current spread over all codes | 1 % or less | 0.015 % | 0.019 % | 0.011 % | 0.019 % | `threshold` | met |
 | Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` | met |
-| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 19.18 GHz / 2.12 % |  |  | `tstage` | met, extracted stage |
-| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.12 / 0.12 dB | 0.22 / 0.13 dB |  | `tstage` | met, extracted stage |
-| Threshold settling after a code change (own row) | 6.4 ns or less |  | 26.7 ns |  | 17.3 ns | `codestep` | missed, extracted stage (pending) |
+| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 16.46 GHz / 2.51 % |  |  | `tstage` | met, extracted stage |
+| Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.00 / 0.13 dB | 0.11 / 0.15 dB |  | `tstage` | met, extracted stage |
+| Threshold settling after a code change, second stage held on the same idac (own row) | 6.4 ns or less | 3.14 ns | 4.98 ns | 2.00 ns | 3.68 ns | `codestep` | met, extracted stage |
+| Held stage's departure while the other stage steps, in its own steps (own row) | 0.5 or less | 0.22 | 0.28 | 0.20 | 0.30 | `codestep` | met, extracted stage |
+| Longest time both switches of a DAC bit are off in a code change (own row) | 0 ns | 0 ns | 0 ns | 0 ns | 0 ns | `codestep` | met, extracted stage |
 | V_ref after start-up, worst of the cell and its offset copies (own row) | 1 % or less | 8.6e-08 % | 1.3e-07 % | 2.1e-07 % | 9.5e-08 % | `startup` | met |
 | Threshold-stage largest HBT VCE at +-500 mV input (own row) | 1.4 V or less |  | 1.176 V |  | 1.329 V | `stress` | met |
 | CMOS tree bits in error / bits compared, in the logic's order | 0 / 256 or more | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | `cmos_tree` | met |
@@ -79,23 +83,33 @@ whether each row is met, missed or pending in that run.
 | Logic bench failed checks | 0 | 0 |  |  |  | `logic` (RTL on the typical model) | met |
 | Logic outputs unknown after reset | 0 | 0 |  |  |  | `reset` (RTL) | met |
 | Monitor-sampler decisions differing from the held bit / compared, 16 word-clock phases (own rows) | 0 / 16 or more | 0 / 29 | 0 / 30 | 0 / 29 | 0 / 28 | `monitor` | met |
-| Drawn stage alone: DRC, LVS, least bandwidth over codes 0, +-64, +-127 (own row, `signoff/threshold_stage.toml`) | 0 errors, match, 10 GHz or more | 27.8 GHz | 19.2 GHz | 40.1 GHz |  | `stage_bandwidth` | SIGNOFF PASS, extracted |
-| Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` (outside CI) | pending; samples 1 to 7 of a `signoff sim` run gave 0.14 to 1.24 mV, sample 8 stalled |
+| Drawn stage alone: DRC, LVS, least bandwidth over codes 0, +-64, +-127 (own row, `signoff/threshold_stage.toml`) | 0 errors, match, 10 GHz or more | 23.6 GHz | 16.5 GHz | 33.5 GHz |  | `stage_bandwidth` | SIGNOFF PASS, extracted |
+| Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` (outside CI) | pending; samples 1 to 7 of a `signoff sim` run of an earlier drawing gave 0.14 to 1.24 mV, sample 8 stalled |
 | Logic through the stock flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5 % |  |  |  |  | `flow` | pending, flow not built |
 
 At every corner the lane's eight outputs came in the order that the logic
 takes (section 3), and the lane ran on exactly the threshold and ladder
-codes that the logic trained on the model at the lane run's own aggressor
-setting. The model's noise at the limiting-amplifier input was 0.69 to
-0.89 mV rms and its jitter 0.106 to 0.141 ps rms, of which 0.1 ps is the
-stated jitter of the bench's clock source. The lane's power follows the
-`ib` line, which carries a fixed share of V_ref over rsil, so it is 0.65 of
-typical at slow and 1.5 times typical at fast. The lane's own transient and
-operating point took 487 to 645 CPU seconds a corner (2.4 to 3.2 a bit
-time) with four simulations at once. The whole CI run took 200.1 CPU
-minutes, 0.1 over the budget of 200, and 52 minutes of wall time on 8 cores. The two stretch rows are
-printed and gate nothing. Rows not met, and rows and parts not built yet,
-stand in `signoff/pending` with their reasons.
+codes that the logic, built with its own default skip, trained on the model
+at the lane run's own aggressor setting. Both monitor samplers read their
+comparator's even flip-flop on the word clock in the lane, three samples
+each at every corner, and every sample matched the held bit. The model's
+noise at the limiting-amplifier input was 0.66 to 0.86 mV rms and its jitter
+0.106 to 0.141 ps rms, of which 0.1 ps is the stated jitter of the bench's clock
+source. The lane's power follows the `ib` line, which carries a fixed share
+of V_ref over rsil, so it is 0.65 of typical at slow and 1.5 times typical
+at fast. The lane's own transient and operating point took 237 to 375 CPU
+seconds a corner, and the threshold bench 121 to 181, with four
+simulations at once. The whole CI run took 112.4 CPU minutes against the
+budget of 200, and 29 minutes of wall time on 8 cores. The two
+stretch rows are printed and gate nothing. Rows not met, and rows and parts
+not built yet, stand in `signoff/pending` with their reasons.
+
+The sub-eye width at fast fell below its row when the stage was redrawn with
+its level shifters beside their switches, from 0.265 UI on the previous
+drawing to 0.235 UI, while the schematic stage gives 0.275 UI (`model` at
+fast, `signoff sim`). Its cause is not found yet (design notes, section 12),
+and the row stands in `signoff/pending`. The width at cold fell to
+0.254 UI in the same change.
 
 `doc/channel_loss.png` shows the channel's loss and crosstalk.
 `doc/lane_eye.png` shows the eyes at the limiting-amplifier inputs of the
