@@ -433,19 +433,16 @@ because the upper one centres in about 910 words at typical. The logic
 bench's case uses 400 words.
 
 **Skip built per corner.** The benches built the logic with a skip computed
-from each corner's settling and latency, 9 words at slow, while the chip
-carries the RTL's 6, so the lane ran on codes trained by a logic that is
-never made. Every bench now builds the RTL's default, read from its source,
-and the model bench prints the skip that its corner needs in a row of its
-own. The codes at typical stayed 27 and -27 (``model``, ``signoff sim``,
-extracted stage).
+per corner, 9 words at slow, while the chip carries the RTL's 6, so the lane
+ran on codes from a logic that is never made. Every bench now builds the
+RTL's default, read from its source, and the model bench prints the skip
+that its corner needs in a row of its own (``model``, ``signoff sim``).
 
 **DAC codes through gates.** The sign-magnitude conversion and the bank-code
 multiplexer sat between the registers and the DAC pins, so a code change
-could turn a DAC bit off for a whole settling. The conversion now sits ahead
-of the sequencer's code registers and the bank code is registered from the
-next search code, so every pin comes from a flip-flop and no word is added.
-A synthesis test checks each pin's driver.
+could turn a DAC bit off for a whole settling. Both now sit ahead of their
+registers, so every pin comes from a flip-flop with no word added, and a
+synthesis test checks each pin's driver.
 
 10. Link model
 --------------
@@ -700,75 +697,49 @@ each take about 6 s apiece. A 20 ps largest step stopped the fast corner on a
 time step too small at a clock edge, so the bench runs at 10 ps.
 
 **Level shifters at the far edge.** The drawn stage settled in 26.7 ns at
-slow, because the level shifters sat at the DAC's far edge and each hv rail
-ran 280 to 400 um, 30 to 66 fF, from a source sized for its switch gates. A
-slow rising rail left both switches of a bit off, which collapsed the
-cascode node and kicked idac. Each bit's pull-downs and sources now sit
-beside its switches, so the rails carry 5 to 30 fF, and the 1.2 V lines run
-the long way with drivers sized for their 37 to 101 fF. The sources of bits
-0 to 4 were doubled for their own junctions, 133 uA more from vcc at
-typical.
+slow, because each hv rail ran 280 to 400 um from shifters at the DAC's far
+edge, so a slow rising rail left both switches of a bit off and kicked
+idac. Each bit's pull-downs and sources now sit beside its switches (rails
+5 to 30 fF), the 1.2 V lines run the long way, and the sources of bits 0 to
+4 were doubled for their own junctions (133 uA more from vcc at typical).
 
-**Second stage on the same idac.** The code-step bench carried one stage,
-while the lane puts two on one idac. With the second held at -27, a 63 to
-64 step on the old drawing held both switches of bits 0 to 5 off for up to
-3.6 ns at slow and moved the held stage 2.34 of its own steps (``codestep``,
-``signoff sim``, extracted). Even the schematic moved it 1.29 steps at slow,
-because every rail fell as soon as its partner began to rise, so the rails
-crossed near half of vcc and each cascode node dipped up to 1 V. The dips
-reached the held stage through ncd and idac (up to 13 mV) and through the
-buffer outputs. Each line to a pull-down now rises through a delay stage, a
-weak long nmos ahead of a strong driver, and falls at once, so a rail falls
-only after its partner has risen whatever the line's load. The held stage
-moves at most 0.32 steps and no pair is ever off together (``codestep``,
-``signoff sim``, schematic, all four corners).
+**Second stage on the same idac.** With both stages on one idac, the held
+one moved 1.29 of its own steps on the schematic at slow, because each rail
+fell as soon as its partner began to rise and every cascode node dipped up
+to 1 V, kicking idac and the buffer outputs. Each line to a pull-down now
+rises through a weak long nmos ahead of a strong driver and falls at once,
+so the held stage moves at most 0.30 steps (``codestep``, CI run of 2b7d9a3).
 
-**Ground return over the limit.** The core's tails and cascode-bias sink
-returned on a 1.6 um Metal2 rail and a 2 um link, about 3 mA/um at fast
-against 2 mA/um, while its comment gave 0.81. With that link and the core's
-vss label deleted, LVS still matched, because it joins every net that taps
-the substrate. The return is now two 6.2 um rails with 6 um Metal4 drops,
-and ``make layout`` runs a metal-only connectivity check that counts every
-substrate tie as vss. On a copy with the link cut and the label deleted it
-fails on the core's three tie islands.
+**Ground return over the limit.** The core's return ran about 3 mA/um at
+fast on a 1.6 um Metal2 rail, and with its link and label deleted LVS still
+matched through the substrate ties. It is now two 6.2 um rails with 6 um
+Metal4 drops, and ``make layout`` runs a metal-only check of vss and vcc
+that counts every substrate tie as vss and fails on that broken copy.
 
-**Threshold bench passed its guard.** The bench's nested DC sweep took 311
-to 1686 CPU s a corner, and at cold under load it passed its 40-minute
-guard. Most of the time went on code changes, each a new operating point
-that ngspice reached only by gmin stepping from zero, because the bits drive
-the code logic and level shifters through their switching point. Five codes
-are now swept in DC for the cubic that centres every code's window and for
-the drains at full code, and one transient walks all 255 codes, the pad
-difference stepping twice by 1 mV after each code has settled. The walk
-matched the DC sweep within 3 uV of threshold. Its first operating point
-failed at fast and cold under KLU until a 1 Gohm shunt went on every node,
-which moved the range by 0.05 mV. The bench now takes 121 to 181 CPU s a
-corner (CI run of 2b7d9a3, extracted stage).
+**Threshold bench passed its guard.** The nested DC sweep took 311 to 1686
+CPU s a corner, because every code change was a new operating point reached
+by gmin stepping from zero. Five codes are now swept in DC and one transient
+walks all 255 on three pad points each, within 3 uV of the sweep. Its start
+needed a 1 Gohm shunt on every node at fast and cold, which moved the range
+0.05 mV. It takes 121 to 181 CPU s a corner (CI run of 2b7d9a3).
 
 **Monitor samplers in the lane.** With a sampler on each even flip-flop, the
-front end's operating point failed under gmin and source stepping. A lone
-sampler with its word clock low found no operating point from zero when its
-inputs were 10 mV or more apart. The bench now solves one sampler alone with
-its inputs together, and its node voltages guide both samplers, as the
-converters and stages were already guided. The CML 1:2 stages and
-converters are also solved alone on the front end's solution, after which
-the whole lane converges in 10 s at typical instead of 4 minutes of gmin
-stepping (``lane``, ``signoff sim``).
+lane's operating point failed, because a lone sampler finds none from zero
+with its inputs apart. One sampler solved alone with its inputs together
+now guides both, and the CML 1:2 stages and converters are solved alone on
+the front end's solution, after which the whole lane converges in 10 s at
+typical instead of 4 minutes of gmin stepping (``lane``, ``signoff sim``).
 
-**E and F buses lengthened.** With the shifters beside their switches the
-switch row grew to 155 um, and the E and F buses along it, on Metal3 with
-every drain rising 13 to 28 um, carried 108 to 126 fF of wiring against 62 to
-68 fF before. The follower's output impedance is inductive, so the stage's
-least bandwidth fell from 19.18 to 14.08 GHz at slow. The buses now run on
-TopMetal1 with the switch-row tie strap above them, so each drain rises a
-few um to a pad and stacks straight up. The wiring is 78 to 94 fF and the
-bandwidth 23.6, 16.5 and 33.5 GHz at typical, slow and fast
-(``stage_bandwidth``, ``signoff run`` of the analog configuration).
+**E and F buses lengthened.** The 155 um switch row put 108 to 126 fF of
+bus wiring on E and F, against 62 to 68 fF before, and the follower's
+inductive output cut the least bandwidth at slow from 19.18 to 14.08 GHz.
+The buses now run on TopMetal1 with each drain stacked straight up, 78 to
+94 fF, which gives 23.6, 16.5 and 33.5 GHz at typical, slow and fast
+(``stage_bandwidth``, CI run of 2b7d9a3).
 
-**Sub-eye width at fast after the redraw.** The model's sub-eye width at
-fast fell from 0.265 UI on the previous drawing to 0.235 UI, against 0.25,
-and the schematic stage gives 0.275 UI (``model`` at fast, ``signoff sim``).
-The cause is not found. The same extraction with E and F scaled back to the
-old drawing's totals gave 0.235 UI, and with every capacitor on the signal
-path, the hv rails or the 1.2 V lines removed 0.255, 0.245 and 0.245 UI
-(edited netlists, ``model`` at fast). The row stands in the pending list.
+**Sub-eye width at fast after the redraw.** The model's width at fast fell
+from 0.265 to 0.235 UI, against 0.25, where the schematic stage gives 0.275
+UI (``model`` at fast, ``signoff sim``). Edited extractions with E and F
+scaled back to the old totals gave 0.235 UI, and with every capacitor on the
+signal path, the hv rails or the 1.2 V lines removed 0.255, 0.245 and 0.245
+UI. The cause is not found, and the row stands in the pending list.
