@@ -243,8 +243,9 @@ bandwidth, 1.303 / 0.108 dB at slow and 0.477 / 0.094 dB at fast (CI run of
 154df9d), and 3.78 ns of settling at slow with the line delay stages
 (``codestep``, ``signoff sim``).
 The threshold bench sweeps all 255 codes from the pads. The ``tstage`` bench
-drives the stage from the input buffer, over all 255 codes at slow and over
-codes 0, +-64 and +-127 at fast, and gives the least -3 dB bandwidth, its
+drives the stage from the input buffer into 40 fF a side, in place of the
+limiting amplifier, over all 255 codes at slow and over codes 0, +-64 and
++-127 at fast, and gives the least -3 dB bandwidth, its
 spread, the largest departure of the gain from its 100 MHz value over 0.1
 to 5 GHz (flatness) and the largest spread between those codes at one
 frequency. The code-step bench carries both stages on one idac, times a 63
@@ -281,7 +282,7 @@ switches of any DAC bit sit below the hv nmos threshold. The stress bench puts +
      - 0
      - 0
      - threshold
-   * - -3 dB bandwidth, least over all codes / spread
+   * - -3 dB bandwidth into 40 fF a side, least over all codes / spread
      -
      - 16.46 GHz / 2.51 %
      -
@@ -419,7 +420,8 @@ into devices of m units (``tools/merge_parallel.py``), which keeps every
 extracted capacitor. The DC figures above do not move with a
 capacitance-only extraction. The configuration ``signoff/threshold_stage.toml``
 checks DRC, LVS and the extracted stage's least bandwidth over codes 0,
-+-64 and +-127 at typical, slow and fast on the block alone.
++-64 and +-127 into 40 fF a side at typical, slow and fast on the block
+alone.
 
 Mismatch
 ~~~~~~~~

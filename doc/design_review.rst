@@ -417,7 +417,7 @@ The lane with the threshold stage drawn and extracted was read in the same
 way: the cells, the layout script and its GDS, the extraction and its merge,
 the logic taken through the stock flow up to global route, the benches and
 tests with eight planted errors, and a clean CI run. The table gives cases
-27 to 30 and 36 with the test or run that now covers each. Cases 31 to 35
+27 to 30, 36 and 37 with the test or run that now covers each. Cases 31 to 35
 (the DAC reference's and the filter replica's matching, the mismatch bench in
 CI, the logic's timing and writes during training, one model arithmetic)
 are open, and the benches and rows named for them are not built yet.
@@ -488,3 +488,9 @@ are open, and the benches and rows named for them are not built yet.
      - The bench's own printed CPU time (121 to 181 s a corner in the CI
        run of 2b7d9a3, 1 s over three minutes at cold) and the CI's
        printed total.
+   * - 37
+     - The documents bounded every HBT at 1.4 V without the power-up case,
+       and gave the stage bandwidth without its 40 fF load.
+     - documents overstate margins
+     - Both statements narrowed.
+     - The documents.

@@ -71,7 +71,7 @@ whether each row is met, missed or pending in that run.
 | Code steps whose threshold does not rise | 0 | 0 | 0 | 0 | 0 | `threshold` | met |
 | Follower current spread over all codes | 1 % or less | 0.015 % | 0.019 % | 0.011 % | 0.019 % | `threshold` | met |
 | Pads below vcc (own row) | 1.2 to 1.4 V | 1.296 V | 1.243 V | 1.321 V | 1.335 V | `threshold` | met |
-| Threshold-stage bandwidth, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 16.46 GHz / 2.51 % |  |  | `tstage` | met, extracted stage |
+| Threshold-stage bandwidth into 40 fF a side, in place of the limiting amplifier, least over all 255 codes / spread | 10 GHz or more / 8 % or less at slow |  | 16.46 GHz / 2.51 % |  |  | `tstage` | met, extracted stage |
 | Threshold-stage flatness / spread between codes, 0.1 to 5 GHz (own rows) | 1.5 dB / 0.5 dB or less at slow and fast |  | 1.00 / 0.13 dB | 0.11 / 0.15 dB |  | `tstage` | met, extracted stage |
 | Threshold settling after a code change, second stage held on the same idac (own row) | 6.4 ns or less | 3.14 ns | 4.98 ns | 2.00 ns | 3.68 ns | `codestep` | met, extracted stage |
 | Held stage's departure while the other stage steps, in its own steps (own row) | 0.5 or less | 0.22 | 0.28 | 0.20 | 0.30 | `codestep` | met, extracted stage |
@@ -83,7 +83,7 @@ whether each row is met, missed or pending in that run.
 | Logic bench failed checks | 0 | 0 |  |  |  | `logic` (RTL on the typical model) | met |
 | Logic outputs unknown after reset | 0 | 0 |  |  |  | `reset` (RTL) | met |
 | Monitor-sampler decisions differing from the held bit / compared, 16 word-clock phases (own rows) | 0 / 16 or more | 0 / 29 | 0 / 30 | 0 / 29 | 0 / 28 | `monitor` | met |
-| Drawn stage alone: DRC, LVS, least bandwidth over codes 0, +-64, +-127 (own row, `signoff/threshold_stage.toml`) | 0 errors, match, 10 GHz or more | 23.6 GHz | 16.5 GHz | 33.5 GHz |  | `stage_bandwidth` | SIGNOFF PASS, extracted |
+| Drawn stage alone: DRC, LVS, least bandwidth over codes 0, +-64, +-127 into 40 fF a side (own row, `signoff/threshold_stage.toml`) | 0 errors, match, 10 GHz or more | 23.6 GHz | 16.5 GHz | 33.5 GHz |  | `stage_bandwidth` | SIGNOFF PASS, extracted |
 | Residual threshold after trim, mismatch samples | 4 mV or less |  |  |  |  | `mismatch` (outside CI) | pending; samples 1 to 7 of a `signoff sim` run of an earlier drawing gave 0.14 to 1.24 mV, sample 8 stalled |
 | Logic through the stock flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5 % |  |  |  |  | `flow` | pending, flow not built |
 
@@ -126,10 +126,12 @@ but not the jitter (`tools/plot_bathtub.py`, run outside CI), and
 ## 3. Operation
 
 The HBT path runs from `vcc` (3.3 V) and the CMOS from `vdd` (1.2 V), both
-5 % either way, from -40 to 125 C. Every HBT is kept at or below 1.4 V
-collector-emitter, so tails and current sinks on `vcc` are sg13_hv devices
-and followers whose collectors would sit too high are fed through a bypassed
-rsil resistor.
+5 % either way, from -40 to 125 C. Once the bias has settled, every HBT is
+kept at or below 1.4 V collector-emitter, so tails and current sinks on `vcc`
+are sg13_hv devices and followers whose collectors would sit too high are fed
+through a bypassed rsil resistor. While the supplies and the reference
+current come up, the input buffer's pair can briefly exceed this, with its
+bases held by the termination.
 
 The lane's ports are listed below.
 
